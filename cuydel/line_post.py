@@ -1,0 +1,66 @@
+# ------------------------------------------------------------------------------------------------------------
+# line_post.py   Delay against position from the line bench's sweep
+# ------------------------------------------------------------------------------------------------------------
+"""Reads line16.txt and line20.txt from the line bench's run folder and prints range, largest step and ratio.
+
+Each position is held for HOLD_CYCLES periods after WARM_CYCLES; its delay is that of the last output edge in
+its hold (kept a quarter period clear of the next change) against the input edge before it, taken modulo the period and unwrapped along P.
+"""
+
+import os
+import pathlib
+import sys
+
+import numpy
+
+from cuydel import measure, position
+
+WARM_CYCLES = 6
+HOLD_CYCLES = 2
+RUNS = {"line20.txt": 2.0e9, "line16.txt": 1.6e9}
+
+
+def delays(time, reference, output, frequency):
+    """Unwrapped delay of each position, in seconds."""
+    period = 1 / frequency
+    inputs = measure.crossings(time, reference)
+    outputs = measure.crossings(time, output)
+    found = []
+    for step in range(position.POSITIONS):
+        end = (WARM_CYCLES + (step + 1) * HOLD_CYCLES) * period
+        # an edge within a quarter period of the next code change may be caught in it
+        last = outputs[(outputs < end - 0.25 * period) & (outputs >= end - 1.25 * period)]
+        if last.size == 0:
+            raise measure.MeasureError(f"no output edge in the last period of position {step}")
+        before = inputs[inputs <= last[-1]]
+        if before.size == 0:
+            raise measure.MeasureError(f"no input edge before the output edge of position {step}")
+        found.append((last[-1] - before[-1]) % period)
+    return numpy.unwrap(numpy.asarray(found), period=period)
+
+
+def main():
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    ranges, largest, ratios = [], [], []
+    for name, frequency in RUNS.items():
+        time, columns = measure.read_table(folder / name, ["in", "out"])
+        curve = delays(time, columns["in"], columns["out"], frequency)
+        step, mean, ratio = measure.steps(curve)
+        numpy.savetxt(folder / name.replace(".txt", "_delay.txt"), curve * 1e12, fmt="%.4f", header="delay ps, P = 0..479")
+        ranges.append(abs(curve[-1] - curve[0]))
+        largest.append(step)
+        ratios.append(ratio)
+        tag = name[4:6]
+        print(f"range_{tag}_ps = {ranges[-1] * 1e12:.3f}")
+        print(f"fine_step_max_{tag}_ps = {step * 1e12:.4f}")
+        print(f"fine_step_mean_{tag}_ps = {mean * 1e12:.4f}")
+    print(f"range_ps = {min(ranges) * 1e12:.3f}")
+    print(f"fine_step_max_ps = {max(largest) * 1e12:.4f}")
+    print(f"step_ratio = {max(ratios):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except measure.MeasureError as error:
+        sys.exit(f"line post: {error}")

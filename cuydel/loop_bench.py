@@ -1,0 +1,191 @@
+# ------------------------------------------------------------------------------------------------------------
+# loop_bench.py   Closed loop on transistors with the RTL in d_cosim
+# ------------------------------------------------------------------------------------------------------------
+"""Runs the whole Cuydel loop at one corner and prints its figures as `name = value`.
+
+signoff runs this as a command bench: $SIGNOFF_HEADER holds the corner's models, $SIGNOFF_NETLIST the leaf cells
+and $SIGNOFF_DIR is the run folder. The loop starts from a preset position with a phase error of about
+START_ERROR, found from two short open-loop runs at this corner, and runs a fixed number of updates.
+"""
+
+import argparse
+import os
+import pathlib
+import resource
+import subprocess
+import sys
+
+import numpy
+
+from cuydel import measure
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+PARENTS = ["coarse_line", "mux8", "div16", "spine", "cuydel"]
+RTL = ["position_map.sv", "vote_filter.sv", "tracker.sv", "cuydel_loop.sv"]
+# d_cosim ports in declaration order, most significant bit first
+STATUS = ["lock", "oor", *(f"sel_e{i}" for i in (2, 1, 0)), *(f"sel_o{i}" for i in (2, 1, 0)), *(f"p{i}" for i in range(8, -1, -1))]
+WEIGHTS = [f"wo{i}" for i in range(31, -1, -1)]
+OUTPUTS = STATUS + WEIGHTS
+CONTROLS = [name for name in OUTPUTS if name.startswith(("sel", "wo"))]
+
+FREQUENCY = 2.0e9
+START_ERROR = 30e-12   # target; the row needs 25 ps at least
+PROBE_NS = 5.0         # open-loop probe length
+PROBE_STEP = 32        # one interval between the two probes
+HELD_BAND = 25e-12     # an update further out than the start-error row is not held
+RESET_UPDATES = 2      # logic held in reset for the first updates while the divider starts
+
+
+def deck(folder, header, netlist, corner_vdd, corner_vcc, stop_ns):
+    """The closed-loop deck: IP top, spine stand-in, clock source and the logic in d_cosim."""
+    period = 1 / FREQUENCY
+    wo = " ".join(f"wo{i}" for i in range(32))
+    status = " ".join(f"d_{name}" for name in STATUS)
+    weights = " ".join(f"d_{name}" for name in WEIGHTS)
+    analog = " ".join(OUTPUTS)
+    includes = "\n".join(f".include {ROOT}/cells/top/{name}.sp" for name in PARENTS)
+    drivers = "\n".join(f"Rlogic_{name} {name} {name}_pin 1k" for name in CONTROLS)
+    pins = " ".join(f"{name}_pin" for name in ["sel_e0", "sel_e1", "sel_e2", "sel_o0", "sel_o1", "sel_o2", *(f"wo{i}" for i in range(32))])
+    return f"""* Cuydel closed loop
+.include {header}
+.include {netlist}
+{includes}
+.param vdd={corner_vdd} vcc={corner_vcc}
+
+* supplies; the spine stand-in has its own so that active power leaves it out
+Vvcc       vcc     0  {{vcc}}
+Vvdd       vdd     0  {{vdd}}
+Vspine     vcc_sp  0  {{vcc}}
+Vtails     tails   0  {{vdd}}
+Rtails     tails   tails_on 1k
+
+* reference clock from the PLL: CML levels behind 50 ohm, 30 ps edges
+Vckp       srcp    0  pulse({{vcc}} {{vcc-0.3}} 0 30p 30p {period / 2 - 30e-12:.6g} {period:.6g})
+Vckn       srcn    0  pulse({{vcc-0.3}} {{vcc}} 0 30p 30p {period / 2 - 30e-12:.6g} {period:.6g})
+Rsrcp      srcp    ckinp  50
+Rsrcn      srcn    ckinn  50
+
+* IP and spine stand-in
+Xdut       vcc vdd 0 ckinp ckinn ckretp ckretn ckoutp ckoutn tails_on bias_ready div_rst clk_upd dec
++          {pins} cuydel
+Xspine     vcc_sp 0 vbn_sp ckoutp ckoutn ckretp ckretn spine
+Xspbias    vcc_sp vdd 0 tails_on sp_ready vbn_sp bias_gen
+Vdivrst    div_rst 0 0
+
+* logic: reset, then tracking from the preset
+Vrst       rst_n   0  pwl(0 0 {RESET_UPDATES * 16 * period:.6g} 0 {RESET_UPDATES * 16 * period + 100e-12:.6g} {{vdd}})
+Ain        [clk_upd rst_n dec] [d_clk d_rst d_dec] to_logic
+.model to_logic adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=20p fall_delay=20p)
+Alogic     [d_clk d_rst d_dec] [{status}] [{weights}] logic
+.model logic d_cosim(simulation="ivlng" sim_args=["./loop.vvp"] delay=100p)
+Aout       [{status} {weights}] [{analog}] to_pins
+.model to_pins dac_bridge(out_low=0 out_high={{vdd}} t_rise=100p t_fall=100p input_load=1e-15)
+* standard-cell output resistance
+{drivers}
+
+.options method=trap reltol=1e-3
+.tran 2p {stop_ns}n 0 5p
+.control
+save v(ckinp) v(ckinn) v(ckretp) v(ckretn) v(clk_upd) v(lock) i(vvcc) i(vvdd) {' '.join(f'v(p{i})' for i in range(9))}
+run
+wrdata {folder}/wave.txt v(ckinp)-v(ckinn) v(ckretp)-v(ckretn) v(clk_upd) v(lock) -i(vvcc) -i(vvdd) {' '.join(f'v(p{i})' for i in range(9))}
+.endc
+.end
+"""
+
+
+COLUMNS = ["ref", "ret", "clk_upd", "lock", "icc", "idd", *(f"p{i}" for i in range(9))]
+
+
+def compile_logic(folder, preset):
+    """Icarus build of the loop's logic with this run's preset position."""
+    sources = [str(ROOT / "rtl" / name) for name in RTL]
+    subprocess.run(["iverilog", "-g2012", "-s", "cuydel_loop", "-o", str(folder / "loop.vvp"), f"-Pcuydel_loop.PRESET={preset}", *sources],
+                   check=True, stdout=subprocess.DEVNULL)
+
+
+def simulate(folder, name, text):
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    with open(folder / f"{name}.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    failed = done.returncode != 0 or not (folder / "wave.txt").exists()
+    log_text = (folder / f"{name}.log").read_text(errors="replace")
+    if failed or "Timestep too small" in log_text or "simulation(s) aborted" in log_text:
+        sys.exit(f"ngspice failed on {path} at corner {os.environ.get('SIGNOFF_CORNER', '?')}: see {name}.log")
+    return measure.read_table(folder / "wave.txt", COLUMNS)
+
+
+def edges(time, columns):
+    period = 1 / FREQUENCY
+    reference = measure.crossings(time, columns["ref"])
+    returned = measure.crossings(time, columns["ret"])
+    return reference, returned, measure.phase_errors(reference, returned, period)
+
+
+def probe(folder, header, netlist, vdd, vcc, preset):
+    """Phase error of the last returned edges of a short run at a held position."""
+    compile_logic(folder, preset)
+    (folder / "wave.txt").unlink(missing_ok=True)
+    time, columns = simulate(folder, f"probe{preset}", deck(folder, header, netlist, vdd, vcc, PROBE_NS))
+    _, returned, errors = edges(time, columns)
+    if returned.size < 3:
+        sys.exit(f"probe at P = {preset}: only {returned.size} returned edges in {PROBE_NS} ns")
+    return float(numpy.mean(errors[-2:]))
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--updates", type=int, default=56, help="updates after reset")
+    parser.add_argument("--probe-position", type=int, default=224)
+    arguments = parser.parse_args()
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    vdd, vcc = os.environ["SIGNOFF_VDD"], os.environ["SIGNOFF_VCC"]
+    period = 1 / FREQUENCY
+
+    # lock point from two open-loop probes one interval apart
+    low = arguments.probe_position
+    error_low = probe(folder, header, netlist, vdd, vcc, low)
+    error_high = probe(folder, header, netlist, vdd, vcc, low + PROBE_STEP)
+    slope = float(measure.wrap(error_high - error_low, period)) / PROBE_STEP
+    if not slope > 0:
+        sys.exit(f"delay does not rise with P: {error_low * 1e12:.1f} ps at {low}, {error_high * 1e12:.1f} ps at {low + PROBE_STEP}")
+    lock_position = low - error_low / slope
+    preset = int(round(lock_position + START_ERROR / slope))
+    if not 0 <= preset <= 479:
+        preset = int(round(lock_position - START_ERROR / slope))
+    if not 0 <= preset <= 479:
+        sys.exit(f"no preset in range for a lock point at P = {lock_position:.1f}")
+
+    # closed loop
+    compile_logic(folder, preset)
+    (folder / "wave.txt").unlink(missing_ok=True)
+    stop_ns = (arguments.updates + RESET_UPDATES) * 16 * period * 1e9 + 1
+    time, columns = simulate(folder, "loop", deck(folder, header, netlist, vdd, vcc, stop_ns))
+    reference, returned, errors = edges(time, columns)
+    update_edges = measure.crossings(time, columns["clk_upd"], float(vdd) / 2)
+    update_edges = update_edges[RESET_UPDATES:]
+    if update_edges.size < arguments.updates - 2:
+        sys.exit(f"only {update_edges.size} updates reached the logic")
+    per_update, at = measure.per_update(update_edges, returned, errors)
+    locked = numpy.interp(at, time, columns["lock"]) > float(vdd) / 2
+    held = measure.held_updates(locked, per_update, HELD_BAND)
+    window = per_update[-held:] if held else per_update[-16:]
+    start, stop = (at[-held], at[-1]) if held > 1 else (at[-16], at[-1])
+    power = measure.mean_power(time, [columns["icc"], columns["idd"]], [float(vcc), float(vdd)], start, stop)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + resource.getrusage(resource.RUSAGE_CHILDREN).ru_stime
+
+    numpy.savetxt(folder / "updates.txt", numpy.column_stack([at, per_update, locked]), header="time error lock")
+    print(f"preset_position = {preset}")
+    print(f"lock_position = {lock_position:.2f}")
+    print(f"fine_slope_ps = {slope * 1e12:.4f}")
+    print(f"start_error_ps = {abs(per_update[0]) * 1e12:.3f}")
+    print(f"held_updates = {held}")
+    print(f"static_phase_error_ps = {numpy.mean(window) * 1e12:.3f}")
+    print(f"active_power_mw = {power * 1e3:.3f}")
+    print(f"cpu_seconds = {cpu:.1f}")
+
+
+if __name__ == "__main__":
+    main()

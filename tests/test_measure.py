@@ -1,0 +1,125 @@
+# ------------------------------------------------------------------------------------------------------------
+# test_measure.py   Known-answer tests of the waveform measurements
+# ------------------------------------------------------------------------------------------------------------
+import numpy
+import pytest
+
+from cuydel import measure
+
+PERIOD = 500e-12
+
+
+def square(time, period, delay, high=0.3):
+    return numpy.where(((time - delay) % period) < period / 2, high, -high)
+
+
+def test_crossings_find_rising_and_falling_edges():
+    time = numpy.linspace(0, 2e-9, 20001)
+    value = numpy.sin(2 * numpy.pi * 1e9 * (time - 100e-12))
+    rising = measure.crossings(time, value)
+    falling = measure.crossings(time, value, rising=False)
+    assert numpy.allclose(rising, [100e-12, 1100e-12], atol=1e-14)
+    assert numpy.allclose(falling, [600e-12, 1600e-12], atol=1e-14)
+
+
+def test_crossings_refuse_garbled_input():
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([0.0, 1.0], [0.0])
+
+
+@pytest.mark.parametrize("pair", [(-2e-12, 1e-12), (1e-12, -2e-12)])
+def test_wrapped_mean_of_a_dither_about_zero(pair):
+    reference = numpy.arange(10) * PERIOD
+    returned = reference + numpy.resize(pair, 10)
+    errors = measure.phase_errors(reference, returned, PERIOD)
+    assert numpy.isclose(errors.mean(), -0.5e-12, atol=1e-16)
+
+
+@pytest.mark.parametrize("start", [30e-12, -30e-12])
+def test_start_error_keeps_its_size_and_sign(start):
+    reference = numpy.arange(4) * PERIOD
+    errors = measure.phase_errors(reference, reference + start, PERIOD)
+    assert numpy.allclose(errors, start)
+    assert numpy.isclose(abs(errors[0]), 30e-12)
+
+
+def test_wrap_reaches_half_a_period_from_above_only():
+    assert numpy.isclose(measure.wrap(PERIOD / 2, PERIOD), PERIOD / 2)
+    assert numpy.isclose(measure.wrap(-PERIOD / 2, PERIOD), PERIOD / 2)
+    assert numpy.isclose(measure.wrap(0.75 * PERIOD, PERIOD), -0.25 * PERIOD)
+    with pytest.raises(measure.MeasureError):
+        measure.wrap(1.0, 0.0)
+
+
+def test_late_edge_about_the_next_reference_edge():
+    reference = numpy.arange(5) * PERIOD
+    errors = measure.phase_errors(reference, reference[1:] - 20e-12, PERIOD)
+    assert numpy.allclose(errors, -20e-12)
+
+
+def test_no_edges_fail():
+    with pytest.raises(measure.MeasureError):
+        measure.phase_errors([], [1e-9], PERIOD)
+
+
+def test_held_updates_count_back_from_the_end():
+    locked = [0, 1, 1, 0, 1, 1, 1]
+    errors = [40e-12, 1e-12, 2e-12, 1e-12, 3e-12, -2e-12, 1e-12]
+    assert measure.held_updates(locked, errors, 25e-12) == 3
+    assert measure.held_updates(locked[::-1], errors[::-1], 25e-12) == 0
+    assert measure.held_updates([1, 1, 1], [1e-12, 30e-12, 1e-12], 25e-12) == 1
+    with pytest.raises(measure.MeasureError):
+        measure.held_updates([1], [0.0, 0.0], 1.0)
+
+
+def test_per_update_takes_the_last_edge_before_each_update():
+    returned = numpy.array([1.0, 2.0, 3.0, 4.0])
+    errors = numpy.array([10.0, 20.0, 30.0, 40.0])
+    values, kept = measure.per_update([0.5, 2.5, 4.5], returned, errors)
+    assert list(values) == [20.0, 40.0]
+    assert list(kept) == [2.5, 4.5]
+
+
+def test_mean_power_of_two_supplies():
+    time = numpy.linspace(0, 1e-9, 101)
+    power = measure.mean_power(time, [numpy.full(101, 10e-3), numpy.full(101, 2e-3)], [1.8, 1.2], 0.2e-9, 0.8e-9)
+    assert numpy.isclose(power, 20.4e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_power(time, [numpy.ones(101)], [1.8], 0.5e-9, 2e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_steps_find_the_largest_in_either_direction(order):
+    delays = numpy.array([0.0, 2.0, 4.0, 10.0, 12.0])[::order]
+    largest, mean, ratio = measure.steps(delays)
+    assert largest == 6.0 and mean == 3.0 and ratio == 2.0
+    with pytest.raises(measure.MeasureError):
+        measure.steps([1.0, 1.0])
+
+
+def test_read_table_refuses_a_short_or_garbled_file(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text("0 1 0 2\n1e-9 3 1e-9 4\n")
+    time, columns = measure.read_table(good, ["a", "b"])
+    assert list(columns["b"]) == [2.0, 4.0]
+    bad = tmp_path / "bad.txt"
+    bad.write_text("0 1 0\n1e-9 x\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(bad, ["a", "b"])
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(tmp_path / "missing.txt", ["a"])
+
+
+def test_position_map_moves_one_unit_and_only_an_idle_select():
+    from cuydel import position
+    for step in range(position.POSITIONS - 1):
+        before, after = position.decode(step), position.decode(step + 1)
+        assert abs(before[2] - after[2]) == 1, step
+        if before[0] != after[0]:
+            assert position.UNITS - before[2] == 0 or position.UNITS - after[2] == 0, step
+        if before[1] != after[1]:
+            assert before[2] == 0 or after[2] == 0, step
+    assert position.decode(31) == (0, 0, 31) and position.decode(32) == (1, 0, 32)
+    assert position.decode(479)[0:2] == (7, 7)
+    with pytest.raises(ValueError):
+        position.decode(480)
