@@ -2,14 +2,20 @@ Detector offset: skew at the pins where dec flips, both sweep directions
 * ------------------------------------------------------------------------------------------------------------
 * detector.sp   Detector offset bench at 2.0 GHz
 * ------------------------------------------------------------------------------------------------------------
-* The returned clock runs a few fs to 1 ps a period off the reference, so its skew walks through the flip
-* point. The skew is never assumed: each one used is measured at the detector's pins, t_ret - t_ref between
+* The returned clock is a sine whose phase follows a skew trajectory (Vskew, in ps), so its skew walks through
+* the flip point. Each skew used is measured at the detector's pins, never assumed: t_ret - t_ref between
 * rising differential zero crossings, about the nearest reference edge (wrapped into -T/2 .. T/2).
-* Run 1 finds the flip at 1 ps a cycle; runs 2 and 3 sweep 1.6 ps either side of it at 0.1 ps a cycle,
-* skew rising and skew falling. offset_ps is the mean of the two fine flips.
+* Every run first holds its skew for 8 ns, because the HBTs' self-heating (about 5 ns) moves the flip.
+* Run 1 finds the flip, walking 1 ps a cycle from -8 ps. Run 2 holds 3 ps below it, walks at 0.15 ps a cycle
+* to 1.5 ps above and back down to 4 ps below. dec holds its state over a band of about 2 ps, so the
+* falling flip lies below the rising one. The skew that the two clock
+* stages add (their mismatch) is measured in run 1 and taken out when run 2 is set. offset_ps is the mean
+* of the rising and the falling flip, each the midpoint of the skews of the last edge before the flip and
+* the first after it.
 
 .param vcc=1.8 vdd=1.2
-.param period=500p slide=1p phase=0
+.param period=500p
+.param skew0=-8 skew1=10 skew2=10 hold=8n walkup=9n walkdown=0.1n
 
 * ------------------------------------------------------------------------------------------------------------
 * Stand-ins
@@ -34,10 +40,12 @@ XMbias vbn   vbn   0     0      sg13_lv_nmos  w=1u   l=0.5u  ng=1     $ unit ref
 * ------------------------------------------------------------------------------------------------------------
 * Clocks: sine through 50 ohm, shaped by one CML stage
 * ------------------------------------------------------------------------------------------------------------
-Vsrp   srefp 0     SIN({vcc-0.15}  0.3  {1/period}        0 0 0)
-Vsrn   srefn 0     SIN({vcc-0.15} -0.3  {1/period}        0 0 0)
-Vstp   sretp 0     SIN({vcc-0.15}  0.3  {1/(period+slide)} 0 0 {phase})
-Vstn   sretn 0     SIN({vcc-0.15} -0.3  {1/(period+slide)} 0 0 {phase})
+* Both clocks start at their peak, so no latch starts balanced in the operating point.
+Vsrp   srefp 0     SIN({vcc-0.15}  0.3  {1/period} 0 0 90)
+Vsrn   srefn 0     SIN({vcc-0.15} -0.3  {1/period} 0 0 90)
+Vskew  skew  0     PWL(0 {skew0} {hold} {skew0} {hold+walkup} {skew1} {hold+walkup+walkdown} {skew2})
+Bstp   sretp 0     V = {vcc-0.15} + 0.3 * cos(2 * pi * (time - v(skew) * 1e-12) / {period})
+Bstn   sretn 0     V = {vcc-0.15} - 0.3 * cos(2 * pi * (time - v(skew) * 1e-12) / {period})
 Rsrp   srefp irefp 50
 Rsrn   srefn irefn 50
 Rstp   sretp iretp 50
@@ -56,46 +64,69 @@ Xdet   vccdet 0 vbn refp refn retp retn decp decn   detector
 Xc2c   vcc 0 vbn decp decn c2cp c2cn        bench_cml_stage
 
 .options noinit
-.tran 1p 15.5n
+.tran 2p 17n
 
 .control
 set num_threads=1
 let per = 500e-12
-let settle = 3e-9
-let cycles = 6
 
-* run 1: coarse, skew from -12 ps at 1 ps a cycle
-let step = 1e-12
-let start = -12e-12
-let ph = 360 * (cycles * step - start) / (per + step)
-alterparam slide = $&step
-alterparam phase = $&ph
+* ------------------------------------------------------------------------------------------------------------
+* Run 1: coarse, 8 ns at -8 ps, then rising 1 ps a cycle to +10 ps
+* ------------------------------------------------------------------------------------------------------------
+alterparam skew0 = -8
+alterparam skew1 = 10
+alterparam skew2 = 10
+alterparam walkup = 9n
+alterparam walkdown = 0.1n
 reset
-tran 1p 15.5n
+tran 2p 17n
 let dec = v(decp) - v(decn)
 let ret = v(retp) - v(retn)
 let ref = v(refp) - v(refn)
-meas tran coarse_flip when dec=0 rise=1 td=3n
+meas tran coarse_start find dec at=8n
+if coarse_start < 0
+  let armed = 8n
+else
+  meas tran coarse_armed when dec=0 fall=1 td=8n
+  let armed = coarse_armed
+end
+meas tran coarse_flip when dec=0 rise=1 td=$&armed
 let tedge = coarse_flip - per
 meas tran coarse_ret when ret=0 rise=1 td=$&tedge
 let tedge = coarse_ret - per / 2
 meas tran coarse_ref when ref=0 rise=1 td=$&tedge
-let skew = coarse_ret - coarse_ref - step / 2
-set coarse = $&skew
-echo coarse flip at skew $coarse
+meas tran coarse_source find v(skew) at=$&coarse_ret
+let pinskew = coarse_ret - coarse_ref
+set coarse = $&pinskew
 
-* run 2: fine, skew rising
-let step = 0.1e-12
-let start = $coarse - 2.5e-12
-let ph = 360 * (cycles * step - start) / (per + step)
-alterparam slide = $&step
-alterparam phase = $&ph
+* skew the clock stages add between the sources and the pins
+let shift = pinskew * 1e12 - coarse_source
+set stageskew = $&shift
+
+* ------------------------------------------------------------------------------------------------------------
+* Run 2: 8 ns at 3 ps below, rising 0.15 ps a cycle to 1.5 ps above, falling to 4 ps below
+* ------------------------------------------------------------------------------------------------------------
+let low = $coarse * 1e12 - $stageskew - 3
+let high = low + 4.5
+let last = low - 1
+alterparam skew0 = $&low
+alterparam skew1 = $&high
+alterparam skew2 = $&last
+alterparam walkup = 15n
+alterparam walkdown = 18.5n
 reset
-tran 1p 28n
+tran 2p 41.5n
 let dec = v(decp) - v(decn)
 let ret = v(retp) - v(retn)
 let ref = v(refp) - v(refn)
-meas tran rise_flip when dec=0 rise=1 td=3n
+meas tran rise_start find dec at=8n
+if rise_start < 0
+  let armed = 8n
+else
+  meas tran rise_armed when dec=0 fall=1 td=8n
+  let armed = rise_armed
+end
+meas tran rise_flip when dec=0 rise=1 td=$&armed
 let tedge = rise_flip - per
 meas tran rise_ret1 when ret=0 rise=1 td=$&tedge
 let tedge = rise_ret1 - per / 2
@@ -104,21 +135,17 @@ let tedge = rise_flip - 2 * per
 meas tran rise_ret0 when ret=0 rise=1 td=$&tedge
 let tedge = rise_ret0 - per / 2
 meas tran rise_ref0 when ref=0 rise=1 td=$&tedge
-let skew = (rise_ret1 - rise_ref1 + rise_ret0 - rise_ref0) / 2
-set rising = $&skew
+let rising = (rise_ret1 - rise_ref1 + rise_ret0 - rise_ref0) / 2
 
-* run 3: fine, skew falling
-let step = -0.1e-12
-let start = $coarse + 2.5e-12
-let ph = 360 * (cycles * step - start) / (per + step)
-alterparam slide = $&step
-alterparam phase = $&ph
-reset
-tran 1p 28n
-let dec = v(decp) - v(decn)
-let ret = v(retp) - v(retn)
-let ref = v(refp) - v(refn)
-meas tran fall_flip when dec=0 fall=1 td=3n
+* the falling walk starts at 23 ns
+meas tran fall_start find dec at=23n
+if fall_start > 0
+  let armed = 23n
+else
+  meas tran fall_armed when dec=0 rise=1 td=23n
+  let armed = fall_armed
+end
+meas tran fall_flip when dec=0 fall=1 td=$&armed
 let tedge = fall_flip - per
 meas tran fall_ret1 when ret=0 rise=1 td=$&tedge
 let tedge = fall_ret1 - per / 2
@@ -127,12 +154,14 @@ let tedge = fall_flip - 2 * per
 meas tran fall_ret0 when ret=0 rise=1 td=$&tedge
 let tedge = fall_ret0 - per / 2
 meas tran fall_ref0 when ref=0 rise=1 td=$&tedge
-let skew = (fall_ret1 - fall_ref1 + fall_ret0 - fall_ref0) / 2
-set falling = $&skew
+let falling = (fall_ret1 - fall_ref1 + fall_ret0 - fall_ref0) / 2
+meas tran idet avg i(Vdet) from=8n to=41n
 
-meas tran idet avg i(Vdet) from=3n to=19n
-let rise_ps = $rising * 1e12
-let fall_ps = $falling * 1e12
+* ------------------------------------------------------------------------------------------------------------
+* Figures
+* ------------------------------------------------------------------------------------------------------------
+let rise_ps = rising * 1e12
+let fall_ps = falling * 1e12
 let offset = (rise_ps + fall_ps) / 2
 let current = idet * 1e3
 echo offset_rise_ps = $&rise_ps

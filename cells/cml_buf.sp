@@ -6,12 +6,12 @@
 .subckt cml_buf vcc vss vbn inp inn outp outn
 
 * load
-XRp   vcc   outp  vss  rsil          w=2u  l=42u        * 150 ohm: 300 mV at 2 mA; 2 um for the current
-XRn   vcc   outn  vss  rsil          w=2u  l=42u        * 150 ohm: 300 mV at 2 mA; 2 um for the current
+XRp   vcc   outp  vss  rsil          w=2u  l=42u        $ 150 ohm: 300 mV at 2 mA; 2 um for the current
+XRn   vcc   outn  vss  rsil          w=2u  l=42u        $ 150 ohm: 300 mV at 2 mA; 2 um for the current
 
 * pair and tail
-XQp   outn  inp   tail vss  npn13G2  Nx=2               * 1 mA per emitter length unit at the switch
-XQn   outp  inn   tail vss  npn13G2  Nx=2               * 1 mA per emitter length unit at the switch
-XMt   tail  vbn   vss  vss  sg13_lv_nmos  w=20u  l=0.5u  ng=20  * 20 units: 2 mA, fast edges into line and divider
+XQp   outn  inp   tail vss  npn13G2  Nx=2               $ Nx=2: 2 mA well inside its 6 mA limit
+XQn   outp  inn   tail vss  npn13G2  Nx=2               $ Nx=2: 2 mA well inside its 6 mA limit
+XMt   tail  vbn   vss  vss  sg13_lv_nmos  w=20u  l=0.5u  ng=20  $ 20 units: 2 mA, fast edges into line and divider
 
 .ends cml_buf

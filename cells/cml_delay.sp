@@ -1,29 +1,46 @@
 * ------------------------------------------------------------------------------------------------------------
-* cml_delay.sp   Coarse delay cell, two settled rsil stages
+* cml_delay.sp   Coarse delay cell, three rsil stages, DC-blocked
 * ------------------------------------------------------------------------------------------------------------
 * Junction areas of the kit devices are left at 0 (as/ad): the kit computes them from w and ng.
 *
-* One coarse delay is split into two CML stages at part current, so that each pole settles well inside the
-* half period and a pulse-width error is not multiplied along the line. Total tail 7 units (0.7 mA).
+* The delay is split into three stages at part current so that each pole settles within the half period.
+* The output stage is AC-coupled with a time constant near the half period: the offsets of the earlier
+* stages and of the previous cell, and any duty error, are a DC term and do not pass, and the droop of the
+* coupling shortens a long pulse. A DC-coupled line multiplied pulse-width errors cell by cell at ss.
 
 .subckt cml_delay vcc vss vbn inp inn outp outn
 
-* first stage: 0.3 mA, 300 mV into 1 kohm
-XR1p  vcc   midp  vss  rsil          w=1u  l=143u       * 1.0 kohm: 300 mV at 0.3 mA
-XR1n  vcc   midn  vss  rsil          w=1u  l=143u       * 1.0 kohm: 300 mV at 0.3 mA
-XQ1p  midn  inp   e1   vss  npn13G2  Nx=1               * smallest HBT: least input load
-XQ1n  midp  inn   e1   vss  npn13G2  Nx=1               * smallest HBT: least input load
-XM1   e1    vbn   vss  vss  sg13_lv_nmos  w=3u  l=0.5u  ng=3   * 3 units: 0.3 mA
-XC1a  midp  midn  cap_cmim       w=2.6u  l=2.6u         * 10 fF: half Td with the next base
-XC1b  midn  midp  cap_cmim       w=2.6u  l=2.6u         * reversed twin: equal plate loading
+* first stage
+XR1p   vcc   m1p   vss  rsil               w=1u    l=214u      $ 1.5 kohm: 300 mV at 0.2 mA
+XR1n   vcc   m1n   vss  rsil               w=1u    l=214u      $ 1.5 kohm: 300 mV at 0.2 mA
+XQ1p   m1n   inp   e1   vss  npn13G2       Nx=1                $ smallest HBT: least tap load
+XQ1n   m1p   inn   e1   vss  npn13G2       Nx=1                $ smallest HBT: least tap load
+XM1    e1    vbn   vss  vss  sg13_lv_nmos  w=2u  l=0.5u  ng=2  $ 2 units: 0.2 mA
+XC1a   m1p   m1n   cap_cmim                w=1.7u  l=1.7u      $ 4.3 fF: sets Td, 57 ps at ff
+XC1b   m1n   m1p   cap_cmim                w=1.7u  l=1.7u      $ reversed twin: equal plate loading
 
-* second stage: 0.4 mA, 300 mV into 750 ohm
-XR2p  vcc   outp  vss  rsil          w=1u  l=107u       * 750 ohm: 300 mV at 0.4 mA
-XR2n  vcc   outn  vss  rsil          w=1u  l=107u       * 750 ohm: 300 mV at 0.4 mA
-XQ2p  outn  midp  e2   vss  npn13G2  Nx=1               * smallest HBT
-XQ2n  outp  midn  e2   vss  npn13G2  Nx=1               * smallest HBT
-XM2   e2    vbn   vss  vss  sg13_lv_nmos  w=4u  l=0.5u  ng=4   * 4 units: 0.4 mA drives tap wire and two loads
-XC2a  outp  outn  cap_cmim       w=3.2u  l=3.2u         * 15 fF: Td 62 ps at ff with tap load
-XC2b  outn  outp  cap_cmim       w=3.2u  l=3.2u         * reversed twin: equal plate loading
+* second stage
+XR2p   vcc   m2p   vss  rsil               w=1u    l=214u      $ 1.5 kohm: 300 mV at 0.2 mA
+XR2n   vcc   m2n   vss  rsil               w=1u    l=214u      $ 1.5 kohm: 300 mV at 0.2 mA
+XQ2p   m2n   m1p   e2   vss  npn13G2       Nx=1                $ smallest HBT
+XQ2n   m2p   m1n   e2   vss  npn13G2       Nx=1                $ smallest HBT
+XM2    e2    vbn   vss  vss  sg13_lv_nmos  w=2u  l=0.5u  ng=2  $ 2 units: 0.2 mA
+XC2a   m2p   m2n   cap_cmim                w=1.7u  l=1.7u      $ 4.3 fF: sets Td, 57 ps at ff
+XC2b   m2n   m2p   cap_cmim                w=1.7u  l=1.7u      $ reversed twin: equal plate loading
+
+* coupling to the output stage
+XCcp   m2p   b3p   cap_cmim                w=7u    l=7u        $ 74 fF: with 2.5 kohm, 0.2 ns at the base
+XCcn   m2n   b3n   cap_cmim                w=7u    l=7u        $ 74 fF: with 2.5 kohm, 0.2 ns at the base
+XRbp   b3p   cm3   vss  rsil               w=0.5u  l=178u      $ 2.5 kohm: 1.7 times the stage load
+XRbn   b3n   cm3   vss  rsil               w=0.5u  l=178u      $ 2.5 kohm: 1.7 times the stage load
+XRcm   vcc   cm3   vss  rsil               w=1u    l=214u      $ 1.5 kohm: base bias at vcc - 150 mV
+XMcm   cm3   vbn   vss  vss  sg13_lv_nmos  w=1u  l=0.5u  ng=1  $ 1 unit: 150 mV in 1.5 kohm, tracks the loads
+
+* output stage
+XR3p   vcc   outp  vss  rsil               w=1u    l=143u      $ 1.0 kohm: 300 mV at 0.3 mA
+XR3n   vcc   outn  vss  rsil               w=1u    l=143u      $ 1.0 kohm: 300 mV at 0.3 mA
+XQ3p   outn  b3p   e3   vss  npn13G2       Nx=1                $ smallest HBT
+XQ3n   outp  b3n   e3   vss  npn13G2       Nx=1                $ smallest HBT
+XM3    e3    vbn   vss  vss  sg13_lv_nmos  w=3u  l=0.5u  ng=3  $ 3 units: 0.3 mA drives tap wire and two loads
 
 .ends cml_delay

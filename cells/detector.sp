@@ -10,46 +10,73 @@
 .subckt detector_buffer vcc vss vbn inp inn outp outn
 XRp    vcc   outp  vss          rsil          w=1u   l=53.3u          $ 375 ohm: 300 mV at 0.8 mA
 XRn    vcc   outn  vss          rsil          w=1u   l=53.3u          $ 375 ohm: 300 mV at 0.8 mA
-XQp    outn  inp   tail  vss    npn13G2       Nx=1                    $ 0.8 mA: near peak ft of Nx=1
-XQn    outp  inn   tail  vss    npn13G2       Nx=1                    $ 0.8 mA: near peak ft of Nx=1
+* Four Nx=1 devices a side: the kit draws each device's area on its own, so the pair's offset halves.
+XQp1   outn  inp   tail  vss    npn13G2       Nx=1                    $ 0.2 mA each
+XQp2   outn  inp   tail  vss    npn13G2       Nx=1
+XQp3   outn  inp   tail  vss    npn13G2       Nx=1
+XQp4   outn  inp   tail  vss    npn13G2       Nx=1
+XQn1   outp  inn   tail  vss    npn13G2       Nx=1
+XQn2   outp  inn   tail  vss    npn13G2       Nx=1
+XQn3   outp  inn   tail  vss    npn13G2       Nx=1
+XQn4   outp  inn   tail  vss    npn13G2       Nx=1
 XMt    tail  vbn   vss   vss    sg13_lv_nmos  w=8u   l=0.5u  ng=8     $ 8 units: 0.8 mA
 Cwp    outp  vss   4f                                                 $ wire estimate
 Cwn    outn  vss   4f                                                 $ wire estimate
 .ends detector_buffer
 
 * ------------------------------------------------------------------------------------------------------------
-* CML latch, HBT data and latch pairs on an NMOS clock pair
+* Master latch, HBT data and latch pairs on an NMOS clock pair
 * ------------------------------------------------------------------------------------------------------------
-* Transparent while track is above hold.
-.subckt detector_latch vcc vss vbn dp dn track hold qp qn
-XRp    vcc   qp    vss          rsil          w=1u   l=107.3u         $ 750 ohm: 300 mV at 0.4 mA
-XRn    vcc   qn    vss          rsil          w=1u   l=107.3u         $ 750 ohm: 300 mV at 0.4 mA
+* Transparent while track is above hold. Its setup time is the detector's largest systematic offset, so it
+* runs at twice the slave's current on half the load.
+.subckt detector_master vcc vss vbn dp dn track hold qp qn
+XRp    vcc   qp    vss          rsil          w=1u   l=53.3u          $ 375 ohm: 300 mV at 0.8 mA
+XRn    vcc   qn    vss          rsil          w=1u   l=53.3u
 XQdp   qn    dp    edata vss    npn13G2       Nx=1                    $ data pair
 XQdn   qp    dn    edata vss    npn13G2       Nx=1
 XQlp   qn    qp    elatch vss   npn13G2       Nx=1                    $ latch pair: loop gain about 6
 XQln   qp    qn    elatch vss   npn13G2       Nx=1
 XMtr   edata track tail  vss    sg13_lv_nmos  w=10u  l=0.13u ng=4     $ wide: full steer on 200 mV, low Vt mismatch
 XMho   elatch hold tail  vss    sg13_lv_nmos  w=10u  l=0.13u ng=4     $ matched to the track device
+XMt    tail  vbn   vss   vss    sg13_lv_nmos  w=8u   l=0.5u  ng=8     $ 8 units: 0.8 mA
+Cwp    qp    vss   2f                                                 $ wire estimate
+Cwn    qn    vss   2f                                                 $ wire estimate
+.ends detector_master
+
+* ------------------------------------------------------------------------------------------------------------
+* Slave latch
+* ------------------------------------------------------------------------------------------------------------
+.subckt detector_slave vcc vss vbn dp dn track hold qp qn
+XRp    vcc   qp    vss          rsil          w=1u   l=107.3u         $ 750 ohm: 300 mV at 0.4 mA
+XRn    vcc   qn    vss          rsil          w=1u   l=107.3u
+XQdp   qn    dp    edata vss    npn13G2       Nx=1                    $ smallest: least load on the master
+XQdn   qp    dn    edata vss    npn13G2       Nx=1
+XQlp   qn    qp    elatch vss   npn13G2       Nx=1                    $ latch pair: loop gain about 6
+XQln   qp    qn    elatch vss   npn13G2       Nx=1
+XMtr   edata track tail  vss    sg13_lv_nmos  w=10u  l=0.13u ng=4     $ as in the master: equal clock load
+XMho   elatch hold tail  vss    sg13_lv_nmos  w=10u  l=0.13u ng=4
 XMt    tail  vbn   vss   vss    sg13_lv_nmos  w=4u   l=0.5u  ng=4     $ 4 units: 0.4 mA
 Cwp    qp    vss   2f                                                 $ wire estimate
 Cwn    qn    vss   2f                                                 $ wire estimate
-.ends detector_latch
+.ends detector_slave
 
 * ------------------------------------------------------------------------------------------------------------
 * Master-slave sampler, clock AC-coupled to the vck common mode
 * ------------------------------------------------------------------------------------------------------------
 * The clock gates sit at vck through rsil with no DC current, so resistor mismatch adds no clock offset.
 .subckt detector_sampler vcc vss vbn vck dp dn ckp ckn qp qn
-XCp    ckp   gp    cap_cmim     w=11.5u  l=11.5u                      $ 200 fF: 0.8 of the swing reaches the gates
-XCn    ckn   gn    cap_cmim     w=11.5u  l=11.5u                      $ 200 fF
+XCp    ckp   cp    cap_cmim     w=11.5u  l=11.5u                      $ 200 fF: 0.8 of the swing reaches the gates
+XCn    ckn   cn    cap_cmim     w=11.5u  l=11.5u                      $ 200 fF
+XRdp   cp    gp    vss          rsil          w=2u   l=13.6u          $ 50 ohm: clock delay cancels the master's setup
+XRdn   cn    gn    vss          rsil          w=2u   l=13.6u          $ 50 ohm
 XRbp   gp    vck   vss          rsil          w=0.5u l=293u           $ 4 kohm: 1 ns against a 250 ps half period
 XRbn   gn    vck   vss          rsil          w=0.5u l=293u           $ 4 kohm
 Cwgp   gp    vss   3f                                                 $ wire estimate
 Cwgn   gn    vss   3f                                                 $ wire estimate
 
 * master holds D at the clock's rising edge
-Xmaster vcc vss vbn dp dn gn gp mp mn       detector_latch
-Xslave  vcc vss vbn mp mn gp gn qp qn       detector_latch
+Xmaster vcc vss vbn dp dn gn gp mp mn       detector_master
+Xslave  vcc vss vbn mp mn gp gn qp qn       detector_slave
 .ends detector_sampler
 
 * ------------------------------------------------------------------------------------------------------------
@@ -60,9 +87,10 @@ Xslave  vcc vss vbn mp mn gp gn qp qn       detector_latch
 Xbref  vcc vss vbn refp refn rbp rbn        detector_buffer
 Xbret  vcc vss vbn retp retn tbp tbn        detector_buffer
 
-* clock common mode vcc - 0.7 V
-XRck   vcc   vck   vss          rsil          w=0.5u l=256u           $ 3.5 kohm: 0.7 V at 0.2 mA
-XMck   vck   vbn   vss   vss    sg13_lv_nmos  w=2u   l=0.5u  ng=2     $ 2 units: 0.2 mA
+* clock common mode 0.63 vcc
+* A ratio of rsil keeps vck where the tails need it whatever the sheet resistance and the bias current.
+XRcku  vcc   vck   vss          rsil          w=0.5u l=488u           $ 6.66 kohm: 0.1 mA
+XRckd  vck   vss   vss          rsil          w=0.5u l=831.5u         $ 11.34 kohm: vck = 0.63 vcc, 0.34 V on the tails at ss_cold
 XCck   vck   vss   cap_cmim     w=11.5u  l=11.5u                      $ 200 fF: holds vck against clock feedthrough
 
 * sampler: D = reference, CK = returned

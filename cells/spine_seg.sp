@@ -1,23 +1,30 @@
 * ------------------------------------------------------------------------------------------------------------
-* spine_seg.sp   Spine stand-in RC wire segment, tapered pi
+* spine_seg.sp   Spine stand-in RC segment, AC-coupled pi
 * ------------------------------------------------------------------------------------------------------------
-* Not part of the IP: one spine section between repeaters. Ports: inp inn outp outn vss, with vss the
-* substrate of the rsil bodies and the bottom plate of every capacitor.
-* The pi is tapered (large near end, small far end) so its two poles stay apart and the phase per stage
-* grows faster than the loss; a heavier section drops the next repeater below its switching swing.
+* Not part of the IP: one spine wire between repeaters. Ports: inp inn outp outn vss, with vss the substrate
+* of every rsil and the bottom plate of every capacitor.
+* The far end is AC-coupled and biased from the near end's common mode. A DC-coupled RC wire passes a duty
+* error as an offset that the next repeater slices at, and the error then grows by about 1.5 to 2 times a
+* segment at 125 C; the coupling capacitor blocks that offset, so the error shrinks instead.
 
 .subckt spine_seg inp inn outp outn vss
 
 * near end
-XCap  inp  vss      cap_cmim     w=11.55u l=11.55u             ; 200 fF: 60 ps pole with a 300 ohm driver
-XCan  inn  vss      cap_cmim     w=11.55u l=11.55u             ; 200 fF: 60 ps pole with a 300 ohm driver
+XC0p  inp  vss       cap_cmim    w=10u    l=10u                ; 150 fF: first pole with the 300 ohm driver
+XC0n  inn  vss       cap_cmim    w=10u    l=10u                ; 150 fF: first pole with the 300 ohm driver
+XRcp  inp  cm   vss  rsil        w=0.5u   l=363u               ; 5 kohm: common-mode tap, 6% of the load
+XRcn  inn  cm   vss  rsil        w=0.5u   l=363u               ; 5 kohm: common-mode tap, 6% of the load
 
-* series
-XRp   inp  outp vss rsil         w=1u     l=143u               ; 1 kohm: carries base current only
-XRn   inn  outn vss rsil         w=1u     l=143u               ; 1 kohm: carries base current only
+* wire
+XRwp  inp  midp vss  rsil        w=1u     l=143u               ; 1 kohm: second pole
+XRwn  inn  midn vss  rsil        w=1u     l=143u               ; 1 kohm: second pole
+XC1p  midp vss       cap_cmim    w=6.43u  l=6.43u              ; 62 fF: 111 ps a section, 70 mV left at 125 C
+XC1n  midn vss       cap_cmim    w=6.43u  l=6.43u              ; 62 fF: 111 ps a section, 70 mV left at 125 C
 
-* far end
-XCfp  outp vss      cap_cmim     w=5.16u  l=5.16u              ; 40 fF: 60 ps with the input of a repeater
-XCfn  outn vss      cap_cmim     w=5.16u  l=5.16u              ; 40 fF: 60 ps with the input of a repeater
+* coupling and far-end bias
+XCcp  midp outp      cap_cmim    w=11.55u l=11.55u             ; 200 fF: 9x the repeater input
+XCcn  midn outn      cap_cmim    w=11.55u l=11.55u             ; 200 fF: 9x the repeater input
+XRbp  outp cm   vss  rsil        w=0.5u   l=363u               ; 5 kohm: 1.2 ns with the coupling capacitor
+XRbn  outn cm   vss  rsil        w=0.5u   l=363u               ; 5 kohm: 1.2 ns with the coupling capacitor
 
 .ends spine_seg

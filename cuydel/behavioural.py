@@ -42,7 +42,7 @@ Asampler   d_ref d_ret null null d_dec null sampler
 Adec       [d_dec] [dec] to_analog
 Ain        [clk_upd rst_n] [d_clk d_rst] to_logic
 .model to_logic adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=20p fall_delay=20p)
-Alogic     [d_clk d_rst d_dec] [{status}] [{weights}] logic
+Alogic     [d_clk d_rst d_dec] [{status} {weights}] logic
 .model logic d_cosim(simulation="ivlng" sim_args=["./loop.vvp"] delay=100p)
 Aout       [{status} {weights}] [{analog}] to_analog
 .model to_analog dac_bridge(out_low=0 out_high={{vdd}} t_rise=100p t_fall=100p)

@@ -13,7 +13,7 @@ import sys
 
 import numpy
 
-from cuydel import measure, position
+from cuydel import cpu, measure, position
 
 WARM_CYCLES = 6
 HOLD_CYCLES = 2
@@ -57,10 +57,11 @@ def main():
     print(f"range_ps = {min(ranges) * 1e12:.3f}")
     print(f"fine_step_max_ps = {max(largest) * 1e12:.4f}")
     print(f"step_ratio = {max(ratios):.4f}")
+    print(f"cpu_seconds = {cpu.seconds((folder / 'run.log').read_text(errors='replace')):.1f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except measure.MeasureError as error:
+    except (measure.MeasureError, OSError, ValueError) as error:
         sys.exit(f"line post: {error}")

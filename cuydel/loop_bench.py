@@ -76,7 +76,7 @@ Vdivrst    div_rst 0 0
 Vrst       rst_n   0  pwl(0 0 {RESET_UPDATES * 16 * period:.6g} 0 {RESET_UPDATES * 16 * period + 100e-12:.6g} {{vdd}})
 Ain        [clk_upd rst_n dec] [d_clk d_rst d_dec] to_logic
 .model to_logic adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=20p fall_delay=20p)
-Alogic     [d_clk d_rst d_dec] [{status}] [{weights}] logic
+Alogic     [d_clk d_rst d_dec] [{status} {weights}] logic
 .model logic d_cosim(simulation="ivlng" sim_args=["./loop.vvp"] delay=100p)
 Aout       [{status} {weights}] [{analog}] to_pins
 .model to_pins dac_bridge(out_low=0 out_high={{vdd}} t_rise=100p t_fall=100p input_load=1e-15)

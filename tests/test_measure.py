@@ -123,3 +123,11 @@ def test_position_map_moves_one_unit_and_only_an_idle_select():
     assert position.decode(479)[0:2] == (7, 7)
     with pytest.raises(ValueError):
         position.decode(480)
+
+
+def test_cpu_seconds_take_the_last_total():
+    from cuydel import cpu
+    text = "x\nTotal analysis time (seconds) = 2.5\ny\n Total analysis time (seconds) = 12.5\n"
+    assert cpu.seconds(text) == 12.5
+    with pytest.raises(ValueError):
+        cpu.seconds("Total elapsed time (seconds) = 3\n")

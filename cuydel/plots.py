@@ -1,0 +1,64 @@
+# ------------------------------------------------------------------------------------------------------------
+# plots.py   Tuning curve and lock transient plots for the docs
+# ------------------------------------------------------------------------------------------------------------
+"""Draws docs/tuning_curve.png from a line run's delay file and docs/lock_transient.png from a loop run's
+updates file. Both inputs are what the benches leave in their run folders under build/signoff.
+"""
+
+import argparse
+import pathlib
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plot  # noqa: E402
+import numpy  # noqa: E402
+
+DOCS = pathlib.Path(__file__).resolve().parent.parent / "docs"
+
+
+def tuning_curve(delay_files, source):
+    figure, axis = plot.subplots(figsize=(6, 3.4), dpi=100)
+    for path, label in delay_files:
+        delay = numpy.loadtxt(path)
+        axis.plot(numpy.arange(delay.size), delay - delay[0], label=label)
+    axis.set_xlabel("position P")
+    axis.set_ylabel("delay from P = 0 (ps)")
+    axis.set_title(f"Line tuning curve, schematic, {source}", fontsize=9)
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(DOCS / "tuning_curve.png")
+
+
+def lock_transient(updates_file, source):
+    time, error, lock = numpy.loadtxt(updates_file, unpack=True)
+    figure, axis = plot.subplots(figsize=(6, 3.4), dpi=100)
+    number = numpy.arange(error.size)
+    axis.plot(number, error * 1e12, marker=".", label="phase error at the pins")
+    axis.fill_between(number, -10, 10, color="green", alpha=0.1, label="static phase error limit")
+    axis.step(number, lock * 20, where="post", color="gray", label="lock (20 = asserted)")
+    axis.set_xlabel("update")
+    axis.set_ylabel("t_ret - t_ref (ps)")
+    axis.set_title(f"Closed loop on transistors, {source}", fontsize=9)
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(DOCS / "lock_transient.png")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--line", type=pathlib.Path, help="run folder of a line bench")
+    parser.add_argument("--loop", type=pathlib.Path, help="run folder of a loop bench")
+    parser.add_argument("--source", default="", help="the run that made the data, for the titles")
+    arguments = parser.parse_args()
+    if arguments.line:
+        tuning_curve([(arguments.line / "line20_delay.txt", "2.0 GHz"), (arguments.line / "line16_delay.txt", "1.6 GHz")],
+                     arguments.source)
+    if arguments.loop:
+        lock_transient(arguments.loop / "updates.txt", arguments.source)
+
+
+if __name__ == "__main__":
+    main()
