@@ -2,13 +2,22 @@
 # Makefile   Build, test and sign-off targets of Cuydel
 # ------------------------------------------------------------------------------------------------------------
 SHELL  := /bin/bash
-PYTHON ?= python3
 BUILD  := build
+VENV   := $(BUILD)/venv
+PYTHON := $(VENV)/bin/python
+RUN    := PATH=$(abspath $(VENV))/bin:$$PATH
 RTL    := rtl/position_map.sv rtl/vote_filter.sv rtl/tracker.sv rtl/cuydel_loop.sv
 
-.PHONY: all rtl test loop behavioural signoff plots clean
+.PHONY: all venv rtl test loop behavioural signoff codes plots clean
 
-all: rtl
+all: venv rtl
+
+# ---------------------------------------------------------------- python packages the scripts import
+venv: $(PYTHON)
+
+$(PYTHON):
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check numpy matplotlib pytest
 
 # ---------------------------------------------------------------- logic
 rtl: $(BUILD)/rtl/cuydel_loop.vvp
@@ -22,23 +31,27 @@ $(BUILD)/rtl/test_position_map.vvp: $(RTL) tb/test_position_map.sv
 	iverilog -g2012 -Wall -s test_position_map -o $@ $(RTL) tb/test_position_map.sv
 
 # ---------------------------------------------------------------- tests
-test: rtl $(BUILD)/rtl/test_position_map.vvp
+test: venv rtl $(BUILD)/rtl/test_position_map.vvp
 	vvp -N $(BUILD)/rtl/test_position_map.vvp
 	$(PYTHON) -m pytest -q tests
 
 # ---------------------------------------------------------------- the closed loop at typical
-loop: rtl
-	signoff sim signoff/cuydel.toml loop --corner tt
+loop: venv rtl
+	$(RUN) signoff sim signoff/cuydel.toml loop --corner tt
 
-behavioural: rtl
-	$(PYTHON) -m cuydel.behavioural --out $(BUILD)/behavioural
+behavioural: venv rtl
+	$(RUN) python -m cuydel.behavioural --out $(BUILD)/behavioural
 
 # ---------------------------------------------------------------- sign-off
-signoff: rtl
-	signoff run signoff/cuydel.toml
+signoff: venv rtl
+	$(RUN) signoff run signoff/cuydel.toml
 
-plots:
-	$(PYTHON) -m cuydel.plots
+# ---------------------------------------------------------------- generated files and plots
+codes: venv
+	$(PYTHON) -m cuydel.line_codes
+
+plots: venv
+	$(PYTHON) -m cuydel.plots $(if $(LINE),--line $(LINE)) $(if $(LOOP),--loop $(LOOP)) --source "$(SOURCE)"
 
 clean:
 	rm -rf $(BUILD)

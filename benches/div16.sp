@@ -4,9 +4,10 @@ div16 clear bench: clk_upd through a div_rst clear
 * ------------------------------------------------------------------------------------------------------------
 * Supplies ramp up from zero, so the divider starts from power-up with no preset node. div_rst rises 0.6 ns
 * after a falling edge of clk_upd, as the logic launches it (at tt half an input cycle off the clock edges),
-* and stays high for three update periods (48 input cycles). Figures: clk_upd rising edges before, during and after div_rst; the shortest
-* high and low times; missing_edges, the count of update intervals outside 0.45 to 1.5 nominal periods, with
-* the one interval that holds the clear left out and printed as rephase_interval_ns.
+* and stays high for three update periods (48 input cycles). Figures: clk_upd rising edges before, during and
+* after div_rst; the shortest high and low times; missing_edges, the count of update intervals outside 0.45
+* to 1.5 nominal periods, with the one interval that holds the clear left out and printed as
+* rephase_interval_ns; power_mw of the whole deck.
 
 .param vcc=1.8 vdd=1.2
 .param fin=2.0e9 per={1/fin}
@@ -19,12 +20,9 @@ div16 clear bench: clk_upd through a div_rst clear
 Vcc    vcc   0     pwl(0 0 2n {vcc})
 Vdd    vdd   0     pwl(0 0 2n {vdd})
 
-* The reference current is a voltage over an rsil resistor, as in bias_gen, so CML swings track rsil.
-Vbg    bg    0     1.0
-XRbg   bg    bgr   0     rsil  w=1u l=1442u                                       $ 10 kohm: 100 uA at tt
-Vbgm   bgr   0     0
-Fbg    vcc   vbn   Vbgm  1.0
-XMref  vbn   vbn   0     0     sg13_lv_nmos  w=1u  l=0.5u  ng=1                 $ unit diode
+* tail bias stand-in: (vcc - Vgs) over rsil, 100 uA at tt, tracking rsil as bias_gen does
+XRref  vcc   vbn   0     rsil          w=0.5u l=700u                           $ 9.4 kohm: 100 uA at tt
+XMref  vbn   vbn   0     0     sg13_lv_nmos  w=1u  l=0.5u  ng=1                $ unit diode
 
 * ------------------------------------------------------------------------------------------------------------
 * Input clock: CML levels on vcc, 40 ps edges, 50 ohm

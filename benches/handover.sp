@@ -12,12 +12,15 @@ Cuydel handover bench: search step, back-off and carries with the clock running
 .include $ROOT/cells/top/mux8.sp
 .include $ROOT/benches/handover_codes.inc
 
-* supplies and bias
+* supplies
 Vvcc       vcc       0  {vcc}
 Vvdd       vdd       0  {vdd}
 Vspine     vcc_sp    0  {vcc}
-Rtails     vdd       tails_on  1k
-Xbias      vcc vdd 0 tails_on ready vbn                              bias_gen
+
+* tail bias stand-in: (vcc - Vgs) over rsil, 100 uA at tt, tracking rsil as bias_gen does; bias_gen itself
+* needs a supply ramp and 90 ns of settling, which the closed loop pays once
+XRref      vcc       vbn  0  rsil          w=0.5u l=700u               $ 9.4 kohm: 100 uA at tt
+XMref      vbn       vbn  0  0  sg13_lv_nmos  w=1u  l=0.5u  ng=1       $ unit diode
 
 * clock from the PLL: CML levels behind 50 ohm, 30 ps edges
 Vckp       srcp      0  pulse({vcc} {vcc-0.3} 0 30p 30p {period/2-30p} {period})
@@ -47,6 +50,6 @@ Xnext      repp repn nextp nextn 0                                   spine_seg
 .control
 tran 2p 71n 0 5p
 wrdata handover.txt v(outp)-v(outn)
-rusage totaltime
+rusage time
 .endc
 .end

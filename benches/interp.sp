@@ -15,9 +15,10 @@ Vdd    vdd   0  {vdd}
 Vmi    vcc   vcci  0
 Vmm    vcc   vccm  0
 
-* tail bias: one unit at 100 uA stands in for bias_gen
-Ibias  vcc   vbn  100u
-XMd    vbn   vbn  0  0  sg13_lv_nmos  w=1u  l=0.5u  ng=1
+* tail bias stand-in: (vcc - Vgs) over rsil, 100 uA at tt, tracking rsil as bias_gen does; bias_gen itself
+* needs a supply ramp and 90 ns of settling, which the closed loop pays once
+XRref  vcc   vbn   0     rsil          w=0.5u l=700u                         $ 9.4 kohm: 100 uA at tt
+XMref  vbn   vbn   0     0     sg13_lv_nmos  w=1u  l=0.5u  ng=1              $ unit diode
 
 * clocks c0..c3: taps -1, 0, 1, 2; 50 ohm sources, 40 ps edges; they start at the common mode so that the
 * operating point heats both transistors of every pair alike

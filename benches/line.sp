@@ -1,10 +1,10 @@
-Cuydel line bench: delay at every position, 2.0 and 1.6 GHz
+Cuydel line bench: delay at every position, 2.0 GHz
 * ------------------------------------------------------------------------------------------------------------
-* line.sp   Line delay against position, both frequencies
+* line.sp   Line delay against position at 2.0 GHz
 * ------------------------------------------------------------------------------------------------------------
 * The forward path (IBUF, coarse line, both mux trees, interpolator and driver into the first spine segment)
 * steps through P = 0..479 with the clock running, so handover steps and the idle pair's feed-through are in
-* the curve. cuydel/line_post.py reduces line20.txt and line16.txt.
+* the curve. cuydel/line_post.py reduces line.txt; benches/line16.sp is the same sweep at 1.6 GHz.
 
 .param vcc=1.8 vdd=1.2
 .param period=500p warm={6*period} hold={2*period}
@@ -12,12 +12,15 @@ Cuydel line bench: delay at every position, 2.0 and 1.6 GHz
 .include $ROOT/cells/top/mux8.sp
 .include $ROOT/benches/line_codes.inc
 
-* supplies and bias
+* supplies
 Vvcc       vcc       0  {vcc}
 Vvdd       vdd       0  {vdd}
 Vspine     vcc_sp    0  {vcc}
-Rtails     vdd       tails_on  1k
-Xbias      vcc vdd 0 tails_on ready vbn                              bias_gen
+
+* tail bias stand-in: (vcc - Vgs) over rsil, 100 uA at tt, tracking rsil as bias_gen does; bias_gen itself
+* needs a supply ramp and 90 ns of settling, which the closed loop pays once
+XRref      vcc       vbn  0  rsil          w=0.5u l=700u               $ 9.4 kohm: 100 uA at tt
+XMref      vbn       vbn  0  0  sg13_lv_nmos  w=1u  l=0.5u  ng=1       $ unit diode
 
 * clock from the PLL: CML levels behind 50 ohm, 30 ps edges
 Vckp       srcp      0  pulse({vcc} {vcc-0.3} 0 30p 30p {period/2-30p} {period})
@@ -46,11 +49,7 @@ Xnext      repp repn nextp nextn 0                                   spine_seg
 
 .control
 tran 2p 484n 0 5p
-wrdata line20.txt v(ckinp)-v(ckinn) v(outp)-v(outn)
-alterparam period=625p
-reset
-tran 2p 605n 0 5p
-wrdata line16.txt v(ckinp)-v(ckinn) v(outp)-v(outn)
-rusage totaltime
+wrdata line.txt v(ckinp)-v(ckinn) v(outp)-v(outn)
+rusage time
 .endc
 .end

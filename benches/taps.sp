@@ -13,9 +13,10 @@ Coarse line taps: IBUF and sixteen cells, tap delays and duty
 Vcc      vcc      0  {vcc}
 Vline    vccline  0  {vcc}
 
-* tail bias until bias_gen is in
-Ibias    vcc  vbn  100u
-XMref    vbn  vbn  0  0  sg13_lv_nmos  w=1u  l=0.5u  ng=1
+* tail bias stand-in: (vcc - Vgs) over rsil, 100 uA at tt, tracking rsil as bias_gen does; bias_gen itself
+* needs a supply ramp and 90 ns of settling, which the closed loop pays once
+XRref  vcc   vbn   0     rsil          w=0.5u l=700u                         $ 9.4 kohm: 100 uA at tt
+XMref  vbn   vbn   0     0     sg13_lv_nmos  w=1u  l=0.5u  ng=1              $ unit diode
 
 * clock source, 50 ohm, 40 ps edges, riding on vcc
 * The clock starts from its common mode so that every pair starts balanced: a switched start leaves the on

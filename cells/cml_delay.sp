@@ -1,6 +1,8 @@
 * ------------------------------------------------------------------------------------------------------------
 * cml_delay.sp   Coarse delay cell, three rsil stages, DC-blocked
 * ------------------------------------------------------------------------------------------------------------
+* npn13G2 selft=0: self-heating is off, because with it the whole loop's operating point fails (NaN in the
+* thermal node); no HBT here dissipates over 2 mW.
 * Junction areas of the kit devices are left at 0 (as/ad): the kit computes them from w and ng.
 *
 * The delay is split into three stages at part current so that each pole settles within the half period.
@@ -13,8 +15,8 @@
 * first stage
 XR1p   vcc   m1p   vss  rsil               w=1u    l=214u      $ 1.5 kohm: 300 mV at 0.2 mA
 XR1n   vcc   m1n   vss  rsil               w=1u    l=214u      $ 1.5 kohm: 300 mV at 0.2 mA
-XQ1p   m1n   inp   e1   vss  npn13G2       Nx=1                $ smallest HBT: least tap load
-XQ1n   m1p   inn   e1   vss  npn13G2       Nx=1                $ smallest HBT: least tap load
+XQ1p   m1n   inp   e1   vss  npn13G2       Nx=1 selft=0                $ smallest HBT: least tap load
+XQ1n   m1p   inn   e1   vss  npn13G2       Nx=1 selft=0                $ smallest HBT: least tap load
 XM1    e1    vbn   vss  vss  sg13_lv_nmos  w=2u  l=0.5u  ng=2  $ 2 units: 0.2 mA
 XC1a   m1p   m1n   cap_cmim                w=1.7u  l=1.7u      $ 4.3 fF: sets Td, 57 ps at ff
 XC1b   m1n   m1p   cap_cmim                w=1.7u  l=1.7u      $ reversed twin: equal plate loading
@@ -22,8 +24,8 @@ XC1b   m1n   m1p   cap_cmim                w=1.7u  l=1.7u      $ reversed twin: 
 * second stage
 XR2p   vcc   m2p   vss  rsil               w=1u    l=214u      $ 1.5 kohm: 300 mV at 0.2 mA
 XR2n   vcc   m2n   vss  rsil               w=1u    l=214u      $ 1.5 kohm: 300 mV at 0.2 mA
-XQ2p   m2n   m1p   e2   vss  npn13G2       Nx=1                $ smallest HBT
-XQ2n   m2p   m1n   e2   vss  npn13G2       Nx=1                $ smallest HBT
+XQ2p   m2n   m1p   e2   vss  npn13G2       Nx=1 selft=0                $ smallest HBT
+XQ2n   m2p   m1n   e2   vss  npn13G2       Nx=1 selft=0                $ smallest HBT
 XM2    e2    vbn   vss  vss  sg13_lv_nmos  w=2u  l=0.5u  ng=2  $ 2 units: 0.2 mA
 XC2a   m2p   m2n   cap_cmim                w=1.7u  l=1.7u      $ 4.3 fF: sets Td, 57 ps at ff
 XC2b   m2n   m2p   cap_cmim                w=1.7u  l=1.7u      $ reversed twin: equal plate loading
@@ -39,8 +41,8 @@ XMcm   cm3   vbn   vss  vss  sg13_lv_nmos  w=1u  l=0.5u  ng=1  $ 1 unit: 150 mV 
 * output stage
 XR3p   vcc   outp  vss  rsil               w=1u    l=143u      $ 1.0 kohm: 300 mV at 0.3 mA
 XR3n   vcc   outn  vss  rsil               w=1u    l=143u      $ 1.0 kohm: 300 mV at 0.3 mA
-XQ3p   outn  b3p   e3   vss  npn13G2       Nx=1                $ smallest HBT
-XQ3n   outp  b3n   e3   vss  npn13G2       Nx=1                $ smallest HBT
+XQ3p   outn  b3p   e3   vss  npn13G2       Nx=1 selft=0                $ smallest HBT
+XQ3n   outp  b3n   e3   vss  npn13G2       Nx=1 selft=0                $ smallest HBT
 XM3    e3    vbn   vss  vss  sg13_lv_nmos  w=3u  l=0.5u  ng=3  $ 3 units: 0.3 mA drives tap wire and two loads
 
 .ends cml_delay

@@ -1,6 +1,8 @@
 * ------------------------------------------------------------------------------------------------------------
 * cml_div2.sp   CML divide-by-2 with CMOS clear
 * ------------------------------------------------------------------------------------------------------------
+* npn13G2 selft=0: self-heating is off, because with it the whole loop's operating point fails (NaN in the
+* thermal node); no HBT here dissipates over 2 mW.
 * qp toggles on each rising edge of ckp. clr is CMOS (0/vdd), active high: while it is high both latches are
 * held with qp low, whatever the clock does. units sets the tail units of each latch; the load resistors scale
 * with it, so the swing stays 300 mV. Junction areas are left at 0: the kit computes them from w and ng. Wire
@@ -19,10 +21,10 @@ Cwfn   ckfn  vss   3f                                                         $ 
 * master: transparent while ckp is low, takes the inverted slave
 XRmp   vcc   mp    vss          rsil          w=0.5u l={216.4u/units}         $ 3 kohm/units: 300 mV at units x 0.1 mA
 XRmn   vcc   mn    vss          rsil          w=0.5u l={216.4u/units}         $ matched
-XQmdp  mp    qp    emd   vss    npn13G2       Nx=1                            $ Nx 1: at most 0.4 mA, least load
-XQmdn  mn    qn    emd   vss    npn13G2       Nx=1
-XQmlp  mn    mp    eml   vss    npn13G2       Nx=1
-XQmln  mp    mn    eml   vss    npn13G2       Nx=1
+XQmdp  mp    qp    emd   vss    npn13G2       Nx=1 selft=0                            $ Nx 1: at most 0.4 mA, least load
+XQmdn  mn    qn    emd   vss    npn13G2       Nx=1 selft=0
+XQmlp  mn    mp    eml   vss    npn13G2       Nx=1 selft=0
+XQmln  mp    mn    eml   vss    npn13G2       Nx=1 selft=0
 XMmd   emd   ckfn  srm   vss    sg13_lv_nmos  w={4u*units} l=0.13u ng={2*units} $ wide: low Vgs leaves the tail its headroom
 XMml   eml   ckfp  srm   vss    sg13_lv_nmos  w={4u*units} l=0.13u ng={2*units} $ matched to XMmd
 XMme   srm   men   tm    vss    sg13_lv_nmos  w={4u*units} l=0.13u ng={2*units} $ enable: 20 mV in triode
@@ -33,10 +35,10 @@ Cwmn   mn    vss   4f                                                         $ 
 * slave: transparent while ckp is high
 XRsp   vcc   qp    vss          rsil          w=0.5u l={216.4u/units}         $ 3 kohm/units
 XRsn   vcc   qn    vss          rsil          w=0.5u l={216.4u/units}         $ matched
-XQsdp  qn    mp    esd   vss    npn13G2       Nx=1
-XQsdn  qp    mn    esd   vss    npn13G2       Nx=1
-XQslp  qn    qp    esl   vss    npn13G2       Nx=1
-XQsln  qp    qn    esl   vss    npn13G2       Nx=1
+XQsdp  qn    mp    esd   vss    npn13G2       Nx=1 selft=0
+XQsdn  qp    mn    esd   vss    npn13G2       Nx=1 selft=0
+XQslp  qn    qp    esl   vss    npn13G2       Nx=1 selft=0
+XQsln  qp    qn    esl   vss    npn13G2       Nx=1 selft=0
 XMsd   esd   ckfp  srs   vss    sg13_lv_nmos  w={4u*units} l=0.13u ng={2*units}
 XMsl   esl   ckfn  srs   vss    sg13_lv_nmos  w={4u*units} l=0.13u ng={2*units}
 XMse   srs   sen   ts    vss    sg13_lv_nmos  w={4u*units} l=0.13u ng={2*units} $ enable
@@ -49,9 +51,9 @@ Cwqn   qn    vss   8f                                                         $ 
 * cascode, so the output falls by one swing and no HBT saturates. The cascode keeps vcc off the clear
 * device's drain; its base sits on the other output, which rises as the clear acts (with the base on vcc
 * the operating point fails to converge).
-XQmc   mp    mn    ecm   vss    npn13G2       Nx=1                            $ cascode
+XQmc   mp    mn    ecm   vss    npn13G2       Nx=1 selft=0                            $ cascode
 XMmc   ecm   mclr  tm    vss    sg13_lv_nmos  w={4u*units} l=0.13u ng={2*units} $ as the enable switch
-XQsc   qp    qn    ecs   vss    npn13G2       Nx=1                            $ cascode
+XQsc   qp    qn    ecs   vss    npn13G2       Nx=1 selft=0                            $ cascode
 XMsc   ecs   sclr  ts    vss    sg13_lv_nmos  w={4u*units} l=0.13u ng={2*units} $ as the enable switch
 XMmk   ecm   vbn   vss   vss    sg13_lv_nmos  w=0.15u l=5u   ng=1             $ bleed: about 1 uA holds the idle cascode
 XMsk   ecs   vbn   vss   vss    sg13_lv_nmos  w=0.15u l=5u   ng=1             $ bleed

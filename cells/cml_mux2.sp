@@ -1,6 +1,8 @@
 * ------------------------------------------------------------------------------------------------------------
 * cml_mux2.sp   CML 2:1 mux, CMOS select on tail switches
 * ------------------------------------------------------------------------------------------------------------
+* npn13G2 selft=0: self-heating is off, because with it the whole loop's operating point fails (NaN in the
+* thermal node); no HBT here dissipates over 2 mW.
 * One tail is steered to the selected HBT pair by an NMOS switch pair, so the idle pair carries no current.
 * The switches sit between the emitters and the tail: with vdd on the selected gate they stay saturated and
 * leave the tail 0.3 V of drain voltage at ss_cold. Junction areas are left at 0: the kit computes them
@@ -13,10 +15,10 @@ XRp    vcc  yp    vss  rsil          w=0.5u  l=47u             $ 670 ohm: 300 mV
 XRn    vcc  yn    vss  rsil          w=0.5u  l=47u
 
 * input pairs
-XQap   yn   ap    ea   vss  npn13G2  Nx=1                      $ Nx 1: 0.45 mA, least load on the tap
-XQan   yp   an    ea   vss  npn13G2  Nx=1
-XQbp   yn   bp    eb   vss  npn13G2  Nx=1
-XQbn   yp   bn    eb   vss  npn13G2  Nx=1
+XQap   yn   ap    ea   vss  npn13G2  Nx=1 selft=0                      $ Nx 1: 0.45 mA, least load on the tap
+XQan   yp   an    ea   vss  npn13G2  Nx=1 selft=0
+XQbp   yn   bp    eb   vss  npn13G2  Nx=1 selft=0
+XQbn   yp   bn    eb   vss  npn13G2  Nx=1 selft=0
 
 * tail switches
 XMsa   ea   selb  tail vss  sg13_lv_nmos  w=12u  l=0.13u  ng=6  $ wide: low Vgs keeps the tail in saturation

@@ -2,6 +2,8 @@
 * detector.sp   Bang-bang phase detector with matched input buffers
 * ------------------------------------------------------------------------------------------------------------
 * Junction areas are left at 0 on every MOS: the kit computes them from w and ng.
+* Every npn13G2 has selft=0: with self-heating on, the whole loop's operating point fails (NaN in the HBT
+* thermal node).
 * Wire loads (Cw...) are estimates for the schematic and go once the block is drawn.
 
 * ------------------------------------------------------------------------------------------------------------
@@ -11,14 +13,14 @@
 XRp    vcc   outp  vss          rsil          w=1u   l=53.3u          $ 375 ohm: 300 mV at 0.8 mA
 XRn    vcc   outn  vss          rsil          w=1u   l=53.3u          $ 375 ohm: 300 mV at 0.8 mA
 * Four Nx=1 devices a side: the kit draws each device's area on its own, so the pair's offset halves.
-XQp1   outn  inp   tail  vss    npn13G2       Nx=1                    $ 0.2 mA each
-XQp2   outn  inp   tail  vss    npn13G2       Nx=1
-XQp3   outn  inp   tail  vss    npn13G2       Nx=1
-XQp4   outn  inp   tail  vss    npn13G2       Nx=1
-XQn1   outp  inn   tail  vss    npn13G2       Nx=1
-XQn2   outp  inn   tail  vss    npn13G2       Nx=1
-XQn3   outp  inn   tail  vss    npn13G2       Nx=1
-XQn4   outp  inn   tail  vss    npn13G2       Nx=1
+XQp1   outn  inp   tail  vss    npn13G2       Nx=1 selft=0            $ 0.2 mA each
+XQp2   outn  inp   tail  vss    npn13G2       Nx=1 selft=0
+XQp3   outn  inp   tail  vss    npn13G2       Nx=1 selft=0
+XQp4   outn  inp   tail  vss    npn13G2       Nx=1 selft=0
+XQn1   outp  inn   tail  vss    npn13G2       Nx=1 selft=0
+XQn2   outp  inn   tail  vss    npn13G2       Nx=1 selft=0
+XQn3   outp  inn   tail  vss    npn13G2       Nx=1 selft=0
+XQn4   outp  inn   tail  vss    npn13G2       Nx=1 selft=0
 XMt    tail  vbn   vss   vss    sg13_lv_nmos  w=8u   l=0.5u  ng=8     $ 8 units: 0.8 mA
 Cwp    outp  vss   4f                                                 $ wire estimate
 Cwn    outn  vss   4f                                                 $ wire estimate
@@ -32,11 +34,11 @@ Cwn    outn  vss   4f                                                 $ wire est
 .subckt detector_master vcc vss vbn dp dn track hold qp qn
 XRp    vcc   qp    vss          rsil          w=1u   l=53.3u          $ 375 ohm: 300 mV at 0.8 mA
 XRn    vcc   qn    vss          rsil          w=1u   l=53.3u
-XQdp   qn    dp    edata vss    npn13G2       Nx=1                    $ data pair
-XQdn   qp    dn    edata vss    npn13G2       Nx=1
-XQlp   qn    qp    elatch vss   npn13G2       Nx=1                    $ latch pair: loop gain about 6
-XQln   qp    qn    elatch vss   npn13G2       Nx=1
-XMtr   edata track tail  vss    sg13_lv_nmos  w=10u  l=0.13u ng=4     $ wide: full steer on 200 mV, low Vt mismatch
+XQdp   qn    dp    edata vss    npn13G2       Nx=1 selft=0            $ data pair
+XQdn   qp    dn    edata vss    npn13G2       Nx=1 selft=0
+XQlp   qn    qp    elatch vss   npn13G2       Nx=1 selft=0            $ latch pair: loop gain about 6
+XQln   qp    qn    elatch vss   npn13G2       Nx=1 selft=0
+XMtr   edata track tail  vss    sg13_lv_nmos  w=10u  l=0.13u ng=4     $ wide: full steer on 200 mV, low mismatch
 XMho   elatch hold tail  vss    sg13_lv_nmos  w=10u  l=0.13u ng=4     $ matched to the track device
 XMt    tail  vbn   vss   vss    sg13_lv_nmos  w=8u   l=0.5u  ng=8     $ 8 units: 0.8 mA
 Cwp    qp    vss   2f                                                 $ wire estimate
@@ -49,10 +51,10 @@ Cwn    qn    vss   2f                                                 $ wire est
 .subckt detector_slave vcc vss vbn dp dn track hold qp qn
 XRp    vcc   qp    vss          rsil          w=1u   l=107.3u         $ 750 ohm: 300 mV at 0.4 mA
 XRn    vcc   qn    vss          rsil          w=1u   l=107.3u
-XQdp   qn    dp    edata vss    npn13G2       Nx=1                    $ smallest: least load on the master
-XQdn   qp    dn    edata vss    npn13G2       Nx=1
-XQlp   qn    qp    elatch vss   npn13G2       Nx=1                    $ latch pair: loop gain about 6
-XQln   qp    qn    elatch vss   npn13G2       Nx=1
+XQdp   qn    dp    edata vss    npn13G2       Nx=1 selft=0            $ smallest: least load on the master
+XQdn   qp    dn    edata vss    npn13G2       Nx=1 selft=0
+XQlp   qn    qp    elatch vss   npn13G2       Nx=1 selft=0            $ latch pair: loop gain about 6
+XQln   qp    qn    elatch vss   npn13G2       Nx=1 selft=0
 XMtr   edata track tail  vss    sg13_lv_nmos  w=10u  l=0.13u ng=4     $ as in the master: equal clock load
 XMho   elatch hold tail  vss    sg13_lv_nmos  w=10u  l=0.13u ng=4
 XMt    tail  vbn   vss   vss    sg13_lv_nmos  w=4u   l=0.5u  ng=4     $ 4 units: 0.4 mA
@@ -65,11 +67,11 @@ Cwn    qn    vss   2f                                                 $ wire est
 * ------------------------------------------------------------------------------------------------------------
 * The clock gates sit at vck through rsil with no DC current, so resistor mismatch adds no clock offset.
 .subckt detector_sampler vcc vss vbn vck dp dn ckp ckn qp qn
-XCp    ckp   cp    cap_cmim     w=11.5u  l=11.5u                      $ 200 fF: 0.8 of the swing reaches the gates
+XCp    ckp   cp    cap_cmim     w=11.5u  l=11.5u                      $ 200 fF: 0.8 of the swing at the gates
 XCn    ckn   cn    cap_cmim     w=11.5u  l=11.5u                      $ 200 fF
-XRdp   cp    gp    vss          rsil          w=2u   l=13.6u          $ 50 ohm: clock delay cancels the master's setup
+XRdp   cp    gp    vss          rsil          w=2u   l=13.6u          $ 50 ohm: delay cancels master setup
 XRdn   cn    gn    vss          rsil          w=2u   l=13.6u          $ 50 ohm
-XRbp   gp    vck   vss          rsil          w=0.5u l=293u           $ 4 kohm: 1 ns against a 250 ps half period
+XRbp   gp    vck   vss          rsil          w=0.5u l=293u           $ 4 kohm: 1 ns, half period 250 ps
 XRbn   gn    vck   vss          rsil          w=0.5u l=293u           $ 4 kohm
 Cwgp   gp    vss   3f                                                 $ wire estimate
 Cwgn   gn    vss   3f                                                 $ wire estimate
@@ -88,10 +90,11 @@ Xbref  vcc vss vbn refp refn rbp rbn        detector_buffer
 Xbret  vcc vss vbn retp retn tbp tbn        detector_buffer
 
 * clock common mode 0.63 vcc
-* A ratio of rsil keeps vck where the tails need it whatever the sheet resistance and the bias current.
+* A ratio of rsil keeps vck where the tails need it (0.34 V on the master tail at ss_cold), whatever the
+* sheet resistance and the bias current.
 XRcku  vcc   vck   vss          rsil          w=0.5u l=488u           $ 6.66 kohm: 0.1 mA
-XRckd  vck   vss   vss          rsil          w=0.5u l=831.5u         $ 11.34 kohm: vck = 0.63 vcc, 0.34 V on the tails at ss_cold
-XCck   vck   vss   cap_cmim     w=11.5u  l=11.5u                      $ 200 fF: holds vck against clock feedthrough
+XRckd  vck   vss   vss          rsil          w=0.5u l=831.5u         $ 11.34 kohm: vck = 0.63 vcc
+XCck   vck   vss   cap_cmim     w=11.5u  l=11.5u                      $ 200 fF: against clock feedthrough
 
 * sampler: D = reference, CK = returned
 Xsample vcc vss vbn vck rbp rbn tbp tbn decp decn      detector_sampler

@@ -1,6 +1,8 @@
 * ------------------------------------------------------------------------------------------------------------
 * div_clear.sp   CML one-shot: div_rst rising edge to two-cycle clear
 * ------------------------------------------------------------------------------------------------------------
+* npn13G2 selft=0: self-heating is off, because with it the whole loop's operating point fails (NaN in the
+* thermal node); no HBT here dissipates over 2 mW.
 * div_rst is CMOS (0/vdd). clrp/clrn is a CML pulse, high for two cycles of ckp from the first rising edge
 * of ckp after div_rst rises, however long div_rst stays high. Junction areas are left at 0: the kit computes
 * them from w and ng. Wire loads (Cw...) are estimates for the schematic.
@@ -14,8 +16,8 @@ XMrp   rstb  div_rst vdd vdd    sg13_lv_pmos  w=1u   l=0.13u ng=1             $ 
 XMrn   rstb  div_rst vss vss    sg13_lv_nmos  w=0.5u l=0.13u ng=1
 XRrp   vcc   rp    vss          rsil          w=0.5u l=216.4u                 $ 3 kohm: 300 mV at 0.1 mA
 XRrn   vcc   rn    vss          rsil          w=0.5u l=216.4u
-XQrp   rp    rn    erp   vss    npn13G2       Nx=1                            $ cascode: keeps vcc off the switch
-XQrn   rn    rp    ern   vss    npn13G2       Nx=1                            $ cascode
+XQrp   rp    rn    erp   vss    npn13G2       Nx=1 selft=0                            $ cascode: keeps vcc off the switch
+XQrn   rn    rp    ern   vss    npn13G2       Nx=1 selft=0                            $ cascode
 XMsp   erp   rstb  srst  vss    sg13_lv_nmos  w=2u   l=0.13u ng=1             $ CMOS gates: full steer
 XMsn   ern   div_rst srst vss   sg13_lv_nmos  w=2u   l=0.13u ng=1
 XMst   srst  vbn   vss   vss    sg13_lv_nmos  w=1u   l=0.5u  ng=1             $ 1 unit
@@ -40,36 +42,37 @@ Xl6    vcc vss vbn a5p a5n ckfp ckfn a6p a6n                 div_clear_latch
 
 * a2 and not a6: OR-NOR against a reference half a swing down
 XRxp   vcc   clrp  vss          rsil          w=0.5u l=216.4u                 $ 3 kohm
-XRxn   vcc   clrn  vss          rsil          w=0.5u l=216.4u
-XQxa   clrp  a2n   ex    vss    npn13G2       Nx=1
-XQxb   clrp  a6p   ex    vss    npn13G2       Nx=1
-XQxr   clrn  ref   ex    vss    npn13G2       Nx=1
+XRxn   vcc   clrn  vss          rsil          w=0.5u l=216.4u                 $ matched
+XQxa   clrp  a2n   ex    vss    npn13G2       Nx=1 selft=0                            $ Nx 1: 0.1 mA
+XQxb   clrp  a6p   ex    vss    npn13G2       Nx=1 selft=0
+XQxr   clrn  ref   ex    vss    npn13G2       Nx=1 selft=0                            $ reference side
 XMxt   ex    vbn   vss   vss    sg13_lv_nmos  w=1u   l=0.5u  ng=1             $ 1 unit
 Cwxp   clrp  vss   4f                                                         $ wire estimate
 Cwxn   clrn  vss   4f                                                         $ wire estimate
 
 * reference: a half-value load on one unit
 XRref  vcc   ref   vss          rsil          w=0.5u l=108.2u                 $ 1.5 kohm: 150 mV at 0.1 mA
-XQref  ref   vcc   eref  vss    npn13G2       Nx=1                            $ cascode
+XQref  ref   vcc   eref  vss    npn13G2       Nx=1 selft=0                            $ cascode
 XMref  eref  vbn   vss   vss    sg13_lv_nmos  w=1u   l=0.5u  ng=1             $ 1 unit
 .ends div_clear
 
 * ------------------------------------------------------------------------------------------------------------
 * One-unit CML latch, transparent while track is above hold
 * ------------------------------------------------------------------------------------------------------------
-* A 1 uA bleed through XQk favours qp low (3 mV against a 300 mV swing): without it six idle latches leave
-* the DC operating point on a symmetric saddle that gmin and source stepping do not leave.
+* A 1 uA bleed through XQk favours qp low (3 mV against a 300 mV swing). Without it the DC operating point of
+* six idle latches sits on a symmetric saddle that gmin and source stepping do not leave; it also makes the
+* one-shot wake up idle.
 .subckt div_clear_latch vcc vss vbn dp dn track hold qp qn
 XRp    vcc   qp    vss          rsil          w=0.5u l=216.4u                 $ 3 kohm: 300 mV at 0.1 mA
 XRn    vcc   qn    vss          rsil          w=0.5u l=216.4u
-XQdp   qn    dp    ed    vss    npn13G2       Nx=1                            $ data pair
-XQdn   qp    dn    ed    vss    npn13G2       Nx=1
-XQlp   qn    qp    el    vss    npn13G2       Nx=1                            $ latch pair
-XQln   qp    qn    el    vss    npn13G2       Nx=1
+XQdp   qn    dp    ed    vss    npn13G2       Nx=1 selft=0                            $ data pair
+XQdn   qp    dn    ed    vss    npn13G2       Nx=1 selft=0
+XQlp   qn    qp    el    vss    npn13G2       Nx=1 selft=0                            $ latch pair
+XQln   qp    qn    el    vss    npn13G2       Nx=1 selft=0
 XMtr   ed    track src   vss    sg13_lv_nmos  w=4u   l=0.13u ng=2             $ 4 um a unit, as in the divider
 XMho   el    hold  src   vss    sg13_lv_nmos  w=4u   l=0.13u ng=2
 XMt    src   vbn   vss   vss    sg13_lv_nmos  w=1u   l=0.5u  ng=1             $ 1 unit
-XQk    qp    qn    ek    vss    npn13G2       Nx=1                            $ 1 uA into qp while qn is high
+XQk    qp    qn    ek    vss    npn13G2       Nx=1 selft=0                            $ 1 uA into qp while qn is high
 XMk    ek    vbn   vss   vss    sg13_lv_nmos  w=0.15u l=5u   ng=1             $ bleed: about 1 uA
 Cwp    qp    vss   3f                                                         $ wire estimate
 Cwn    qn    vss   3f                                                         $ wire estimate

@@ -1,6 +1,8 @@
 * ------------------------------------------------------------------------------------------------------------
 * interp.sp   5-bit current-steering phase interpolator
 * ------------------------------------------------------------------------------------------------------------
+* npn13G2 selft=0: self-heating is off, because with it the whole loop's operating point fails (NaN in the
+* thermal node); no HBT here dissipates over 2 mW.
 * Each unit is a tail and an NMOS switch pair, the even switch driven by a minimum inverter from wo.
 * Five MOS a unit: a shared tail split by the switches would set each unit by switch Vth mismatch, and
 * steering without the inverter (PMOS to the even pair) loads one tail node with every unit node. Both
@@ -21,14 +23,14 @@ XCo1   op   on   cap_cmim  w=9u  l=9u    $ matched to the even side
 XCo2   on   op   cap_cmim  w=9u  l=9u
 
 * loads
-XRp    vcc  yp   vss  rsil  w=2u  l=68u    $ 240 ohm: 300 mV at mid weight, 2.0 GHz
-XRn    vcc  yn   vss  rsil  w=2u  l=68u
+XRp    vcc  yp   vss  rsil  w=2u  l=58u    $ 210 ohm: 280 mV at mid weight at tt, under 350 mV at ff
+XRn    vcc  yn   vss  rsil  w=2u  l=58u
 
 * pairs
-XQep   yn   ep   te   vss  npn13G2  Nx=3       $ Nx 3: far from high injection at 1.7 mA, weight-independent delay
-XQen   yp   en   te   vss  npn13G2  Nx=3
-XQop   yn   op   to   vss  npn13G2  Nx=3
-XQon   yp   on   to   vss  npn13G2  Nx=3
+XQep   yn   ep   te   vss  npn13G2  Nx=3 selft=0       $ Nx 3: far from high injection at 1.7 mA, weight-independent delay
+XQen   yp   en   te   vss  npn13G2  Nx=3 selft=0
+XQop   yn   op   to   vss  npn13G2  Nx=3 selft=0
+XQon   yp   on   to   vss  npn13G2  Nx=3 selft=0
 
 * units
 * tail 0.6u: 32 units within 4 mW; switches saturated at ss_cold, two fingers share the drain

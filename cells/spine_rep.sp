@@ -3,8 +3,8 @@
 * ------------------------------------------------------------------------------------------------------------
 * Not part of the IP: it stands in for a clock spine repeater and runs from vcc_sp, which follows vcc.
 * Junction areas are left to the kit, which computes them from w and ng.
-* Two stages, because one CML stage has a gain of only about 2 at 2.0 GHz and 125 C: a single stage
-* cannot restore the swing after a segment that delays by more than about 60 ps.
+* Two stages: one CML stage has a gain of only about 2 at 2.0 GHz and 125 C, and behind an AC-coupled
+* segment it held the swing only for segments of about 60 ps.
 
 .subckt spine_rep vcc_sp vss vbn inp inn outp outn
 

@@ -18,12 +18,12 @@ XRcn  inn  cm   vss  rsil        w=0.5u   l=363u               ; 5 kohm: common-
 * wire
 XRwp  inp  midp vss  rsil        w=1u     l=143u               ; 1 kohm: second pole
 XRwn  inn  midn vss  rsil        w=1u     l=143u               ; 1 kohm: second pole
-XC1p  midp vss       cap_cmim    w=6.43u  l=6.43u              ; 62 fF: 111 ps a section, 70 mV left at 125 C
-XC1n  midn vss       cap_cmim    w=6.43u  l=6.43u              ; 62 fF: 111 ps a section, 70 mV left at 125 C
+XC1p  midp vss       cap_cmim    w=5.16u  l=5.16u              ; 40 fF: 101 ps a section, 84 mV left at 125 C
+XC1n  midn vss       cap_cmim    w=5.16u  l=5.16u              ; 40 fF: 101 ps a section, 84 mV left at 125 C
 
 * coupling and far-end bias
-XCcp  midp outp      cap_cmim    w=11.55u l=11.55u             ; 200 fF: 9x the repeater input
-XCcn  midn outn      cap_cmim    w=11.55u l=11.55u             ; 200 fF: 9x the repeater input
+XCcp  midp outp      cap_cmim    w=11.55u l=11.55u             ; 200 fF: about 9x the repeater input
+XCcn  midn outn      cap_cmim    w=11.55u l=11.55u             ; 200 fF: about 9x the repeater input
 XRbp  outp cm   vss  rsil        w=0.5u   l=363u               ; 5 kohm: 1.2 ns with the coupling capacitor
 XRbn  outn cm   vss  rsil        w=0.5u   l=363u               ; 5 kohm: 1.2 ns with the coupling capacitor
 

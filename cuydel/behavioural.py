@@ -34,7 +34,7 @@ Vvcc       vcc 0 1.8
 Bref       ref 0 v = 0.3*tanh(4*sin(6.283185307*{loop_bench.FREQUENCY:g}*time))
 Bret       ret 0 v = 0.3*tanh(4*sin(6.283185307*{loop_bench.FREQUENCY:g}*(time - {FIXED_DELAY:g} - {FINE_STEP:g}*({position}))))
 Vupd       clk_upd 0 pulse(0 {{vdd}} {8 * period:g} 50p 50p {8 * period - 50e-12:g} {16 * period:g})
-Vrst       rst_n 0 pwl(0 0 {2 * 16 * period:g} 0 {2 * 16 * period + 100e-12:g} {{vdd}})
+Vrst       rst_n 0 pwl(0 0 {loop_bench.SETTLE:g} 0 {loop_bench.SETTLE + 100e-12:g} {{vdd}})
 Aclocks    [ref ret] [d_ref d_ret] to_digital
 .model to_digital adc_bridge(in_low=0 in_high=0 rise_delay=1p fall_delay=1p)
 Asampler   d_ref d_ret null null d_dec null sampler
@@ -49,7 +49,7 @@ Aout       [{status} {weights}] [{analog}] to_analog
 .tran 5p {stop_ns}n 0 10p
 .control
 run
-wrdata {folder}/wave.txt v(ref) v(ret) v(clk_upd) v(lock) v(vdd)*0 v(vdd)*0 {' '.join(f'v(p{i})' for i in range(9))}
+wrdata {folder}/wave.txt v(ref) v(ret) v(clk_upd) v(lock) v(vdd)*0 v(vdd)*0 v(vdd)*0 v(vdd)*0 v(vdd)
 .endc
 .end
 """
@@ -70,10 +70,11 @@ def main():
         preset = int(numpy.argmin(numpy.minimum(late, period - late)[200:]) + 200)
     loop_bench.compile_logic(folder, preset)
     (folder / "wave.txt").unlink(missing_ok=True)
-    stop_ns = (arguments.updates + loop_bench.RESET_UPDATES) * 16 * period * 1e9 + 1
+    stop_ns = loop_bench.SETTLE * 1e9 + arguments.updates * 16 * period * 1e9 + 1
     time, columns = loop_bench.simulate(folder, "behavioural", deck(folder, stop_ns))
     _, returned, errors = loop_bench.edges(time, columns)
-    updates = measure.crossings(time, columns["clk_upd"], 0.6)[loop_bench.RESET_UPDATES:]
+    updates = measure.crossings(time, columns["clk_upd"], 0.6)
+    updates = updates[updates > loop_bench.SETTLE]
     per_update, at = measure.per_update(updates, returned, errors)
     locked = numpy.interp(at, time, columns["lock"]) > 0.6
     held = measure.held_updates(locked, per_update, loop_bench.HELD_BAND)

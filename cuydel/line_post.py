@@ -1,12 +1,13 @@
 # ------------------------------------------------------------------------------------------------------------
 # line_post.py   Delay against position from the line bench's sweep
 # ------------------------------------------------------------------------------------------------------------
-"""Reads line16.txt and line20.txt from the line bench's run folder and prints range, largest step and ratio.
+"""Reads line.txt from a line bench's run folder and prints range, largest step and ratio at one frequency.
 
 Each position is held for HOLD_CYCLES periods after WARM_CYCLES; its delay is that of the last output edge in
 its hold (kept a quarter period clear of the next change) against the input edge before it, taken modulo the period and unwrapped along P.
 """
 
+import argparse
 import os
 import pathlib
 import sys
@@ -17,7 +18,6 @@ from cuydel import cpu, measure, position
 
 WARM_CYCLES = 6
 HOLD_CYCLES = 2
-RUNS = {"line20.txt": 2.0e9, "line16.txt": 1.6e9}
 
 
 def delays(time, reference, output, frequency):
@@ -40,23 +40,18 @@ def delays(time, reference, output, frequency):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--frequency", type=float, required=True, help="clock frequency of the run, Hz")
+    arguments = parser.parse_args()
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    ranges, largest, ratios = [], [], []
-    for name, frequency in RUNS.items():
-        time, columns = measure.read_table(folder / name, ["in", "out"])
-        curve = delays(time, columns["in"], columns["out"], frequency)
-        step, mean, ratio = measure.steps(curve)
-        numpy.savetxt(folder / name.replace(".txt", "_delay.txt"), curve * 1e12, fmt="%.4f", header="delay ps, P = 0..479")
-        ranges.append(abs(curve[-1] - curve[0]))
-        largest.append(step)
-        ratios.append(ratio)
-        tag = name[4:6]
-        print(f"range_{tag}_ps = {ranges[-1] * 1e12:.3f}")
-        print(f"fine_step_max_{tag}_ps = {step * 1e12:.4f}")
-        print(f"fine_step_mean_{tag}_ps = {mean * 1e12:.4f}")
-    print(f"range_ps = {min(ranges) * 1e12:.3f}")
-    print(f"fine_step_max_ps = {max(largest) * 1e12:.4f}")
-    print(f"step_ratio = {max(ratios):.4f}")
+    time, columns = measure.read_table(folder / "line.txt", ["in", "out"])
+    curve = delays(time, columns["in"], columns["out"], arguments.frequency)
+    step, mean, ratio = measure.steps(curve)
+    numpy.savetxt(folder / "delay.txt", curve * 1e12, fmt="%.4f", header="delay ps, P = 0..479")
+    print(f"range_ps = {abs(curve[-1] - curve[0]) * 1e12:.3f}")
+    print(f"fine_step_max_ps = {step * 1e12:.4f}")
+    print(f"fine_step_mean_ps = {mean * 1e12:.4f}")
+    print(f"step_ratio = {ratio:.4f}")
     print(f"cpu_seconds = {cpu.seconds((folder / 'run.log').read_text(errors='replace')):.1f}")
 
 

@@ -5,7 +5,7 @@
 
 signoff runs this as a command bench: $SIGNOFF_HEADER holds the corner's models, $SIGNOFF_NETLIST the leaf cells
 and $SIGNOFF_DIR is the run folder. The loop starts from a preset position with a phase error of about
-START_ERROR, found from two short open-loop runs at this corner, and runs a fixed number of updates.
+START_ERROR, found from a short run at a probe position at this corner, and runs a fixed number of updates.
 """
 
 import argparse
@@ -30,10 +30,10 @@ CONTROLS = [name for name in OUTPUTS if name.startswith(("sel", "wo"))]
 
 FREQUENCY = 2.0e9
 START_ERROR = 30e-12   # target; the row needs 25 ps at least
-PROBE_NS = 5.0         # open-loop probe length
-PROBE_STEP = 32        # one interval between the two probes
+RAMP = "2n"            # supply ramp
+SETTLE = 64e-9         # bias and divider settle with the logic in reset; bias_ready must be high by then
+PROBE_NS = 70.0        # settle, then a few periods at the preset to find the lock point
 HELD_BAND = 25e-12     # an update further out than the start-error row is not held
-RESET_UPDATES = 2      # logic held in reset for the first updates while the divider starts
 
 
 def deck(folder, header, netlist, corner_vdd, corner_vcc, stop_ns):
@@ -52,16 +52,17 @@ def deck(folder, header, netlist, corner_vdd, corner_vcc, stop_ns):
 {includes}
 .param vdd={corner_vdd} vcc={corner_vcc}
 
-* supplies; the spine stand-in has its own so that active power leaves it out
-Vvcc       vcc     0  {{vcc}}
-Vvdd       vdd     0  {{vdd}}
-Vspine     vcc_sp  0  {{vcc}}
-Vtails     tails   0  {{vdd}}
-Rtails     tails   tails_on 1k
+* supplies ramp up from zero, because the dividers' latches and the bandgap have no reliable DC operating
+* point at full supply; the spine stand-in and the clock source have their own, outside the power figure
+Vvcc       vcc     0  pwl(0 0 {RAMP} {{vcc}})
+Vvdd       vdd     0  pwl(0 0 {RAMP} {{vdd}})
+Vspine     vcc_sp  0  pwl(0 0 {RAMP} {{vcc}})
+Vclock     vclk    0  pwl(0 0 {RAMP} {{vcc}})
+Rtails     vdd     tails_on 1k
 
-* reference clock from the PLL: CML levels behind 50 ohm, 30 ps edges
-Vckp       srcp    0  pulse({{vcc}} {{vcc-0.3}} 0 30p 30p {period / 2 - 30e-12:.6g} {period:.6g})
-Vckn       srcn    0  pulse({{vcc-0.3}} {{vcc}} 0 30p 30p {period / 2 - 30e-12:.6g} {period:.6g})
+* reference clock from the PLL: CML levels below its own supply, behind 50 ohm, 30 ps edges
+Vckp       vclk    srcp  pulse(0 0.3 0 30p 30p {period / 2 - 30e-12:.6g} {period:.6g})
+Vckn       vclk    srcn  pulse(0.3 0 0 30p 30p {period / 2 - 30e-12:.6g} {period:.6g})
 Rsrcp      srcp    ckinp  50
 Rsrcn      srcn    ckinn  50
 
@@ -69,11 +70,13 @@ Rsrcn      srcn    ckinn  50
 Xdut       vcc vdd 0 ckinp ckinn ckretp ckretn ckoutp ckoutn tails_on bias_ready div_rst clk_upd dec
 +          {pins} cuydel
 Xspine     vcc_sp 0 vbn_sp ckoutp ckoutn ckretp ckretn spine
-Xspbias    vcc_sp vdd 0 tails_on sp_ready vbn_sp bias_gen
+* the stand-in's own tail bias: (vcc - Vgs) over rsil, 100 uA at tt
+XRspine    vcc_sp  vbn_sp  0  rsil  w=0.5u l=700u
+XMspine    vbn_sp  vbn_sp  0  0  sg13_lv_nmos  w=1u  l=0.5u  ng=1
 Vdivrst    div_rst 0 0
 
 * logic: reset, then tracking from the preset
-Vrst       rst_n   0  pwl(0 0 {RESET_UPDATES * 16 * period:.6g} 0 {RESET_UPDATES * 16 * period + 100e-12:.6g} {{vdd}})
+Vrst       rst_n   0  pwl(0 0 {SETTLE:.6g} 0 {SETTLE + 100e-12:.6g} {{vdd}})
 Ain        [clk_upd rst_n dec] [d_clk d_rst d_dec] to_logic
 .model to_logic adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=20p fall_delay=20p)
 Alogic     [d_clk d_rst d_dec] [{status} {weights}] logic
@@ -86,15 +89,15 @@ Aout       [{status} {weights}] [{analog}] to_pins
 .options method=trap reltol=1e-3
 .tran 2p {stop_ns}n 0 5p
 .control
-save v(ckinp) v(ckinn) v(ckretp) v(ckretn) v(clk_upd) v(lock) i(vvcc) i(vvdd) {' '.join(f'v(p{i})' for i in range(9))}
+save v(ckinp) v(ckinn) v(ckretp) v(ckretn) v(clk_upd) v(lock) i(vvcc) i(vvdd) v(xdut.evenp) v(xdut.evenn) v(xdut.oddp) v(xdut.oddn) v(bias_ready)
 run
-wrdata {folder}/wave.txt v(ckinp)-v(ckinn) v(ckretp)-v(ckretn) v(clk_upd) v(lock) -i(vvcc) -i(vvdd) {' '.join(f'v(p{i})' for i in range(9))}
+wrdata {folder}/wave.txt v(ckinp)-v(ckinn) v(ckretp)-v(ckretn) v(clk_upd) v(lock) i(vvcc) i(vvdd) v(xdut.evenp)-v(xdut.evenn) v(xdut.oddp)-v(xdut.oddn) v(bias_ready)
 .endc
 .end
 """
 
 
-COLUMNS = ["ref", "ret", "clk_upd", "lock", "icc", "idd", *(f"p{i}" for i in range(9))]
+COLUMNS = ["ref", "ret", "clk_upd", "lock", "icc", "idd", "even", "odd", "ready"]
 
 
 def compile_logic(folder, preset):
@@ -113,7 +116,10 @@ def simulate(folder, name, text):
     log_text = (folder / f"{name}.log").read_text(errors="replace")
     if failed or "Timestep too small" in log_text or "simulation(s) aborted" in log_text:
         sys.exit(f"ngspice failed on {path} at corner {os.environ.get('SIGNOFF_CORNER', '?')}: see {name}.log")
-    return measure.read_table(folder / "wave.txt", COLUMNS)
+    time, columns = measure.read_table(folder / "wave.txt", COLUMNS)
+    # source currents flow into the positive node; the supplies deliver the negative of them
+    columns["icc"], columns["idd"] = -columns["icc"], -columns["idd"]
+    return time, columns
 
 
 def edges(time, columns):
@@ -124,19 +130,29 @@ def edges(time, columns):
 
 
 def probe(folder, header, netlist, vdd, vcc, preset):
-    """Phase error of the last returned edges of a short run at a held position."""
+    """Phase error at the preset and one coarse step, from the last periods of a run with the logic in reset.
+
+    At P = 32k + f the mux outputs carry adjacent taps k and k+1, so the time between their edges is one coarse
+    cell delay, and 32 fine steps span it.
+    """
     compile_logic(folder, preset)
     (folder / "wave.txt").unlink(missing_ok=True)
-    time, columns = simulate(folder, f"probe{preset}", deck(folder, header, netlist, vdd, vcc, PROBE_NS))
-    _, returned, errors = edges(time, columns)
-    if returned.size < 3:
-        sys.exit(f"probe at P = {preset}: only {returned.size} returned edges in {PROBE_NS} ns")
-    return float(numpy.mean(errors[-2:]))
+    time, columns = simulate(folder, "probe", deck(folder, header, netlist, vdd, vcc, PROBE_NS))
+    if columns["ready"][-1] < float(vdd) / 2:
+        sys.exit(f"bias_ready is still low after {PROBE_NS} ns")
+    window = time > PROBE_NS * 1e-9 - 4e-9
+    _, returned, errors = edges(time[window], {name: value[window] for name, value in columns.items()})
+    even = measure.crossings(time[window], columns["even"][window])
+    odd = measure.crossings(time[window], columns["odd"][window])
+    if returned.size < 3 or even.size < 3 or odd.size < 3:
+        sys.exit(f"probe at P = {preset}: too few edges in its last 4 ns")
+    coarse = abs(float(numpy.mean(measure.phase_errors(even, odd, 1 / FREQUENCY)[-3:])))
+    return float(numpy.mean(errors[-3:])), coarse / 32
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--updates", type=int, default=56, help="updates after reset")
+    parser.add_argument("--updates", type=int, default=44, help="updates after reset")
     parser.add_argument("--probe-position", type=int, default=224)
     arguments = parser.parse_args()
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
@@ -144,14 +160,11 @@ def main():
     vdd, vcc = os.environ["SIGNOFF_VDD"], os.environ["SIGNOFF_VCC"]
     period = 1 / FREQUENCY
 
-    # lock point from two open-loop probes one interval apart
-    low = arguments.probe_position
-    error_low = probe(folder, header, netlist, vdd, vcc, low)
-    error_high = probe(folder, header, netlist, vdd, vcc, low + PROBE_STEP)
-    slope = float(measure.wrap(error_high - error_low, period)) / PROBE_STEP
+    # lock point from one open-loop probe
+    probe_error, slope = probe(folder, header, netlist, vdd, vcc, arguments.probe_position)
     if not slope > 0:
-        sys.exit(f"delay does not rise with P: {error_low * 1e12:.1f} ps at {low}, {error_high * 1e12:.1f} ps at {low + PROBE_STEP}")
-    lock_position = low - error_low / slope
+        sys.exit("the probe found no coarse step between the mux outputs")
+    lock_position = arguments.probe_position - probe_error / slope
     preset = int(round(lock_position + START_ERROR / slope))
     if not 0 <= preset <= 479:
         preset = int(round(lock_position - START_ERROR / slope))
@@ -161,11 +174,11 @@ def main():
     # closed loop
     compile_logic(folder, preset)
     (folder / "wave.txt").unlink(missing_ok=True)
-    stop_ns = (arguments.updates + RESET_UPDATES) * 16 * period * 1e9 + 1
+    stop_ns = SETTLE * 1e9 + arguments.updates * 16 * period * 1e9 + 1
     time, columns = simulate(folder, "loop", deck(folder, header, netlist, vdd, vcc, stop_ns))
     reference, returned, errors = edges(time, columns)
     update_edges = measure.crossings(time, columns["clk_upd"], float(vdd) / 2)
-    update_edges = update_edges[RESET_UPDATES:]
+    update_edges = update_edges[update_edges > SETTLE]
     if update_edges.size < arguments.updates - 2:
         sys.exit(f"only {update_edges.size} updates reached the logic")
     per_update, at = measure.per_update(update_edges, returned, errors)
@@ -177,9 +190,9 @@ def main():
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + resource.getrusage(resource.RUSAGE_CHILDREN).ru_stime
 
     numpy.savetxt(folder / "updates.txt", numpy.column_stack([at, per_update, locked]), header="time error lock")
-    print(f"preset_position = {preset}")
-    print(f"lock_position = {lock_position:.2f}")
+    print(f"probe_error_ps = {probe_error * 1e12:.3f}")
     print(f"fine_slope_ps = {slope * 1e12:.4f}")
+    print(f"preset_position = {preset}")
     print(f"start_error_ps = {abs(per_update[0]) * 1e12:.3f}")
     print(f"held_updates = {held}")
     print(f"static_phase_error_ps = {numpy.mean(window) * 1e12:.3f}")

@@ -54,8 +54,7 @@ def main():
     parser.add_argument("--source", default="", help="the run that made the data, for the titles")
     arguments = parser.parse_args()
     if arguments.line:
-        tuning_curve([(arguments.line / "line20_delay.txt", "2.0 GHz"), (arguments.line / "line16_delay.txt", "1.6 GHz")],
-                     arguments.source)
+        tuning_curve([(arguments.line / "delay.txt", "2.0 GHz")], arguments.source)
     if arguments.loop:
         lock_transient(arguments.loop / "updates.txt", arguments.source)
 

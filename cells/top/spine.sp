@@ -2,7 +2,8 @@
 * spine.sp   Clock spine stand-in: RC segments and repeaters
 * ------------------------------------------------------------------------------------------------------------
 * Not part of the IP. Runs from vcc_sp, which follows vcc, and stays outside the power row.
-* Nine sections of 110 ps at typical, 2.0 GHz: 1.0 ns from the driver output to ckret.
+* Ten sections of about 100 ps at typical, 2.0 GHz: 1.0 ns from the driver output to ckret. Heavier
+* sections would need fewer repeaters but lose the swing at 125 C, where the duty at ckret then wanders.
 
 .subckt spine vcc_sp vss vbn inp inn outp outn
 
@@ -23,6 +24,8 @@ XR7   vcc_sp vss    vbn    a7p    a7n    b7p    b7n        spine_rep
 XS8   b7p    b7n    a8p    a8n    vss                       spine_seg
 XR8   vcc_sp vss    vbn    a8p    a8n    b8p    b8n        spine_rep
 XS9   b8p    b8n    a9p    a9n    vss                       spine_seg
-XR9   vcc_sp vss    vbn    a9p    a9n    outp   outn       spine_rep
+XR9   vcc_sp vss    vbn    a9p    a9n    b9p    b9n        spine_rep
+XS10  b9p    b9n    a10p   a10n   vss                       spine_seg
+XR10  vcc_sp vss    vbn    a10p   a10n   outp   outn       spine_rep
 
 .ends spine

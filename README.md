@@ -1,0 +1,75 @@
+# Cuydel
+
+Cuydel is a digital deskew DLL for the clock spine of a SiGe BiCMOS transceiver on IHP SG13G2. It delays the
+1.6 to 2.0 GHz differential clock from the PLL so that the clock returning through a CML spine is aligned with
+it at the pins. A bang-bang detector compares the two clocks, and a vote filter in the logic moves a 480-position
+delay line (sixteen CML cells, two 8:1 mux trees and a 5-bit interpolator) once every sixteen input cycles. The
+interpolator weights reverse on alternate intervals, so a carry moves one unit current and only an idle mux
+changes its tap: the coarse-fine handover is hitless.
+
+```
+ ckin ─┬─► IBUF ─► coarse line: 16 CML cells, rsil loads ─ taps t0..t15
+       │     │        even taps ─► MUX8E ─┐
+       │     │        odd taps  ─► MUX8O ─┴─► PI (32 units) ─► DRV ─► ckout ══ spine (1 ns) ══╗
+       │     └─► DIV16 (CML) ─► C2C ─► clk_upd ─► logic ── sel_e, sel_o, wo[31:0]            ║
+       └───────────► DET: B_ref ─┐                  ▲                                          ║
+          ckret ═══► DET: B_ret ─┴─► sampler ─► C2C ┘ dec                                      ║
+          (dummy IBUF load)  ◄══════════════════════════════════════════════════════════════════╝
+ bias_gen: bandgap over rsil, tails on vcc 1.8 V, bias_ready; CMOS logic and switches on vdd 1.2 V
+```
+
+Every analog block is a hand-written SPICE subcircuit on npn13G2, sg13_lv, rsil and cap_cmim (cells/, parents
+in cells/top/). The logic is SystemVerilog (rtl/) and runs inside the transistor loop through ngspice's d_cosim
+with Icarus. Scripts and measurements are Python (cuydel/).
+
+## 1. Results
+
+The table gives each figure against its limit, with its corner and the run that made it. All figures come from
+schematics (no block is drawn yet); the bias of the block benches is a resistor stand-in (see 3.2), and the
+closed loop runs the IP's own bias_gen.
+
+RESULTS_TABLE
+
+Rows not met, and parts of the specification not built yet, are listed in signoff/pending with their reasons.
+
+## 2. Set-up and use
+
+The project needs the sign-off command `signoff`, ngspice 45 with d_cosim, Icarus Verilog, and the IHP SG13G2
+kit under `PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN`
+means that what failed is on the pending list.
+
+The closed loop at typical (every analog block as transistors, the RTL in d_cosim, printing lock and phase
+error; about an hour of CPU):
+
+    make loop
+
+The tests (what CI runs: the RTL self-check, the unit tests, and `signoff run` on every configuration):
+
+    bash .ci/run
+
+Other targets: `make behavioural` closes the loop on behavioural blocks around the same RTL, `make test` runs
+the RTL and Python tests alone, and `make plots LINE=... LOOP=...` redraws the figures in docs/ from run
+folders.
+
+## 3. Design notes
+
+### 3.1 Conventions
+
+Position P = 32k + f, k = 0..14 the interval between taps k and k+1, f = 0..31. The odd input carries f units for
+even k and 32 - f for odd k. MUX8E takes tap 2*ceil(k/2), MUX8O tap 2*floor(k/2) + 1. The logic changes a
+select only while its side carries no weight: weights first on a step that empties a side, the select first on
+one that fills it. dec = 1 means the returned clock is late and P goes down. Static phase error is t_ckret -
+t_ckin at the pins, wrapped into (-T/2, T/2] about the nearest reference edge.
+
+### 3.2 Simulation
+
+Every npn13G2 has selft=0: with self-heating the loop's operating point fails. Decks that hold bias_gen or
+DIV16 ramp the supplies from zero in 2 ns, because the bandgap and the dividers' latches have no operating point
+that ngspice finds at full supply; the loop waits 64 ns for the bias before the logic leaves reset. The block
+benches take their tail bias from a stand-in of kit devices, (vcc - Vgs) over an rsil resistor into a unit
+NMOS diode, which tracks rsil as bias_gen does (about 65 uA at ss and 147 uA at ff against 67 and 147 uA).
+
+### 3.3 Documents
+
+docs/failures.md keeps each design failure with its cause and fix, docs/review.md maps the plan's review
+findings to their benches and tests, and doc/design_review.rst holds the review cases.

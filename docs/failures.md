@@ -1,0 +1,133 @@
+# Design failures
+
+Each note names the failure, its cause and the fix. Figures are from schematic hand runs of the block's own
+bench at the corner named, unless a note says otherwise.
+
+## 1. Whole loop
+
+**1.1 Operating point lost in the HBT thermal node.** With npn13G2 self-heating on (selft=1), the operating
+point of the line, of the divider and of the whole loop failed at tt: ngspice reported that the temperature
+limiting function received NaN, and gmin and source stepping both failed. Fix: selft=0 on every npn13G2 of the
+IP. No device of the IP dissipates over 2 mW, so the error is a few kelvin at most.
+
+**1.2 No DC operating point at full supply.** The dividers' latches and the one-shot, and the bandgap at ss and
+ff, have no operating point that ngspice finds from static supplies, even with node sets on the bandgap and on
+every latch (converged at ff only). Fix: every deck that holds bias_gen or DIV16 ramps vcc and vdd from zero in
+2 ns, and measures after the bias has settled (vbn within 0.2% after 73 to 89 ns; bias_ready at 51 to 67 ns).
+
+**1.3 A space before a minus sign joined two vectors.** The loop deck wrote `v(lock) -i(vvcc)`, which ngspice
+reads as one difference, so the waveform file had 7 columns for 9 vectors. Fix: currents are written as they
+are and negated in the script, whose reader refuses a file with the wrong number of columns.
+
+**1.4 Inline comments.** A `*` after a device's parameters is not a comment in ngspice; the sign-off parser took
+its last word as the subcircuit name. Fix: inline comments start with `$`.
+
+## 2. Coarse line (cml_delay, cml_buf)
+
+**2.1 One slow stage per cell multiplied pulse-width error.** A single RC stage with Td about 70 ps does not
+settle within the 250 ps half period. With a 1 ps pulse-width error at the input, tap 15 read 60.4% at tt; at ss
+the clock was lost by tap 15, and with mismatch (ss, seed 1) tap 7 read 14%. Fix: three stages at part current
+(same 0.7 to 0.8 mA), and notes 2.2 and 2.3.
+
+**2.2 Settled stages still failed at ss with mismatch.** The kit gives every npn13G2 a 10% area spread whatever
+its size, so each stage's offset became a timing error carried down the DC-coupled line (tap 15: 41 to 79% over
+four seeds at ss). Split tails joined by cap_cmim were tried: the pair's duty follows its tail ratio and the duty
+loop rang across sixteen cells. Fix: the output stage of every cell is AC-coupled (74 fF, 2.5 kohm, 0.19 ns),
+biased from a one-unit replica of the stage common mode. Tap 15 then reads 49.3 to 51.6% at ss and ff over four
+seeds with a 1 ps input error.
+
+**2.3 DC-coupled line had no operating point.** Thirty-four DC-coupled high-gain stages sat at a metastable
+point. Fix: the AC coupling of note 2.2 limits a DC-coupled run to five stages.
+
+**2.4 Corner spread of Td beyond the plan (open).** rsil has a tc1 of 3100 ppm/K and 14% process spread, so every
+rsil-loaded delay is an RC that moves 2.2 to 1 between ss and ff. Td is 57.6 ps at ff and 148 to 156 ps at ss
+(plan: 60 and 95 ps). The cell is sized for the range row at ff, so the fine step at ss sits near its limit.
+
+## 3. Mux and interpolator
+
+**3.1 Complementary steering on one gate.** An NMOS to the odd pair and a PMOS to the even pair on the same wo
+hung every unit node on the even tail: ratio 1.83 at tt. Fix: NMOS switches on both sides, the even one from a
+minimum inverter.
+
+**3.2 Pairs in high injection.** Nx = 1 pairs at 1.9 mA ran past peak fT, so delay followed weight (ratio 1.41 to
+1.57). Fix: Nx = 3 pairs.
+
+**3.3 Narrow switches starved the unit tails** (0.25 V of drain, 0.16 V at ss_cold). Fix: 1 um switches in two
+fingers.
+
+**3.4 Ramp capacitor.** 0.07 pF a side switched the pairs abruptly (ratio 1.42); 0.18 to 0.25 pF grew the early
+steps (1.29 to 1.35). Fix: 0.12 pF each way, ratio 1.14 to 1.25 over the corners.
+
+**3.5 Output swing over 350 mV at ff** with bias_gen. Fix: 210 ohm loads.
+
+**3.6 mux2 swing and tail headroom at ss_cold** (225 mV, tail at 0.31 V). Fix: 670 ohm loads and 12 um switches.
+
+## 4. Detector
+
+**4.1 Emitter-follower clock shift left the latch tails no room cold.** Fix: the clock reaches the NMOS clock
+pair through 200 fF cap_cmim, biased at 0.63 vcc from an rsil divider (tail 0.30 V, clock pair 0.38 V at ss_cold).
+
+**4.2 Master setup time was a 9 ps offset.** Fix: master at 0.8 mA on 375 ohm, and 50 ohm rsil (w = 2 um, for
+current density) delaying the clock gates.
+
+**4.3 Hysteresis between sweep directions** (about 1.3 ps): the slave's data pair loads the master by a Cbc that
+follows the held dec. The bench takes the mean of both directions.
+
+**4.4 Mismatch offset (open).** sigma 1.9 ps over eight seeds at tt and ss_cold against 1.67 ps. Attribution by
+switching mismatch off from the end of the instance order puts about 1 ps each on the master's data, latch and
+clock pairs. Two devices a side made the master slow (6.8 ps offset) and needs the clock delay retuned with it.
+
+## 5. Divider
+
+**5.1 Clock follower too low at ss_cold** (tail in triode, 200 mV swing). Fix: 16 um follower.
+
+**5.2 Clear device lost to the clock pair at ff.** Fix: a CMOS enable in series with the clock pair and the
+clear device beside it, so the tail goes wholly to one side.
+
+**5.3 Starved tail at the end of a clear** (both outputs rose together, half-swing false clock). Fix:
+make-before-break clear and enable from a short inverter chain.
+
+**5.4 Runt on the first stage at release.** Fix: the slave is released about 100 ps before the master.
+
+**5.5 Long stretched period** through the clear (11.5 ns of 8). Fix: the clear sets the count to 4 (10.0 ns).
+
+## 6. Bias
+
+**6.1 vbg not flat** (+0.48 mV/K). Fix: R2 re-set from a temperature sweep (8.7 kohm with the four-device core).
+
+**6.2 Ready threshold drifted with corner; comparator decided in triode; start-up released early at ff (a second
+state with vbg at 0.34 V).** Fixes: threshold on the same mirror line as vbn, decision near 1 V through a
+follower, start-up released by the core's own current.
+
+**6.3 bias_ready followed vdd during the ramp and pulsed while checks raced.** Fix: core regulation and headroom
+checks and a 15 ns rising-edge filter that starts not ready.
+
+**6.4 vbg overshoot at power-up (open, handled).** vbg reaches 1.3 V while vcc rises; bias_ready waits for it.
+
+**6.5 Tail current spread follows rsil (open).** With I*R flat, a unit tail spans 67 uA (ss) to 147 uA (ff).
+
+## 7. Driver and spine stand-in
+
+**7.1 Mismatch upstream set the duty** (46.3 to 54.5% at tt, 44.2 to 58.2% at ss). Fix: the driver input is
+low-passed, AC-coupled and sliced at its mean (49.0 to 50.5% at tt over eight seeds).
+
+**7.2 A DC-coupled RC spine multiplied duty error** (0.3% at the driver gave 35% at ckret). Fix: AC-coupled far
+end on each segment; ten two-stage repeaters for 1.0 ns at tt.
+
+## 8. Logic
+
+**8.1 A 49-bit d_cosim port was garbled.** The Icarus shim keeps one 32-bit word a port. Fix: two output vectors
+of at most 32 bits, in declaration order.
+
+**8.2 $isunknown on a concatenation over 64 bits** returned 1 for known values in Icarus 13. Fix: each vector on
+its own.
+
+## 9. Benches
+
+**9.1 Clock sources starting at a logic level heated one transistor of each pair** (self-heating drift read as
+duty error and feed-through). Fix: clocks start at their common mode; self-heating off (note 1.1).
+
+**9.2 rusage totaltime prints nothing in batch mode.** Fix: `rusage time`, whose last line is the total.
+
+**9.3 A small print step capped the internal step** (2 ps print step: 85 s; 5 ps: 62 s for the same bench).
+Fix: a 5 ps maximum step where crossing accuracy matters (0.1 ps against 2 ps steps at tap 0), 10 ps elsewhere.

@@ -1,0 +1,23 @@
+# Review findings and the runs that cover them
+
+The plan's design review found thirteen faults (R1 to R13) and a second reading of the plan found two more
+(S1, S2). The failing cases, their severity and their fixes are in doc/design_review.rst. The table below names,
+for each finding, the bench, test or row that shows it fixed, or the open item in signoff/pending that holds it.
+
+| Finding | Status | Shown by |
+|---|---|---|
+| R1 divider clear stops the logic clock | fixed in DIV16 | benches/div16.sp, row divider_clear at every corner: no update-clock period outside 0.45 to 1.5 times nominal through a clear. div_rst comes from a flop on clk_upd's falling edge in the bench; the sequencer that drives it is open under `logic` |
+| R2 reference taken after IBUF | fixed | cells/top/cuydel.sp (B_ref at the pins, dummy IBUF on ckret); the loop bench measures static phase error at the pins |
+| R3 phase error wrapped to [0, T) | fixed | tests/test_measure.py: a -2/+1 ps dither in both orders gives -0.5 ps, a +-30 ps start reads 30 ps |
+| R4 search step switches a loaded mux | fixed | benches/handover.sp, rows handover_pulse and handover_edges at every corner (search step, back-off walked one unit an update, carries both ways) |
+| R5 relock band unreachable | open | `model`, `logic` and rows relock, cold_lock in signoff/pending |
+| R6 out-of-range flag misses a short line | open | `logic`, `logic_bench` and row logic_short_line in signoff/pending |
+| R7 register crossings into a stopped clock | open | `logic` and `logic_bench` in signoff/pending |
+| R8 logic on a waking divider | partly | bias_gen gives bias_ready (benches/bias.sp); the clock gate in the logic is open under `logic`, standby under `standby` |
+| R9 stale vote count, unbounded fields | partly | rtl/vote_filter.sv clears the count when the threshold changes, tested in tb/test_position_map.sv; the preset is clamped to 0..479; GUARD and the register fields are open under `logic` |
+| R10 stacked latches without headroom cold | fixed | ss_cold is a corner of every row that runs at every corner (detector, driver, handover, divider, loop); each latch block's stack margin at ss_cold is in its banner |
+| R11 interpolator steps too abrupt | fixed | benches/line.sp and benches/line16.sp print step_ratio over all 480 positions at ss and ff |
+| R12 CI time | partly | every bench prints cpu_seconds, .ci/run prints its total; the closed loop passes 30 minutes a corner and the two-run form is not built (see signoff/pending, `loop_two_run`) |
+| R13 bandwidth at threshold 2 | partly | the tracking threshold defaults to 4 in rtl/tracker.sv; the bandwidth row is open under `model` |
+| S1 duty error multiplied along the line | fixed | cells/cml_delay.sp blocks DC in every cell; row tap_duty (tap 15 with mismatch at ss and ff) |
+| S2 stitched fine-step data | fixed | the line benches step the complete line through every position with the clock running, so handover steps and the idle pair's coupling are in fine_step_max_ps |
