@@ -152,7 +152,7 @@ def probe(folder, header, netlist, vdd, vcc, preset):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--updates", type=int, default=44, help="updates after reset")
+    parser.add_argument("--updates", type=int, default=40, help="updates after reset")
     parser.add_argument("--probe-position", type=int, default=224)
     arguments = parser.parse_args()
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
