@@ -2,9 +2,9 @@ Cuydel handover bench: search step, back-off and carries with the clock running
 * ------------------------------------------------------------------------------------------------------------
 * handover.sp   Hitless coarse-fine handover at 2.0 GHz
 * ------------------------------------------------------------------------------------------------------------
-* The forward path takes a search step (P = 64 to 96, weights first), walks the back-off to 80 one unit an
-* update (select first), then carries up through 96 and back. cuydel/handover_post.py checks every output
-* pulse and period in handover.txt.
+* The forward path takes a search step (P = 64 to 96, weights first), walks the back-off to 80 one unit a
+* step (select first), then carries up through 96 and back, with one update between a select and its weights.
+* cuydel/handover_post.py checks every output pulse and period in handover.txt.
 
 .param vcc=1.8 vdd=1.2
 .param period=500p warm={6*period} hold={3*period}
@@ -14,7 +14,7 @@ Cuydel handover bench: search step, back-off and carries with the clock running
 .include $ROOT/benches/forward_path.inc
 
 .control
-tran 2p 71n 0 5p
+tran 2p 101n 0 5p
 wrdata handover.txt v(outp)-v(outn)
 rusage time
 .endc

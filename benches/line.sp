@@ -14,7 +14,7 @@ Cuydel line bench: delay at every position, 2.0 GHz
 .include $ROOT/benches/forward_path.inc
 
 .control
-tran 2p 484n 0 5p
+tran 2p 527n 0 5p
 wrdata line.txt v(ckinp)-v(ckinn) v(outp)-v(outn)
 rusage time
 .endc

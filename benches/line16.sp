@@ -14,7 +14,7 @@ Cuydel line bench: delay at every position, 1.6 GHz
 .include $ROOT/benches/forward_path.inc
 
 .control
-tran 2p 605n 0 5p
+tran 2p 658n 0 5p
 wrdata line.txt v(ckinp)-v(ckinn) v(outp)-v(outn)
 rusage time
 .endc

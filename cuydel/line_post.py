@@ -3,8 +3,9 @@
 # ------------------------------------------------------------------------------------------------------------
 """Reads line.txt from a line bench's run folder and prints range, largest step and ratio at one frequency.
 
-Each position is held for HOLD_CYCLES periods after WARM_CYCLES; its delay is that of the last output edge in
-its hold (kept a quarter period clear of the next change) against the input edge before it, taken modulo the period and unwrapped along P.
+Each position is held as cuydel/line_codes.py schedules it after WARM_CYCLES; its delay is that of the last
+output edge in its hold (kept a quarter period clear of the next change) against the input edge before it,
+taken modulo the period and unwrapped along P.
 """
 
 import argparse
@@ -14,10 +15,10 @@ import sys
 
 import numpy
 
-from cuydel import cpu, measure, position
+from cuydel import cpu, line_codes, measure, position
 
 WARM_CYCLES = 6
-HOLD_CYCLES = 2
+ENDS = line_codes.ends(line_codes.line_schedule(), **line_codes.LINE)
 
 
 def delays(time, reference, output, frequency):
@@ -27,7 +28,7 @@ def delays(time, reference, output, frequency):
     outputs = measure.crossings(time, output)
     found = []
     for step in range(position.POSITIONS):
-        end = (WARM_CYCLES + (step + 1) * HOLD_CYCLES) * period
+        end = (WARM_CYCLES + ENDS[step]) * period
         # an edge within a quarter period of the next code change may be caught in it
         last = outputs[(outputs < end - 0.25 * period) & (outputs >= end - 1.25 * period)]
         if last.size == 0:

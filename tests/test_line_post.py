@@ -10,9 +10,9 @@ from cuydel import line_post, measure, position
 def sweep(frequency, curve):
     """Input and output sines, the output delayed by curve[P] during position P's hold."""
     period = 1 / frequency
-    stop = (line_post.WARM_CYCLES + position.POSITIONS * line_post.HOLD_CYCLES) * period
-    time = numpy.arange(0, stop, 1e-12)
-    step = numpy.clip(((time / period - line_post.WARM_CYCLES) // line_post.HOLD_CYCLES).astype(int), 0, position.POSITIONS - 1)
+    ends = (line_post.WARM_CYCLES + numpy.asarray(line_post.ENDS)) * period
+    time = numpy.arange(0, ends[-1], 1e-12)
+    step = numpy.minimum(numpy.searchsorted(ends, time, side="right"), position.POSITIONS - 1)
     reference = numpy.sin(2 * numpy.pi * frequency * time)
     output = numpy.sin(2 * numpy.pi * frequency * (time - curve[step]))
     return time, reference, output
