@@ -8,7 +8,7 @@ PYTHON := $(VENV)/bin/python
 RUN    := PATH=$(abspath $(VENV))/bin:$$PATH
 RTL    := rtl/position_map.sv rtl/vote_filter.sv rtl/tracker.sv rtl/cuydel_loop.sv
 
-.PHONY: all venv rtl test loop behavioural signoff codes plots clean
+.PHONY: all venv rtl test loop loop-full behavioural signoff codes plots clean
 
 all: venv rtl
 
@@ -38,6 +38,10 @@ test: venv rtl $(BUILD)/rtl/test_position_map.vvp
 # ---------------------------------------------------------------- the closed loop at typical
 loop: venv rtl
 	$(RUN) signoff sim signoff/cuydel.toml loop --corner tt
+
+# the whole loop on transistors from its start error: over an hour of CPU
+loop-full: venv rtl
+	$(RUN) signoff sim signoff/cuydel.toml loop_full --corner tt --out $(BUILD)/signoff/loop_full
 
 behavioural: venv rtl
 	$(RUN) python -m cuydel.behavioural --out $(BUILD)/behavioural

@@ -21,7 +21,7 @@ FIXED_DELAY = 1.15e-9   # IBUF, mux, interpolator, driver and spine
 FINE_STEP = 2.4e-12     # Td / 32 at typical
 
 
-def deck(folder, stop_ns, vdd=1.2):
+def deck(folder, stop_ns, vdd=1.2, fixed=FIXED_DELAY, fine=FINE_STEP):
     period = 1 / loop_bench.FREQUENCY
     status = " ".join(f"d_{name}" for name in loop_bench.STATUS)
     weights = " ".join(f"d_{name}" for name in loop_bench.WEIGHTS)
@@ -32,7 +32,7 @@ def deck(folder, stop_ns, vdd=1.2):
 Vvdd       vdd 0 {{vdd}}
 Vvcc       vcc 0 1.8
 Bref       ref 0 v = 0.3*tanh(4*sin(6.283185307*{loop_bench.FREQUENCY:g}*time))
-Bret       ret 0 v = 0.3*tanh(4*sin(6.283185307*{loop_bench.FREQUENCY:g}*(time - {FIXED_DELAY:g} - {FINE_STEP:g}*({position}))))
+Bret       ret 0 v = 0.3*tanh(4*sin(6.283185307*{loop_bench.FREQUENCY:g}*(time - {fixed:.6g} - {fine:.6g}*({position}))))
 Vupd       clk_upd 0 pulse(0 {{vdd}} {8 * period:g} 50p 50p {8 * period - 50e-12:g} {16 * period:g})
 Vrst       rst_n 0 pwl(0 0 {loop_bench.SETTLE:g} 0 {loop_bench.SETTLE + 100e-12:g} {{vdd}})
 Aclocks    [ref ret] [d_ref d_ret] to_digital
@@ -49,7 +49,7 @@ Aout       [{status} {weights}] [{analog}] to_analog
 .tran 5p {stop_ns}n 0 10p
 .control
 run
-wrdata {folder}/wave.txt v(ref) v(ret) v(clk_upd) v(lock) v(vdd)*0 v(vdd)*0 v(vdd)*0 v(vdd)*0 v(vdd)
+wrdata {folder}/wave.txt v(ref) v(ret) v(clk_upd) v(lock) v(vdd)*0 v(vdd)*0 v(vdd)*0 v(vdd)*0 v(vdd) {' '.join(f'v(p{i})' for i in range(9))}
 .endc
 .end
 """

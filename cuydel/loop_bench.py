@@ -1,11 +1,18 @@
 # ------------------------------------------------------------------------------------------------------------
 # loop_bench.py   Closed loop on transistors with the RTL in d_cosim
 # ------------------------------------------------------------------------------------------------------------
-"""Runs the whole Cuydel loop at one corner and prints its figures as `name = value`.
+"""Runs the Cuydel loop at one corner and prints its figures as `name = value`.
 
 signoff runs this as a command bench: $SIGNOFF_HEADER holds the corner's models, $SIGNOFF_NETLIST the leaf cells
-and $SIGNOFF_DIR is the run folder. The loop starts from a preset position with a phase error of about
-START_ERROR, found from a short run at a probe position at this corner, and runs a fixed number of updates.
+and $SIGNOFF_DIR is the run folder. A probe on transistors, with the logic held at a fixed position, finds the
+phase error there and the fine step (one coarse delay between the mux outputs, over 32).
+
+The whole loop on transistors takes over 30 minutes a corner, so two runs serve in its place, as the
+specification allows. The settling run closes the same RTL around a behavioural line, detector and divider
+fitted to the probe at this corner; it starts START_ERROR late and gives the start error and the held updates.
+The transistor run starts in lock, one fine step late, and runs TRANSISTOR_UPDATES updates with every analog
+block as transistors; it gives the static phase error, the active power, the input cycles per update and the
+sign of the first correction. With --full the whole loop runs on transistors from START_ERROR instead.
 """
 
 import argparse
@@ -34,6 +41,8 @@ RAMP = "2n"            # supply ramp
 SETTLE = 64e-9         # bias and divider settle with the logic in reset; bias_ready must be high by then
 PROBE_NS = 70.0        # settle, then a few periods at the preset to find the lock point
 HELD_BAND = 25e-12     # an update further out than the start-error row is not held
+TRANSISTOR_UPDATES = 12
+SETTLING_UPDATES = 96
 
 
 def deck(folder, header, netlist, corner_vdd, corner_vcc, stop_ns):
@@ -89,15 +98,15 @@ Aout       [{status} {weights}] [{analog}] to_pins
 .options method=trap reltol=1e-3
 .tran 2p {stop_ns}n 0 5p
 .control
-save v(ckinp) v(ckinn) v(ckretp) v(ckretn) v(clk_upd) v(lock) i(vvcc) i(vvdd) v(xdut.evenp) v(xdut.evenn) v(xdut.oddp) v(xdut.oddn) v(bias_ready)
+save v(ckinp) v(ckinn) v(ckretp) v(ckretn) v(clk_upd) v(lock) i(vvcc) i(vvdd) v(xdut.evenp) v(xdut.evenn) v(xdut.oddp) v(xdut.oddn) v(bias_ready) {' '.join(f'v(p{i})' for i in range(9))}
 run
-wrdata {folder}/wave.txt v(ckinp)-v(ckinn) v(ckretp)-v(ckretn) v(clk_upd) v(lock) i(vvcc) i(vvdd) v(xdut.evenp)-v(xdut.evenn) v(xdut.oddp)-v(xdut.oddn) v(bias_ready)
+wrdata {folder}/wave.txt v(ckinp)-v(ckinn) v(ckretp)-v(ckretn) v(clk_upd) v(lock) i(vvcc) i(vvdd) v(xdut.evenp)-v(xdut.evenn) v(xdut.oddp)-v(xdut.oddn) v(bias_ready) {' '.join(f'v(p{i})' for i in range(9))}
 .endc
 .end
 """
 
 
-COLUMNS = ["ref", "ret", "clk_upd", "lock", "icc", "idd", "even", "odd", "ready"]
+COLUMNS = ["ref", "ret", "clk_upd", "lock", "icc", "idd", "even", "odd", "ready", *(f"p{i}" for i in range(9))]
 
 
 def compile_logic(folder, preset):
@@ -150,9 +159,56 @@ def probe(folder, header, netlist, vdd, vcc, preset):
     return float(numpy.mean(errors[-3:])), coarse / 32
 
 
+def positions(time, columns, at, vdd):
+    """The logic's position P at the given times, from its observation bits."""
+    bits = [numpy.interp(at, time, columns[f"p{i}"]) > vdd / 2 for i in range(9)]
+    return sum(bit.astype(int) << i for i, bit in enumerate(bits))
+
+
+def settle(time, columns, vdd):
+    """Per-update errors, update times and lock flags after the logic leaves reset."""
+    _, returned, errors = edges(time, columns)
+    updates = measure.crossings(time, columns["clk_upd"], vdd / 2)
+    updates = updates[updates > SETTLE]
+    per_update, at = measure.per_update(updates, returned, errors)
+    locked = numpy.interp(at, time, columns["lock"]) > vdd / 2
+    return per_update, at, locked
+
+
+def cycles_per_update(time, columns, vdd):
+    """Reference rising edges between consecutive update-clock rising edges after reset."""
+    reference = measure.crossings(time, columns["ref"])
+    updates = measure.crossings(time, columns["clk_upd"], vdd / 2)
+    updates = updates[updates > SETTLE]
+    if updates.size < 3:
+        raise measure.MeasureError(f"only {updates.size} update edges after reset")
+    return numpy.diff(numpy.searchsorted(reference, updates))
+
+
+def settling_run(folder, error, slope, probe_position, preset, updates):
+    """The RTL around a behavioural line, detector and divider fitted to the probe."""
+    from cuydel import behavioural
+
+    period = 1 / FREQUENCY
+    compile_logic(folder, preset)
+    (folder / "wave.txt").unlink(missing_ok=True)
+    fixed = (error - slope * probe_position) % period
+    stop_ns = SETTLE * 1e9 + updates * 16 * period * 1e9 + 1
+    text = behavioural.deck(folder, stop_ns, fixed=fixed, fine=slope)
+    path = folder / "settling.sp"
+    path.write_text(text)
+    with open(folder / "settling.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    if done.returncode != 0 or not (folder / "wave.txt").exists():
+        sys.exit(f"ngspice failed on {path} at corner {os.environ.get('SIGNOFF_CORNER', '?')}: see settling.log")
+    time, columns = measure.read_table(folder / "wave.txt", COLUMNS)
+    return settle(time, columns, 0.6)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--updates", type=int, default=40, help="updates after reset")
+    parser.add_argument("--full", action="store_true", help="the whole loop on transistors from the start error")
+    parser.add_argument("--updates", type=int, default=40, help="updates after reset with --full")
     parser.add_argument("--probe-position", type=int, default=224)
     arguments = parser.parse_args()
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
@@ -165,37 +221,51 @@ def main():
     if not slope > 0:
         sys.exit("the probe found no coarse step between the mux outputs")
     lock_position = arguments.probe_position - probe_error / slope
-    preset = int(round(lock_position + START_ERROR / slope))
-    if not 0 <= preset <= 479:
-        preset = int(round(lock_position - START_ERROR / slope))
-    if not 0 <= preset <= 479:
-        sys.exit(f"no preset in range for a lock point at P = {lock_position:.1f}")
-
-    # closed loop
-    compile_logic(folder, preset)
-    (folder / "wave.txt").unlink(missing_ok=True)
-    stop_ns = SETTLE * 1e9 + arguments.updates * 16 * period * 1e9 + 1
-    time, columns = simulate(folder, "loop", deck(folder, header, netlist, vdd, vcc, stop_ns))
-    reference, returned, errors = edges(time, columns)
-    update_edges = measure.crossings(time, columns["clk_upd"], float(vdd) / 2)
-    update_edges = update_edges[update_edges > SETTLE]
-    if update_edges.size < arguments.updates - 2:
-        sys.exit(f"only {update_edges.size} updates reached the logic")
-    per_update, at = measure.per_update(update_edges, returned, errors)
-    locked = numpy.interp(at, time, columns["lock"]) > float(vdd) / 2
-    held = measure.held_updates(locked, per_update, HELD_BAND)
-    window = per_update[-held:] if held else per_update[-16:]
-    start, stop = (at[-held], at[-1]) if held > 1 else (at[-16], at[-1])
-    power = measure.mean_power(time, [columns["icc"], columns["idd"]], [float(vcc), float(vdd)], start, stop)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + resource.getrusage(resource.RUSAGE_CHILDREN).ru_stime
-
-    numpy.savetxt(folder / "updates.txt", numpy.column_stack([at, per_update, locked]), header="time error lock")
+    late = int(round(lock_position + START_ERROR / slope))
+    if not 0 <= late <= 479:
+        sys.exit(f"no preset in range {START_ERROR * 1e12:g} ps late of a lock point at P = {lock_position:.1f}")
     print(f"probe_error_ps = {probe_error * 1e12:.3f}")
     print(f"fine_slope_ps = {slope * 1e12:.4f}")
+    print(f"lock_position = {lock_position:.2f}")
+
+    if arguments.full:
+        transistor_updates, preset = arguments.updates, late
+    else:
+        # settling run: behavioural blocks fitted to the probe, the same RTL
+        errors, _, locked = settling_run(folder, probe_error, slope, arguments.probe_position, late, SETTLING_UPDATES)
+        print("# settling run: behavioural line, detector and divider fitted to the probe, the RTL in d_cosim")
+        print(f"start_error_ps = {abs(errors[0]) * 1e12:.3f}")
+        print(f"held_updates = {measure.held_updates(locked, errors, HELD_BAND)}")
+        transistor_updates, preset = TRANSISTOR_UPDATES, int(numpy.floor(lock_position)) + 1
+
+    # transistor run
+    compile_logic(folder, preset)
+    (folder / "wave.txt").unlink(missing_ok=True)
+    stop_ns = SETTLE * 1e9 + transistor_updates * 16 * period * 1e9 + 1
+    time, columns = simulate(folder, "loop", deck(folder, header, netlist, vdd, vcc, stop_ns))
+    errors, at, locked = settle(time, columns, float(vdd))
+    if errors.size < transistor_updates - 2:
+        sys.exit(f"only {errors.size} updates reached the logic")
+    held = measure.held_updates(locked, errors, HELD_BAND)
+    window = slice(-held, None) if arguments.full and held else slice(-10, None)
+    power = measure.mean_power(time, [columns["icc"], columns["idd"]], [float(vcc), float(vdd)], at[window][0], at[-1])
+    cycles = cycles_per_update(time, columns, float(vdd))
+    moves = numpy.diff(positions(time, columns, at, float(vdd)))
+    first = moves[numpy.nonzero(moves)[0][0]] if numpy.any(moves) else 0
+    numpy.savetxt(folder / "updates.txt", numpy.column_stack([at, errors, locked]), header="time error lock")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + resource.getrusage(resource.RUSAGE_CHILDREN).ru_stime
+
+    print("# transistor run: every analog block as transistors, the RTL in d_cosim")
     print(f"preset_position = {preset}")
-    print(f"start_error_ps = {abs(per_update[0]) * 1e12:.3f}")
-    print(f"held_updates = {held}")
-    print(f"static_phase_error_ps = {numpy.mean(window) * 1e12:.3f}")
+    if arguments.full:
+        print(f"start_error_ps = {abs(errors[0]) * 1e12:.3f}")
+        print(f"held_updates = {held}")
+    else:
+        print(f"transistor_start_error_ps = {errors[0] * 1e12:.3f}")
+        print(f"update_cycles_min = {int(cycles.min())}")
+        print(f"update_cycles_max = {int(cycles.max())}")
+        print(f"correction_down = {int(first < 0)}")
+    print(f"static_phase_error_ps = {numpy.mean(errors[window]) * 1e12:.3f}")
     print(f"active_power_mw = {power * 1e3:.3f}")
     print(f"cpu_seconds = {cpu:.1f}")
 
