@@ -4,17 +4,18 @@ Cuydel handover bench: search step, back-off and carries with the clock running
 * ------------------------------------------------------------------------------------------------------------
 * The forward path takes a search step (P = 64 to 96, weights first), walks the back-off to 80 one unit a
 * step (select first), then carries up through 96 and back, with one update between a select and its weights.
-* cuydel/handover_post.py checks every output pulse and period in handover.txt.
+* The first code change comes after 8 ns, when the path has settled at ss. cuydel/handover_post.py checks
+* every output pulse and period after 7.5 ns in handover.txt.
 
 .param vcc=1.8 vdd=1.2
-.param period=500p warm={6*period} hold={3*period}
+.param period=500p warm={16*period} hold={3*period}
 .include $ROOT/cells/top/coarse_line.sp
 .include $ROOT/cells/top/mux8.sp
 .include $ROOT/benches/handover_codes.inc
 .include $ROOT/benches/forward_path.inc
 
 .control
-tran 2p 101n 0 5p
+tran 2p 106n 0 5p
 wrdata handover.txt v(outp)-v(outn)
 rusage time
 .endc

@@ -14,7 +14,7 @@ import numpy
 from cuydel import cpu, measure
 
 PERIOD = 500e-12
-SETTLE = 4e-9   # the path fills and the bias settles before the first code change at 3 ns
+SETTLE = 7.5e-9   # the path settles (7 ns at ss) before the first code change at 8 ns
 
 
 def pulses(time, value, period=PERIOD, settle=SETTLE):

@@ -38,8 +38,8 @@ The project needs the sign-off command `signoff`, ngspice 45 with d_cosim, Icaru
 kit under `PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN`
 means that what failed is on the pending list.
 
-The closed loop at typical (every analog block as transistors, the RTL in d_cosim, printing lock and phase
-error; about an hour of CPU):
+The closed loop at typical, as CI runs it (a transistor probe, the settling run and the transistor run in lock,
+printing lock, phase error and power; about 40 minutes of CPU):
 
     make loop
 
@@ -47,9 +47,9 @@ The tests (what CI runs: the RTL self-check, the unit tests, and `signoff run` o
 
     bash .ci/run
 
-Other targets: `make behavioural` closes the loop on behavioural blocks around the same RTL, `make test` runs
-the RTL and Python tests alone, and `make plots LINE=... LOOP=...` redraws the figures in docs/ from run
-folders.
+Other targets: `make loop-full` runs the whole loop on transistors from its start error (over an hour of CPU),
+`make behavioural` closes the loop on behavioural blocks around the same RTL, `make test` runs the RTL and
+Python tests alone, and `make plots LINE=... LOOP=...` redraws the figures in docs/ from run folders.
 
 ## 3. Design notes
 
@@ -69,7 +69,17 @@ that ngspice finds at full supply; the loop waits 64 ns for the bias before the 
 benches take their tail bias from a stand-in of kit devices, (vcc - Vgs) over an rsil resistor into a unit
 NMOS diode, which tracks rsil as bias_gen does (about 65 uA at ss and 147 uA at ff against 67 and 147 uA).
 
-### 3.3 Documents
+### 3.3 The closed loop in CI
+
+The whole loop on transistors takes over 30 minutes a corner, so CI runs the specification's two-run form at
+every corner. A probe on transistors holds the logic at P = 224 and measures the phase error there and one coarse
+delay between the mux outputs, which gives the fine step. The settling run closes the same RTL around a
+behavioural line, sampler and divider fitted to that probe, starting 30 ps late of lock; it gives the start error
+and the held updates. The transistor run starts one fine step late of lock and runs twelve updates with every
+analog block as transistors; it gives the static phase error and the active power, and shows that every update
+spans sixteen input cycles and that the first correction moves P down.
+
+### 3.4 Documents
 
 docs/failures.md keeps each design failure with its cause and fix, docs/review.md maps the plan's review
 findings to their benches and tests, and doc/design_review.rst holds the review cases.

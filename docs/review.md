@@ -17,7 +17,7 @@ for each finding, the bench, test or row that shows it fixed, or the open item i
 | R9 stale vote count, unbounded fields | partly | rtl/vote_filter.sv clears the count when the threshold changes, tested in tb/test_position_map.sv; the preset is clamped to 0..479; GUARD and the register fields are open under `logic` |
 | R10 stacked latches without headroom cold | fixed | ss_cold is a corner of every row that runs at every corner (detector, driver, handover, divider, loop); each latch block's stack margin at ss_cold is in its banner |
 | R11 interpolator steps too abrupt | fixed | benches/line.sp and benches/line16.sp print step_ratio over all 480 positions at ss and ff |
-| R12 CI time | partly | every bench prints cpu_seconds, .ci/run prints its total; the closed loop passes 30 minutes a corner and the two-run form is not built (see signoff/pending, `loop_two_run`) |
+| R12 CI time | fixed | every bench prints cpu_seconds and .ci/run prints its total; the whole transistor loop passes 30 minutes a corner, so the loop bench runs the specification's two-run form (README, 3.3) and the whole loop is the make target loop-full |
 | R13 bandwidth at threshold 2 | partly | the tracking threshold defaults to 4 in rtl/tracker.sv; the bandwidth row is open under `model` |
 | S1 duty error multiplied along the line | fixed | cells/cml_delay.sp blocks DC in every cell; row tap_duty (tap 15 with mismatch at ss and ff) |
 | S2 stitched fine-step data | fixed | the line benches step the complete line through every position with the clock running, so handover steps and the idle pair's coupling are in fine_step_max_ps |
