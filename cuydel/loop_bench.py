@@ -155,8 +155,14 @@ def probe(folder, header, netlist, vdd, vcc, preset):
     odd = measure.crossings(time[window], columns["odd"][window])
     if returned.size < 3 or even.size < 3 or odd.size < 3:
         sys.exit(f"probe at P = {preset}: too few edges in its last 4 ns")
-    coarse = abs(float(numpy.mean(measure.phase_errors(even, odd, 1 / FREQUENCY)[-3:])))
-    return float(numpy.mean(errors[-3:])), coarse / 32
+    coarse = abs(circular_mean(measure.phase_errors(even, odd, 1 / FREQUENCY)[-3:]))
+    return circular_mean(errors[-3:]), coarse / 32
+
+
+def circular_mean(errors):
+    """Mean of wrapped errors taken about the last one, so values either side of T/2 do not cancel."""
+    last = float(errors[-1])
+    return float(measure.wrap(last + numpy.mean(measure.wrap(numpy.asarray(errors) - last, 1 / FREQUENCY)), 1 / FREQUENCY))
 
 
 def positions(time, columns, at, vdd):

@@ -131,3 +131,11 @@ def test_cpu_seconds_take_the_last_total():
     assert cpu.seconds(text) == 12.5
     with pytest.raises(ValueError):
         cpu.seconds("Total elapsed time (seconds) = 3\n")
+
+
+def test_probe_mean_of_errors_either_side_of_half_a_period():
+    from cuydel import loop_bench
+    assert numpy.isclose(loop_bench.circular_mean([249e-12, -249e-12, 249e-12]), 249.6667e-12, atol=1e-15)
+    straddle = loop_bench.circular_mean([248e-12, -248e-12])
+    assert numpy.isclose(abs(straddle), 250e-12, atol=0.1e-12)
+    assert numpy.isclose(loop_bench.circular_mean([-3e-12, 1e-12]), -1e-12)
