@@ -11,8 +11,8 @@ The whole loop on transistors takes over 30 minutes a corner, so two runs serve 
 specification allows. The settling run closes the same RTL around a behavioural line, detector and divider
 fitted to the probe at this corner; it starts START_ERROR late and gives the start error and the held updates.
 The transistor run starts in lock, one fine step late, and runs TRANSISTOR_UPDATES updates with every analog
-block as transistors; it gives the static phase error, the active power, the input cycles per update and the
-sign of the first correction. With --full the whole loop runs on transistors from START_ERROR instead.
+block as transistors; it gives the static phase error, the active power, the input cycles per update and
+whether the first correction opposes the error at the first update. With --full the whole loop runs on transistors from START_ERROR instead.
 """
 
 import argparse
@@ -270,7 +270,7 @@ def main():
         print(f"transistor_start_error_ps = {errors[0] * 1e12:.3f}")
         print(f"update_cycles_min = {int(cycles.min())}")
         print(f"update_cycles_max = {int(cycles.max())}")
-        print(f"correction_down = {int(first < 0)}")
+        print(f"correction_right = {int(first != 0 and numpy.sign(first) == -numpy.sign(errors[0]))}")
     print(f"static_phase_error_ps = {numpy.mean(errors[window]) * 1e12:.3f}")
     print(f"active_power_mw = {power * 1e3:.3f}")
     print(f"cpu_seconds = {cpu:.1f}")

@@ -28,7 +28,26 @@ The table gives each figure against its limit, with its corner and the run that 
 schematics (no block is drawn yet); the bias of the block benches is a resistor stand-in (see 3.2), and the
 closed loop runs the IP's own bias_gen.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Corner | From | Run |
+|---|---|---|---|---|---|
+| Static phase error, mean | within +-10 ps | -2.6 ps tt; -13.5 ps ss, no figure at ff (open) | every corner | schematic, transistor run | loop bench |
+| Active power without the spine | at most 100 mW | 69.6 mW | tt | schematic, transistor run | loop bench |
+| Lock start error | at least 25 ps | 29.8 ps tt, 31.5 ss, 28.7 ss_cold, 30.1 ff; ff's bench aborts later in its transistor run (open) | every corner | settling run fitted at the corner | loop bench |
+| Held updates at the end of the run | at least 16 | 67 tt, 75 ss, 67 ss_cold, 51 ff; no figure at ff (open) | every corner | settling run fitted at the corner | loop bench |
+| Input cycles per update, sign of the first correction | 16; against the error | 16 and right at tt and ss; no figure at ff (open) | every corner | schematic, transistor run | loop bench |
+| Detector offset from mismatch, sigma | at most 1.67 ps | 1.07 ps tt, 1.10 ps ss_cold; over 2 ps at ss (open) | 20 samples a corner | schematic | detector bench |
+| Output duty cycle | 46 to 54% | 49.2 to 49.6% tt; 43.8 to 54.9% ss and ff (open) | 8 samples a corner | schematic | driver bench |
+| Delay range | at least 800 ps | not measured: the sweep runs over CI's 30 minutes (open); 2415 ps at ss | ff | schematic | line bench, run outside CI at ss |
+| Largest fine step | at most 6 ps | 26.7 ps, mean 5.04 ps (open) | ss | schematic | line bench, run outside CI |
+| Largest fine step, 1.6 GHz | at most 6 ps | 12.4 ps, mean 5.02 ps (open) | ss | schematic | line16 bench, run outside CI |
+| Shortest output pulse through search, back-off and carries | at least 45% | 48.0% tt, 46.7% ss, 48.1% ss_cold, 49.6% ff | every corner | schematic | handover bench |
+| Update-clock periods lost or gained through a divider clear | 0 | 0 | every corner | schematic | div16 bench |
+| Duty at tap 15 with mismatch | 46 to 54% | 46.7 to 50.0% | ss, ff, 4 samples | schematic | taps bench |
+
+The figures come from `signoff sim` runs of each bench at its corners with the code committed here (the
+loop at ss, ss_cold and ff, the line and handover benches at each corner), made before the CI run. The
+relock, cold-lock, bandwidth and model-agreement rows wait for the model, and the logic rows for the full logic
+and its flow.
 
 Rows not met, and parts of the specification not built yet, are listed in signoff/pending with their reasons.
 
@@ -77,7 +96,7 @@ delay between the mux outputs, which gives the fine step. The settling run close
 behavioural line, sampler and divider fitted to that probe, starting 30 ps late of lock; it gives the start error
 and the held updates. The transistor run starts one fine step late of lock and runs twelve updates with every
 analog block as transistors; it gives the static phase error and the active power, and shows that every update
-spans sixteen input cycles and that the first correction moves P down.
+spans sixteen input cycles and that the first correction opposes the error.
 
 ### 3.4 Documents
 

@@ -22,6 +22,19 @@ are and negated in the script, whose reader refuses a file with the wrong number
 **1.4 Inline comments.** A `*` after a device's parameters is not a comment in ngspice; the sign-off parser took
 its last word as the subcircuit name. Fix: inline comments start with `$`.
 
+**1.5 The whole loop on transistors takes over 30 minutes a corner.** About 1,500 devices: a 70 ns probe took 12
+to 20 minutes of CPU on a loaded machine, so a 450 ns closed loop from a 30 ps start comes to over an hour a
+corner. Fix: the loop bench runs the specification's two-run form; the whole loop is the make target loop-full.
+
+**1.6 At ss the transistor run did not start in lock (open).** The probe ends at 70 ns, while the bias (vbn within
+0.2% after 73 ns from a 2 ns ramp) and the 2.4 ns path are still settling at ss; the run placed one step late of
+the probe's lock point read -94 ps at its first update and -13.5 ps mean over its last ten. A longer settle, or a
+bias that settles faster, is the next step.
+
+**1.7 At ff the transistor run aborts in the bandgap's start-up (open).** ngspice stops at 19.5 ns with a time step
+too small on an npn13G2 of the bandgap core, in the deck that the probe at ff ran through; itl4 = 100 did not
+help.
+
 ## 2. Coarse line (cml_delay, cml_buf)
 
 **2.1 One slow stage per cell multiplied pulse-width error.** A single RC stage with Td about 70 ps does not
@@ -42,6 +55,11 @@ point. Fix: the AC coupling of note 2.2 limits a DC-coupled run to five stages.
 **2.4 Corner spread of Td beyond the plan (open).** rsil has a tc1 of 3100 ppm/K and 14% process spread, so every
 rsil-loaded delay is an RC that moves 2.2 to 1 between ss and ff. Td is 57.6 ps at ff and 148 to 156 ps at ss
 (plan: 60 and 95 ps). The cell is sized for the range row at ff, so the fine step at ss sits near its limit.
+
+**2.5 Steps at interval boundaries on the swept line at ss (open).** Stepping the complete line through every
+position at ss, the delay departs by up to 20 ps at P = 256, 320, 416 and 448 and returns at the next position
+(largest step 26.7 ps at 2.0 GHz, 12.4 ps at 1.6 GHz, mean 5.04 ps), and the first positions fall inside the
+path's 7 ns settling. The mux tree's settling after the idle side's select change at ss is one candidate.
 
 ## 3. Mux and interpolator
 
@@ -76,6 +94,9 @@ follows the held dec. The bench takes the mean of both directions.
 **4.4 Mismatch offset (open).** sigma 1.9 ps over eight seeds at tt and ss_cold against 1.67 ps. Attribution by
 switching mismatch off from the end of the instance order puts about 1 ps each on the master's data, latch and
 clock pairs. Two devices a side made the master slow (6.8 ps offset) and needs the clock delay retuned with it.
+
+**4.5 Offset spread at ss (open).** sigma 2.25 ps over 19 samples at ss (1.07 at tt, 1.10 at ss_cold, 0.63 at ff),
+and one sample's sweep never saw the rising flip.
 
 ## 5. Divider
 
@@ -114,6 +135,9 @@ low-passed, AC-coupled and sliced at its mean (49.0 to 50.5% at tt over eight se
 **7.2 A DC-coupled RC spine multiplied duty error** (0.3% at the driver gave 35% at ckret). Fix: AC-coupled far
 end on each segment; ten two-stage repeaters for 1.0 ns at tt.
 
+**7.3 Duty at ss with a bias that tracks rsil (open).** With 65 uA a tail unit at ss the driver's output reads
+43.8 to 54.9% over eight samples; with the fixed 100 uA first used it had read 47.6 to 50.0%.
+
 ## 8. Logic
 
 **8.1 A 49-bit d_cosim port was garbled.** The Icarus shim keeps one 32-bit word a port. Fix: two output vectors
@@ -131,3 +155,15 @@ duty error and feed-through). Fix: clocks start at their common mode; self-heati
 
 **9.3 A small print step capped the internal step** (2 ps print step: 85 s; 5 ps: 62 s for the same bench).
 Fix: a 5 ps maximum step where crossing accuracy matters (0.1 ps against 2 ps steps at tap 0), 10 ps elsewhere.
+
+**9.4 Ideal bias in the block benches.** The first benches fed vbn from an ideal 100 uA source, which stands in for
+an IP block and does not track rsil (swing 445 mV at ss, 205 mV at ff). bias_gen itself needs a supply ramp and
+90 ns of settling in every run. Fix: a stand-in of kit devices, (vcc - Vgs) over 9.4 kohm of rsil into a unit
+NMOS diode, which gives 65 uA at ss and 147 uA at ff as bias_gen does.
+
+**9.5 Handover bench measured the start-up at ss.** The first code change came at 3 ns, inside the path's 7 ns
+settling at ss, and pulses of 44% were start-up, not handover. Fix: the first change at 8 ns and pulses checked
+after 7.5 ns; the logic's one update between a select and its weights is kept.
+
+**9.6 The 480-position line sweep does not fit CI at ff (open).** It took 51 to 60 CPU minutes at ss and did not
+finish within 60 minutes at ff.
