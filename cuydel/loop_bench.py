@@ -238,7 +238,8 @@ def main():
         transistor_updates, preset = arguments.updates, late
     else:
         # settling run: behavioural blocks fitted to the probe, the same RTL
-        errors, _, locked = settling_run(folder, probe_error, slope, arguments.probe_position, late, SETTLING_UPDATES)
+        errors, at, locked = settling_run(folder, probe_error, slope, arguments.probe_position, late, SETTLING_UPDATES)
+        numpy.savetxt(folder / "settling_updates.txt", numpy.column_stack([at, errors, locked]), header="time error lock")
         print("# settling run: behavioural line, detector and divider fitted to the probe, the RTL in d_cosim")
         print(f"start_error_ps = {abs(errors[0]) * 1e12:.3f}")
         print(f"held_updates = {measure.held_updates(locked, errors, HELD_BAND)}")

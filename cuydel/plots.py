@@ -31,18 +31,21 @@ def tuning_curve(delay_files, source):
     figure.savefig(DOCS / "tuning_curve.png")
 
 
-def lock_transient(updates_file, source):
-    time, error, lock = numpy.loadtxt(updates_file, unpack=True)
+def lock_transient(settling_file, transistor_file, source):
     figure, axis = plot.subplots(figsize=(6, 3.4), dpi=100)
+    _, error, lock = numpy.loadtxt(settling_file, unpack=True)
     number = numpy.arange(error.size)
-    axis.plot(number, error * 1e12, marker=".", label="phase error at the pins")
-    axis.fill_between(number, -10, 10, color="green", alpha=0.1, label="static phase error limit")
+    axis.plot(number, error * 1e12, marker=".", label="settling run: behavioural blocks fitted at the corner")
     axis.step(number, lock * 20, where="post", color="gray", label="lock (20 = asserted)")
+    if transistor_file:
+        _, error, _ = numpy.loadtxt(transistor_file, unpack=True)
+        axis.plot(number[-1] + 1 + numpy.arange(error.size), error * 1e12, marker="o", label="transistor run, started in lock")
+    axis.axhspan(-10, 10, color="green", alpha=0.1, label="static phase error limit")
     axis.set_xlabel("update")
-    axis.set_ylabel("t_ret - t_ref (ps)")
-    axis.set_title(f"Closed loop on transistors, {source}", fontsize=9)
+    axis.set_ylabel("t_ret - t_ref at the pins (ps)")
+    axis.set_title(f"Closed loop, {source}", fontsize=9)
     axis.grid(alpha=0.3)
-    axis.legend(fontsize=8)
+    axis.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(DOCS / "lock_transient.png")
 
@@ -56,7 +59,8 @@ def main():
     if arguments.line:
         tuning_curve([(arguments.line / "delay.txt", "2.0 GHz")], arguments.source)
     if arguments.loop:
-        lock_transient(arguments.loop / "updates.txt", arguments.source)
+        transistor = arguments.loop / "updates.txt"
+        lock_transient(arguments.loop / "settling_updates.txt", transistor if transistor.exists() else None, arguments.source)
 
 
 if __name__ == "__main__":

@@ -51,6 +51,10 @@ and its flow.
 
 Rows not met, and parts of the specification not built yet, are listed in signoff/pending with their reasons.
 
+The tuning curve (docs/tuning_curve.png) is the line bench's sweep at ss, 2.0 GHz; no sweep at tt has been run
+yet. The lock transient (docs/lock_transient.png) is the loop bench at tt: the settling run from 30 ps late,
+then the transistor run started in lock. Both come from the runs named in the table, drawn by cuydel/plots.py.
+
 ## 2. Set-up and use
 
 The project needs the sign-off command `signoff`, ngspice 45 with d_cosim, Icarus Verilog, and the IHP SG13G2
