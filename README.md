@@ -30,11 +30,11 @@ closed loop runs the IP's own bias_gen.
 
 | Row | Limit | Figure | Corner | From | Run |
 |---|---|---|---|---|---|
-| Static phase error, mean | within +-10 ps | -2.6 ps tt; -13.5 ps ss, no figure at ff (open) | every corner | schematic, transistor run | loop bench |
-| Active power without the spine | at most 100 mW | 69.6 mW | tt | schematic, transistor run | loop bench |
+| Static phase error, mean | within +-10 ps | -2.6 ps tt, -2.2 ps ss_cold; -13.5 ps ss, no figure at ff (open) | every corner | schematic, transistor run | loop bench |
+| Active power without the spine | at most 100 mW | 69.6 mW (68.6 mW at ss_cold) | tt | schematic, transistor run | loop bench |
 | Lock start error | at least 25 ps | 29.8 ps tt, 31.5 ss, 28.7 ss_cold, 30.1 ff; ff's bench aborts later in its transistor run (open) | every corner | settling run fitted at the corner | loop bench |
 | Held updates at the end of the run | at least 16 | 67 tt, 75 ss, 67 ss_cold, 51 ff; no figure at ff (open) | every corner | settling run fitted at the corner | loop bench |
-| Input cycles per update, sign of the first correction | 16; against the error | 16 and right at tt and ss; no figure at ff (open) | every corner | schematic, transistor run | loop bench |
+| Input cycles per update, sign of the first correction | 16; against the error | 16 and right at tt, ss and ss_cold; no figure at ff (open) | every corner | schematic, transistor run | loop bench |
 | Detector offset from mismatch, sigma | at most 1.67 ps | 1.07 ps tt, 1.10 ps ss_cold; over 2 ps at ss (open) | 20 samples a corner | schematic | detector bench |
 | Output duty cycle | 46 to 54% | 49.2 to 49.6% tt; 43.8 to 54.9% ss and ff (open) | 8 samples a corner | schematic | driver bench |
 | Delay range | at least 800 ps | not measured: the sweep runs over CI's 30 minutes (open); 2415 ps at ss | ff | schematic | line bench, run outside CI at ss |

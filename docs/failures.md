@@ -33,7 +33,7 @@ bias that settles faster, is the next step.
 
 **1.7 At ff the transistor run aborts in the bandgap's start-up (open).** ngspice stops at 19.5 ns with a time step
 too small on an npn13G2 of the bandgap core, in the deck that the probe at ff ran through; itl4 = 100 did not
-help.
+help. The same deck with method = gear ran through to 26 ns by hand (a hand run of the transistor deck at ff; the bench still uses trap).
 
 ## 2. Coarse line (cml_delay, cml_buf)
 
