@@ -34,7 +34,7 @@ closed loop runs the IP's own bias_gen.
 | Active power without the spine | at most 100 mW | 69.6 mW (68.6 mW at ss_cold) | tt | schematic, transistor run | loop bench |
 | Lock start error | at least 25 ps | 29.8 ps tt, 31.5 ss, 28.7 ss_cold, 30.1 ff; ff's bench aborts later in its transistor run (open) | every corner | settling run fitted at the corner | loop bench |
 | Held updates at the end of the run | at least 16 | 67 tt, 75 ss, 67 ss_cold, 51 ff; no figure at ff (open) | every corner | settling run fitted at the corner | loop bench |
-| Input cycles per update, sign of the first correction | 16; against the error | 16 and right at tt, ss and ss_cold; no figure at ff (open) | every corner | schematic, transistor run | loop bench |
+| Input cycles per update, sign of the first correction | 16; against the error | 16, and right at tt and ss_cold; wrong at ss, no figure at ff (open) | every corner | schematic, transistor run | loop bench |
 | Detector offset from mismatch, sigma | at most 1.67 ps | 1.07 ps tt, 1.10 ps ss_cold, 0.63 ps ff; 2.25 ps ss, where one sample lost its flip (open) | 20 samples a corner | schematic | detector bench |
 | Output duty cycle | 46 to 54% | 49.2 to 49.6% tt; 43.8 to 54.9% ss and ff (open) | 8 samples a corner | schematic | driver bench |
 | Delay range | at least 800 ps | not measured: the sweep runs over CI's 30 minutes (open); 2415 ps at ss | ff | schematic | line bench, run outside CI at ss |

@@ -28,8 +28,9 @@ corner. Fix: the loop bench runs the specification's two-run form; the whole loo
 
 **1.6 At ss the transistor run did not start in lock (open).** The probe ends at 70 ns, while the bias (vbn within
 0.2% after 73 ns from a 2 ns ramp) and the 2.4 ns path are still settling at ss; the run placed one step late of
-the probe's lock point read -94 ps at its first update and -13.5 ps mean over its last ten. A longer settle, or a
-bias that settles faster, is the next step.
+the probe's lock point read -94 ps at its first update and -13.5 ps mean over its last ten, and its first
+correction moved P down, away from lock. A longer settle, or a bias that settles faster, is the next step, and
+the detector and its converter at ss have to be checked inside the loop.
 
 **1.7 At ff the transistor run aborts in the bandgap's start-up (open).** ngspice stops at 19.5 ns with a time step
 too small on an npn13G2 of the bandgap core, in the deck that the probe at ff ran through; itl4 = 100 did not
