@@ -22,13 +22,7 @@ def tuning_curve(delay_files, source):
     for path, label in delay_files:
         delay = numpy.loadtxt(path)
         axis.plot(numpy.arange(delay.size), delay - delay[0], label=label)
-    axis.set_xlabel("position P")
-    axis.set_ylabel("delay from P = 0 (ps)")
-    axis.set_title(f"Line tuning curve, schematic, {source}", fontsize=9)
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(DOCS / "tuning_curve.png")
+    finish(figure, axis, "position P", "delay from P = 0 (ps)", f"Line tuning curve, schematic, {source}", "tuning_curve.png")
 
 
 def lock_transient(settling_file, transistor_file, source):
@@ -41,13 +35,17 @@ def lock_transient(settling_file, transistor_file, source):
         _, error, _ = numpy.loadtxt(transistor_file, unpack=True)
         axis.plot(number[-1] + 1 + numpy.arange(error.size), error * 1e12, marker="o", label="transistor run, started in lock")
     axis.axhspan(-10, 10, color="green", alpha=0.1, label="static phase error limit")
-    axis.set_xlabel("update")
-    axis.set_ylabel("t_ret - t_ref at the pins (ps)")
-    axis.set_title(f"Closed loop, {source}", fontsize=9)
+    finish(figure, axis, "update", "t_ret - t_ref at the pins (ps)", f"Closed loop, {source}", "lock_transient.png")
+
+
+def finish(figure, axis, xlabel, ylabel, title, name):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.set_title(title, fontsize=9)
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7)
     figure.tight_layout()
-    figure.savefig(DOCS / "lock_transient.png")
+    figure.savefig(DOCS / name)
 
 
 def main():
