@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------------------------------------------------
 # plots.py   Tuning curve and lock transient plots for the docs
 # ------------------------------------------------------------------------------------------------------------
-"""Draws docs/tuning_curve.png from a line run's delay file and docs/lock_transient.png from a loop run's
+"""Draws doc/tuning_curve.png from a line run's delay file and doc/lock_transient.png from a loop run's
 updates file. Both inputs are what the benches leave in their run folders under build/signoff.
 """
 

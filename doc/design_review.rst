@@ -6,7 +6,7 @@ Design review
 =============
 
 The plan was reviewed against the requirements before any circuit was designed. Each case below was worked
-through the plan step by step, and the plan was fixed. A second reading of the plan added S1 and S2. docs/review.md names the run or test that covers each case today.
+through the plan step by step, and the plan was fixed. A second reading of the plan added S1 and S2. doc/review.md names the run or test that covers each case today.
 
 The table lists each failing case, its severity, the fix and the test that covers it.
 

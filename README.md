@@ -51,8 +51,8 @@ and its flow.
 
 Rows not met, and parts of the specification not built yet, are listed in signoff/pending with their reasons.
 
-The tuning curve (docs/tuning_curve.png) is the line bench's sweep at ss, 2.0 GHz; no sweep at tt has been run
-yet. The lock transient (docs/lock_transient.png) is the loop bench at tt: the settling run from 30 ps late,
+The tuning curve (doc/tuning_curve.png) is the line bench's sweep at ss, 2.0 GHz; no sweep at tt has been run
+yet. The lock transient (doc/lock_transient.png) is the loop bench at tt: the settling run from 30 ps late,
 then the transistor run started in lock. Both come from the runs named in the table, drawn by cuydel/plots.py.
 
 ## 2. Set-up and use
@@ -72,7 +72,7 @@ The tests (what CI runs: the RTL self-check, the unit tests, and `signoff run` o
 
 Other targets: `make loop-full` runs the whole loop on transistors from its start error (over an hour of CPU),
 `make behavioural` closes the loop on behavioural blocks around the same RTL, `make test` runs the RTL and
-Python tests alone, and `make plots LINE=... LOOP=...` redraws the figures in docs/ from run folders.
+Python tests alone, and `make plots LINE=... LOOP=...` redraws the figures in doc/ from run folders.
 
 ## 3. Design notes
 
@@ -104,5 +104,5 @@ spans sixteen input cycles and that the first correction opposes the error.
 
 ### 3.4 Documents
 
-docs/failures.md keeps each design failure with its cause and fix, docs/review.md maps the plan's review
+doc/failures.md keeps each design failure with its cause and fix, doc/review.md maps the plan's review
 findings to their benches and tests, and doc/design_review.rst holds the review cases.
