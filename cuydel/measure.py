@@ -107,3 +107,33 @@ def steps(delays):
         raise MeasureError("the delay curve is flat")
     largest = float(numpy.max(numpy.abs(difference)))
     return largest, abs(mean), largest / abs(mean)
+
+
+def edges_per_window(boundaries, reference, returned):
+    """Reference and returned rising edges in each window between consecutive boundaries.
+
+    Raises when any window holds a different number of each: a clock that lost or gained an edge gives no
+    phase error worth reading.
+    """
+    boundaries = numpy.asarray(boundaries, float)
+    if boundaries.size < 2:
+        raise MeasureError(f"{boundaries.size} window boundaries, fewer than two")
+    counts = []
+    for clock in (reference, returned):
+        index = numpy.searchsorted(numpy.asarray(clock, float), boundaries)
+        counts.append(numpy.diff(index))
+    bad = numpy.nonzero(counts[0] != counts[1])[0]
+    if bad.size:
+        first = bad[0]
+        raise MeasureError(f"{bad.size} of {boundaries.size - 1} windows differ in edge count, the first at "
+                           f"{boundaries[first] * 1e9:.2f} ns: {counts[0][first]} reference, {counts[1][first]} returned")
+    return counts[0]
+
+
+def reversals(positions):
+    """Indices of the positions reached by a move that runs opposite to the move before it."""
+    positions = numpy.asarray(positions, int)
+    moves = numpy.diff(positions)
+    index = numpy.nonzero(moves)[0]
+    signs = numpy.sign(moves[index])
+    return index[1:][signs[1:] != signs[:-1]] + 1

@@ -139,3 +139,27 @@ def test_probe_mean_of_errors_either_side_of_half_a_period():
     straddle = loop_bench.circular_mean([248e-12, -248e-12])
     assert numpy.isclose(abs(straddle), 250e-12, atol=0.1e-12)
     assert numpy.isclose(loop_bench.circular_mean([-3e-12, 1e-12]), -1e-12)
+
+
+def test_edges_per_window_count_both_clocks():
+    reference = numpy.arange(32) * PERIOD
+    returned = reference + 40e-12
+    boundaries = numpy.array([-1e-12, 16 * PERIOD - 1e-12, 32 * PERIOD - 1e-12])
+    assert list(measure.edges_per_window(boundaries, reference, returned)) == [16, 16]
+
+
+@pytest.mark.parametrize("lost", [3, 20])
+def test_edges_per_window_fail_on_a_lost_edge(lost):
+    reference = numpy.arange(32) * PERIOD
+    returned = numpy.delete(reference + 40e-12, lost)
+    boundaries = numpy.array([-1e-12, 16 * PERIOD - 1e-12, 32 * PERIOD - 1e-12])
+    with pytest.raises(measure.MeasureError, match="1 of 2 windows"):
+        measure.edges_per_window(boundaries, reference, returned)
+    with pytest.raises(measure.MeasureError):
+        measure.edges_per_window([0.0], reference, returned)
+
+
+def test_reversals_skip_held_updates():
+    assert list(measure.reversals([100, 100, 99, 98, 98, 99, 99, 98])) == [5, 7]
+    assert list(measure.reversals([98, 99, 99, 98, 98, 99])) == [3, 5]
+    assert list(measure.reversals([5, 6, 7, 7])) == []

@@ -1,0 +1,133 @@
+# ------------------------------------------------------------------------------------------------------------
+# loop_deck.py   Closed-loop deck: the IP, its spine and the logic
+# ------------------------------------------------------------------------------------------------------------
+"""Deck text, logic build and waveform reading shared by the transistor loop and the behavioural loop."""
+
+import os
+import pathlib
+import subprocess
+import sys
+
+from cuydel import measure
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+PARENTS = ["coarse_line", "mux8", "div16", "spine", "cuydel"]
+
+# d_cosim ports in declaration order, most significant bit first
+LOGIC_IN = ["clk_upd", "rst_n", "dec"]
+STATUS = ["lock", "oor", *(f"sel_e{i}" for i in (2, 1, 0)), *(f"sel_o{i}" for i in (2, 1, 0)),
+          *(f"p{i}" for i in range(8, -1, -1))]
+WEIGHTS = [f"wo{i}" for i in range(31, -1, -1)]
+OUTPUTS = STATUS + WEIGHTS
+CONTROLS = [name for name in OUTPUTS if name.startswith(("sel", "wo"))]
+PINS = ["sel_e0", "sel_e1", "sel_e2", "sel_o0", "sel_o1", "sel_o2", *(f"wo{i}" for i in range(32))]
+
+FREQUENCY = 2.0e9
+RAMP = "2n"           # supply ramp
+COLUMNS = ["ref", "ret", "clk_upd", "lock", "icc", "idd", "even", "odd", "ready", *(f"p{i}" for i in range(9))]
+
+
+def compile_logic(folder, **parameters):
+    """Icarus build of the loop's logic for d_cosim, with this run's parameters."""
+    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    overrides = [f"-Pcuydel_loop.{name.upper()}={value}" for name, value in parameters.items()]
+    subprocess.run(["iverilog", "-g2012", "-s", "cuydel_loop", "-o", str(folder / "loop.vvp"), *overrides, *sources],
+                   check=True, stdout=subprocess.DEVNULL)
+
+
+def logic_block(vdd_level="{vdd}"):
+    """The logic in d_cosim behind its bridges, driving the control pins through cell output resistance."""
+    inputs = " ".join(LOGIC_IN)
+    digital_in = " ".join(f"d_{name}" for name in LOGIC_IN)
+    status = " ".join(f"d_{name}" for name in STATUS)
+    weights = " ".join(f"d_{name}" for name in WEIGHTS)
+    drivers = "\n".join(f"Rlogic_{name} {name} {name}_pin 1k" for name in CONTROLS)
+    return f"""Ain        [{inputs}] [{digital_in}] to_logic
+.model to_logic adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=20p fall_delay=20p)
+Alogic     [{digital_in}] [{status} {weights}] logic
+.model logic d_cosim(simulation="ivlng" sim_args=["./loop.vvp"] delay=100p)
+Aout       [{status} {weights}] [{' '.join(OUTPUTS)}] to_pins
+.model to_pins dac_bridge(out_low=0 out_high={vdd_level} t_rise=100p t_fall=100p input_load=1e-15)
+* standard-cell output resistance
+{drivers}
+"""
+
+
+def fixed_codes(levels):
+    """Control pins held at a position's levels through the same cell output resistance."""
+    lines = [f"Rlogic_{name} {'vdd' if levels[name] else '0'} {name}_pin 1k" for name in PINS]
+    lines += [f"Vstatus_{name} {name} 0 0" for name in STATUS if name not in CONTROLS]
+    return "\n".join(lines) + "\n"
+
+
+def deck(folder, header, netlist, vdd, vcc, stop_ns, reset_ns, codes=None, frequency=FREQUENCY):
+    """The closed-loop deck; with codes (a dict of pin levels) the logic is replaced by fixed levels."""
+    period = 1 / frequency
+    includes = "\n".join(f".include {ROOT}/cells/top/{name}.sp" for name in PARENTS)
+    pins = " ".join(f"{name}_pin" for name in PINS)
+    control = fixed_codes(codes) if codes is not None else logic_block()
+    return f"""* Cuydel closed loop
+.include {header}
+.include {netlist}
+{includes}
+.param vdd={vdd} vcc={vcc}
+
+* supplies ramp up from zero, because the dividers' latches and the bandgap have no reliable DC operating
+* point at full supply; the spine stand-in and the clock source have their own, outside the power figure
+Vvcc       vcc     0  pwl(0 0 {RAMP} {{vcc}})
+Vvdd       vdd     0  pwl(0 0 {RAMP} {{vdd}})
+Vspine     vcc_sp  0  pwl(0 0 {RAMP} {{vcc}})
+Vclock     vclk    0  pwl(0 0 {RAMP} {{vcc}})
+Rtails     vdd     tails_on 1k
+
+* reference clock from the PLL: CML levels below its own supply, behind 50 ohm, 30 ps edges
+Vckp       vclk    srcp  pulse(0 0.3 0 30p 30p {period / 2 - 30e-12:.6g} {period:.6g})
+Vckn       vclk    srcn  pulse(0.3 0 0 30p 30p {period / 2 - 30e-12:.6g} {period:.6g})
+Rsrcp      srcp    ckinp  50
+Rsrcn      srcn    ckinn  50
+
+* IP and spine stand-in
+Xdut       vcc vdd 0 ckinp ckinn ckretp ckretn ckoutp ckoutn tails_on bias_ready div_rst clk_upd dec
++          {pins} cuydel
+Xspine     vcc_sp 0 vbn_sp ckoutp ckoutn ckretp ckretn spine
+* the stand-in's own tail bias: (vcc - Vgs) over rsil, 100 uA at tt
+XRspine    vcc_sp  vbn_sp  0  rsil  w=0.5u l=700u
+XMspine    vbn_sp  vbn_sp  0  0  sg13_lv_nmos  w=1u  l=0.5u  ng=1
+Vdivrst    div_rst 0 0
+
+* logic: reset, then tracking from the preset
+Vrst       rst_n   0  pwl(0 0 {reset_ns:.6g}n 0 {reset_ns + 0.1:.6g}n {{vdd}})
+{control}
+.options method=trap reltol=1e-3
+.tran 2p {stop_ns}n 0 5p
+.control
+save v(ckinp) v(ckinn) v(ckretp) v(ckretn) v(clk_upd) v(lock) i(vvcc) i(vvdd) v(xdut.evenp) v(xdut.evenn) v(xdut.oddp) v(xdut.oddn) v(bias_ready) {' '.join(f'v(p{i})' for i in range(9))}
+run
+wrdata {folder}/wave.txt v(ckinp)-v(ckinn) v(ckretp)-v(ckretn) v(clk_upd) v(lock) i(vvcc) i(vvdd) v(xdut.evenp)-v(xdut.evenn) v(xdut.oddp)-v(xdut.oddn) v(bias_ready) {' '.join(f'v(p{i})' for i in range(9))}
+.endc
+.end
+"""
+
+
+def simulate(folder, name, text, columns=COLUMNS):
+    """Runs one deck in folder; exits naming the deck and the corner when ngspice fails."""
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    (folder / "wave.txt").unlink(missing_ok=True)
+    with open(folder / f"{name}.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    log_text = (folder / f"{name}.log").read_text(errors="replace")
+    if (done.returncode != 0 or not (folder / "wave.txt").exists() or "Timestep too small" in log_text
+            or "simulation(s) aborted" in log_text):
+        sys.exit(f"ngspice failed on {path} at corner {os.environ.get('SIGNOFF_CORNER', '?')}: see {name}.log")
+    try:
+        return measure.read_table(folder / "wave.txt", columns)
+    except measure.MeasureError as error:
+        sys.exit(f"{path} at corner {os.environ.get('SIGNOFF_CORNER', '?')}: {error}")
+
+
+def edges(time, columns, frequency=FREQUENCY):
+    """Reference and returned rising edges at the pins, and each returned edge's wrapped error."""
+    reference = measure.crossings(time, columns["ref"])
+    returned = measure.crossings(time, columns["ret"])
+    return reference, returned, measure.phase_errors(reference, returned, 1 / frequency)
