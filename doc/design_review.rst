@@ -6,7 +6,7 @@ Design review
 =============
 
 The plan was reviewed against the requirements before any circuit was designed. Each case below was worked
-through the plan step by step, and the plan was fixed. A second reading of the plan added S1 and S2. doc/review.md names the run or test that covers each case today.
+through the plan step by step, and the plan was fixed. A second reading of the plan added S1 and S2, and the review of the first loop added R14 to R18. doc/review.md names the run or test that covers each case today.
 
 The table lists each failing case, its severity, the fix and the test that covers it.
 
@@ -94,3 +94,28 @@ The table lists each failing case, its severity, the fix and the test that cover
      - fine step understated
      - The line benches step the complete line through every position with the clock running.
      - line benches
+   * - R14
+     - A search step from 32k to 32(k+1) moves all 32 units from tap k to tap k+1; a switch between their edges leaves a pulse shorter than Td, about two runts a cold start.
+     - spine glitches
+     - A search step moves at most 15 units an update, so the other side's majority keeps the output's sign; the back-off stays one unit an update.
+     - handover bench at 8 phases, logic bench
+   * - R15
+     - A transistor run of 3 or 4 updates reports the error of its preset, not where the detector settles.
+     - false figure
+     - A probe sets the preset; the transistor run starts a few steps off and runs until two reversals; static phase error is the mean after the first.
+     - loop bench, every corner
+   * - R16
+     - Line decks at two corners and two frequencies, four loop corners, 112 mismatch samples, the model and the flow add to over 400 CPU minutes.
+     - CI over its time
+     - A CPU budget per bench summing to at most 300 minutes; line decks split to run side by side; the full sweep is a make target.
+     - CI's printed times
+   * - R17
+     - Slow devices with fast rsil at -40 C and low supply, and fast and hot at low supply, were never run.
+     - blocks untested at allowed corners
+     - Each block's shortest bench runs once at the crossings; failures are mended and kept as rows, or listed.
+     - make crossings
+   * - R18
+     - rsil and cap_cmim spread the line's RC 2.6 to 1: Td 57.6 ps at ff gives 864 ps, but 152 ps at ss gives a 5.04 ps mean step and 5.75 to 6.3 ps largest.
+     - fine step row missed
+     - One band with Td near 55 ps at ff and an interpolator ratio of at most 1.2 at ss; a band bit only after three recorded attempts.
+     - line benches at ss and ff

@@ -1,0 +1,36 @@
+# ------------------------------------------------------------------------------------------------------------
+# test_cpu_table.py   CPU table from sign-off run logs
+# ------------------------------------------------------------------------------------------------------------
+import pytest
+
+from cuydel import cpu_table
+
+
+def write(folder, path, text):
+    target = folder / "spec" / path
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(text)
+
+
+def test_minutes_add_up_by_bench(tmp_path):
+    write(tmp_path, "loop/tt/command.log", "x = 1\ncpu_seconds = 600\n")
+    write(tmp_path, "loop/ss/command.log", "cpu_seconds = 1200\n")
+    write(tmp_path, "driver/ss/3/run.log", "cpu_seconds = 30\ncpu_seconds = 60\n")
+    found = cpu_table.runs(tmp_path)
+    assert found[("driver", "ss/3")] == 60
+    lines, missing = cpu_table.table(found)
+    assert missing == []
+    assert lines[2].split() == ["loop", "2", "30.0", "20.0"]
+    assert lines[-1].split() == ["total", "3", "31.0"]
+
+
+def test_a_run_without_a_figure_is_missing(tmp_path):
+    write(tmp_path, "line/ff/command.log", "ngspice failed\ncpu_seconds = nan-ish\n")
+    lines, missing = cpu_table.table(cpu_table.runs(tmp_path))
+    assert missing == ["line/ff"]
+
+
+def test_a_missing_folder_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr("sys.argv", ["cpu_table", str(tmp_path / "none")])
+    with pytest.raises(SystemExit):
+        cpu_table.main()
