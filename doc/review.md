@@ -1,7 +1,7 @@
 # Review findings and the runs that cover them
 
 The plan's design review found thirteen faults (R1 to R13) and a second reading of the plan found two more
-(S1, S2). The failing cases, their severity and their fixes are in doc/design_review.rst. The table below names,
+(S1, S2); the review of the first loop found five more (R14 to R18). The failing cases, their severity and their fixes are in doc/design_review.rst. The table below names,
 for each finding, the bench, test or row that shows it fixed, or the open item in signoff/pending that holds it.
 
 | Finding | Status | Shown by |
@@ -21,3 +21,8 @@ for each finding, the bench, test or row that shows it fixed, or the open item i
 | R13 bandwidth at threshold 2 | partly | the tracking threshold defaults to 4 in rtl/tracker.sv; the bandwidth row is open under `model` |
 | S1 duty error multiplied along the line | fixed | cells/cml_delay.sp blocks DC in every cell; row tap_duty (tap 15 with mismatch at ss and ff) |
 | S2 stitched fine-step data | fixed | the line benches step the complete line through every position with the clock running, so handover steps and the idle pair's coupling are in fine_step_max_ps |
+| R14 search step moves all 32 units | open | the search step of at most 15 units an update is in the logic (`logic`); the handover bench at 8 phases of a period is open under `handover_phases` in signoff/pending |
+| R15 a short transistor run reports its preset | fixed in the loop bench | the transistor run starts PHASE_STEPS fine steps late of the probe's lock point and fails unless P reverses twice; static phase error is the mean after the first reversal (cuydel/loop_bench.py) |
+| R16 CI's CPU time | partly | CI prints each bench's CPU minutes and the whole time (cuydel/cpu_table.py); the budget per bench is in README, 3.5 |
+| R17 crossings never run | open | `make crossings`, results in doc/crossings.md |
+| R18 one band at ff and ss | open | line benches at ss and ff, both frequencies; rows fine_step, delay_range and their 1.6 GHz rows |
