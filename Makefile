@@ -6,7 +6,8 @@ BUILD  := build
 VENV   := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
 RUN    := PATH=$(abspath $(VENV))/bin:$$PATH
-RTL    := rtl/position_map.sv rtl/vote_filter.sv rtl/tracker.sv rtl/cuydel_loop.sv
+RTL    := rtl/position_map.sv rtl/code_stage.sv rtl/vote_filter.sv rtl/clock_gate.sv rtl/clock_control.sv \
+          rtl/sequencer.sv rtl/registers.sv rtl/cuydel_logic.sv rtl/cuydel_loop.sv
 
 .PHONY: all venv rtl test loop loop-full behavioural signoff codes plots clean
 
@@ -17,7 +18,7 @@ venv: $(PYTHON)
 
 $(PYTHON):
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet --disable-pip-version-check numpy matplotlib pytest
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check numpy matplotlib pytest cocotb
 
 # ---------------------------------------------------------------- logic
 rtl: $(BUILD)/rtl/cuydel_loop.vvp

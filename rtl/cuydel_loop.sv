@@ -1,83 +1,96 @@
 // ------------------------------------------------------------------------------------------------------------
-// cuydel_loop.sv   Tracking loop logic for ngspice co-simulation
+// cuydel_loop.sv   Loop logic wrapped for ngspice co-simulation
 // ------------------------------------------------------------------------------------------------------------
 
 `timescale 1ps / 1ps
 
-// Each side of the top is a vector, so that both co-simulators see the same bit order. The co-simulation
-// shim carries at most 32 bits a port, so the weights go out on a port of their own.
+// Each side is a vector of at most 32 bits, so that the co-simulation shim and both simulators see the same
+// bit order. The wrapper plays the host: it writes P = PRESET through the register port and loads it, so
+// the loop tracks from PRESET at the relock threshold once the bias wait and the divider clear are over.
 module cuydel_loop #(
   parameter int PRESET    = 240,
-  parameter int TH_RELOCK = 2,
-  parameter int TH_TRACK  = 4,
-  parameter int RUN_LOL   = 8
+  parameter int BIASWAIT  = 4,
+  parameter int HOST_HALF = 2500
 ) (
-  input  logic [2:0]  loop_in,    // clk_upd rst_n dec
-  output logic [16:0] loop_out,   // lock oor sel_e sel_o position
+  input  logic [3:0]  loop_in,    // clk_upd rst_n dec bias_ready
+  output logic [18:0] loop_out,   // lock oor sel_e sel_o position div_rst tails_on
   output logic [31:0] loop_wo     // wo
 );
 
   logic        clk_upd;
   logic        rst_n;
   logic        dec;
-  logic        late;
-  logic        late_valid;
-  logic        step_up;
-  logic        step_down;
-  logic [3:0]  threshold;
-  logic [8:0]  position;
+  logic        bias_ready;
   logic        lock;
-  logic        lol;
   logic        oor;
   logic [2:0]  sel_e;
   logic [2:0]  sel_o;
   logic [31:0] wo;
+  logic [8:0]  position;
+  logic [3:0]  state;
+  logic        div_rst;
+  logic        tails_on;
+  logic        host_clk;
+  logic        host_write;
+  logic [3:0]  host_address;
+  logic [15:0] host_wdata;
+  logic [15:0] host_rdata;
 
-  assign {clk_upd, rst_n, dec} = loop_in;
-  assign loop_out              = {lock, oor, sel_e, sel_o, position};
-  assign loop_wo               = wo;
+  assign {clk_upd, rst_n, dec, bias_ready} = loop_in;
+  assign loop_out = {lock, oor, sel_e, sel_o, position, div_rst, tails_on};
+  assign loop_wo  = wo;
 
-  // decision register
-  // A decision taken on update n moves the position on n+1 and the codes on n+2, so the decision of update
-  // n+3 is the first to see it (latency 3). A step that fills a side takes one update more, select first.
-  always_ff @(posedge clk_upd or negedge rst_n) begin
+  // codes rest at PRESET through reset, so that the path has settled there before the load
+  cuydel_logic #(
+    .BIASWAIT       (BIASWAIT),
+    .RESET_POSITION (PRESET)
+  ) logic_top (
+    .clk_upd      (clk_upd),
+    .rst_n        (rst_n),
+    .dec          (dec),
+    .bias_ready   (bias_ready),
+    .standby      (1'b0),
+    .host_clk     (host_clk),
+    .host_write   (host_write),
+    .host_address (host_address),
+    .host_wdata   (host_wdata),
+    .host_rdata   (host_rdata),
+    .lock         (lock),
+    .oor          (oor),
+    .sel_e        (sel_e),
+    .sel_o        (sel_o),
+    .wo           (wo),
+    .position     (position),
+    .state        (state),
+    .div_rst      (div_rst),
+    .tails_on     (tails_on)
+  );
+
+  // ----------------------------------------------------------------------------------------------------------
+  // Host
+  // ----------------------------------------------------------------------------------------------------------
+
+  initial host_clk = 1'b0;
+  always #(HOST_HALF) host_clk = !host_clk;
+
+  // preset, then load, on the first host cycles after reset
+  logic [1:0] host_step;
+
+  always_ff @(posedge host_clk or negedge rst_n) begin
     if (!rst_n) begin
-      late       <= 1'b0;
-      late_valid <= 1'b0;
+      host_step    <= 2'd0;
+      host_write   <= 1'b0;
+      host_address <= 4'd0;
+      host_wdata   <= 16'd0;
     end else begin
-      late       <= dec;
-      late_valid <= 1'b1;
+      host_write <= 1'b0;
+      if (host_step != 2'd2) begin
+        host_step    <= host_step + 2'd1;
+        host_write   <= 1'b1;
+        host_address <= (host_step == 2'd0) ? 4'd2 : 4'd0;
+        host_wdata   <= (host_step == 2'd0) ? 16'(PRESET) : 16'd1;
+      end
     end
   end
-
-  vote_filter filter (
-    .clk        (clk_upd),
-    .rst_n      (rst_n),
-    .vote_valid (late_valid),
-    .late       (late),
-    .threshold  (threshold),
-    .step_up    (step_up),
-    .step_down  (step_down)
-  );
-
-  tracker #(
-    .PRESET (PRESET)
-  ) track (
-    .clk              (clk_upd),
-    .rst_n            (rst_n),
-    .step_up          (step_up),
-    .step_down        (step_down),
-    .threshold_relock (4'(TH_RELOCK)),
-    .threshold_track  (4'(TH_TRACK)),
-    .run_lol          (4'(RUN_LOL)),
-    .threshold        (threshold),
-    .position         (position),
-    .lock             (lock),
-    .lol              (lol),
-    .oor              (oor),
-    .sel_e            (sel_e),
-    .sel_o            (sel_o),
-    .wo               (wo)
-  );
 
 endmodule

@@ -7,7 +7,7 @@
 module vote_filter (
   input  logic       clk,
   input  logic       rst_n,
-  input  logic       vote_valid,
+  input  logic       enable,
   input  logic       late,
   input  logic [3:0] threshold,
   output logic       step_up,
@@ -24,10 +24,10 @@ module vote_filter (
   assign threshold_changed = (threshold != threshold_last);
 
   // steps are combinational so that the position moves on the same update
-  assign step_up   = vote_valid && !threshold_changed && (count_next >=  $signed({2'b00, threshold}));
-  assign step_down = vote_valid && !threshold_changed && (count_next <= -$signed({2'b00, threshold}));
+  assign step_up   = enable && !threshold_changed && (count_next >=  $signed({2'b00, threshold}));
+  assign step_down = enable && !threshold_changed && (count_next <= -$signed({2'b00, threshold}));
 
-  // count, cleared on a step or a new threshold
+  // count, cleared on a step, a new threshold or while disabled
   // The vote taken on the update where the threshold changes is dropped, so a count made under the old
   // threshold never carries over.
   always_ff @(posedge clk or negedge rst_n) begin
@@ -36,9 +36,9 @@ module vote_filter (
       threshold_last <= '0;
     end else begin
       threshold_last <= threshold;
-      if (threshold_changed || step_up || step_down)
+      if (!enable || threshold_changed || step_up || step_down)
         count <= '0;
-      else if (vote_valid)
+      else
         count <= count_next;
     end
   end

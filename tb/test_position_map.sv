@@ -1,5 +1,5 @@
 // ------------------------------------------------------------------------------------------------------------
-// test_position_map.sv   Self-checking testbench for map, filter and tracker
+// test_position_map.sv   Self-checking testbench for map, filter and code stage
 // ------------------------------------------------------------------------------------------------------------
 
 `timescale 1ps / 1ps
@@ -95,42 +95,28 @@ module test_position_map;
   endtask
 
   // ----------------------------------------------------------------------------------------------------------
-  // Tracker under forced steps
+  // Code stage under forced moves
   // ----------------------------------------------------------------------------------------------------------
 
-  logic        track_rst_n;
-  logic        force_up     = 1'b0;
-  logic        force_down   = 1'b0;
-  logic [3:0]  force_relock = 4'd2;
-  logic [3:0]  force_track  = 4'd4;
-  logic [3:0]  force_run    = 4'd8;
-  logic [3:0]  track_threshold;
-  logic [8:0]  track_position;
-  logic        track_lock;
-  logic        track_lol;
-  logic        track_oor;
-  logic [2:0]  track_sel_e;
-  logic [2:0]  track_sel_o;
-  logic [31:0] track_wo;
+  logic        stage_rst_n;
+  logic [8:0]  stage_position = 9'd0;
+  logic        stage_jump     = 1'b0;
+  logic [2:0]  stage_sel_e;
+  logic [2:0]  stage_sel_o;
+  logic [31:0] stage_wo;
+  logic        stage_ready;
 
-  tracker #(
-    .PRESET (0)
-  ) track (
-    .clk              (clk),
-    .rst_n            (track_rst_n),
-    .step_up          (force_up),
-    .step_down        (force_down),
-    .threshold_relock (force_relock),
-    .threshold_track  (force_track),
-    .run_lol          (force_run),
-    .threshold        (track_threshold),
-    .position         (track_position),
-    .lock             (track_lock),
-    .lol              (track_lol),
-    .oor              (track_oor),
-    .sel_e            (track_sel_e),
-    .sel_o            (track_sel_o),
-    .wo               (track_wo)
+  code_stage #(
+    .RESET_POSITION (0)
+  ) stage (
+    .clk      (clk),
+    .rst_n    (stage_rst_n),
+    .position (stage_position),
+    .jump     (stage_jump),
+    .sel_e    (stage_sel_e),
+    .sel_o    (stage_sel_o),
+    .wo       (stage_wo),
+    .ready    (stage_ready)
   );
 
   // handover rule, checked on every update
@@ -139,49 +125,57 @@ module test_position_map;
   logic [31:0] seen_wo;
   bit          seen_valid = 0;
   int          select_moves = 0;
+  int          most_units = 0;
 
   always @(negedge clk) begin
-    if (track_rst_n) begin
-      check((track_wo & (track_wo + 32'd1)) == 0, $sformatf("tracker wo %h not a thermometer", track_wo));
+    if (stage_rst_n && !stage_jump) begin
+      check((stage_wo & (stage_wo + 32'd1)) == 0, $sformatf("stage wo %h not a thermometer", stage_wo));
       if (seen_valid) begin
-        if (track_sel_e != seen_sel_e) begin
+        if (stage_sel_e != seen_sel_e) begin
           select_moves++;
-          check(seen_wo[31] && track_wo[31], "even select moved while its side carried weight");
+          check(seen_wo[31] && stage_wo[31], "even select moved while its side carried weight");
         end
-        if (track_sel_o != seen_sel_o) begin
+        if (stage_sel_o != seen_sel_o) begin
           select_moves++;
-          check(!seen_wo[0] && !track_wo[0], "odd select moved while its side carried weight");
+          check(!seen_wo[0] && !stage_wo[0], "odd select moved while its side carried weight");
         end
-        check($countones(track_wo ^ seen_wo) <= 1, "more than one unit moved on one update");
-        check((track_sel_e == seen_sel_e && track_sel_o == seen_sel_o) || track_wo == seen_wo,
+        if ($countones(stage_wo ^ seen_wo) > most_units) most_units = $countones(stage_wo ^ seen_wo);
+        check((stage_sel_e == seen_sel_e && stage_sel_o == seen_sel_o) || stage_wo == seen_wo,
               "select and weights moved on one update");
-        check(effective(track_sel_e, track_sel_o, track_wo) - effective(seen_sel_e, seen_sel_o, seen_wo) <= 1
-              && effective(seen_sel_e, seen_sel_o, seen_wo) - effective(track_sel_e, track_sel_o, track_wo) <= 1,
-              "effective position jumped");
       end
-      seen_sel_e = track_sel_e;
-      seen_sel_o = track_sel_o;
-      seen_wo    = track_wo;
+      seen_sel_e = stage_sel_e;
+      seen_sel_o = stage_sel_o;
+      seen_wo    = stage_wo;
       seen_valid = 1;
     end else begin
       seen_valid = 0;
     end
   end
 
-  task automatic force_step(input bit up);
+  task automatic reset_stage();
     @(negedge clk);
-    force_up   = up;
-    force_down = !up;
+    stage_rst_n    = 1'b0;
+    stage_position = 9'd0;
     @(negedge clk);
-    force_up   = 1'b0;
-    force_down = 1'b0;
+    stage_rst_n = 1'b1;
   endtask
 
-  task automatic reset_tracker();
+  // a move taken only when the stage is ready, as the sequencer takes it
+  task automatic move(input int units);
+    while (!stage_ready) @(negedge clk);
+    @(posedge clk);
+    #1 stage_position = 9'(int'(stage_position) + units);
     @(negedge clk);
-    track_rst_n = 1'b0;
-    @(negedge clk);
-    track_rst_n = 1'b1;
+  endtask
+
+  task automatic settle_and_compare(input string what);
+    repeat (3) @(negedge clk);
+    map_position = stage_position;
+    #1;
+    check(stage_sel_e == map_sel_e && stage_sel_o == map_sel_o && stage_wo == map_wo,
+          $sformatf("%s: codes for %0d", what, stage_position));
+    check(effective(stage_sel_e, stage_sel_o, stage_wo) == int'(stage_position),
+          $sformatf("%s: effective position %0d", what, stage_position));
   endtask
 
   // one step, then the two output updates that follow it
@@ -189,108 +183,83 @@ module test_position_map;
     int          start;
     int          finish;
     bit          boundary;
-    bit          fills;
     logic [2:0]  old_sel_e;
     logic [2:0]  old_sel_o;
     logic [31:0] old_wo;
 
-    start     = track_position;
-    old_sel_e = track_sel_e;
-    old_sel_o = track_sel_o;
-    old_wo    = track_wo;
-    force_step(up);
-    finish    = track_position;
-    check(finish == start + (up ? 1 : -1), $sformatf("forced step from %0d", start));
-    map_position = 9'(finish);
+    start     = stage_position;
+    old_sel_e = stage_sel_e;
+    old_sel_o = stage_sel_o;
+    old_wo    = stage_wo;
+    finish    = start + (up ? 1 : -1);
+    stage_position = 9'(finish);
+    map_position   = 9'(finish);
     #1;
 
     // crossing 32k: up empties a side, down fills one
     boundary = up ? (finish % 32 == 0) : (start % 32 == 0);
-    fills    = !up;
-    check(track_sel_e == old_sel_e && track_sel_o == old_sel_o && track_wo == old_wo,
-          $sformatf("outputs moved on the step to %0d", finish));
     @(negedge clk);
-    if (!boundary) begin
-      check(track_sel_e == map_sel_e && track_sel_o == map_sel_o && track_wo == map_wo,
-            $sformatf("outputs for %0d one update late", finish));
-    end else if (fills) begin
-      check(track_wo == old_wo && (track_sel_e != old_sel_e || track_sel_o != old_sel_o),
-            $sformatf("select first on the step down to %0d", finish));
+    if (!boundary || up) begin
+      check(stage_wo == map_wo && stage_sel_e == old_sel_e && stage_sel_o == old_sel_o,
+            $sformatf("weights first on the step to %0d", finish));
     end else begin
-      check(track_wo == map_wo && track_sel_e == old_sel_e && track_sel_o == old_sel_o,
-            $sformatf("weights first on the step up to %0d", finish));
+      check(stage_wo == old_wo && (stage_sel_e != old_sel_e || stage_sel_o != old_sel_o),
+            $sformatf("select first on the step down to %0d", finish));
     end
     @(negedge clk);
-    check(track_sel_e == map_sel_e && track_sel_o == map_sel_o && track_wo == map_wo,
+    check(stage_sel_e == map_sel_e && stage_sel_o == map_sel_o && stage_wo == map_wo,
           $sformatf("outputs for %0d two updates late", finish));
   endtask
 
-  task automatic test_tracker_sweep();
+  task automatic test_stage();
     int moves_before;
 
-    // every carry both ways, one step in four updates
-    reset_tracker();
+    // every carry both ways, one step in two updates
+    reset_stage();
     moves_before = select_moves;
     for (int p = 0; p < 479; p++) step_and_follow(1'b1);
-    check(track_position == 479 && !track_oor, "sweep up ends at 479");
     for (int p = 479; p > 0; p--) step_and_follow(1'b0);
-    check(track_position == 0 && !track_oor, "sweep down ends at 0");
     check(select_moves - moves_before == 28, $sformatf("%0d select moves in the sweep, 28 wanted",
           select_moves - moves_before));
+    check(most_units == 1, $sformatf("%0d units moved on one update in the sweep", most_units));
 
-    // fastest steps the filter allows, one in two updates
-    reset_tracker();
-    for (int p = 0; p < 479; p++) force_step(1'b1);
-    repeat (2) @(negedge clk);
-    map_position = track_position;
-    #1;
-    check(track_position == 479 && track_wo == map_wo && track_sel_e == map_sel_e && track_sel_o == map_sel_o,
-          "fast sweep up settles at 479");
-    for (int p = 479; p > 0; p--) force_step(1'b0);
-    repeat (2) @(negedge clk);
-    map_position = track_position;
-    #1;
-    check(track_position == 0 && track_wo == map_wo && track_sel_e == map_sel_e && track_sel_o == map_sel_o,
-          "fast sweep down settles at 0");
+    // search steps up and down: 15, 2 and 15 units
+    most_units = 0;
+    for (int k = 0; k < 14; k++) begin
+      move(15);
+      move(2);
+      move(15);
+      settle_and_compare("search step up");
+    end
+    for (int k = 14; k > 0; k--) begin
+      move(-15);
+      move(-2);
+      move(-15);
+      settle_and_compare("search step down");
+    end
+    check(most_units == 15, $sformatf("%0d units at most on one search update, 15 wanted", most_units));
 
-    // ends saturate and flag
-    force_step(1'b0);
-    check(track_position == 0 && track_oor, "step below 0 held and flagged");
-    repeat (20) force_step(1'b1);
-    check(track_position == 20 && track_oor, "out-of-range flag stays set");
-    reset_tracker();
-    check(!track_oor, "reset clears the out-of-range flag");
-    for (int p = 0; p < 480; p++) force_step(1'b1);
-    check(track_position == 479 && track_oor, "step above 479 held and flagged");
-  endtask
+    // back-off one unit an update from a boundary
+    most_units = 0;
+    for (int k = 1; k < 15; k++) begin
+      @(negedge clk);
+      stage_jump     = 1'b1;
+      stage_position = 9'(32 * k);
+      @(negedge clk);
+      stage_jump     = 1'b0;
+      @(negedge clk);
+      for (int u = 0; u < 16; u++) move(-1);
+      settle_and_compare("back-off");
+    end
+    check(most_units <= 2, $sformatf("%0d units at most on one back-off update", most_units));
 
-  task automatic test_tracker_lock();
-    reset_tracker();
-    check(!track_lock && !track_lol && track_threshold == 4'd2, "after reset: no lock, relock threshold");
-    repeat (3) force_step(1'b1);
-    check(!track_lock, "no lock without a reversal");
-    force_step(1'b0);
-    check(track_lock && track_threshold == 4'd4, "lock and tracking threshold at the first reversal");
-
-    // reversal starts a run of one, so seven more steps up make eight
-    force_step(1'b1);
-    repeat (6) force_step(1'b1);
-    check(track_lock && !track_lol, "locked after seven steps one way");
-    force_step(1'b1);
-    check(!track_lock && track_lol && track_threshold == 4'd2, "loss of lock at eight steps one way");
-    force_step(1'b0);
-    check(track_lock && track_lol, "lock again at the next reversal, loss flag kept");
-
-    // threshold floor
-    force_relock = 4'd0;
-    force_track  = 4'd1;
-    #1;
-    check(track_threshold == 4'd2, "tracking threshold held at 2 at least");
-    repeat (8) force_step(1'b0);
-    #1;
-    check(!track_lock && track_threshold == 4'd2, "relock threshold held at 2 at least");
-    force_relock = 4'd2;
-    force_track  = 4'd4;
+    // a jump takes every code at once
+    @(negedge clk);
+    stage_jump     = 1'b1;
+    stage_position = 9'd300;
+    @(negedge clk);
+    stage_jump     = 1'b0;
+    settle_and_compare("jump");
   endtask
 
   // ----------------------------------------------------------------------------------------------------------
@@ -309,7 +278,7 @@ module test_position_map;
   vote_filter filter (
     .clk        (clk),
     .rst_n      (filter_rst_n),
-    .vote_valid (vote_valid),
+    .enable     (vote_valid),
     .late       (vote_late),
     .threshold  (vote_threshold),
     .step_up    (filter_up),
@@ -361,9 +330,9 @@ module test_position_map;
     vote(1'b0, up, down);
     check(up == 1 && down == 0, "threshold 4, sixth vote of that run steps up");
 
-    // no vote, no count
+    // disabled filter
     repeat (6) @(negedge clk);
-    check(ups == 2 && downs == 0, "idle updates leave the count");
+    check(ups == 2 && downs == 0, "disabled updates make no step");
 
     // count made under 4 is dropped when 2 comes into force
     vote(1'b1, up, down);
@@ -392,129 +361,18 @@ module test_position_map;
   endtask
 
   // ----------------------------------------------------------------------------------------------------------
-  // Loop top: reset, latency and a closed loop
-  // ----------------------------------------------------------------------------------------------------------
-
-  logic        loop_rst_n;
-  logic        near_dec   = 1'b0;
-  logic [16:0] near_out;
-  logic [31:0] near_wo;
-  logic [16:0] far_out;
-  logic [31:0] far_wo;
-  logic        far_dec    = 1'b0;
-
-  cuydel_loop #(
-    .PRESET (62)
-  ) near (
-    .loop_in  ({clk, loop_rst_n, near_dec}),
-    .loop_out (near_out),
-    .loop_wo  (near_wo)
-  );
-
-  // a preset past the line is clamped to 479
-  cuydel_loop #(
-    .PRESET (600)
-  ) far (
-    .loop_in  ({clk, loop_rst_n, far_dec}),
-    .loop_out (far_out),
-    .loop_wo  (far_wo)
-  );
-
-  int unknown_updates = 0;
-
-  // Icarus misreads $isunknown on a concatenation wider than 64 bits, so each vector is tested alone.
-  function automatic bit known_loop();
-    return !($isunknown(near_out) || $isunknown(near_wo) || $isunknown(far_out) || $isunknown(far_wo));
-  endfunction
-
-  function automatic bit known_parts();
-    return !($isunknown({track_threshold, track_position, track_lock, track_lol, track_oor})
-             || $isunknown({track_sel_e, track_sel_o}) || $isunknown(track_wo)
-             || $isunknown({filter_up, filter_down}));
-  endfunction
-
-  // no unknown output from the first update on
-  always @(negedge clk) begin
-    if ($time > PERIOD && !(known_loop() && known_parts()))
-      unknown_updates++;
-  end
-
-  function automatic int near_position();
-    return int'(near_out[8:0]);
-  endfunction
-
-  function automatic int near_effective();
-    return effective(near_out[14:12], near_out[11:9], near_wo);
-  endfunction
-
-  task automatic test_loop();
-    int first_change;
-    int sample;
-    int target;
-    int lowest;
-    int highest;
-
-    // outputs known while reset is held
-    #1;
-    check(known_loop(), "outputs known in reset");
-    check(near_position() == 62 && near_effective() == 62, "preset 62 loaded");
-    check(far_out[8:0] == 9'd479 && effective(far_out[14:12], far_out[11:9], far_wo) == 479,
-          "preset 600 held at 479");
-    check(near_out[16:15] == 2'b00, "no lock or flag in reset");
-
-    // latency: the second early vote is sampled at update 2; its step reaches the outputs at update 4
-    @(negedge clk);
-    near_dec   = 1'b0;
-    loop_rst_n = 1'b1;
-    first_change = -1;
-    for (sample = 1; sample <= 6; sample++) begin
-      @(negedge clk);
-      if (first_change < 0 && near_effective() != 62) first_change = sample;
-    end
-    check(first_change == 4, $sformatf("first output change after %0d updates, 4 wanted", first_change));
-
-    // closed loop: decisions turn late past position 90
-    target  = 90;
-    lowest  = 479;
-    highest = 0;
-    for (sample = 0; sample < 200; sample++) begin
-      near_dec = (near_effective() > target);
-      @(negedge clk);
-      if (sample >= 150) begin
-        lowest  = (near_position() < lowest) ? near_position() : lowest;
-        highest = (near_position() > highest) ? near_position() : highest;
-      end
-    end
-    check(near_out[16] && !near_out[15], "closed loop locks without a flag");
-    check(lowest >= target - 3 && highest <= target + 3,
-          $sformatf("closed loop holds %0d..%0d about %0d", lowest, highest, target));
-
-    // the far instance saw early decisions all along
-    check(far_out[8:0] == 9'd479 && far_out[15], "early decisions at 479 raise the flag");
-    check(!far_out[16], "no lock at the end of the line");
-  endtask
-
-  // ----------------------------------------------------------------------------------------------------------
   // Run
   // ----------------------------------------------------------------------------------------------------------
 
   // resets fall from unknown at the start, as an asynchronous reset needs an edge
   initial begin
-    track_rst_n  = 1'b0;
+    stage_rst_n  = 1'b0;
     filter_rst_n = 1'b0;
-    loop_rst_n   = 1'b0;
     @(negedge clk);
-    track_rst_n  = 1'b1;
-    fork
-      test_loop();
-      begin
-        test_map();
-        test_filter();
-        test_tracker_sweep();
-        test_tracker_lock();
-      end
-    join
-    check(unknown_updates == 0, $sformatf("%0d updates with an unknown output", unknown_updates));
+    stage_rst_n  = 1'b1;
+    test_map();
+    test_filter();
+    test_stage();
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0) $stop(0);
     $finish(0);
