@@ -9,7 +9,7 @@ RUN    := PATH=$(abspath $(VENV))/bin:$$PATH
 RTL    := rtl/position_map.sv rtl/code_stage.sv rtl/vote_filter.sv rtl/clock_gate.sv rtl/clock_control.sv \
           rtl/sequencer.sv rtl/registers.sv rtl/cuydel_logic.sv rtl/cuydel_loop.sv
 
-.PHONY: all venv rtl test loop loop-full behavioural signoff codes plots clean
+.PHONY: all venv rtl test logic loop loop-full behavioural signoff codes plots clean
 
 all: venv rtl
 
@@ -31,10 +31,19 @@ $(BUILD)/rtl/test_position_map.vvp: $(RTL) tb/test_position_map.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -s test_position_map -o $@ $(RTL) tb/test_position_map.sv
 
+$(BUILD)/rtl/test_loop_wrapper.vvp: $(RTL) tb/test_loop_wrapper.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -s test_loop_wrapper -o $@ $(RTL) tb/test_loop_wrapper.sv
+
 # ---------------------------------------------------------------- tests
-test: venv rtl $(BUILD)/rtl/test_position_map.vvp
+test: venv rtl $(BUILD)/rtl/test_position_map.vvp $(BUILD)/rtl/test_loop_wrapper.vvp
 	vvp -N $(BUILD)/rtl/test_position_map.vvp
+	vvp -N $(BUILD)/rtl/test_loop_wrapper.vvp
 	$(PYTHON) -m pytest -q tests
+
+# ---------------------------------------------------------------- the logic around the model
+logic: venv rtl
+	$(RUN) signoff sim signoff/cuydel.toml logic --corner tt --out $(BUILD)/signoff/logic
 
 # ---------------------------------------------------------------- the closed loop at typical
 loop: venv rtl

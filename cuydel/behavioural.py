@@ -40,16 +40,17 @@ Aclocks    [ref ret] [d_ref d_ret] to_digital
 Asampler   d_ref d_ret null null d_dec null sampler
 .model sampler d_dff(clk_delay=1p set_delay=1p reset_delay=1p ic=0)
 Adec       [d_dec] [dec] to_analog
-Ain        [clk_upd rst_n] [d_clk d_rst] to_logic
+Vready     bias_ready 0 {{vdd}}
+Ain        [clk_upd rst_n bias_ready] [d_clk d_rst d_ready] to_logic
 .model to_logic adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=20p fall_delay=20p)
-Alogic     [d_clk d_rst d_dec] [{status} {weights}] logic
+Alogic     [d_clk d_rst d_dec d_ready] [{status} {weights}] logic
 .model logic d_cosim(simulation="ivlng" sim_args=["./loop.vvp"] delay=100p)
 Aout       [{status} {weights}] [{analog}] to_analog
 .model to_analog dac_bridge(out_low=0 out_high={{vdd}} t_rise=100p t_fall=100p)
 .tran 5p {stop_ns}n 0 10p
 .control
 run
-wrdata {folder}/wave.txt v(ref) v(ret) v(clk_upd) v(lock) v(vdd)*0 v(vdd)*0 v(vdd)*0 v(vdd)*0 v(vdd) {' '.join(f'v(p{i})' for i in range(9))}
+wrdata {folder}/wave.txt v(ref) v(ret) v(clk_upd) v(lock) v(vdd)*0 v(vdd)*0 v(vdd)*0 v(vdd)*0 v(vdd) {' '.join(f'v(p{i})' for i in range(9))} v(div_rst)
 .endc
 .end
 """
@@ -70,7 +71,7 @@ def main():
         preset = int(numpy.argmin(numpy.minimum(late, period - late)[200:]) + 200)
     loop_bench.compile_logic(folder, preset)
     (folder / "wave.txt").unlink(missing_ok=True)
-    stop_ns = loop_bench.SETTLE * 1e9 + arguments.updates * 16 * period * 1e9 + 1
+    stop_ns = loop_bench.SETTLE * 1e9 + (loop_bench.START_UPDATES + arguments.updates) * 16 * period * 1e9 + 1
     time, columns = loop_bench.simulate(folder, "behavioural", deck(folder, stop_ns))
     _, returned, errors = loop_bench.edges(time, columns)
     updates = measure.crossings(time, columns["clk_upd"], 0.6)

@@ -28,12 +28,13 @@ from cuydel import measure
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PARENTS = ["coarse_line", "mux8", "div16", "spine", "cuydel"]
-RTL = ["position_map.sv", "vote_filter.sv", "tracker.sv", "cuydel_loop.sv"]
+RTL = ["position_map.sv", "code_stage.sv", "vote_filter.sv", "clock_gate.sv", "clock_control.sv", "sequencer.sv",
+       "registers.sv", "cuydel_logic.sv", "cuydel_loop.sv"]
 # d_cosim ports in declaration order, most significant bit first
-STATUS = ["lock", "oor", *(f"sel_e{i}" for i in (2, 1, 0)), *(f"sel_o{i}" for i in (2, 1, 0)), *(f"p{i}" for i in range(8, -1, -1))]
+STATUS = ["lock", "oor", *(f"sel_e{i}" for i in (2, 1, 0)), *(f"sel_o{i}" for i in (2, 1, 0)), *(f"p{i}" for i in range(8, -1, -1)), "div_rst", "tails_on"]
 WEIGHTS = [f"wo{i}" for i in range(31, -1, -1)]
 OUTPUTS = STATUS + WEIGHTS
-CONTROLS = [name for name in OUTPUTS if name.startswith(("sel", "wo"))]
+CONTROLS = [name for name in OUTPUTS if name.startswith(("sel", "wo", "div_rst", "tails_on"))]
 
 FREQUENCY = 2.0e9
 START_ERROR = 30e-12   # target; the row needs 25 ps at least
@@ -42,6 +43,8 @@ SETTLE = 64e-9         # bias and divider settle with the logic in reset; bias_r
 PROBE_NS = 70.0        # settle, then a few periods at the preset to find the lock point
 HELD_BAND = 25e-12     # an update further out than the start-error row is not held
 TRANSISTOR_UPDATES = 12
+BIASWAIT = 6           # the wrapper's bias wait, enough for its preset load to arrive first
+START_UPDATES = 2 + BIASWAIT + 3   # gate, bias wait and divider clear before tracking from the preset
 SETTLING_UPDATES = 96
 
 
@@ -67,7 +70,6 @@ Vvcc       vcc     0  pwl(0 0 {RAMP} {{vcc}})
 Vvdd       vdd     0  pwl(0 0 {RAMP} {{vdd}})
 Vspine     vcc_sp  0  pwl(0 0 {RAMP} {{vcc}})
 Vclock     vclk    0  pwl(0 0 {RAMP} {{vcc}})
-Rtails     vdd     tails_on 1k
 
 * reference clock from the PLL: CML levels below its own supply, behind 50 ohm, 30 ps edges
 Vckp       vclk    srcp  pulse(0 0.3 0 30p 30p {period / 2 - 30e-12:.6g} {period:.6g})
@@ -76,19 +78,18 @@ Rsrcp      srcp    ckinp  50
 Rsrcn      srcn    ckinn  50
 
 * IP and spine stand-in
-Xdut       vcc vdd 0 ckinp ckinn ckretp ckretn ckoutp ckoutn tails_on bias_ready div_rst clk_upd dec
+Xdut       vcc vdd 0 ckinp ckinn ckretp ckretn ckoutp ckoutn tails_on_pin bias_ready div_rst_pin clk_upd dec
 +          {pins} cuydel
 Xspine     vcc_sp 0 vbn_sp ckoutp ckoutn ckretp ckretn spine
 * the stand-in's own tail bias: (vcc - Vgs) over rsil, 100 uA at tt
 XRspine    vcc_sp  vbn_sp  0  rsil  w=0.5u l=700u
 XMspine    vbn_sp  vbn_sp  0  0  sg13_lv_nmos  w=1u  l=0.5u  ng=1
-Vdivrst    div_rst 0 0
 
 * logic: reset, then tracking from the preset
 Vrst       rst_n   0  pwl(0 0 {SETTLE:.6g} 0 {SETTLE + 100e-12:.6g} {{vdd}})
-Ain        [clk_upd rst_n dec] [d_clk d_rst d_dec] to_logic
+Ain        [clk_upd rst_n dec bias_ready] [d_clk d_rst d_dec d_ready] to_logic
 .model to_logic adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=20p fall_delay=20p)
-Alogic     [d_clk d_rst d_dec] [{status} {weights}] logic
+Alogic     [d_clk d_rst d_dec d_ready] [{status} {weights}] logic
 .model logic d_cosim(simulation="ivlng" sim_args=["./loop.vvp"] delay=100p)
 Aout       [{status} {weights}] [{analog}] to_pins
 .model to_pins dac_bridge(out_low=0 out_high={{vdd}} t_rise=100p t_fall=100p input_load=1e-15)
@@ -98,21 +99,22 @@ Aout       [{status} {weights}] [{analog}] to_pins
 .options method=trap reltol=1e-3
 .tran 2p {stop_ns}n 0 5p
 .control
-save v(ckinp) v(ckinn) v(ckretp) v(ckretn) v(clk_upd) v(lock) i(vvcc) i(vvdd) v(xdut.evenp) v(xdut.evenn) v(xdut.oddp) v(xdut.oddn) v(bias_ready) {' '.join(f'v(p{i})' for i in range(9))}
+save v(ckinp) v(ckinn) v(ckretp) v(ckretn) v(clk_upd) v(lock) i(vvcc) i(vvdd) v(xdut.evenp) v(xdut.evenn) v(xdut.oddp) v(xdut.oddn) v(bias_ready) {' '.join(f'v(p{i})' for i in range(9))} v(div_rst)
 run
-wrdata {folder}/wave.txt v(ckinp)-v(ckinn) v(ckretp)-v(ckretn) v(clk_upd) v(lock) i(vvcc) i(vvdd) v(xdut.evenp)-v(xdut.evenn) v(xdut.oddp)-v(xdut.oddn) v(bias_ready) {' '.join(f'v(p{i})' for i in range(9))}
+wrdata {folder}/wave.txt v(ckinp)-v(ckinn) v(ckretp)-v(ckretn) v(clk_upd) v(lock) i(vvcc) i(vvdd) v(xdut.evenp)-v(xdut.evenn) v(xdut.oddp)-v(xdut.oddn) v(bias_ready) {' '.join(f'v(p{i})' for i in range(9))} v(div_rst)
 .endc
 .end
 """
 
 
-COLUMNS = ["ref", "ret", "clk_upd", "lock", "icc", "idd", "even", "odd", "ready", *(f"p{i}" for i in range(9))]
+COLUMNS = ["ref", "ret", "clk_upd", "lock", "icc", "idd", "even", "odd", "ready", *(f"p{i}" for i in range(9)), "div_rst"]
 
 
 def compile_logic(folder, preset):
     """Icarus build of the loop's logic with this run's preset position."""
     sources = [str(ROOT / "rtl" / name) for name in RTL]
-    subprocess.run(["iverilog", "-g2012", "-s", "cuydel_loop", "-o", str(folder / "loop.vvp"), f"-Pcuydel_loop.PRESET={preset}", *sources],
+    subprocess.run(["iverilog", "-g2012", "-s", "cuydel_loop", "-o", str(folder / "loop.vvp"), f"-Pcuydel_loop.PRESET={preset}",
+                    f"-Pcuydel_loop.BIASWAIT={BIASWAIT}", *sources],
                    check=True, stdout=subprocess.DEVNULL)
 
 
@@ -182,10 +184,12 @@ def settle(time, columns, vdd):
 
 
 def cycles_per_update(time, columns, vdd):
-    """Reference rising edges between consecutive update-clock rising edges after reset."""
+    """Reference rising edges between consecutive update-clock rising edges after the divider clear, whose
+    one re-phased period is the div16 bench's to judge."""
     reference = measure.crossings(time, columns["ref"])
     updates = measure.crossings(time, columns["clk_upd"], vdd / 2)
-    updates = updates[updates > SETTLE]
+    cleared = measure.crossings(time, columns["div_rst"], vdd / 2, rising=False)
+    updates = updates[updates > max(SETTLE, cleared[-1] if cleared.size else 0.0)]
     if updates.size < 3:
         raise measure.MeasureError(f"only {updates.size} update edges after reset")
     return numpy.diff(numpy.searchsorted(reference, updates))
@@ -199,7 +203,7 @@ def settling_run(folder, error, slope, probe_position, preset, updates):
     compile_logic(folder, preset)
     (folder / "wave.txt").unlink(missing_ok=True)
     fixed = (error - slope * probe_position) % period
-    stop_ns = SETTLE * 1e9 + updates * 16 * period * 1e9 + 1
+    stop_ns = SETTLE * 1e9 + (START_UPDATES + updates) * 16 * period * 1e9 + 1
     text = behavioural.deck(folder, stop_ns, fixed=fixed, fine=slope)
     path = folder / "settling.sp"
     path.write_text(text)
@@ -248,7 +252,7 @@ def main():
     # transistor run
     compile_logic(folder, preset)
     (folder / "wave.txt").unlink(missing_ok=True)
-    stop_ns = SETTLE * 1e9 + transistor_updates * 16 * period * 1e9 + 1
+    stop_ns = SETTLE * 1e9 + (START_UPDATES + transistor_updates) * 16 * period * 1e9 + 1
     time, columns = simulate(folder, "loop", deck(folder, header, netlist, vdd, vcc, stop_ns))
     errors, at, locked = settle(time, columns, float(vdd))
     if errors.size < transistor_updates - 2:

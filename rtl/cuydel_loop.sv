@@ -9,7 +9,7 @@
 // the loop tracks from PRESET at the relock threshold once the bias wait and the divider clear are over.
 module cuydel_loop #(
   parameter int PRESET    = 240,
-  parameter int BIASWAIT  = 4,
+  parameter int BIASWAIT  = 6,
   parameter int HOST_HALF = 2500
 ) (
   input  logic [3:0]  loop_in,    // clk_upd rst_n dec bias_ready

@@ -1,0 +1,72 @@
+// ------------------------------------------------------------------------------------------------------------
+// test_loop_wrapper.sv   Co-simulation wrapper starts tracking from its preset
+// ------------------------------------------------------------------------------------------------------------
+
+`timescale 1ps / 1ps
+
+// Run with `vvp -N`, so that the $stop taken on a failure gives a non-zero exit code.
+module test_loop_wrapper;
+
+  localparam int PERIOD = 8000;
+  localparam int PRESET = 301;
+
+  logic        clk_upd    = 1'b0;
+  logic        rst_n;
+  logic        dec        = 1'b0;
+  logic        bias_ready = 1'b0;
+  logic [18:0] loop_out;
+  logic [31:0] loop_wo;
+  int          failed     = 0;
+  int          updates    = 0;
+  int          clears     = 0;
+  int          first_move = -1;
+  int          left_start = 0;
+
+  cuydel_loop #(
+    .PRESET (PRESET)
+  ) dut (
+    .loop_in  ({clk_upd, rst_n, dec, bias_ready}),
+    .loop_out (loop_out),
+    .loop_wo  (loop_wo)
+  );
+
+  task automatic check(input bit condition, input string what);
+    if (!condition) begin
+      failed++;
+      $display("FAIL %0t ps: %s", $time, what);
+    end
+  endtask
+
+  // the divider runs once the bias is up
+  always #(PERIOD / 2) if (bias_ready) clk_upd = !clk_upd;
+
+  // decisions: late above the preset, early below it
+  always @(negedge clk_upd) begin
+    updates++;
+    dec = (loop_out[10:2] > 9'(PRESET));
+    if (loop_out[10:2] != 9'(PRESET) && first_move < 0) first_move = updates;
+    if (dut.state != 4'd0 && dut.state != 4'd1 && dut.state != 4'd5) left_start++;
+  end
+
+  always @(posedge loop_out[1]) clears++;
+
+  // reset falls from unknown, as an asynchronous reset needs an edge
+  initial begin
+    rst_n = 1'b0;
+    #1;
+    check(loop_out[10:2] == 9'(PRESET) && !$isunknown(loop_wo), "codes at the preset in reset");
+    check(loop_out[0] == 1'b1, "tails off in reset");
+    #(3 * PERIOD) rst_n = 1'b1;
+    #(2 * PERIOD) bias_ready = 1'b1;
+    #(60 * PERIOD);
+    check(left_start == 0, $sformatf("%0d updates outside bias wait, clear and tracking", left_start));
+    check(clears == 1, $sformatf("%0d divider clears", clears));
+    check(first_move > 0 && first_move < 20, $sformatf("first move at update %0d", first_move));
+    check(loop_out[18], "no lock about the preset");
+    check(loop_out[10:2] >= 9'(PRESET - 2) && loop_out[10:2] <= 9'(PRESET + 2), "lock away from the preset");
+    $display("wrapper: first move at update %0d, %0d failed", first_move, failed);
+    if (failed != 0) $stop(0);
+    $finish(0);
+  end
+
+endmodule
