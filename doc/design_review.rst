@@ -48,22 +48,22 @@ The table lists each failing case, its severity, the fix and the test that cover
      - A 524 ps line at 1.6 GHz still holds a rising change for two phases in three, so the out-of-range flag stays low.
      - flag missed
      - The search also finds the neighbouring falling change and checks their distance against the range.
-     - logic bench (open)
+     - logic bench
    * - R7
      - Register writes into a stopped clock are lost; P read bit by bit while stepping is torn; LOCK reads 1 with ckin stopped.
      - wrong register values
      - Staged fields taken at the first update, handshaken snapshot, clock-alive bit.
-     - logic bench (open)
+     - logic bench
    * - R8
      - WAKEWAIT of 8 updates (64 ns) is shorter than 100 ns of tail settling; the waking divider can miscount.
      - corrupted counts
      - bias_ready, and a latch clock gate opened from it.
-     - bias bench, logic (open)
+     - bias bench, logic bench
    * - R9
      - A count frozen at -3 under threshold 4 meets threshold 2 at wake; GUARD 15 or P of 480 wraps the even select.
      - stuck or wrong step
      - The count clears when the threshold changes; fields bounded.
-     - RTL test
+     - RTL test, logic bench
    * - R10
      - An HBT clock pair under HBT data pairs saturates below 1.87 V at -40 C, and 1.71 V at -40 C is in range.
      - latches fail cold

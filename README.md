@@ -43,11 +43,12 @@ closed loop runs the IP's own bias_gen.
 | Shortest output pulse through search, back-off and carries | at least 45% | 48.0% tt, 46.7% ss, 48.1% ss_cold, 49.6% ff | every corner | schematic | handover bench |
 | Update-clock periods lost or gained through a divider clear | 0 | 0 | every corner | schematic | div16 bench |
 | Duty at tap 15 with mismatch | 46 to 54% | 46.7 to 50.0% | ss, ff, 4 samples | schematic | taps bench |
+| Logic bench: failed checks, cases, short line flagged, unknown outputs after reset | 0; at least 8; 1; 0 | 0; 13; 1; 0 | RTL, no corner | RTL around the model (cocotb, Icarus) | logic bench |
 
 The figures come from `signoff sim` runs of each bench at its corners with the code committed here (the
 loop at ss, ss_cold and ff, the line and handover benches at each corner), made before the CI run. The
-relock, cold-lock, bandwidth and model-agreement rows wait for the model, and the logic rows for the full logic
-and its flow.
+relock, cold-lock, bandwidth and model-agreement rows wait for the model bench, and the logic's slack and routing
+rows for its flow. The logic bench figures come from `signoff sim signoff/cuydel.toml logic --corner tt`.
 
 Rows not met, and parts of the specification not built yet, are listed in signoff/pending with their reasons.
 
@@ -71,8 +72,8 @@ The tests (what CI runs: the RTL self-check, the unit tests, and `signoff run` o
     bash .ci/run
 
 Other targets: `make loop-full` runs the whole loop on transistors from its start error (over an hour of CPU),
-`make behavioural` closes the loop on behavioural blocks around the same RTL, `make test` runs the RTL and
-Python tests alone, and `make plots LINE=... LOOP=...` redraws the figures in doc/ from run folders.
+`make behavioural` closes the loop on behavioural blocks around the same RTL, `make logic` runs the logic
+bench (the RTL around the phase-domain plant under cocotb), `make test` runs the RTL and Python tests alone, and `make plots LINE=... LOOP=...` redraws the figures in doc/ from run folders.
 
 ## 3. Design notes
 
@@ -88,7 +89,8 @@ t_ckin at the pins, wrapped into (-T/2, T/2] about the nearest reference edge.
 
 Every npn13G2 has selft=0: with self-heating the loop's operating point fails. Decks that hold bias_gen or
 DIV16 ramp the supplies from zero in 2 ns, because the bandgap and the dividers' latches have no operating point
-that ngspice finds at full supply; the loop waits 64 ns for the bias before the logic leaves reset. The block
+that ngspice finds at full supply; the loop waits 64 ns for the bias before the logic leaves reset, and the logic's clock gate opens only once
+bias_ready is up. The block
 benches take their tail bias from a stand-in of kit devices, (vcc - Vgs) over an rsil resistor into a unit
 NMOS diode, which tracks rsil as bias_gen does (about 65 uA at ss and 147 uA at ff against 67 and 147 uA).
 
@@ -105,4 +107,5 @@ spans sixteen input cycles and that the first correction opposes the error.
 ### 3.4 Documents
 
 doc/failures.md keeps each design failure with its cause and fix, doc/review.md maps the plan's review
-findings to their benches and tests, and doc/design_review.rst holds the review cases.
+findings to their benches and tests, and doc/design_review.rst holds the review cases. doc/logic.md describes
+the logic: its sequence, register map, ports, the co-simulation wrapper and the logic bench's cases.

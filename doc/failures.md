@@ -147,6 +147,31 @@ of at most 32 bits, in declaration order.
 **8.2 $isunknown on a concatenation over 64 bits** returned 1 for known values in Icarus 13. Fix: each vector on
 its own.
 
+**8.3 A split move while a select was pending moved 17 units at once.** In the code stage's first test the moves
+of a search step down were taken while the filled side's select was still due, so the weights of two moves
+landed on one update. Fix: the code stage gives ready only when its next edge writes the weights, and the
+sequencer takes a search move, a return move or a back-off step only on ready.
+
+**8.4 TH_TRACK was in force during the wake.** The relock flag was set only when tracking started, so the
+threshold read 4 between standby exit and the end of WAKEWAIT (logic bench, case standby_relock). No step was
+taken then, but the count would have been cleared a second time at tracking start. Fix: the flag is set on
+entering standby.
+
+**8.5 Writes just after the clock stopped went over as two requests.** The clock-alive bit fell only after 16
+host cycles (400 ns at 40 MHz), so the first write after the clock stopped was launched at once and the later
+ones merged into a second request (logic bench, case registers_clock_stopped). Fix: ALIVE_CYCLES 8. Writes
+within that window after a stop are still launched at once, and the values in force are right after both
+requests.
+
+**8.6 The wrapper's load arrived after the search had started.** With a bias wait of 2 or 3 updates the preset
+load crossed to the update clock after the divider clear, so the search had already moved the codes to the
+guard (tb/test_loop_wrapper.sv). Fix: the wrapper's BIASWAIT is 6, two updates more than the shortest that
+passed.
+
+**8.7 An asynchronous reset held low from time 0 never reset.** A testbench variable initialised to 0 gives no
+falling edge, so no flop of the wrapper left X. Fix: testbenches drive rst_n from unknown to 0, as ngspice's
+bridge does at the start of a run.
+
 ## 9. Benches
 
 **9.1 Clock sources starting at a logic level heated one transistor of each pair** (self-heating drift read as

@@ -6,18 +6,18 @@ for each finding, the bench, test or row that shows it fixed, or the open item i
 
 | Finding | Status | Shown by |
 |---|---|---|
-| R1 divider clear stops the logic clock | fixed in DIV16 | benches/div16.sp, row divider_clear at every corner: no update-clock period outside 0.45 to 1.5 times nominal through a clear. div_rst comes from a flop on clk_upd's falling edge in the bench; the sequencer that drives it is open under `logic` |
+| R1 divider clear stops the logic clock | fixed in DIV16 and the sequencer | benches/div16.sp, row divider_clear at every corner: no update-clock period outside 0.45 to 1.5 times nominal through a clear. The sequencer launches div_rst from a falling-edge flop (rtl/sequencer.sv); the logic bench's divider stretches one low phase by two input cycles on the clear, and its cold-start cases check one clear a start |
 | R2 reference taken after IBUF | fixed | cells/top/cuydel.sp (B_ref at the pins, dummy IBUF on ckret); the loop bench measures static phase error at the pins |
 | R3 phase error wrapped to [0, T) | fixed | tests/test_measure.py: a -2/+1 ps dither in both orders gives -0.5 ps, a +-30 ps start reads 30 ps |
 | R4 search step switches a loaded mux | fixed | benches/handover.sp, rows handover_pulse and handover_edges at every corner (search step, back-off walked one unit an update, carries both ways) |
-| R5 relock band unreachable | open | `model`, `logic` and rows relock, cold_lock in signoff/pending |
-| R6 out-of-range flag misses a short line | open | `logic`, `logic_bench` and row logic_short_line in signoff/pending |
-| R7 register crossings into a stopped clock | open | `logic` and `logic_bench` in signoff/pending |
-| R8 logic on a waking divider | partly | bias_gen gives bias_ready (benches/bias.sp); the clock gate in the logic is open under `logic`, standby under `standby` |
-| R9 stale vote count, unbounded fields | partly | rtl/vote_filter.sv clears the count when the threshold changes, tested in tb/test_position_map.sv; the preset is clamped to 0..479; GUARD and the register fields are open under `logic` |
+| R5 relock band unreachable | partly | TH_RELOCK until the first reversal, LOCK there (rtl/sequencer.sv); logic bench cases standby_relock and cold_start_* check the threshold and the mean error of the 32 updates after LOCK; rows relock and cold_lock are open under `model` |
+| R6 out-of-range flag misses a short line | fixed | logic bench case short_line, row logic_short_line: a 525 ps line at 1.6 GHz flags at six phases, the 825 ps line at none |
+| R7 register crossings into a stopped clock | fixed | logic bench cases registers_clock_stopped, load_before_clock and torn_read, row logic_bench |
+| R8 logic on a waking divider | partly | the latch clock gate opens two clean updates after bias_ready and closes on the standby acknowledge (rtl/clock_control.sv); logic bench case bias_late; DIV16 and C2C through standby on transistors are open under `standby` |
+| R9 stale vote count, unbounded fields | fixed | rtl/vote_filter.sv clears the count when the threshold changes (tb/test_position_map.sv, logic bench case threshold_change_mid_count); every register field is clamped and flagged, never wrapped (same case) |
 | R10 stacked latches without headroom cold | fixed | ss_cold is a corner of every row that runs at every corner (detector, driver, handover, divider, loop); each latch block's stack margin at ss_cold is in its banner |
 | R11 interpolator steps too abrupt | fixed | benches/line.sp and benches/line16.sp print step_ratio over all 480 positions at ss and ff |
 | R12 CI time | fixed | every bench prints cpu_seconds and .ci/run prints its total; the whole transistor loop passes 30 minutes a corner, so the loop bench runs the specification's two-run form (README, 3.3) and the whole loop is the make target loop-full |
-| R13 bandwidth at threshold 2 | partly | the tracking threshold defaults to 4 in rtl/tracker.sv; the bandwidth row is open under `model` |
+| R13 bandwidth at threshold 2 | partly | TH_TRACK is held within 4..15 by the register block (logic bench case threshold_change_mid_count); the bandwidth row is open under `model` |
 | S1 duty error multiplied along the line | fixed | cells/cml_delay.sp blocks DC in every cell; row tap_duty (tap 15 with mismatch at ss and ff) |
 | S2 stitched fine-step data | fixed | the line benches step the complete line through every position with the clock running, so handover steps and the idle pair's coupling are in fine_step_max_ps |
