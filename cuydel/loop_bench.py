@@ -43,7 +43,7 @@ SETTLE = 64e-9         # bias and divider settle with the logic in reset; bias_r
 PROBE_NS = 70.0        # settle, then a few periods at the preset to find the lock point
 HELD_BAND = 25e-12     # an update further out than the start-error row is not held
 TRANSISTOR_UPDATES = 12
-BIASWAIT = 6           # the wrapper's bias wait, enough for its preset load to arrive first
+BIASWAIT = 3           # the wrapper's bias wait, enough for its preset load to arrive first
 START_UPDATES = 2 + BIASWAIT + 3   # gate, bias wait and divider clear before tracking from the preset
 SETTLING_UPDATES = 96
 

@@ -9,8 +9,8 @@
 // the loop tracks from PRESET at the relock threshold once the bias wait and the divider clear are over.
 module cuydel_loop #(
   parameter int PRESET    = 240,
-  parameter int BIASWAIT  = 6,
-  parameter int HOST_HALF = 2500
+  parameter int BIASWAIT  = 3,
+  parameter int HOST_HALF = 1000
 ) (
   input  logic [3:0]  loop_in,    // clk_upd rst_n dec bias_ready
   output logic [18:0] loop_out,   // lock oor sel_e sel_o position div_rst tails_on
@@ -70,26 +70,39 @@ module cuydel_loop #(
   // Host
   // ----------------------------------------------------------------------------------------------------------
 
-  initial host_clk = 1'b0;
-  always #(HOST_HALF) host_clk = !host_clk;
-
-  // preset, then load, on the first host cycles after reset
+  // The host clock stops once the load has been taken, so that the co-simulation has no internal events for
+  // the rest of the run.
   logic [1:0] host_step;
+  logic       host_done;
 
+  initial begin
+    host_clk = 1'b0;
+    while (host_done !== 1'b1) #(HOST_HALF) host_clk = !host_clk;
+  end
+
+  // preset, then load, then wait for the request to be taken
   always_ff @(posedge host_clk or negedge rst_n) begin
     if (!rst_n) begin
       host_step    <= 2'd0;
+      host_done    <= 1'b0;
       host_write   <= 1'b0;
       host_address <= 4'd0;
       host_wdata   <= 16'd0;
     end else begin
       host_write <= 1'b0;
-      if (host_step != 2'd2) begin
-        host_step    <= host_step + 2'd1;
-        host_write   <= 1'b1;
-        host_address <= (host_step == 2'd0) ? 4'd2 : 4'd0;
-        host_wdata   <= (host_step == 2'd0) ? 16'(PRESET) : 16'd1;
-      end
+      case (host_step)
+        2'd0, 2'd1: begin
+          host_step    <= host_step + 2'd1;
+          host_write   <= 1'b1;
+          host_address <= (host_step == 2'd0) ? 4'd2 : 4'd0;
+          host_wdata   <= (host_step == 2'd0) ? 16'(PRESET) : 16'd1;
+        end
+        2'd2: begin
+          host_step    <= 2'd3;
+          host_address <= 4'd8;
+        end
+        default: if (!host_rdata[5]) host_done <= 1'b1;
+      endcase
     end
   end
 

@@ -63,6 +63,7 @@ module test_loop_wrapper;
     check(clears == 1, $sformatf("%0d divider clears", clears));
     check(first_move > 0 && first_move < 20, $sformatf("first move at update %0d", first_move));
     check(loop_out[18], "no lock about the preset");
+    check(dut.host_done, "host clock still running");
     check(loop_out[10:2] >= 9'(PRESET - 2) && loop_out[10:2] <= 9'(PRESET + 2), "lock away from the preset");
     $display("wrapper: first move at update %0d, %0d failed", first_move, failed);
     if (failed != 0) $stop(0);

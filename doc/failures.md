@@ -163,10 +163,10 @@ ones merged into a second request (logic bench, case registers_clock_stopped). F
 within that window after a stop are still launched at once, and the values in force are right after both
 requests.
 
-**8.6 The wrapper's load arrived after the search had started.** With a bias wait of 2 or 3 updates the preset
-load crossed to the update clock after the divider clear, so the search had already moved the codes to the
-guard (tb/test_loop_wrapper.sv). Fix: the wrapper's BIASWAIT is 6, two updates more than the shortest that
-passed.
+**8.6 The wrapper's load arrived after the search had started.** With a 200 MHz host clock and a bias wait of
+2 or 3 updates, the preset load crossed to the update clock after the divider clear, so the search had already
+moved the codes to the guard (tb/test_loop_wrapper.sv). Fix: a 500 MHz host clock in the wrapper, which stops
+once the load is taken, and a bias wait of 3, one update more than the shortest that passed.
 
 **8.7 An asynchronous reset held low from time 0 never reset.** A testbench variable initialised to 0 gives no
 falling edge, so no flop of the wrapper left X. Fix: testbenches drive rst_n from unknown to 0, as ngspice's
