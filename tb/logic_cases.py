@@ -498,9 +498,8 @@ async def standby_in_search(dut, record):
 # Range
 # ------------------------------------------------------------------------------------------------------------
 
-async def search_once(dut, record, step, phase, seed):
-    """Cold start at 1.6 GHz with a line of the given step and the lock point placed by phase (0..1)."""
-    frequency = 1.6e9
+async def search_once(dut, record, frequency, step, phase, seed):
+    """Cold start with a line of the given step and the lock point placed by phase (0..1) across a period."""
     period_units = 1 / frequency / step
     lock_position = GUARD_POSITION + 8 + phase * period_units
     parameters = line(lock_position % 480, frequency=frequency, step=step)
@@ -511,26 +510,57 @@ async def search_once(dut, record, step, phase, seed):
     flagged = loop.trace[-1].oor == 1
     locked = any(r.lock == 1 for r in loop.trace)
     loop.stop()
-    return flagged, locked, lock_position
+    return flagged, locked, lock_position % 480
 
 
 @case
 async def short_line(dut, record):
-    """A 525 ps line at 1.6 GHz (625 ps period) must flag at every phase; the 825 ps line at none."""
+    """Lines shorter than one period flag at every phase: 525 ps at 1.6 GHz (625 ps period) and 470 ps at
+    2.0 GHz. The line of the range budget (825 ps, Td 55 ps) at 1.6 GHz and the typical line (Td 77 ps) at
+    2.0 GHz flag at none and lock."""
     short = []
     designed = []
-    for number in range(PHASES):
-        phase = number / PHASES
-        flagged, _, where = await search_once(dut, record, SHORT_STEP, phase, seed=10 + number)
-        record.check(flagged, f"short line, lock point {where:.0f}: not flagged")
-        short.append(flagged)
-        flagged, locked, where = await search_once(dut, record, DESIGNED_STEP, phase, seed=20 + number)
-        record.check(not flagged, f"designed line, lock point {where:.0f}: flagged")
-        record.check(locked, f"designed line, lock point {where:.0f}: no lock")
-        designed.append(flagged)
-    record.figures["short_flagged"] = sum(short)
-    record.figures["designed_flagged"] = sum(designed)
+    runs = [(1.6e9, SHORT_STEP, DESIGNED_STEP), (2.0e9, 470e-12 / 480, STEP)]
+    for frequency, short_step, designed_step in runs:
+        for number in range(PHASES):
+            phase = number / PHASES
+            ghz = frequency / 1e9
+            flagged, _, where = await search_once(dut, record, frequency, short_step, phase, seed=10 + number)
+            record.check(flagged, f"short line at {ghz:g} GHz, lock point {where:.0f}: not flagged")
+            short.append(flagged)
+            flagged, locked, where = await search_once(dut, record, frequency, designed_step, phase, seed=20 + number)
+            record.check(not flagged, f"designed line at {ghz:g} GHz, lock point {where:.0f}: flagged")
+            record.check(locked, f"designed line at {ghz:g} GHz, lock point {where:.0f}: no lock")
+            designed.append(flagged)
+    record.figures["short_flagged"] = f"{sum(short)} of {len(short)}"
+    record.figures["designed_flagged"] = f"{sum(designed)} of {len(designed)}"
     record.figures["short_line_flagged"] = int(all(short) and not any(designed))
+
+
+@case
+async def cold_lock_budget(dut, record):
+    """Cold lock at 1.6 GHz and TH_TRACK 4 with the default bias wait, on the line of the range budget (the
+    longest search) at eight phases: LOCK within 4 us of bias_ready and the next 32 updates within 10 ps."""
+    frequency = 1.6e9
+    worst = 0.0
+    for number in range(8):
+        lock_position = (GUARD_POSITION + 8 + number / 8 / frequency / DESIGNED_STEP) % 480
+        parameters = line(lock_position, frequency=frequency, step=DESIGNED_STEP, bias_time=30e-9)
+        loop, handover, internal = await power_up(dut, parameters, record, seed=30 + number)
+        found = await loop.until(lambda r: r.lock == 1, 500)
+        where = f"lock point {lock_position:.0f}"
+        record.check(found is not None, f"{where}: no lock within 500 updates")
+        if found is not None:
+            index = loop.trace[-1].index
+            ready = next(r.index for r in loop.trace if r.clocked)
+            microseconds = (loop.trace[index].time_ns - loop.trace[ready].time_ns) / 1e3
+            worst = max(worst, microseconds)
+            record.check(microseconds <= 4.0, f"{where}: lock {microseconds:.2f} us after bias_ready")
+            await loop.updates(40)
+            mean = mean_error_after(loop, index)
+            record.check(abs(mean) <= MEAN_BAND, f"{where}: mean error {mean * 1e12:.2f} ps after lock")
+        loop.stop()
+    record.figures["cold_lock_us_max"] = round(worst, 3)
 
 
 # ------------------------------------------------------------------------------------------------------------
