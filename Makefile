@@ -14,11 +14,13 @@ RTL    := rtl/position_map.sv rtl/code_stage.sv rtl/vote_filter.sv rtl/clock_gat
 all: venv rtl
 
 # ---------------------------------------------------------------- python packages the scripts import
-venv: $(PYTHON)
+venv: $(VENV)/installed
 
-$(PYTHON):
+# the stamp follows this file, so that a package added here reaches an existing venv
+$(VENV)/installed: Makefile
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check numpy matplotlib pytest cocotb
+	touch $@
 
 # ---------------------------------------------------------------- logic
 rtl: $(BUILD)/rtl/cuydel_loop.vvp

@@ -431,7 +431,9 @@ async def bias_late(dut, record):
         ready.append(loop.index)
 
     tasks = [cocotb.start_soon(watch_gate()), cocotb.start_soon(watch_ready())]
-    found = await loop.until(lambda r: r.lock == 1, COLD_LIMIT + 400)
+    late_updates = round(parameters.bias_time * FREQUENCY / 16) + 20
+    await loop.until(lambda r: bool(ready), late_updates)
+    found = await loop.until(lambda r: r.lock == 1, COLD_LIMIT)
     check = record.check
     check(ready, "bias_ready never rose")
     check(any(r.clocked for r in loop.trace[:50]), "divider did not run before bias_ready")
