@@ -54,6 +54,9 @@ def decode(sel_e, sel_o, wo):
 
 @dataclasses.dataclass
 class Record:
+    """One update period: the position in force (-1 while a code is unknown), the plant's error at the pins
+    for it in seconds, the lock and oor outputs (-1 when unknown), the sequencer state by name, and whether
+    clk_upd gave an edge in it."""
     index: int
     time_ns: float
     position: int
@@ -65,12 +68,23 @@ class Record:
 
 
 class Loop:
-    """The RTL top `dut` closed around `plant` at input `frequency` (Hz).
+    """The RTL top `dut` (cuydel_logic) closed around `plant` (model.plant.Plant) at input `frequency` (Hz).
 
-    loop.drift is a callable of the update index giving the delay drift s[n] in seconds (a step or a ramp);
-    loop.trace holds one Record per update period (index, time_ns, position, error_s, lock, oor, state).
+        loop = Loop(dut, plant, frequency)
+        await loop.start()                  # host clock, bias and divider; inputs low, bias down
+        await loop.reset()                  # rst_n pulse
+        loop.drift = lambda n: 80e-12       # s[n] in seconds, a step or a drift, by update index
+        await loop.updates(200)             # 200 update periods
+        await loop.until(lambda record: record.lock == 1, 128)
+        await loop.standby(True)            # asynchronous pin
+        await loop.write("th_track", 6)     # host port, one field (FIELDS)
+        value = await loop.read("position") # host port, None if unknown
+        loop.trace                          # one Record an update period
+        loop.stop()                         # before another Loop starts on the same dut
+
     Set loop.stopped to stop clk_upd as a stopped input clock would, and loop.chatter to let the divider run
-    on tails_on alone, before bias_ready, as an under-biased divider might.
+    on tails_on alone, before bias_ready, as an under-biased divider might. Each callable in loop.monitors is
+    called as monitor(loop, record) once an update period, with the codes of that update on the outputs.
     """
 
     def __init__(self, dut, plant, frequency):
