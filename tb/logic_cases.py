@@ -245,6 +245,18 @@ async def carries_both_ways(dut, record):
     record.check(worst <= 20e-12, f"error reached {worst * 1e12:.1f} ps while tracking the drift")
     record.check(handover.select_moves >= 3, f"{handover.select_moves} select moves")
     record.figures["carries"] = up + down
+
+    # latency: a decision of update j is sampled at the next edge, steps in update j + 1 and reaches the
+    # detector in update j + 3, or j + 4 when the step fills a side (select first)
+    delays = []
+    for row in internal.rows[start:-4]:
+        if row["up"] or row["down"]:
+            i = row["index"]
+            moved = next((k for k in (1, 2, 3) if loop.trace[i + k].position != loop.trace[i + k - 1].position), None)
+            delays.append(None if moved is None else moved + 1)
+    record.check(delays and all(delay in (3, 4) for delay in delays), f"latencies {sorted(set(delays))}, 3 or 4 wanted")
+    record.check(delays.count(3) > delays.count(4), "latency 3 not the usual one")
+    record.figures["latency_updates"] = min((d for d in delays if d), default=None)
     loop.stop()
 
 

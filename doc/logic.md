@@ -135,7 +135,7 @@ weights (bar a load or the search's first boundary). The cases are listed below.
 |---|---|
 | cold_start_early | lock from power-up when the guard boundary reads early; return from the neighbouring change; one divider clear; mean error of the 32 updates after LOCK within 10 ps |
 | cold_start_late | the same when the guard boundary reads late, with the falling change below |
-| carries_both_ways | a drift carries P across interval boundaries up and down with the error within 20 ps |
+| carries_both_ways | a drift carries P across interval boundaries up and down with the error within 20 ps; a decision reaches the detector 3 updates later (4 when its step fills a side) |
 | standby_relock | codes held in standby, an 80 ps step, relock within 128 updates at TH_RELOCK until the first reversal, then TH_TRACK |
 | loss_of_lock | a 100 ps step: LOCK falls, LOL is set, lock is regained |
 | threshold_change_mid_count | a count of -4 or less made under TH_TRACK 15 does not carry into TH_TRACK 4; field clamps |
