@@ -102,7 +102,9 @@ delay between the mux outputs, which gives the fine step. The settling run close
 behavioural line, sampler and divider fitted to that probe, starting 30 ps late of lock; it gives the start error
 and the held updates. The transistor run starts one fine step late of lock and runs twelve updates with every
 analog block as transistors; it gives the static phase error and the active power, and shows that every update
-spans sixteen input cycles and that the first correction opposes the error.
+spans sixteen input cycles and that the first correction opposes the error. In both runs the logic passes its clock gate, a bias wait of
+three updates and the divider clear before it tracks from the preset, which its co-simulation wrapper loads
+through the register port (doc/logic.md, section 3); the cycle count starts after the clear.
 
 ### 3.4 Documents
 
