@@ -22,7 +22,7 @@ TOP = "cuydel_logic"
 MODULE = "logic_cases"
 CASES = ["cold_start_early", "cold_start_late", "carries_both_ways", "standby_relock", "loss_of_lock",
          "threshold_change_mid_count", "registers_clock_stopped", "torn_read", "bias_late", "load_before_clock",
-         "standby_in_search", "short_line", "cold_lock_budget", "reset_outputs"]
+         "standby_in_search", "standby_in_bias_wait", "short_line", "cold_lock_budget", "reset_outputs"]
 
 
 def summarise(results, cases):

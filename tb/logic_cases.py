@@ -502,9 +502,32 @@ async def standby_in_search(dut, record):
     check(found is not None, "no lock after the cold restart")
     after = loop.trace[exit_index:]
     biased = [r for r in after if r.state == "bias" and r.clocked]
-    check(len(biased) >= 120, f"{len(biased)} bias-wait updates after the restart, 125 wanted")
+    check(len(biased) == 125, f"{len(biased)} bias-wait updates after the restart, 125 wanted")
     clears = sum(1 for a, b in zip(internal.rows, internal.rows[1:]) if b["div_rst"] == 1 and a["div_rst"] == 0)
     check(clears == 2, f"{clears} divider clears, two wanted")
+    loop.stop()
+
+
+@case
+async def standby_in_bias_wait(dut, record):
+    """Standby halfway through the bias wait restarts it whole after the wake."""
+    parameters = line(222)
+    loop, handover, internal = await power_up(dut, parameters, record)
+    check = record.check
+    found = await loop.until(lambda r: r.state == "bias" and r.clocked, 200)
+    check(found is not None, "bias wait never clocked")
+    await loop.updates(60)
+    await loop.standby(True)
+    await loop.updates(20)
+    check(loop.trace[-1].state == "cold", f"state {loop.trace[-1].state} in standby during the bias wait")
+    check(int(dut.tails_on.value) == 0, "tails still on")
+    await loop.standby(False)
+    exit_index = loop.index
+    found = await loop.until(lambda r: r.lock == 1, COLD_LIMIT)
+    check(found is not None, "no lock after the cold restart")
+    biased = [r for r in loop.trace[exit_index:] if r.state == "bias" and r.clocked]
+    record.figures["bias_wait_updates"] = len(biased)
+    check(len(biased) == 125, f"{len(biased)} bias-wait updates after the restart, 125 wanted")
     loop.stop()
 
 

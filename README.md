@@ -43,7 +43,7 @@ closed loop runs the IP's own bias_gen.
 | Shortest output pulse through search, back-off and carries | at least 45% | 48.0% tt, 46.7% ss, 48.1% ss_cold, 49.6% ff | every corner | schematic | handover bench |
 | Update-clock periods lost or gained through a divider clear | 0 | 0 | every corner | schematic | div16 bench |
 | Duty at tap 15 with mismatch | 46 to 54% | 46.7 to 50.0% | ss, ff, 4 samples | schematic | taps bench |
-| Logic bench: failed checks, cases, short line flagged, unknown outputs after reset | 0; at least 8; 1; 0 | 0; 14; 1; 0 | RTL, no corner | RTL around the model (cocotb, Icarus) | logic bench |
+| Logic bench: failed checks, cases, short line flagged, unknown outputs after reset | 0; at least 8; 1; 0 | 0; 15; 1; 0 | RTL, no corner | RTL around the model (cocotb, Icarus) | logic bench |
 
 The figures come from `signoff sim` runs of each bench at its corners with the code committed here (the
 loop at ss, ss_cold and ff, the line and handover benches at each corner), made before the CI run. The

@@ -144,6 +144,7 @@ weights (bar a load or the search's first boundary). The cases are listed below.
 | bias_late | bias_ready 3 us late with the divider running: no gated edge, no state or code change before it |
 | load_before_clock | P written and loaded before the clock runs: no search, tracking from it at TH_RELOCK |
 | standby_in_search | standby during the search restarts the bias wait and the divider clear |
+| standby_in_bias_wait | standby halfway through the bias wait restarts it whole |
 | short_line | lines shorter than one period (525 ps at 1.6 GHz, 470 ps at 2.0 GHz) flag OOR at six lock-point phases across a period each; the 825 ps line at 1.6 GHz and the typical line (Td 77 ps) at 2.0 GHz flag at none and lock |
 | cold_lock_budget | on the 825 ps line at 1.6 GHz, TH_TRACK 4 and BIASWAIT 125, LOCK within 4 us of the first update at eight phases, and the next 32 updates within 10 ps |
 | reset_outputs | no output bit unknown once reset is asserted, with the clocks stopped, released, running and on every read |
