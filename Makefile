@@ -6,18 +6,21 @@ BUILD  := build
 VENV   := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
 RUN    := PATH=$(abspath $(VENV))/bin:$$PATH
-RTL    := rtl/position_map.sv rtl/vote_filter.sv rtl/tracker.sv rtl/cuydel_loop.sv
+RTL    := rtl/position_map.sv rtl/code_stage.sv rtl/vote_filter.sv rtl/clock_gate.sv rtl/clock_control.sv \
+          rtl/sequencer.sv rtl/registers.sv rtl/cuydel_logic.sv rtl/cuydel_loop.sv
 
-.PHONY: all venv rtl test loop loop-full behavioural signoff codes plots clean
+.PHONY: all venv rtl test logic loop loop-full behavioural signoff codes plots clean
 
 all: venv rtl
 
 # ---------------------------------------------------------------- python packages the scripts import
-venv: $(PYTHON)
+venv: $(VENV)/installed
 
-$(PYTHON):
+# the stamp follows this file, so that a package added here reaches an existing venv
+$(VENV)/installed: Makefile
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet --disable-pip-version-check numpy matplotlib pytest
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check numpy matplotlib pytest cocotb
+	touch $@
 
 # ---------------------------------------------------------------- logic
 rtl: $(BUILD)/rtl/cuydel_loop.vvp
@@ -30,10 +33,19 @@ $(BUILD)/rtl/test_position_map.vvp: $(RTL) tb/test_position_map.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -s test_position_map -o $@ $(RTL) tb/test_position_map.sv
 
+$(BUILD)/rtl/test_loop_wrapper.vvp: $(RTL) tb/test_loop_wrapper.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -s test_loop_wrapper -o $@ $(RTL) tb/test_loop_wrapper.sv
+
 # ---------------------------------------------------------------- tests
-test: venv rtl $(BUILD)/rtl/test_position_map.vvp
+test: venv rtl $(BUILD)/rtl/test_position_map.vvp $(BUILD)/rtl/test_loop_wrapper.vvp
 	vvp -N $(BUILD)/rtl/test_position_map.vvp
+	vvp -N $(BUILD)/rtl/test_loop_wrapper.vvp
 	$(PYTHON) -m pytest -q tests
+
+# ---------------------------------------------------------------- the logic around the model
+logic: venv rtl
+	$(RUN) signoff sim signoff/cuydel.toml logic --corner tt --out $(BUILD)/signoff/logic
 
 # ---------------------------------------------------------------- the closed loop at typical
 loop: venv rtl

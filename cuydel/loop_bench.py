@@ -88,9 +88,14 @@ def per_update(time, columns, vdd):
     reference, returned, errors = loop_deck.edges(time, columns)
     updates = updates_after(time, columns, vdd, SETTLE)
     try:
-        cycles = measure.edges_per_window(updates, reference, returned)
+        counts = measure.edges_per_window(updates, reference, returned)
     except measure.MeasureError as error:
         fail(f"returned clock: {error}")
+    # the one period that the divider clear re-phases is the div16 bench's to judge
+    cleared = measure.crossings(time, columns["div_rst"], vdd / 2, rising=False)
+    cycles = counts[updates[:-1] > (cleared[-1] if cleared.size else 0.0)]
+    if cycles.size < 3:
+        fail(f"only {cycles.size} update periods after the divider clear")
     errors, at = measure.per_update(updates, returned, errors)
     locked = numpy.interp(at, time, columns["lock"]) > vdd / 2
     return errors, at, locked, cycles
@@ -101,7 +106,7 @@ def settling_run(folder, error, slope, preset, updates):
     period = 1 / FREQUENCY
     loop_deck.compile_logic(folder, preset=preset)
     fixed = (error - slope * PROBE_POSITION) % period
-    stop_ns = SETTLE * 1e9 + updates * 16 * period * 1e9 + 1
+    stop_ns = SETTLE * 1e9 + (loop_deck.START_UPDATES + updates) * 16 * period * 1e9 + 1
     text = behavioural.deck(folder, stop_ns, SETTLE * 1e9, fixed=fixed, fine=slope)
     time, columns = loop_deck.simulate(folder, "settling", text)
     _, returned, errors = loop_deck.edges(time, columns)
@@ -149,7 +154,7 @@ def main():
 
     # transistor run
     loop_deck.compile_logic(folder, preset=preset)
-    stop_ns = SETTLE * 1e9 + transistor_updates * 16 * period * 1e9 + 1
+    stop_ns = SETTLE * 1e9 + (loop_deck.START_UPDATES + transistor_updates) * 16 * period * 1e9 + 1
     time, columns = loop_deck.simulate(folder, "loop", loop_deck.deck(folder, header, netlist, vdd, vcc, stop_ns,
                                                                       SETTLE * 1e9))
     # source currents flow into the positive node; the supplies deliver the negative of them

@@ -14,21 +14,25 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 PARENTS = ["coarse_line", "mux8", "div16", "spine", "cuydel"]
 
 # d_cosim ports in declaration order, most significant bit first
-LOGIC_IN = ["clk_upd", "rst_n", "dec"]
+LOGIC_IN = ["clk_upd", "rst_n", "dec", "bias_ready"]
 STATUS = ["lock", "oor", *(f"sel_e{i}" for i in (2, 1, 0)), *(f"sel_o{i}" for i in (2, 1, 0)),
-          *(f"p{i}" for i in range(8, -1, -1))]
+          *(f"p{i}" for i in range(8, -1, -1)), "div_rst", "tails_on"]
 WEIGHTS = [f"wo{i}" for i in range(31, -1, -1)]
 OUTPUTS = STATUS + WEIGHTS
-CONTROLS = [name for name in OUTPUTS if name.startswith(("sel", "wo"))]
+CONTROLS = [name for name in OUTPUTS if name.startswith(("sel", "wo", "div_rst", "tails_on"))]
 PINS = ["sel_e0", "sel_e1", "sel_e2", "sel_o0", "sel_o1", "sel_o2", *(f"wo{i}" for i in range(32))]
+BIASWAIT = 3          # the wrapper's bias wait, enough for its preset load to arrive first
+START_UPDATES = 2 + BIASWAIT + 3   # gate, bias wait and divider clear before tracking from the preset
 
 FREQUENCY = 2.0e9
 RAMP = "2n"           # supply ramp
-COLUMNS = ["ref", "ret", "clk_upd", "lock", "icc", "idd", "even", "odd", "ready", *(f"p{i}" for i in range(9))]
+COLUMNS = ["ref", "ret", "clk_upd", "lock", "icc", "idd", "even", "odd", "ready", *(f"p{i}" for i in range(9)),
+           "div_rst"]
 
 
 def compile_logic(folder, **parameters):
     """Icarus build of the loop's logic for d_cosim, with this run's parameters."""
+    parameters = {"biaswait": BIASWAIT} | parameters
     sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
     overrides = [f"-Pcuydel_loop.{name.upper()}={value}" for name, value in parameters.items()]
     subprocess.run(["iverilog", "-g2012", "-s", "cuydel_loop", "-o", str(folder / "loop.vvp"), *overrides, *sources],
@@ -55,7 +59,8 @@ Aout       [{status} {weights}] [{' '.join(OUTPUTS)}] to_pins
 
 def fixed_codes(levels):
     """Control pins held at a position's levels through the same cell output resistance."""
-    lines = [f"Rlogic_{name} {'vdd' if levels[name] else '0'} {name}_pin 1k" for name in PINS]
+    levels = levels | {"tails_on": 1, "div_rst": 0}
+    lines = [f"Rlogic_{name} {'vdd' if levels[name] else '0'} {name}_pin 1k" for name in PINS + ["tails_on", "div_rst"]]
     lines += [f"Vstatus_{name} {name} 0 0" for name in STATUS if name not in CONTROLS]
     return "\n".join(lines) + "\n"
 
@@ -78,7 +83,6 @@ Vvcc       vcc     0  pwl(0 0 {RAMP} {{vcc}})
 Vvdd       vdd     0  pwl(0 0 {RAMP} {{vdd}})
 Vspine     vcc_sp  0  pwl(0 0 {RAMP} {{vcc}})
 Vclock     vclk    0  pwl(0 0 {RAMP} {{vcc}})
-Rtails     vdd     tails_on 1k
 
 * reference clock from the PLL: CML levels below its own supply, behind 50 ohm, 30 ps edges
 Vckp       vclk    srcp  pulse(0 0.3 0 30p 30p {period / 2 - 30e-12:.6g} {period:.6g})
@@ -87,13 +91,12 @@ Rsrcp      srcp    ckinp  50
 Rsrcn      srcn    ckinn  50
 
 * IP and spine stand-in
-Xdut       vcc vdd 0 ckinp ckinn ckretp ckretn ckoutp ckoutn tails_on bias_ready div_rst clk_upd dec
+Xdut       vcc vdd 0 ckinp ckinn ckretp ckretn ckoutp ckoutn tails_on_pin bias_ready div_rst_pin clk_upd dec
 +          {pins} cuydel
 Xspine     vcc_sp 0 vbn_sp ckoutp ckoutn ckretp ckretn spine
 * the stand-in's own tail bias: (vcc - Vgs) over rsil, 100 uA at tt
 XRspine    vcc_sp  vbn_sp  0  rsil  w=0.5u l=700u
 XMspine    vbn_sp  vbn_sp  0  0  sg13_lv_nmos  w=1u  l=0.5u  ng=1
-Vdivrst    div_rst 0 0
 
 * logic: reset, then tracking from the preset
 Vrst       rst_n   0  pwl(0 0 {reset_ns:.6g}n 0 {reset_ns + 0.1:.6g}n {{vdd}})
@@ -101,9 +104,9 @@ Vrst       rst_n   0  pwl(0 0 {reset_ns:.6g}n 0 {reset_ns + 0.1:.6g}n {{vdd}})
 .options method=trap reltol=1e-3
 .tran 2p {stop_ns}n 0 5p
 .control
-save v(ckinp) v(ckinn) v(ckretp) v(ckretn) v(clk_upd) v(lock) i(vvcc) i(vvdd) v(xdut.evenp) v(xdut.evenn) v(xdut.oddp) v(xdut.oddn) v(bias_ready) {' '.join(f'v(p{i})' for i in range(9))}
+save v(ckinp) v(ckinn) v(ckretp) v(ckretn) v(clk_upd) v(lock) i(vvcc) i(vvdd) v(xdut.evenp) v(xdut.evenn) v(xdut.oddp) v(xdut.oddn) v(bias_ready) {' '.join(f'v(p{i})' for i in range(9))} v(div_rst)
 run
-wrdata {folder}/wave.txt v(ckinp)-v(ckinn) v(ckretp)-v(ckretn) v(clk_upd) v(lock) i(vvcc) i(vvdd) v(xdut.evenp)-v(xdut.evenn) v(xdut.oddp)-v(xdut.oddn) v(bias_ready) {' '.join(f'v(p{i})' for i in range(9))}
+wrdata {folder}/wave.txt v(ckinp)-v(ckinn) v(ckretp)-v(ckretn) v(clk_upd) v(lock) i(vvcc) i(vvdd) v(xdut.evenp)-v(xdut.evenn) v(xdut.oddp)-v(xdut.oddn) v(bias_ready) {' '.join(f'v(p{i})' for i in range(9))} v(div_rst)
 .endc
 .end
 """
