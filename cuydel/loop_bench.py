@@ -29,7 +29,8 @@ from cuydel import behavioural, loop_deck, measure, position
 FREQUENCY = loop_deck.FREQUENCY
 PROBE_POSITION = 224
 START_ERROR = 30e-12     # target; the row needs 25 ps at least
-SETTLE = 64e-9           # bias and divider settle with the logic in reset; bias_ready must be high by then
+RESET_NS = 4.0           # the logic leaves reset once the supplies are up; its clock gate waits for the bias
+READY_NS = 64.0          # bias_ready is high by then at every corner
 PROBE_NS = 70.0          # settle, then a few periods at the probe's codes
 HELD_BAND = 25e-12       # an update further out than the start-error row is not held
 PHASE_STEPS = 4          # the transistor run's start, in fine steps late of the lock point
@@ -86,14 +87,15 @@ def updates_after(time, columns, vdd, start):
 def per_update(time, columns, vdd):
     """Per-update errors, update times and lock flags after the logic leaves reset, every window counted."""
     reference, returned, errors = loop_deck.edges(time, columns)
-    updates = updates_after(time, columns, vdd, SETTLE)
+    # windows start after the divider clear, whose one re-phased period is the div16 bench's to judge
+    cleared = measure.crossings(time, columns["div_rst"], vdd / 2, rising=False)
+    if cleared.size != 1:
+        fail(f"{cleared.size} divider clears in the run, not one")
+    updates = updates_after(time, columns, vdd, cleared[0])
     try:
-        counts = measure.edges_per_window(updates, reference, returned)
+        cycles = measure.edges_per_window(updates, reference, returned)
     except measure.MeasureError as error:
         fail(f"returned clock: {error}")
-    # the one period that the divider clear re-phases is the div16 bench's to judge
-    cleared = measure.crossings(time, columns["div_rst"], vdd / 2, rising=False)
-    cycles = counts[updates[:-1] > (cleared[-1] if cleared.size else 0.0)]
     if cycles.size < 3:
         fail(f"only {cycles.size} update periods after the divider clear")
     errors, at = measure.per_update(updates, returned, errors)
@@ -106,11 +108,11 @@ def settling_run(folder, error, slope, preset, updates):
     period = 1 / FREQUENCY
     loop_deck.compile_logic(folder, preset=preset)
     fixed = (error - slope * PROBE_POSITION) % period
-    stop_ns = SETTLE * 1e9 + (loop_deck.START_UPDATES + updates) * 16 * period * 1e9 + 1
-    text = behavioural.deck(folder, stop_ns, SETTLE * 1e9, fixed=fixed, fine=slope)
+    stop_ns = READY_NS + (loop_deck.START_UPDATES + updates) * 16 * period * 1e9 + 1
+    text = behavioural.deck(folder, stop_ns, READY_NS, fixed=fixed, fine=slope)
     time, columns = loop_deck.simulate(folder, "settling", text)
     _, returned, errors = loop_deck.edges(time, columns)
-    update_edges = updates_after(time, columns, 0.6, SETTLE)
+    update_edges = updates_after(time, columns, 0.6, READY_NS * 1e-9)
     errors, at = measure.per_update(update_edges, returned, errors)
     return errors, at, numpy.interp(at, time, columns["lock"]) > 0.6
 
@@ -154,9 +156,9 @@ def main():
 
     # transistor run
     loop_deck.compile_logic(folder, preset=preset)
-    stop_ns = SETTLE * 1e9 + (loop_deck.START_UPDATES + transistor_updates) * 16 * period * 1e9 + 1
+    stop_ns = READY_NS + (loop_deck.START_UPDATES + transistor_updates) * 16 * period * 1e9 + 1
     time, columns = loop_deck.simulate(folder, "loop", loop_deck.deck(folder, header, netlist, vdd, vcc, stop_ns,
-                                                                      SETTLE * 1e9))
+                                                                      RESET_NS))
     # source currents flow into the positive node; the supplies deliver the negative of them
     columns["icc"], columns["idd"] = -columns["icc"], -columns["idd"]
     errors, at, locked, cycles = per_update(time, columns, float(vdd))

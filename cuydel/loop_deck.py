@@ -104,9 +104,9 @@ Vrst       rst_n   0  pwl(0 0 {reset_ns:.6g}n 0 {reset_ns + 0.1:.6g}n {{vdd}})
 .options method=trap reltol=1e-3
 .tran 2p {stop_ns}n 0 5p
 .control
-save v(ckinp) v(ckinn) v(ckretp) v(ckretn) v(clk_upd) v(lock) i(vvcc) i(vvdd) v(xdut.evenp) v(xdut.evenn) v(xdut.oddp) v(xdut.oddn) v(bias_ready) {' '.join(f'v(p{i})' for i in range(9))} v(div_rst)
+save v(ckinp) v(ckinn) v(ckretp) v(ckretn) v(clk_upd) v(lock) i(vvcc) i(vvdd) v(xdut.evenp) v(xdut.evenn) v(xdut.oddp) v(xdut.oddn) v(bias_ready) {' '.join(f'v(p{i})' for i in range(9))} v(div_rst_pin)
 run
-wrdata {folder}/wave.txt v(ckinp)-v(ckinn) v(ckretp)-v(ckretn) v(clk_upd) v(lock) i(vvcc) i(vvdd) v(xdut.evenp)-v(xdut.evenn) v(xdut.oddp)-v(xdut.oddn) v(bias_ready) {' '.join(f'v(p{i})' for i in range(9))} v(div_rst)
+wrdata {folder}/wave.txt v(ckinp)-v(ckinn) v(ckretp)-v(ckretn) v(clk_upd) v(lock) i(vvcc) i(vvdd) v(xdut.evenp)-v(xdut.evenn) v(xdut.oddp)-v(xdut.oddn) v(bias_ready) {' '.join(f'v(p{i})' for i in range(9))} v(div_rst_pin)
 .endc
 .end
 """
