@@ -9,7 +9,7 @@ RUN    := PATH=$(abspath $(VENV))/bin:$$PATH
 RTL    := rtl/position_map.sv rtl/code_stage.sv rtl/vote_filter.sv rtl/clock_gate.sv rtl/clock_control.sv \
           rtl/sequencer.sv rtl/registers.sv rtl/cuydel_logic.sv rtl/cuydel_loop.sv
 
-.PHONY: all venv rtl test logic loop loop-full behavioural signoff codes plots clean
+.PHONY: all venv rtl test logic loop loop-full behavioural crossings signoff codes plots clean
 
 all: venv rtl
 
@@ -57,6 +57,10 @@ loop-full: venv rtl
 
 behavioural: venv rtl
 	$(RUN) python -m cuydel.behavioural --out $(BUILD)/behavioural
+
+# ---------------------------------------------------------------- blocks at the crossing corners, outside CI
+crossings: venv rtl
+	$(RUN) python -m cuydel.crossings
 
 # ---------------------------------------------------------------- sign-off
 signoff: venv rtl
