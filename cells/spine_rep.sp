@@ -1,25 +1,18 @@
 * ------------------------------------------------------------------------------------------------------------
-* spine_rep.sp   Spine stand-in repeater, two CML stages
+* spine_rep.sp   Spine stand-in repeater, one CML stage
 * ------------------------------------------------------------------------------------------------------------
-* Not part of the IP: it stands in for a clock spine repeater and runs from vcc_sp, which follows vcc.
-* Junction areas are left to the kit, which computes them from w and ng.
-* Two stages: one CML stage has a gain of only about 2 at 2.0 GHz and 125 C, and behind an AC-coupled
-* segment it held the swing only for segments of about 60 ps.
-
+* Not part of the IP: it stands in for a clock spine repeater and runs from vcc_sp, outside the power row.
+* The stage's gain is the swing over 2 VT (4.4 at 125 C) whatever its current, so a small current on a small
+* segment restores the clock as well as a large one. The current only sets the output time constant.
 .subckt spine_rep vcc_sp vss vbn inp inn outp outn
 
-* input stage
-XRap   vcc_sp midn vss   rsil         w=2u   l=84.85u          ; 300 ohm: 300 mV at 1 mA
-XRan   vcc_sp midp vss   rsil         w=2u   l=84.85u          ; 300 ohm: 300 mV at 1 mA
-XQap   midn   inp  taila vss npn13G2  Nx=2                     ; 0.5 mA per Nx: gain at 125 C
-XQan   midp   inn  taila vss npn13G2  Nx=2                     ; 0.5 mA per Nx: gain at 125 C
-XMta   taila  vbn  vss   vss sg13_lv_nmos w=10u l=0.5u ng=10   ; 10 units: 1 mA
+* load
+XRp        vcc_sp    outp      vss         rsil          w=0.5u l=71.4u        $ 1 kohm: 300 mV at 0.3 mA
+XRn        vcc_sp    outn      vss         rsil          w=0.5u l=71.4u        $ 1 kohm: 300 mV at 0.3 mA
 
-* output stage
-XRbp   vcc_sp outn vss   rsil         w=2u   l=84.85u          ; 300 ohm: 300 mV at 1 mA
-XRbn   vcc_sp outp vss   rsil         w=2u   l=84.85u          ; 300 ohm: 300 mV at 1 mA
-XQbp   outn   midp tailb vss npn13G2  Nx=2                     ; 0.5 mA per Nx: gain at 125 C
-XQbn   outp   midn tailb vss npn13G2  Nx=2                     ; 0.5 mA per Nx: gain at 125 C
-XMtb   tailb  vbn  vss   vss sg13_lv_nmos w=10u l=0.5u ng=10   ; 10 units: 1 mA
+* pair and tail
+XQp        outn      inp       tail  vss   npn13G2       Nx=1 selft=0          $ 0.15 mA, well under 3 mA
+XQn        outp      inn       tail  vss   npn13G2       Nx=1 selft=0          $ 0.15 mA, well under 3 mA
+XMt        tail      vbn       vss   vss   sg13_lv_nmos  w=3u l=0.5u ng=3      $ three unit tails: 0.3 mA
 
 .ends spine_rep

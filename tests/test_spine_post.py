@@ -1,0 +1,79 @@
+# ------------------------------------------------------------------------------------------------------------
+# test_spine_post.py   Known-answer tests of the spine bench's edge, duty, swing and delay figures
+# ------------------------------------------------------------------------------------------------------------
+import numpy
+import pytest
+
+from cuydel import measure, spine_post
+
+PERIOD = spine_post.PERIOD
+TIME = numpy.arange(0, 75e-9, 1e-12)
+
+
+def clock(delay=0.0, duty=0.5, high=0.3, low=0.3, lost=()):
+    """The bench's clock from START with its marker, delayed; the rising edges listed in lost do not arrive."""
+    value = numpy.zeros_like(TIME)
+    count = int((TIME[-1] - spine_post.START) / PERIOD) + 1
+    for index in range(count):
+        rise = spine_post.START + index * PERIOD + delay
+        fall = rise + duty * PERIOD
+        if rise == spine_post.MARK + delay + PERIOD:
+            continue
+        if rise == spine_post.MARK + delay:
+            fall += PERIOD
+        if index in lost:
+            continue
+        value[(TIME >= rise) & (TIME < fall)] = high
+        value[(TIME >= fall) & (TIME < fall + (1 - duty) * PERIOD)] = -low
+    return value
+
+
+def test_a_clean_delayed_clock():
+    values = spine_post.figures(TIME, clock(), clock(delay=1.2e-9))
+    assert values["edges_in"] == values["edges_out"] == spine_post.PERIODS
+    assert values["lost_edges"] == 0
+    assert values["delay_ps"] == pytest.approx(1200, abs=2)
+    assert values["duty_pct"] == pytest.approx(50, abs=0.5)
+    assert values["swing_mv"] == pytest.approx(300, abs=1)
+
+
+def test_a_lost_edge_in_the_window_is_counted():
+    lost = (int(spine_post.WINDOW / PERIOD) + 5,)
+    values = spine_post.figures(TIME, clock(), clock(delay=0.7e-9, lost=lost))
+    assert values["lost_edges"] == 1
+
+
+def test_duty_at_the_far_end():
+    values = spine_post.figures(TIME, clock(), clock(delay=0.9e-9, duty=0.44))
+    assert values["duty_pct"] == pytest.approx(44, abs=0.5)
+
+
+@pytest.mark.parametrize("high, low", [(0.3, 0.12), (0.12, 0.3)])
+def test_swing_is_the_smaller_peak_either_way(high, low):
+    values = spine_post.figures(TIME, clock(), clock(delay=0.9e-9, high=high, low=low))
+    assert values["swing_mv"] == pytest.approx(120, abs=1)
+
+
+def test_a_runt_is_no_edge():
+    rising, falling = spine_post.edges(TIME, 0.01 * numpy.sin(2 * numpy.pi * TIME / PERIOD))
+    assert rising.size == 0 and falling.size == 0
+
+
+def test_a_clock_without_its_marker_fails():
+    value = numpy.where(numpy.sin(2 * numpy.pi * (TIME - spine_post.START) / PERIOD) > 0, 0.3, -0.3)
+    with pytest.raises(measure.MeasureError):
+        spine_post.figures(TIME, value, value)
+
+
+def test_a_dead_far_end_fails():
+    with pytest.raises(measure.MeasureError):
+        spine_post.figures(TIME, clock(), numpy.zeros_like(TIME))
+
+
+def test_a_missing_or_garbled_table_stops_the_post(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit):
+        spine_post.main()
+    (tmp_path / "spine.txt").write_text("0 1 0 2 0 nan\n1 1 1 2 1 3\n")
+    with pytest.raises(SystemExit):
+        spine_post.main()

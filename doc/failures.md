@@ -27,14 +27,18 @@ to 20 minutes of CPU on a loaded machine, so a 450 ns closed loop from a 30 ps s
 corner. Fix: the loop bench runs the specification's two-run form; the whole loop is the make target loop-full.
 
 **1.6 At ss the transistor run did not start in lock (open).** The probe ends at 70 ns, while the bias (vbn within
-0.2% after 73 ns from a 2 ns ramp) and the 2.4 ns path are still settling at ss; the run placed one step late of
+0.2% after 73 ns from a 2 ns ramp) and the 2.4 ns path were still settling at ss; the run placed one step late of
 the probe's lock point read -94 ps at its first update and -13.5 ps mean over its last ten, and its first
-correction moved P down, away from lock. A longer settle, or a bias that settles faster, is the next step, and
-the detector and its converter at ss have to be checked inside the loop.
+correction moved P down, away from lock. Two causes have been fixed since: vbn now settles within 0.5% by
+19.0 ns at ss (note 6.6), and the spine stand-in no longer loses edges at ss (note 7.4), where the returned
+clock had carried 9 to 12 rising edges in each 16 reference periods. The loop at ss has not been rerun with
+both fixes, and the detector and its converter at ss still have to be checked inside the loop.
 
-**1.7 At ff the transistor run aborts in the bandgap's start-up (open).** ngspice stops at 19.5 ns with a time step
-too small on an npn13G2 of the bandgap core, in the deck that the probe at ff ran through; itl4 = 100 did not
-help. The same deck with method = gear ran through to 26 ns by hand (a hand run of the transistor deck at ff; the bench still uses trap).
+**1.7 At ff the transistor run aborted in the bandgap's start-up.** ngspice stopped at 19.5 ns with a time step
+too small on an npn13G2 of the bandgap core; itl4 = 100 did not help, and method = gear ran through to 26 ns by
+hand. Cause: the start-up device pulled core_out to vss until the core carried current, so the output PMOS
+drove vbg to 1.74 V at 18 to 20 ns with both core transistors saturated (bias bench at ff, previous bias_gen).
+Fix: note 6.6; vbg now peaks at 1.17 V at ff, and the core transistors stay out of saturation.
 
 ## 2. Coarse line (cml_delay, cml_buf)
 
@@ -124,9 +128,32 @@ follower, start-up released by the core's own current.
 **6.3 bias_ready followed vdd during the ramp and pulsed while checks raced.** Fix: core regulation and headroom
 checks and a 15 ns rising-edge filter that starts not ready.
 
-**6.4 vbg overshoot at power-up (open, handled).** vbg reaches 1.3 V while vcc rises; bias_ready waits for it.
+**6.4 vbg overshoot at power-up (open, handled).** vbg reached 1.3 V while vcc rose; bias_ready waits for it. Since
+note 6.6 it peaks at 1.14 to 1.17 V.
 
 **6.5 Tail current spread follows rsil (open).** With I*R flat, a unit tail spans 67 uA (ss) to 147 uA (ff).
+
+**6.6 Slow bandgap start-up, and ringing when sped up.** The core ran at 20 uA a side behind a 0.6 pF Miller
+capacitor and slewed for 50 to 80 ns after the ramp: bias_ready rose at 51.6 to 67.6 ns and vbn settled within
+0.5% only at 67 to 79 ns (bias bench, four corners, previous design). A faster core on the 8 kohm V-to-I load
+rang for 20 ns at ff, because the vbg node's pole sat near the loop's crossover. Fix: 80 uA a side, a 4 kohm
+load, 0.5 pF Miller with a 1 kohm nulling resistor, and a start-up PMOS weaker than the core loop, released by a
+copy of the core current. vbn now settles by 11.3 to 19.6 ns, bias_ready rises at 13.4 to 24.4 ns.
+
+**6.7 bias_ready rose before vbn had settled.** The ready sensor is one-sided (a unit tail above 90% of its
+copy), and the core's checks do not see vbg overshoot, so bias_ready rose up to 13 ns before vbn was within 0.5%
+while the core rang. The filter, a long NMOS on vdd, ran 3.7 ns at ff against 11.6 ns at ss. Fix: the filter
+discharges through a copy of the reference (5.4 ns at ff, 12.9 ns at ss), and a boost charges the tail gates
+only up to 80% of the copy, so vbn approaches from below. bias_ready now rises 2.2 to 4.8 ns after vbn settles
+from a cold ramp, and 1.7 to 11.7 ns after it at wake.
+
+**6.8 Power of the faster bias (open).** Active power is 2.34 mW at tt (1.28 mW before), standby 0.99 mW at tt
+and 1.40 mW at ff (0.49 and 0.72 mW before), against the standby row of 1 mW for the whole IP. The 4 kohm load
+and the core branches set both. Switching half the load off in standby saved 0.35 mW at tt, but the load step
+at wake held vbn outside 0.5% for 12 ns, past bias_ready, so it was not kept.
+
+**6.9 vbg spread at the new current density (open).** vbg reads 1.093 to 1.123 V over the corners (1.061 to
+1.069 V before): R2 was set for 5 uA a device (note 6.1) and has to be set again from a temperature sweep.
 
 ## 7. Driver and spine stand-in
 
@@ -138,6 +165,15 @@ end on each segment; ten two-stage repeaters for 1.0 ns at tt.
 
 **7.3 Duty at ss with a bias that tracks rsil (open).** With 65 uA a tail unit at ss the driver's output reads
 43.8 to 54.9% over eight samples; with the fixed 100 uA first used it had read 47.6 to 50.0%.
+
+**7.4 The returned clock lost edges at ss.** Ten sections of about 100 ps, each two 1 mA stages driving a 150 fF
+and 1 kohm segment: at ss and 125 C a segment left 88 mV and the output stage, loaded by the next segment,
+reached only 200 mV, so the spine bench counted 24 far-end edges for 32 with a tracking bias. Fix: twenty
+sections of about 47 ps, each one 0.3 mA stage on 1 kohm into a 15 fF, 500 ohm, 15 fF segment, AC-coupled by
+300 fF into 5 kohm to a common-mode line; a stage's gain is its swing over 2VT whatever its current, so small
+stages on small segments restore as well as large ones. A second stage pair, with no segment before it, drives
+the detector's input and the dummy. The stand-in has its own bias_gen core (spine_bias), keeps all 32 edges at
+every corner, gives 289 mV at the far end at ss, 947 ps at tt and draws 7.5 mA at tt (about 20 mA before).
 
 ## 8. Logic
 
@@ -168,3 +204,9 @@ after 7.5 ns; the logic's one update between a select and its weights is kept.
 
 **9.6 The 480-position line sweep does not fit CI at ff (open).** It took 51 to 60 CPU minutes at ss and did not
 finish within 60 minutes at ff.
+
+**9.7 The first edge did not date the spine's delay.** The stand-in's chain of AC couplings forgets a static
+level, so the first edge after the clock starts leaves a balanced chain and may appear a period early or late.
+Twenty couplings in cascade also took about 20 ns to settle (far-end duty 6 to 95% at ss over that time). Fix:
+the count window opens 20 ns after the first edge, and the bench lifts one low half-period after the window, so
+the delay is the flight of that one long pulse.
