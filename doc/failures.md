@@ -36,12 +36,12 @@ both fixes, and the detector and its converter at ss still have to be checked in
 
 **1.7 At ff the transistor run aborted in the bandgap's start-up.** ngspice stopped at 19.5 ns with a time step
 too small on an npn13G2 of the bandgap core; itl4 = 100 did not help, and method = gear ran through to 26 ns by
-hand. Cause: the start-up device pulled core_out to vss until the core carried current, so the output PMOS
-drove vbg to 1.74 V at 18 to 20 ns with both core transistors saturated (bias bench at ff, previous bias_gen).
-Fix: note 6.6; vbg now peaks at 1.17 V at ff, and the core transistors stay out of saturation. The loop deck at
-ff, cut at 40 ns with the logic preset one step late of each bias's lock point (P = 90 and 89), stopped the same
-way at 17.0 ns with the previous bias_gen and ran through with the new one, bias_ready rising at 13.4 ns (hand runs of the loop deck's first 40 ns; the
-whole loop bench at ff has not been rerun).
+hand. Cause: the start-up device pulled core_out to vss until the core carried current, so the output PMOS drove
+vbg to 1.74 V at 18 to 20 ns with both core transistors saturated (bias bench at ff, previous bias_gen). Fix: note
+6.6; vbg now peaks at 1.17 V at ff, and the core transistors stay out of saturation. The loop deck at ff, cut at
+40 ns with the logic preset one step late of each bias's lock point (P = 90 and 89, from the same cut run at P =
+224), stopped the same way at 17.0 ns with the previous bias_gen and ran through with the new one, bias_ready
+rising at 13.4 ns (hand runs of the loop deck's first 40 ns; the whole loop bench at ff has not been rerun).
 
 ## 2. Coarse line (cml_delay, cml_buf)
 
