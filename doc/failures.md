@@ -170,13 +170,15 @@ end on each segment; ten two-stage repeaters for 1.0 ns at tt.
 43.8 to 54.9% over eight samples; with the fixed 100 uA first used it had read 47.6 to 50.0%.
 
 **7.4 The returned clock lost edges at ss.** Ten sections of about 100 ps, each two 1 mA stages driving a 150 fF
-and 1 kohm segment: at ss and 125 C a segment left 88 mV and the output stage, loaded by the next segment,
-reached only 200 mV, so the spine bench counted 24 far-end edges for 32 with a tracking bias. Fix: twenty
-sections of about 47 ps, each one 0.3 mA stage on 1 kohm into a 15 fF, 500 ohm, 15 fF segment, AC-coupled by
-300 fF into 5 kohm to a common-mode line; a stage's gain is its swing over 2VT whatever its current, so small
-stages on small segments restore as well as large ones. A second stage pair, with no segment before it, drives
-the detector's input and the dummy. The stand-in has its own bias_gen core (spine_bias), keeps all 32 edges at
-every corner, gives 289 mV at the far end at ss, 947 ps at tt and draws 7.5 mA at tt (about 20 mA before).
+and 1 kohm segment: at ss and 125 C a segment left 88 mV and the output stage, loaded by the next segment, reached
+only 200 mV, so the spine bench counted 24 far-end edges for 32 with a tracking bias. Fix: twenty sections of
+about 47 ps, each one 0.3 mA stage on 1 kohm into a 15 fF, 500 ohm, 15 fF segment, AC-coupled by 300 fF into 5
+kohm to a common-mode line; a stage's gain is its swing over 2VT whatever its current, so small stages on small
+segments restore as well as large ones. A second stage pair, with no segment before it, drives the detector's
+input and the dummy. The stand-in has its own bias_gen core (spine_bias), keeps all 32 edges at every corner,
+gives 289 mV at the far end at ss, 947 ps at tt and draws 7.5 mA at tt (about 20 mA before). In the loop deck at
+ss (a hand run of its first 50 ns at P = 224, with the stand-in's own bias in place of the deck's diode) the
+returned clock carries 16 rising edges in each 16 reference periods from 26 to 50 ns, at 282 mV.
 
 ## 8. Logic
 
