@@ -53,9 +53,10 @@ XPI   vcc vdd 0 vbn evp evn odp odn
 
 * driver and its load
 XDUT  vcc_drv 0 vbn pip pin outp outn cml_driver
-XS1   outp outn a1p a1n 0             spine_seg
-XR1   vcc_sp 0 vbn a1p a1n b1p b1n    spine_rep
-XS2   b1p b1n a2p a2n 0               spine_seg
+XSB   vcc_sp 0 vbn_sp cm_sp           spine_bias
+XS1   outp outn a1p a1n cm_sp 0       spine_seg
+XR1   vcc_sp 0 vbn_sp a1p a1n b1p b1n spine_rep
+XS2   b1p b1n a2p a2n cm_sp 0         spine_seg
 
 .tran 10p 11.6n
 

@@ -34,6 +34,7 @@ Xinterp    vcc vdd 0 vbn evenp evenn oddp oddn
 Xdriver    vcc 0 vbn yp yn outp outn                                 cml_driver
 
 * first spine segment and repeater as the driver's load
-Xseg       outp outn segp segn 0                                     spine_seg
-Xrep       vcc_sp 0 vbn segp segn repp repn                          spine_rep
-Xnext      repp repn nextp nextn 0                                   spine_seg
+Xspbias    vcc_sp 0 vbn_sp cm_sp                                     spine_bias
+Xseg       outp outn segp segn cm_sp 0                               spine_seg
+Xrep       vcc_sp 0 vbn_sp segp segn repp repn                       spine_rep
+Xnext      repp repn nextp nextn cm_sp 0                             spine_seg

@@ -93,10 +93,7 @@ Rsrcn      srcn    ckinn  50
 * IP and spine stand-in
 Xdut       vcc vdd 0 ckinp ckinn ckretp ckretn ckoutp ckoutn tails_on_pin bias_ready div_rst_pin clk_upd dec
 +          {pins} cuydel
-Xspine     vcc_sp 0 vbn_sp ckoutp ckoutn ckretp ckretn spine
-* the stand-in's own tail bias: (vcc - Vgs) over rsil, 100 uA at tt
-XRspine    vcc_sp  vbn_sp  0  rsil  w=0.5u l=700u
-XMspine    vbn_sp  vbn_sp  0  0  sg13_lv_nmos  w=1u  l=0.5u  ng=1
+Xspine     vcc_sp 0 ckoutp ckoutn ckretp ckretn spine
 
 * logic: reset, then tracking from the preset
 Vrst       rst_n   0  pwl(0 0 {reset_ns:.6g}n 0 {reset_ns + 0.1:.6g}n {{vdd}})
