@@ -1,9 +1,14 @@
 # ------------------------------------------------------------------------------------------------------------
 # plant.py   Phase-domain plant of the deskew loop
 # ------------------------------------------------------------------------------------------------------------
-"""e[n] = wrap(D_fix + D(P) + s[n] - D_ref) and dec[n] = [e[n] + t_os + sigma N(0,1) > 0].
+"""e[n] = wrap(D_fix + D(P[n-L]) + s[n] - D_ref) into (-T/2, T/2], and dec[n] = [e[n] + t_os + sigma N(0,1) > 0].
 
-The controller that moves P is the RTL; the plant only answers an update's decision for the codes in force.
+The controller that moves P is the RTL; the plant only answers an update's decision for the codes in force, so
+the latency L is the logic's own. model/parameters.py measures D(P), D_fix, D_ref and t_os on the IP's cells at
+the corner: t_os is the sampler's flip in a short detector deck, referred to the sampler's inputs. sigma, the
+rms jitter at the detector, is an estimate (ngspice devices are silent in transient), given with its sources
+in model/parameters.py. The linear view is in model/linear.py; with sigma small against the fine step the
+decision here is a sign.
 """
 
 import dataclasses
@@ -19,10 +24,11 @@ class Parameters:
     delay: numpy.ndarray      # D(P), settled forward-path delay of each position, s
     fixed: float              # D_fix: driver, spine and the returned clock's buffer, s
     reference: float          # D_ref: the reference clock's buffer, s
-    offset: float = 0.0       # t_os, detector offset referred to the returned clock, s
-    sigma: float = 0.0        # rms jitter at the detector, s
+    offset: float = 0.0       # t_os, the sampler's offset at its inputs, from the detector deck, s
+    sigma: float = 0.0        # rms jitter at the detector, an estimate, s
     bias_time: float = 0.0    # cold supply ramp to bias_ready, s
     wake_time: float = 0.0    # tails_on to bias_ready, s
+    skew: float = 0.0         # returned less reference buffer delay: the error at the pins is e - skew
     source: str = ""          # where the figures come from
 
     @property
@@ -49,7 +55,10 @@ class Plant:
         self.random = numpy.random.default_rng(seed)
 
     def error(self, position, drift=0.0):
-        """Phase error at the pins, returned minus reference, for position P and a delay drift s."""
+        """Phase error at the sampler's inputs, returned minus reference, for position P and a delay drift s.
+
+        The error at the pins is this less parameters.skew, which is zero unless the buffers were measured.
+        """
         p = self.parameters
         if not 0 <= position < POSITIONS:
             raise ValueError(f"position {position} outside 0..{POSITIONS - 1}")

@@ -1,0 +1,128 @@
+# ------------------------------------------------------------------------------------------------------------
+# scenarios.py   Cocotb cases of the closed-loop model
+# ------------------------------------------------------------------------------------------------------------
+"""The cases that model/loop.py asks for, run on the RTL by model/harness.py around model.plant.
+
+Each case starts from a fresh power-up and reset, so cold lock pays the bias time and the logic's bias wait.
+The other cases shorten the logic's bias wait to one update and load a preset position, which skips the
+search: they start where a stored calibration would.
+"""
+
+import json
+import math
+import os
+import pathlib
+
+import cocotb
+from cocotb.handle import Force, Release
+from cocotb.simtime import get_sim_time
+
+from model.harness import Loop
+from model.loop import STEP, load_parameters
+from model.plant import Plant
+
+SETTLE = 64
+STANDBY_UPDATES = 16
+RELOCK_LIMIT = 480
+LOCK_LIMIT = 1200
+TAIL = 40
+BANDWIDTH_SETTLE = 48
+
+
+async def preset(loop, case):
+    """Preset P loaded after a one-update bias wait; the index of the first update with its codes in force."""
+    await loop.write("bias_wait", 1)
+    await loop.write("preset", case["place"])
+    await loop.write("load", 1)
+    found = await loop.until(lambda record: record.position == case["place"] and record.state == "track", LOCK_LIMIT)
+    if found is None:
+        raise RuntimeError(f"preset {case['place']} never came into force")
+    return loop.index - 1
+
+
+async def cold(loop, case):
+    loop.drift = lambda index: case["drift"]
+    await loop.until(lambda record: record.lock == 1, LOCK_LIMIT)
+    await loop.updates(TAIL)
+    return {}
+
+
+async def relock(loop, case):
+    """Locked at place, then standby, an 80 ps step in the loop's delay, and the wake."""
+    loop.drift = lambda index: case["drift"]
+    await preset(loop, case)
+    await loop.until(lambda record: record.lock == 1, LOCK_LIMIT)
+    await loop.updates(SETTLE)
+    await loop.standby(True)
+    await loop.updates(STANDBY_UPDATES)
+    loop.drift = lambda index: case["drift"] + case["step"]
+    exit_index, exit_ns = loop.index, get_sim_time("ns")
+    await loop.standby(False)
+    await loop.until(lambda record: record.lock == 0, RELOCK_LIMIT)
+    await loop.until(lambda record: record.lock == 1, RELOCK_LIMIT)
+    await loop.updates(TAIL)
+    return {"exit": exit_index, "exit_ns": exit_ns}
+
+
+async def bandwidth(loop, case):
+    """Sinusoidal drift segments at one tracking threshold, each amplitude and ratio after the other.
+
+    With force set, the logic's tracking threshold is forced past its register, which refuses values below 4.
+    """
+    loop.drift = lambda index: case["drift"]
+    if case.get("force"):
+        loop.dut.threshold_track.value = Force(case["threshold"])
+    else:
+        await loop.write("th_track", case["threshold"])
+    await preset(loop, case)
+    await loop.until(lambda record: record.lock == 1, LOCK_LIMIT)
+    await loop.updates(SETTLE)
+    segments = []
+    for amplitude, ratio, length in case["segments"]:
+        start = loop.index
+
+        def drift(index, start=start, amplitude=amplitude, ratio=ratio):
+            return case["drift"] + amplitude * math.sin(2 * math.pi * ratio * (index - start))
+
+        loop.drift = drift
+        await loop.updates(BANDWIDTH_SETTLE + length)
+        segments.append([start, amplitude, ratio])
+    if case.get("force"):
+        loop.dut.threshold_track.value = Release()
+    return {"segments": segments}
+
+
+async def step(loop, case):
+    loop.drift = lambda index: case["drift"]
+    loaded = await preset(loop, case)
+    await loop.updates(case["updates"])
+    return {"loaded": loaded}
+
+
+KINDS = {"cold": cold, "relock": relock, "bandwidth": bandwidth, "step": step}
+
+
+@cocotb.test()
+async def run_cases(dut):
+    job = json.loads(pathlib.Path(os.environ["CUYDEL_MODEL_JOB"]).read_text())
+    parameters = load_parameters(job["parameters"])
+    traces = []
+    loop = None
+    for number, case in enumerate(job["cases"]):
+        if loop is not None:
+            loop.stop()
+        dut.rst_n.value = 0
+        loop = Loop(dut, Plant(parameters, seed=job["seed"] + number), parameters.frequency)
+        await loop.start()
+        await loop.reset()
+        released_ns = get_sim_time("ns")
+        released = loop.index
+        marks = await KINDS[case["kind"]](loop, case)
+        marks.update(released=released, released_ns=released_ns)
+        trace = {name: [getattr(record, name) for record in loop.trace]
+                 for name in ("index", "time_ns", "position", "error_s", "lock", "state")}
+        trace["marks"] = marks
+        trace["case"] = case
+        traces.append(trace)
+    loop.stop()
+    pathlib.Path(job["results"]).write_text(json.dumps(traces))

@@ -168,3 +168,31 @@ after 7.5 ns; the logic's one update between a select and its weights is kept.
 
 **9.6 The 480-position line sweep does not fit CI at ff (open).** It took 51 to 60 CPU minutes at ss and did not
 finish within 60 minutes at ff.
+
+## 10. Model
+
+Figures in these notes are from hand runs of the model's decks at tt (schematics).
+
+**10.1 The first parameter deck ran over the bench's CPU budget.** The forward path, the whole spine stand-in
+and the detector, stepped through 16 positions in one 26 ns transient, took 221 CPU s at 2.0 GHz (8.5 s a ns),
+so two frequencies alone passed the 8 CPU minutes that the model bench may take at a corner. Fix: the path deck
+is the line bench's forward path (driver into the first spine segment), 13 positions after a 3 ns warm-up
+(101 CPU s); the spine and the detector's buffers run once, in a 10 ns deck of their own behind a coarse cell
+(14 CPU s).
+
+**10.2 The spine stand-in had not settled in 5 ns.** Its last segments began to toggle near 3.5 ns, and ckret's
+period still moved by 30 ps at 4.7 ns, so no edge could be followed through all ten sections. Fix: the deck
+runs 10 ns, and the delay is taken from the last two edges that pass the whole chain, which must agree within
+0.5 ps.
+
+**10.3 The driver's delay depends on what drives it.** It read 61.1 ps behind a coarse cell and 54.0 ps behind
+the interpolator (2.0 GHz). Fix: the driver's delay comes from the path deck at each frequency.
+
+**10.4 A spliced handover made a flat step.** The departure from the stitched curve measured next to a boundary
+(-2.5 ps at P = 222 and 223 in a first run) was added at those two positions alone, which left a step of
+0.09 ps between P = 221 and 222. Fix: the departure tapers to zero over four positions into the interval.
+
+**10.5 Handover steps move with the deck's schedule (open).** The step from P = 255 to 256 read 0.47 ps in a
+run with a 6 ns warm-up and a unit every fourth, and 2.82 ps with 3 ns and every eighth; the step into 224 read
+3.03 and 2.47 ps. The model takes each handover from its own run, so the position-to-position detail near a
+boundary is known to about 2 ps.
