@@ -25,10 +25,13 @@ HEADROOM = 120e-12
 COLD_PLACES = 8
 THRESHOLDS = range(4, 16)
 AMPLITUDES = (0.5, 1.0, 2.0, 4.0)
-RATIOS = (0.01, 0.014, 0.02, 0.028, 0.04, 0.056, 0.07, 0.085, 0.1, 0.12, 0.16)
+RATIOS = (0.01, 0.02, 0.04, 0.056, 0.07, 0.085, 0.1, 0.12, 0.16)
 # every threshold at the middle place; the lowest two, where the loop is widest, also at the ends of the range
 # and with the lock point half a step off a code
 EDGE_THRESHOLDS = (4, 5)
+# Below two fine steps of amplitude the code's limit cycle leaks into the lock-in, so at the widest thresholds
+# those amplitudes run three times as many updates a ratio.
+SHORT, LONG = (160, 4), (480, 6)
 R13_THRESHOLD = 2
 
 
@@ -67,8 +70,9 @@ def cold_cases(parameters_at):
             for place in cold_places(parameters_at)]
 
 
-def segment_length(ratio):
-    return max(160, round(4 / ratio))
+def segment_length(ratio, long=False):
+    updates, cycles = LONG if long else SHORT
+    return max(updates, round(cycles / ratio))
 
 
 def bandwidth_cases(parameters_at, thresholds, force=False, where=None):
@@ -76,10 +80,12 @@ def bandwidth_cases(parameters_at, thresholds, force=False, where=None):
     step = fine_step(parameters_at)
     delay = parameters_at.delay
     where = where or [(places(parameters_at)[1], 0.0)]
-    segments = [[amplitude * step, ratio, segment_length(ratio)] for amplitude in AMPLITUDES for ratio in RATIOS]
     return [{"kind": "bandwidth", "place": place, "fraction": fraction, "threshold": threshold,
              "drift": loop.lock_drift(parameters_at, place) - fraction * (delay[place + 1] - delay[place]),
-             "segments": segments, "force": force}
+             "segments": [[amplitude * step, ratio,
+                           segment_length(ratio, amplitude < 2 and threshold in EDGE_THRESHOLDS and not force)]
+                          for amplitude in AMPLITUDES for ratio in RATIOS],
+             "force": force}
             for place, fraction in where for threshold in thresholds]
 
 
@@ -118,8 +124,7 @@ def bandwidth_result(trace, parameters_at):
     delay = parameters_at.delay
     position = numpy.asarray(trace["position"])
     gains = {}
-    for start, amplitude, ratio in trace["marks"]["segments"]:
-        length = segment_length(ratio)
+    for start, amplitude, ratio, length in trace["marks"]["segments"]:
         index = numpy.arange(start, start + scenarios_settle() + length)
         if index[-1] >= position.size:
             raise figures.FigureError("a bandwidth segment runs past the trace")

@@ -83,23 +83,24 @@ def tracking_gain(drift, follow, ratio, settle):
 
 
 def bandwidth(ratios, gains):
-    """-3 dB point of |H| over modulation ratios, interpolated in log ratio at the first fall through 1/sqrt(2).
+    """-3 dB point of |H| over modulation ratios: the last fall through 1/sqrt(2), interpolated in log ratio.
 
-    A response already below -3 dB at the lowest ratio reads that ratio, which bounds the bandwidth from above.
-    A response that never falls has no bound and is refused.
+    Near one fine step of amplitude the code's quantisation makes |H| rise and fall more than once, so the
+    highest ratio still tracked at -3 dB is taken, which bounds the bandwidth from above. A response below -3 dB
+    at every ratio reads the lowest ratio, also an upper bound; one that never falls has no bound and is refused.
     """
     ratios, gains = _arrays(ratios, gains)
     order = numpy.argsort(ratios)
     ratios, gains = ratios[order], gains[order]
     if ratios.size < 2 or numpy.any(numpy.diff(ratios) <= 0):
         raise FigureError("fewer than two distinct modulation ratios")
-    below = numpy.nonzero(gains < HALF_POWER)[0]
-    if below.size == 0:
-        raise FigureError(f"|H| stays above -3 dB up to a ratio of {ratios[-1]:g}")
-    first = below[0]
-    if first == 0:
+    above = numpy.nonzero(gains >= HALF_POWER)[0]
+    if above.size == 0:
         return float(ratios[0])
-    low, high = first - 1, first
+    low = above[-1]
+    if low == ratios.size - 1:
+        raise FigureError(f"|H| stays above -3 dB up to a ratio of {ratios[-1]:g}")
+    high = low + 1
     share = (gains[low] - HALF_POWER) / (gains[low] - gains[high])
     return float(math.exp(math.log(ratios[low]) + share * (math.log(ratios[high]) - math.log(ratios[low]))))
 

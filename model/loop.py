@@ -52,6 +52,12 @@ def lock_drift(parameters, place):
     return -float(wrap(p.fixed + p.delay[place] - p.reference + p.offset, p.period))
 
 
+def matching_drift(parameters, place, error):
+    """Constant drift s that gives the plant error (at the sampler's inputs) at position place."""
+    p = parameters
+    return float(wrap(error - (p.fixed + p.delay[place] - p.reference), p.period))
+
+
 def wrap(value, period):
     return period / 2 - numpy.mod(period / 2 - numpy.asarray(value, float), period)
 
@@ -89,9 +95,10 @@ def simulate(folder, parameters, cases, seed=1):
 def step_trace(parameters, preset, updates, folder, drift=0.0, seed=1):
     """The model's per-update error after loading preset P with the codes of the RTL, for the loop bench.
 
-    The loop's drift is held at drift (s) and the logic starts tracking from preset at TH_RELOCK, as after a
-    phase step; the trace starts at the first update with the preset's codes in force. Returns (error_s,
-    position, lock) arrays of updates entries.
+    The loop's drift is held at drift (s) and the logic starts tracking from preset as after a phase step; the
+    trace starts at the first update with the preset's codes in force. matching_drift gives the drift that
+    starts the model at the transistor run's first error. Returns (error_s, position, lock) arrays of updates
+    entries; error_s is at the sampler's inputs, so the error at the pins is error_s - parameters.skew.
     """
     case = {"kind": "step", "place": int(preset), "drift": float(drift), "updates": int(updates)}
     trace = simulate(folder, parameters, [case], seed)[0]

@@ -86,7 +86,7 @@ async def bandwidth(loop, case):
 
         loop.drift = drift
         await loop.updates(BANDWIDTH_SETTLE + length)
-        segments.append([start, amplitude, ratio])
+        segments.append([start, amplitude, ratio, length])
     if case.get("force"):
         loop.dut.threshold_track.value = Release()
     return {"segments": segments}

@@ -76,6 +76,14 @@ def test_bandwidth_interpolates_the_half_power_point_in_either_order():
     assert figures.bandwidth(ratios[::-1], gains[::-1]) == forward
 
 
+def test_bandwidth_takes_the_last_fall_through_half_power():
+    ratios = [0.01, 0.02, 0.04, 0.08]
+    gains = [1.2, 0.6, 1 / math.sqrt(2), 0.3]
+    assert figures.bandwidth(ratios, gains) == pytest.approx(0.04)
+    gains[2] = 0.9
+    assert 0.04 < figures.bandwidth(ratios, gains) < 0.08
+
+
 def test_bandwidth_below_the_lowest_ratio_reads_the_lowest():
     assert figures.bandwidth([0.02, 0.04], [0.5, 0.3]) == pytest.approx(0.02)
 
@@ -131,6 +139,14 @@ def test_lock_drift_places_the_lock_point():
         assert plant.error(place, drift) + parameters.offset == pytest.approx(0.0, abs=1e-15)
         assert plant.decide(place + 1, drift) == 1
         assert plant.decide(place - 1, drift) == 0
+
+
+def test_matching_drift_gives_the_error_asked_for():
+    parameters = ideal_line(2.0e9, 2.5e-12, fixed=1.234e-9)
+    for error in (-30e-12, 0.0, 30e-12):
+        drift = loop.matching_drift(parameters, 240, error)
+        assert Plant(parameters).error(240, drift) == pytest.approx(error, abs=1e-15)
+        assert abs(drift) <= parameters.period / 2
 
 
 def test_relock_result_counts_from_standby_exit():
