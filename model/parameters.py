@@ -3,11 +3,13 @@
 # ------------------------------------------------------------------------------------------------------------
 """The phase-domain model's parameters, measured on the IP's own cells at the corner under test.
 
-Three decks run in turn, one ngspice process at a time:
+Four decks run in turn, one ngspice process at a time:
 
-- path, once a frequency: the forward path, the spine stand-in and the detector's buffers, stepped through the
-  positions of SCHEDULE. It gives the 16 tap delays, the interpolator's curve over interval 7 with the
-  handovers at both its ends, and the fixed delays (driver, spine, both detector buffers).
+- path, once a frequency: the forward path of the line bench stepped through the positions of SCHEDULE at
+  2.0 GHz and of HANDOVERS at 1.6 GHz. It gives the 16 tap delays, the interpolator's curve over interval 7
+  with the handovers at both its ends, and the driver's delay.
+- fixed: the driver behind a coarse cell, the whole spine stand-in and the detector, which give the spine and
+  both buffers.
 - detector: the returned clock walks through the sampler's flip point and back; the mean of the two flips at
   the pins is the offset, their distance the band over which dec keeps its state.
 - bias: bias_gen alone from the loop deck's supply ramp, then a standby and a wake.
@@ -16,7 +18,7 @@ D(P) at a frequency is stitched: D(32k + f) = A_k + (A_(k+1) - A_k) h(f), with A
 with every unit on tap k, t_k the tap delay, c the mux and interpolator delay of that tap's side, and h the
 interpolator's normalised curve measured over interval 7. At the handovers next to interval 7 the measured
 delays depart from the stitched curve by a few ps; that departure, one for each side whose select changes,
-is added at every handover of the same side.
+is added at every handover of the same side and tapered to zero over TAPER positions.
 
 sigma is not simulated: ngspice devices are silent in transient. It is the estimate SIGMA_ESTIMATE, see there.
 """
@@ -37,6 +39,9 @@ PARENTS = ["coarse_line", "mux8", "spine"]
 
 # Positions of the path deck: both handovers of interval 7 and its interior every eighth unit.
 SCHEDULE = [222, 223, 224, 225, 226, 234, 242, 250, 254, 255, 256, 257, 258]
+# At the other frequency only the handovers run; the interior of the curve is the first frequency's, moved
+# to meet the handovers. At tt this gave D(P) within 0.09 ps of a 1.6 GHz deck on the whole schedule.
+HANDOVERS = [222, 223, 224, 225, 226, 254, 255, 256, 257, 258]
 CURVE_INTERVAL = 7
 HOLD = {"hold": 2, "late": 1, "extra": 4}
 WARM_NS = 6.0
@@ -94,10 +99,10 @@ SPINE = [f"b{k}" for k in range(1, 10)]
 FIXED_COLUMNS = ["ckin", "interp", "ckout", *SPINE, "ckret", "bref", "bret"]
 
 
-def path_deck(environment, frequency):
-    """The forward path of the line bench (benches/forward_path.inc), stepped through SCHEDULE."""
+def path_deck(environment, frequency, schedule=SCHEDULE):
+    """The forward path of the line bench (benches/forward_path.inc), stepped through schedule."""
     period = 1 / frequency
-    events, periods = line_codes.changes(SCHEDULE, **HOLD)
+    events, periods = line_codes.changes(schedule, **HOLD)
     sources = "\n".join(line_codes.source(name, line) for name, line in events.items())
     warm = math.ceil(WARM_NS * 1e-9 / period)
     stop = (warm + periods) * period
@@ -213,16 +218,16 @@ def settled_chain(time, columns, names, period, tolerance=SETTLED):
     return {name: 0.5 * (found[0][name] + found[1][name]) for name in names[1:]}
 
 
-def hold_ends(frequency):
+def hold_ends(frequency, schedule=SCHEDULE):
     period = 1 / frequency
     warm = math.ceil(WARM_NS * 1e-9 / period)
-    return [(warm + stop) * period for stop in line_codes.ends(SCHEDULE, **HOLD)]
+    return [(warm + stop) * period for stop in line_codes.ends(schedule, **HOLD)]
 
 
-def path_delays(time, columns, frequency):
+def path_delays(time, columns, frequency, schedule=SCHEDULE):
     """Tap delays and each scheduled position's delay, ckin at the pins to the interpolator output."""
     period = 1 / frequency
-    ends = hold_ends(frequency)
+    ends = hold_ends(frequency, schedule)
 
     # taps, one stage after another, over four edges in the middle of the run
     taps = chain(time, columns, ["ckin", "ibuf", *TAPS], ends[len(ends) // 2] - 4.25 * period, period)
@@ -233,7 +238,7 @@ def path_delays(time, columns, frequency):
     # each position: its last interpolator edge, from the edge of tap k before it
     outputs = measure.crossings(time, columns["interp"])
     found = {}
-    for place, end in zip(SCHEDULE, ends):
+    for place, end in zip(schedule, ends):
         interval = place // position.UNITS
         last = outputs[(outputs < end - 0.25 * period) & (outputs >= end - 1.25 * period)]
         if last.size == 0:
@@ -262,10 +267,12 @@ def fixed_delays(time, columns, frequency):
             "returned_buffer": forward["bret"] - forward["ckret"], "reference_buffer": reference["bref"]}
 
 
-def stitch(tap, measured):
+def stitch(tap, measured, template=None):
     """D(P) for P = 0..479 from the tap delays and the positions measured about interval 7.
 
-    Returns D(P), the interpolator's normalised curve and the departures at the handovers by side.
+    With a template curve (another frequency's), the curve is the template moved to meet the units measured
+    here, the move interpolated linearly between them. Returns D(P), the interpolator's normalised curve and
+    the departures at the handovers by side.
     """
     k = CURVE_INTERVAL
     start, stop = k * position.UNITS, (k + 1) * position.UNITS
@@ -279,7 +286,12 @@ def stitch(tap, measured):
     # normalised interpolator curve, interpolated between the measured units
     units = sorted(place - start for place in measured if start <= place <= stop)
     rise = numpy.array([measured[start + u] - measured[start] for u in units]) / (measured[stop] - measured[start])
-    curve = numpy.interp(numpy.arange(position.UNITS + 1), units, rise)
+    every = numpy.arange(position.UNITS + 1)
+    if template is None:
+        curve = numpy.interp(every, units, rise)
+    else:
+        template = numpy.asarray(template, float)
+        curve = template + numpy.interp(every, units, rise - template[units])
 
     delay = numpy.empty(POSITIONS)
     for place in range(POSITIONS):
@@ -449,6 +461,7 @@ class Measured:
     bias_time: float
     wake_time: float
     cpu_seconds: float
+    full: float          # the frequency whose path deck ran the whole SCHEDULE
 
 
 FIXED_FREQUENCY = 2.0e9
@@ -473,9 +486,9 @@ def measure_corner(folder, environment, frequencies=(2.0e9, 1.6e9)):
     taps, positions, drivers = {}, {}, {}
     for frequency in frequencies:
         name = f"path_{frequency / 1e9:.1f}".replace(".", "g")
-        time, columns = deck(name, path_deck(environment, frequency), PATH_COLUMNS)
-        taps[frequency], positions[frequency], drivers[frequency] = path_delays(time, columns, frequency)
-        stitch(taps[frequency], positions[frequency])
+        schedule = SCHEDULE if frequency == frequencies[0] else HANDOVERS
+        time, columns = deck(name, path_deck(environment, frequency, schedule), PATH_COLUMNS)
+        taps[frequency], positions[frequency], drivers[frequency] = path_delays(time, columns, frequency, schedule)
 
     time, columns = deck("fixed", fixed_deck(environment, FIXED_FREQUENCY), FIXED_COLUMNS)
     delays = fixed_delays(time, columns, FIXED_FREQUENCY)
@@ -485,8 +498,19 @@ def measure_corner(folder, environment, frequencies=(2.0e9, 1.6e9)):
 
     time, columns = deck("bias", bias_deck(environment), ["tails_on", "ready"])
     bias_time, wake_time = bias_times(time, columns, float(environment["vdd"]))
-    return Measured(environment.get("corner", "?"), taps, positions, drivers, delays, rise, fall, bias_time, wake_time,
-                    seconds)
+    measured = Measured(environment.get("corner", "?"), taps, positions, drivers, delays, rise, fall, bias_time,
+                        wake_time, seconds, frequencies[0])
+    for frequency in frequencies:
+        curve(measured, frequency)
+    return measured
+
+
+def curve(measured, frequency):
+    """D(P) at frequency, stitched on the full schedule's curve where only the handovers ran."""
+    template = None
+    if frequency != measured.full:
+        template = stitch(measured.taps[measured.full], measured.positions[measured.full])[1]
+    return stitch(measured.taps[frequency], measured.positions[frequency], template)
 
 
 def parameters(measured, frequency, sigma=SIGMA_ESTIMATE):
@@ -498,7 +522,7 @@ def parameters(measured, frequency, sigma=SIGMA_ESTIMATE):
     The spine, the buffers and the offset are measured at FIXED_FREQUENCY and taken as they are at the other
     frequency; the driver comes from each frequency's path deck.
     """
-    delay, _, _ = stitch(measured.taps[frequency], measured.positions[frequency])
+    delay, _, _ = curve(measured, frequency)
     fixed = measured.delays
     skew = fixed["returned_buffer"] - fixed["reference_buffer"]
     flip = 0.5 * (measured.flip_rise + measured.flip_fall)

@@ -177,8 +177,8 @@ Figures in these notes are from hand runs of the model's decks at tt (schematics
 and the detector, stepped through 16 positions in one 26 ns transient, took 221 CPU s at 2.0 GHz (8.5 s a ns),
 so two frequencies alone passed the 8 CPU minutes that the model bench may take at a corner. Fix: the path deck
 is the line bench's forward path (driver into the first spine segment), 13 positions after a 3 ns warm-up
-(101 CPU s); the spine and the detector's buffers run once, in a 10 ns deck of their own behind a coarse cell
-(14 CPU s).
+(101 CPU s, 6 ns since for the slow corner's settling); the spine and the detector's buffers run once, in a
+10 ns deck of their own behind a coarse cell (14 CPU s).
 
 **10.2 The spine stand-in had not settled in 5 ns.** Its last segments began to toggle near 3.5 ns, and ckret's
 period still moved by 30 ps at 4.7 ns, so no edge could be followed through all ten sections. Fix: the deck
@@ -196,3 +196,10 @@ the interpolator (2.0 GHz). Fix: the driver's delay comes from the path deck at 
 run with a 6 ns warm-up and a unit every fourth, and 2.82 ps with 3 ns and every eighth; the step into 224 read
 3.03 and 2.47 ps. The model takes each handover from its own run, so the position-to-position detail near a
 boundary is known to about 2 ps.
+
+**10.6 The -3 dB point moved with the ratio grid.** At threshold 4 and half a fine step of amplitude, |H| rises
+and falls more than once over the ratio (the code's quantisation and limit cycle), so the first fall through
+-3 dB read 0.1015 of the update rate on a coarse grid and 0.081 on a finer one, for the same run of updates.
+Fix: the bandwidth is the last fall through -3 dB, an upper bound, and amplitudes below two fine steps at the
+two lowest thresholds run 480 updates a ratio at least, against 160, so the limit cycle leaks less into the
+lock-in.
