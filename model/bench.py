@@ -135,6 +135,17 @@ def bandwidth_result(trace, parameters_at):
     return {amplitude: figures.bandwidth([r for r, _ in found], [g for _, g in found]) for amplitude, found in gains.items()}
 
 
+def held_dither(trace, parameters_at):
+    """Peak-to-peak error at the pins over the settled updates before the first modulation segment."""
+    error = pins_error(trace, parameters_at)
+    start = trace["marks"]["segments"][0][0]
+    from model import scenarios
+    window = error[start - scenarios.SETTLE // 2:start]
+    if window.size == 0 or not numpy.all(numpy.isfinite(window)):
+        raise figures.FigureError("no settled updates before the modulation")
+    return float(window.max() - window.min())
+
+
 def scenarios_settle():
     from model import scenarios
     return scenarios.BANDWIDTH_SETTLE
@@ -179,7 +190,7 @@ def run(folder, measured, bandwidth_thresholds=THRESHOLDS):
     at = {frequency: parameters.parameters(measured, frequency) for frequency in FREQUENCIES}
     report_parameters(measured, at)
 
-    relocks, means, dithers, colds, bandwidths, forced = {}, {}, {}, {}, {}, {}
+    relocks, means, dithers, colds, bandwidths, forced, held = {}, {}, {}, {}, {}, {}, {}
     for frequency, parameters_at in at.items():
         tag = f"{frequency / 1e9:.1f}".replace(".", "g")
         cases = relock_cases(parameters_at) + cold_cases(parameters_at)
@@ -197,6 +208,7 @@ def run(folder, measured, bandwidth_thresholds=THRESHOLDS):
             else:
                 name += f"{case['fraction']:+g}" if case["fraction"] else ""
                 found = forced if case["force"] else bandwidths
+                held.setdefault(case["threshold"], []).append(held_dither(trace, parameters_at))
                 for amplitude, value in bandwidth_result(trace, parameters_at).items():
                     found[f"{name} TH={case['threshold']} A={amplitude / fine_step(parameters_at):g}"] = value
 
@@ -221,6 +233,8 @@ def run(folder, measured, bandwidth_thresholds=THRESHOLDS):
     ratio, where = figures.worst(bandwidths)
     print(f"# widest tracking: {where}")
     print(f"bandwidth_ratio = {ratio:.4f}")
+    print(f"held_dither_pp_th4_ps = {max(held[4]) * 1e12:.3f}")
+    print(f"held_dither_pp_th2_ps = {max(held[R13_THRESHOLD]) * 1e12:.3f}")
     ratio2, where = figures.worst(forced)
     print(f"# threshold 2, forced in the logic (its register refuses it): widest at {where}")
     print(f"bandwidth_ratio_th2 = {ratio2:.4f}")

@@ -8,8 +8,8 @@ Four decks run in turn, one ngspice process at a time:
 - path, once a frequency: the forward path of the line bench stepped through the positions of SCHEDULE at
   2.0 GHz and of HANDOVERS at 1.6 GHz. It gives the 16 tap delays, the interpolator's curve over interval 7
   with the handovers at both its ends, and the driver's delay.
-- fixed: the driver behind a coarse cell, the whole spine stand-in and the detector, which give the spine and
-  both buffers.
+- fixed: the driver behind a coarse cell, three sections of the spine stand-in and the detector, which give the
+  spine (first and last section and eight times the middle one) and both buffers.
 - detector: the returned clock walks through the sampler's flip point and back; the mean of the two flips at
   the pins is the offset, their distance the band over which dec keeps its state.
 - bias: bias_gen alone from the loop deck's supply ramp, then a standby and a wake.
@@ -45,7 +45,7 @@ HANDOVERS = [222, 223, 224, 225, 226, 254, 255, 256, 257, 258]
 CURVE_INTERVAL = 7
 HOLD = {"hold": 2, "late": 1, "extra": 4}
 WARM_NS = 6.0
-FIXED_NS = 10.0
+FIXED_NS = 12.0
 TAPER = 4
 SETTLED = 0.5e-12
 
@@ -95,8 +95,8 @@ def header(environment):
 
 TAPS = [f"t{k}" for k in range(16)]
 PATH_COLUMNS = ["ckin", "ibuf", *TAPS, "interp", "ckout"]
-SPINE = [f"b{k}" for k in range(1, 10)]
-FIXED_COLUMNS = ["ckin", "interp", "ckout", *SPINE, "ckret", "bref", "bret"]
+SECTIONS = 10
+FIXED_COLUMNS = ["ckin", "interp", "ckout", "b1", "b2", "ckret", "bref", "bret"]
 
 
 def path_deck(environment, frequency, schedule=SCHEDULE):
@@ -124,10 +124,13 @@ rusage time
 
 
 def fixed_deck(environment, frequency):
-    """Driver, spine stand-in and detector; a coarse cell stands in for the interpolator that drives the driver."""
+    """Driver and three spine sections into the detector; a coarse cell stands in for the interpolator.
+
+    The whole stand-in takes tens of ns to settle at ss, so three sections run: the first, driven by the
+    driver, a middle one loaded by the next segment as the other eight are, and the last into the detector.
+    """
     period = 1 / frequency
-    spine = " ".join(f"v(xspine.{name}p)-v(xspine.{name}n)" for name in SPINE)
-    return f"""* Cuydel model parameters: driver, spine and detector buffers at {frequency / 1e9:g} GHz
+    return f"""* Cuydel model parameters: driver, spine sections and detector buffers at {frequency / 1e9:g} GHz
 {header(environment)}
 .param period={period:.6g}
 
@@ -142,9 +145,12 @@ XMref      vbn     vbn     0  0  sg13_lv_nmos  w=1u  l=0.5u  ng=1
 XRspine    vcc_sp  vbn_sp  0  rsil  w=0.5u l=700u
 XMspine    vbn_sp  vbn_sp  0  0  sg13_lv_nmos  w=1u  l=0.5u  ng=1
 
-* reference clock as the loop deck drives it: 50 ohm, 30 ps edges
-Vckp       srcp    0  pulse({{vcc}} {{vcc-0.3}} 0 30p 30p {{period/2-30p}} {{period}})
-Vckn       srcn    0  pulse({{vcc-0.3}} {{vcc}} 0 30p 30p {{period/2-30p}} {{period}})
+* reference clock: 50 ohm, 30 ps edges, from its common mode so that every pair and every coupling
+* capacitor of the spine starts balanced; from a logic level the spine settled over tens of ns at ss
+Vckp       srcp    vcc  pwl(0 -0.15 1n -0.15 1.015n 0 1.03n 0 {{1n+period/2}} 0 {{1.03n+period/2}} -0.3
++                            {{1n+period}} -0.3 {{1.03n+period}} 0 r=1.03n)
+Vckn       srcn    vcc  pwl(0 -0.15 1n -0.15 1.015n -0.3 1.03n -0.3 {{1n+period/2}} -0.3 {{1.03n+period/2}} 0
++                            {{1n+period}} 0 {{1.03n+period}} -0.3 r=1.03n)
 Rsrcp      srcp    ckinp  50
 Rsrcn      srcn    ckinn  50
 
@@ -153,8 +159,15 @@ Xibuf      vcc 0 vbn ckinp ckinn inp inn                             cml_buf
 Xstage     vcc 0 vbn inp inn yp yn                                   cml_delay
 Xdriver    vcc 0 vbn yp yn ckoutp ckoutn                             cml_driver
 
-* spine stand-in and the detector at the pins, with the dummy IBUF load on ckret
-Xspine     vcc_sp 0 vbn_sp ckoutp ckoutn ckretp ckretn               spine
+* first, middle and last section of the spine stand-in, the last ending at the detector's pins
+XS1        ckoutp ckoutn a1p a1n 0                                   spine_seg
+XR1        vcc_sp 0 vbn_sp a1p a1n b1p b1n                           spine_rep
+XS2        b1p b1n a2p a2n 0                                         spine_seg
+XR2        vcc_sp 0 vbn_sp a2p a2n b2p b2n                           spine_rep
+XS3        b2p b2n a3p a3n 0                                         spine_seg
+XR3        vcc_sp 0 vbn_sp a3p a3n ckretp ckretn                     spine_rep
+
+* detector at the pins, with the dummy IBUF load on ckret
 Xdet       vcc 0 vbn ckinp ckinn ckretp ckretn decp decn             detector
 Xdummy     vcc 0 vbn ckretp ckretn dummyp dummyn                     cml_buf
 Xdecconv   vcc vdd 0 vbn decp decn dec                               cml2cmos
@@ -162,7 +175,7 @@ Xdecconv   vcc vdd 0 vbn decp decn dec                               cml2cmos
 .options method=trap reltol=1e-3
 .control
 tran 2p {FIXED_NS}n 0 5p
-wrdata fixed.txt v(ckinp)-v(ckinn) v(yp)-v(yn) v(ckoutp)-v(ckoutn) {spine} v(ckretp)-v(ckretn) v(xdet.rbp)-v(xdet.rbn) v(xdet.tbp)-v(xdet.tbn)
+wrdata fixed.txt v(ckinp)-v(ckinn) v(yp)-v(yn) v(ckoutp)-v(ckoutn) v(b1p)-v(b1n) v(b2p)-v(b2n) v(ckretp)-v(ckretn) v(xdet.rbp)-v(xdet.rbn) v(xdet.tbp)-v(xdet.tbn)
 rusage time
 .endc
 .end
@@ -261,9 +274,11 @@ def fixed_delays(time, columns, frequency):
     the interpolator.
     """
     period = 1 / frequency
-    forward = settled_chain(time, columns, ["interp", "ckout", *SPINE, "ckret", "bret"], period)
+    forward = settled_chain(time, columns, ["interp", "ckout", "b1", "b2", "ckret", "bret"], period)
     reference = settled_chain(time, columns, ["ckin", "bref"], period)
-    return {"driver_behind_cell": forward["ckout"], "spine": forward["ckret"] - forward["ckout"],
+    first, middle = forward["b1"] - forward["ckout"], forward["b2"] - forward["b1"]
+    last = forward["ckret"] - forward["b2"]
+    return {"driver_behind_cell": forward["ckout"], "spine": first + (SECTIONS - 2) * middle + last,
             "returned_buffer": forward["bret"] - forward["ckret"], "reference_buffer": reference["bref"]}
 
 

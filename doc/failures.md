@@ -180,10 +180,13 @@ is the line bench's forward path (driver into the first spine segment), 13 posit
 (101 CPU s, 6 ns since for the slow corner's settling); the spine and the detector's buffers run once, in a
 10 ns deck of their own behind a coarse cell (14 CPU s).
 
-**10.2 The spine stand-in had not settled in 5 ns.** Its last segments began to toggle near 3.5 ns, and ckret's
-period still moved by 30 ps at 4.7 ns, so no edge could be followed through all ten sections. Fix: the deck
-runs 10 ns, and the delay is taken from the last two edges that pass the whole chain, which must agree within
-0.5 ps.
+**10.2 The spine stand-in settles too slowly for a short deck.** At tt its last sections began to toggle near
+3.5 ns and ckret's period still moved by 30 ps at 4.7 ns; 10 ns was enough there. At ss the sections start one
+after another, ckret toggles from about 20 ns, and at 30 ns its period still moved by 3 ps (62 CPU s), so the
+first model run at ss stopped on an edge that came 668 ps late. Fix: the fixed deck starts the clock from its
+common mode, so that every coupling capacitor starts balanced, and runs the driver into three sections for
+12 ns (14 CPU s at ss); the spine is the first and last section and eight times the middle one (1015.5 ps at
+tt, against 1013.1 ps for the whole stand-in). The last two edges through the chain must agree within 0.5 ps.
 
 **10.3 The driver's delay depends on what drives it.** It read 61.1 ps behind a coarse cell and 54.0 ps behind
 the interpolator (2.0 GHz). Fix: the driver's delay comes from the path deck at each frequency.
