@@ -55,8 +55,8 @@ SETTLED = 0.5e-12
 SIGMA_ESTIMATE = 0.5e-12
 
 DETECTOR_HOLD_NS = 6.0
-DETECTOR_SPAN_PS = 6.0
-DETECTOR_STEP_PS = 0.5
+DETECTOR_SPAN_PS = 20.0
+DETECTOR_STEP_PS = 1.0
 
 BIAS_STANDBY_NS = 150.0
 BIAS_OFF_NS = 100.0
@@ -545,6 +545,6 @@ def parameters(measured, frequency, sigma=SIGMA_ESTIMATE):
         frequency=frequency, delay=delay,
         fixed=measured.drivers[frequency] + fixed["spine"] + fixed["returned_buffer"],
         reference=fixed["reference_buffer"],
-        offset=-(flip + skew), sigma=sigma, skew=skew,
+        offset=-(flip + skew), sigma=sigma, skew=skew, band=max(measured.flip_rise - measured.flip_fall, 0.0),
         bias_time=measured.bias_time, wake_time=measured.wake_time,
         source=f"decks at {measured.corner}, {frequency / 1e9:g} GHz; sigma estimated")

@@ -3,6 +3,10 @@
 # ------------------------------------------------------------------------------------------------------------
 """e[n] = wrap(D_fix + D(P[n-L]) + s[n] - D_ref) into (-T/2, T/2], and dec[n] = [e[n] + t_os + sigma N(0,1) > 0].
 
+The detector keeps its last decision while |e + t_os + sigma N| is within half its band b, which the
+detector deck measures as the distance between its flips walking up and down (0.8 ps at tt, about 10 ps at
+ss); b = 0 gives the plain sign.
+
 The controller that moves P is the RTL; the plant only answers an update's decision for the codes in force, so
 the latency L is the logic's own. model/parameters.py measures D(P), D_fix, D_ref and t_os on the IP's cells at
 the corner: t_os is the sampler's flip in a short detector deck, referred to the sampler's inputs. sigma, the
@@ -29,6 +33,7 @@ class Parameters:
     bias_time: float = 0.0    # cold supply ramp to bias_ready, s
     wake_time: float = 0.0    # tails_on to bias_ready, s
     skew: float = 0.0         # returned less reference buffer delay: the error at the pins is e - skew
+    band: float = 0.0         # b, width over which the detector keeps its last decision, s
     source: str = ""          # where the figures come from
 
     @property
@@ -53,6 +58,7 @@ class Plant:
             raise ValueError(f"D(P) holds {len(parameters.delay)} positions, not {POSITIONS}")
         self.parameters = parameters
         self.random = numpy.random.default_rng(seed)
+        self.last = 0
 
     def error(self, position, drift=0.0):
         """Phase error at the sampler's inputs, returned minus reference, for position P and a delay drift s.
@@ -68,4 +74,7 @@ class Plant:
         """dec = 1 when the returned clock is late: P must go down."""
         p = self.parameters
         noise = p.sigma * self.random.standard_normal() if p.sigma > 0 else 0.0
-        return int(self.error(position, drift) + p.offset + noise > 0)
+        seen = self.error(position, drift) + p.offset + noise
+        if abs(seen) > p.band / 2 or p.band <= 0:
+            self.last = int(seen > 0)
+        return self.last

@@ -164,3 +164,13 @@ def test_relock_result_counts_from_standby_exit():
     assert updates == pytest.approx(100)
     assert mean == pytest.approx(2e-12, abs=1e-15)
     assert dither == pytest.approx(2e-12)
+
+
+def test_plant_holds_its_decision_inside_the_band():
+    parameters = ideal_line(2.0e9, 1e-12, fixed=0.0, band=4e-12)
+    plant = Plant(parameters)
+    drift = loop.lock_drift(parameters, 240)
+    # position 240 + k is k ps late of lock
+    assert [plant.decide(240 + k, drift) for k in (1, 3, 1, -1, -3, -1)] == [0, 1, 1, 1, 0, 0]
+    sign = Plant(ideal_line(2.0e9, 1e-12, fixed=0.0))
+    assert [sign.decide(240 + k, drift) for k in (1, -1)] == [1, 0]

@@ -206,3 +206,9 @@ and falls more than once over the ratio (the code's quantisation and limit cycle
 Fix: the bandwidth is the last fall through -3 dB, an upper bound, and amplitudes below two fine steps at the
 two lowest thresholds run 480 updates a ratio at least, against 160, so the limit cycle leaks less into the
 lock-in.
+
+**10.7 The detector holds its decision over 10 ps at ss.** The detector deck's walk of +-6 ps at ss left dec
+high throughout, and the bench stopped. A walk of +-60 ps at 4 ps a cycle found dec rising between -1.0 and
++3.1 ps and falling between -6.9 and -10.9 ps (0.8 ps apart at tt). Fix: the deck walks +-20 ps at 1 ps a
+cycle, and the model keeps the last decision inside the measured band. The band itself is the detector's and
+stays open there.

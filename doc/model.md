@@ -5,10 +5,12 @@ cocotb (model/harness.py), and the plant (model/plant.py) answers each update's 
 the RTL drives:
 
     e[n]   = wrap(D_fix + D(P[n-L]) + s[n] - D_ref)          into (-T/2, T/2]
-    dec[n] = [e[n] + t_os + sigma N(0,1) > 0]
+    x[n]   = e[n] + t_os + sigma N(0,1)
+    dec[n] = [x[n] > 0]    where |x[n]| > b/2, else dec[n-1]
 
 e is the skew at the sampler's inputs; the error at the pins is e less the difference of the two detector
 buffers (skew). The latency L is the logic's own, three updates. s[n] is a step or a drift of the loop's delay.
+b is the band over which the detector keeps its last decision; with b = 0 the decision is the plain sign.
 
 ## 1. Parameters
 
@@ -24,6 +26,7 @@ Every parameter comes from short decks that the model bench runs on the IP's cel
 | D_fix | path and fixed | driver behind the interpolator, spine stand-in (first section and nine times the second), returned-clock buffer |
 | D_ref | fixed | reference buffer of the detector |
 | t_os | detector | flip of dec as the returned clock walks up and back, mean of both, at the sampler's inputs |
+| b | detector | distance between the two flips |
 | sigma | none | 0.5 ps, an estimate: line jitter budget 0.4 ps, reference and detector noise 0.3 ps |
 | bias time, wake time | bias | bias_gen from the loop deck's 2 ns supply ramp; tails_on rising to bias_ready |
 
