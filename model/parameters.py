@@ -38,13 +38,15 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 PARENTS = ["coarse_line", "mux8", "spine"]
 
 # Positions of the path deck: both handovers of interval 7 and its interior every eighth unit.
-SCHEDULE = [222, 223, 224, 225, 226, 234, 242, 250, 254, 255, 256, 257, 258]
+SCHEDULE = [222, 223, 224, 225, 234, 242, 250, 255, 256, 257, 258]
 # At the other frequency only the handovers run; the interior of the curve is the first frequency's, moved
 # to meet the handovers. At tt this gave D(P) within 0.09 ps of a 1.6 GHz deck on the whole schedule.
-HANDOVERS = [222, 223, 224, 225, 226, 254, 255, 256, 257, 258]
+HANDOVERS = [222, 223, 224, 225, 255, 256, 257, 258]
 CURVE_INTERVAL = 7
-HOLD = {"hold": 2, "late": 1, "extra": 4}
-WARM_NS = 6.0
+# Each position is held three periods and read from its last two edges: at ss and 2.0 GHz the output
+# alternates by up to 12 ps from one edge to the next after a handover, and the path settles for 8 ns.
+HOLD = {"hold": 3, "late": 1, "extra": 4}
+WARM_NS = 8.0
 FIXED_NS = 12.0
 TAPER = 4
 SETTLED = 0.5e-12
@@ -253,14 +255,17 @@ def path_delays(time, columns, frequency, schedule=SCHEDULE):
     found = {}
     for place, end in zip(schedule, ends):
         interval = place // position.UNITS
-        last = outputs[(outputs < end - 0.25 * period) & (outputs >= end - 1.25 * period)]
-        if last.size == 0:
-            raise measure.MeasureError(f"no interpolator edge in the last period of position {place}")
+        last = outputs[(outputs < end - 0.25 * period) & (outputs >= end - 2.25 * period)]
+        if last.size != 2:
+            raise measure.MeasureError(f"{last.size} interpolator edges in the last two periods of position {place}")
         tap_edges = measure.crossings(time, columns[TAPS[interval]])
-        before = tap_edges[tap_edges <= last[-1]]
-        if before.size == 0:
-            raise measure.MeasureError(f"no edge of tap {interval} before position {place}'s output")
-        found[place] = tap[interval] + last[-1] - before[-1]
+        gaps = []
+        for edge in last:
+            before = tap_edges[tap_edges <= edge]
+            if before.size == 0:
+                raise measure.MeasureError(f"no edge of tap {interval} before position {place}'s output")
+            gaps.append(edge - before[-1])
+        found[place] = tap[interval] + float(numpy.mean(gaps))
 
     # driver into the spine's first segment, over the last hold
     driver = chain(time, columns, ["interp", "ckout"], ends[-1] - 2.25 * period, period, count=2)["ckout"]
@@ -390,26 +395,30 @@ rusage time
 def flips(time, columns, frequency, hold):
     """Pin skews where dec rises on the upward walk and falls on the downward one.
 
-    Each flip is the midpoint of the skews of the last returned edge before dec changes and the one before it.
+    dec is read half a period after each returned edge, clear of the sampler's clock-to-output time and of
+    the short dips it makes near its flip. A flip is the first edge after which dec reads the new state
+    twice running, taken midway between that edge's skew and the one before.
     """
     period = 1 / frequency
     reference = measure.crossings(time, columns["ckin"])
     returned = measure.crossings(time, columns["ckret"])
+    returned = returned[returned + period / 2 < time[-1]]
     skew = measure.phase_errors(reference, returned, period)
+    state = numpy.interp(returned + period / 2, time, columns["dec"]) > 0
     cycles = round(2 * DETECTOR_SPAN_PS / DETECTOR_STEP_PS)
     turn = hold + cycles * period
     result = []
     for rising, start, stop in ((True, hold, turn), (False, turn, turn + cycles * period)):
-        if numpy.interp(start, time, columns["dec"]) > 0 if rising else numpy.interp(start, time, columns["dec"]) < 0:
+        inside = numpy.nonzero((returned > start) & (returned < stop))[0]
+        if inside.size < 3:
+            raise measure.MeasureError("fewer than three returned edges in a walk")
+        if state[inside[0]] == rising:
             raise measure.MeasureError(f"dec is already {'high' if rising else 'low'} where its walk starts")
-        change = measure.crossings(time, columns["dec"], rising=rising)
-        change = change[(change > start) & (change < stop)]
-        if change.size == 0:
+        found = [index for index in inside[1:-1] if state[index] == rising and state[index + 1] == rising
+                 and state[index - 1] != rising]
+        if not found:
             raise measure.MeasureError(f"dec does not {'rise' if rising else 'fall'} during its walk")
-        index = numpy.searchsorted(returned, change[0]) - 1
-        if index < 1:
-            raise measure.MeasureError("no returned edge before the flip")
-        result.append(float(numpy.mean(skew[index - 1:index + 1])))
+        result.append(float(numpy.mean(skew[found[0] - 1:found[0] + 1])))
     return result
 
 

@@ -4,8 +4,8 @@
 """e[n] = wrap(D_fix + D(P[n-L]) + s[n] - D_ref) into (-T/2, T/2], and dec[n] = [e[n] + t_os + sigma N(0,1) > 0].
 
 The detector keeps its last decision while |e + t_os + sigma N| is within half its band b, which the
-detector deck measures as the distance between its flips walking up and down (0.8 ps at tt, about 10 ps at
-ss); b = 0 gives the plain sign.
+detector deck measures as the distance between its flips walking up and down (1.3 ps at tt, 2.5 ps at ss);
+b = 0 gives the plain sign.
 
 The controller that moves P is the RTL; the plant only answers an update's decision for the codes in force, so
 the latency L is the logic's own. model/parameters.py measures D(P), D_fix, D_ref and t_os on the IP's cells at

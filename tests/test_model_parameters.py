@@ -72,11 +72,11 @@ def test_stitch_moves_a_template_curve_to_the_measured_units():
     template = numpy.linspace(0, 1, 33) ** 1.1
     measured = {place: tap[0] + 140e-12 + place * 95e-12 / 32 for place in parameters.HANDOVERS}
     _, curve, _ = parameters.stitch(tap, measured, template)
-    # the handovers are even steps, so the template's departure is undone at 0, 1, 2, 30, 31 and 32
-    for unit in (0, 1, 2, 30, 31, 32):
+    # the handovers are even steps, so the template's departure is undone at 0, 1, 31 and 32
+    for unit in (0, 1, 31, 32):
         assert curve[unit] == pytest.approx(unit / 32, abs=1e-12)
-    # and moved linearly in between: at unit 16 by the mean of its moves at 2 and 30
-    shift = 0.5 * ((2 / 32 - template[2]) + (30 / 32 - template[30]))
+    # and moved linearly in between: at unit 16 by the mean of its moves at 1 and 31
+    shift = 0.5 * ((1 / 32 - template[1]) + (31 / 32 - template[31]))
     assert curve[16] == pytest.approx(template[16] + shift, abs=1e-12)
 
 

@@ -207,8 +207,15 @@ Fix: the bandwidth is the last fall through -3 dB, an upper bound, and amplitude
 two lowest thresholds run 480 updates a ratio at least, against 160, so the limit cycle leaks less into the
 lock-in.
 
-**10.7 The detector holds its decision over 10 ps at ss.** The detector deck's walk of +-6 ps at ss left dec
-high throughout, and the bench stopped. A walk of +-60 ps at 4 ps a cycle found dec rising between -1.0 and
-+3.1 ps and falling between -6.9 and -10.9 ps (0.8 ps apart at tt). Fix: the deck walks +-20 ps at 1 ps a
-cycle, and the model keeps the last decision inside the measured band. The band itself is the detector's and
-stays open there.
+**10.7 The detector holds its decision over a band, 2.5 ps wide at ss.** The detector deck's walk of +-6 ps at
+ss started inside the band, with dec still high from the operating point, and the bench stopped. A wider walk
+then read a flip at each of dec's short dips (about 20 ps, once a cycle) near the flip point, and a band of
+-0.5 ps. Fix: the walk covers +-20 ps at 1 ps a cycle, dec is read half a period after each returned edge and
+must hold the new state twice running; the flips read -3.7 and -6.2 ps at ss (1.2 and -0.1 ps at tt), and the
+plant keeps its last decision inside the band.
+
+**10.8 At ss and 2.0 GHz the forward path had not settled and its output alternated.** The first position,
+read at 7 ns, was still moving 7 ps a period, and after the handover at P = 256 the output's edges alternated
+by up to 12 ps from one cycle to the next, so single edges gave a stitched line with steps of -12 to +14 ps.
+Fix: an 8 ns warm-up, three periods a position read from the mean of its last two edges, and the interval's
+points at 2 and 30 units dropped to pay for it.
