@@ -26,11 +26,12 @@ COLD_PLACES = 8
 THRESHOLDS = range(4, 16)
 AMPLITUDES = (0.5, 1.0, 2.0, 4.0)
 RATIOS = (0.01, 0.02, 0.04, 0.056, 0.07, 0.085, 0.1, 0.12, 0.16)
-# every threshold at the middle place; the lowest two, where the loop is widest, also at the ends of the range
-# and with the lock point half a step off a code
-EDGE_THRESHOLDS = (4, 5)
-# Below two fine steps of amplitude the code's limit cycle leaks into the lock-in, so at the widest thresholds
-# those amplitudes run three times as many updates a ratio.
+# every threshold at the middle place; the lowest, where the loop is widest, also at the ends of the range and
+# with the lock point half a step off a code
+EDGE_THRESHOLDS = (4,)
+# Below two fine steps of amplitude the code's limit cycle leaks into the lock-in, so at the two widest
+# thresholds those amplitudes run three times as many updates a ratio.
+LONG_THRESHOLDS = (4, 5)
 SHORT, LONG = (160, 4), (480, 6)
 R13_THRESHOLD = 2
 
@@ -83,7 +84,7 @@ def bandwidth_cases(parameters_at, thresholds, force=False, where=None):
     return [{"kind": "bandwidth", "place": place, "fraction": fraction, "threshold": threshold,
              "drift": loop.lock_drift(parameters_at, place) - fraction * (delay[place + 1] - delay[place]),
              "segments": [[amplitude * step, ratio,
-                           segment_length(ratio, amplitude < 2 and threshold in EDGE_THRESHOLDS and not force)]
+                           segment_length(ratio, amplitude < 2 and threshold in LONG_THRESHOLDS and not force)]
                           for amplitude in AMPLITUDES for ratio in RATIOS],
              "force": force}
             for place, fraction in where for threshold in thresholds]

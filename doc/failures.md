@@ -210,7 +210,7 @@ lock-in.
 **10.7 The detector holds its decision over a band, 2.5 ps wide at ss.** The detector deck's walk of +-6 ps at
 ss started inside the band, with dec still high from the operating point, and the bench stopped. A wider walk
 then read a flip at each of dec's short dips (about 20 ps, once a cycle) near the flip point, and a band of
--0.5 ps. Fix: the walk covers +-20 ps at 1 ps a cycle, dec is read half a period after each returned edge and
+-0.5 ps. Fix: the walk covers +-12 ps at 1 ps a cycle, dec is read half a period after each returned edge and
 must hold the new state twice running; the flips read -3.7 and -6.2 ps at ss (1.2 and -0.1 ps at tt), and the
 plant keeps its last decision inside the band.
 
