@@ -218,4 +218,6 @@ plant keeps its last decision inside the band.
 read at 7 ns, was still moving 7 ps a period, and after the handover at P = 256 the output's edges alternated
 by up to 12 ps from one cycle to the next, so single edges gave a stitched line with steps of -12 to +14 ps.
 Fix: an 8 ns warm-up, three periods a position read from the mean of its last two edges, and the interval's
-points at 2 and 30 units dropped to pay for it.
+points at 2 and 30 units dropped to pay for it. A clock started from the common mode, which settles the spine
+sections, did not shorten the warm-up: at ss the line's output had not begun to toggle at 4.5 ns. The model
+bench now takes about 9.5 CPU minutes at tt and ss, over its budget of about 8 (open).

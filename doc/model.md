@@ -30,6 +30,9 @@ Every parameter comes from short decks that the model bench runs on the IP's cel
 | sigma | none | 0.5 ps, an estimate: line jitter budget 0.4 ps, reference and detector noise 0.3 ps |
 | bias time, wake time | bias | bias_gen from the loop deck's 2 ns supply ramp; tails_on rising to bias_ready |
 
+Each position of the path deck is held three periods after an 8 ns warm-up and read from the mean of its
+last two edges, because at ss and 2.0 GHz the output alternates from one edge to the next after a handover.
+
 At 1.6 GHz the path deck runs the handovers alone and takes the interior of h from 2.0 GHz. The departure
 from the stitched curve measured beside each handover is applied at every handover of the same side. The block
 benches' tail bias stand-in feeds every deck but the bias deck.
@@ -48,7 +51,7 @@ worst over 1.6 and 2.0 GHz, both step directions and the lock point's place in t
 |---|---|
 | relock_updates | locked from a preset, standby, an 80 ps step of the loop's delay, wake; update periods from standby exit to LOCK with the next 32 updates' mean error at the pins within 10 ps; lock points low, middle and high in the range, 120 ps of line either side |
 | cold_lock_us | reset release to LOCK with the same check, the bias time and the logic's bias wait included; eight lock points over the first period of delay above the guard |
-| bandwidth_ratio | -3 dB of the delay the loop puts in against a sinusoidal drift, as a fraction of the update rate; the highest ratio still tracked at -3 dB, over TH_TRACK 4 to 15 and amplitudes of 0.5, 1, 2 and 4 fine steps |
+| bandwidth_ratio | -3 dB of the delay the loop puts in against a sinusoidal drift, as a fraction of the update rate; the highest ratio still tracked at -3 dB, over TH_TRACK 4 to 15 at the middle place and amplitudes of 0.5, 1, 2 and 4 fine steps, TH_TRACK 4 also at the low and high places and half a step off a code |
 | relock_mean_error_ps, relock_dither_pp_ps | the 32 updates after the relock's LOCK |
 | bandwidth_ratio_th2, held_dither_pp_th2_ps | the tracking threshold forced to 2 inside the logic, whose register refuses it |
 
