@@ -61,3 +61,21 @@ worst over 1.6 and 2.0 GHz, both step directions and the lock point's place in t
 plant from a loaded preset and returns the per-update error, position and lock. `model.loop.matching_drift`
 gives the drift that starts the model at the transistor run's first error, and
 `model.parameters.measure_corner` with `model.parameters.parameters` gives the parameter set at the corner.
+
+## 4. Figures at the corners
+
+The table gives the model bench's figures at each corner from `signoff sim` runs of the schematics, with
+sigma the 0.5 ps estimate. The limits are the specification's: relock at most 128 updates, cold lock at most
+4 us, bandwidth at most 0.1 of the update rate.
+
+| Corner | relock_updates | cold_lock_us | bandwidth_ratio | bandwidth_ratio_th2 | relock_mean_error_ps | CPU s |
+|---|---|---|---|---|---|---|
+| tt | 78.9 | 3.024 | 0.0857 | 0.134 | 1.30 | 567 |
+| ss | 56.6 | 2.474 | 0.0845 | 0.149 | 6.02 | 480 |
+| ss_cold | 82.9 | 2.924 | 0.0868 | 0.134 | 1.25 | 680 |
+| ff | 117.9 | 3.304 | 0.0879 | 0.136 | 1.65 | 678 |
+
+The bandwidth at half a fine step depends on the detector noise drawn: at ss an earlier run of the same
+decks, whose cases drew other seeds, read 0.0916. Relock is slowest at ff, where the fine step is smallest (1.65 ps at 1.6 GHz), so an 80 ps step takes the most
+steps at threshold 2. Forced to threshold 2, the loop tracks past a tenth of the update rate at every corner,
+which is why the register holds TH_TRACK at 4 or more.
