@@ -177,8 +177,8 @@ Figures in these notes are from hand runs of the model's decks at tt (schematics
 and the detector, stepped through 16 positions in one 26 ns transient, took 221 CPU s at 2.0 GHz (8.5 s a ns),
 so two frequencies alone passed the 8 CPU minutes that the model bench may take at a corner. Fix: the path deck
 is the line bench's forward path (driver into the first spine segment), 13 positions after a 3 ns warm-up
-(101 CPU s, 6 ns since for the slow corner's settling); the spine and the detector's buffers run once, in a
-10 ns deck of their own behind a coarse cell (14 CPU s).
+(101 CPU s; see 10.8 for its present form); the spine and the detector's buffers run once, in a deck of their
+own behind a coarse cell (14 CPU s).
 
 **10.2 The spine stand-in settles too slowly for a short deck.** At tt its last sections began to toggle near
 3.5 ns and ckret's period still moved by 30 ps at 4.7 ns; 10 ns was enough there. At ss the sections start one
