@@ -171,7 +171,8 @@ finish within 60 minutes at ff.
 
 ## 10. Model
 
-Figures in these notes are from hand runs of the model's decks at tt (schematics).
+Figures in these notes are from hand runs of the model's decks and from runs of the model bench, on the
+schematics, at tt unless a note names another corner.
 
 **10.1 The first parameter deck ran over the bench's CPU budget.** The forward path, the whole spine stand-in
 and the detector, stepped through 16 positions in one 26 ns transient, took 221 CPU s at 2.0 GHz (8.5 s a ns),
@@ -211,7 +212,7 @@ lock-in.
 ss started inside the band, with dec still high from the operating point, and the bench stopped. A wider walk
 then read a flip at each of dec's short dips (about 20 ps, once a cycle) near the flip point, and a band of
 -0.5 ps. Fix: the walk covers +-12 ps at 1 ps a cycle, dec is read half a period after each returned edge and
-must hold the new state twice running; the flips read -3.7 and -6.2 ps at ss (1.2 and -0.1 ps at tt), and the
+must hold the new state twice running; the flips read -3.7 and -6.2 ps at ss (1.3 and -0.3 ps at tt), and the
 plant keeps its last decision inside the band.
 
 **10.8 At ss and 2.0 GHz the forward path had not settled and its output alternated.** The first position,
@@ -220,4 +221,4 @@ by up to 12 ps from one cycle to the next, so single edges gave a stitched line 
 Fix: an 8 ns warm-up, three periods a position read from the mean of its last two edges, and the interval's
 points at 2 and 30 units dropped to pay for it. A clock started from the common mode, which settles the spine
 sections, did not shorten the warm-up: at ss the line's output had not begun to toggle at 4.5 ns. The model
-bench now takes about 9.5 CPU minutes at tt and ss, over its budget of about 8 (open).
+bench now takes 8.0 to 11.3 CPU minutes a corner (ss, ff), over its budget of about 8 (open).
