@@ -240,3 +240,57 @@ level, so the first edge after the clock starts leaves a balanced chain and may 
 Twenty couplings in cascade also took about 20 ns to settle (far-end duty 6 to 95% at ss over that time). Fix:
 the count window opens 20 ns after the first edge, and the bench lifts one low half-period after the window, so
 the delay is the flight of that one long pulse.
+
+## 10. Model
+
+Figures in these notes are from hand runs of the model's decks and from runs of the model bench, on the
+schematics, at tt unless a note names another corner.
+
+**10.1 The first parameter deck ran over the bench's CPU budget.** The forward path, the whole spine stand-in
+and the detector, stepped through 16 positions in one 26 ns transient, took 221 CPU s at 2.0 GHz (8.5 s a ns),
+so two frequencies alone passed the 8 CPU minutes that the model bench may take at a corner. Fix: the path deck
+is the line bench's forward path (driver into the first spine segment), 13 positions after a 3 ns warm-up
+(101 CPU s; see 10.8 for its present form); the spine and the detector's buffers run once, in a deck of their
+own behind a coarse cell (14 CPU s).
+
+**10.2 The spine stand-in settles too slowly for a short deck.** At tt its last sections began to toggle near
+3.5 ns and ckret's period still moved by 30 ps at 4.7 ns; 10 ns was enough there. At ss the sections start one
+after another, ckret toggles from about 20 ns, and at 30 ns its period still moved by 3 ps (62 CPU s), so the
+first model run at ss stopped on an edge that came 668 ps late. Fix: the fixed deck starts the clock from its
+common mode, so that every coupling capacitor starts balanced, and runs the driver into three sections for
+12 ns (14 CPU s at ss); the spine is the first and last section and eight times the middle one (1015.5 ps at
+tt, against 1013.1 ps for the whole stand-in). The last two edges through the chain must agree within 0.5 ps.
+
+**10.3 The driver's delay depends on what drives it.** It read 61.1 ps behind a coarse cell and 54.0 ps behind
+the interpolator (2.0 GHz). Fix: the driver's delay comes from the path deck at each frequency.
+
+**10.4 A spliced handover made a flat step.** The departure from the stitched curve measured next to a boundary
+(-2.5 ps at P = 222 and 223 in a first run) was added at those two positions alone, which left a step of
+0.09 ps between P = 221 and 222. Fix: the departure tapers to zero over four positions into the interval.
+
+**10.5 Handover steps move with the deck's schedule (open).** The step from P = 255 to 256 read 0.47 ps in a
+run with a 6 ns warm-up and a unit every fourth, and 2.82 ps with 3 ns and every eighth; the step into 224 read
+3.03 and 2.47 ps. The model takes each handover from its own run, so the position-to-position detail near a
+boundary is known to about 2 ps.
+
+**10.6 The -3 dB point moved with the ratio grid.** At threshold 4 and half a fine step of amplitude, |H| rises
+and falls more than once over the ratio (the code's quantisation and limit cycle), so the first fall through
+-3 dB read 0.1015 of the update rate on a coarse grid and 0.081 on a finer one, for the same run of updates.
+Fix: the bandwidth is the last fall through -3 dB, an upper bound, and amplitudes below two fine steps at the
+two lowest thresholds run 480 updates a ratio at least, against 160, so the limit cycle leaks less into the
+lock-in.
+
+**10.7 The detector holds its decision over a band, 2.5 ps wide at ss.** The detector deck's walk of +-6 ps at
+ss started inside the band, with dec still high from the operating point, and the bench stopped. A wider walk
+then read a flip at each of dec's short dips (about 20 ps, once a cycle) near the flip point, and a band of
+-0.5 ps. Fix: the walk covers +-12 ps at 1 ps a cycle, dec is read half a period after each returned edge and
+must hold the new state twice running; the flips read -3.7 and -6.2 ps at ss (1.3 and -0.3 ps at tt), and the
+plant keeps its last decision inside the band.
+
+**10.8 At ss and 2.0 GHz the forward path had not settled and its output alternated.** The first position,
+read at 7 ns, was still moving 7 ps a period, and after the handover at P = 256 the output's edges alternated
+by up to 12 ps from one cycle to the next, so single edges gave a stitched line with steps of -12 to +14 ps.
+Fix: an 8 ns warm-up, three periods a position read from the mean of its last two edges, and the interval's
+points at 2 and 30 units dropped to pay for it. A clock started from the common mode, which settles the spine
+sections, did not shorten the warm-up: at ss the line's output had not begun to toggle at 4.5 ns. The model
+bench now takes 8.0 to 11.3 CPU minutes a corner (ss, ff), over its budget of about 8 (open).
