@@ -56,8 +56,9 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--jobs", type=int, default=2, help="benches run side by side, one ngspice thread each")
     parser.add_argument("--out", type=pathlib.Path, default=ROOT / "build" / "crossings")
+    parser.add_argument("benches", nargs="*", default=list(BENCHES), help="default: every block's bench")
     arguments = parser.parse_args()
-    jobs = [(bench, corner) for corner in CORNERS for bench in BENCHES]
+    jobs = [(bench, corner) for corner in CORNERS for bench in arguments.benches]
     with concurrent.futures.ThreadPoolExecutor(arguments.jobs) as pool:
         results = list(pool.map(lambda job: run(*job, arguments.out), jobs))
     text, failed = report(results)

@@ -8,12 +8,14 @@ and $SIGNOFF_DIR is the run folder. A probe on transistors, with the codes held 
 phase error there and the fine step (one coarse delay between the mux outputs, over 32).
 
 The whole loop on transistors takes over 30 minutes a corner, so two runs serve in its place, as the
-specification allows. The settling run closes the same RTL around blocks fitted at this corner; it starts
-START_ERROR late and gives the start error and the held updates. The transistor run starts PHASE_STEPS fine
-steps late of the probe's lock point with every analog block as transistors and runs until the position has
-reversed twice; it gives the static phase error (mean after the first reversal), the active power, the input
-cycles per update and whether the first correction opposes the error. With --full the whole loop runs on
-transistors from START_ERROR instead.
+specification allows. The settling run is the phase-domain model with the RTL as its controller, its line fitted
+to the probe at this corner; it starts START_ERROR late and gives the start error and the held updates. The
+transistor run starts PHASE_STEPS fine steps late of the probe's lock point with every analog block as
+transistors and runs TRANSISTOR_UPDATES updates, of which at least AFTER_REVERSAL follow the first reversal; it
+gives the static phase error (mean after the first reversal), the active power, the input cycles per update and whether the first correction opposes the
+error. The model then runs from the transistor run's first error, and model_error_pct compares the two: the
+larger relative difference of the updates from the first move to the first reversal and of the slew over them.
+With --full the whole loop runs on transistors from START_ERROR instead.
 """
 
 import argparse
@@ -24,17 +26,21 @@ import sys
 
 import numpy
 
-from cuydel import behavioural, loop_deck, measure, position
+from cuydel import loop_deck, measure, position
+from model import loop as model_loop
+from model import plant
+from model.parameters import SIGMA_ESTIMATE
 
 FREQUENCY = loop_deck.FREQUENCY
 PROBE_POSITION = 224
 START_ERROR = 30e-12     # target; the row needs 25 ps at least
 RESET_NS = 4.0           # the logic leaves reset once the supplies are up; its clock gate waits for the bias
-READY_NS = 64.0          # bias_ready is high by then at every corner
-PROBE_NS = 70.0          # settle, then a few periods at the probe's codes
+READY_NS = 30.0          # bias_ready is high by then at every corner (24.4 ns at worst, bias bench)
+PROBE_NS = 44.0          # bias, then the path settled at the probe's codes; read over the last 4 ns
 HELD_BAND = 25e-12       # an update further out than the start-error row is not held
-PHASE_STEPS = 4          # the transistor run's start, in fine steps late of the lock point
-TRANSISTOR_UPDATES = 20  # two reversals at TH_RELOCK 2 and latency 3 take about 16
+PHASE_STEPS = 3          # the transistor run's start, in fine steps late of the lock point
+TRANSISTOR_UPDATES = 20  # the model reverses about 15 updates after the load from 3 steps late
+AFTER_REVERSAL = 4       # updates after the first reversal that the static phase error needs at least
 SETTLING_UPDATES = 96
 
 
@@ -59,7 +65,7 @@ def probe(folder, header, netlist, vdd, vcc):
     time, columns = loop_deck.simulate(folder, "probe", text)
     if columns["ready"][-1] < float(vdd) / 2:
         fail(f"bias_ready is still low after {PROBE_NS} ns")
-    window = time > PROBE_NS * 1e-9 - 4e-9
+    window = time > (PROBE_NS - 4.0) * 1e-9
     time, columns = time[window], {name: value[window] for name, value in columns.items()}
     reference, returned, errors = loop_deck.edges(time, columns)
     even = measure.crossings(time, columns["even"])
@@ -103,18 +109,31 @@ def per_update(time, columns, vdd):
     return errors, at, locked, cycles
 
 
-def settling_run(folder, error, slope, preset, updates):
-    """The RTL around a behavioural line, detector and divider fitted to the probe."""
-    period = 1 / FREQUENCY
-    loop_deck.compile_logic(folder, preset=preset)
-    fixed = (error - slope * PROBE_POSITION) % period
-    stop_ns = READY_NS + (loop_deck.START_UPDATES + updates) * 16 * period * 1e9 + 1
-    text = behavioural.deck(folder, stop_ns, READY_NS, fixed=fixed, fine=slope)
-    time, columns = loop_deck.simulate(folder, "settling", text)
-    _, returned, errors = loop_deck.edges(time, columns)
-    update_edges = updates_after(time, columns, 0.6, READY_NS * 1e-9)
-    errors, at = measure.per_update(update_edges, returned, errors)
-    return errors, at, numpy.interp(at, time, columns["lock"]) > 0.6
+def fitted_model(error, slope):
+    """The model's parameters at this corner: a line of the probe's fine step through the probe's error."""
+    fixed = error - slope * PROBE_POSITION
+    return plant.linear(FREQUENCY, slope, fixed, sigma=SIGMA_ESTIMATE,
+                        source="line fitted to the transistor probe; sigma an estimate")
+
+
+def approach(positions):
+    """Updates from the first move to the first reversal, and the positions moved a update over them."""
+    positions = numpy.asarray(positions, int)
+    moves = numpy.nonzero(numpy.diff(positions))[0]
+    turns = measure.reversals(positions)
+    if moves.size == 0 or turns.size == 0:
+        raise measure.MeasureError("no move, or no reversal")
+    first, turn = int(moves[0]), int(turns[0])
+    span = turn - 1 - first
+    if span < 1:
+        raise measure.MeasureError("the first move reverses at once")
+    return span, abs(int(positions[turn - 1]) - int(positions[first])) / span
+
+
+def model_error(transistor, model):
+    """Larger relative difference, in percent, of the approach's length and its slew."""
+    (length_t, slew_t), (length_m, slew_m) = approach(transistor), approach(model)
+    return 100 * max(abs(length_m - length_t) / length_t, abs(slew_m - slew_t) / slew_t)
 
 
 def cpu_seconds():
@@ -144,14 +163,15 @@ def main():
     print(f"fine_slope_ps = {slope * 1e12:.4f}")
     print(f"lock_position = {lock_position:.2f}")
 
+    parameters = fitted_model(probe_error, slope)
     if arguments.full:
         transistor_updates, preset = arguments.updates, late
     else:
-        errors, at, locked = settling_run(folder, probe_error, slope, late, SETTLING_UPDATES)
-        numpy.savetxt(folder / "settling_updates.txt", numpy.column_stack([at, errors, locked]), header="time error lock")
-        print("# settling run: behavioural line, detector and divider fitted to the probe, the RTL in d_cosim")
+        errors, moved, locked = model_loop.step_trace(parameters, late, SETTLING_UPDATES, folder / "settling")
+        numpy.savetxt(folder / "settling_updates.txt", numpy.column_stack([errors, locked, moved]), header="error lock position")
+        print("# settling run: the model with the RTL, its line fitted to the probe at this corner")
         print(f"start_error_ps = {abs(errors[0]) * 1e12:.3f}")
-        print(f"held_updates = {measure.held_updates(locked, errors, HELD_BAND)}")
+        print(f"held_updates = {measure.held_updates(locked.astype(bool), errors, HELD_BAND)}")
         transistor_updates, preset = TRANSISTOR_UPDATES, int(round(lock_position + PHASE_STEPS))
 
     # transistor run
@@ -177,8 +197,9 @@ def main():
     else:
         turns = measure.reversals(moved)
         print(f"reversals = {turns.size}")
-        if turns.size < 2:
-            fail(f"the position reversed {turns.size} times in {moved.size} updates, not twice")
+        if turns.size == 0 or moved.size - turns[0] < AFTER_REVERSAL:
+            fail(f"the position reversed {turns.size} times in {moved.size} updates, leaving under {AFTER_REVERSAL} "
+                 "updates after the first reversal")
         window = slice(int(turns[0]), None)
         moves = numpy.diff(moved)
         first = moves[numpy.nonzero(moves)[0][0]]
@@ -186,6 +207,12 @@ def main():
         print(f"update_cycles_min = {int(cycles.min())}")
         print(f"update_cycles_max = {int(cycles.max())}")
         print(f"correction_right = {int(numpy.sign(first) == -numpy.sign(errors[0]))}")
+        drift = model_loop.matching_drift(parameters, preset, errors[0])
+        _, modelled, _ = model_loop.step_trace(parameters, preset, moved.size, folder / "comparison", drift=drift)
+        try:
+            print(f"model_error_pct = {model_error(moved, modelled):.2f}")
+        except measure.MeasureError as error:
+            fail(f"model comparison: {error}")
     power = measure.mean_power(time, [columns["icc"], columns["idd"]], [float(vcc), float(vdd)], at[window][0], at[-1])
     print(f"static_phase_error_ps = {numpy.mean(errors[window]) * 1e12:.3f}")
     print(f"active_power_mw = {power * 1e3:.3f}")

@@ -98,7 +98,7 @@ Xspine     vcc_sp 0 ckoutp ckoutn ckretp ckretn spine
 * logic: reset, then tracking from the preset
 Vrst       rst_n   0  pwl(0 0 {reset_ns:.6g}n 0 {reset_ns + 0.1:.6g}n {{vdd}})
 {control}
-.options method=trap reltol=1e-3
+.options method=trap reltol=1e-3 klu
 .tran 2p {stop_ns}n 0 5p
 .control
 save v(ckinp) v(ckinn) v(ckretp) v(ckretn) v(clk_upd) v(lock) i(vvcc) i(vvdd) v(xdut.evenp) v(xdut.evenn) v(xdut.oddp) v(xdut.oddn) v(bias_ready) {' '.join(f'v(p{i})' for i in range(9))} v(div_rst_pin)
