@@ -27,13 +27,13 @@ def tuning_curve(delay_files, source):
 
 def lock_transient(settling_file, transistor_file, source):
     figure, axis = plot.subplots(figsize=(6, 3.4), dpi=100)
-    _, error, lock = numpy.loadtxt(settling_file, unpack=True)
+    error, lock, _ = numpy.loadtxt(settling_file, unpack=True)
     number = numpy.arange(error.size)
-    axis.plot(number, error * 1e12, marker=".", label="settling run: behavioural blocks fitted at the corner")
+    axis.plot(number, error * 1e12, marker=".", label="settling run: the model with the RTL, fitted at the corner")
     axis.step(number, lock * 20, where="post", color="gray", label="lock (20 = asserted)")
     if transistor_file:
-        _, error, _ = numpy.loadtxt(transistor_file, unpack=True)
-        axis.plot(number[-1] + 1 + numpy.arange(error.size), error * 1e12, marker="o", label="transistor run, started in lock")
+        _, error, _, _ = numpy.loadtxt(transistor_file, unpack=True)
+        axis.plot(number[-1] + 1 + numpy.arange(error.size), error * 1e12, marker="o", label="transistor run, three steps late")
     axis.axhspan(-10, 10, color="green", alpha=0.1, label="static phase error limit")
     finish(figure, axis, "update", "t_ret - t_ref at the pins (ps)", f"Closed loop, {source}", "lock_transient.png")
 

@@ -62,8 +62,8 @@ The project needs the sign-off command `signoff`, ngspice 45 with d_cosim, Icaru
 kit under `PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN`
 means that what failed is on the pending list.
 
-The closed loop at typical, as CI runs it (a transistor probe, the settling run and the transistor run in lock,
-printing lock, phase error and power; about 40 minutes of CPU):
+The closed loop at typical, as CI runs it (a transistor probe, the settling run and the transistor run from
+three fine steps late, printing lock, phase error, power and the model's agreement; about 65 minutes of CPU):
 
     make loop
 
@@ -73,7 +73,7 @@ The tests (what CI runs: the RTL self-check, the unit tests, and `signoff run` o
 
 Other targets: `make loop-full` runs the whole loop on transistors from its start error (over an hour of CPU),
 `make behavioural` closes the loop on behavioural blocks around the same RTL, `make logic` runs the logic
-bench (the RTL around the phase-domain plant under cocotb), `make test` runs the RTL and Python tests alone, and `make plots LINE=... LOOP=...` redraws the figures in doc/ from run folders.
+bench (the RTL around the phase-domain plant under cocotb), `make test` runs the RTL and Python tests alone, `make crossings` runs each block's shortest bench at the crossing corners (doc/crossings.md), and `make plots LINE=... LOOP=...` redraws the figures in doc/ from run folders.
 
 ## 3. Design notes
 
@@ -89,24 +89,53 @@ t_ckin at the pins, wrapped into (-T/2, T/2] about the nearest reference edge.
 
 Every npn13G2 has selft=0: with self-heating the loop's operating point fails. Decks that hold bias_gen or
 DIV16 ramp the supplies from zero in 2 ns, because the bandgap and the dividers' latches have no operating point
-that ngspice finds at full supply; the loop waits 64 ns for the bias before the logic leaves reset, and the logic's clock gate opens only once
-bias_ready is up. The block
-benches take their tail bias from a stand-in of kit devices, (vcc - Vgs) over an rsil resistor into a unit
-NMOS diode, which tracks rsil as bias_gen does (about 65 uA at ss and 147 uA at ff against 67 and 147 uA).
+that ngspice finds at full supply. bias_gen raises bias_ready 13 to 24 ns after the ramp (bias bench), after its
+tail bias has settled within 0.5%. The logic leaves reset with the supplies, and its clock gate opens only once
+bias_ready is up. The block benches take their tail bias from a stand-in of kit devices, (vcc - Vgs) over an
+rsil resistor into a unit NMOS diode, which tracks rsil as bias_gen does. The spine stand-in has a copy of the
+bandgap core of its own (spine_bias) on its own supply. The loop decks use KLU for the transient: on the probe
+at tt it gave the same edges to 0.001 ps with 21% less CPU.
 
 ### 3.3 The closed loop in CI
 
 The whole loop on transistors takes over 30 minutes a corner, so CI runs the specification's two-run form at
-every corner. A probe on transistors holds the logic at P = 224 and measures the phase error there and one coarse
-delay between the mux outputs, which gives the fine step. The settling run closes the same RTL around a
-behavioural line, sampler and divider fitted to that probe, starting 30 ps late of lock; it gives the start error
-and the held updates. The transistor run starts one fine step late of lock and runs twelve updates with every
-analog block as transistors; it gives the static phase error and the active power, and shows that every update
-spans sixteen input cycles and that the first correction opposes the error. In both runs the logic passes its clock gate, a bias wait of
-three updates and the divider clear before it tracks from the preset, which its co-simulation wrapper loads
-through the register port (doc/logic.md, section 3); the cycle count starts after the clear.
+every corner. A probe on transistors holds the codes at P = 224 and measures the phase error there and one coarse
+delay between the mux outputs, which gives the fine step. The settling run is the phase-domain model with the
+RTL as its controller (model/, the line fitted to the probe), starting 30 ps late of lock; it gives the start
+error and the held updates. The transistor run starts three fine steps late of the probe's lock point and runs
+twenty updates with every analog block as transistors. It fails unless every update window after the divider
+clear holds as many returned as reference edges and the position reverses with at least four updates after the
+first reversal. It gives the static phase error (the mean after the first reversal), the active power, the input
+cycles per update and whether the first correction opposes the error. The model then runs from the transistor
+run's first error, and model_error_pct is the larger relative difference between the two of the updates from
+the first move to the first reversal and of the slew over them. In the transistor run the logic passes its
+clock gate, a bias wait of three updates and the divider clear before it tracks from the preset, which its
+co-simulation wrapper loads through the register port (doc/logic.md, section 3).
 
-### 3.4 Documents
+The model bench runs the same model with parameters from its own short decks at the corner (doc/model.md) for
+the relock, cold-lock and bandwidth rows.
+
+### 3.4 CPU budget
+
+The loop bench dominates CI. Its transistor decks run at 12 to 14 CPU seconds a simulated ns on this machine with
+other runs beside them: the probe (44 ns) takes about 9 CPU minutes and the transistor run (255 ns) about 55.
+The budget below is CPU minutes over all the corners and samples that sign-off runs. Its sum is over the
+300 CPU minutes aimed at, because of the loop bench; CI prints each bench's actual figure (cuydel/cpu_table.py).
+
+| Bench | Runs | CPU minutes |
+|---|---|---|
+| loop | 4 corners | 260 |
+| model | 4 corners | 40 |
+| line, line16 | ss and ff | 60 |
+| detector | 4 corners, 20 samples | 60 |
+| driver | 4 corners, 8 samples | 30 |
+| handover | 4 corners | 50 |
+| taps | ss and ff, 4 samples | 15 |
+| div16, bias, spine | 4 corners | 15 |
+| logic, planted faults | once | 45 |
+| total | | 575 |
+
+### 3.5 Documents
 
 doc/failures.md keeps each design failure with its cause and fix, doc/review.md maps the plan's review
 findings to their benches and tests, and doc/design_review.rst holds the review cases. doc/logic.md describes
