@@ -10,7 +10,7 @@ for each finding, the bench, test or row that shows it fixed, or the open item i
 | R2 reference taken after IBUF | fixed | cells/top/cuydel.sp (B_ref at the pins, dummy IBUF on ckret); the loop bench measures static phase error at the pins |
 | R3 phase error wrapped to [0, T) | fixed | tests/test_measure.py: a -2/+1 ps dither in both orders gives -0.5 ps, a +-30 ps start reads 30 ps |
 | R4 search step switches a loaded mux | fixed | benches/handover.sp, rows handover_pulse and handover_edges at every corner (search step, back-off walked one unit an update, carries both ways) |
-| R5 relock band unreachable | partly | TH_RELOCK until the first reversal, LOCK there (rtl/sequencer.sv); logic bench cases standby_relock and cold_start_* check the threshold and the mean error of the 32 updates after LOCK; rows relock and cold_lock are open under `model` |
+| R5 relock band unreachable | fixed | TH_RELOCK until the first reversal, LOCK there (rtl/sequencer.sv); logic bench cases standby_relock and cold_start_* check the threshold and the mean error of the 32 updates after LOCK; the model bench's rows relock and cold_lock end at LOCK and need the next 32 updates' mean error within 10 ps, at every corner |
 | R6 out-of-range flag misses a short line | fixed | logic bench case short_line, row logic_short_line: a 525 ps line at 1.6 GHz flags at six phases, the 825 ps line at none |
 | R7 register crossings into a stopped clock | fixed | logic bench cases registers_clock_stopped, load_before_clock and torn_read, row logic_bench |
 | R8 logic on a waking divider | partly | the latch clock gate opens two clean updates after bias_ready and closes on the standby acknowledge (rtl/clock_control.sv); logic bench case bias_late; DIV16 and C2C through standby on transistors are open under `standby` |
@@ -18,11 +18,11 @@ for each finding, the bench, test or row that shows it fixed, or the open item i
 | R10 stacked latches without headroom cold | fixed | ss_cold is a corner of every row that runs at every corner (detector, driver, handover, divider, loop); each latch block's stack margin at ss_cold is in its banner |
 | R11 interpolator steps too abrupt | fixed | benches/line.sp and benches/line16.sp print step_ratio over all 480 positions at ss and ff |
 | R12 CI time | fixed | every bench prints cpu_seconds and .ci/run prints its total; the whole transistor loop passes 30 minutes a corner, so the loop bench runs the specification's two-run form (README, 3.3) and the whole loop is the make target loop-full |
-| R13 bandwidth at threshold 2 | partly | TH_TRACK is held within 4..15 by the register block (logic bench case threshold_change_mid_count); the bandwidth row is open under `model` |
+| R13 bandwidth at threshold 2 | fixed | TH_TRACK is held within 4..15 by the register block (logic bench case threshold_change_mid_count); row bandwidth (model bench) at every corner, which also prints bandwidth_ratio_th2, the loop forced to threshold 2 (0.134 to 0.149 of the update rate in the model's runs, doc/model.md) |
 | S1 duty error multiplied along the line | fixed | cells/cml_delay.sp blocks DC in every cell; row tap_duty (tap 15 with mismatch at ss and ff) |
 | S2 stitched fine-step data | fixed | the line benches step the complete line through every position with the clock running, so handover steps and the idle pair's coupling are in fine_step_max_ps |
 | R14 search step moves all 32 units | open | the search step of at most 15 units an update is in the logic (`logic`); the handover bench at 8 phases of a period is open under `handover_phases` in signoff/pending |
-| R15 a short transistor run reports its preset | fixed in the loop bench | the transistor run starts PHASE_STEPS fine steps late of the probe's lock point and fails unless P reverses twice; static phase error is the mean after the first reversal (cuydel/loop_bench.py) |
-| R16 CI's CPU time | partly | CI prints each bench's CPU minutes and the whole time (cuydel/cpu_table.py); the budget per bench is in README, 3.5 |
-| R17 crossings never run | open | `make crossings`, results in doc/crossings.md |
+| R15 a short transistor run reports its preset | fixed in the loop bench | the transistor run starts three fine steps late of the probe's lock point and fails unless P reverses with at least four updates after the first reversal; static phase error is the mean after the first reversal, and the same run carries the model comparison (cuydel/loop_bench.py). A second reversal is not required: after the first, LOCK raises the threshold to TH_TRACK 4, and the model puts the second reversal 8 to 13 updates later, which would add over 15 CPU minutes a corner |
+| R16 CI's CPU time | partly | CI prints each bench's CPU minutes and the whole time (cuydel/cpu_table.py); the budget per bench is in README, 3.4; the loop bench keeps the sum over the 300 CPU minutes aimed at (open under `ci_time`) |
+| R17 crossings never run | partly | `make crossings` (benches/crossings.toml: slow and cold with fast passives, fast and hot with slow passives, fast and hot, all at low supply), results in doc/crossings.md; open under `crossings` until every block's bench has run there |
 | R18 one band at ff and ss | open | line benches at ss and ff, both frequencies; rows fine_step, delay_range and their 1.6 GHz rows |
