@@ -13,6 +13,8 @@ its side takes weight. Run: python3 -m cuydel.line_codes.
 
 import pathlib
 
+import numpy
+
 from cuydel import position
 
 EDGE = "100p"
@@ -33,18 +35,17 @@ def handover_schedule():
     return search + back_off + upward + downward
 
 
-def changes(schedule, hold, late, extra):
+def timeline(holds, late):
     """{line: [(periods after warm-up, level)]}, and the periods that the whole schedule takes.
 
-    Each position is held for hold periods; on a step that moves a select the second change comes late periods
-    after the first, and the position is held extra periods longer.
+    holds is a list of (position, periods held). On a step that moves a select the second change comes late
+    periods after the first, inside the new position's hold.
     """
-    levels = position.outputs(schedule[0])
+    levels = position.outputs(holds[0][0])
     events = {name: [(0.0, level)] for name, level in levels.items()}
-    at = hold
-    for old, new in zip(schedule, schedule[1:]):
+    at = holds[0][1]
+    for (old, _), (new, hold) in zip(holds, holds[1:]):
         before, after = position.decode(old), position.decode(new)
-        selects = before[0] != after[0] or before[1] != after[1]
         filling = (before[2] == 0 and before[1] != after[1]) or (before[2] == position.UNITS and before[0] != after[0])
         target = position.outputs(new)
         for name, level in target.items():
@@ -52,8 +53,23 @@ def changes(schedule, hold, late, extra):
                 second = name.startswith("wo") if filling else name.startswith("sel")
                 events[name].append((at + late * second, level))
         levels = target
-        at += hold + extra * selects
+        at += hold
     return events, at
+
+
+def moves_select(old, new):
+    before, after = position.decode(old), position.decode(new)
+    return before[0] != after[0] or before[1] != after[1]
+
+
+def holds_of(schedule, hold, extra):
+    """Hold of each position: hold periods, and extra more on a step that moves a select."""
+    return [(schedule[0], hold)] + [(new, hold + extra * moves_select(old, new)) for old, new in zip(schedule, schedule[1:])]
+
+
+def changes(schedule, hold, late, extra):
+    """Each position held for hold periods, extra more on a step that moves a select (see timeline)."""
+    return timeline(holds_of(schedule, hold, extra), late)
 
 
 def source(name, events):
@@ -71,12 +87,7 @@ HANDOVER = {"hold": 3, "late": 16, "extra": 16}
 
 def ends(schedule, hold, late, extra):
     """Periods after warm-up at which each position's hold ends."""
-    stops, at = [], hold
-    for old, new in zip(schedule, schedule[1:]):
-        stops.append(at)
-        before, after = position.decode(old), position.decode(new)
-        at += hold + extra * (before[0] != after[0] or before[1] != after[1])
-    return stops + [at]
+    return [float(value) for value in numpy.cumsum([periods for _, periods in holds_of(schedule, hold, extra)])]
 
 
 def text(file_name, about, schedule, hold, late, extra):

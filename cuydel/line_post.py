@@ -1,63 +1,118 @@
 # ------------------------------------------------------------------------------------------------------------
-# line_post.py   Delay against position from the line bench's sweep
+# line_post.py   Settled line delays from the line decks' edges
 # ------------------------------------------------------------------------------------------------------------
-"""Reads line.txt from a line bench's run folder and prints range, largest step and ratio at one frequency.
+"""Reduces the line decks of cuydel/line_bench.py to delay against position, range, largest step and ratio.
 
-Each position is held as cuydel/line_codes.py schedules it after WARM_CYCLES; its delay is that of the last
-output edge in its hold (kept a quarter period clear of the next change) against the input edge before it,
-taken modulo the period and unwrapped along P.
+A position's delay is that of the last output rising edge in its hold, kept a quarter period clear of the next
+code change. It counts as settled when the edge before it agrees within SETTLED. Each deck measures every tap
+of the coarse line against the input, which places all decks on one time axis.
 """
 
-import argparse
-import os
-import pathlib
-import sys
+import re
 
 import numpy
 
-from cuydel import cpu, line_codes, measure, position
+from cuydel import measure, position
 
-WARM_CYCLES = 6
-ENDS = line_codes.ends(line_codes.line_schedule(), **line_codes.LINE)
+SETTLED = 0.2e-12
+MARGIN = 0.25      # periods kept clear of the next code change
 
 
-def delays(time, reference, output, frequency):
-    """Unwrapped delay of each position, in seconds."""
+def windows(holds):
+    """(start, end) of each position's hold, in periods from time zero."""
+    ends = numpy.cumsum([periods for _, periods in holds])
+    return list(zip(numpy.concatenate([[0], ends[:-1]]), ends))
+
+
+def output_residues(time, reference, output, frequency, after):
+    """(output rising edges after `after`, each one's delay modulo the period), every period checked for one edge."""
     period = 1 / frequency
     inputs = measure.crossings(time, reference)
     outputs = measure.crossings(time, output)
+    late = outputs[outputs > after]
+    if late.size < 2 or inputs.size < 2 or inputs[0] > late[0]:
+        raise measure.MeasureError(f"{inputs.size} input and {late.size} output rising edges after the warm-up")
+    gaps = numpy.diff(late) / period
+    if numpy.any((gaps < 0.5) | (gaps > 1.5)):
+        raise measure.MeasureError("an output period after the warm-up lost or gained an edge")
+    before = inputs[numpy.searchsorted(inputs, late, side="right") - 1]
+    return late, (late - before) % period
+
+
+def tap_delays(clock, taps, frequency):
+    """Delay of every tap from the input: modulo the period, unwrapped along the line (each cell under a period)."""
+    period = 1 / frequency
+    residues = (numpy.asarray(taps, float) - clock) % period
+    return residues[0] + numpy.concatenate([[0], numpy.cumsum(numpy.diff(residues) % period)])
+
+
+def read_taps(log):
+    found = dict(re.findall(r"^(clock_edge|tap_edge\d+)\s*=\s*([-+0-9.eE]+)", log, re.M))
+    names = ["clock_edge"] + [f"tap_edge{k}" for k in range(16)]
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise measure.MeasureError(f"no {', '.join(missing)} in the deck's log")
+    return float(found["clock_edge"]), [float(found[f"tap_edge{k}"]) for k in range(16)]
+
+
+def position_residues(edges, residues, holds, late, frequency):
+    """[(P, residue of the last edge, settled)] from the last two output edges of each hold, clear of the next code change."""
+    period = 1 / frequency
     found = []
-    for step in range(position.POSITIONS):
-        end = (WARM_CYCLES + ENDS[step]) * period
-        # an edge within a quarter period of the next code change may be caught in it
-        last = outputs[(outputs < end - 0.25 * period) & (outputs >= end - 1.25 * period)]
-        if last.size == 0:
-            raise measure.MeasureError(f"no output edge in the last period of position {step}")
-        before = inputs[inputs <= last[-1]]
-        if before.size == 0:
-            raise measure.MeasureError(f"no input edge before the output edge of position {step}")
-        found.append((last[-1] - before[-1]) % period)
-    return numpy.unwrap(numpy.asarray(found), period=period)
+    for index, ((place, _), (start, end)) in enumerate(zip(holds, windows(holds))):
+        begin = (start + late) * period if index else 0.0
+        inside = (edges >= begin) & (edges < (end - MARGIN) * period)
+        if inside.sum() < 2:
+            raise measure.MeasureError(f"fewer than two output edges in the hold of position {place}")
+        last, before = residues[inside][-2:][::-1]
+        change = (last - before + period / 2) % period - period / 2
+        found.append((place, float(last), bool(abs(change) <= SETTLED)))
+    return found
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--frequency", type=float, required=True, help="clock frequency of the run, Hz")
-    arguments = parser.parse_args()
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    time, columns = measure.read_table(folder / "line.txt", ["in", "out"])
-    curve = delays(time, columns["in"], columns["out"], arguments.frequency)
-    step, mean, ratio = measure.steps(curve)
-    numpy.savetxt(folder / "delay.txt", curve * 1e12, fmt="%.4f", header="delay ps, P = 0..479")
-    print(f"range_ps = {abs(curve[-1] - curve[0]) * 1e12:.3f}")
-    print(f"fine_step_max_ps = {step * 1e12:.4f}")
-    print(f"fine_step_mean_ps = {mean * 1e12:.4f}")
-    print(f"step_ratio = {ratio:.4f}")
-    print(f"cpu_seconds = {cpu.seconds((folder / 'run.log').read_text(errors='replace')):.1f}")
+def absolute(decks, taps, frequency):
+    """[(P, delay, settled)] a deck, on one time axis for every deck.
+
+    A position is placed at its interval's taps, linearly by its fine code; the residue against that estimate
+    is small against the period, so it is wrapped about its mean over every position.
+    """
+    period = 1 / frequency
+    estimates, offsets = [], []
+    for found, delays in zip(decks, taps):
+        for place, residue, _ in found:
+            interval, fine = divmod(place, position.UNITS)
+            upper = min(interval + 1, 15)
+            estimate = delays[interval] + fine / position.UNITS * (delays[upper] - delays[interval])
+            estimates.append(estimate)
+            offsets.append((residue - estimate) % period)
+    angle = numpy.angle(numpy.mean(numpy.exp(2j * numpy.pi * numpy.asarray(offsets) / period)))
+    centre = angle / (2 * numpy.pi) * period
+    placed, index = [], 0
+    for found in decks:
+        deck = []
+        for place, _, settled in found:
+            offset = (offsets[index] - centre + period / 2) % period - period / 2
+            deck.append((place, estimates[index] + centre + offset, settled))
+            index += 1
+        placed.append(deck)
+    return placed
 
 
-if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, OSError, ValueError) as error:
-        sys.exit(f"line post: {error}")
+def figures(decks):
+    """Range, largest step, mean step and the unsettled positions from each deck's [(P, delay, settled)]."""
+    delay = {}
+    largest, unsettled = None, []
+    for found in decks:
+        for (p0, d0, _), (p1, d1, _) in zip(found, found[1:]):
+            if p1 == p0 + 1:
+                step = abs(d1 - d0)
+                largest = step if largest is None else max(largest, step)
+        for place, value, settled in found:
+            delay[place] = value
+            if not settled:
+                unsettled.append(place)
+    low, high = 0, position.POSITIONS - 1
+    if low not in delay or high not in delay:
+        raise measure.MeasureError("the plan does not hold both ends")
+    span = delay[high] - delay[low]
+    return span, largest, span / (position.POSITIONS - 1), sorted(set(unsettled)), delay

@@ -1,37 +1,96 @@
 # ------------------------------------------------------------------------------------------------------------
-# test_line_post.py   Known-answer tests of the line sweep reduction
+# test_line_post.py   Known-answer tests of the line deck reduction
 # ------------------------------------------------------------------------------------------------------------
 import numpy
 import pytest
 
-from cuydel import line_post, measure, position
+from cuydel import line_post, measure
+
+FREQUENCY = 2.0e9
+PERIOD = 1 / FREQUENCY
+TAPS = 200e-12 + 150e-12 * numpy.arange(16)     # 2.45 ns along the line, about five periods
 
 
-def sweep(frequency, curve):
-    """Input and output sines, the output delayed by curve[P] during position P's hold."""
-    period = 1 / frequency
-    ends = (line_post.WARM_CYCLES + numpy.asarray(line_post.ENDS)) * period
+def run(holds, delay, late=1, wobble=None):
+    """Input and output sines of one deck, the output delayed by delay[P] in P's hold, and its tap edges."""
+    ends = numpy.cumsum([periods for _, periods in holds]) * PERIOD
     time = numpy.arange(0, ends[-1], 1e-12)
-    step = numpy.minimum(numpy.searchsorted(ends, time, side="right"), position.POSITIONS - 1)
-    reference = numpy.sin(2 * numpy.pi * frequency * time)
-    output = numpy.sin(2 * numpy.pi * frequency * (time - curve[step]))
-    return time, reference, output
+    index = numpy.minimum(numpy.searchsorted(ends, time, side="right"), len(holds) - 1)
+    shift = numpy.asarray([delay[place] for place, _ in holds])[index]
+    if wobble is not None:
+        shift = shift + wobble(time)
+    reference = numpy.sin(2 * numpy.pi * FREQUENCY * time)
+    output = numpy.sin(2 * numpy.pi * FREQUENCY * (time - shift))
+    after = (holds[0][1] - 3) * PERIOD
+    clock = after + (-after) % PERIOD
+    taps = [after + (clock + tap - after) % PERIOD for tap in TAPS]
+    edges, residues = line_post.output_residues(time, reference, output, FREQUENCY, 2 * PERIOD)
+    found = line_post.position_residues(edges, residues, holds, late, FREQUENCY)
+    return found, line_post.tap_delays(clock, taps, FREQUENCY)
 
 
-@pytest.mark.parametrize("frequency", [2.0e9, 1.6e9])
-def test_a_known_curve_with_one_large_step(frequency):
-    curve = 300e-12 + 2e-12 * numpy.arange(position.POSITIONS)
-    curve[200:] += 4e-12
-    time, reference, output = sweep(frequency, curve)
-    found = line_post.delays(time, reference, output, frequency)
-    largest, mean, ratio = measure.steps(found)
-    assert numpy.isclose(found[-1] - found[0], curve[-1] - curve[0], atol=0.05e-12)
-    assert numpy.isclose(largest, 6e-12, atol=0.05e-12)
-    assert ratio > 2.5
+def linear(places, step=4.5e-12, extra=None):
+    """Delays of an even line through the taps above, 32 positions an interval, extra added at the places given."""
+    delay = {place: TAPS[0] + 300e-12 + step * place for place in places}
+    for place, value in (extra or {}).items():
+        if place in delay:
+            delay[place] += value
+    return delay
+
+
+def holds(places, warm=16, hold=3):
+    return [(places[0], warm)] + [(place, hold) for place in places[1:]]
+
+
+def test_taps_unwrap_along_the_line():
+    clock = 1e-9
+    taps = [clock + tap - 4 * PERIOD * (tap > 1.3e-9) for tap in TAPS]
+    assert numpy.allclose(line_post.tap_delays(clock, taps, FREQUENCY), TAPS, atol=1e-15)
+
+
+def test_two_decks_give_the_range_and_the_step():
+    low, high = list(range(0, 6)), list(range(474, 480))
+    delay = linear(low + high, step=150e-12 / 32)
+    decks, taps = zip(run(holds(low), delay), run(holds(high), delay))
+    span, largest, mean, unsettled, _ = line_post.figures(line_post.absolute(decks, taps, FREQUENCY))
+    assert numpy.isclose(span, 479 * 150e-12 / 32, atol=0.05e-12)
+    assert numpy.isclose(largest, 150e-12 / 32, atol=0.05e-12)
+    assert numpy.isclose(mean, 150e-12 / 32, atol=0.01e-12)
+    assert unsettled == []
+
+
+@pytest.mark.parametrize("where", [2, 476])
+def test_the_largest_step_is_found_at_either_end(where):
+    low, high = list(range(0, 6)), list(range(474, 480))
+    delay = linear(low + high, step=150e-12 / 32, extra={place: 6e-12 for place in range(where, 480)})
+    decks, taps = zip(run(holds(low), delay), run(holds(high), delay))
+    _, largest, _, _, _ = line_post.figures(line_post.absolute(decks, taps, FREQUENCY))
+    assert numpy.isclose(largest, 150e-12 / 32 + 6e-12, atol=0.05e-12)
+
+
+def test_a_position_still_moving_is_not_settled():
+    places = list(range(0, 5))
+    delay = linear(places)
+    drift = lambda time: numpy.where(time > 17.5 * PERIOD, 1e-12 * (time - 17.5 * PERIOD) / PERIOD, 0.0)
+    found, _ = run(holds(places), delay, wobble=drift)
+    settled = {place: flag for place, _, flag in found}
+    assert settled[0] and not settled[1]
 
 
 def test_a_dead_output_fails():
-    frequency = 2.0e9
-    time, reference, _ = sweep(frequency, numpy.zeros(position.POSITIONS))
+    time = numpy.arange(0, 20e-9, 1e-12)
     with pytest.raises(measure.MeasureError):
-        line_post.delays(time, reference, numpy.zeros_like(time) - 1, frequency)
+        line_post.output_residues(time, numpy.sin(2 * numpy.pi * FREQUENCY * time), numpy.zeros_like(time) - 1, FREQUENCY, 1e-9)
+
+
+def test_a_log_without_every_tap_fails():
+    log = "clock_edge = 1.0e-09\n" + "".join(f"tap_edge{k} = 2.0e-09\n" for k in range(15))
+    with pytest.raises(measure.MeasureError):
+        line_post.read_taps(log)
+    clock, taps = line_post.read_taps(log + "tap_edge15 = 2.5e-09\n")
+    assert clock == 1e-9 and taps[15] == 2.5e-9
+
+
+def test_a_plan_without_both_ends_fails():
+    with pytest.raises(measure.MeasureError):
+        line_post.figures([[(0, 1e-9, True), (1, 1.005e-9, True)]])
