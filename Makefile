@@ -8,7 +8,7 @@ PYTHON := $(VENV)/bin/python
 RUN    := PATH=$(abspath $(VENV))/bin:$$PATH
 RTL    := rtl/position_map.sv rtl/vote_filter.sv rtl/tracker.sv rtl/cuydel_loop.sv
 
-.PHONY: all venv rtl test loop loop-full behavioural signoff codes plots clean
+.PHONY: all venv rtl test loop loop-full behavioural line-sweep signoff codes plots clean
 
 all: venv rtl
 
@@ -42,6 +42,12 @@ loop: venv rtl
 # the whole loop on transistors from its start error: over an hour of CPU
 loop-full: venv rtl
 	$(RUN) signoff sim signoff/cuydel.toml loop_full --corner tt --out $(BUILD)/signoff/loop_full
+
+# every line position at ss and ff, both frequencies: about three CPU hours
+line-sweep: venv rtl
+	for corner in ss ff; do for bench in line_sweep line16_sweep; do \
+	    $(RUN) signoff sim signoff/cuydel.toml $$bench --corner $$corner --out $(BUILD)/signoff/$${bench}_$$corner || exit 1; \
+	done; done
 
 behavioural: venv rtl
 	$(RUN) python -m cuydel.behavioural --out $(BUILD)/behavioural

@@ -18,8 +18,8 @@ XR1n   vcc   m1n   vss  rsil               w=1u    l=214u      $ 1.5 kohm: 300 m
 XQ1p   m1n   inp   e1   vss  npn13G2       Nx=1 selft=0                $ smallest HBT: least tap load
 XQ1n   m1p   inn   e1   vss  npn13G2       Nx=1 selft=0                $ smallest HBT: least tap load
 XM1    e1    vbn   vss  vss  sg13_lv_nmos  w=2u  l=0.5u  ng=2  $ 2 units: 0.2 mA
-XC1a   m1p   m1n   cap_cmim                w=1.7u  l=1.7u      $ 4.3 fF: sets Td, 57 ps at ff
-XC1b   m1n   m1p   cap_cmim                w=1.7u  l=1.7u      $ reversed twin: equal plate loading
+XC1a   m1p   m1n   cap_cmim                w=1.4u  l=1.4u      $ 2.9 fF: sets Td, 55 ps at ff
+XC1b   m1n   m1p   cap_cmim                w=1.4u  l=1.4u      $ reversed twin: equal plate loading
 
 * second stage
 XR2p   vcc   m2p   vss  rsil               w=1u    l=214u      $ 1.5 kohm: 300 mV at 0.2 mA
@@ -27,8 +27,8 @@ XR2n   vcc   m2n   vss  rsil               w=1u    l=214u      $ 1.5 kohm: 300 m
 XQ2p   m2n   m1p   e2   vss  npn13G2       Nx=1 selft=0                $ smallest HBT
 XQ2n   m2p   m1n   e2   vss  npn13G2       Nx=1 selft=0                $ smallest HBT
 XM2    e2    vbn   vss  vss  sg13_lv_nmos  w=2u  l=0.5u  ng=2  $ 2 units: 0.2 mA
-XC2a   m2p   m2n   cap_cmim                w=1.7u  l=1.7u      $ 4.3 fF: sets Td, 57 ps at ff
-XC2b   m2n   m2p   cap_cmim                w=1.7u  l=1.7u      $ reversed twin: equal plate loading
+XC2a   m2p   m2n   cap_cmim                w=1.4u  l=1.4u      $ 2.9 fF: sets Td, 55 ps at ff
+XC2b   m2n   m2p   cap_cmim                w=1.4u  l=1.4u      $ reversed twin: equal plate loading
 
 * coupling to the output stage
 XCcp   m2p   b3p   cap_cmim                w=7u    l=7u        $ 74 fF: with 2.5 kohm, 0.2 ns at the base
@@ -39,10 +39,10 @@ XRcm   vcc   cm3   vss  rsil               w=1u    l=214u      $ 1.5 kohm: base 
 XMcm   cm3   vbn   vss  vss  sg13_lv_nmos  w=1u  l=0.5u  ng=1  $ 1 unit: 150 mV in 1.5 kohm, tracks the loads
 
 * output stage
-XR3p   vcc   outp  vss  rsil               w=1u    l=143u      $ 1.0 kohm: 300 mV at 0.3 mA
-XR3n   vcc   outn  vss  rsil               w=1u    l=143u      $ 1.0 kohm: 300 mV at 0.3 mA
+XR3p   vcc   outp  vss  rsil               w=1u    l=214u      $ 1.5 kohm: 300 mV at 0.2 mA
+XR3n   vcc   outn  vss  rsil               w=1u    l=214u      $ 1.5 kohm: 300 mV at 0.2 mA
 XQ3p   outn  b3p   e3   vss  npn13G2       Nx=1 selft=0                $ smallest HBT
 XQ3n   outp  b3n   e3   vss  npn13G2       Nx=1 selft=0                $ smallest HBT
-XM3    e3    vbn   vss  vss  sg13_lv_nmos  w=3u  l=0.5u  ng=3  $ 3 units: 0.3 mA drives tap wire and two loads
+XM3    e3    vbn   vss  vss  sg13_lv_nmos  w=2u  l=0.5u  ng=2  $ 2 units: drives the next cell and its tap buffer
 
 .ends cml_delay

@@ -27,6 +27,12 @@ XMsb   eb   sel   tail vss  sg13_lv_nmos  w=12u  l=0.13u  ng=6
 * tail
 XMt    tail vbn   vss  vss  sg13_lv_nmos  w=5u   l=0.5u   ng=5  $ 5 units: 14 cells within 15 mW
 
+* keep-alive
+* A deselected pair with floating emitters charged them at every edge of its input for about 6 ns after a
+* select change, a feed-through onto the output. About 1% of the tail keeps each pair biased.
+XMka   ea   vbn   vss  vss  sg13_lv_nmos  w=0.15u l=2u   ng=1
+XMkb   eb   vbn   vss  vss  sg13_lv_nmos  w=0.15u l=2u   ng=1
+
 * select inverter
 XMip   selb sel   vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1  $ minimum, select is static
 XMin   selb sel   vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
