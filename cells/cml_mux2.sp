@@ -25,13 +25,19 @@ XMsa   ea   selb  tail vss  sg13_lv_nmos  w=12u  l=0.13u  ng=6  $ wide: low Vgs 
 XMsb   eb   sel   tail vss  sg13_lv_nmos  w=12u  l=0.13u  ng=6
 
 * tail
-XMt    tail vbn   vss  vss  sg13_lv_nmos  w=5u   l=0.5u   ng=5  $ 5 units: 14 cells within 15 mW
+XMt    tail vbl   vss  vss  sg13_lv_nmos  w=5u   l=0.5u   ng=5  $ 5 units: 14 cells within 15 mW
+
+* bias filter
+* A select change kicks the tail's drain, and through its gate the shared vbn: the other tree's output then
+* wandered by up to 3 ps for about 8 periods at ss. Each cell filters its own gate line.
+XRvb   vbn  vbl   vss  rsil          w=0.5u  l=143u            $ 2 kohm, 0.34 ns with 170 fF
+XCvb   vbl  vss   cap_cmim           w=10.6u l=10.6u           $ 170 fF
 
 * keep-alive
 * A deselected pair with floating emitters charged them at every edge of its input for about 6 ns after a
 * select change, a feed-through onto the output. About 1% of the tail keeps each pair biased.
-XMka   ea   vbn   vss  vss  sg13_lv_nmos  w=0.15u l=2u   ng=1
-XMkb   eb   vbn   vss  vss  sg13_lv_nmos  w=0.15u l=2u   ng=1
+XMka   ea   vbl   vss  vss  sg13_lv_nmos  w=0.15u l=2u   ng=1
+XMkb   eb   vbl   vss  vss  sg13_lv_nmos  w=0.15u l=2u   ng=1
 
 * select inverter
 XMip   selb sel   vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1  $ minimum, select is static

@@ -11,12 +11,12 @@
 * 1 mV/ps, so each pair's current takes about 2 Td from 10 to 90% and the 32 steps stay even. Junction
 * areas are left at 0: the kit computes them from w and ng.
 
-.subckt interp_unit vdd vss vbn wo te to
+.subckt interp_unit vdd vss vbn wo te to share=1
 
-* tail 0.6u: 32 units within 4 mW; switches saturated at ss_cold, two fingers share the drain
-XMt    u    vbn  vss  vss  sg13_lv_nmos  w=0.6u  l=0.5u   ng=1
-XMo    to   wo   u    vss  sg13_lv_nmos  w=1u    l=0.13u  ng=2
-XMe    te   wb   u    vss  sg13_lv_nmos  w=1u    l=0.13u  ng=2
+* tail 0.6u a share: 32 shares within 4 mW; switches scale with the tail, saturated at ss_cold
+XMt    u    vbn  vss  vss  sg13_lv_nmos  w={0.6e-6*share}  l=0.5u   ng=1
+XMo    to   wo   u    vss  sg13_lv_nmos  w={1e-6*share}   l=0.13u  ng=2
+XMe    te   wb   u    vss  sg13_lv_nmos  w={1e-6*share}   l=0.13u  ng=2
 XMp    wb   wo   vdd  vdd  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1
 XMn    wb   wo   vss  vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
 
@@ -50,37 +50,40 @@ XMke   te   vbn  vss  vss  sg13_lv_nmos  w=0.15u l=2u  ng=1
 XMko   to   vbn  vss  vss  sg13_lv_nmos  w=0.15u l=2u  ng=1
 
 * units
-Xunit0   vdd  vss  vbn  wo0   te  to  interp_unit
-Xunit1   vdd  vss  vbn  wo1   te  to  interp_unit
-Xunit2   vdd  vss  vbn  wo2   te  to  interp_unit
-Xunit3   vdd  vss  vbn  wo3   te  to  interp_unit
-Xunit4   vdd  vss  vbn  wo4   te  to  interp_unit
-Xunit5   vdd  vss  vbn  wo5   te  to  interp_unit
-Xunit6   vdd  vss  vbn  wo6   te  to  interp_unit
-Xunit7   vdd  vss  vbn  wo7   te  to  interp_unit
-Xunit8   vdd  vss  vbn  wo8   te  to  interp_unit
-Xunit9   vdd  vss  vbn  wo9   te  to  interp_unit
-Xunit10  vdd  vss  vbn  wo10  te  to  interp_unit
-Xunit11  vdd  vss  vbn  wo11  te  to  interp_unit
-Xunit12  vdd  vss  vbn  wo12  te  to  interp_unit
-Xunit13  vdd  vss  vbn  wo13  te  to  interp_unit
-Xunit14  vdd  vss  vbn  wo14  te  to  interp_unit
-Xunit15  vdd  vss  vbn  wo15  te  to  interp_unit
-Xunit16  vdd  vss  vbn  wo16  te  to  interp_unit
-Xunit17  vdd  vss  vbn  wo17  te  to  interp_unit
-Xunit18  vdd  vss  vbn  wo18  te  to  interp_unit
-Xunit19  vdd  vss  vbn  wo19  te  to  interp_unit
-Xunit20  vdd  vss  vbn  wo20  te  to  interp_unit
-Xunit21  vdd  vss  vbn  wo21  te  to  interp_unit
-Xunit22  vdd  vss  vbn  wo22  te  to  interp_unit
-Xunit23  vdd  vss  vbn  wo23  te  to  interp_unit
-Xunit24  vdd  vss  vbn  wo24  te  to  interp_unit
-Xunit25  vdd  vss  vbn  wo25  te  to  interp_unit
-Xunit26  vdd  vss  vbn  wo26  te  to  interp_unit
-Xunit27  vdd  vss  vbn  wo27  te  to  interp_unit
-Xunit28  vdd  vss  vbn  wo28  te  to  interp_unit
-Xunit29  vdd  vss  vbn  wo29  te  to  interp_unit
-Xunit30  vdd  vss  vbn  wo30  te  to  interp_unit
-Xunit31  vdd  vss  vbn  wo31  te  to  interp_unit
+* The shares are graded against the interpolation law measured at ss, a compromise of 2.0 and 1.6 GHz: with
+* equal units the steps ran from 0.53 to 1.37 times the mean at 2.0 GHz. They are symmetric, so the same
+* grading serves the reversed weights of odd intervals.
+Xunit0   vdd  vss  vbn  wo0   te  to  interp_unit  share=1.16
+Xunit1   vdd  vss  vbn  wo1   te  to  interp_unit  share=1.33
+Xunit2   vdd  vss  vbn  wo2   te  to  interp_unit  share=1.22
+Xunit3   vdd  vss  vbn  wo3   te  to  interp_unit  share=1.13
+Xunit4   vdd  vss  vbn  wo4   te  to  interp_unit  share=1.07
+Xunit5   vdd  vss  vbn  wo5   te  to  interp_unit  share=1.02
+Xunit6   vdd  vss  vbn  wo6   te  to  interp_unit  share=0.98
+Xunit7   vdd  vss  vbn  wo7   te  to  interp_unit  share=0.95
+Xunit8   vdd  vss  vbn  wo8   te  to  interp_unit  share=0.93
+Xunit9   vdd  vss  vbn  wo9   te  to  interp_unit  share=0.91
+Xunit10  vdd  vss  vbn  wo10  te  to  interp_unit  share=0.90
+Xunit11  vdd  vss  vbn  wo11  te  to  interp_unit  share=0.89
+Xunit12  vdd  vss  vbn  wo12  te  to  interp_unit  share=0.88
+Xunit13  vdd  vss  vbn  wo13  te  to  interp_unit  share=0.88
+Xunit14  vdd  vss  vbn  wo14  te  to  interp_unit  share=0.88
+Xunit15  vdd  vss  vbn  wo15  te  to  interp_unit  share=0.88
+Xunit16  vdd  vss  vbn  wo16  te  to  interp_unit  share=0.88
+Xunit17  vdd  vss  vbn  wo17  te  to  interp_unit  share=0.88
+Xunit18  vdd  vss  vbn  wo18  te  to  interp_unit  share=0.88
+Xunit19  vdd  vss  vbn  wo19  te  to  interp_unit  share=0.88
+Xunit20  vdd  vss  vbn  wo20  te  to  interp_unit  share=0.89
+Xunit21  vdd  vss  vbn  wo21  te  to  interp_unit  share=0.90
+Xunit22  vdd  vss  vbn  wo22  te  to  interp_unit  share=0.91
+Xunit23  vdd  vss  vbn  wo23  te  to  interp_unit  share=0.93
+Xunit24  vdd  vss  vbn  wo24  te  to  interp_unit  share=0.95
+Xunit25  vdd  vss  vbn  wo25  te  to  interp_unit  share=0.98
+Xunit26  vdd  vss  vbn  wo26  te  to  interp_unit  share=1.02
+Xunit27  vdd  vss  vbn  wo27  te  to  interp_unit  share=1.07
+Xunit28  vdd  vss  vbn  wo28  te  to  interp_unit  share=1.13
+Xunit29  vdd  vss  vbn  wo29  te  to  interp_unit  share=1.22
+Xunit30  vdd  vss  vbn  wo30  te  to  interp_unit  share=1.33
+Xunit31  vdd  vss  vbn  wo31  te  to  interp_unit  share=1.16
 
 .ends interp

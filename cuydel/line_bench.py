@@ -123,9 +123,9 @@ def main():
     parser.add_argument("--plan", choices=sorted(PLANS), default="coverage")
     parser.add_argument("--ends-at", nargs="*", default=[], help="corners that run the ends plan alone")
     parser.add_argument("--jobs", type=int, default=4, help="decks run at once")
-    parser.add_argument("--warm", type=int, default=16)
+    parser.add_argument("--warm", type=int, default=24)
     parser.add_argument("--hold", type=int, default=3)
-    parser.add_argument("--select-hold", type=int, default=8)
+    parser.add_argument("--select-hold", type=int, default=10)
     arguments = parser.parse_args()
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -148,7 +148,7 @@ def main():
     for name, holds in zip(names, decks):
         time, columns = measure.read_table(folder / name / "line.txt", ["in", "out"])
         edges, residues = output_residues(time, columns["in"], columns["out"], arguments.frequency, (timing.warm - 1) / arguments.frequency)
-        found.append(position_residues(edges, residues, holds, timing.late, arguments.frequency))
+        found.append(position_residues(edges, residues, holds, arguments.frequency))
         taps.append(tap_delays(*read_taps((folder / name / f"{name}.log").read_text(errors="replace")), arguments.frequency))
     found = absolute(found, taps, arguments.frequency)
     span, largest, mean, unsettled, delay = figures(found)

@@ -1,29 +1,21 @@
 # ------------------------------------------------------------------------------------------------------------
-# line_codes.py   Writes the code sources of the line and handover benches
+# line_codes.py   Code schedules of the line and handover benches
 # ------------------------------------------------------------------------------------------------------------
-"""Generates benches/line_codes.inc and benches/handover_codes.inc: one PWL source a control line.
+"""Timelines of control-line changes, and benches/handover_codes.inc: one PWL source a control line.
 
 A schedule is a list of positions, each held for a number of periods ({period}) after a warm-up of {warm}. The
 ordering of the logic is kept: on a step that empties a side the weights move first and the select some periods
 later; on a step that fills a side the select moves first. The handover bench keeps the logic's spacing of one
-update (16 periods) between the two. The line bench, which only needs each position settled, moves the second
-change one period after the first and holds that position 6 periods longer, so a mux tree has settled before
-its side takes weight. Run: python3 -m cuydel.line_codes.
+update (16 periods) between the two; cuydel/line_bench.py writes its own sources from the same timeline.
+Run: python3 -m cuydel.line_codes.
 """
 
 import pathlib
-
-import numpy
 
 from cuydel import position
 
 EDGE = "100p"
 BENCHES = pathlib.Path(__file__).resolve().parent.parent / "benches"
-
-
-def line_schedule():
-    """Every position upward, for the line bench."""
-    return list(range(position.POSITIONS))
 
 
 def handover_schedule():
@@ -81,13 +73,7 @@ def source(name, events):
     return f"Vcode_{name:<6} {name}_src 0 pwl({' '.join(points)})\nRcode_{name:<6} {name}_src {name} 1k"
 
 
-LINE = {"hold": 2, "late": 1, "extra": 6}
 HANDOVER = {"hold": 3, "late": 16, "extra": 16}
-
-
-def ends(schedule, hold, late, extra):
-    """Periods after warm-up at which each position's hold ends."""
-    return [float(value) for value in numpy.cumsum([periods for _, periods in holds_of(schedule, hold, extra)])]
 
 
 def text(file_name, about, schedule, hold, late, extra):
@@ -102,7 +88,6 @@ def text(file_name, about, schedule, hold, late, extra):
 
 
 def main():
-    (BENCHES / "line_codes.inc").write_text(text("line_codes.inc", "Code sweep P = 0..479", line_schedule(), **LINE))
     (BENCHES / "handover_codes.inc").write_text(text("handover_codes.inc", "Search, back-off and carries", handover_schedule(), **HANDOVER))
 
 

@@ -55,13 +55,12 @@ def read_taps(log):
     return float(found["clock_edge"]), [float(found[f"tap_edge{k}"]) for k in range(16)]
 
 
-def position_residues(edges, residues, holds, late, frequency):
+def position_residues(edges, residues, holds, frequency):
     """[(P, residue of the last edge, settled)] from the last two output edges of each hold, clear of the next code change."""
     period = 1 / frequency
     found = []
-    for index, ((place, _), (start, end)) in enumerate(zip(holds, windows(holds))):
-        begin = (start + late) * period if index else 0.0
-        inside = (edges >= begin) & (edges < (end - MARGIN) * period)
+    for (place, _), (start, end) in zip(holds, windows(holds)):
+        inside = (edges >= start * period) & (edges < (end - MARGIN) * period)
         if inside.sum() < 2:
             raise measure.MeasureError(f"fewer than two output edges in the hold of position {place}")
         last, before = residues[inside][-2:][::-1]

@@ -25,7 +25,7 @@ def run(holds, delay, late=1, wobble=None):
     clock = after + (-after) % PERIOD
     taps = [after + (clock + tap - after) % PERIOD for tap in TAPS]
     edges, residues = line_post.output_residues(time, reference, output, FREQUENCY, 2 * PERIOD)
-    found = line_post.position_residues(edges, residues, holds, late, FREQUENCY)
+    found = line_post.position_residues(edges, residues, holds, FREQUENCY)
     return found, line_post.tap_delays(clock, taps, FREQUENCY)
 
 
@@ -48,9 +48,11 @@ def test_taps_unwrap_along_the_line():
     assert numpy.allclose(line_post.tap_delays(clock, taps, FREQUENCY), TAPS, atol=1e-15)
 
 
-def test_two_decks_give_the_range_and_the_step():
+@pytest.mark.parametrize("phase", [0.0, 0.2 * PERIOD, 0.85 * PERIOD])
+def test_two_decks_give_the_range_and_the_step(phase):
     low, high = list(range(0, 6)), list(range(474, 480))
     delay = linear(low + high, step=150e-12 / 32)
+    delay = {place: value + phase for place, value in delay.items()}
     decks, taps = zip(run(holds(low), delay), run(holds(high), delay))
     span, largest, mean, unsettled, _ = line_post.figures(line_post.absolute(decks, taps, FREQUENCY))
     assert numpy.isclose(span, 479 * 150e-12 / 32, atol=0.05e-12)
