@@ -56,9 +56,13 @@ class Timing:
         self.warm, self.hold, self.select_hold, self.late = warm, hold, select_hold, late
 
     def holds(self, positions):
+        """A jump of many units settles as slowly as a start, so it gets the warm-up."""
         holds = [(positions[0], self.warm + self.hold)]
         for old, new in zip(positions, positions[1:]):
-            holds.append((new, self.select_hold if line_codes.moves_select(old, new) else self.hold))
+            if abs(new - old) > 1:
+                holds.append((new, self.warm))
+            else:
+                holds.append((new, self.select_hold if line_codes.moves_select(old, new) else self.hold))
         return holds
 
 
@@ -124,7 +128,7 @@ def main():
     parser.add_argument("--ends-at", nargs="*", default=[], help="corners that run the ends plan alone")
     parser.add_argument("--jobs", type=int, default=4, help="decks run at once")
     parser.add_argument("--warm", type=int, default=24)
-    parser.add_argument("--hold", type=int, default=3)
+    parser.add_argument("--hold", type=int, default=4)
     parser.add_argument("--select-hold", type=int, default=10)
     arguments = parser.parse_args()
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])

@@ -53,14 +53,30 @@ seeds with a 1 ps input error.
 **2.3 DC-coupled line had no operating point.** Thirty-four DC-coupled high-gain stages sat at a metastable
 point. Fix: the AC coupling of note 2.2 limits a DC-coupled run to five stages.
 
-**2.4 Corner spread of Td beyond the plan (open).** rsil has a tc1 of 3100 ppm/K and 14% process spread, so every
-rsil-loaded delay is an RC that moves 2.2 to 1 between ss and ff. Td is 57.6 ps at ff and 148 to 156 ps at ss
-(plan: 60 and 95 ps). The cell is sized for the range row at ff, so the fine step at ss sits near its limit.
+**2.4 Corner spread of Td beyond the plan.** rsil has a tc1 of 3100 ppm/K and 14% process spread, so every
+rsil-loaded delay is an RC that moves about 2.8 to 1 between ss and ff. The stage capacitors were cut from 4.3 to
+2.9 fF for Td near 55 ps at ff: 55.5 ps at ff (range 831.6 ps, line bench, ends only, run
+build/signoff/line_ff_ends4) and 156.5 ps at ss (mean step 4.89 ps, P = 0 to 66, run
+build/hand/plan_ss_2_0_66_u). The fine step at ss is then held by the interpolator's law (note 3.10).
 
-**2.5 Steps at interval boundaries on the swept line at ss (open).** Stepping the complete line through every
-position at ss, the delay departs by up to 20 ps at P = 256, 320, 416 and 448 and returns at the next position
-(largest step 26.7 ps at 2.0 GHz, 12.4 ps at 1.6 GHz, mean 5.04 ps), and the first positions fall inside the
-path's 7 ns settling. The mux tree's settling after the idle side's select change at ss is one candidate.
+**2.5 Steps at interval boundaries were the mux trees loading the line.** The last sweep at ss departed at
+P = 224, 256, 320, 352, 388, 416 and 448 by 8 to 27 ps. P = 254 to 258, 222 to 226 and 414 to 418 were held for
+16 periods each at ss with the delay of every output edge printed (runs build/hand/diag_ss_*_2). At each
+boundary position the output moved from edge to edge by up to 27 ps and died out over about 12 periods, then
+stayed off by 6 to 10 ps: 415 to 417 rose by 15.4 ps and 223 to 225 by -1.0 ps, against about 5.4 ps for two
+steps. Probing taps 11 to 13 showed the line itself move: at P = 416 the even tree's s0 changes (its side empty)
+and taps 11, 12 and 13 moved by 11.3, 10.3 and 9.1 ps, with the odd mux output beside them. A mux input pair
+loads its tap differently when selected and when deselected (cell delay 160.8 against 155.2 ps at ss, a
+two-cell bench, build/hand/load), and the select change kicked the taps, a step that rang through the
+AC-coupled cells. So it was neither the interpolator's idle pair nor a decaying glitch alone: both the static
+offset and the transient reached the active side through the line. Fix: every tap drives the mux trees through
+a buffer of its own (cml_tap in coarse_line.sp, 0.2 mA, input pair always on); the cell's output stage drops to
+0.2 mA because it no longer drives the tap wire. After it, 415 to 417 rose 5.7 ps and 223 to 225 6.8 ps
+(run build/hand/diag_ss_414_2_buf and diag_ss_222_2_buf), and the rest of the transient was note 3.9.
+
+**2.6 A start at ss takes over 20 periods to settle.** At P = 0 the delay still moved 0.3 ps a period after
+19 periods (run build/hand/plan_ss_2_0_66_u), inside the 0.2 ps that the line bench asks of two edges. The
+line benches warm up for 24 periods.
 
 ## 3. Mux and interpolator
 
@@ -81,6 +97,31 @@ steps (1.29 to 1.35). Fix: 0.12 pF each way, ratio 1.14 to 1.25 over the corners
 
 **3.6 mux2 swing and tail headroom at ss_cold** (225 mV, tail at 0.31 V). Fix: 670 ohm loads and 12 um switches.
 
+**3.7 Idle pairs with floating emitters.** A side of the interpolator with no unit, and a deselected mux
+pair, left their emitters floating: the pair charged them at every edge of its input, like a peak detector, for
+about 8 ns at ss (te rose from 0.98 to 1.18 V at P = 416, run build/hand/diag_ss_414_2). Fix: a keep-alive of
+about 3 uA at ss (0.15/2 um on vbn) on each side of the interpolator (1/12 of a unit, so the boundary step is
+about 1.16 units) and on each pair of every mux2 (1.6% of its tail). It did not by itself remove the boundary
+departures (note 2.5).
+
+**3.8 Slow select edges made it worse (not kept).** Driving both switch gates from weak inverters (ramps of
+several ns at ss) to soften the select kick turned the transient into a drift of the other side by up to 10 ps
+over 20 ns (run build/hand/diag_ss_414_2_slow). The fast select was kept.
+
+**3.9 A select change reached the other tree through vbn.** With the taps buffered, the active side still moved
+by up to 3 ps for about 12 periods after the idle tree's select change. A 2.4 pF capacitor on the bench's vbn
+removed it (settled within 0.1 ps after 8 periods, run build/hand/diag_ss_414_2_bufdecap): the tail's drain
+kicks the shared gate line through Cgd. Fix: each mux2 filters its own tail gate (2 kohm of rsil and 170 fF).
+
+**3.10 The interpolation law at ss (attempts for range at ff and fine step at ss).** With Td 156 ps at ss the
+taps are 112 degrees apart at 2.0 GHz and the pairs' currents are nearly sinusoidal, so equal units step
+unevenly. The attempts, each on the line bench's positions at ss unless stated:
+
+The attempts are listed in this table.
+
+| Attempt | Largest step, 2.0 GHz | Largest step, 1.6 GHz | Range at ff | Run |
+|---|---|---|---|---|
+| 1. Equal units, Td 55.5 ps at ff | 6.70 ps (ratio 1.37, mean 4.89) | 5.43 ps (ratio 1.10) | 831.6 ps | build/hand/plan_ss_2_0_66_u, plan_ss_1.6_0_66_u (P = 0 to 66); build/signoff/line_ff_ends4 |
 ## 4. Detector
 
 **4.1 Emitter-follower clock shift left the latch tails no room cold.** Fix: the clock reaches the NMOS clock
@@ -166,5 +207,13 @@ NMOS diode, which gives 65 uA at ss and 147 uA at ff as bias_gen does.
 settling at ss, and pulses of 44% were start-up, not handover. Fix: the first change at 8 ns and pulses checked
 after 7.5 ns; the logic's one update between a select and its weights is kept.
 
-**9.6 The 480-position line sweep does not fit CI at ff (open).** It took 51 to 60 CPU minutes at ss and did not
-finish within 60 minutes at ff.
+**9.6 The 480-position line sweep does not fit CI.** It took 51 to 60 CPU minutes at ss and did not finish
+within 60 minutes at ff. The line benches now run CI's positions as decks side by side (intervals 0 and 1
+whole, every boundary +-2 and P = 446 to 479 at ss, both ends alone at ff); the whole sweep is make line-sweep.
+
+**9.7 Edges taken too early after a code change.** The first hand runs took the last two edges of a 3-period
+hold that started one period after the change, which left one edge when the output fell late in the period
+(build/hand/plan_ss_1.6_0_66_u). With the hold taken from the change, 43 of 156 positions failed the 0.2 ps
+test at ss (run build/signoff/line_ss_1): the edge right after a one-unit step is still off by 0.2 to 0.4 ps,
+and after a jump of 28 units between boundary groups the next positions moved by up to 9 ps (steps of 8.8,
+-1.1 and 0.9 ps after the jumps). Fix: a 4-period hold from the change, and the 24-period warm-up after a jump.
