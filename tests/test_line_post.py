@@ -96,3 +96,9 @@ def test_a_log_without_every_tap_fails():
 def test_a_plan_without_both_ends_fails():
     with pytest.raises(measure.MeasureError):
         line_post.figures([[(0, 1e-9, True), (1, 1.005e-9, True)]])
+
+
+def test_a_jump_and_a_select_change_get_longer_holds():
+    from cuydel import line_bench
+    holds = line_bench.Timing(warm=24, hold=4, select_hold=10).holds([30, 31, 32, 33, 62])
+    assert holds == [(30, 28), (31, 4), (32, 10), (33, 4), (62, 24)]

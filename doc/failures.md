@@ -55,9 +55,9 @@ point. Fix: the AC coupling of note 2.2 limits a DC-coupled run to five stages.
 
 **2.4 Corner spread of Td beyond the plan.** rsil has a tc1 of 3100 ppm/K and 14% process spread, so every
 rsil-loaded delay is an RC that moves about 2.8 to 1 between ss and ff. The stage capacitors were cut from 4.3 to
-2.9 fF for Td near 55 ps at ff: 55.5 ps at ff (range 831.6 ps, line bench, ends only, run
-build/signoff/line_ff_ends4) and 156.5 ps at ss (mean step 4.89 ps, P = 0 to 66, run
-build/hand/plan_ss_2_0_66_u). The fine step at ss is then held by the interpolator's law (note 3.10).
+2.9 fF for Td near 55 ps at ff: 55.5 ps at ff (range 831.4 ps at 2.0 GHz, line bench, run
+build/signoff/line_ff_5) and 156.5 ps at ss (mean step 4.88 ps, run build/signoff/line_ss_1). The fine
+step at ss is then held by the interpolator's law (note 3.10).
 
 **2.5 Steps at interval boundaries were the mux trees loading the line.** The last sweep at ss departed at
 P = 224, 256, 320, 352, 388, 416 and 448 by 8 to 27 ps. P = 254 to 258, 222 to 226 and 414 to 418 were held for
@@ -113,15 +113,27 @@ by up to 3 ps for about 12 periods after the idle tree's select change. A 2.4 pF
 removed it (settled within 0.1 ps after 8 periods, run build/hand/diag_ss_414_2_bufdecap): the tail's drain
 kicks the shared gate line through Cgd. Fix: each mux2 filters its own tail gate (2 kohm of rsil and 170 fF).
 
-**3.10 The interpolation law at ss (attempts for range at ff and fine step at ss).** With Td 156 ps at ss the
+**3.10 The interpolation law at ss (attempts on range at ff against fine step at ss).** With Td 156 ps at ss the
 taps are 112 degrees apart at 2.0 GHz and the pairs' currents are nearly sinusoidal, so equal units step
-unevenly. The attempts, each on the line bench's positions at ss unless stated:
-
-The attempts are listed in this table.
+unevenly: 3.4 ps at the ends of an interval against 6.7 ps in its middle. The units were then graded against
+the law measured over intervals 0 and 1 at both frequencies (shares 1.16 and 1.33 at the ends, 0.88 in the
+middle, symmetric so that odd intervals reverse them exactly), weighted 0.3 to 2.0 GHz and 0.7 to 1.6 GHz,
+where the predicted worst ratio of both is least (1.19). The attempts are listed in this table; figures are
+the line bench's at ss (range at ff), schematic.
 
 | Attempt | Largest step, 2.0 GHz | Largest step, 1.6 GHz | Range at ff | Run |
 |---|---|---|---|---|
-| 1. Equal units, Td 55.5 ps at ff | 6.70 ps (ratio 1.37, mean 4.89) | 5.43 ps (ratio 1.10) | 831.6 ps | build/hand/plan_ss_2_0_66_u, plan_ss_1.6_0_66_u (P = 0 to 66); build/signoff/line_ff_ends4 |
+| 1. Equal units, Td 55.5 ps at ff | 6.70 ps, mean 4.89 (ratio 1.37), P = 0 to 66 | 5.43 ps, mean 4.95 (ratio 1.10), P = 0 to 66 | 831.6 ps | build/hand/plan_ss_2_0_66_u and plan_ss_1.6_0_66_u; build/signoff/line_ff_ends4 |
+| 2. Graded shares | 5.85 ps, mean 4.88 (ratio 1.20), the 97 settled steps of CI's positions | 5.90 ps, mean 4.95 (ratio 1.19), every CI position settled | 831.4 ps at 2.0 GHz, 790.6 ps at 1.6 GHz | build/signoff/line_ss_1 (3-period holds, note 9.7); build/hand/line16_ss_3; build/signoff/line_ff_5 and line16_ff_5 |
+
+At 1.6 GHz the largest steps are now the boundary steps (5.4 to 5.9 ps), where the interpolator's keep-alive
+adds about a sixth of a unit (note 3.7). The range at 1.6 GHz misses (open): at ff the cells are 5% faster at
+1.6 GHz than at 2.0 GHz (Td 52.8 against 55.5 ps), while at ss Td is 158.5 ps at 1.6 GHz. For 800 ps at ff,
+1.6 GHz, Td must reach 53.5 ps there and so about 160 ps at ss, a mean step of 5.0 ps, which leaves a step
+ratio of at most 1.197 for 6 ps; the graded interpolator reads 1.19. A third attempt must first bring the
+boundary steps down (a smaller keep-alive) and then raise Td by about 1.5%; until it is run, one band holding
+both rows at both frequencies is not shown.
+
 ## 4. Detector
 
 **4.1 Emitter-follower clock shift left the latch tails no room cold.** Fix: the clock reaches the NMOS clock
