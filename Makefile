@@ -9,7 +9,7 @@ RUN    := PATH=$(abspath $(VENV))/bin:$$PATH
 RTL    := rtl/position_map.sv rtl/code_stage.sv rtl/vote_filter.sv rtl/clock_gate.sv rtl/clock_control.sv \
           rtl/sequencer.sv rtl/registers.sv rtl/cuydel_logic.sv rtl/cuydel_loop.sv
 
-.PHONY: all venv rtl test logic loop loop-full behavioural crossings signoff codes plots clean
+.PHONY: all venv rtl test logic loop loop-full behavioural line-sweep crossings signoff codes plots clean
 
 all: venv rtl
 
@@ -54,6 +54,12 @@ loop: venv rtl
 # the whole loop on transistors from its start error: over an hour of CPU
 loop-full: venv rtl
 	$(RUN) signoff sim signoff/cuydel.toml loop_full --corner tt --out $(BUILD)/signoff/loop_full
+
+# every line position at ss and ff, both frequencies: about three CPU hours
+line-sweep: venv rtl
+	for corner in ss ff; do for bench in line_sweep line16_sweep; do \
+	    $(RUN) signoff sim signoff/cuydel.toml $$bench --corner $$corner --out $(BUILD)/signoff/$${bench}_$$corner || exit 1; \
+	done; done
 
 behavioural: venv rtl
 	$(RUN) python -m cuydel.behavioural --out $(BUILD)/behavioural

@@ -1,14 +1,13 @@
 # ------------------------------------------------------------------------------------------------------------
-# line_codes.py   Writes the code sources of the line and handover benches
+# line_codes.py   Code schedules of the line and handover benches
 # ------------------------------------------------------------------------------------------------------------
-"""Generates benches/line_codes.inc and benches/handover_codes.inc: one PWL source a control line.
+"""Timelines of control-line changes, and benches/handover_codes.inc: one PWL source a control line.
 
 A schedule is a list of positions, each held for a number of periods ({period}) after a warm-up of {warm}. The
 ordering of the logic is kept: on a step that empties a side the weights move first and the select some periods
 later; on a step that fills a side the select moves first. The handover bench keeps the logic's spacing of one
-update (16 periods) between the two. The line bench, which only needs each position settled, moves the second
-change one period after the first and holds that position 6 periods longer, so a mux tree has settled before
-its side takes weight. Run: python3 -m cuydel.line_codes.
+update (16 periods) between the two; cuydel/line_bench.py writes its own sources from the same timeline.
+Run: python3 -m cuydel.line_codes.
 """
 
 import pathlib
@@ -17,11 +16,6 @@ from cuydel import position
 
 EDGE = "100p"
 BENCHES = pathlib.Path(__file__).resolve().parent.parent / "benches"
-
-
-def line_schedule():
-    """Every position upward, for the line bench."""
-    return list(range(position.POSITIONS))
 
 
 def handover_schedule():
@@ -33,18 +27,17 @@ def handover_schedule():
     return search + back_off + upward + downward
 
 
-def changes(schedule, hold, late, extra):
+def timeline(holds, late):
     """{line: [(periods after warm-up, level)]}, and the periods that the whole schedule takes.
 
-    Each position is held for hold periods; on a step that moves a select the second change comes late periods
-    after the first, and the position is held extra periods longer.
+    holds is a list of (position, periods held). On a step that moves a select the second change comes late
+    periods after the first, inside the new position's hold.
     """
-    levels = position.outputs(schedule[0])
+    levels = position.outputs(holds[0][0])
     events = {name: [(0.0, level)] for name, level in levels.items()}
-    at = hold
-    for old, new in zip(schedule, schedule[1:]):
+    at = holds[0][1]
+    for (old, _), (new, hold) in zip(holds, holds[1:]):
         before, after = position.decode(old), position.decode(new)
-        selects = before[0] != after[0] or before[1] != after[1]
         filling = (before[2] == 0 and before[1] != after[1]) or (before[2] == position.UNITS and before[0] != after[0])
         target = position.outputs(new)
         for name, level in target.items():
@@ -52,8 +45,23 @@ def changes(schedule, hold, late, extra):
                 second = name.startswith("wo") if filling else name.startswith("sel")
                 events[name].append((at + late * second, level))
         levels = target
-        at += hold + extra * selects
+        at += hold
     return events, at
+
+
+def moves_select(old, new):
+    before, after = position.decode(old), position.decode(new)
+    return before[0] != after[0] or before[1] != after[1]
+
+
+def holds_of(schedule, hold, extra):
+    """Hold of each position: hold periods, and extra more on a step that moves a select."""
+    return [(schedule[0], hold)] + [(new, hold + extra * moves_select(old, new)) for old, new in zip(schedule, schedule[1:])]
+
+
+def changes(schedule, hold, late, extra):
+    """Each position held for hold periods, extra more on a step that moves a select (see timeline)."""
+    return timeline(holds_of(schedule, hold, extra), late)
 
 
 def source(name, events):
@@ -65,18 +73,7 @@ def source(name, events):
     return f"Vcode_{name:<6} {name}_src 0 pwl({' '.join(points)})\nRcode_{name:<6} {name}_src {name} 1k"
 
 
-LINE = {"hold": 2, "late": 1, "extra": 6}
 HANDOVER = {"hold": 3, "late": 16, "extra": 16}
-
-
-def ends(schedule, hold, late, extra):
-    """Periods after warm-up at which each position's hold ends."""
-    stops, at = [], hold
-    for old, new in zip(schedule, schedule[1:]):
-        stops.append(at)
-        before, after = position.decode(old), position.decode(new)
-        at += hold + extra * (before[0] != after[0] or before[1] != after[1])
-    return stops + [at]
 
 
 def text(file_name, about, schedule, hold, late, extra):
@@ -91,7 +88,6 @@ def text(file_name, about, schedule, hold, late, extra):
 
 
 def main():
-    (BENCHES / "line_codes.inc").write_text(text("line_codes.inc", "Code sweep P = 0..479", line_schedule(), **LINE))
     (BENCHES / "handover_codes.inc").write_text(text("handover_codes.inc", "Search, back-off and carries", handover_schedule(), **HANDOVER))
 
 
