@@ -43,6 +43,25 @@ vbg to 1.74 V at 18 to 20 ns with both core transistors saturated (bias bench at
 224), stopped the same way at 17.0 ns with the previous bias_gen and ran through with the new one, bias_ready
 rising at 13.4 ns (hand runs of the loop deck's first 40 ns; the whole loop bench at ff has not been rerun).
 
+**1.8 A probe deck saved a node that only the logic deck has.** With the codes held by resistors in place of
+the logic, the deck still wrote v(div_rst), which exists only behind the logic's bridge, and ngspice stopped at
+the write after 30 minutes of transient (loop bench at tt). Fix: both decks write the pin node v(div_rst_pin),
+and each deck is run for 0.3 ns by hand before a long run.
+
+**1.9 Two reversals do not fit a short transistor run.** The transistor run was to run until the position had
+reversed twice. After the first reversal LOCK rises and the threshold goes from TH_RELOCK 2 to TH_TRACK 4, and
+the model (the RTL around a line of 1.8 to 5 ps steps) puts the second reversal 8 to 13 updates later, 21 to
+26 updates after the load from three or four steps off. At 12 to 14 CPU s a simulated ns that is over 15 CPU
+minutes more a corner. Fix: the transistor run takes 20 updates from three steps late and fails unless at least
+four follow the first reversal; the static phase error is their mean.
+
+**1.10 The transistor loop costs more than planned.** The loop deck with the logic ran at about 14 CPU s a
+simulated ns on a loaded machine (a 289 ns run past 68 CPU minutes), and the probe with held codes at 12 s a ns,
+against 7 to 9 assumed. KLU for the transient gave the same probe edges to 0.001 ps with 21% less CPU (probe at
+tt, 44 ns, 671 against 528 CPU s) and is used in the loop decks; the probe was shortened from 70 to 44 ns once
+bias_ready rose by 24 ns, and the logic leaves reset with the supplies. The loop bench still takes about 65 CPU
+minutes a corner (open under ci_time).
+
 ## 2. Coarse line (cml_delay, cml_buf)
 
 **2.1 One slow stage per cell multiplied pulse-width error.** A single RC stage with Td about 70 ps does not
