@@ -25,6 +25,7 @@ BENCHES = {
     "handover": "cml_buf, cml_delay, cml_mux2, interp, cml_driver",
 }
 ROW = re.compile(r"^row (\S+), (.*)$", re.M)
+LOGGED = re.compile(r"^\s*(\w+)\s*=\s*([-0-9.eE+]+)\s*$", re.M)
 
 
 def run(bench, corner, out):
@@ -33,7 +34,15 @@ def run(bench, corner, out):
                           cwd=ROOT, capture_output=True, text=True)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "printed.txt").write_text(done.stdout + done.stderr)
-    return bench, corner, done.returncode, done.stdout + done.stderr
+    return bench, corner, done.returncode, printed(folder)
+
+
+def printed(folder):
+    """What signoff printed, and the figures of the run's own logs, which it shortens."""
+    text = (folder / "printed.txt").read_text()
+    for log in sorted(folder.glob("spec/*/*/*.log")):
+        text += "\n" + " ".join(f"{name}={value}" for name, value in LOGGED.findall(log.read_text(errors="replace")))
+    return text
 
 
 # rows judged over mismatch samples print no verdict in a run without them, so their figure is shown
@@ -65,6 +74,9 @@ def report(results):
             lines.append(f"| {bench} | {BENCHES[bench]} | {corner} | (none) | the run gave no figure: see build/crossings/{bench}_{corner} |")
         elif rows and any(verdict.startswith("missed") for _, verdict in rows):
             failed += 1
+    missing = [bench for bench in BENCHES if bench not in {result[0] for result in results}]
+    if missing:
+        lines += ["", f"Not run at the crossings: {', '.join(missing)}."]
     return "\n".join(lines) + "\n", failed
 
 
@@ -72,11 +84,16 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--jobs", type=int, default=2, help="benches run side by side, one ngspice thread each")
     parser.add_argument("--out", type=pathlib.Path, default=ROOT / "build" / "crossings")
+    parser.add_argument("--report", action="store_true", help="write the table from earlier runs, running nothing")
     parser.add_argument("benches", nargs="*", default=list(BENCHES), help="default: every block's bench")
     arguments = parser.parse_args()
     jobs = [(bench, corner) for corner in CORNERS for bench in arguments.benches]
-    with concurrent.futures.ThreadPoolExecutor(arguments.jobs) as pool:
-        results = list(pool.map(lambda job: run(*job, arguments.out), jobs))
+    if arguments.report:
+        jobs = [job for job in jobs if (arguments.out / f"{job[0]}_{job[1]}" / "printed.txt").exists()]
+        results = [(bench, corner, 0, printed(arguments.out / f"{bench}_{corner}")) for bench, corner in jobs]
+    else:
+        with concurrent.futures.ThreadPoolExecutor(arguments.jobs) as pool:
+            results = list(pool.map(lambda job: run(*job, arguments.out), jobs))
     text, failed = report(results)
     (ROOT / "doc" / "crossings.md").write_text(text)
     print(text)
