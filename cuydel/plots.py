@@ -14,15 +14,15 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plot  # noqa: E402
 import numpy  # noqa: E402
 
-DOCS = pathlib.Path(__file__).resolve().parent.parent / "docs"
+DOCS = pathlib.Path(__file__).resolve().parent.parent / "doc"
 
 
 def tuning_curve(delay_files, source):
     figure, axis = plot.subplots(figsize=(6, 3.4), dpi=100)
     for path, label in delay_files:
-        delay = numpy.loadtxt(path)
-        axis.plot(numpy.arange(delay.size), delay - delay[0], label=label)
-    finish(figure, axis, "position P", "delay from P = 0 (ps)", f"Line tuning curve, schematic, {source}", "tuning_curve.png")
+        place, delay = numpy.loadtxt(path, unpack=True)
+        axis.plot(place, delay - delay[0], marker=".", markersize=2, linestyle="none", label=label)
+    finish(figure, axis, "position P", "delay from the first position (ps)", f"Line tuning curve, schematic, {source}", "tuning_curve.png")
 
 
 def lock_transient(settling_file, transistor_file, source):
