@@ -33,7 +33,7 @@ def lock_transient(settling_file, transistor_file, source):
     axis.step(number, lock * 20, where="post", color="gray", label="lock (20 = asserted)")
     if transistor_file:
         _, error, _, _ = numpy.loadtxt(transistor_file, unpack=True)
-        axis.plot(number[-1] + 1 + numpy.arange(error.size), error * 1e12, marker="o", label="transistor run, three steps late")
+        axis.plot(number[-1] + 1 + numpy.arange(error.size), error * 1e12, marker="o", label="transistor run from the probe's preset")
     axis.axhspan(-10, 10, color="green", alpha=0.1, label="static phase error limit")
     finish(figure, axis, "update", "t_ret - t_ref at the pins (ps)", f"Closed loop, {source}", "lock_transient.png")
 

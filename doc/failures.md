@@ -62,6 +62,14 @@ tt, 44 ns, 671 against 528 CPU s) and is used in the loop decks; the probe was s
 bias_ready rose by 24 ns, and the logic leaves reset with the supplies. The loop bench still takes about 65 CPU
 minutes a corner (open under ci_time).
 
+**1.11 The probe reads a spine that has not settled (open).** In the loop bench at tt (build/signoff/loop_tt2,
+commit 63ab3f8, before the line's tap buffers) the probe at 44 ns put the lock point at P = 255.9, so the run was
+preset to 259, about 9.7 ps late; the transistor run's first update, at 76 ns, read 16.2 ps early and stayed
+there until the logic moved. The spine stand-in's twenty AC couplings settle for about 20 ns after its own bias,
+so the probe's last 4 ns still see them move. The run then tracked seven steps up, reversed once and held
++1.6 ps, so its figures stand, but its start is set by the settling and not by the probe. The probe must read
+after the path has settled (about 80 ns, 8 CPU minutes more a corner).
+
 ## 2. Coarse line (cml_delay, cml_buf)
 
 **2.1 One slow stage per cell multiplied pulse-width error.** A single RC stage with Td about 70 ps does not
