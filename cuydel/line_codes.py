@@ -62,6 +62,15 @@ def holds_of(schedule, hold, extra):
     return [(schedule[0], hold)] + [(new, hold + extra * moves_select(old, new)) for old, new in zip(schedule, schedule[1:])]
 
 
+def ends(schedule, hold, late, extra):
+    """Periods after warm-up at which each position's hold ends."""
+    stops, at = [], 0
+    for _, periods in holds_of(schedule, hold, extra):
+        at += periods
+        stops.append(at)
+    return stops
+
+
 def changes(schedule, hold, late, extra, phases=1):
     """Each position held for hold periods, extra more on a step that moves a select (see timeline)."""
     return timeline(holds_of(schedule, hold, extra), late, phases)

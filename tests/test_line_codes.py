@@ -22,3 +22,8 @@ def test_search_steps_move_at_most_fifteen_units():
     schedule = line_codes.handover_schedule()
     for old, new in zip(schedule, schedule[1:]):
         assert abs(position.decode(old)[2] - position.decode(new)[2]) <= 15, (old, new)
+
+
+def test_hold_ends_add_up_the_holds():
+    schedule = [222, 223, 224, 225, 255, 256]
+    assert line_codes.ends(schedule, hold=3, late=1, extra=4) == [3, 6, 13, 16, 19, 26]
