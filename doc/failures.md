@@ -70,6 +70,12 @@ so the probe's last 4 ns still see them move. The run then tracked seven steps u
 +1.6 ps, so its figures stand, but its start is set by the settling and not by the probe. The probe must read
 after the path has settled (about 80 ns, 8 CPU minutes more a corner).
 
+**1.12 The transistor run at ss aborts near its end (open).** In the CI rehearsal of commit 0532cf2 the loop
+deck at ss stopped at 248.4 ns of 255 with a time step too small on an HBT of MUX8E (xmuxe.x10.xqbp), after
+the probe, the settling run and most of the tracking had run. The deck uses KLU and the mux's new filtered tail
+bias; neither has been run at ss without the other yet, so the cause is not known. The loop rows at ss stay
+open until it runs through.
+
 ## 2. Coarse line (cml_delay, cml_buf)
 
 **2.1 One slow stage per cell multiplied pulse-width error.** A single RC stage with Td about 70 ps does not
@@ -259,6 +265,12 @@ input and the dummy. The stand-in has its own bias_gen core (spine_bias), keeps 
 gives 289 mV at the far end at ss, 947 ps at tt and draws 7.5 mA at tt (about 20 mA before). In the loop deck at
 ss (a hand run of its first 50 ns at P = 224, with the stand-in's own bias in place of the deck's diode) the
 returned clock carries 16 rising edges in each 16 reference periods from 26 to 50 ns, at 282 mV.
+
+**7.5 The driver bench finds no operating point at ss with mismatch (open).** In the CI rehearsal of commit
+0532cf2, 7 of the 8 mismatch samples at ss stopped at the transient's operating point (time step too small in
+IBUF) with the forward path, the spine's own bias and every supply at full value from time zero; the one that
+ran read 48.0%. The loop decks ramp their supplies and run through the same cells, so the bench's start-up is
+the suspect, not the driver.
 
 ## 8. Logic
 
