@@ -61,7 +61,9 @@ committed; `python3 -m cuydel.results build/signoff/cuydel` writes this table fr
 <!-- end of results -->
 
 Rows not met, and parts of the specification not built yet, are listed in signoff/pending with their reasons.
-The crossings of process, temperature and passives are recorded in doc/crossings.md, and the model's parameters
+The tuning curve (doc/tuning_curve.png) is the line bench's coverage at ss from the rehearsal, and the lock
+transient (doc/lock_transient.png) the loop bench at tt in build/signoff/loop_tt2 (commit 63ab3f8), both drawn by
+cuydel/plots.py. The crossings of process, temperature and passives are recorded in doc/crossings.md, and the model's parameters
 and figures in doc/model.md.
 
 ## 2. Set-up and use
