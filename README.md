@@ -52,8 +52,8 @@ committed; `python3 -m cuydel.results build/signoff/cuydel` writes this table fr
 | delay_range | at least 800 ps | 831.4 ps | ff | schematic | rehearsal, line |
 | delay_range_1g6 | at least 800 ps | 790.6 ps | ff | schematic | rehearsal, line16 |
 | fine_step | at most 6 ps | no figure: 7 positions unsettled | ss | schematic | rehearsal, line |
-| fine_step_1g6 | at most 6 ps | 5.90 ps, ratio 1.19 | ss | schematic | hand run of the line16 command, build/hand/line16_ss_3 |
-| handover_pulse, handover_edges | at least 45%; 0 | 48.9% and 0 tt, 46.1% and 0 ss | tt, ss | schematic | rehearsal, handover |
+| fine_step_1g6 | at most 6 ps | 6.02 ps (5.90 ps in a hand run of the same command) | ss | schematic | rehearsal, line16 |
+| handover_pulse, handover_edges | at least 45%; 0 | 48.9% and 0 tt, 46.1% and 0 ss; ff ran past the bench's 30 minutes (now 60) | tt, ss | schematic | rehearsal, handover |
 | bias_ready_time | at most 30 ns | 17.7 tt, 23.6 ss, 24.4 ss_cold, 13.4 ff | every corner | schematic | signoff sim, bias_final |
 | spine_lost_edges, spine_far_end_swing | 0; at least 270 mV | 0 and 283 to 293 mV | every corner | schematic | signoff sim, spine_final |
 | logic_bench, logic_cases, logic_short_line, logic_reset | 0; at least 8; 1; 0 | 0; 15; 1; 0 | RTL | RTL under Icarus | rehearsal, logic |
