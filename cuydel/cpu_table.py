@@ -3,7 +3,10 @@
 # ------------------------------------------------------------------------------------------------------------
 """Prints each bench's CPU minutes by corner from the logs that a sign-off run leaves, and their sum.
 
-A run whose log holds no `cpu_seconds = N` line is listed as missing; the script then exits non-zero.
+A command bench prints `cpu_seconds = N`; a plain deck ends with ngspice's `rusage time`, whose "Total analysis
+time (seconds) = N" is the CPU time of all its analyses. A run whose log holds neither (a run that timed out or
+aborted) is listed by name. Only a folder that is not a sign-off run makes the script exit non-zero, because the
+sign-off itself judges the runs.
 """
 
 import argparse
@@ -12,7 +15,8 @@ import pathlib
 import re
 import sys
 
-PATTERN = re.compile(r"^\s*cpu_seconds\s*=\s*([0-9.eE+-]+)\s*$", re.M)
+PATTERNS = (re.compile(r"^\s*cpu_seconds\s*=\s*([0-9.eE+-]+)\s*$", re.M),
+            re.compile(r"^\s*Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)\s*$", re.M))
 LOGS = ("command.log", "run.log")
 
 
@@ -23,7 +27,8 @@ def runs(folder):
         if log.name not in LOGS:
             continue
         parts = log.parent.relative_to(folder / "spec").parts
-        values = PATTERN.findall(log.read_text(errors="replace"))
+        text = log.read_text(errors="replace")
+        values = next((found_values for pattern in PATTERNS if (found_values := pattern.findall(text))), [])
         found[(parts[0], "/".join(parts[1:]))] = float(values[-1]) if values else None
     return found
 
@@ -54,8 +59,7 @@ def main():
     lines, missing = table(runs(arguments.folder))
     print("\n".join(lines))
     if missing:
-        print("runs without cpu_seconds: " + ", ".join(missing))
-        return 1
+        print("runs that printed no CPU time (timed out or aborted): " + ", ".join(missing))
     return 0
 
 

@@ -30,6 +30,21 @@ def test_a_run_without_a_figure_is_missing(tmp_path):
     assert missing == ["line/ff"]
 
 
+def test_a_plain_deck_gives_ngspice_analysis_time(tmp_path):
+    write(tmp_path, "bias/tt/run.log", "No. of Data Rows : 8026\nTotal analysis time (seconds) = 90\n")
+    write(tmp_path, "loop/tt/command.log", "Total analysis time (seconds) = 5\ncpu_seconds = 120\n")
+    found = cpu_table.runs(tmp_path)
+    assert found[("bias", "tt")] == 90
+    assert found[("loop", "tt")] == 120
+
+
+def test_a_run_without_a_figure_is_listed_not_failed(tmp_path, monkeypatch, capsys):
+    write(tmp_path, "loop/ff/command.log", "killed\n")
+    monkeypatch.setattr("sys.argv", ["cpu_table", str(tmp_path)])
+    assert cpu_table.main() == 0
+    assert "loop/ff" in capsys.readouterr().out
+
+
 def test_a_missing_folder_fails(tmp_path, monkeypatch):
     monkeypatch.setattr("sys.argv", ["cpu_table", str(tmp_path / "none")])
     with pytest.raises(SystemExit):
