@@ -23,7 +23,10 @@ FREQUENCIES = (2.0e9, 1.6e9)
 SEED = 1
 HEADROOM = 120e-12
 COLD_PLACES = 8
-THRESHOLDS = range(4, 16)
+# Every tracking threshold the register allows runs at one of the two frequencies, and 4, where the loop is
+# widest, at both. In update periods and fine steps the frequencies differ only in the shape of D(P), and
+# no threshold above 4 came within 0.015 of threshold 4's figure at tt, ss or ff when each ran at both.
+THRESHOLDS = {2.0e9: (4, 5, 7, 9, 11, 13, 15), 1.6e9: (4, 6, 8, 10, 12, 14)}
 AMPLITUDES = (0.5, 1.0, 2.0, 4.0)
 RATIOS = (0.01, 0.02, 0.04, 0.056, 0.07, 0.085, 0.1, 0.12, 0.16)
 # every threshold at the middle place; the lowest, where the loop is widest, also at the ends of the range and
@@ -195,7 +198,7 @@ def run(folder, measured, bandwidth_thresholds=THRESHOLDS):
     for frequency, parameters_at in at.items():
         tag = f"{frequency / 1e9:.1f}".replace(".", "g")
         cases = relock_cases(parameters_at) + cold_cases(parameters_at)
-        cases += bandwidth_cases(parameters_at, bandwidth_thresholds) + edge_cases(parameters_at)
+        cases += bandwidth_cases(parameters_at, bandwidth_thresholds[frequency]) + edge_cases(parameters_at)
         cases += bandwidth_cases(parameters_at, [R13_THRESHOLD], force=True)
         traces = loop.simulate(folder / f"loop_{tag}", parameters_at, cases, SEED)
         for trace in traces:

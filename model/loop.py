@@ -77,7 +77,9 @@ def simulate(folder, parameters, cases, seed=1):
     build = folder.parent / "icarus"
     runner.build(sources=sources(), hdl_toplevel=TOP, build_dir=build, timescale=("1ps", "1ps"),
                  log_file=build / "build.log")
-    environment = {"CUYDEL_MODEL_JOB": str(folder / "job.json"),
+    # Trusting Icarus's inertial writes lets the host clock run in cocotb's GPI layer rather than in Python,
+    # a tenth of the run's CPU; the traces were the same to the bit.
+    environment = {"CUYDEL_MODEL_JOB": str(folder / "job.json"), "COCOTB_TRUST_INERTIAL_WRITES": "1",
                    "PYTHONPATH": os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")]))}
     try:
         runner.test(hdl_toplevel=TOP, test_module="model.scenarios", build_dir=build, test_dir=folder,

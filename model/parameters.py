@@ -47,6 +47,12 @@ CURVE_INTERVAL = 7
 # alternates by up to 12 ps from one edge to the next after a handover, and the path settles for 8 ns.
 HOLD = {"hold": 3, "late": 1, "extra": 4}
 WARM_NS = 8.0
+# The path decks take steps of at most 10 ps, with KLU. Against 5 ps and the default solver at tt and 2.0 GHz
+# this moved no fine step by more than 0.11 ps and the whole path by 3 to 4 ps, which the model's lock points
+# absorb, for 0.42 of the CPU. At 12.5 ps the 1.6 GHz deck's last two edges of a position differed by 0.8 ps.
+# The fixed and detector decks keep 5 ps: at 10 ps the buffers' skew moved by 0.8 ps and a flip by one step
+# of the walk, and KLU gave them nothing.
+PATH_STEP_PS = 10
 FIXED_NS = 12.0
 TAPER = 4
 SETTLED = 0.5e-12
@@ -60,9 +66,13 @@ DETECTOR_HOLD_NS = 6.0
 DETECTOR_SPAN_PS = 12.0
 DETECTOR_STEP_PS = 1.0
 
-BIAS_STANDBY_NS = 150.0
+# bias_ready has 1.5 us to rise after the supply ramp and again after the wake. A wake of 1.28 us alone
+# costs the relock row's 128 updates at 1.6 GHz, so every wake that can fail the row reads as a figure. The
+# circuit is quiet between its events, so steps of up to 1 ns serve, within 0.6 ns of 0.1 ns steps at tt.
+BIAS_STANDBY_NS = 1500.0
 BIAS_OFF_NS = 100.0
-BIAS_STOP_NS = 320.0
+BIAS_STOP_NS = 3100.0
+BIAS_STEP_NS = 1.0
 
 
 class DeckError(RuntimeError):
@@ -115,9 +125,9 @@ def path_deck(environment, frequency, schedule=SCHEDULE):
 {sources}
 .include {ROOT}/benches/forward_path.inc
 
-.options method=trap reltol=1e-3
+.options method=trap reltol=1e-3 klu
 .control
-tran 2p {stop:.6g} 0 5p
+tran 2p {stop:.6g} 0 {PATH_STEP_PS}p
 wrdata path.txt v(ckinp)-v(ckinn) v(inp)-v(inn) {taps} v(yp)-v(yn) v(outp)-v(outn)
 rusage time
 .endc
@@ -445,7 +455,7 @@ Cready     bias_ready 0  5f
 
 .options method=trap reltol=1e-3
 .control
-tran 0.1n {BIAS_STOP_NS}n
+tran 0.1n {BIAS_STOP_NS}n 0 {BIAS_STEP_NS}n
 wrdata bias.txt v(tails_on) v(bias_ready)
 rusage time
 .endc

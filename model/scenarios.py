@@ -17,7 +17,7 @@ import cocotb
 from cocotb.handle import Force, Release
 from cocotb.simtime import get_sim_time
 
-from model.harness import Loop
+from model.harness import Loop, decode
 from model.loop import STEP, load_parameters
 from model.plant import Plant
 
@@ -27,6 +27,21 @@ RELOCK_LIMIT = 480
 LOCK_LIMIT = 1200
 TAIL = 96
 BANDWIDTH_SETTLE = 48
+
+
+class ModelLoop(Loop):
+    """The harness's loop with the codes read as integers.
+
+    The harness checks every bit of the 32-bit weight code for X before decoding it, which took 40% of a
+    bandwidth case. int() of a code with an X or Z bit raises ValueError, so None comes back exactly when the
+    harness would return it.
+    """
+
+    def position(self):
+        try:
+            return decode(int(self.dut.sel_e.value), int(self.dut.sel_o.value), int(self.dut.wo.value))
+        except ValueError:
+            return None
 
 
 async def preset(loop, case):
@@ -112,7 +127,7 @@ async def run_cases(dut):
         if loop is not None:
             loop.stop()
         dut.rst_n.value = 0
-        loop = Loop(dut, Plant(parameters, seed=job["seed"] + number), parameters.frequency)
+        loop = ModelLoop(dut, Plant(parameters, seed=job["seed"] + number), parameters.frequency)
         await loop.start()
         await loop.reset()
         released_ns = get_sim_time("ns")

@@ -174,3 +174,9 @@ def test_plant_holds_its_decision_inside_the_band():
     assert [plant.decide(240 + k, drift) for k in (1, 3, 1, -1, -3, -1)] == [0, 1, 1, 1, 0, 0]
     sign = Plant(ideal_line(2.0e9, 1e-12, fixed=0.0))
     assert [sign.decide(240 + k, drift) for k in (1, -1)] == [1, 0]
+
+
+def test_every_tracking_threshold_runs_and_the_widest_at_both_frequencies():
+    assert set(bench.THRESHOLDS) == set(bench.FREQUENCIES)
+    assert sorted(set().union(*bench.THRESHOLDS.values())) == list(range(4, 16))
+    assert all(4 in thresholds for thresholds in bench.THRESHOLDS.values())

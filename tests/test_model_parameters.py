@@ -135,7 +135,8 @@ def bias_waveforms(cold_ns, wake_ns):
     time = numpy.arange(0, parameters.BIAS_STOP_NS * 1e-9, 0.1e-9)
     off, on = parameters.BIAS_STANDBY_NS * 1e-9, (parameters.BIAS_STANDBY_NS + parameters.BIAS_OFF_NS) * 1e-9
     tails = numpy.where((time > off) & (time < on), 0.0, 1.2)
-    ready = numpy.where(((time > cold_ns * 1e-9) & (time < off)) | (time > on + wake_ns * 1e-9), 1.2, 0.0)
+    # ready falls a little after tails_on, as the cell's nor does
+    ready = numpy.where(((time > cold_ns * 1e-9) & (time < off + 0.5e-9)) | (time > on + wake_ns * 1e-9), 1.2, 0.0)
     return time, {"tails_on": tails, "ready": ready}
 
 
@@ -143,6 +144,12 @@ def test_bias_times_known_answer():
     cold, wake = parameters.bias_times(*bias_waveforms(63.0, 25.0), 1.2)
     assert cold == pytest.approx(63e-9, abs=0.2e-9)
     assert wake == pytest.approx(25e-9, abs=0.2e-9)
+
+
+def test_bias_times_read_a_wake_near_a_microsecond():
+    cold, wake = parameters.bias_times(*bias_waveforms(40.0, 950.0), 1.2)
+    assert cold == pytest.approx(40e-9, abs=0.2e-9)
+    assert wake == pytest.approx(950e-9, abs=0.2e-9)
 
 
 def test_bias_times_refuse_a_bias_that_never_wakes():
