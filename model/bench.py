@@ -25,7 +25,7 @@ HEADROOM = 120e-12
 COLD_PLACES = 8
 # Every tracking threshold the register allows runs at one of the two frequencies, and 4, where the loop is
 # widest, at both. In update periods and fine steps the frequencies differ only in the shape of D(P), and
-# no threshold above 4 came within 0.015 of threshold 4's figure at tt, ss or ff when each ran at both.
+# no threshold above 4 came within 0.015 of threshold 4's figure at tt or ss when each ran at both.
 THRESHOLDS = {2.0e9: (4, 5, 7, 9, 11, 13, 15), 1.6e9: (4, 6, 8, 10, 12, 14)}
 AMPLITUDES = (0.5, 1.0, 2.0, 4.0)
 RATIOS = (0.01, 0.02, 0.04, 0.056, 0.07, 0.085, 0.1, 0.12, 0.16)

@@ -47,9 +47,9 @@ CURVE_INTERVAL = 7
 # alternates by up to 12 ps from one edge to the next after a handover, and the path settles for 8 ns.
 HOLD = {"hold": 3, "late": 1, "extra": 4}
 WARM_NS = 8.0
-# The path decks take steps of at most 10 ps, with KLU. Against 5 ps and the default solver at tt and 2.0 GHz
-# this moved no fine step by more than 0.11 ps and the whole path by 3 to 4 ps, which the model's lock points
-# absorb, for 0.42 of the CPU. At 12.5 ps the 1.6 GHz deck's last two edges of a position differed by 0.8 ps.
+# The path decks take steps of at most 10 ps, with KLU. Against 5 ps and the default solver at tt and ss this
+# moved no fine step by more than 0.14 ps and D(P) by 0.4 to 6.5 ps, which the model's lock points absorb,
+# for 0.42 to 0.45 of the CPU. At 12.5 ps the 1.6 GHz deck's last two edges of a position differed by 0.8 ps.
 # The fixed and detector decks keep 5 ps: at 10 ps the buffers' skew moved by 0.8 ps and a flip by one step
 # of the walk, and KLU gave them nothing.
 PATH_STEP_PS = 10

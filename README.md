@@ -135,7 +135,7 @@ The budget below is CPU minutes over all the corners and samples that sign-off r
 | Bench | Runs | CPU minutes |
 |---|---|---|
 | loop | 4 corners | 260 |
-| model | 4 corners | 40 |
+| model | 4 corners | 27 |
 | line, line16 | ss and ff | 60 |
 | detector | 4 corners, 20 samples | 60 |
 | driver | 4 corners, 8 samples | 30 |
@@ -143,7 +143,8 @@ The budget below is CPU minutes over all the corners and samples that sign-off r
 | taps | ss and ff, 4 samples | 15 |
 | div16, bias, spine | 4 corners | 15 |
 | logic, planted faults | once | 45 |
-| total | | 575 |
+| model, planted bias_gen fault | 4 corners | 27 |
+| total | | 589 |
 
 ### 3.5 Documents
 

@@ -393,4 +393,19 @@ by up to 12 ps from one cycle to the next, so single edges gave a stitched line 
 Fix: an 8 ns warm-up, three periods a position read from the mean of its last two edges, and the interval's
 points at 2 and 30 units dropped to pay for it. A clock started from the common mode, which settles the spine
 sections, did not shorten the warm-up: at ss the line's output had not begun to toggle at 4.5 ns. The model
-bench now takes 8.0 to 11.3 CPU minutes a corner (ss, ff), over its budget of about 8 (open).
+bench then took 8.0 to 11.3 CPU minutes a corner (ss, ff); see 10.9.
+
+**10.9 The model bench took about 650 CPU s a corner, a quarter of it in the RTL.** At tt the path decks took
+217 and 235 CPU s with most steps at their 5 ps limit (6426 points in 28.5 ns at 2.0 GHz), and the closed-loop
+runs took 158 CPU s, 40% of it in the harness's check of every bit of the 32-bit weight code for X. Fix: KLU
+and 10 ps steps in the path decks, the codes read as integers and cocotb's host clock run in its GPI layer
+(the traces stayed the same to the bit), and each tracking threshold above 4 run at one frequency. Steps of
+12.5 ps made the last two edges of a 1.6 GHz position differ by 0.8 ps, and 10 ps in the fixed and detector
+decks moved the buffers' skew by 0.8 ps and a flip by one step of the walk, so those keep 5 ps. With the
+machine's eight cores busy the bench took 314 to 472 CPU s a corner (ss, ss_cold), against the 300 aimed at
+(open).
+
+**10.10 The bias deck stopped on a slow wake.** bias_ready had 150 ns to rise after the supply ramp and 70 ns
+after the wake, so a wake slowed to a microsecond stopped the model bench with no figure, although a wake of
+1.28 us alone fails the relock row. Fix: 1.5 us for each, with steps of up to 1 ns. The bias time then reads
+within 0.6 ns of 0.1 ns steps at tt, and the deck costs 6 CPU s against 7.
