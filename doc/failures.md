@@ -408,4 +408,4 @@ machine's eight cores busy the bench took 314 to 472 CPU s a corner (ss, ss_cold
 **10.10 The bias deck stopped on a slow wake.** bias_ready had 150 ns to rise after the supply ramp and 70 ns
 after the wake, so a wake slowed to a microsecond stopped the model bench with no figure, although a wake of
 1.28 us alone fails the relock row. Fix: 1.5 us for each, with steps of up to 1 ns. The bias time then reads
-within 0.6 ns of 0.1 ns steps at tt, and the deck costs 6 CPU s against 7.
+within 0.6 ns of 0.1 ns steps at tt, and the deck still costs 6 to 7 CPU s.
