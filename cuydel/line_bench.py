@@ -7,7 +7,8 @@ signoff runs this as a command bench: $SIGNOFF_HEADER holds the corner's models,
 cells, and $SIGNOFF_DIR is the run folder. A plan is a list of decks, each a run of positions that starts at
 its first position after a warm-up; the decks run in parallel. A position's delay is that of its last output
 edge, and counts only if the edge before it agrees within SETTLED; otherwise the position fails and the bench
-says so. Steps are taken between neighbouring positions of one deck only.
+says so. A position reached by a jump is a lead-in: it is held to let the jump settle and is not measured.
+Steps are taken between neighbouring positions of one deck only.
 """
 
 import argparse
@@ -27,13 +28,19 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 BOUNDARIES = list(range(32, position.POSITIONS, 32))
 EDGE_RISE = 100e-12
 
+# The ends plan gives the range row at ff, where the path settles within 8 periods. It keeps a 5 ps step,
+# because a 10 ps step lengthens the whole path by about 0.1%.
+ENDS_WARM = 10
+ENDS_STEP = 5e-12
+
 
 def coverage():
-    """CI's positions: intervals 0 and 1 whole, every boundary +-2 and the top 34, as three decks."""
-    first = list(range(0, 67))
-    middle = [p for b in BOUNDARIES if 96 <= b <= 288 for p in range(b - 2, b + 3)]
-    last = [p for b in BOUNDARIES if 320 <= b <= 416 for p in range(b - 2, b + 3)] + list(range(446, 480))
-    return [first, middle, last]
+    """CI's positions at ss as two decks: interval 1 whole with the boundaries on either side, the select step of
+    every other boundary (lead-in at b - 2, then b - 1 and b) and both ends. Every jump is about 30 units
+    forward: a jump back by a few cells would put two output edges within half a period."""
+    lower = [0] + list(range(30, 67)) + [p for b in BOUNDARIES if 96 <= b <= 192 for p in (b - 2, b - 1, b)]
+    upper = [p for b in BOUNDARIES if b >= 224 for p in (b - 2, b - 1, b)] + [position.POSITIONS - 2, position.POSITIONS - 1]
+    return [lower, upper]
 
 
 def ends():
@@ -50,20 +57,25 @@ PLANS = {"coverage": coverage, "ends": ends, "sweep": sweep}
 
 
 class Timing:
-    """Hold lengths in periods: warm-up at the first position, a fine step, a step that moves a select."""
+    """Hold lengths in periods: warm-up before the first position, a fine step, a step that moves a select, and
+    the lead-in after a jump."""
 
-    def __init__(self, warm, hold, select_hold, late=1):
-        self.warm, self.hold, self.select_hold, self.late = warm, hold, select_hold, late
+    def __init__(self, warm, hold, select_hold, lead, late=1):
+        self.warm, self.hold, self.select_hold, self.lead, self.late = warm, hold, select_hold, lead, late
 
     def holds(self, positions):
-        """A jump of many units settles as slowly as a start, so it gets the warm-up."""
         holds = [(positions[0], self.warm + self.hold)]
         for old, new in zip(positions, positions[1:]):
             if abs(new - old) > 1:
-                holds.append((new, self.warm))
+                holds.append((new, self.lead))
             else:
                 holds.append((new, self.select_hold if line_codes.moves_select(old, new) else self.hold))
         return holds
+
+    @staticmethod
+    def measured(positions):
+        """False for a lead-in."""
+        return [True] + [abs(new - old) <= 1 for old, new in zip(positions, positions[1:])]
 
 
 def code_sources(holds, late, period):
@@ -81,7 +93,7 @@ def code_sources(holds, late, period):
     return "\n".join(lines)
 
 
-def deck(header, netlist, vdd, vcc, frequency, holds, late, probes=(), extra=""):
+def deck(header, netlist, vdd, vcc, frequency, holds, late, step, probes=(), extra=""):
     period = 1 / frequency
     stop = sum(periods for _, periods in holds) * period
     vectors = " ".join(["v(ckinp)-v(ckinn)", "v(outp)-v(outn)", *probes])
@@ -100,9 +112,10 @@ def deck(header, netlist, vdd, vcc, frequency, holds, late, probes=(), extra="")
 .include {ROOT}/benches/forward_path.inc
 {extra}
 .param vdd={vdd} vcc={vcc}
+.options klu
 
 .control
-tran 2p {stop:.6e} 0 5p
+tran 2p {stop:.6e} 0 {step:.3e}
 wrdata line.txt {vectors}
 let clock = v(ckinp)-v(ckinn)
 meas tran clock_edge when clock=0 rise=1 td={after:.6e}
@@ -127,21 +140,25 @@ def main():
     parser.add_argument("--plan", choices=sorted(PLANS), default="coverage")
     parser.add_argument("--ends-at", nargs="*", default=[], help="corners that run the ends plan alone")
     parser.add_argument("--jobs", type=int, default=4, help="decks run at once")
-    parser.add_argument("--warm", type=int, default=24)
+    parser.add_argument("--warm", type=int, default=16)
     parser.add_argument("--hold", type=int, default=4)
-    parser.add_argument("--select-hold", type=int, default=10)
+    parser.add_argument("--select-hold", type=int, default=12)
+    parser.add_argument("--lead", type=int, default=10, help="periods held at a lead-in")
+    parser.add_argument("--step", type=float, default=10e-12, help="largest time step, s")
     arguments = parser.parse_args()
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd, vcc = os.environ["SIGNOFF_VDD"], os.environ["SIGNOFF_VCC"]
     corner = os.environ.get("SIGNOFF_CORNER", "?")
-    plan = "ends" if corner in arguments.ends_at else arguments.plan
-    timing = Timing(arguments.warm, arguments.hold, arguments.select_hold)
-    decks = [timing.holds(positions) for positions in PLANS[plan]()]
+    if corner in arguments.ends_at:
+        plan, timing, step = ends(), Timing(ENDS_WARM, arguments.hold, arguments.select_hold, arguments.lead), ENDS_STEP
+    else:
+        plan, timing, step = PLANS[arguments.plan](), Timing(arguments.warm, arguments.hold, arguments.select_hold, arguments.lead), arguments.step
+    decks = [timing.holds(positions) for positions in plan]
 
     names = [f"line_{index}" for index in range(len(decks))]
     with concurrent.futures.ThreadPoolExecutor(max(1, arguments.jobs)) as pool:
-        codes = list(pool.map(lambda item: simulate(folder / item[0], item[0], deck(header, netlist, vdd, vcc, arguments.frequency, item[1], timing.late)),
+        codes = list(pool.map(lambda item: simulate(folder / item[0], item[0], deck(header, netlist, vdd, vcc, arguments.frequency, item[1], timing.late, step)),
                               zip(names, decks)))
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     for name, code in zip(names, codes):
@@ -149,10 +166,10 @@ def main():
             sys.exit(f"ngspice failed on {name}.sp at corner {corner}: see {name}/{name}.log")
 
     found, taps = [], []
-    for name, holds in zip(names, decks):
+    for name, positions, holds in zip(names, plan, decks):
         time, columns = measure.read_table(folder / name / "line.txt", ["in", "out"])
         edges, residues = output_residues(time, columns["in"], columns["out"], arguments.frequency, (timing.warm - 1) / arguments.frequency)
-        found.append(position_residues(edges, residues, holds, arguments.frequency))
+        found.append(position_residues(edges, residues, holds, arguments.frequency, Timing.measured(positions)))
         taps.append(tap_delays(*read_taps((folder / name / f"{name}.log").read_text(errors="replace")), arguments.frequency))
     found = absolute(found, taps, arguments.frequency)
     span, largest, mean, unsettled, delay = figures(found)

@@ -55,17 +55,22 @@ def read_taps(log):
     return float(found["clock_edge"]), [float(found[f"tap_edge{k}"]) for k in range(16)]
 
 
-def position_residues(edges, residues, holds, frequency):
-    """[(P, residue of the last edge, settled)] from the last two output edges of each hold, clear of the next code change."""
+def position_residues(edges, residues, holds, frequency, measured=None):
+    """[(P, residue of the last edge, settled)] from the last two output edges of each measured hold, clear of
+    the next code change."""
     period = 1 / frequency
     found = []
-    for (place, _), (start, end) in zip(holds, windows(holds)):
+    for index, ((place, _), (start, end)) in enumerate(zip(holds, windows(holds))):
+        if measured is not None and not measured[index]:
+            continue
         inside = (edges >= start * period) & (edges < (end - MARGIN) * period)
         if inside.sum() < 2:
             raise measure.MeasureError(f"fewer than two output edges in the hold of position {place}")
         last, before = residues[inside][-2:][::-1]
         change = (last - before + period / 2) % period - period / 2
         found.append((place, float(last), bool(abs(change) <= SETTLED)))
+    if not found:
+        raise measure.MeasureError("no position of the deck is measured")
     return found
 
 

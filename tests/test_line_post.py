@@ -11,8 +11,8 @@ PERIOD = 1 / FREQUENCY
 TAPS = 200e-12 + 150e-12 * numpy.arange(16)     # 2.45 ns along the line, about five periods
 
 
-def run(holds, delay, late=1, wobble=None):
-    """Input and output sines of one deck, the output delayed by delay[P] in P's hold, and its tap edges."""
+def edges_of(holds, delay, wobble=None):
+    """Output rising edges and their residues for input and output sines, the output delayed by delay[P] in P's hold."""
     ends = numpy.cumsum([periods for _, periods in holds]) * PERIOD
     time = numpy.arange(0, ends[-1], 1e-12)
     index = numpy.minimum(numpy.searchsorted(ends, time, side="right"), len(holds) - 1)
@@ -21,11 +21,15 @@ def run(holds, delay, late=1, wobble=None):
         shift = shift + wobble(time)
     reference = numpy.sin(2 * numpy.pi * FREQUENCY * time)
     output = numpy.sin(2 * numpy.pi * FREQUENCY * (time - shift))
+    return line_post.output_residues(time, reference, output, FREQUENCY, 2 * PERIOD)
+
+
+def run(holds, delay, late=1, wobble=None):
+    """One deck's positions as found, and its tap delays."""
     after = (holds[0][1] - 3) * PERIOD
     clock = after + (-after) % PERIOD
     taps = [after + (clock + tap - after) % PERIOD for tap in TAPS]
-    edges, residues = line_post.output_residues(time, reference, output, FREQUENCY, 2 * PERIOD)
-    found = line_post.position_residues(edges, residues, holds, FREQUENCY)
+    found = line_post.position_residues(*edges_of(holds, delay, wobble), holds, FREQUENCY)
     return found, line_post.tap_delays(clock, taps, FREQUENCY)
 
 
@@ -100,5 +104,25 @@ def test_a_plan_without_both_ends_fails():
 
 def test_a_jump_and_a_select_change_get_longer_holds():
     from cuydel import line_bench
-    holds = line_bench.Timing(warm=24, hold=4, select_hold=10).holds([30, 31, 32, 33, 62])
-    assert holds == [(30, 28), (31, 4), (32, 10), (33, 4), (62, 24)]
+    timing = line_bench.Timing(warm=20, hold=4, select_hold=16, lead=12)
+    assert timing.holds([30, 31, 32, 33, 62]) == [(30, 24), (31, 4), (32, 16), (33, 4), (62, 12)]
+    assert timing.measured([30, 31, 32, 33, 62, 63]) == [True, True, True, True, False, True]
+
+
+def test_a_lead_in_is_held_but_not_measured():
+    places = [0, 1, 2, 30, 31, 32]
+    delay = linear(places)
+    plan = holds(places)
+    measured = [True, True, True, False, True, True]
+    found, _ = run(plan, delay)
+    kept = line_post.position_residues(*edges_of(plan, delay), plan, FREQUENCY, measured)
+    assert [place for place, _, _ in kept] == [0, 1, 2, 31, 32]
+    assert [residue for _, residue, _ in kept] == [residue for place, residue, _ in found if place != 30]
+
+
+def test_a_deck_of_lead_ins_alone_fails():
+    places = [0, 30]
+    delay = linear(places)
+    plan = holds(places)
+    with pytest.raises(measure.MeasureError):
+        line_post.position_residues(*edges_of(plan, delay), plan, FREQUENCY, [False, False])
