@@ -45,9 +45,11 @@ XQon   yp   on   to   vss  npn13G2  Nx=3 selft=0
 
 * keep-alive
 * A side with no unit left its emitters floating: the pair charged them at every edge of its idle tap, a
-* feed-through that took about 6 ns to die out at ss. A sixteenth of a unit keeps both sides biased.
-XMke   te   vbn  vss  vss  sg13_lv_nmos  w=0.15u l=2u  ng=1
-XMko   to   vbn  vss  vss  sg13_lv_nmos  w=0.15u l=2u  ng=1
+* feed-through that took about 6 ns to die out at ss. A thirty-second of a unit keeps both sides biased. It
+* is kept this small because at a boundary the empty side's select moves two taps later, and the keep-alive
+* current moves with it into the boundary step.
+XMke   te   vbn  vss  vss  sg13_lv_nmos  w=0.15u l=4u  ng=1
+XMko   to   vbn  vss  vss  sg13_lv_nmos  w=0.15u l=4u  ng=1
 
 * units
 * The shares are graded against the interpolation law measured at ss, a compromise of 2.0 and 1.6 GHz: with

@@ -126,3 +126,13 @@ def test_a_deck_of_lead_ins_alone_fails():
     plan = holds(places)
     with pytest.raises(measure.MeasureError):
         line_post.position_residues(*edges_of(plan, delay), plan, FREQUENCY, [False, False])
+
+
+def test_the_coverage_holds_every_select_step_and_jumps_only_forward():
+    from cuydel import line_bench, line_codes, position
+    decks = line_bench.coverage()
+    steps = {(old, new) for deck in decks for old, new in zip(deck, deck[1:])}
+    for boundary in range(32, position.POSITIONS, 32):
+        assert (boundary - 1, boundary) in steps and line_codes.moves_select(boundary - 1, boundary)
+    assert all(0 < new - old <= 32 for old, new in steps)
+    assert 0 in decks[0] and position.POSITIONS - 1 in decks[-1]
