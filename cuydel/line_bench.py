@@ -36,7 +36,7 @@ ENDS_STEP = 5e-12
 
 def coverage():
     """CI's positions at ss as two decks: interval 1 whole with the boundaries on either side, the select step of
-    every other boundary (lead-in at b - 2, then b - 1 and b) and both ends. Every jump is about 30 units
+    each boundary from 96 up (lead-in at b - 2, then b - 1 and b) and both ends. Every jump is about 30 units
     forward: a jump back by a few cells would put two output edges within half a period."""
     lower = [0] + list(range(30, 67)) + [p for b in BOUNDARIES if 96 <= b <= 192 for p in (b - 2, b - 1, b)]
     upper = [p for b in BOUNDARIES if b >= 224 for p in (b - 2, b - 1, b)] + [position.POSITIONS - 2, position.POSITIONS - 1]

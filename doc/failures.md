@@ -170,13 +170,13 @@ the line bench's at ss (range at ff), schematic.
 | 1. Equal units, Td 55.5 ps at ff | 6.70 ps, mean 4.89 (ratio 1.37), P = 0 to 66 | 5.43 ps, mean 4.95 (ratio 1.10), P = 0 to 66 | 831.6 ps | build/hand/plan_ss_2_0_66_u and plan_ss_1.6_0_66_u; build/signoff/line_ff_ends4 |
 | 2. Graded shares | 5.85 ps, mean 4.88 (ratio 1.20), the 97 settled steps of CI's positions | 5.90 ps, mean 4.95 (ratio 1.19), every CI position settled | 831.4 ps at 2.0 GHz, 790.6 ps at 1.6 GHz | build/signoff/line_ss_1 (3-period holds, note 9.7); build/hand/line16_ss_3; build/signoff/line_ff_5 and line16_ff_5 |
 | 2, two-deck bench | 5.83 ps, mean 4.89 (ratio 1.19), no figure printed: P = 66 unsettled | 6.08 ps, mean 4.96 (ratio 1.23), at P = 416 | 831.3 ps at 2.0 GHz, 790.6 ps at 1.6 GHz | build/signoff/line_ss_10, line16_ss_10, line_ff_10 and line16_ff_10 |
-| 3. Keep-alive halved (a thirty-second of a unit) | 2.0 GHz figure | 5.71 ps, mean 4.96 (ratio 1.15), at P = 416 | 831.4 ps at 2.0 GHz, 790.7 ps at 1.6 GHz | build/signoff/line_ss_13, line16_ss_11, line_ff_11 and line16_ff_11 |
+| 3. Keep-alive halved (a thirty-second of a unit) | 5.85 ps, mean 4.89 (ratio 1.20), at P = 51 | 5.71 ps, mean 4.96 (ratio 1.15), at P = 416 | 831.4 ps at 2.0 GHz, 790.7 ps at 1.6 GHz | build/signoff/line_ss_13, line16_ss_11, line_ff_11 and line16_ff_11 |
 
 After attempt 2 the largest steps at 1.6 GHz were the boundary steps from b - 1 to b (5.6 to 6.1 ps, against
 4.9 ps from b to b + 1). At that step the side that empties keeps only its keep-alive, and its select moves
 two taps later, so the keep-alive current pulls the output by about a sixth of a unit (note 3.7). Attempt 3
 halved the keep-alive (w = 0.15 um, l = 4 um in interp.sp). Every boundary step from b - 1 to b fell by 0.36 to
-0.38 ps at 1.6 GHz and by 0.2 to 0.5 ps at 2.0 GHz, the step from b to b + 1 rose by less than 0.1 ps, and the
+0.38 ps at 1.6 GHz and by 0.15 to 0.65 ps at 2.0 GHz, the step from b to b + 1 rose by less than 0.1 ps, and the
 steps inside an interval moved by less than 0.02 ps. The select steps settled within the same holds as
 before.
 
@@ -194,15 +194,16 @@ to tap 13, vbn fell by 1.0 mV for one period. Every tap from t9 to t14 then move
 about 10 periods, by 0.8 ps at t9 and 2.2 ps at t14, although none of them was switched. The even mux
 output, which carried the whole weight, moved by up to 3 ps, and the output followed it. The output came
 within 0.05 ps of its final value 15 periods after the change and stayed there. At 1.6 GHz the same
-boundaries settle within 8 periods, and at 2.0 GHz the boundaries up to 192 within 10.
+boundaries settle within 11 periods (run build/signoff/line16_ss_10), and at 2.0 GHz the boundaries up to 192
+within 10.
 
 So the settle decays, and it ends within one update of the logic (16 periods). The unsettled positions were a
 bench matter: the 2.0 GHz bench now holds a select step for 16 periods, and every boundary settles (runs
 build/signoff/line_ss_10 and line_ss_13). A jump of 30 units, which moves no select, rings in the same way at
 the later boundaries (P = 446 still moved by 0.9 ps a period 12 periods after the jump, run line_ss_12), so
-the 2.0 GHz bench holds its lead-ins for 16 periods. The ring itself is a property of the circuit and is left open. For about one
-update after every carry at 2.0 GHz, ss, the output moves by up to 3 ps from period to period, which the
-detector sees as jitter. The select edge reaches the line through the shared vbn (here the bench's stand-in
+the 2.0 GHz bench holds its lead-ins for 16 periods. The ring itself is a property of the circuit and is left
+open. For about one update after every carry at 2.0 GHz, ss, the output moves by up to 3 ps from period to
+period, which the detector sees as jitter. The select edge reaches the line through the shared vbn (here the bench's stand-in
 for bias_gen), and the disturbance grows along the line.
 
 ## 4. Detector
