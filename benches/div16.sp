@@ -4,14 +4,14 @@ div16 clear bench: clk_upd through a div_rst clear
 * ------------------------------------------------------------------------------------------------------------
 * Supplies ramp up from zero, so the divider starts from power-up with no preset node. div_rst rises 0.6 ns
 * after a falling edge of clk_upd, as the logic launches it (at tt half an input cycle off the clock edges),
-* and stays high for three update periods (48 input cycles). Figures: clk_upd rising edges before, during and
+* and stays high for two update periods (32 input cycles). Figures: clk_upd rising edges before, during and
 * after div_rst; the shortest high and low times; missing_edges, the count of update intervals outside 0.45
 * to 1.5 nominal periods, with the one interval that holds the clear left out and printed as
 * rephase_interval_ns; power_mw of the whole deck.
 
 .param vcc=1.8 vdd=1.2
 .param fin=2.0e9 per={1/fin}
-.param treq=20n thold={3*16*per} tlaunch=0.6n
+.param treq=12n thold={2*16*per} tlaunch=0.6n
 .include $ROOT/cells/top/div16.sp
 
 * ------------------------------------------------------------------------------------------------------------
@@ -57,12 +57,13 @@ XMln   clkb  clk_upd 0   0    sg13_lv_nmos  w=0.5u l=0.13u ng=1
 * timing carriers for the analysis below
 Vtper  tper  0     {16*per}
 
-.tran 10p {treq+thold+48*per}
+.options klu
+.save v(clk_upd) v(div_rst) v(vdd) v(vcc) v(tper) i(Vcc) i(Vdd)
+.tran 10p {treq+thold+40*per}
 
 .control
 set num_threads=1
 run
-rusage time
 
 * ------------------------------------------------------------------------------------------------------------
 * Edge analysis
@@ -150,5 +151,6 @@ echo "low_min_ns = $&low_min_ns"
 echo "rephase_interval_ns = $&rephase_interval_ns"
 echo "missing_edges = $&missing"
 echo "power_mw = $&power_mw"
+rusage time
 .endc
 .end

@@ -4,41 +4,52 @@ Cuydel driver bench: duty cycle into the first spine segment at 2.0 GHz, mid cod
 * ------------------------------------------------------------------------------------------------------------
 * The clock comes from a 50 ohm source through the forward path at mid code (P = 240: interval 7, fine 16):
 * IBUF with a divider stage as its second load, the coarse line, both mux trees and the interpolator. Duty
-* is the high time of outp - outn over its period, averaged over six cycles after 7.5 ns: at ss the line
-* and the interpolator settle last, near 7 ns. The run goes to 11.6 ns so the seventh rise always falls in.
+* is the high time of outp - outn over its period, averaged over four cycles from 11.5 ns: at ss the path
+* and the spine's bias settle near 11 ns after the supply ramp.
 
 .include $ROOT/cells/top/coarse_line.sp
 .include $ROOT/cells/top/mux8.sp
 
 .param vcc=1.8 vdd=1.2
-.param period=500p edge=40p high=210p
+.param period=500p edge=40p high=210p ramp=2n
 
-* supplies and bias
-Vcc   vcc    0   {vcc}
-Vdd   vdd    0   {vdd}
-Vsp   vcc_sp 0   {vcc}
-Vdrv  vcc_drv 0  {vcc}
+* ------------------------------------------------------------------------------------------------------------
+* Supplies and bias
+* ------------------------------------------------------------------------------------------------------------
+* The supplies ramp from zero as in the loop deck. With every supply at full value from time zero, 7 of 8
+* mismatch samples at ss found no operating point (time step too small in IBUF).
+Vcc    vcc      0  pwl(0 0 {ramp} {vcc})
+Vdd    vdd      0  pwl(0 0 {ramp} {vdd})
+Vsp    vcc_sp   0  pwl(0 0 {ramp} {vcc})
+Vdrv   vcc_drv  0  pwl(0 0 {ramp} {vcc})
+
 * tail bias stand-in: (vcc - Vgs) over rsil, 100 uA at tt, tracking rsil as bias_gen does; bias_gen itself
 * needs a supply ramp and 90 ns of settling, which the closed loop pays once
-XRref  vcc   vbn   0     rsil          w=0.5u l=700u                         $ 9.4 kohm: 100 uA at tt
-XMref  vbn   vbn   0     0     sg13_lv_nmos  w=1u  l=0.5u  ng=1              $ unit diode
+* The stand-in has a supply of its own that does not ramp: through 9.4 kohm the tail gates of the whole path
+* charge with a time constant of tens of ns, where bias_gen holds vbn up as the supply rises.
+Vbias  vcc_bias 0  {vcc}
+XRref  vcc_bias vbn  0  rsil          w=0.5u l=700u                   $ 9.4 kohm: 100 uA at tt
+XMref  vbn      vbn  0  0  sg13_lv_nmos  w=1u  l=0.5u  ng=1           $ unit diode
 
-* clock source, 50 ohm each side
-* Both sides start at the common mode, so every pair starts balanced and as warm as it runs. A start with one
-* side high heats one transistor of each pair by about 8 K, and the offset that leaves decays over 5 ns.
-Vckp  srcp   0   pwl(0 {vcc-0.15} {edge/2} {vcc}     {edge/2+high} {vcc}     {1.5*edge+high} {vcc-0.3}
-+                    {period-edge/2} {vcc-0.3} {period+edge/2} {vcc}) r={edge/2}
-Vckn  srcn   0   pwl(0 {vcc-0.15} {edge/2} {vcc-0.3} {edge/2+high} {vcc-0.3} {1.5*edge+high} {vcc}
-+                    {period-edge/2} {vcc}     {period+edge/2} {vcc-0.3}) r={edge/2}
-Rsp   srcp   ckp 50
-Rsn   srcn   ckn 50
+* ------------------------------------------------------------------------------------------------------------
+* Clock source, 50 ohm each side, riding on vcc
+* ------------------------------------------------------------------------------------------------------------
+* Both sides sit at the common mode through the ramp, so every pair starts balanced.
+Vckp   srcp     vcc  pwl(0 -0.15 {ramp} -0.15 {ramp+edge/2} 0 {ramp+edge/2+high} 0 {ramp+1.5*edge+high} -0.3
++                        {ramp+period-edge/2} -0.3 {ramp+period+edge/2} 0) r={ramp+edge/2}
+Vckn   srcn     vcc  pwl(0 -0.15 {ramp} -0.15 {ramp+edge/2} -0.3 {ramp+edge/2+high} -0.3 {ramp+1.5*edge+high} 0
++                        {ramp+period-edge/2} 0 {ramp+period+edge/2} -0.3) r={ramp+edge/2}
+Rsp    srcp     ckp  50
+Rsn    srcn     ckn  50
 
 * controls at mid code: even tap 8, odd tap 7, 16 units on the odd side
-Vhi   vhi    0   {vdd}
-Rhi   vhi    hi  1k
-Rlo   0      lo  1k
+Vhi    vhi      0    {vdd}
+Rhi    vhi      hi   1k
+Rlo    0        lo   1k
 
-* forward path
+* ------------------------------------------------------------------------------------------------------------
+* Forward path
+* ------------------------------------------------------------------------------------------------------------
 XIBUF vcc 0 vbn ckp ckn inp inn       cml_buf
 XDIV  vcc vdd 0 vbn inp inn lo dvp dvn cml_div2
 XLINE vcc 0 vbn inp inn t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n
@@ -58,32 +69,43 @@ XS1   outp outn a1p a1n cm_sp 0       spine_seg
 XR1   vcc_sp 0 vbn_sp a1p a1n b1p b1n spine_rep
 XS2   b1p b1n a2p a2n cm_sp 0         spine_seg
 
-.tran 10p 11.6n
+* KLU gave the same duty to 0.01% as the default solver here, with 10% less CPU.
+.options klu
+.save v(outp) v(outn) i(vdrv)
+.tran 10p 14.2n
 
 .control
 run
 let diff = v(outp) - v(outn)
 
-* duty over six cycles after 7.5 ns
-meas tran rise1 when diff=0 rise=1 td=7.5n
-meas tran rise2 when diff=0 rise=2 td=7.5n
-meas tran rise3 when diff=0 rise=3 td=7.5n
-meas tran rise4 when diff=0 rise=4 td=7.5n
-meas tran rise5 when diff=0 rise=5 td=7.5n
-meas tran rise6 when diff=0 rise=6 td=7.5n
-meas tran rise7 when diff=0 rise=7 td=7.5n
+* ------------------------------------------------------------------------------------------------------------
+* Duty over four cycles from 11.5 ns, its edges counted first
+* ------------------------------------------------------------------------------------------------------------
+let per = 500e-12
+meas tran rise1 when diff=0 rise=1 td=11.5n
+meas tran rise2 when diff=0 rise=2 td=11.5n
+meas tran rise3 when diff=0 rise=3 td=11.5n
+meas tran rise4 when diff=0 rise=4 td=11.5n
+meas tran rise5 when diff=0 rise=5 td=11.5n
 meas tran fall1 when diff=0 fall=1 td=$&rise1
 meas tran fall2 when diff=0 fall=2 td=$&rise1
 meas tran fall3 when diff=0 fall=3 td=$&rise1
 meas tran fall4 when diff=0 fall=4 td=$&rise1
-meas tran fall5 when diff=0 fall=5 td=$&rise1
-meas tran fall6 when diff=0 fall=6 td=$&rise1
-let high = (fall1 + fall2 + fall3 + fall4 + fall5 + fall6 - rise1 - rise2 - rise3 - rise4 - rise5 - rise6) / 6
-let duty_pct = 100 * high / ((rise7 - rise1) / 6)
-print duty_pct
+* every period within a quarter of nominal, and every fall before the next rise
+let quarter = per / 4
+let periods_ok = (abs(rise2 - rise1 - per) lt quarter) and (abs(rise3 - rise2 - per) lt quarter)
+let periods_ok = periods_ok and (abs(rise4 - rise3 - per) lt quarter) and (abs(rise5 - rise4 - per) lt quarter)
+let order_ok = (fall1 lt rise2) and (fall2 lt rise3) and (fall3 lt rise4) and (fall4 lt rise5)
+if periods_ok and order_ok
+  let high = (fall1 + fall2 + fall3 + fall4 - rise1 - rise2 - rise3 - rise4) / 4
+  let duty_pct = 100 * high / ((rise5 - rise1) / 4)
+  print duty_pct
+else
+  echo "driver: an output period in the window is missing an edge or is off by over a quarter"
+end
 
 * driver supply current, its own source
-meas tran driver_current avg i(vdrv) from=8n to=11.5n
+meas tran driver_current avg i(vdrv) from=11.5n to=14n
 let driver_ma = -1000 * driver_current
 print driver_ma
 rusage time

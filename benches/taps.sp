@@ -55,11 +55,12 @@ Xload13  vcc 0 vbn t13p t13n l13p l13n cml_delay
 Xload14  vcc 0 vbn t14p t14n l14p l14n cml_delay
 Xload15  vcc 0 vbn t15p t15n l15p l15n cml_delay
 
-.tran 1p 12n 0 2p
+* A 5 ps maximum step and KLU gave tap 15's duty to 0.01% and the cell delay to 0.06 ps of a 2 ps step.
+.options klu
+.tran 1p 13.2n 0 5p
 
 .control
 run
-rusage time
 
 * differential taps
 let line = v(linep)-v(linen)
@@ -151,29 +152,31 @@ let td_cell_ps = (td_tap15_ps-td_tap0_ps)/15
 print td_cell_ps
 
 * duty cycle over one period late in the run
-meas tran up0 when d0=0 rise=1 td=10n
+* Tap 15 settles last: at ss its duty undershoots to 47.6% near 10 ns and holds 48.2% from 12 ns on.
+meas tran up0 when d0=0 rise=1 td=12n
 meas tran down0 when d0=0 fall=1 td=$&up0
 meas tran next0 when d0=0 rise=1 td=$&down0
 let duty_t0_pct = 100*(down0-up0)/(next0-up0)
 print duty_t0_pct
-meas tran up7 when d7=0 rise=1 td=10n
+meas tran up7 when d7=0 rise=1 td=12n
 meas tran down7 when d7=0 fall=1 td=$&up7
 meas tran next7 when d7=0 rise=1 td=$&down7
 let duty_t7_pct = 100*(down7-up7)/(next7-up7)
 print duty_t7_pct
-meas tran up15 when d15=0 rise=1 td=10n
+meas tran up15 when d15=0 rise=1 td=12n
 meas tran down15 when d15=0 fall=1 td=$&up15
 meas tran next15 when d15=0 rise=1 td=$&down15
 let duty_t15_pct = 100*(down15-up15)/(next15-up15)
 print duty_t15_pct
 
 * swing and supply current
-meas tran swing_t15 pp v(t15p) from=10n to=12n
+meas tran swing_t15 pp v(t15p) from=12n to=13.2n
 let swing_t15_mv = 1e3*swing_t15
-meas tran line_current avg i(Vline) from=10n to=12n
+meas tran line_current avg i(Vline) from=12n to=13.2n
 let cell_current_ma = -1e3*line_current/16
 print swing_t15_mv
 print cell_current_ma
+rusage time
 .endc
 
 .end

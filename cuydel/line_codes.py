@@ -5,8 +5,8 @@
 
 A schedule is a list of positions, each held for a number of periods ({period}) after a warm-up of {warm}. The
 ordering of the logic is kept: on a step that empties a side the weights move first and the select some periods
-later; on a step that fills a side the select moves first. The handover bench keeps the logic's spacing of one
-update (16 periods) between the two; cuydel/line_bench.py writes its own sources from the same timeline.
+later; on a step that fills a side the select moves first. The handover bench puts 4 periods between the two,
+a quarter of the logic's update; cuydel/line_bench.py writes its own sources from the same timeline.
 Run: python3 -m cuydel.line_codes.
 """
 
@@ -85,7 +85,10 @@ def source(name, events):
     return f"Vcode_{name:<6} {name}_src 0 pwl({' '.join(points)})\nRcode_{name:<6} {name}_src {name} 1k"
 
 
-HANDOVER = {"hold": 3, "late": 16, "extra": 16, "phases": 8}
+# The select and its weights come 4 periods apart, not the logic's 16, which saves a third of the run; each
+# change still meets the clock at the same eighth of a period. Keep the 3-period hold: with 2, the step after a
+# select change met that change's transient at ss and the shortest pulse fell from 46.1 to 44.2%.
+HANDOVER = {"hold": 3, "late": 4, "extra": 4, "phases": 8}
 
 
 def text(file_name, about, schedule, hold, late, extra, phases=1):

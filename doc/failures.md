@@ -189,8 +189,13 @@ follows the held dec. The bench takes the mean of both directions.
 switching mismatch off from the end of the instance order puts about 1 ps each on the master's data, latch and
 clock pairs. Two devices a side made the master slow (6.8 ps offset) and needs the clock delay retuned with it.
 
-**4.5 Offset spread at ss (open).** sigma 2.25 ps over 19 samples at ss (1.07 at tt, 1.10 at ss_cold, 0.63 at ff),
-and one sample's sweep never saw the rising flip.
+**4.5 Offset spread at ss (open).** The rehearsal's 2.25 ps over 19 samples at ss came from the bench (note 9.9):
+15 of its 19 rising walks stopped within a cycle of starting, and one never armed. With decisions sampled once a
+cycle the bench reads 2.90 ps at ss (run build/signoff/detector_s, schematic) and 1.18 ps at tt. The cause is the
+master at ss: near the flip its held value starts close to zero at the clock edge and takes about 100 ps to
+resolve, and the band between the falling and the rising flip grows from about 1 ps at tt to 2 to 3 ps at ss (the
+pull of the held decision, note 4.3, reaching further). Eight samples read -3.8 to -8.6 ps against a mean of -2.8
+ps. The repair belongs with the detector's layout.
 
 ## 5. Divider
 
@@ -266,11 +271,14 @@ gives 289 mV at the far end at ss, 947 ps at tt and draws 7.5 mA at tt (about 20
 ss (a hand run of its first 50 ns at P = 224, with the stand-in's own bias in place of the deck's diode) the
 returned clock carries 16 rising edges in each 16 reference periods from 26 to 50 ns, at 282 mV.
 
-**7.5 The driver bench finds no operating point at ss with mismatch (open).** In the CI rehearsal of commit
-0532cf2, 7 of the 8 mismatch samples at ss stopped at the transient's operating point (time step too small in
-IBUF) with the forward path, the spine's own bias and every supply at full value from time zero; the one that
-ran read 48.0%. The loop decks ramp their supplies and run through the same cells, so the bench's start-up is
-the suspect, not the driver.
+**7.5 The driver bench found no operating point at ss with mismatch.** In the CI rehearsal of commit 0532cf2, 7 of
+the 8 mismatch samples at ss stopped at the transient's operating point (time step too small in IBUF) with the
+forward path, the spine's own bias and every supply at full value from time zero. Fix: the supplies ramp from zero
+in 2 ns as in the loop deck, and the clock rides on vcc at its common mode until the ramp ends. The bias stand-in
+keeps a supply of its own that does not ramp, because through its 9.4 kohm the tail gates of the whole path
+charged with a time constant of tens of ns (vbn 0.13 V at 3 ns). The path and the spine's bias then settle near 11
+ns at ss, so duty is taken over four cycles from 11.5 ns. All eight samples at ss now run and read 43.9 to 57.2%
+(run build/signoff/driver_ss_1, schematic), three outside 46 to 54%, which is note 7.3.
 
 ## 8. Logic
 
@@ -340,6 +348,37 @@ hold that started one period after the change, which left one edge when the outp
 test at ss (run build/signoff/line_ss_1): the edge right after a one-unit step is still off by 0.2 to 0.4 ps,
 and after a jump of 28 units between boundary groups the next positions moved by up to 9 ps (steps of 8.8,
 -1.1 and 0.9 ps after the jumps). Fix: a 4-period hold from the change, and the 24-period warm-up after a jump.
+
+**9.9 The detector bench took zero crossings of dec for decisions.** At ss the rising walk began 3 ps below the
+coarse flip after an 8 ns hold, while dec, left high by the operating point, was still falling, so 15 of 19 walks
+took that drift for the flip and one never armed (note 4.5). Near the flip at ss dec also dips through zero early
+in a cycle that still ends late, because the master resolves late. Fix: both runs start on the late side, where
+the operating point leaves dec, and the decision is dec sampled 50 ps before each reference edge at the pins. Run
+2 spans 5.5 ps above to 2.5 ps below the coarse flip, because the band between the flips reaches 3 ps at ss
+(sample 1 did not rise again within 3 ps). At the rehearsal's rate and step (0.15 ps a cycle, 2 ps step) the
+sampled decisions give tt sample 1 the same rising flip (1.145 ps) and a falling flip 0.3 ps lower, and sigma over
+the 20 tt samples is 1.18 ps against the rehearsal's 1.07 (hand runs build/hand/slow, schematic). The bench's own
+rate and step read 1.18 ps as well (build/signoff/detector_s), so the change at tt is the method's, not the CPU's.
+
+**9.10 The taps bench took tap 15's duty before it settled.** At ss tap 15 undershoots to 47.6% near 10 ns, where
+the bench took its period, and holds 48.2% from 12 ns on (sample 1, build/hand/taps_ss1_long). Fix: duty, swing
+and current from 12 ns. The ss samples read 48.3 to 50.6%, 0.6 to 1.0% above the rehearsal, and the ff samples
+agree with it to 0.02%.
+
+**9.11 The plain benches took 237 CPU minutes in the rehearsal.** The levers were the maximum step (50 steps a
+cycle where only counts and pulse widths matter), KLU where the figures agree, fewer saved vectors, and runs cut
+to what was measured to settle. The table gives each bench's CPU seconds and figures against the rehearsal, from
+the runs named (schematic); the handover bench's select and its weights come 4 periods apart in place of 16. A
+2-period hold between handover steps was tried and dropped: the step after a select change met that change's
+transient, and the shortest pulse at ss fell from 46.1 to 44.2%.
+
+| Bench | Change | CPU s, rehearsal | CPU s, now | Figures, rehearsal | Figures, now | Run |
+|---|---|---|---|---|---|---|
+| detector | 5 ps step, 0.3 ps a cycle, runs of 16.5 and 31.5 ns | 1258 tt, 1277 ss | 388 tt, 396 ss | sigma 1.07 tt | sigma 1.18 tt, 1.18 at the old rate and step | build/signoff/detector_s |
+| driver | supply ramp, KLU, 14.2 ns in place of 11.6 | 83 tt 1, 87 ss 2 | 55 tt 1, 41 ss 2 | 51.42% tt 1, 47.97% ss 2 | 51.26%, 47.88% | build/hand/drv_tt1_final, build/signoff/driver_ss_1 |
+| handover | 10 ps step, KLU, 98 ns in place of 134 | 1153 tt, 1213 ss | 411 tt, 361 ss | 48.89% tt, 46.14% ss | 48.93%, 46.14% | build/signoff/handover_tt, handover_ss |
+| taps | 5 ps step, KLU, duty from 12 ns | 662 ss, 761 ff | 222 ss, 353 ff | 49.14 to 50.07% ff | 49.15 to 50.07% ff | build/signoff/taps_new |
+| div16 | clear at 12 ns, held 32 cycles, KLU | 175 tt, 149 ss | 65 tt, 59 ss | 0 missing, rephase 10.0 and 11.0 ns | the same | build/signoff/div16_new |
 
 ## 10. Model
 
