@@ -4,8 +4,8 @@ Cuydel driver bench: duty cycle into the first spine segment at 2.0 GHz, mid cod
 * ------------------------------------------------------------------------------------------------------------
 * The clock comes from a 50 ohm source through the forward path at mid code (P = 240: interval 7, fine 16):
 * IBUF with a divider stage as its second load, the coarse line, both mux trees and the interpolator. Duty
-* is the high time of outp - outn over its period, averaged over four cycles from 11.5 ns: at ss the path
-* and the spine's bias settle near 11 ns after the supply ramp.
+* is the high time of outp - outn over its period, averaged over four cycles from 11.5 ns, because at ss the
+* path and the spine's bias settle near 11 ns after the supply ramp.
 
 .include $ROOT/cells/top/coarse_line.sp
 .include $ROOT/cells/top/mux8.sp
@@ -25,8 +25,8 @@ Vdrv   vcc_drv  0  pwl(0 0 {ramp} {vcc})
 
 * tail bias stand-in: (vcc - Vgs) over rsil, 100 uA at tt, tracking rsil as bias_gen does; bias_gen itself
 * needs a supply ramp and 90 ns of settling, which the closed loop pays once
-* The stand-in has a supply of its own that does not ramp: through 9.4 kohm the tail gates of the whole path
-* charge with a time constant of tens of ns, where bias_gen holds vbn up as the supply rises.
+* The stand-in has a supply of its own that does not ramp, because through its 9.4 kohm the tail gates of the
+* whole path charged with a time constant of tens of ns (vbn 0.13 V at 3 ns at ss).
 Vbias  vcc_bias 0  {vcc}
 XRref  vcc_bias vbn  0  rsil          w=0.5u l=700u                   $ 9.4 kohm: 100 uA at tt
 XMref  vbn      vbn  0  0  sg13_lv_nmos  w=1u  l=0.5u  ng=1           $ unit diode

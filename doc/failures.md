@@ -191,11 +191,12 @@ clock pairs. Two devices a side made the master slow (6.8 ps offset) and needs t
 
 **4.5 Offset spread at ss (open).** The rehearsal's 2.25 ps over 19 samples at ss came from the bench (note 9.9):
 15 of its 19 rising walks stopped within a cycle of starting, and one never armed. With decisions sampled once a
-cycle the bench reads 2.90 ps at ss (run build/signoff/detector_s, schematic) and 1.18 ps at tt. The cause is the
-master at ss: near the flip its held value starts close to zero at the clock edge and takes about 100 ps to
-resolve, and the band between the falling and the rising flip grows from about 1 ps at tt to 2 to 3 ps at ss (the
-pull of the held decision, note 4.3, reaching further). Eight samples read -3.8 to -8.6 ps against a mean of -2.8
-ps. The repair belongs with the detector's layout.
+cycle the bench reads 2.90 ps at ss and 1.18 ps at tt (run build/signoff/detector_s, schematic), 1.24 ps at
+ss_cold and 0.70 ps at ff (build/signoff/detector_cf). The cause is the master at ss: near the flip its held value
+starts close to zero at the clock edge and takes about 100 ps to resolve, and the band between the falling and the
+rising flip grows from about 1 ps at tt to 2 to 3 ps at ss (the pull of the held decision, note 4.3, reaching
+further). Eight samples read -3.8 to -8.6 ps against a mean of -2.8 ps. The repair belongs with the detector's
+layout.
 
 ## 5. Divider
 
@@ -278,7 +279,9 @@ in 2 ns as in the loop deck, and the clock rides on vcc at its common mode until
 keeps a supply of its own that does not ramp, because through its 9.4 kohm the tail gates of the whole path
 charged with a time constant of tens of ns (vbn 0.13 V at 3 ns). The path and the spine's bias then settle near 11
 ns at ss, so duty is taken over four cycles from 11.5 ns. All eight samples at ss now run and read 43.9 to 57.2%
-(run build/signoff/driver_ss_1, schematic), three outside 46 to 54%, which is note 7.3.
+(run build/signoff/driver_ss_1, schematic), three outside 46 to 54%, which is note 7.3. At tt, ss_cold and ff
+every sample stays within 0.26% of the rehearsal (48.9 to 51.5%, 48.8 to 51.5% and 49.2 to 51.1%, runs
+build/signoff/driver_tt, driver_ss_cold and driver_ff).
 
 ## 8. Logic
 
@@ -365,17 +368,20 @@ the bench took its period, and holds 48.2% from 12 ns on (sample 1, build/hand/t
 and current from 12 ns. The ss samples read 48.3 to 50.6%, 0.6 to 1.0% above the rehearsal, and the ff samples
 agree with it to 0.02%.
 
-**9.11 The plain benches took 237 CPU minutes in the rehearsal.** The levers were the maximum step (50 steps a
-cycle where only counts and pulse widths matter), KLU where the figures agree, fewer saved vectors, and runs cut
-to what was measured to settle. The table gives each bench's CPU seconds and figures against the rehearsal, from
-the runs named (schematic); the handover bench's select and its weights come 4 periods apart in place of 16. A
-2-period hold between handover steps was tried and dropped: the step after a select change met that change's
-transient, and the shortest pulse at ss fell from 46.1 to 44.2%.
+**9.11 The plain benches took 237 CPU minutes in the rehearsal.** The levers were the maximum step (10 ps where
+only counts and pulse widths matter, 5 ps where skews and delays are read), KLU where the figures agree, fewer
+saved vectors, and runs cut to what was measured to settle. The table gives each bench's CPU seconds and figures
+against the rehearsal, from the runs named (schematic). In the handover bench a select and its weights now come 4
+periods apart in place of 16. A 2-period hold between handover steps was tried and dropped, because the step after
+a select change met that change's transient and the shortest pulse at ss fell from 46.1 to 44.2%. At ss_cold and
+ff the handover bench now takes 520 and 653 CPU seconds and reads 48.87 and 49.38% with no bad period
+(build/signoff/handover_ss_cold, handover_ff), where the rehearsal took 1767 seconds at ss_cold (48.92%) and did
+not finish at ff.
 
 | Bench | Change | CPU s, rehearsal | CPU s, now | Figures, rehearsal | Figures, now | Run |
 |---|---|---|---|---|---|---|
 | detector | 5 ps step, 0.3 ps a cycle, runs of 16.5 and 31.5 ns | 1258 tt, 1277 ss | 388 tt, 396 ss | sigma 1.07 tt | sigma 1.18 tt, 1.18 at the old rate and step | build/signoff/detector_s |
-| driver | supply ramp, KLU, 14.2 ns in place of 11.6 | 83 tt 1, 87 ss 2 | 55 tt 1, 41 ss 2 | 51.42% tt 1, 47.97% ss 2 | 51.26%, 47.88% | build/hand/drv_tt1_final, build/signoff/driver_ss_1 |
+| driver | supply ramp, KLU, 14.2 ns in place of 11.6 | 705 tt (8 samples) | 503 tt, 385 ss | 48.67 to 51.66% tt | 48.87 to 51.47% tt, each within 0.2% | build/signoff/driver_tt, driver_ss_1 |
 | handover | 10 ps step, KLU, 98 ns in place of 134 | 1153 tt, 1213 ss | 411 tt, 361 ss | 48.89% tt, 46.14% ss | 48.93%, 46.14% | build/signoff/handover_tt, handover_ss |
 | taps | 5 ps step, KLU, duty from 12 ns | 662 ss, 761 ff | 222 ss, 353 ff | 49.14 to 50.07% ff | 49.15 to 50.07% ff | build/signoff/taps_new |
 | div16 | clear at 12 ns, held 32 cycles, KLU | 175 tt, 149 ss | 65 tt, 59 ss | 0 missing, rephase 10.0 and 11.0 ns | the same | build/signoff/div16_new |
