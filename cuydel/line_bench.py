@@ -35,12 +35,13 @@ ENDS_STEP = 5e-12
 
 
 def coverage():
-    """CI's positions at ss as two decks: interval 1 whole with the boundaries on either side, the select step of
-    each boundary from 96 up (lead-in at b - 2, then b - 1 and b) and both ends. Every jump is about 30 units
-    forward: a jump back by a few cells would put two output edges within half a period."""
-    lower = [0] + list(range(30, 67)) + [p for b in BOUNDARIES if 96 <= b <= 192 for p in (b - 2, b - 1, b)]
-    upper = [p for b in BOUNDARIES if b >= 224 for p in (b - 2, b - 1, b)] + [position.POSITIONS - 2, position.POSITIONS - 1]
-    return [lower, upper]
+    """CI's positions at ss as three decks: intervals 0 and 1 whole, every boundary +-2 and P = 446..479. Each
+    boundary group starts from a lead-in at b - 3, and every jump is forward: a jump back by a few cells would
+    put two output edges within half a period."""
+    first = list(range(0, 67))
+    middle = [p for b in BOUNDARIES if 96 <= b <= 288 for p in range(b - 3, b + 3)]
+    last = [p for b in BOUNDARIES if 320 <= b <= 416 for p in range(b - 3, b + 3)] + list(range(445, position.POSITIONS))
+    return [first, middle, last]
 
 
 def ends():
@@ -74,8 +75,9 @@ class Timing:
 
     @staticmethod
     def measured(positions):
-        """False for a lead-in."""
-        return [True] + [abs(new - old) <= 1 for old, new in zip(positions, positions[1:])]
+        """False for a lead-in. A deck's first position counts only at an end of the line, where the range needs
+        it; elsewhere it is the lead-in of its group."""
+        return [positions[0] in (0, position.POSITIONS - 1)] + [abs(new - old) <= 1 for old, new in zip(positions, positions[1:])]
 
 
 def code_sources(holds, late, period):
@@ -140,9 +142,9 @@ def main():
     parser.add_argument("--plan", choices=sorted(PLANS), default="coverage")
     parser.add_argument("--ends-at", nargs="*", default=[], help="corners that run the ends plan alone")
     parser.add_argument("--jobs", type=int, default=4, help="decks run at once")
-    parser.add_argument("--warm", type=int, default=16)
+    parser.add_argument("--warm", type=int, default=24)
     parser.add_argument("--hold", type=int, default=4)
-    parser.add_argument("--select-hold", type=int, default=12)
+    parser.add_argument("--select-hold", type=int, default=10)
     parser.add_argument("--lead", type=int, default=10, help="periods held at a lead-in")
     parser.add_argument("--step", type=float, default=10e-12, help="largest time step, s")
     arguments = parser.parse_args()

@@ -106,7 +106,8 @@ def test_a_jump_and_a_select_change_get_longer_holds():
     from cuydel import line_bench
     timing = line_bench.Timing(warm=20, hold=4, select_hold=16, lead=12)
     assert timing.holds([30, 31, 32, 33, 62]) == [(30, 24), (31, 4), (32, 16), (33, 4), (62, 12)]
-    assert timing.measured([30, 31, 32, 33, 62, 63]) == [True, True, True, True, False, True]
+    assert timing.measured([30, 31, 32, 33, 62, 63]) == [False, True, True, True, False, True]
+    assert timing.measured([0, 1, 30]) == [True, True, False]
 
 
 def test_a_lead_in_is_held_but_not_measured():
@@ -134,5 +135,7 @@ def test_the_coverage_holds_every_select_step_and_jumps_only_forward():
     steps = {(old, new) for deck in decks for old, new in zip(deck, deck[1:])}
     for boundary in range(32, position.POSITIONS, 32):
         assert (boundary - 1, boundary) in steps and line_codes.moves_select(boundary - 1, boundary)
+        assert all((place, place + 1) in steps for place in range(boundary - 2, min(boundary + 2, position.POSITIONS - 1)))
+    assert all((place, place + 1) in steps for place in list(range(0, 65)) + list(range(446, position.POSITIONS - 1)))
     assert all(0 < new - old <= 32 for old, new in steps)
     assert 0 in decks[0] and position.POSITIONS - 1 in decks[-1]
