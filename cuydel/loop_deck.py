@@ -65,25 +65,65 @@ def fixed_codes(levels):
     return "\n".join(lines) + "\n"
 
 
-def deck(folder, header, netlist, vdd, vcc, stop_ns, reset_ns, codes=None, frequency=FREQUENCY):
-    """The closed-loop deck; with codes (a dict of pin levels) the logic is replaced by fixed levels."""
+def keep_state(source, target):
+    """Copies the node voltages of the IP, the spine and their pins from a state saved by wrnodev.
+
+    The supplies, the reset and the logic's side differ between decks and are left to their own sources.
+    """
+    pins = {"ckinp", "ckinn", "ckretp", "ckretn", "ckoutp", "ckoutn", "srcp", "srcn", "bias_ready", "clk_upd",
+            "dec", "tails_on_pin", "div_rst_pin", *(f"{name}_pin" for name in PINS)}
+    kept = []
+    for line in pathlib.Path(source).read_text().splitlines():
+        if line.startswith(".ic v("):
+            node = line[len(".ic v("):line.index(")")]
+            if node.startswith(("xdut.", "xspine.")) or node in pins:
+                kept.append(line)
+    if len(kept) < 100:
+        raise measure.MeasureError(f"{source}: {len(kept)} node voltages of the IP, too few for a saved state")
+    pathlib.Path(target).write_text("\n".join(kept) + "\n")
+
+
+def supplies(state):
+    """Supply sources: a ramp from zero, or full supplies under a saved state."""
+    if state is not None:
+        return """* Supplies start at full value, because every node of the IP is held at a saved state for the operating
+* point; uic would leave the devices' internal nodes at zero. The spine stand-in and the clock source have
+* their own supplies, outside the power figure.
+Vvcc       vcc     0  {vcc}
+Vvdd       vdd     0  {vdd}
+Vspine     vcc_sp  0  {vcc}
+Vclock     vclk    0  {vcc}
+"""
+    return f"""* supplies ramp up from zero, because the dividers' latches and the bandgap have no reliable DC operating
+* point at full supply; the spine stand-in and the clock source have their own, outside the power figure
+Vvcc       vcc     0  pwl(0 0 {RAMP} {{vcc}})
+Vvdd       vdd     0  pwl(0 0 {RAMP} {{vdd}})
+Vspine     vcc_sp  0  pwl(0 0 {RAMP} {{vcc}})
+Vclock     vclk    0  pwl(0 0 {RAMP} {{vcc}})
+"""
+
+
+def deck(folder, header, netlist, vdd, vcc, stop_ns, reset_ns, codes=None, frequency=FREQUENCY, state=None,
+         save=None):
+    """The closed-loop deck; with codes (a dict of pin levels) the logic is replaced by fixed levels.
+
+    With state (a file of .ic lines, keep_state) the run starts at full supply from an operating point with
+    those nodes held, and with save the node voltages at the end are written to that file. A saved state must
+    end on a whole reference period, so that the clock source of the next deck starts in phase with it.
+    """
     period = 1 / frequency
     includes = "\n".join(f".include {ROOT}/cells/top/{name}.sp" for name in PARENTS)
     pins = " ".join(f"{name}_pin" for name in PINS)
     control = fixed_codes(codes) if codes is not None else logic_block()
+    initial = f".include {state}\n" if state is not None else ""
+    write_state = f"wrnodev {save}\n" if save is not None else ""
     return f"""* Cuydel closed loop
 .include {header}
 .include {netlist}
 {includes}
 .param vdd={vdd} vcc={vcc}
 
-* supplies ramp up from zero, because the dividers' latches and the bandgap have no reliable DC operating
-* point at full supply; the spine stand-in and the clock source have their own, outside the power figure
-Vvcc       vcc     0  pwl(0 0 {RAMP} {{vcc}})
-Vvdd       vdd     0  pwl(0 0 {RAMP} {{vdd}})
-Vspine     vcc_sp  0  pwl(0 0 {RAMP} {{vcc}})
-Vclock     vclk    0  pwl(0 0 {RAMP} {{vcc}})
-
+{supplies(state)}
 * reference clock from the PLL: CML levels below its own supply, behind 50 ohm, 30 ps edges
 Vckp       vclk    srcp  pulse(0 0.3 0 30p 30p {period / 2 - 30e-12:.6g} {period:.6g})
 Vckn       vclk    srcn  pulse(0.3 0 0 30p 30p {period / 2 - 30e-12:.6g} {period:.6g})
@@ -98,12 +138,12 @@ Xspine     vcc_sp 0 ckoutp ckoutn ckretp ckretn spine
 * logic: reset, then tracking from the preset
 Vrst       rst_n   0  pwl(0 0 {reset_ns:.6g}n 0 {reset_ns + 0.1:.6g}n {{vdd}})
 {control}
-.options method=trap reltol=1e-3 klu
+{initial}.options method=trap reltol=1e-3
 .tran 2p {stop_ns}n 0 5p
 .control
 save v(ckinp) v(ckinn) v(ckretp) v(ckretn) v(clk_upd) v(lock) i(vvcc) i(vvdd) v(xdut.evenp) v(xdut.evenn) v(xdut.oddp) v(xdut.oddn) v(bias_ready) {' '.join(f'v(p{i})' for i in range(9))} v(div_rst_pin)
 run
-wrdata {folder}/wave.txt v(ckinp)-v(ckinn) v(ckretp)-v(ckretn) v(clk_upd) v(lock) i(vvcc) i(vvdd) v(xdut.evenp)-v(xdut.evenn) v(xdut.oddp)-v(xdut.oddn) v(bias_ready) {' '.join(f'v(p{i})' for i in range(9))} v(div_rst_pin)
+{write_state}wrdata {folder}/wave.txt v(ckinp)-v(ckinn) v(ckretp)-v(ckretn) v(clk_upd) v(lock) i(vvcc) i(vvdd) v(xdut.evenp)-v(xdut.evenn) v(xdut.oddp)-v(xdut.oddn) v(bias_ready) {' '.join(f'v(p{i})' for i in range(9))} v(div_rst_pin)
 .endc
 .end
 """
