@@ -41,10 +41,10 @@ PROBE_POSITION = 224
 START_ERROR = 30e-12     # target; the row needs 25 ps at least
 RESET_NS = 4.0           # the logic leaves reset once the supplies are up; its clock gate waits for the bias
 READY_NS = 30.0          # bias_ready is high by then at every corner (24.4 ns at worst, bias bench)
-PROBE_NS = 32.0          # bias_ready, then 4 ns read; whole periods, because the next deck starts from here
+PROBE_NS = 48.0          # the returned edges still spread by 3 ps at 32 ns at ss; whole periods for the next deck
 HOLD_NS = 10.0           # second probe at the estimate; select transients are gone in 6 ns
 RUN_RESET_NS = 1.0
-RUN_BIASWAIT = 1         # the run starts from a settled bias
+RUN_BIASWAIT = 4         # the preset's load takes seven updates, and the gate opens at once on a settled bias
 HELD_BAND = 25e-12       # an update further out than the start-error row is not held
 PHASE_STEPS = 2          # the transistor run's start, in fine steps late of the lock point
 TRANSISTOR_UPDATES = 16  # the model reverses 9 to 11 updates after the load from 2 steps late
@@ -63,7 +63,7 @@ def circular_mean(errors):
 
 
 def probe(folder, name, supplies, place, stop_ns, state=None):
-    """Phase error at place and one fine step, from the last 4 ns of a run with fixed codes.
+    """Phase error at place and one fine step, averaged over the last 4 ns of a run with fixed codes.
 
     At P = 32k + f the mux outputs carry adjacent taps k and k+1, so the time between their edges is one coarse
     cell delay, and 32 fine steps span it. The node voltages at the end are saved in NAME.ic.
@@ -83,8 +83,8 @@ def probe(folder, name, supplies, place, stop_ns, state=None):
     if expected < 7 or not returned.size == even.size == odd.size == expected:
         fail(f"{name}: {reference.size} reference, {returned.size} returned, {even.size} even and {odd.size} odd "
              f"edges in its last 4 ns")
-    coarse = abs(circular_mean(measure.phase_errors(even, odd, 1 / FREQUENCY)[-3:]))
-    return circular_mean(errors[-3:]), coarse / 32
+    coarse = abs(circular_mean(measure.phase_errors(even, odd, 1 / FREQUENCY)))
+    return circular_mean(errors), coarse / 32
 
 
 def saved_state(folder, name):
@@ -227,6 +227,9 @@ def main():
     if errors.size < transistor_updates - 2:
         fail(f"only {errors.size} updates reached the logic")
     moved = positions(time, columns, at, float(vdd))
+    if not arguments.full and numpy.max(numpy.abs(moved - preset)) > 16:
+        fail(f"the logic left the preset {preset} for P = {int(moved[numpy.argmax(numpy.abs(moved - preset))])}, "
+             "so it searched instead of tracking")
     numpy.savetxt(folder / "updates.txt", numpy.column_stack([at, errors, locked, moved]), header="time error lock position")
     print("# transistor run: every analog block as transistors, the RTL in d_cosim")
     print(f"preset_position = {preset}")

@@ -103,24 +103,32 @@ that ngspice finds at full supply. bias_gen raises bias_ready 13 to 24 ns after 
 tail bias has settled within 0.5%. The logic leaves reset with the supplies, and its clock gate opens only once
 bias_ready is up. The block benches take their tail bias from a stand-in of kit devices, (vcc - Vgs) over an
 rsil resistor into a unit NMOS diode, which tracks rsil as bias_gen does. The spine stand-in has a copy of the
-bandgap core of its own (spine_bias) on its own supply. The loop decks use KLU for the transient: on the probe
-at tt it gave the same edges to 0.001 ps with 21% less CPU.
+bandgap core of its own (spine_bias) on its own supply. A loop deck that starts from saved node voltages holds
+every node of the IP and the spine at them for its operating point, at full supply. The loop decks use ngspice's
+own solver, because KLU gave the same edges and the same CPU there and cannot hold a node that has no diagonal
+element (doc/failures.md, note 1.10).
 
 ### 3.3 The closed loop in CI
 
 The whole loop on transistors takes over 30 minutes a corner, so CI runs the specification's two-run form at
-every corner. A probe on transistors holds the codes at P = 224 and measures the phase error there and one coarse
-delay between the mux outputs, which gives the fine step. The settling run is the phase-domain model with the
-RTL as its controller (model/, the line fitted to the probe), starting 30 ps late of lock; it gives the start
-error and the held updates. The transistor run starts three fine steps late of the probe's lock point and runs
-twenty updates with every analog block as transistors. It fails unless every update window after the divider
-clear holds as many returned as reference edges and the position reverses with at least four updates after the
-first reversal. It gives the static phase error (the mean after the first reversal), the active power, the input
+every corner. A probe on transistors ramps the supplies, holds the codes at P = 224 for 32 ns and estimates the
+lock point from the phase error there and one coarse delay between the mux outputs, which gives the fine step. A
+second probe starts from the first one's node voltages (saved with wrnodev) and holds the codes at that estimate
+for 10 ns, so the lock point is measured a step or two away instead of extrapolated along the line. The settling
+run is the phase-domain model with the RTL as its controller (model/, the line fitted to the second probe),
+starting 30 ps late of lock; it gives the start error and the held updates. The transistor run starts from the
+second probe's node voltages with the logic preset two fine steps late of the lock point and runs sixteen
+updates with every analog block as transistors. It fails unless every update window after the divider clear
+holds as many returned as reference edges and the position reverses with at least four updates after the first
+reversal. It gives the static phase error (the mean after the first reversal), the active power, the input
 cycles per update and whether the first correction opposes the error. The model then runs from the transistor
-run's first error, and model_error_pct is the larger relative difference between the two of the updates from
-the first move to the first reversal and of the slew over them. In the transistor run the logic passes its
-clock gate, a bias wait of three updates and the divider clear before it tracks from the preset, which its
-co-simulation wrapper loads through the register port (doc/logic.md, section 3).
+run's first error. model_error_pct compares the two on the approach, from the last update before the first move
+to the last one before the first reversal, as the relative difference of the phase error's slew in ps a
+update. The number of updates in the approach is not compared, because over two or three steps it changes by a
+whole move when the lock point falls on the other side of a step. In the transistor run the logic passes its
+clock gate, a bias wait of four updates and the divider clear before it tracks from the preset, which its
+co-simulation wrapper loads through the register port (doc/logic.md, section 3). The load takes about seven
+updates through the register handshake, and the bench fails if the logic leaves the preset to search.
 
 The model bench runs the same model with parameters from its own short decks at the corner (doc/model.md) for
 the relock, cold-lock and bandwidth rows.

@@ -55,12 +55,42 @@ the model (the RTL around a line of 1.8 to 5 ps steps) puts the second reversal 
 minutes more a corner. Fix: the transistor run takes 20 updates from three steps late and fails unless at least
 four follow the first reversal; the static phase error is their mean.
 
-**1.10 The transistor loop costs more than planned.** The loop deck with the logic ran at about 14 CPU s a
-simulated ns on a loaded machine (a 289 ns run past 68 CPU minutes), and the probe with held codes at 12 s a ns,
-against 7 to 9 assumed. KLU for the transient gave the same probe edges to 0.001 ps with 21% less CPU (probe at
-tt, 44 ns, 671 against 528 CPU s) and is used in the loop decks; the probe was shortened from 70 to 44 ns once
-bias_ready rose by 24 ns, and the logic leaves reset with the supplies. The loop bench still takes about 65 CPU
-minutes a corner (open under ci_time).
+**1.10 The transistor loop costs more than planned (open).** The loop deck with the logic ran at about 14 CPU s
+a simulated ns on a loaded machine (a 289 ns run past 68 CPU minutes), and the probe with held codes at 12 s a
+ns, against 7 to 9 assumed. With the probe (44 ns) and the run (255 ns) both ramping the supplies, the bench took
+about 64 CPU minutes a corner. The levers were measured at tt on 5 to 10 ns of the probe deck (P = 224), each
+started from the node voltages of one 90 ns probe (build/hand/probe_tt, runs build/hand/lev_*, schematic):
+
+| Lever | Phase error at the pins | CPU | Kept |
+|---|---|---|---|
+| maximum step 5 ps (as before) | -64.69 ps | 86 s for 6 ns | yes |
+| maximum step 2.5 ps | -66.16 ps | 123 s for 6 ns | no |
+| maximum step 10 ps | -59.81 ps | 86 s for 10 ns | no |
+| maximum step 20 ps | -33.81 ps | 66 s for 10 ns | no |
+| KLU off (5 ps) | -64.69 ps, every edge within 0.001 ps | 86 s for 6 ns | yes |
+
+Four steps in five sit at the 5 ps maximum (225 time points a ns), so the maximum sets the cost, and a longer
+one moves the path delay by far more than a fine step. trtol was not tried, because the local error sets only
+the steps shorter than the maximum. Note that 5 ps itself leaves about 1.5 ps in the path delay against 2.5 ps.
+That moves the probe's lock point by half a step, while the loop's static phase error is set at the detector,
+whose two inputs see the same step. KLU gave no gain on this machine with the cores loaded (the 21% of an
+earlier probe at 44 ns did not repeat) and aborted the ss run (note 1.12), so it was removed. What was kept
+changes the count of simulated ns:
+
+- The run and a second probe start from the first probe's node voltages, saved by wrnodev, so the bias settles
+  once. The next deck holds every node of the IP and the spine at them for its operating point at full supply.
+  With uic the devices' internal nodes started at zero and ngspice stopped at 20 fs (time step too small in
+  IBUF). From the saved state at 40 ns the phase error at P = 224 read within 0.15 ps of the continuous probe in
+  the first ns and within 0.03 ps after 3 ns (build/hand/r40_tt).
+- The first probe ends at 32 ns.
+- The run is sixteen updates from two fine steps late instead of twenty from three.
+
+The bench now simulates 32 + 10 + 210 ns against 44 + 255 ns, about 16% less, so it still takes over 50 CPU
+minutes a corner with the cores loaded, against the 30 aimed at. What remains is set by the RTL and its
+wrapper: the logic's start in the run (clock gate, bias wait and divider clear, ten updates or 80 ns, note 1.13)
+and the four updates before its first move. A wrapper that rests at one position through reset and loads
+another would let the probe and the run share one deck.
+
 
 **1.11 The probe reads a spine that has not settled (open).** In the loop bench at tt (build/signoff/loop_tt2,
 commit 63ab3f8, before the line's tap buffers) the probe at 44 ns put the lock point at P = 255.9, so the run was
@@ -70,11 +100,22 @@ so the probe's last 4 ns still see them move. The run then tracked seven steps u
 +1.6 ps, so its figures stand, but its start is set by the settling and not by the probe. The probe must read
 after the path has settled (about 80 ns, 8 CPU minutes more a corner).
 
-**1.12 The transistor run at ss aborts near its end (open).** In the CI rehearsal of commit 0532cf2 the loop
-deck at ss stopped at 248.4 ns of 255 with a time step too small on an HBT of MUX8E (xmuxe.x10.xqbp), after
-the probe, the settling run and most of the tracking had run. The deck uses KLU and the mux's new filtered tail
-bias; neither has been run at ss without the other yet, so the cause is not known. The loop rows at ss stay
-open until it runs through.
+**1.12 The transistor run at ss aborted in KLU.** In the CI rehearsal of commit 0532cf2 the loop deck at ss
+stopped at 248.4 ns of 255 with a time step too small on an HBT of MUX8E (xmuxe.x10.xqbp). The logic had
+updated at 248.32 ns and its outputs began to ramp at 248.44 ns, to move P from 217 to 218, a change of one
+interpolator weight that leaves both mux trees as they were. The same deck (same preset, logic build and corner)
+with KLU removed ran through the move and to its end (255 ns, 4323 CPU s, run build/hand/ss_noklu, schematic).
+Cause: a failed solve in KLU at the weight change, and not the mux tail filter, whose device only carried the
+solver's report. Fix: the loop decks use ngspice's own solver (note 1.10).
+
+**1.13 The logic searched in a run from a saved state.** In the loop bench at tt with a bias wait of one
+update (build/signoff/loop_tt_1, schematic) the logic jumped from the preset P = 248 to the search's start,
+P = 64, at 43.6 ns and came back at 51.6 ns, and the returned clock lost two edges in that window, which the
+edge count caught. The wrapper's preset load crosses the register handshake in about seven updates, and with the
+bias already up the clock gate opens at once, so the divider clear ended before the load arrived. Fix: the run
+waits four updates for the bias, and the bench fails if the logic leaves the preset by over 16 positions. Once
+the load arrived the run tracked as the rehearsal's did from the same preset (start 5.35 ps late, four moves
+down to P = 244 and a reversal to 245 at -2.40 ps, each update within 0.01 ps of the rehearsal's).
 
 ## 2. Coarse line (cml_delay, cml_buf)
 
