@@ -72,8 +72,8 @@ The project needs the sign-off command `signoff`, ngspice 45 with d_cosim, Icaru
 kit under `PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN`
 means that what failed is on the pending list.
 
-The closed loop at typical, as CI runs it (a transistor probe, the settling run and the transistor run from
-three fine steps late, printing lock, phase error, power and the model's agreement; about 65 minutes of CPU):
+The closed loop at typical, as CI runs it (two transistor probes, the settling run and the transistor run from
+two fine steps late, printing lock, phase error, power and the model's agreement; about an hour of CPU):
 
     make loop
 
@@ -136,7 +136,8 @@ the relock, cold-lock and bandwidth rows.
 ### 3.4 CPU budget
 
 The loop bench dominates CI. Its transistor decks run at 12 to 14 CPU seconds a simulated ns on this machine with
-other runs beside them: the probe (44 ns) takes about 9 CPU minutes and the transistor run (255 ns) about 55.
+other runs beside them: the first probe (48 ns) takes about 10 CPU minutes, the second (10 ns) 3 to 8 and the
+transistor run (210 ns) about 50.
 The budget below is CPU minutes over all the corners and samples that sign-off runs. Its sum is over the
 300 CPU minutes aimed at, because of the loop bench; CI prints each bench's actual figure (cuydel/cpu_table.py).
 

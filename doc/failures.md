@@ -82,23 +82,32 @@ changes the count of simulated ns:
   With uic the devices' internal nodes started at zero and ngspice stopped at 20 fs (time step too small in
   IBUF). From the saved state at 40 ns the phase error at P = 224 read within 0.15 ps of the continuous probe in
   the first ns and within 0.03 ps after 3 ns (build/hand/r40_tt).
-- The first probe ends at 32 ns.
 - The run is sixteen updates from two fine steps late instead of twenty from three.
 
-The bench now simulates 32 + 10 + 210 ns against 44 + 255 ns, about 16% less, so it still takes over 50 CPU
-minutes a corner with the cores loaded, against the 30 aimed at. What remains is set by the RTL and its
-wrapper: the logic's start in the run (clock gate, bias wait and divider clear, ten updates or 80 ns, note 1.13)
-and the four updates before its first move. A wrapper that rests at one position through reset and loads
-another would let the probe and the run share one deck.
+The bench now simulates 48 + 10 + 210 ns against 44 + 255 ns, about 10% less, so it still takes about an hour
+of CPU a corner with the cores loaded, against the 30 minutes aimed at (open under ci_time). The first probe
+must reach 48 ns because at ss the returned edges still spread by 3 ps at 32 ns (note 1.11). What remains is set
+by the RTL and its wrapper: the logic's start in the run (clock gate, bias wait and divider clear, ten updates
+or 80 ns, note 1.13) and the four updates before its first move. A wrapper that rests at one position through
+reset and loads another would let the probe and the run share one deck and save the second probe and about
+60 ns. At ss each deck that starts from a saved state also spends about 5 CPU minutes in dynamic gmin stepping
+for its operating point, as the cold decks do for theirs.
 
 
-**1.11 The probe reads a spine that has not settled (open).** In the loop bench at tt (build/signoff/loop_tt2,
-commit 63ab3f8, before the line's tap buffers) the probe at 44 ns put the lock point at P = 255.9, so the run was
-preset to 259, about 9.7 ps late; the transistor run's first update, at 76 ns, read 16.2 ps early and stayed
-there until the logic moved. The spine stand-in's twenty AC couplings settle for about 20 ns after its own bias,
-so the probe's last 4 ns still see them move. The run then tracked seven steps up, reversed once and held
-+1.6 ps, so its figures stand, but its start is set by the settling and not by the probe. The probe must read
-after the path has settled (about 80 ns, 8 CPU minutes more a corner).
+**1.11 The probe reads a path that has not settled.** In the loop bench at tt (build/signoff/loop_tt2, commit
+63ab3f8, before the line's tap buffers) the probe at 44 ns put the lock point at P = 255.9, and the run's first
+update read 16.2 ps early. With the tap buffers the path at tt settles early: a 90 ns probe at P = 224 read
+-64.26 ps at 31 ns, -64.62 ps at 43 ns and -64.69 ps from 55 to 90 ns (build/hand/probe_tt, schematic). The
+rehearsal's run at tt still started 5.3 ps late where three steps (9 ps) were asked, because the lock point was
+extrapolated 21 positions at the interval's mean step (3.03 ps) while the steps near it are 2.5 to 2.9 ps. At ss
+the path settles later: in the rehearsal's loop deck without KLU the returned edges in each 4 ns spread by
+8.7 ps at 24 ns, 3.1 ps at 32 ns, 1.0 ps at 40 ns and 0.36 ps at 48 ns, and their mean still fell by 1 ps
+from 40 to 64 ns (build/hand/ss_noklu). A bench with the first probe at 32 ns read its second probe at ss while
+the returned edges still moved by 5 to 10 ps from edge to edge, and put the lock at P = 216.6 where the
+rehearsal's run crossed zero near 218.8 (build/signoff/loop_ss_1, build/hand/hold_ss). Fix: the first probe runs
+to 48 ns, both probes average every edge of their last 4 ns, and a second probe at the estimate measures the
+lock point a step or two away. At tt it read -2.23 ps at P = 245 (lock 245.73), and the run from 248 started
+5.35 ps late.
 
 **1.12 The transistor run at ss aborted in KLU.** In the CI rehearsal of commit 0532cf2 the loop deck at ss
 stopped at 248.4 ns of 255 with a time step too small on an HBT of MUX8E (xmuxe.x10.xqbp). The logic had
