@@ -106,8 +106,8 @@ from 40 to 64 ns (build/hand/ss_noklu). A bench with the first probe at 32 ns re
 the returned edges still moved by 5 to 10 ps from edge to edge, and put the lock at P = 216.6 where the
 rehearsal's run crossed zero near 218.8 (build/signoff/loop_ss_1, build/hand/hold_ss). Fix: the first probe runs
 to 48 ns, both probes average every edge of their last 4 ns, and a second probe at the estimate measures the
-lock point a step or two away. At tt it read -2.23 ps at P = 245 (lock 245.73), and the run from 248 started
-5.35 ps late.
+lock point a step or two away. At tt, with the first probe still at 32 ns (build/signoff/loop_tt_1), the second
+probe read -2.23 ps at P = 245 (lock 245.73), and the run from 248 started 5.35 ps late.
 
 **1.12 The transistor run at ss aborted in KLU.** In the CI rehearsal of commit 0532cf2 the loop deck at ss
 stopped at 248.4 ns of 255 with a time step too small on an HBT of MUX8E (xmuxe.x10.xqbp). The logic had
