@@ -107,7 +107,12 @@ the returned edges still moved by 5 to 10 ps from edge to edge, and put the lock
 rehearsal's run crossed zero near 218.8 (build/signoff/loop_ss_1, build/hand/hold_ss). Fix: the first probe runs
 to 48 ns, both probes average every edge of their last 4 ns, and a second probe at the estimate measures the
 lock point a step or two away. At tt, with the first probe still at 32 ns (build/signoff/loop_tt_1), the second
-probe read -2.23 ps at P = 245 (lock 245.73), and the run from 248 started 5.35 ps late.
+probe read -2.23 ps at P = 245 (lock 245.73), and the run from 248 started 5.35 ps late. At ss the two probes as
+committed read 23.02 ps at P = 224 (fine step 4.92 ps) and -1.30 ps at P = 219, a lock point at 219.27
+(build/hand/probes_ss, schematic). The rehearsal's run without KLU settled near 218 instead, but its errors
+were read within 8 ns of each move while the path at ss still relaxed by up to 9 ps after one, so neither
+figure is settled to better than a step at ss. That relaxation after a code change is the mux and
+interpolator's (notes 2.5 and 3.9), and the run's start at ss carries it too (note 1.14).
 
 **1.12 The transistor run at ss aborted in KLU.** In the CI rehearsal of commit 0532cf2 the loop deck at ss
 stopped at 248.4 ns of 255 with a time step too small on an HBT of MUX8E (xmuxe.x10.xqbp). The logic had
@@ -125,6 +130,15 @@ bias already up the clock gate opens at once, so the divider clear ended before 
 waits four updates for the bias, and the bench fails if the logic leaves the preset by over 16 positions. Once
 the load arrived the run tracked as the rehearsal's did from the same preset (start 5.35 ps late, four moves
 down to P = 244 and a reversal to 245 at -2.40 ps, each update within 0.01 ps of the rehearsal's).
+
+**1.14 The control pins glitch at the start of a run from a saved state (open).** d_cosim gives its outputs
+about 0.15 ns after the start, and until then the bridges leave every select and weight pin undefined, so the
+mux trees and the interpolator see a glitch at full supply. At tt the returned clock then lost two edges in the
+first 3 ns (build/signoff/loop_tt_1), and at ss it stopped for up to 4.7 ns at a time over the first 11 ns
+(build/signoff/loop_ss_1), while the AC couplings of the spine stand-in recovered. Both losses fall before the
+divider clear, so no update window counts them, and the ten updates before tracking leave the path time to
+settle, but the run does not start from the probe's state undisturbed. Pins held at the preset's levels until
+the logic's first output would remove it.
 
 ## 2. Coarse line (cml_delay, cml_buf)
 
