@@ -112,7 +112,10 @@ committed read 23.02 ps at P = 224 (fine step 4.92 ps) and -1.30 ps at P = 219, 
 (build/hand/probes_ss, schematic). The rehearsal's run without KLU settled near 218 instead, but its errors
 were read within 8 ns of each move while the path at ss still relaxed by up to 9 ps after one, so neither
 figure is settled to better than a step at ss. That relaxation after a code change is the mux and
-interpolator's (notes 2.5 and 3.9), and the run's start at ss carries it too (note 1.14).
+interpolator's (notes 2.5 and 3.9), and the run's start at ss carries it too (note 1.14). At ff the first probe read
+193.26 ps at P = 224 (fine step 1.864 ps, estimate 120, as the rehearsal's 120.34), and the second read
++11.10 ps at P = 120, a lock point at 113.9 (build/hand/probes_ff, schematic): extrapolated over 104
+positions, the line had put the run's start six steps further late than asked.
 
 **1.12 The transistor run at ss aborted in KLU.** In the CI rehearsal of commit 0532cf2 the loop deck at ss
 stopped at 248.4 ns of 255 with a time step too small on an HBT of MUX8E (xmuxe.x10.xqbp). The logic had
