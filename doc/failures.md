@@ -132,7 +132,9 @@ edge count caught. The wrapper's preset load crosses the register handshake in a
 bias already up the clock gate opens at once, so the divider clear ended before the load arrived. Fix: the run
 waits four updates for the bias, and the bench fails if the logic leaves the preset by over 16 positions. Once
 the load arrived the run tracked as the rehearsal's did from the same preset (start 5.35 ps late, four moves
-down to P = 244 and a reversal to 245 at -2.40 ps, each update within 0.01 ps of the rehearsal's).
+down to P = 244 and a reversal to 245 at -2.40 ps, each update within 0.01 ps of the rehearsal's). The run deck with the four-update wait, started
+from the same saved state, tracked from the preset without a search (build/hand/run_tt, schematic, 3253 CPU s
+for 210 ns): static phase error -2.85 ps, 16 cycles an update, first correction right, model_error_pct 15.7%.
 
 **1.14 The control pins glitch at the start of a run from a saved state (open).** d_cosim gives its outputs
 about 0.15 ns after the start, and until then the bridges leave every select and weight pin undefined, so the
