@@ -275,6 +275,15 @@ open. For about one update after every carry at 2.0 GHz, ss, the output moves by
 period, which the detector sees as jitter. The select edge reaches the line through the shared vbn (here the bench's stand-in
 for bias_gen), and the disturbance grows along the line.
 
+The ring is a glitch in the product clock, so the line benches were put back to the full coverage (P = 0..66,
+every boundary +-2 and P = 445..479) with a select step held 10 periods, as in the rehearsal: a line that still
+moves by more than 0.2 ps a period after that fails its position. At 1.6 GHz every one of the 156 positions
+settles and the largest step is 5.73 ps (build/signoff/line16_ss_full, ss, schematic). At 2.0 GHz 39 positions
+fail (build/signoff/line_ss_full): the boundaries 256, 288, 352, 384 and 416 with 353 and 417, and every
+position from 447 to 479, which keep moving after the select change at 448 for the whole 150 periods of the
+top run. Whether the top run's motion is the ring of the deepest taps or the 10 ps time step has not been
+separated yet (open).
+
 ## 4. Detector
 
 **4.1 Emitter-follower clock shift left the latch tails no room cold.** Fix: the clock reaches the NMOS clock
