@@ -111,7 +111,7 @@ element (doc/failures.md, note 1.10).
 ### 3.3 The closed loop in CI
 
 The whole loop on transistors takes over 30 minutes a corner, so CI runs the specification's two-run form at
-every corner. A probe on transistors ramps the supplies, holds the codes at P = 224 for 32 ns and estimates the
+every corner. A probe on transistors ramps the supplies, holds the codes at P = 224 for 48 ns from the ramp and estimates the
 lock point from the phase error there and one coarse delay between the mux outputs, which gives the fine step. A
 second probe starts from the first one's node voltages (saved with wrnodev) and holds the codes at that estimate
 for 10 ns, so the lock point is measured a step or two away instead of extrapolated along the line. The settling
@@ -123,7 +123,7 @@ holds as many returned as reference edges and the position reverses with at leas
 reversal. It gives the static phase error (the mean after the first reversal), the active power, the input
 cycles per update and whether the first correction opposes the error. The model then runs from the transistor
 run's first error. model_error_pct compares the two on the approach, from the last update before the first move
-to the last one before the first reversal, as the relative difference of the phase error's slew in ps a
+to the last one before the first reversal, as the relative difference of the phase error's slew in ps an
 update. The number of updates in the approach is not compared, because over two or three steps it changes by a
 whole move when the lock point falls on the other side of a step. In the transistor run the logic passes its
 clock gate, a bias wait of four updates and the divider clear before it tracks from the preset, which its
