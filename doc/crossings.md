@@ -16,6 +16,8 @@ The table gives each row's verdict at each crossing as signoff printed it, or, f
 | driver | cml_driver | slow_cold_fast_passives | duty_pct | 50.021, no mismatch |
 | div16 | cml_div2, div_clear, cml2cmos | slow_cold_fast_passives | divider_clear | met on the schematic: 0 (at most 0) at slow_cold_fast_passives |
 | taps | cml_buf, cml_delay | slow_cold_fast_passives | duty_t15_pct | 4.9999000020e+01, no mismatch |
+| handover | cml_buf, cml_delay, cml_mux2, interp, cml_driver | slow_cold_fast_passives | handover_pulse | met on the schematic: 49.33 % (at least 45) at slow_cold_fast_passives |
+| handover | cml_buf, cml_delay, cml_mux2, interp, cml_driver | slow_cold_fast_passives | handover_edges | met on the schematic: 0 (at most 0) at slow_cold_fast_passives |
 | bias | bias_gen | fast_hot_slow_passives | bias_ready_time | met on the schematic: 21.14 ns (at most 30) at fast_hot_slow_passives |
 | bias | bias_gen | fast_hot_slow_passives | bias_ready_after_settle | met on the schematic: 4.318 ns (at least 0) at fast_hot_slow_passives |
 | bias | bias_gen | fast_hot_slow_passives | bias_ready_steady | met on the schematic: 0 (at most 0) at fast_hot_slow_passives |
@@ -26,6 +28,8 @@ The table gives each row's verdict at each crossing as signoff printed it, or, f
 | driver | cml_driver | fast_hot_slow_passives | duty_pct | 49.639, no mismatch |
 | div16 | cml_div2, div_clear, cml2cmos | fast_hot_slow_passives | divider_clear | met on the schematic: 0 (at most 0) at fast_hot_slow_passives |
 | taps | cml_buf, cml_delay | fast_hot_slow_passives | duty_t15_pct | 5.0007997441e+01, no mismatch |
+| handover | cml_buf, cml_delay, cml_mux2, interp, cml_driver | fast_hot_slow_passives | handover_pulse | met on the schematic: 47.31 % (at least 45) at fast_hot_slow_passives |
+| handover | cml_buf, cml_delay, cml_mux2, interp, cml_driver | fast_hot_slow_passives | handover_edges | met on the schematic: 0 (at most 0) at fast_hot_slow_passives |
 | bias | bias_gen | fast_hot_low | bias_ready_time | met on the schematic: 17.04 ns (at most 30) at fast_hot_low |
 | bias | bias_gen | fast_hot_low | bias_ready_after_settle | met on the schematic: 1.22 ns (at least 0) at fast_hot_low |
 | bias | bias_gen | fast_hot_low | bias_ready_steady | met on the schematic: 0 (at most 0) at fast_hot_low |
@@ -36,5 +40,5 @@ The table gives each row's verdict at each crossing as signoff printed it, or, f
 | driver | cml_driver | fast_hot_low | duty_pct | 50.012, no mismatch |
 | div16 | cml_div2, div_clear, cml2cmos | fast_hot_low | divider_clear | met on the schematic: 0 (at most 0) at fast_hot_low |
 | taps | cml_buf, cml_delay | fast_hot_low | duty_t15_pct | 5.0000000000e+01, no mismatch |
-
-Not run at the crossings: handover.
+| handover | cml_buf, cml_delay, cml_mux2, interp, cml_driver | fast_hot_low | handover_pulse | met on the schematic: 48.79 % (at least 45) at fast_hot_low |
+| handover | cml_buf, cml_delay, cml_mux2, interp, cml_driver | fast_hot_low | handover_edges | met on the schematic: 0 (at most 0) at fast_hot_low |
