@@ -135,25 +135,26 @@ the relock, cold-lock and bandwidth rows.
 
 ### 3.4 CPU budget
 
-The loop bench dominates CI. Its transistor decks run at 12 to 14 CPU seconds a simulated ns on this machine with
-other runs beside them: the first probe (48 ns) takes about 10 CPU minutes, the second (10 ns) 3 to 8 and the
-transistor run (210 ns) about 50.
-The budget below is CPU minutes over all the corners and samples that sign-off runs. Its sum is over the
-300 CPU minutes aimed at, because of the loop bench; CI prints each bench's actual figure (cuydel/cpu_table.py).
+The loop bench dominates CI. Its transistor decks run at 14 to 20 CPU seconds a simulated ns on this machine
+with other runs beside them: the first probe (48 ns) takes 12 to 20 CPU minutes, the second (10 ns) 3 to 8 and
+the transistor run (210 ns) 50 to 80. The table gives each bench's CPU minutes as CI printed them in the CI
+rehearsal of commit e9e0e93 (cuydel/cpu_table.py), summed over the corners and samples that sign-off runs. The
+sum is about twice the 300 CPU minutes aimed at, and the rehearsal took about 121 minutes on 8 cores against
+45, because of the loop bench (open under `ci_time`).
 
-| Bench | Runs | CPU minutes |
-|---|---|---|
-| loop | 4 corners | 260 |
-| model | 4 corners | 27 |
-| line, line16 | ss and ff | 60 |
-| detector | 4 corners, 20 samples | 60 |
-| driver | 4 corners, 8 samples | 30 |
-| handover | 4 corners | 50 |
-| taps | ss and ff, 4 samples | 15 |
-| div16, bias, spine | 4 corners | 15 |
-| logic, planted faults | once | 45 |
-| model, planted bias_gen fault | 4 corners | 27 |
-| total | | 589 |
+| Bench | Runs | CPU minutes | Longest run |
+|---|---|---|---|
+| loop | 4 corners | 355.1 | 106.2 (ff) |
+| line, line16 | coverage at ss, ends at ff | 74.9 | 35.1 |
+| handover | 4 corners | 40.8 | 13.3 |
+| driver | 4 corners, 8 samples | 38.7 | 1.8 |
+| detector | 4 corners, 20 samples | 27.9 | 0.4 |
+| model | 4 corners | 27.5 | 8.7 |
+| taps | ss and ff, 4 samples | 11.5 | 1.8 |
+| div16, bias, spine | 4 corners | 15.3 | 2.2 |
+| logic | once | 0.2 | 0.2 |
+| total | | 591.9 | |
+| planted faults: logic bench once, model bench at 4 corners | | about 28 | |
 
 ### 3.5 Documents
 
