@@ -93,6 +93,9 @@ reset and loads another would let the probe and the run share one deck and save 
 60 ns. At ss each deck that starts from a saved state also spends about 5 CPU minutes in dynamic gmin stepping
 for its operating point, as the cold decks do for theirs.
 
+In the CI rehearsal of commit e9e0e93 the bench took 71 CPU minutes at tt, 77 at ss, 101 at ss_cold and 106 at
+ff. At ff the transistor run alone took 89 minutes of wall time for its 210 ns, about 25 CPU s a ns, so that
+corner set CI's length (119 minutes in all).
 
 **1.11 The probe reads a path that has not settled.** In the loop bench at tt (build/signoff/loop_tt2, commit
 63ab3f8, before the line's tap buffers) the probe at 44 ns put the lock point at P = 255.9, and the run's first
