@@ -27,7 +27,8 @@ with Icarus. Scripts and measurements are Python (cuydel/).
 The table gives each row of the locked limits and of the project with its figure at every corner where it ran,
 the verdict and where the figure comes from. It is written by cuydel/results.py from the sign-off run of the CI
 rehearsal of commit e9e0e93 (`.ci/run` in a clean clone, 119 minutes on 8 cores). That run signed FAIL only
-because six loop rows it shows as passed were still on the pending list, from which they have since been taken. No block is drawn yet, so every circuit figure comes from schematics. The loop's figures come from its
+because six loop rows it shows as passed were still on the pending list, from which they have since been taken.
+No block is drawn yet, so every circuit figure comes from schematics. The loop's figures come from its
 two runs (section 3.3): the start error and the held updates from the model with the RTL fitted to a transistor
 probe, the rest from the transistor run.
 
@@ -153,11 +154,11 @@ the relock, cold-lock and bandwidth rows.
 
 ### 3.4 CPU budget
 
-The loop bench dominates CI. Its transistor decks run at 14 to 20 CPU seconds a simulated ns on this machine
-with other runs beside them: the first probe (48 ns) takes 12 to 20 CPU minutes, the second (10 ns) 3 to 8 and
-the transistor run (210 ns) 50 to 80. The table gives each bench's CPU minutes as CI printed them in the CI
+The loop bench dominates CI. In the CI rehearsal of commit e9e0e93, with other runs beside it, its first probe
+(48 ns) took 13 to 18 minutes of wall time, the second (10 ns) 2 to 6 and the transistor run (210 ns) 61 at tt,
+63 at ss, 85 at ss_cold and 88 at ff (times of the run folder's files). The table gives each bench's CPU minutes as CI printed them in the CI
 rehearsal of commit e9e0e93 (cuydel/cpu_table.py), summed over the corners and samples that sign-off runs. The
-sum is about twice the 300 CPU minutes aimed at, and the rehearsal took about 121 minutes on 8 cores against
+sum is about twice the 300 CPU minutes aimed at, and the rehearsal took 119 minutes on 8 cores against
 45, because of the loop bench (open under `ci_time`).
 
 | Bench | Runs | CPU minutes | Longest run |
