@@ -499,6 +499,12 @@ not finish at ff.
 | taps | 5 ps step, KLU, duty from 12 ns | 662 ss, 761 ff | 222 ss, 353 ff | 49.14 to 50.07% ff | 49.15 to 50.07% ff | build/signoff/taps_new |
 | div16 | clear at 12 ns, held 32 cycles, KLU | 175 tt, 149 ss | 65 tt, 59 ss | 0 missing, rephase 10.0 and 11.0 ns | the same | build/signoff/div16_new |
 
+**9.12 CI failed on its CPU table, not on a row.** The CI run of commit 4549e74 signed OPEN but exited 1, because
+cuydel/cpu_table.py failed on every plain deck: those print ngspice's "Total analysis time (seconds)" through
+`rusage time`, not `cpu_seconds`. Fix: the table reads either line and lists a run that printed neither (one
+that timed out or aborted) without failing, since the sign-off judges the runs; tests/test_cpu_table.py covers
+both lines and the listing.
+
 ## 10. Model
 
 Figures in these notes are from hand runs of the model's decks and from runs of the model bench, on the
