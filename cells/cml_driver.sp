@@ -27,15 +27,15 @@ XRbn  bn    cm    vss   rsil          w=0.5u  l=180.8u         ; 2.5 kohm: 0.55 
 * slicing stage
 XRap  vcc   midn  vss   rsil          w=2u    l=84.85u         ; 300 ohm: 300 mV at 1 mA
 XRan  vcc   midp  vss   rsil          w=2u    l=84.85u         ; 300 ohm: 300 mV at 1 mA
-XQap  midn  bp    taila vss npn13G2   Nx=2                     ; 0.5 mA per Nx: gain on a 100 mV sine
-XQan  midp  bn    taila vss npn13G2   Nx=2                     ; 0.5 mA per Nx: gain on a 100 mV sine
+XQap  midn  bp    taila vss npn13G2   Nx=2 selft=0             ; 0.5 mA per Nx: gain on a 100 mV sine
+XQan  midp  bn    taila vss npn13G2   Nx=2 selft=0             ; 0.5 mA per Nx: gain on a 100 mV sine
 XMta  taila vbn   vss   vss sg13_lv_nmos w=10u l=0.5u ng=10    ; 10 units: 1 mA
 
 * output stage
 XRp   vcc   outn  vss   rsil          w=4u    l=47.80u         ; 86 ohm: 300 mV at 3.5 mA, 0.9 mA/um
 XRn   vcc   outp  vss   rsil          w=4u    l=47.80u         ; 86 ohm: 300 mV at 3.5 mA, 0.9 mA/um
-XQp   outn  midp  tail  vss npn13G2   Nx=2                     ; 1.75 mA per Nx, under 3 mA per Nx
-XQn   outp  midn  tail  vss npn13G2   Nx=2                     ; 1.75 mA per Nx, under 3 mA per Nx
+XQp   outn  midp  tail  vss npn13G2   Nx=2 selft=0             ; 1.75 mA per Nx, under 3 mA per Nx
+XQn   outp  midn  tail  vss npn13G2   Nx=2 selft=0             ; 1.75 mA per Nx, under 3 mA per Nx
 XMt   tail  vbn   vss   vss sg13_lv_nmos w=35u l=0.5u ng=35    ; 35 units: 3.5 mA; 4.5 mA is 8.1 mW
 
 .ends cml_driver

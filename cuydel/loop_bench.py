@@ -44,7 +44,6 @@ READY_NS = 30.0          # bias_ready is high by then at every corner (24.4 ns a
 PROBE_NS = 48.0          # the returned edges still spread by 3 ps at 32 ns at ss; whole periods for the next deck
 HOLD_NS = 10.0           # second probe at the estimate; whole periods, because the run starts from here
 RUN_RESET_NS = 1.0
-RUN_BIASWAIT = 4         # the preset's load takes seven updates, and the gate opens at once on a settled bias
 HELD_BAND = 25e-12       # an update further out than the start-error row is not held
 PHASE_STEPS = 2          # the transistor run's start, in fine steps late of the lock point
 TRANSISTOR_UPDATES = 16  # the model reverses 9 to 11 updates after the load from 2 steps late
@@ -215,8 +214,8 @@ def main():
         text = loop_deck.deck(folder, header, netlist, vdd, vcc, stop_ns, RESET_NS)
     else:
         # from the held probe's state: gate, bias wait, divider clear and one update for the divider's phase
-        loop_deck.compile_logic(folder, preset=preset, biaswait=RUN_BIASWAIT)
-        start_updates = 2 + RUN_BIASWAIT + 3 + 1
+        loop_deck.compile_logic(folder, preset=preset)
+        start_updates = loop_deck.START_UPDATES + 1
         stop_ns = RUN_RESET_NS + (start_updates + transistor_updates) * 16 * period * 1e9 + 1
         text = loop_deck.deck(folder, header, netlist, vdd, vcc, stop_ns, RUN_RESET_NS,
                               state=saved_state(folder, "hold"))

@@ -21,7 +21,7 @@ WEIGHTS = [f"wo{i}" for i in range(31, -1, -1)]
 OUTPUTS = STATUS + WEIGHTS
 CONTROLS = [name for name in OUTPUTS if name.startswith(("sel", "wo", "div_rst", "tails_on"))]
 PINS = ["sel_e0", "sel_e1", "sel_e2", "sel_o0", "sel_o1", "sel_o2", *(f"wo{i}" for i in range(32))]
-BIASWAIT = 3          # the wrapper's bias wait, enough for its preset load to arrive first
+BIASWAIT = 2          # the wrapper's bias wait, enough for its preset load to arrive first
 START_UPDATES = 2 + BIASWAIT + 3   # gate, bias wait and divider clear before tracking from the preset
 
 FREQUENCY = 2.0e9

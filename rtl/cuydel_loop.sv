@@ -9,8 +9,8 @@
 // the loop tracks from PRESET at the relock threshold once the bias wait and the divider clear are over.
 module cuydel_loop #(
   parameter int PRESET    = 240,
-  parameter int BIASWAIT  = 3,
-  parameter int HOST_HALF = 1000
+  parameter int BIASWAIT  = 2,
+  parameter int HOST_HALF = 500    // 1 GHz: the load leaves 3 to 4 ns after the first gated update
 ) (
   input  logic [3:0]  loop_in,    // clk_upd rst_n dec bias_ready
   output logic [18:0] loop_out,   // lock oor sel_e sel_o position div_rst tails_on
@@ -71,7 +71,9 @@ module cuydel_loop #(
   // ----------------------------------------------------------------------------------------------------------
 
   // The host clock stops once the load has been taken, so that the co-simulation has no internal events for
-  // the rest of the run.
+  // the rest of the run. At 1 GHz the load leaves half an update before the next update edge, so with a bias
+  // wait of 2 it is taken before the divider clear ends at any phase of the update clock; at 500 MHz it could
+  // leave on that edge and wait a whole update more (tb/test_loop_wrapper.sv).
   logic [1:0] host_step;
   logic       host_done;
 

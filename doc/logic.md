@@ -114,12 +114,14 @@ order of the bridge node lists in cuydel/loop_bench.py and cuydel/behavioural.py
 | loop_out[18:0] | lock, oor, sel_e[2:0], sel_o[2:0], position[8:0], div_rst, tails_on |
 | loop_wo[31:0] | wo[31:0] |
 
-The wrapper holds standby low and plays the host on an internal 500 MHz clock: after reset it writes
+The wrapper holds standby low and plays the host on an internal 1 GHz clock: after reset it writes
 PRESET and then CONTROL.LOAD, and its host clock stops once the request has been taken, so that the rest of the
 run has no internal events. The codes rest at PRESET through reset, so that the analog path has settled there
-before the load. With BIASWAIT 3 the load arrives by the end of the divider clear, and tracking starts from
-PRESET at TH_RELOCK eight updates after the gate opens (two for the gate, three for the bias wait, three for
-the clear). tb/test_loop_wrapper.sv checks this order in Icarus; a bias wait of 2 also passes there, 1 does not.
+before the load. With BIASWAIT 2 the load arrives by the end of the divider clear, and tracking starts from
+PRESET at TH_RELOCK seven updates after the gate opens (two for the gate, two for the bias wait, three for
+the clear). tb/test_loop_wrapper.sv checks this order in Icarus with the update clock's first edge at 32 phases
+of its period: with a 500 MHz host clock four of them fail, the load leaving on an update edge and arriving
+one update after the clear, when the sequencer has already jumped to the search's first boundary.
 
 ## 4. Logic bench
 
