@@ -70,8 +70,7 @@ Xbk        boost_g   bsense    vcc   vcc       sg13_lv_pmos w=1u l=0.5u        $
 * ready comparator
 Xpth       sense     pgate     vcc   vcc       sg13_lv_pmos w=9u l=0.5u ng=9   $ 90 uA: nine tenths of one tail copy
 Xt         sense     vbn       vss   vss       sg13_lv_nmos w=1u l=0.5u        $ unit tail as the sensor
-Xpus       sense     vbg       vcc   vcc       sg13_lv_pmos w=0.3u l=10u       $ not ready before the core starts
-Xsc        vdd       tails_on  sense vcc       sg13_lv_pmos w=1u l=0.13u       $ holds sense at vdd in standby
+Xpus       sense     vbg       vcc   vcc       sg13_lv_pmos w=0.3u l=10u       $ not ready before the core starts or in standby
 Xf         vdd       sense     detect vss      sg13_lv_nmos w=1u l=0.13u       $ follower: decides at sense near 1 V
 Xfs        detect    vdd       vss   vss       sg13_lv_nmos w=0.3u l=10u       $ follower sink, 4 uA
 
