@@ -363,6 +363,33 @@ at wake held vbn outside 0.5% for 12 ns, past bias_ready, so it was not kept.
 **6.9 vbg spread at the new current density (open).** vbg reads 1.093 to 1.123 V over the corners (1.061 to
 1.069 V before): R2 was set for 5 uA a device (note 6.1) and has to be set again from a temperature sweep.
 
+**6.10 bias_ready rose before vbn had settled after a wake at ss and -40 C.** At slow_cold_fast_passives the
+wake margin read -0.150 ns (bias bench, build/signoff/bias_scfp_0, schematic). In standby a PMOS on tails_on held
+sense at vdd, and the follower set detect a Vgs below it, at 0.51 V with ss devices at -40 C and 1.14 V. That is
+under the nor4's threshold, so the sensor read ready from the first instant of the wake, ok_raw rose with
+tails_on and the filter alone timed bias_ready. The same held at ss_cold, where slow rsil and cap_cmim stretch
+the filter and bias_ready rose 9.53 ns into the wake (build/signoff/bias_ss_cold_0). The filter's current is a
+copy of the reference, so fast passives cut that to 6.98 ns, while vbn's wake settling is set by MOS gate
+capacitance and stayed at 7.1 to 7.8 ns at both corners. Fix: the standby hold is removed, so xpus pulls sense
+to vcc in standby and detect reads 0.99 V at the same corner. The filter now starts when the sensor first
+reports, 2.5 ns into the wake there. The cold start moved by at most 0.03 ns at any corner. At ss a second
+boost pulse now overshoots vbn by about 0.9% and stretches its wake settling from 9.0 to 13.3 ns, which
+bias_ready still follows.
+
+The wake margin at each corner was measured by the bias bench before the change and after it, schematic. The
+runs are build/signoff/bias_CORNER_0 and bias_CORNER_1, except bias_scfp_0 for the first run at
+slow_cold_fast_passives. The table gives both margins.
+
+| Corner                  | Before (ns) | After (ns) |
+|-------------------------|-------------|------------|
+| tt                      | 6.128       | 6.957      |
+| ss                      | 11.72       | 7.499      |
+| ss_cold                 | 1.695       | 3.647      |
+| ff                      | 2.686       | 3.473      |
+| slow_cold_fast_passives | -0.1503     | 1.477      |
+| fast_hot_slow_passives  | 9.791       | 11.51      |
+| fast_hot_low            | 6.773       | 2.680      |
+
 ## 7. Driver and spine stand-in
 
 **7.1 Mismatch upstream set the duty** (46.3 to 54.5% at tt, 44.2 to 58.2% at ss). Fix: the driver input is
