@@ -6,39 +6,39 @@ The table gives each row's verdict at each crossing as signoff printed it, or, f
 
 | Bench | Blocks | Corner | Row or figure | Result |
 |---|---|---|---|---|
-| bias | bias_gen | slow_cold_fast_passives | bias_ready_time | met on the schematic: 27.74 ns (at most 30) at slow_cold_fast_passives |
-| bias | bias_gen | slow_cold_fast_passives | bias_ready_after_settle | met on the schematic: 5.72 ns (at least 0) at slow_cold_fast_passives |
+| bias | bias_gen | slow_cold_fast_passives | bias_ready_time | met on the schematic: 27.75 ns (at most 30) at slow_cold_fast_passives |
+| bias | bias_gen | slow_cold_fast_passives | bias_ready_after_settle | met on the schematic: 5.721 ns (at least 0) at slow_cold_fast_passives |
 | bias | bias_gen | slow_cold_fast_passives | bias_ready_steady | met on the schematic: 0 (at most 0) at slow_cold_fast_passives |
-| bias | bias_gen | slow_cold_fast_passives | bias_wake_after_settle | missed on the schematic: -0.1503 ns (at least 0) at slow_cold_fast_passives |
+| bias | bias_gen | slow_cold_fast_passives | bias_wake_after_settle | met on the schematic: 1.477 ns (at least 0) at slow_cold_fast_passives |
 | spine | spine_rep, spine_seg, spine_bias | slow_cold_fast_passives | spine_lost_edges | met on the schematic: 0 (at most 0) at slow_cold_fast_passives |
 | spine | spine_rep, spine_seg, spine_bias | slow_cold_fast_passives | spine_far_end_swing | met on the schematic: 281.8 mV (at least 270) at slow_cold_fast_passives |
-| detector | detector, cml_buf | slow_cold_fast_passives | offset_ps | -0.145, no mismatch |
-| driver | cml_driver | slow_cold_fast_passives | duty_pct | 50.021, no mismatch |
+| detector | detector, cml_buf | slow_cold_fast_passives | offset_ps | -1.2975, no mismatch |
+| driver | cml_driver | slow_cold_fast_passives | duty_pct | 50.001, no mismatch |
 | div16 | cml_div2, div_clear, cml2cmos | slow_cold_fast_passives | divider_clear | met on the schematic: 0 (at most 0) at slow_cold_fast_passives |
-| taps | cml_buf, cml_delay | slow_cold_fast_passives | duty_t15_pct | 4.9999000020e+01, no mismatch |
+| taps | cml_buf, cml_delay | slow_cold_fast_passives | duty_t15_pct | 5.0000000000e+01, no mismatch |
 | handover | cml_buf, cml_delay, cml_mux2, interp, cml_driver | slow_cold_fast_passives | handover_pulse | met on the schematic: 49.33 % (at least 45) at slow_cold_fast_passives |
 | handover | cml_buf, cml_delay, cml_mux2, interp, cml_driver | slow_cold_fast_passives | handover_edges | met on the schematic: 0 (at most 0) at slow_cold_fast_passives |
-| bias | bias_gen | fast_hot_slow_passives | bias_ready_time | met on the schematic: 21.14 ns (at most 30) at fast_hot_slow_passives |
-| bias | bias_gen | fast_hot_slow_passives | bias_ready_after_settle | met on the schematic: 4.318 ns (at least 0) at fast_hot_slow_passives |
+| bias | bias_gen | fast_hot_slow_passives | bias_ready_time | met on the schematic: 21.17 ns (at most 30) at fast_hot_slow_passives |
+| bias | bias_gen | fast_hot_slow_passives | bias_ready_after_settle | met on the schematic: 4.346 ns (at least 0) at fast_hot_slow_passives |
 | bias | bias_gen | fast_hot_slow_passives | bias_ready_steady | met on the schematic: 0 (at most 0) at fast_hot_slow_passives |
-| bias | bias_gen | fast_hot_slow_passives | bias_wake_after_settle | met on the schematic: 9.791 ns (at least 0) at fast_hot_slow_passives |
+| bias | bias_gen | fast_hot_slow_passives | bias_wake_after_settle | met on the schematic: 11.51 ns (at least 0) at fast_hot_slow_passives |
 | spine | spine_rep, spine_seg, spine_bias | fast_hot_slow_passives | spine_lost_edges | met on the schematic: 0 (at most 0) at fast_hot_slow_passives |
 | spine | spine_rep, spine_seg, spine_bias | fast_hot_slow_passives | spine_far_end_swing | met on the schematic: 298.1 mV (at least 270) at fast_hot_slow_passives |
-| detector | detector, cml_buf | fast_hot_slow_passives | offset_ps | -1.275, no mismatch |
-| driver | cml_driver | fast_hot_slow_passives | duty_pct | 49.639, no mismatch |
+| detector | detector, cml_buf | fast_hot_slow_passives | offset_ps | -1.8025, no mismatch |
+| driver | cml_driver | fast_hot_slow_passives | (none) | the run gave no figure: see build/crossings/driver_fast_hot_slow_passives |
 | div16 | cml_div2, div_clear, cml2cmos | fast_hot_slow_passives | divider_clear | met on the schematic: 0 (at most 0) at fast_hot_slow_passives |
-| taps | cml_buf, cml_delay | fast_hot_slow_passives | duty_t15_pct | 5.0007997441e+01, no mismatch |
+| taps | cml_buf, cml_delay | fast_hot_slow_passives | duty_t15_pct | 5.0002999820e+01, no mismatch |
 | handover | cml_buf, cml_delay, cml_mux2, interp, cml_driver | fast_hot_slow_passives | handover_pulse | met on the schematic: 47.31 % (at least 45) at fast_hot_slow_passives |
 | handover | cml_buf, cml_delay, cml_mux2, interp, cml_driver | fast_hot_slow_passives | handover_edges | met on the schematic: 0 (at most 0) at fast_hot_slow_passives |
-| bias | bias_gen | fast_hot_low | bias_ready_time | met on the schematic: 17.04 ns (at most 30) at fast_hot_low |
-| bias | bias_gen | fast_hot_low | bias_ready_after_settle | met on the schematic: 1.22 ns (at least 0) at fast_hot_low |
+| bias | bias_gen | fast_hot_low | bias_ready_time | met on the schematic: 17.06 ns (at most 30) at fast_hot_low |
+| bias | bias_gen | fast_hot_low | bias_ready_after_settle | met on the schematic: 1.236 ns (at least 0) at fast_hot_low |
 | bias | bias_gen | fast_hot_low | bias_ready_steady | met on the schematic: 0 (at most 0) at fast_hot_low |
-| bias | bias_gen | fast_hot_low | bias_wake_after_settle | met on the schematic: 6.773 ns (at least 0) at fast_hot_low |
+| bias | bias_gen | fast_hot_low | bias_wake_after_settle | met on the schematic: 2.68 ns (at least 0) at fast_hot_low |
 | spine | spine_rep, spine_seg, spine_bias | fast_hot_low | spine_lost_edges | met on the schematic: 0 (at most 0) at fast_hot_low |
 | spine | spine_rep, spine_seg, spine_bias | fast_hot_low | spine_far_end_swing | met on the schematic: 297.5 mV (at least 270) at fast_hot_low |
-| detector | detector, cml_buf | fast_hot_low | offset_ps | -2.8, no mismatch |
-| driver | cml_driver | fast_hot_low | duty_pct | 50.012, no mismatch |
+| detector | detector, cml_buf | fast_hot_low | offset_ps | -4.3975, no mismatch |
+| driver | cml_driver | fast_hot_low | (none) | the run gave no figure: see build/crossings/driver_fast_hot_low |
 | div16 | cml_div2, div_clear, cml2cmos | fast_hot_low | divider_clear | met on the schematic: 0 (at most 0) at fast_hot_low |
 | taps | cml_buf, cml_delay | fast_hot_low | duty_t15_pct | 5.0000000000e+01, no mismatch |
-| handover | cml_buf, cml_delay, cml_mux2, interp, cml_driver | fast_hot_low | handover_pulse | met on the schematic: 48.79 % (at least 45) at fast_hot_low |
+| handover | cml_buf, cml_delay, cml_mux2, interp, cml_driver | fast_hot_low | handover_pulse | met on the schematic: 48.78 % (at least 45) at fast_hot_low |
 | handover | cml_buf, cml_delay, cml_mux2, interp, cml_driver | fast_hot_low | handover_edges | met on the schematic: 0 (at most 0) at fast_hot_low |
