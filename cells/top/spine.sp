@@ -1,14 +1,15 @@
 * ------------------------------------------------------------------------------------------------------------
 * spine.sp   Clock spine stand-in: bias, wire segments and repeaters
 * ------------------------------------------------------------------------------------------------------------
-* Not part of the IP. Runs from vcc_sp with its own tail bias, outside the power row. Twenty short sections
-* rather than ten long ones: a section of 100 ps left too little swing at ss and 125 C for its repeater.
+* Not part of the IP. Runs from vcc_sp with its own tail bias, outside the power row. Many short sections
+* rather than a few long ones: a longer wire leaves its repeater too little swing at ss and 125 C, and a
+* repeater that switches only partly turns a phase step into a ring that grows section by section.
 .subckt spine vcc_sp vss inp inn outp outn
 
 * bias and the common mode of the far ends
 Xbias      vcc_sp    vss       vbn       cm                                       spine_bias
 
-* twenty sections
+* thirty sections, about 32 ps each at tt
 XS1        inp       inn       a1p       a1n       cm        vss                 spine_seg
 XR1        vcc_sp    vss       vbn       a1p       a1n       b1p       b1n       spine_rep
 XS2        b1p       b1n       a2p       a2n       cm        vss                 spine_seg
@@ -49,9 +50,29 @@ XS19       b18p      b18n      a19p      a19n      cm        vss                
 XR19       vcc_sp    vss       vbn       a19p      a19n      b19p      b19n      spine_rep
 XS20       b19p      b19n      a20p      a20n      cm        vss                 spine_seg
 XR20       vcc_sp    vss       vbn       a20p      a20n      b20p      b20n      spine_rep
+XS21       b20p      b20n      a21p      a21n      cm        vss                 spine_seg
+XR21       vcc_sp    vss       vbn       a21p      a21n      b21p      b21n      spine_rep
+XS22       b21p      b21n      a22p      a22n      cm        vss                 spine_seg
+XR22       vcc_sp    vss       vbn       a22p      a22n      b22p      b22n      spine_rep
+XS23       b22p      b22n      a23p      a23n      cm        vss                 spine_seg
+XR23       vcc_sp    vss       vbn       a23p      a23n      b23p      b23n      spine_rep
+XS24       b23p      b23n      a24p      a24n      cm        vss                 spine_seg
+XR24       vcc_sp    vss       vbn       a24p      a24n      b24p      b24n      spine_rep
+XS25       b24p      b24n      a25p      a25n      cm        vss                 spine_seg
+XR25       vcc_sp    vss       vbn       a25p      a25n      b25p      b25n      spine_rep
+XS26       b25p      b25n      a26p      a26n      cm        vss                 spine_seg
+XR26       vcc_sp    vss       vbn       a26p      a26n      b26p      b26n      spine_rep
+XS27       b26p      b26n      a27p      a27n      cm        vss                 spine_seg
+XR27       vcc_sp    vss       vbn       a27p      a27n      b27p      b27n      spine_rep
+XS28       b27p      b27n      a28p      a28n      cm        vss                 spine_seg
+XR28       vcc_sp    vss       vbn       a28p      a28n      b28p      b28n      spine_rep
+XS29       b28p      b28n      a29p      a29n      cm        vss                 spine_seg
+XR29       vcc_sp    vss       vbn       a29p      a29n      b29p      b29n      spine_rep
+XS30       b29p      b29n      a30p      a30n      cm        vss                 spine_seg
+XR30       vcc_sp    vss       vbn       a30p      a30n      b30p      b30n      spine_rep
 
 * far-end driver: no segment before it, two stages in parallel for the detector's input and the dummy
-XD1        vcc_sp    vss       vbn       b20p      b20n      outp      outn      spine_rep
-XD2        vcc_sp    vss       vbn       b20p      b20n      outp      outn      spine_rep
+XD1        vcc_sp    vss       vbn       b30p      b30n      outp      outn      spine_rep
+XD2        vcc_sp    vss       vbn       b30p      b30n      outp      outn      spine_rep
 
 .ends spine
