@@ -6,6 +6,7 @@ Cuydel spine bench: the clock through the spine stand-in at 2.0 GHz
 
 .param vcc=1.8 vdd=1.2
 .param period=500p edge=30p high={period/2-edge} start=30n mark={start+76*period}
+.param shift=5p step={start+44*period+period/2}
 
 * supplies ramped as in the loop deck
 Vvcc       vcc       0         pwl(0 0 2n {vcc})
@@ -18,13 +19,19 @@ XMref      vbn       vbn       0     0     sg13_lv_nmos  w=1u  l=0.5u  ng=1     
 
 * clock from the PLL: CML levels below its own supply, 50 ohm, 30 ps edges; both sides sit at the common
 * mode until the spine's bias has settled. The marker source lifts one low half-period (the 77th) so that one
-* high pulse lasts 1.5 periods, which dates the delay through the stand-in.
+* high pulse lasts 1.5 periods, which dates the delay through the stand-in. From the 45th period every edge
+* comes SHIFT later, as after a fine step of the loop: each step source adds the difference between a ramp
+* and the same ramp SHIFT later, a trapezoid of SHIFT/EDGE of the swing.
 Vckp       vclk      srcp_m    pwl(0 0.15 {start} 0.15 {start+edge} 0 {start+edge+high} 0 {start+2*edge+high} 0.3
 +                                  {start+period} 0.3 {start+period+edge} 0) r={start+edge}
 Vckn       vclk      srcn_m    pwl(0 0.15 {start} 0.15 {start+edge} 0.3 {start+edge+high} 0.3 {start+2*edge+high} 0
 +                                  {start+period} 0 {start+period+edge} 0.3) r={start+edge}
-Vmkp       srcp_m    srcp      pwl(0 0 {mark+edge+high} 0 {mark+2*edge+high} -0.3 {mark+period} -0.3 {mark+period+edge} 0)
-Vmkn       srcn_m    srcn      pwl(0 0 {mark+edge+high} 0 {mark+2*edge+high} 0.3 {mark+period} 0.3 {mark+period+edge} 0)
+Vmkp       srcp_m    srcp_k    pwl(0 0 {mark+edge+high} 0 {mark+2*edge+high} -0.3 {mark+period} -0.3 {mark+period+edge} 0)
+Vmkn       srcn_m    srcn_k    pwl(0 0 {mark+edge+high} 0 {mark+2*edge+high} 0.3 {mark+period} 0.3 {mark+period+edge} 0)
+Vsup       srcp_k    srcp_s    pulse(0 {-0.3*shift/edge} {step} {shift} {shift} {edge-shift} {period})
+Vsdp       srcp_s    srcp      pulse(0 {0.3*shift/edge} {step+period/2} {shift} {shift} {edge-shift} {period})
+Vsdn       srcn_k    srcn_s    pulse(0 {0.3*shift/edge} {step} {shift} {shift} {edge-shift} {period})
+Vsun       srcn_s    srcn      pulse(0 {-0.3*shift/edge} {step+period/2} {shift} {shift} {edge-shift} {period})
 Rsrcp      srcp      ckp       50
 Rsrcn      srcn      ckn       50
 

@@ -3,7 +3,8 @@
 # ------------------------------------------------------------------------------------------------------------
 """Reads spine.txt from the spine bench's run folder: the driver output (the spine's input) and the far end, both
 differential. Counts rising edges in a fixed number of periods at each end, and prints the far end's duty cycle
-and smallest swing and the delay through the stand-in.
+and smallest swing, the delay through the stand-in, and how many periods its delay takes to settle after the
+bench's phase step.
 """
 
 import os
@@ -16,10 +17,13 @@ from cuydel import cpu, measure
 
 PERIOD = 500e-12
 START = 30e-9          # the clock's first edge
-WINDOW = 20e-9         # from START: twenty AC couplings in cascade have settled
+WINDOW = 20e-9         # from START: the AC couplings in cascade have settled
 PERIODS = 32
 MARK = START + 76 * PERIOD   # the bench's one long high pulse starts here
 HYSTERESIS = 0.02      # V: an edge must pass from below -20 mV to above +20 mV, or back
+STEP = START + 44.5 * PERIOD  # every edge from here comes 5 ps later, inside the window and before the marker
+SETTLE_BAND = 0.5e-12  # the delay has settled once every later edge stays this close to its value before the step
+STEP_PERIODS = 24      # edges judged after the step
 
 
 def edges(time, value, hysteresis=HYSTERESIS):
@@ -70,6 +74,32 @@ def far_end(time, value, rising, falling, begin, end, period=PERIOD):
     return 100 * float(numpy.mean(highs)), float(numpy.min(peaks))
 
 
+def step_settle(rising_in, rising_out, total, period=PERIOD):
+    """(periods to settle, largest departure in s) of the delay through the stand-in after the phase step.
+
+    Each input edge from 8 periods before the step to STEP_PERIODS after it is paired with the far-end edge
+    nearest it plus the delay. The delay before the step is the median of the first eight; the count is the
+    number of edges after the step before every later one stays within SETTLE_BAND of it.
+    """
+    before = rising_in[(rising_in >= STEP - 8 * period) & (rising_in < STEP)]
+    after = rising_in[rising_in >= STEP][:STEP_PERIODS]
+    if before.size < 8 or after.size < STEP_PERIODS:
+        raise measure.MeasureError(f"{before.size} edges before the step and {after.size} after it, not 8 and "
+                                   f"{STEP_PERIODS}")
+    delays = []
+    for edge in numpy.concatenate([before, after]):
+        nearest = rising_out[numpy.argmin(numpy.abs(rising_out - edge - total))]
+        if abs(nearest - edge - total) > period / 4:
+            raise measure.MeasureError(f"no far-end edge within a quarter period of {(edge + total) * 1e9:.3f} ns")
+        delays.append(nearest - edge)
+    delays = numpy.array(delays)
+    departure = numpy.abs(delays[before.size:] - numpy.median(delays[:before.size]))
+    outside = numpy.nonzero(departure > SETTLE_BAND)[0]
+    if outside.size and outside[-1] == departure.size - 1:
+        raise measure.MeasureError(f"the delay has not settled {STEP_PERIODS} periods after the step")
+    return (int(outside[-1]) + 1 if outside.size else 0), float(departure.max())
+
+
 def figures(time, spine_in, spine_out, periods=PERIODS):
     rising_in, falling_in = edges(time, spine_in)
     rising_out, falling_out = edges(time, spine_out)
@@ -83,6 +113,7 @@ def figures(time, spine_in, spine_out, periods=PERIODS):
     count_out = int(numpy.sum((rising_out >= begin + total) & (rising_out < end + total)))
     duty, swing = far_end(time, spine_out, rising_out, falling_out, begin + total, end + total)
     duty_in, _ = far_end(time, spine_in, rising_in, falling_in, begin, end)
+    settle, departure = step_settle(rising_in, rising_out, total)
     return {
         "edges_in": count_in,
         "edges_out": count_out,
@@ -91,6 +122,8 @@ def figures(time, spine_in, spine_out, periods=PERIODS):
         "duty_pct": duty,
         "swing_mv": swing * 1e3,
         "delay_ps": total * 1e12,
+        "step_settle_periods": settle,
+        "step_departure_ps": departure * 1e12,
     }
 
 

@@ -9,7 +9,7 @@ Four decks run in turn, one ngspice process at a time:
   2.0 GHz and of HANDOVERS at 1.6 GHz. It gives the 16 tap delays, the interpolator's curve over interval 7
   with the handovers at both its ends, and the driver's delay.
 - fixed: the driver behind a coarse cell, three sections of the spine stand-in and the detector, which give the
-  spine (first and last section and eight times the middle one) and both buffers.
+  spine (first and last section and 28 times the middle one) and both buffers.
 - detector: the returned clock walks through the sampler's flip point and back; the mean of the two flips at
   the pins is the offset, their distance the band over which dec keeps its state.
 - bias: bias_gen alone from the loop deck's supply ramp, then a standby and a wake.
@@ -107,7 +107,7 @@ def header(environment):
 
 TAPS = [f"t{k}" for k in range(16)]
 PATH_COLUMNS = ["ckin", "ibuf", *TAPS, "interp", "ckout"]
-SECTIONS = 20
+SECTIONS = 30
 FIXED_COLUMNS = ["ckin", "interp", "ckout", "b1", "b2", "ckret", "bref", "bret"]
 
 
@@ -138,8 +138,8 @@ rusage time
 def fixed_deck(environment, frequency):
     """Driver and three spine sections into the detector; a coarse cell stands in for the interpolator.
 
-    Three of the stand-in's twenty sections run, because its couplings settle over tens of ns: the first,
-    driven by the driver, a middle one loaded by the next segment as the other seventeen are, and the last
+    Three of the stand-in's thirty sections run, because its couplings settle over tens of ns: the first,
+    driven by the driver, a middle one loaded by the next segment as the other 27 are, and the last
     with the far-end pair into the detector.
     """
     period = 1 / frequency

@@ -10,22 +10,29 @@ PERIOD = spine_post.PERIOD
 TIME = numpy.arange(0, 75e-9, 1e-12)
 
 
-def clock(delay=0.0, duty=0.5, high=0.3, low=0.3, lost=()):
-    """The bench's clock from START with its marker, delayed; the rising edges listed in lost do not arrive."""
-    value = numpy.zeros_like(TIME)
+def clock(delay=0.0, duty=0.5, high=0.3, low=0.3, lost=(), ring=()):
+    """The bench's clock from START with its marker and its 5 ps step, delayed, with 20 ps ramps. The periods
+    listed in lost stay at zero, so their rising edge never arrives, and ring adds to the edges after the step,
+    one value an edge."""
+    ramp = 20e-12
     count = int((TIME[-1] - spine_post.START) / PERIOD) + 1
+    first = int(numpy.ceil((spine_post.STEP - spine_post.START) / PERIOD))
+    mark = int(round((spine_post.MARK - spine_post.START) / PERIOD))
+    points = [(0.0, 0.0)]
     for index in range(count):
         rise = spine_post.START + index * PERIOD + delay
-        fall = rise + duty * PERIOD
-        if rise == spine_post.MARK + delay + PERIOD:
+        if index >= first:
+            rise += 5e-12 + (ring[index - first] if index - first < len(ring) else 0.0)
+        fall = rise + duty * PERIOD + (PERIOD if index == mark else 0.0)
+        if index == mark + 1:
             continue
-        if rise == spine_post.MARK + delay:
-            fall += PERIOD
         if index in lost:
+            points += [(rise - ramp, points[-1][1]), (rise, 0.0), (rise + PERIOD - ramp, 0.0)]
             continue
-        value[(TIME >= rise) & (TIME < fall)] = high
-        value[(TIME >= fall) & (TIME < fall + (1 - duty) * PERIOD)] = -low
-    return value
+        points += [(rise - ramp / 2, -low if index else 0.0), (rise + ramp / 2, high),
+                   (fall - ramp / 2, high), (fall + ramp / 2, -low)]
+    times, values = zip(*points)
+    return numpy.interp(TIME, times, values)
 
 
 def test_a_clean_delayed_clock():
@@ -38,7 +45,7 @@ def test_a_clean_delayed_clock():
 
 
 def test_a_lost_edge_in_the_window_is_counted():
-    lost = (int(spine_post.WINDOW / PERIOD) + 5,)
+    lost = (int(spine_post.WINDOW / PERIOD) + 29,)   # in the window, after the step has been judged
     values = spine_post.figures(TIME, clock(), clock(delay=0.7e-9, lost=lost))
     assert values["lost_edges"] == 1
 
@@ -77,3 +84,22 @@ def test_a_missing_or_garbled_table_stops_the_post(tmp_path, monkeypatch):
     (tmp_path / "spine.txt").write_text("0 1 0 2 0 nan\n1 1 1 2 1 3\n")
     with pytest.raises(SystemExit):
         spine_post.main()
+
+
+def test_a_clean_step_settles_at_once():
+    values = spine_post.figures(TIME, clock(), clock(delay=1.0e-9))
+    assert values["step_settle_periods"] == 0
+    assert values["step_departure_ps"] == pytest.approx(0, abs=0.1)
+
+
+def test_a_ring_after_the_step_is_counted_to_its_last_departure():
+    ring = [3e-12, -2e-12, 1e-12, 0.3e-12, -0.8e-12]
+    values = spine_post.figures(TIME, clock(), clock(delay=1.0e-9, ring=ring))
+    assert values["step_settle_periods"] == 5
+    assert values["step_departure_ps"] == pytest.approx(3, abs=0.1)
+
+
+def test_a_ring_that_lasts_the_whole_window_fails():
+    ring = [2e-12 * (-1) ** index for index in range(spine_post.STEP_PERIODS)]
+    with pytest.raises(measure.MeasureError):
+        spine_post.figures(TIME, clock(), clock(delay=1.0e-9, ring=ring))

@@ -423,6 +423,24 @@ ns at ss, so duty is taken over four cycles from 11.5 ns. All eight samples at s
 every sample stays within 0.26% of the rehearsal (48.9 to 51.5%, 48.8 to 51.5% and 49.2 to 51.1%, runs
 build/signoff/driver_tt, driver_ss_cold and driver_ff).
 
+**7.6 The returned clock rang after every code change at ss.** In the loop's transistor run at ss (CI rehearsal
+of commit e9e0e93) the error of each returned edge moved by up to 15 ps from one period to the next for about 20
+periods after every fine move, while at tt and ss_cold each move stepped the error cleanly within three periods.
+A hand run from the held probe's state at ss, with fixed codes and one weight bit toggled, showed the
+interpolator's output and the driver's output stepping by 4.7 ps within one period and holding there, while the
+far end of the stand-in rang by +-12 ps. The same run with selft=0 on the driver, and again with the decision's
+and the divider's CMOS outputs on a bias of their own, rang the same. The stand-in alone, driven by the driver
+with a 5 ps phase step, rang more at each section (6.0 then 3.7 ps after five sections, 8.1 and 1.8 after ten,
+10.5 and -2.3 after fifteen, 12.9 and -7.7 at the far end). At ss and 125 C a 0.3 mA stage into 1 kohm did not
+settle within a half period (189 mV at each repeater output for 300), so every edge leaned on the one before it,
+and twenty such stages amplified the step. A longer wire per section made it worse (+-6.5 ps with 1 kohm of
+wire). Fix: each repeater at 0.6 mA into 500 ohm (255 mV at ss), and thirty sections to keep the stand-in near
+1 ns at tt. The spine bench now steps the clock's phase by 5 ps and counts the periods until the delay through
+the stand-in stays within 0.5 ps of its value before the step (row spine_step_settle, at most 8): 20 periods on
+the old stand-in at ss (largest departure 9.5 ps), 3 on the new one at ss (2.8 ps), 2 at tt and ss_cold and 1 at
+ff, with 970.7 ps of delay at tt (signoff sim of the spine bench, runs spine_old_ss and spine3_<corner>,
+schematic). The stand-in draws 20 mA at tt from its own supply, 7.5 mA before.
+
 ## 8. Logic
 
 **8.1 A 49-bit d_cosim port was garbled.** The Icarus shim keeps one 32-bit word a port. Fix: two output vectors

@@ -23,7 +23,7 @@ Every parameter comes from short decks that the model bench runs on the IP's cel
 | interpolator curve h(f) | path, 2.0 GHz | interval 7 every eighth unit, normalised between its end taps |
 | handover steps | path, each frequency | P = 222 to 226 and 254 to 258, both select sides |
 | D(P) | stitched | A_k + (A_(k+1) - A_k) h(f), with A_k the tap delay and its side's mux delay |
-| D_fix | path and fixed | driver behind the interpolator, spine stand-in (first section and nine times the second), returned-clock buffer |
+| D_fix | path and fixed | driver behind the interpolator, spine stand-in (the first and last section and 28 times a middle one), returned-clock buffer |
 | D_ref | fixed | reference buffer of the detector |
 | t_os | detector | flip of dec as the returned clock walks up and back, mean of both, at the sampler's inputs |
 | b | detector | distance between the two flips |
