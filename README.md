@@ -145,9 +145,9 @@ run's first error. model_error_pct compares the two on the approach, from the la
 to the last one before the first reversal, as the relative difference of the phase error's slew in ps an
 update. The number of updates in the approach is not compared, because over two or three steps it changes by a
 whole move when the lock point falls on the other side of a step. In the transistor run the logic passes its
-clock gate, a bias wait of four updates and the divider clear before it tracks from the preset, which its
-co-simulation wrapper loads through the register port (doc/logic.md, section 3). The load takes about seven
-updates through the register handshake, and the bench fails if the logic leaves the preset to search.
+clock gate, a bias wait of two updates and the divider clear before it tracks from the preset, seven updates
+after the run starts, which its co-simulation wrapper loads through the register port on a 1 GHz host clock
+(doc/logic.md, section 3). The bench fails if the logic leaves the preset to search.
 
 The model bench runs the same model with parameters from its own short decks at the corner (doc/model.md) for
 the relock, cold-lock and bandwidth rows.
