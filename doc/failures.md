@@ -285,7 +285,13 @@ settles and the largest step is 5.73 ps (build/signoff/line16_ss_full, ss, schem
 fail (build/signoff/line_ss_full): the boundaries 256, 288, 352, 384 and 416 with 353 and 417, and every
 position from 447 to 479, which keep moving after the select change at 448 for the whole 150 periods of the
 top run. Whether the top run's motion is the ring of the deepest taps or the 10 ps time step has not been
-separated yet (open).
+separated yet (open). The bench's tail bias stand-in (one unit diode at 100 uA) has four times the output
+impedance of bias_gen's vbn (four unit diodes at 400 uA), so it could have made the select's kick on vbn larger
+than the product's. With a stand-in of four unit diodes at 400 uA the same bench at ss left 40 positions
+unsettled, the same boundaries and P = 447 to 479 (signoff sim of the line bench, run line_stiff_ss, schematic),
+so the ring does not come through the stand-in's impedance, and the stand-in was kept. The spine stand-in's ring
+at ss (note 7.6) came from stages that did not settle within a half period; the line's cells at ss, with Td near
+156 ps, are the next suspect.
 
 ## 4. Detector
 
