@@ -42,6 +42,7 @@ START_ERROR = 30e-12     # target; the row needs 25 ps at least
 RESET_NS = 4.0           # the logic leaves reset once the supplies are up; its clock gate waits for the bias
 READY_NS = 30.0          # bias_ready is high by then at every corner (24.4 ns at worst, bias bench)
 PROBE_NS = 48.0          # the returned edges still spread by 3 ps at 32 ns at ss; whole periods for the next deck
+PROBE_STEP_PS = 10       # the first probe only settles the bias and places the second, which runs at 5 ps
 HOLD_NS = 10.0           # second probe at the estimate; whole periods, because the run starts from here
 RUN_RESET_NS = 1.0
 HELD_BAND = 25e-12       # an update further out than the start-error row is not held
@@ -61,7 +62,7 @@ def circular_mean(errors):
     return float(measure.wrap(last + numpy.mean(measure.wrap(numpy.asarray(errors) - last, 1 / FREQUENCY)), 1 / FREQUENCY))
 
 
-def probe(folder, name, supplies, place, stop_ns, state=None):
+def probe(folder, name, supplies, place, stop_ns, state=None, step_ps=5):
     """Phase error at place and one fine step, averaged over the last 4 ns of a run with fixed codes.
 
     At P = 32k + f the mux outputs carry adjacent taps k and k+1, so the time between their edges is one coarse
@@ -69,7 +70,7 @@ def probe(folder, name, supplies, place, stop_ns, state=None):
     """
     header, netlist, vdd, vcc = supplies
     text = loop_deck.deck(folder, header, netlist, vdd, vcc, stop_ns, stop_ns, codes=position.outputs(place),
-                          state=state, save=folder / f"{name}.ic")
+                          state=state, save=folder / f"{name}.ic", step_ps=step_ps)
     time, columns = loop_deck.simulate(folder, name, text)
     if columns["ready"][-1] < float(vdd) / 2:
         fail(f"{name}: bias_ready is still low after {stop_ns} ns")
@@ -180,7 +181,7 @@ def main():
 
     # lock point: an estimate from the line's middle, then a probe at the estimate
     supplies = (header, netlist, vdd, vcc)
-    first_error, first_slope = probe(folder, "probe", supplies, PROBE_POSITION, PROBE_NS)
+    first_error, first_slope = probe(folder, "probe", supplies, PROBE_POSITION, PROBE_NS, step_ps=PROBE_STEP_PS)
     if not first_slope > 0:
         fail("the probe found no coarse step between the mux outputs")
     place = int(numpy.clip(round(PROBE_POSITION - first_error / first_slope), 0, 479))

@@ -104,12 +104,13 @@ Vclock     vclk    0  pwl(0 0 {RAMP} {{vcc}})
 
 
 def deck(folder, header, netlist, vdd, vcc, stop_ns, reset_ns, codes=None, frequency=FREQUENCY, state=None,
-         save=None):
+         save=None, step_ps=5):
     """The closed-loop deck; with codes (a dict of pin levels) the logic is replaced by fixed levels.
 
     With state (a file of .ic lines, keep_state) the run starts at full supply from an operating point with
     those nodes held, and with save the node voltages at the end are written to that file. A saved state must
     end on a whole reference period, so that the clock source of the next deck starts in phase with it.
+    step_ps is the largest time step: at 10 ps the path reads about 5 ps early against 5 ps (doc/failures.md 1.10).
     """
     period = 1 / frequency
     includes = "\n".join(f".include {ROOT}/cells/top/{name}.sp" for name in PARENTS)
@@ -139,7 +140,7 @@ Xspine     vcc_sp 0 ckoutp ckoutn ckretp ckretn spine
 Vrst       rst_n   0  pwl(0 0 {reset_ns:.6g}n 0 {reset_ns + 0.1:.6g}n {{vdd}})
 {control}
 {initial}.options method=trap reltol=1e-3
-.tran 2p {stop_ns}n 0 5p
+.tran 2p {stop_ns}n 0 {step_ps}p
 .control
 save v(ckinp) v(ckinn) v(ckretp) v(ckretn) v(clk_upd) v(lock) i(vvcc) i(vvdd) v(xdut.evenp) v(xdut.evenn) v(xdut.oddp) v(xdut.oddn) v(bias_ready) {' '.join(f'v(p{i})' for i in range(9))} v(div_rst_pin)
 run
