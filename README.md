@@ -131,7 +131,9 @@ element (doc/failures.md, note 1.10).
 
 The whole loop on transistors takes over 30 minutes a corner, so CI runs the specification's two-run form at
 every corner. A probe on transistors ramps the supplies, holds the codes at P = 224 for 48 ns from the ramp and estimates the
-lock point from the phase error there and one coarse delay between the mux outputs, which gives the fine step. A
+lock point from the phase error there and one coarse delay between the mux outputs, which gives the fine step.
+It runs at a 10 ps maximum time step, which reads the path about 5 ps early, because it only settles the bias
+and places the second probe; every later deck runs at 5 ps. A
 second probe starts from the first one's node voltages (saved with wrnodev) and holds the codes at that estimate
 for 10 ns, so the lock point is measured a step or two away instead of extrapolated along the line. The settling
 run is the phase-domain model with the RTL as its controller (model/, the line fitted to the second probe),
