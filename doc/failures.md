@@ -97,6 +97,18 @@ In the CI rehearsal of commit e9e0e93 the bench took 71 CPU minutes at tt, 77 at
 ff. At ff the transistor run alone took 89 minutes of wall time for its 210 ns, about 25 CPU s a ns, so that
 corner set CI's length (119 minutes in all).
 
+Three more levers were then measured. The start of the run: with the co-simulation wrapper's host clock at
+1 GHz the preset's load reaches the sequencer before the divider clear ends with a bias wait of 2, at all 32
+phases of the update clock that tb/test_loop_wrapper.sv tries, so the run tracks from its seventh update and
+lasts 193 ns in place of 209. The first probe: at a 10 ps maximum step it took 8.5 minutes of wall time at ss
+against 15 at 5 ps, and placed the second probe at P = 195 against 196 at ss, where both put the lock point at
+197.3, and at P = 107 against 116 at ff (runs p10_ss and p10_ff against loop_ss and loop_ff, schematic). The
+solver: a 10 ns hold deck from the rehearsal's saved state took 4.1 Newton iterations a time point at tt and
+6.1 at ff over the same 2247 time points, which is why ff costs 40% more a point; gear integration, abstol
+1e-10 and vntol 1e-5 each left ff within 4% of that (hand runs hold_ff_gear, hold_ff_abstol, hold_ff_vntol). With
+the first two levers and the spine stand-in of note 7.6, thirty sections in place of twenty, the bench took 78
+CPU minutes at tt, 84 at ss (runs loop_tt and loop_ss, both with the 5 ps first probe and other runs beside them).
+
 **1.11 The probe reads a path that has not settled.** In the loop bench at tt (build/signoff/loop_tt2, commit
 63ab3f8, before the line's tap buffers) the probe at 44 ns put the lock point at P = 255.9, and the run's first
 update read 16.2 ps early. With the tap buffers the path at tt settles early: a 90 ns probe at P = 224 read
@@ -445,7 +457,9 @@ wire). Fix: each repeater at 0.6 mA into 500 ohm (255 mV at ss), and thirty sect
 the stand-in stays within 0.5 ps of its value before the step (row spine_step_settle, at most 8): 20 periods on
 the old stand-in at ss (largest departure 9.5 ps), 3 on the new one at ss (2.8 ps), 2 at tt and ss_cold and 1 at
 ff, with 970.7 ps of delay at tt (signoff sim of the spine bench, runs spine_old_ss and spine3_<corner>,
-schematic). The stand-in draws 20 mA at tt from its own supply, 7.5 mA before.
+schematic). The stand-in draws 20 mA at tt from its own supply, 7.5 mA before. In the loop at ss each
+move now steps the error by about 4.7 ps and settles within ten periods, and the model agrees within 5.81% on
+the approach (38.7% in the rehearsal; loop bench run loop_ss, schematic).
 
 ## 8. Logic
 
