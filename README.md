@@ -26,9 +26,8 @@ with Icarus. Scripts and measurements are Python (cuydel/).
 
 The table gives each row of the locked limits and of the project with its figure at every corner where it ran,
 the verdict and where the figure comes from. It is written by cuydel/results.py from the sign-off run of the CI
-rehearsal of commit e9e0e93 (`.ci/run` in a clean clone, 119 minutes on 8 cores). That run signed FAIL only
-because six loop rows it shows as passed were still on the pending list, from which they have since been taken.
-No block is drawn yet, so every circuit figure comes from schematics. The loop's figures come from its
+rehearsal of commit 620a4f0 (`.ci/run` in a clean clone, 120 minutes on 8 cores, SIGNOFF OPEN: every row not met
+is on the pending list). No block is drawn yet, so every circuit figure comes from schematics. The loop's figures come from its
 two runs (section 3.3): the start error and the held updates from the model with the RTL fitted to a transistor
 probe, the rest from the transistor run.
 
@@ -36,24 +35,24 @@ probe, the rest from the transistor run.
 
 | Row | Limit | Figure by corner | Verdict | From |
 |---|---|---|---|---|
-| static_phase_error | -10 to 10 ps | -2.801 tt; -6.916 ss; -3.181 ss_cold; -0.301 ff | pass | transistors (schematic) and the model fitted to them, bench loop |
+| static_phase_error | -10 to 10 ps | -1.564 tt; -4.923 ss; -0.284 ss_cold; 1.6 ff | pass | transistors (schematic) and the model fitted to them, bench loop |
 | detector_offset | at most 1.6666 ps (sigma) | 0.7015 ff, sigma of 20 samples; 2.898 ss, sigma of 20 samples; 1.239 ss_cold, sigma of 20 samples; 1.178 tt, sigma of 20 samples | open | schematic, bench detector |
-| duty_cycle | 46 to 54 % | 50.83 ff sample 1; 49.44 ff sample 2; 49.82 ff sample 3; 49.82 ff sample 4; 51.1 ff sample 5; 50.08 ff sample 6; 50.01 ff sample 7; 49.21 ff sample 8; 52.89 ss sample 1; 47.88 ss sample 2; 51.84 ss sample 3; 57.23 ss sample 4; 53.1 ss sample 5; 45.89 ss sample 6; 43.93 ss sample 7; 47.92 ss sample 8; 51.46 ss_cold sample 1; 49.25 ss_cold sample 2; 49.69 ss_cold sample 3; 50.96 ss_cold sample 4; 51.52 ss_cold sample 5; 49.36 ss_cold sample 6; 48.79 ss_cold sample 7; 48.79 ss_cold sample 8; 51.26 tt sample 1; 49.1 tt sample 2; 49.75 tt sample 3; 51.06 tt sample 4; 51.48 tt sample 5; 49.42 tt sample 6; 48.87 tt sample 7; 48.98 tt sample 8 | open | schematic, bench driver |
-| delay_range | at least 800 ps | 831.4 ff | pass | schematic, bench line |
+| duty_cycle | 46 to 54 % | 50.91 ff sample 1; 49.39 ff sample 2; 49.82 ff sample 3; 49.81 ff sample 4; 51.12 ff sample 5; 50.05 ff sample 6; 49.99 ff sample 7; 49.14 ff sample 8; 52.93 ss sample 1; 47.95 ss sample 2; 51.91 ss sample 3; 57.18 ss sample 4; 53 ss sample 5; 45.8 ss sample 6; 43.88 ss sample 7; 47.82 ss sample 8; 51.59 ss_cold sample 1; 49.3 ss_cold sample 2; 49.8 ss_cold sample 3; 51.05 ss_cold sample 4; 51.63 ss_cold sample 5; 49.32 ss_cold sample 6; 48.7 ss_cold sample 7; 48.73 ss_cold sample 8; 51.36 tt sample 1; 49.19 tt sample 2; 49.84 tt sample 3; 51.14 tt sample 4; 51.56 tt sample 5; 49.36 tt sample 6; 48.77 tt sample 7; 48.94 tt sample 8 | open | schematic, bench driver |
+| delay_range | at least 800 ps | 830.6 ff | pass | schematic, bench line |
 | fine_step | at most 6 ps | not measured | open | schematic, bench line |
 | relock | at most 128 updates | 77.9 tt; 54.6 ss; 80.9 ss_cold; 118.9 ff | pass | model, parameters from schematic decks, bench model |
 | cold_lock | at most 4 us | 3.024 tt; 2.474 ss; 2.884 ss_cold; 3.324 ff | pass | model, parameters from schematic decks, bench model |
-| active_power | at most 100 mW | 76.27 tt | pass | transistors (schematic) and the model fitted to them, bench loop |
+| active_power | at most 100 mW | 76.22 tt | pass | transistors (schematic) and the model fitted to them, bench loop |
 | line_random_jitter (stretch) | at most 0.5 ps | not measured | not run | schematic, bench noise |
 | standby_power (stretch) | at most 1 mW | not measured | not run | schematic, bench standby |
 | deterministic_jitter (stretch) | ps | not measured | not run | schematic, bench noise |
 | total_jitter (stretch) | ps | not measured | not run | schematic, bench noise |
 | detector_area (stretch) | um2 | not measured | not run | schematic, bench detector |
-| lock_start_error | at least 25 ps | 31.19 tt; 28.18 ss; 31.15 ss_cold; 29.31 ff | pass | transistors (schematic) and the model fitted to them, bench loop |
-| lock_typical | at least 16 updates | 68 tt | pass | transistors (schematic) and the model fitted to them, bench loop |
-| lock_every_corner | at least 16 updates | 68 tt; 80 ss; 66 ss_cold; 56 ff | pass | transistors (schematic) and the model fitted to them, bench loop |
-| bandwidth | at most 0.1 | 0.0858 tt; 0.0827 ss; 0.081 ss_cold; 0.0834 ff | pass | model, parameters from schematic decks, bench model |
-| model_agreement | at most 20 % | 15.19 tt; 38.74 ss; 18.09 ss_cold; 8.62 ff | open | transistors (schematic) and the model fitted to them, bench loop |
+| lock_start_error | at least 25 ps | 28.9 tt; 28.29 ss; 29.57 ss_cold; 30.55 ff | pass | transistors (schematic) and the model fitted to them, bench loop |
+| lock_typical | at least 16 updates | 70 tt | pass | transistors (schematic) and the model fitted to them, bench loop |
+| lock_every_corner | at least 16 updates | 70 tt; 78 ss; 68 ss_cold; 54 ff | pass | transistors (schematic) and the model fitted to them, bench loop |
+| bandwidth | at most 0.1 | 0.0858 tt; 0.0827 ss; 0.081 ss_cold; 0.0833 ff | pass | model, parameters from schematic decks, bench model |
+| model_agreement | at most 20 % | 4.51 tt; 5.86 ss; 12.92 ss_cold; 5.19 ff | pass | transistors (schematic) and the model fitted to them, bench loop |
 | logic_bench | at most 0 | 0 tt | pass | RTL under Icarus, bench logic |
 | logic_cases | at least 8 | 15 tt | pass | RTL under Icarus, bench logic |
 | logic_short_line | at least 1 | 1 tt | pass | RTL under Icarus, bench logic |
@@ -64,18 +63,19 @@ probe, the rest from the transistor run.
 | loop_update_cycles_min | at least 16 | 16 tt; 16 ss; 16 ss_cold; 16 ff | pass | transistors (schematic) and the model fitted to them, bench loop |
 | loop_update_cycles_max | at most 16 | 16 tt; 16 ss; 16 ss_cold; 16 ff | pass | transistors (schematic) and the model fitted to them, bench loop |
 | loop_correction_sign | at least 1 | 1 tt; 1 ss; 1 ss_cold; 1 ff | pass | transistors (schematic) and the model fitted to them, bench loop |
-| handover_pulse | at least 45 % | 48.94 tt; 46.12 ss; 48.87 ss_cold; 49.39 ff | pass | schematic, bench handover |
+| handover_pulse | at least 45 % | 48.93 tt; 46.11 ss; 48.86 ss_cold; 49.36 ff | pass | schematic, bench handover |
 | handover_edges | at most 0 | 0 tt; 0 ss; 0 ss_cold; 0 ff | pass | schematic, bench handover |
 | divider_clear | at most 0 | 0 tt; 0 ss; 0 ss_cold; 0 ff | pass | schematic, bench div16 |
-| delay_range_1g6 | at least 800 ps | 790.7 ff | open | schematic, bench line16 |
-| fine_step_1g6 | at most 6 ps | 5.728 ss | pass | schematic, bench line16 |
+| delay_range_1g6 | at least 800 ps | 790.1 ff | open | schematic, bench line16 |
+| fine_step_1g6 | at most 6 ps | 5.731 ss | pass | schematic, bench line16 |
 | tap_duty | 46 to 54 % | 49.76 ff sample 1; 49.15 ff sample 2; 50.07 ff sample 3; 49.98 ff sample 4; 48.26 ss sample 1; 48.81 ss sample 2; 50.4 ss sample 3; 50.58 ss sample 4 | pass | schematic, bench taps |
 | bias_ready_time | at most 30 ns | 17.68 tt; 23.64 ss; 24.36 ss_cold; 13.44 ff | pass | schematic, bench bias |
-| bias_ready_after_settle | at least 0 ns | 3.256 tt; 4.612 ss; 4.789 ss_cold; 2.168 ff | pass | schematic, bench bias |
+| bias_ready_after_settle | at least 0 ns | 3.257 tt; 4.617 ss; 4.789 ss_cold; 2.168 ff | pass | schematic, bench bias |
 | bias_ready_steady | at most 0 | 0 tt; 0 ss; 0 ss_cold; 0 ff | pass | schematic, bench bias |
-| bias_wake_after_settle | at least 0 ns | 6.128 tt; 11.72 ss; 1.695 ss_cold; 2.686 ff | pass | schematic, bench bias |
+| bias_wake_after_settle | at least 0 ns | 6.957 tt; 7.499 ss; 3.647 ss_cold; 3.473 ff | pass | schematic, bench bias |
 | spine_lost_edges | at most 0 | 0 tt; 0 ss; 0 ss_cold; 0 ff | pass | schematic, bench spine |
-| spine_far_end_swing | at least 270 mV | 291.9 tt; 288.8 ss; 283.1 ss_cold; 292.9 ff | pass | schematic, bench spine |
+| spine_far_end_swing | at least 270 mV | 297.9 tt; 298.9 ss; 287.4 ss_cold; 298.4 ff | pass | schematic, bench spine |
+| spine_step_settle | at most 8 | 2 tt; 3 ss; 2 ss_cold; 1 ff | pass | schematic, bench spine |
 
 <!-- end of results -->
 
