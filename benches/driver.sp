@@ -71,7 +71,10 @@ XS2   b1p b1n a2p a2n cm_sp 0         spine_seg
 * KLU gave the same duty to 0.01% as the default solver here, with 10% less CPU.
 .options klu
 .save v(outp) v(outn) i(vdrv)
-.tran 10p 14.2n
+
+* The step is held to 5 ps: at 10 ps the first clock edge after the ramp stopped the run in IBUF at 125 C
+* (time step too small at 2.26 ns, fast transistors at either passives corner).
+.tran 10p 14.2n 0 5p
 
 .control
 run
