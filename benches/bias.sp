@@ -2,6 +2,7 @@ Cuydel bias bench: cold start, standby and wake of bias_gen
 * ------------------------------------------------------------------------------------------------------------
 * bias.sp   Cold start, standby and wake of bias_gen
 * ------------------------------------------------------------------------------------------------------------
+.param vcc=1.8 vdd=1.2
 
 * supplies and control, ramped as in the loop deck; standby from 150 to 250 ns
 Vvcc       vcc       0         pwl(0 0 2n {vcc})

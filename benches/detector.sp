@@ -16,6 +16,7 @@ Detector offset: skew at the pins where dec flips, both sweep directions
 * over a band of about 1 ps at tt and up to 3 ps at ss. offset_ps is the mean of the rising and the falling
 * flip, each the midpoint of the skews of the last edge before the decision changes and the first after.
 
+.param vcc=1.8 vdd=1.2
 .param period=500p
 .param skew0=9 skew1=-15 skew2=-15 hold=4n walkdown=12n walkup=0.1n
 

@@ -9,6 +9,7 @@ div16 clear bench: clk_upd through a div_rst clear
 * to 1.5 nominal periods, with the one interval that holds the clear left out and printed as
 * rephase_interval_ns; power_mw of the whole deck.
 
+.param vcc=1.8 vdd=1.2
 .param fin=2.0e9 per={1/fin}
 .param treq=12n thold={2*16*per} tlaunch=0.6n
 .include $ROOT/cells/top/div16.sp

@@ -10,6 +10,7 @@ Cuydel driver bench: duty cycle into the first spine segment at 2.0 GHz, mid cod
 .include $ROOT/cells/top/coarse_line.sp
 .include $ROOT/cells/top/mux8.sp
 
+.param vcc=1.8 vdd=1.2
 .param period=500p edge=40p high=210p ramp=2n
 
 * ------------------------------------------------------------------------------------------------------------

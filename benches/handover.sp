@@ -9,6 +9,7 @@ Cuydel handover bench: search step, back-off and carries with the clock running
 * the path has settled at ss. cuydel/handover_post.py checks every output pulse and period after 7.5 ns in
 * handover.txt.
 
+.param vcc=1.8 vdd=1.2
 .param period=500p warm={16*period} hold={3*period}
 .include $ROOT/cells/top/coarse_line.sp
 .include $ROOT/cells/top/mux8.sp

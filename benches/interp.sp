@@ -7,6 +7,7 @@ Cuydel interp bench: 32 weights between two taps, idle-tap feed-through
 * feed-through is the output move when the idle side's tap moves from one tap before the active one to
 * one after, as at a handover, at n_o = 0 and 32.
 
+.param vcc=1.8 vdd=1.2
 
 * supplies
 Vcc    vcc   0  {vcc}

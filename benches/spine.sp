@@ -4,6 +4,7 @@ Cuydel spine bench: the clock through the spine stand-in at 2.0 GHz
 * ------------------------------------------------------------------------------------------------------------
 .include $ROOT/cells/top/spine.sp
 
+.param vcc=1.8 vdd=1.2
 .param period=500p edge=30p high={period/2-edge} start=30n mark={start+76*period}
 .param shift=5p step={start+44*period+period/2}
 

@@ -3,6 +3,7 @@ Coarse line taps: IBUF and sixteen cells, tap delays and duty
 * taps.sp   Coarse line tap delays and duty cycle
 * ------------------------------------------------------------------------------------------------------------
 
+.param vcc=1.8 vdd=1.2
 .param fclk=2.0e9 pulse_error=0
 .param period={1/fclk} high={period/2+pulse_error} start=1n edge=40p
 
