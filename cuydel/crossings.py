@@ -20,7 +20,7 @@ BENCHES = {
     "spine":    "spine_rep, spine_seg, spine_bias",
     "detector": "detector, cml_buf",
     "driver":   "cml_driver",
-    "div16":    "cml_div2, div_clear, cml2cmos",
+    "div16":    "cml_counter, div_clear, cml2cmos",
     "taps":     "cml_buf, cml_delay",
     "handover": "cml_buf, cml_delay, cml_mux2, interp, cml_driver",
 }

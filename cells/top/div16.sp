@@ -11,13 +11,10 @@
 Xone    vcc vdd vss vbn ckp ckn div_rst pulsep pulsen        div_clear
 Xclr    vcc vdd vss vbn pulsep pulsen clr                    cml2cmos
 
-* counter, counting up: bits q1p, q2p, q3n, q4p; each stage toggles as the bit before it falls
-* The clear sets every qp low, which is count 4 with the third bit taken from q3n: clk_upd then rises four
-* input cycles after the release rather than eight, which shortens the stretched update period.
-Xd1     vcc vdd vss vbn ckp ckn clr q1p q1n                  cml_div2  units=4
-Xd2     vcc vdd vss vbn q1n q1p clr q2p q2n                  cml_div2  units=2
-Xd3     vcc vdd vss vbn q2n q2p clr q3p q3n                  cml_div2  units=1
-Xd4     vcc vdd vss vbn q3p q3n clr q4p q4n                  cml_div2  units=1
+* counter
+* The clear sets the count to 4, so clk_upd rises four input cycles after the release rather than eight, which
+* shortens the stretched update period.
+Xcount  vcc vdd vss vbn ckp ckn clr q4p q4n                  cml_counter
 
 * update clock
 Xout    vcc vdd vss vbn q4p q4n clk_upd                      cml2cmos

@@ -343,6 +343,11 @@ make-before-break clear and enable from a short inverter chain.
 
 **5.5 Long stretched period** through the clear (11.5 ns of 8). Fix: the clear sets the count to 4 (10.0 ns).
 
+**5.6 Shared clear sequencer missing from the bench netlist.** A bench takes from a cell's schematic only the
+subcircuit named after the cell and those it uses, so one sequencer kept beside cml_div2 for the four stages
+was an unknown subcircuit in DIV16. Fix: the four stages and their one sequencer are the cell cml_counter, and
+cml_div2 stays whole, because the driver bench loads IBUF with it.
+
 ## 6. Bias
 
 **6.1 vbg not flat** (+0.48 mV/K). Fix: R2 re-set from a temperature sweep (8.7 kohm with the four-device core).
