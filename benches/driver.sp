@@ -51,7 +51,7 @@ Rlo    0        lo   1k
 * Forward path
 * ------------------------------------------------------------------------------------------------------------
 XIBUF vcc 0 vbn ckp ckn inp inn       cml_buf
-XDIV  vcc vdd 0 vbn inp inn lo dvp dvn cml_div2
+XDIV  vcc vdd 0 vbn inp inn lo dvp dvn cml_counter
 XLINE vcc 0 vbn inp inn t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n
 +     t8p t8n t9p t9n t10p t10n t11p t11n t12p t12n t13p t13n t14p t14n t15p t15n coarse_line
 XMUXE vcc vdd 0 vbn t0p t0n t2p t2n t4p t4n t6p t6n t8p t8n t10p t10n t12p t12n t14p t14n

@@ -109,6 +109,30 @@ solver: a 10 ns hold deck from the rehearsal's saved state took 4.1 Newton itera
 the first two levers and the spine stand-in of note 7.6, thirty sections in place of twenty, the bench took 78
 CPU minutes at tt, 84 at ss (runs loop_tt and loop_ss, both with the 5 ps first probe and other runs beside them).
 
+The cost was then split by block. A 10 ns hold deck at ff from a saved state (P = 107, 5 ps step, 2247 time
+points) was run whole and with one block cut out at a time, all side by side under the same load (hand runs
+ru_ff/b2_*, schematic of commit f3f3d10). It took 80.7 CPU s whole, 61.0 s without DIV16, 68.2 s without the
+spine stand-in, 76.1 s without the clear sequencing of the four divider stages, 78.4 s without the one-shot and
+its converter and 77.6 s without the detector. Cutting DIV16, the spine stand-in or the detector left the count
+of Newton iterations the same (6.0 a time point at ff against 4.1 at tt), so the cold corners' extra iterations
+are spread over the forward path's HBT stages; at -40 C each junction's voltage limit allows a smaller change an
+iteration. A device costs about 5 us an iteration as PSP103 through OSDI, 2.8 us as VBIC and 1 us as rsil, and
+a plain resistor or capacitor almost nothing (300 of each in one deck, hand runs micro/*). The one clear sequencer of
+note 5.6 takes 84 PSP103 devices out of the loop deck.
+
+The time step cannot be traded for the local error: with trtol 1 and a maximum step of 10, 20 or 40 ps, the
+same hold deck took 1836 to 1925 time points against 2247 at 5 ps, but read +7.1 ps at the pins against -2.0 ps
+(hand runs step/t10, t20 and t40 against step/s5, schematic), so the local error still asks for steps near 5 ps and
+misplaces them. ngspice sets trtol to 1 by itself in the loop deck, because it holds XSPICE devices (the
+bridges and d_cosim), which is why the run takes about 8% more time points a ns than the probes.
+
+The machine sets the rest. On this session's machine the loop bench took 1570 CPU s at tt and 2411 at ff
+(runs base_tt and base_ff of signoff sim, with the same figures as the rehearsal's), where the rehearsal of
+commit 620a4f0 spent about 83 and 109 CPU minutes: the CI machine ran each ngspice about 2.7 times slower. A
+run that stops four updates after the first reversal would save 21% at ff and 12% at tt but nothing at ss,
+whose reversal came at update 14 of 18, and would read the static phase error over four updates of a limit
+cycle, so the run keeps its sixteen updates.
+
 **1.11 The probe reads a path that has not settled.** In the loop bench at tt (build/signoff/loop_tt2, commit
 63ab3f8, before the line's tap buffers) the probe at 44 ns put the lock point at P = 255.9, and the run's first
 update read 16.2 ps early. With the tap buffers the path at tt settles early: a 90 ns probe at P = 224 read
@@ -345,8 +369,12 @@ make-before-break clear and enable from a short inverter chain.
 
 **5.6 Shared clear sequencer missing from the bench netlist.** A bench takes from a cell's schematic only the
 subcircuit named after the cell and those it uses, so one sequencer kept beside cml_div2 for the four stages
-was an unknown subcircuit in DIV16. Fix: the four stages and their one sequencer are the cell cml_counter, and
-cml_div2 stays whole, because the driver bench loads IBUF with it.
+was an unknown subcircuit in DIV16. Fix: the four stages and their one sequencer are the cell cml_counter. The
+driver bench now loads IBUF with cml_counter, as DIV16 does, and cml_div2 is gone. With one sequencer in place
+of four the divider has 163 PSP103 devices in place of 247, and the div16 bench at ff took 23.1 and 23.5 CPU s
+against 32.7 and 32.7 s for the four-sequencer divider run beside it (runs cpu_new_ff_1/2 and cpu_base_ff_1/2 of
+signoff sim, schematic). CMOS flip-flops for the 500 and 250 MHz stages saved 1.4 mW at tt in a hand deck but no
+CPU (14 MOS added, 20 HBT and 8 rsil removed), so they were not kept.
 
 ## 6. Bias
 
