@@ -6,22 +6,10 @@
 .subckt spine_bias vcc_sp vss vbn vcm
 
 * bandgap core, as bias_gen
-Xq1a       mirror    vbg       emit      vss   npn13G2 Nx=1 selft=0            $ 20 uA
-Xq1b       mirror    vbg       emit      vss   npn13G2 Nx=1 selft=0            $ 20 uA
-Xq1c       mirror    vbg       emit      vss   npn13G2 Nx=1 selft=0            $ 20 uA
-Xq1d       mirror    vbg       emit      vss   npn13G2 Nx=1 selft=0            $ 20 uA
-Xq2a       core_out  vbg       q2emit    vss   npn13G2 Nx=8 selft=0            $ 20 uA, 8x area
-Xq2b       core_out  vbg       q2emit    vss   npn13G2 Nx=8 selft=0            $ 20 uA
-Xq2c       core_out  vbg       q2emit    vss   npn13G2 Nx=8 selft=0            $ 20 uA
-Xq2d       core_out  vbg       q2emit    vss   npn13G2 Nx=8 selft=0            $ 20 uA
-Xr1a       q2emit    emit      vss             rsil w=0.5u l=195u              $ 2.7 kohm, four in parallel
-Xr1b       q2emit    emit      vss             rsil w=0.5u l=195u
-Xr1c       q2emit    emit      vss             rsil w=0.5u l=195u
-Xr1d       q2emit    emit      vss             rsil w=0.5u l=195u
-Xr2a       emit      vss       vss             rsil w=0.5u l=630u              $ 8.7 kohm, four in parallel
-Xr2b       emit      vss       vss             rsil w=0.5u l=630u
-Xr2c       emit      vss       vss             rsil w=0.5u l=630u
-Xr2d       emit      vss       vss             rsil w=0.5u l=630u
+Xq1        mirror    vbg       emit      vss   npn13G2 Nx=1 selft=0 m=4        $ 20 uA each
+Xq2        core_out  vbg       q2emit    vss   npn13G2 Nx=8 selft=0 m=4        $ 20 uA each, 8x area
+Xr1        q2emit    emit      vss             rsil w=2.06u l=195u             $ four 2.7 kohm strips as one
+Xr2        emit      vss       vss             rsil w=2.06u l=630u             $ four 8.7 kohm strips as one
 Xp3        mirror    mirror    vcc_sp vcc_sp   sg13_lv_pmos w=16u l=1u ng=8    $ 80 uA
 Xp4        core_out  mirror    vcc_sp vcc_sp   sg13_lv_pmos w=16u l=1u ng=8    $ matches xp3
 Xcomp      core_out  comp_z    cap_cmim w=18.3u l=18.3u                        $ 0.5 pF Miller
@@ -29,10 +17,7 @@ Xrz        comp_z    vbg       vss             rsil w=1u l=143u                $
 
 * output branch and V-to-I
 Xp5        vbg       core_out  vcc_sp vcc_sp   sg13_lv_pmos w=56u l=1u ng=28   $ 270 uA
-Xrvi1      vbg       vi1       vss             rsil w=2u l=290u                $ 1 kohm segment
-Xrvi2      vi1       vi2       vss             rsil w=2u l=290u
-Xrvi3      vi2       vi3       vss             rsil w=2u l=290u
-Xrvi4      vi3       vss       vss             rsil w=2u l=290u                $ 4k total
+Xrvi       vbg       vss       vss             rsil w=2u l=1164u               $ 4 kohm, as four 1 kohm strips with their ends
 
 * start-up
 Xs1        core_out  start_b   vss   vcc_sp    sg13_lv_pmos w=2u l=1u          $ weaker than the core loop

@@ -461,6 +461,37 @@ schematic). The stand-in draws 20 mA at tt from its own supply, 7.5 mA before. I
 move now steps the error by about 4.7 ps and settles within ten periods, and the model agrees within 5.81% on
 the approach (38.7% in the rehearsal; loop bench run loop_ss, schematic).
 
+**7.7 Fewer, longer sections rang at ss.** Fifteen sections with twice the wire each were tried first, to halve
+the stand-in's cost. With the repeater of note 7.6 on 1 kohm and 30 fF at each end, the repeater outputs reached
+190 to 230 mV and the far ends 110 to 140 mV at ss, and the stand-in's far end carried 56 rising edges for the
+input's 82 (run h_spine/hand/vA). A 1.2 mA repeater into 250 ohm on a two-rung wire of 370 and 630 ohm kept every
+edge but gave 714 ps at tt (vE), and at 21 sections (1002 ps at tt) it took 13 periods to settle at ss (vE21).
+Part of that ring follows the couplings' own time constant. With 150 fF into 3.3 kohm the same 21 sections
+settled in 3 periods, but the lower resistance shunts the far end and took 15% of the delay (vI1, 1344 ps at ss).
+
+Across twenty-three variants the settling at ss grew with the delay per section and with the number of sections.
+Those that came within 100 ps of 1 ns at tt with 21 to 25 sections settled in 5 to 13 periods at ss, against 3
+for the thirty sections. 24 sections of 0.6 mA on 800 ohm gave 952.5 ps at tt and 8 periods (vL2), 24 two-rung
+sections at 1.2 mA gave 908 ps and 5 periods (Q1), and 25 sections at 1.2 mA on 950 ohm gave 932 ps and 7
+periods (vK1). Such a stand-in saves about an eighth of the bench (30.7 CPU s at ss for vL2, 35.1 s for the
+thirty sections in v30).
+
+An npn tail in place of the NMOS tail saved about 4% of the bench at ff (c_new against c_old, run side by side).
+With a diode reference the tails' base current took 7% of the reference current (283 mV at the far end at tt,
+v30qd), and a follower that supplied it left the reference PMOS 0.2 V at ss_cold (271 mV, v30qp), so the NMOS
+tails stay. The figures of this note up to here are from hand runs of the spine bench in h_spine/hand, schematic.
+
+Kept: thirty sections. The bias takes its four-fold transistors as one instance with m=4 each, which is exact
+because the kit's HBT has no mismatch model. Its resistors get no m, because rsil draws its mismatch per
+instance. Each set of four strips becomes one strip instead, 2.06 um wide for four 0.5 um strips in parallel and
+1164 um long for the V-to-I resistor's four 290 um strips in series, which match their resistance within 0.02%
+with the strips' ends. The far-end pair is one repeater with m=2. Swing, delay and supply current stay within 0.1% at tt, ss, ss_cold and
+ff (runs h_spine/after_<corner>, schematic). Run side by side with the previous netlist at ff, the bench took
+44.2 and 44.5 CPU s against 48.9 and 49.8 s (runs h_spine/pair1_after_ff, pair1_before_ff, pair2_after_ff and
+pair2_before_ff, schematic). At ss_cold the settle row now reads 3 periods for 2, because the delay after the step
+hovers at the 0.5 ps band there. The largest departure moved only from 0.540 to 0.544 ps (runs
+h_spine/spine_ss_cold and h_spine/after_ss_cold, schematic).
+
 ## 8. Logic
 
 **8.1 A 49-bit d_cosim port was garbled.** The Icarus shim keeps one 32-bit word a port. Fix: two output vectors
