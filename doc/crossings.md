@@ -11,10 +11,11 @@ The table gives each row's verdict at each crossing as signoff printed it, or, f
 | bias | bias_gen | slow_cold_fast_passives | bias_ready_steady | met on the schematic: 0 (at most 0) at slow_cold_fast_passives |
 | bias | bias_gen | slow_cold_fast_passives | bias_wake_after_settle | met on the schematic: 1.477 ns (at least 0) at slow_cold_fast_passives |
 | spine | spine_rep, spine_seg, spine_bias | slow_cold_fast_passives | spine_lost_edges | met on the schematic: 0 (at most 0) at slow_cold_fast_passives |
-| spine | spine_rep, spine_seg, spine_bias | slow_cold_fast_passives | spine_far_end_swing | met on the schematic: 281.8 mV (at least 270) at slow_cold_fast_passives |
+| spine | spine_rep, spine_seg, spine_bias | slow_cold_fast_passives | spine_far_end_swing | met on the schematic: 287.6 mV (at least 270) at slow_cold_fast_passives |
+| spine | spine_rep, spine_seg, spine_bias | slow_cold_fast_passives | spine_step_settle | met on the schematic: 0 (at most 8) at slow_cold_fast_passives |
 | detector | detector, cml_buf | slow_cold_fast_passives | offset_ps | -1.2975, no mismatch |
-| driver | cml_driver | slow_cold_fast_passives | duty_pct | 50.001, no mismatch |
-| div16 | cml_div2, div_clear, cml2cmos | slow_cold_fast_passives | divider_clear | met on the schematic: 0 (at most 0) at slow_cold_fast_passives |
+| driver | cml_driver | slow_cold_fast_passives | duty_pct | 50, no mismatch |
+| div16 | cml_counter, div_clear, cml2cmos | slow_cold_fast_passives | divider_clear | met on the schematic: 0 (at most 0) at slow_cold_fast_passives |
 | taps | cml_buf, cml_delay | slow_cold_fast_passives | duty_t15_pct | 5.0000000000e+01, no mismatch |
 | handover | cml_buf, cml_delay, cml_mux2, interp, cml_driver | slow_cold_fast_passives | handover_pulse | met on the schematic: 49.33 % (at least 45) at slow_cold_fast_passives |
 | handover | cml_buf, cml_delay, cml_mux2, interp, cml_driver | slow_cold_fast_passives | handover_edges | met on the schematic: 0 (at most 0) at slow_cold_fast_passives |
@@ -23,10 +24,11 @@ The table gives each row's verdict at each crossing as signoff printed it, or, f
 | bias | bias_gen | fast_hot_slow_passives | bias_ready_steady | met on the schematic: 0 (at most 0) at fast_hot_slow_passives |
 | bias | bias_gen | fast_hot_slow_passives | bias_wake_after_settle | met on the schematic: 11.51 ns (at least 0) at fast_hot_slow_passives |
 | spine | spine_rep, spine_seg, spine_bias | fast_hot_slow_passives | spine_lost_edges | met on the schematic: 0 (at most 0) at fast_hot_slow_passives |
-| spine | spine_rep, spine_seg, spine_bias | fast_hot_slow_passives | spine_far_end_swing | met on the schematic: 298.1 mV (at least 270) at fast_hot_slow_passives |
+| spine | spine_rep, spine_seg, spine_bias | fast_hot_slow_passives | spine_far_end_swing | met on the schematic: 304.1 mV (at least 270) at fast_hot_slow_passives |
+| spine | spine_rep, spine_seg, spine_bias | fast_hot_slow_passives | spine_step_settle | met on the schematic: 3 (at most 8) at fast_hot_slow_passives |
 | detector | detector, cml_buf | fast_hot_slow_passives | offset_ps | -1.8025, no mismatch |
-| driver | cml_driver | fast_hot_slow_passives | (none) | the run gave no figure: see build/crossings/driver_fast_hot_slow_passives |
-| div16 | cml_div2, div_clear, cml2cmos | fast_hot_slow_passives | divider_clear | met on the schematic: 0 (at most 0) at fast_hot_slow_passives |
+| driver | cml_driver | fast_hot_slow_passives | duty_pct | 49.934, no mismatch |
+| div16 | cml_counter, div_clear, cml2cmos | fast_hot_slow_passives | divider_clear | met on the schematic: 0 (at most 0) at fast_hot_slow_passives |
 | taps | cml_buf, cml_delay | fast_hot_slow_passives | duty_t15_pct | 5.0002999820e+01, no mismatch |
 | handover | cml_buf, cml_delay, cml_mux2, interp, cml_driver | fast_hot_slow_passives | handover_pulse | met on the schematic: 47.31 % (at least 45) at fast_hot_slow_passives |
 | handover | cml_buf, cml_delay, cml_mux2, interp, cml_driver | fast_hot_slow_passives | handover_edges | met on the schematic: 0 (at most 0) at fast_hot_slow_passives |
@@ -35,10 +37,11 @@ The table gives each row's verdict at each crossing as signoff printed it, or, f
 | bias | bias_gen | fast_hot_low | bias_ready_steady | met on the schematic: 0 (at most 0) at fast_hot_low |
 | bias | bias_gen | fast_hot_low | bias_wake_after_settle | met on the schematic: 2.68 ns (at least 0) at fast_hot_low |
 | spine | spine_rep, spine_seg, spine_bias | fast_hot_low | spine_lost_edges | met on the schematic: 0 (at most 0) at fast_hot_low |
-| spine | spine_rep, spine_seg, spine_bias | fast_hot_low | spine_far_end_swing | met on the schematic: 297.5 mV (at least 270) at fast_hot_low |
+| spine | spine_rep, spine_seg, spine_bias | fast_hot_low | spine_far_end_swing | met on the schematic: 304.6 mV (at least 270) at fast_hot_low |
+| spine | spine_rep, spine_seg, spine_bias | fast_hot_low | spine_step_settle | met on the schematic: 2 (at most 8) at fast_hot_low |
 | detector | detector, cml_buf | fast_hot_low | offset_ps | -4.3975, no mismatch |
-| driver | cml_driver | fast_hot_low | (none) | the run gave no figure: see build/crossings/driver_fast_hot_low |
-| div16 | cml_div2, div_clear, cml2cmos | fast_hot_low | divider_clear | met on the schematic: 0 (at most 0) at fast_hot_low |
+| driver | cml_driver | fast_hot_low | duty_pct | 50, no mismatch |
+| div16 | cml_counter, div_clear, cml2cmos | fast_hot_low | divider_clear | met on the schematic: 0 (at most 0) at fast_hot_low |
 | taps | cml_buf, cml_delay | fast_hot_low | duty_t15_pct | 5.0000000000e+01, no mismatch |
 | handover | cml_buf, cml_delay, cml_mux2, interp, cml_driver | fast_hot_low | handover_pulse | met on the schematic: 48.78 % (at least 45) at fast_hot_low |
 | handover | cml_buf, cml_delay, cml_mux2, interp, cml_driver | fast_hot_low | handover_edges | met on the schematic: 0 (at most 0) at fast_hot_low |

@@ -525,6 +525,15 @@ pair2_before_ff, schematic). At ss_cold the settle row now reads 3 periods for 2
 hovers at the 0.5 ps band there. The largest departure moved only from 0.540 to 0.544 ps (runs
 h_spine/spine_ss_cold and h_spine/after_ss_cold, schematic).
 
+**7.8 The driver bench stopped at the first clock edge at 125 C.** At both hot crossings (fast transistors with
+slow or fast passives, 125 C, supplies 5% low) ngspice stopped at 2.26 ns with a time step too small in IBUF's
+input HBT, at the first clock edge after the supply ramp, with or without KLU and with gear integration. The
+bench ran at a 10 ps maximum step. Hand runs of the same deck at fast_hot_low ran through the edge at a 5 ps
+maximum step, or with a 5 ps print step, and stopped at 10 ps (runs drv_fhl/p3 to p7, schematic). Fix: the
+bench's maximum step is 5 ps. It then read 49.9 to 50.0% duty without mismatch at the three crossings
+(make crossings, build/crossings, commit 2dde607), and 49.1 to 51.7% at tt and 46.7 to 57.1% at ss over eight
+mismatch samples (signoff sim run drv_new, schematic).
+
 ## 8. Logic
 
 **8.1 A 49-bit d_cosim port was garbled.** The Icarus shim keeps one 32-bit word a port. Fix: two output vectors
