@@ -1,14 +1,18 @@
 * ------------------------------------------------------------------------------------------------------------
-* cml_delay.sp   Coarse delay cell, three rsil stages, DC-blocked
+* cml_delay.sp   Coarse delay cell, four rsil stages, DC-blocked
 * ------------------------------------------------------------------------------------------------------------
 * npn13G2 selft=0: self-heating is off, because with it the whole loop's operating point fails (NaN in the
 * thermal node); no HBT here dissipates over 2 mW.
 * Junction areas of the kit devices are left at 0 (as/ad): the kit computes them from w and ng.
 *
-* The delay is split into three stages at part current so that each pole settles within the half period.
-* The output stage is AC-coupled with a time constant near the half period: the offsets of the earlier
-* stages and of the previous cell, and any duty error, are a DC term and do not pass, and the droop of the
-* coupling shortens a long pulse. A DC-coupled line multiplied pulse-width errors cell by cell at ss.
+* The delay is split into four stages at part current, with no capacitor across the loads, so that each pole
+* (the stage's own rsil and the next pair) settles within the half period at ss. Three stages with 2.9 fF
+* across the first two loads had the same delay at ff, but did not settle at ss, 2.0 GHz: one input edge
+* displaced by 5 ps came out of fifteen cells at 20 ps and rang for about ten periods, and every select change
+* rang in the same way. The output stage is AC-coupled with a time constant near the half period: the offsets
+* of the earlier stages and of the previous cell, and any duty error, are a DC term and do not pass, and the
+* droop of the coupling shortens a long pulse. A DC-coupled line multiplied pulse-width errors cell by cell at
+* ss.
 
 .subckt cml_delay vcc vss vbn inp inn outp outn
 
@@ -18,8 +22,6 @@ XR1n   vcc   m1n   vss  rsil               w=1u    l=214u      $ 1.5 kohm: 300 m
 XQ1p   m1n   inp   e1   vss  npn13G2       Nx=1 selft=0                $ smallest HBT: least tap load
 XQ1n   m1p   inn   e1   vss  npn13G2       Nx=1 selft=0                $ smallest HBT: least tap load
 XM1    e1    vbn   vss  vss  sg13_lv_nmos  w=2u  l=0.5u  ng=2  $ 2 units: 0.2 mA
-XC1a   m1p   m1n   cap_cmim                w=1.4u  l=1.4u      $ 2.9 fF: sets Td, 55 ps at ff
-XC1b   m1n   m1p   cap_cmim                w=1.4u  l=1.4u      $ reversed twin: equal plate loading
 
 * second stage
 XR2p   vcc   m2p   vss  rsil               w=1u    l=214u      $ 1.5 kohm: 300 mV at 0.2 mA
@@ -27,22 +29,27 @@ XR2n   vcc   m2n   vss  rsil               w=1u    l=214u      $ 1.5 kohm: 300 m
 XQ2p   m2n   m1p   e2   vss  npn13G2       Nx=1 selft=0                $ smallest HBT
 XQ2n   m2p   m1n   e2   vss  npn13G2       Nx=1 selft=0                $ smallest HBT
 XM2    e2    vbn   vss  vss  sg13_lv_nmos  w=2u  l=0.5u  ng=2  $ 2 units: 0.2 mA
-XC2a   m2p   m2n   cap_cmim                w=1.4u  l=1.4u      $ 2.9 fF: sets Td, 55 ps at ff
-XC2b   m2n   m2p   cap_cmim                w=1.4u  l=1.4u      $ reversed twin: equal plate loading
+
+* third stage
+XR3p   vcc   m3p   vss  rsil               w=1u    l=214u      $ 1.5 kohm: 300 mV at 0.2 mA
+XR3n   vcc   m3n   vss  rsil               w=1u    l=214u      $ 1.5 kohm: 300 mV at 0.2 mA
+XQ3p   m3n   m2p   e3   vss  npn13G2       Nx=1 selft=0                $ smallest HBT
+XQ3n   m3p   m2n   e3   vss  npn13G2       Nx=1 selft=0                $ smallest HBT
+XM3    e3    vbn   vss  vss  sg13_lv_nmos  w=2u  l=0.5u  ng=2  $ 2 units: 0.2 mA
 
 * coupling to the output stage
-XCcp   m2p   b3p   cap_cmim                w=7u    l=7u        $ 74 fF: with 2.5 kohm, 0.2 ns at the base
-XCcn   m2n   b3n   cap_cmim                w=7u    l=7u        $ 74 fF: with 2.5 kohm, 0.2 ns at the base
-XRbp   b3p   cm3   vss  rsil               w=0.5u  l=178u      $ 2.5 kohm: 1.7 times the stage load
-XRbn   b3n   cm3   vss  rsil               w=0.5u  l=178u      $ 2.5 kohm: 1.7 times the stage load
-XRcm   vcc   cm3   vss  rsil               w=1u    l=214u      $ 1.5 kohm: base bias at vcc - 150 mV
-XMcm   cm3   vbn   vss  vss  sg13_lv_nmos  w=1u  l=0.5u  ng=1  $ 1 unit: 150 mV in 1.5 kohm, tracks the loads
+XCcp   m3p   b4p   cap_cmim                w=7u    l=7u        $ 74 fF: with 2.5 kohm, 0.2 ns at the base
+XCcn   m3n   b4n   cap_cmim                w=7u    l=7u        $ 74 fF: with 2.5 kohm, 0.2 ns at the base
+XRbp   b4p   cm4   vss  rsil               w=0.5u  l=178u      $ 2.5 kohm: 1.7 times the stage load
+XRbn   b4n   cm4   vss  rsil               w=0.5u  l=178u      $ 2.5 kohm: 1.7 times the stage load
+XRcm   vcc   cm4   vss  rsil               w=1u    l=214u      $ 1.5 kohm: base bias at vcc - 150 mV
+XMcm   cm4   vbn   vss  vss  sg13_lv_nmos  w=1u  l=0.5u  ng=1  $ 1 unit: 150 mV in 1.5 kohm, tracks the loads
 
 * output stage
-XR3p   vcc   outp  vss  rsil               w=1u    l=214u      $ 1.5 kohm: 300 mV at 0.2 mA
-XR3n   vcc   outn  vss  rsil               w=1u    l=214u      $ 1.5 kohm: 300 mV at 0.2 mA
-XQ3p   outn  b3p   e3   vss  npn13G2       Nx=1 selft=0                $ smallest HBT
-XQ3n   outp  b3n   e3   vss  npn13G2       Nx=1 selft=0                $ smallest HBT
-XM3    e3    vbn   vss  vss  sg13_lv_nmos  w=2u  l=0.5u  ng=2  $ 2 units: drives the next cell and its tap buffer
+XR4p   vcc   outp  vss  rsil               w=0.6u  l=129u      $ 1.5 kohm, narrow: less capacitance on the line, trims Td
+XR4n   vcc   outn  vss  rsil               w=0.6u  l=129u      $ 1.5 kohm, narrow
+XQ4p   outn  b4p   e4   vss  npn13G2       Nx=1 selft=0                $ smallest HBT
+XQ4n   outp  b4n   e4   vss  npn13G2       Nx=1 selft=0                $ smallest HBT
+XM4    e4    vbn   vss  vss  sg13_lv_nmos  w=2u  l=0.5u  ng=2  $ 2 units: drives the next cell and its tap buffer
 
 .ends cml_delay

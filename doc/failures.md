@@ -305,6 +305,81 @@ so the ring does not come through the stand-in's impedance, and the stand-in was
 at ss (note 7.6) came from stages that did not settle within a half period; the line's cells at ss, with Td near
 156 ps, are the next suspect.
 
+**3.12 The coarse cell rang at ss, 2.0 GHz, and the 10 ps step moved the top run.** The third deck of the line
+bench's coverage (P = 317..322, 349..354, 381..386, 413..418 and 445..479) was rerun by hand at ss, 2.0 GHz, with
+a 10 ps and a 5 ps maximum time step and nothing else changed. The unsettled positions of both runs are listed in
+this table (hand runs in the run folder h_line, schematic).
+
+| Largest time step | Unsettled positions | CPU time | Run |
+|---|---|---|---|
+| 10 ps | 37: 352, 353, 384, 416, 417, 447, 448 and 450 to 479 | 272.5 s | h_line/d2_s10 |
+| 5 ps | 5: 352, 353, 384, 416 and 448 | 455.3 s | h_line/d2_s5 |
+
+The motion of the top run is the 10 ps time step. At 5 ps the last two edges of every position from 449 to 479
+agree within 0.01 to 0.15 ps, and at 10 ps within 0.11 to 0.48 ps, over 0.2 ps at 30 of them. The boundaries ring
+alike at both steps (P = 352 moved by 4.9 ps two periods before the end of its hold and by 1.5 to 1.7 ps in its
+last period, in either run), so the boundary ring is the circuit's. The second deck at 5 ps left 256 and 288
+unsettled (h_line/d1_s5, 350.9 CPU s). Note that at 5 ps the output crossed zero twice in the first period after
+the lead-in jump from 386 to 413 (27 units at once), where it stalled near zero for about 100 ps. The bench
+refuses a deck with an extra output edge, so this deck was reduced with that crossing dropped. The bench at 5 ps
+would fail the third deck on that edge count, although the jump is not measured.
+
+The ring was then found in the coarse line alone. A chain deck held two copies of the input buffer, the sixteen
+cells with their tap buffers and one cml_delay as the load on every tap, each copy with its own bias stand-in, and
+displaced one input rising edge of one copy by 5 ps. At ss the displacement grew to 20.1 ps at tap 14 and
+alternated in sign for about ten periods, a growth of 1.11 a cell, while at ff it shrank to 2.2 ps and was gone
+within two periods (h_line/imp_ss and imp_ff, schematic). At ss the stages did not settle within the half period:
+the second stage reached a differential peak of 164 mV and the output stage's base 123 mV, and both were still
+moving when the next input edge arrived (h_line/probe_ss). A select change kicks vbn by about a millivolt (note
+3.11), which moves every cell a little, and the deeper taps then ring for longer than a hold. The kick is only the
+start, so the fix is in the cell.
+
+The cell variants tried are listed in this table. Figures come from the chain deck at 2.0 GHz, with Td the mean
+tap spacing from tap 0 to 15 and the peak the largest excursion at tap 14 after the 5 ps displacement at ss
+(schematic, runs h_line/imp_NAME_ss and imp_NAME_ff).
+
+| Cell | Td at ss | Td at ff | Peak at tap 14, ss | Growth a cell, ss | Run |
+|---|---|---|---|---|---|
+| Three stages, 2.9 fF across the first two loads (before) | 156.1 ps | 55.4 ps | 20.1 ps | 1.11 | imp_ss, imp_ff |
+| Coupling capacitors doubled (150 fF) | 162.7 ps | not run | 47.0 ps | 1.18 | imp_e1 |
+| Coupling capacitors halved (37 fF) | 149.0 ps | not run | 8.6 ps | 1.05 | imp_e2 |
+| Base resistors halved (1.25 kohm) | 139.3 ps | 47.4 ps | 7.0 ps | 1.03 | imp_e3, imp_e3ff |
+| Base resistors halved, 3.8 fF across the loads | 146.5 ps | 50.2 ps | 11.4 ps | 1.07 | imp_A |
+| Narrow loads (0.5 um rsil) | 121.4 ps | 39.0 ps | 4.6 ps | 1.00 | imp_H |
+| Narrow loads, 7.3 fF across the loads | 160.8 ps | 54.4 ps | 43.8 ps | 1.18 | imp_I |
+| Four stages, no capacitor across the loads | 166.5 ps | 60.7 ps | 7.7 ps | 1.03 | imp_G |
+| Four stages, narrow output load (0.5 um) | 153.1 ps | 53.6 ps | 4.3 ps | 0.99 | imp_L |
+| Four stages, output load 0.6 um wide (kept) | 155.4 ps | 54.7 ps | 4.4 ps | 0.99 | imp_P |
+
+A stronger coupling high-pass damped the ring but shortened Td at ff by as much as at ss, and every way of putting
+the delay back in capacitance brought the ring back. Td at ss is 2.7 to 3.1 times Td at ff in every variant, so
+the range row keeps Td at ss above about 150 ps, and three stages cannot settle there. Four stages with no
+capacitor across the loads (each pole set by its own rsil and the next pair) settle at ss with the same Td. The
+output stage's load was narrowed to 0.6 um (1.5 kohm, l = 129 um) to bring Td at ff back to 54.7 ps. The cell
+draws 0.2 mA more, an estimated 5.8 mW for the sixteen cells at tt (not yet measured in the loop bench).
+
+The kept cell was run through the benches that hold the line, at the bench's own settings unless a time step is
+named. The results are listed in this table (signoff sim or hand runs in the run folder h_line, schematic).
+
+| Bench and corner | Figure | Kept cell | Run |
+|---|---|---|---|
+| line, ff, 2.0 GHz | range | 818.7 ps, met (at least 800) | h_line/P_line_ff |
+| line16, ss, 1.6 GHz | largest fine step, 156 positions settled | 5.761 ps, ratio 1.19, met | h_line/P_line16_ss |
+| handover, ss | shortest pulse, periods that lost or gained an edge | 46.13 %, 0, met | h_line/P_handover_ss |
+| taps, ss, 4 mismatch samples | duty cycle at tap 15 | 48.35 to 51.83 %, met | h_line/P_taps_ss |
+| taps, ff, 4 mismatch samples | duty cycle at tap 15 | 49.65 to 50.30 %, met | h_line/P_taps_ff |
+| line, ss, first deck by hand, 5 ps | unsettled positions | none, largest step 5.77 ps (P = 53) | h_line/P_d0_s5 |
+| line, ss, second deck by hand, 5 ps | unsettled positions (before: 256 and 288) | none, largest step 4.77 ps | h_line/P_d1_s5 |
+| line, ss, third deck by hand, 5 ps | unsettled positions (before: 352, 353, 384, 416 and 448) | 352, largest step 5.04 ps | h_line/P_d2_s5 |
+
+The boundary ring is smaller but not gone. At 5 ps the boundaries still move by up to 1.2 ps a period five periods
+after the select change, and P = 352 moved by 0.27 ps in the last period of its hold, where the row allows 0.2 ps.
+The rest of that ring is not in the coarse line, whose displaced edge now dies out within about six periods at tap
+14, and has not been traced (open): the mux trees and the interpolator are next. The bench at 10 ps cannot show
+the row, because its own step moves the top run, and at 5 ps it refuses the third deck on the extra edge after the
+jump from 386 to 413. The range at 1.6 GHz, ff, which was already short (note 3.10), is 788.8 ps against 790.7 ps
+before (line16 bench, h_line/P_line16_ff, schematic), still open.
+
 ## 4. Detector
 
 **4.1 Emitter-follower clock shift left the latch tails no room cold.** Fix: the clock reaches the NMOS clock
