@@ -371,14 +371,25 @@ named. The results are listed in this table (signoff sim or hand runs in the run
 | line, ss, first deck by hand, 5 ps | unsettled positions | none, largest step 5.77 ps (P = 53) | h_line/P_d0_s5 |
 | line, ss, second deck by hand, 5 ps | unsettled positions (before: 256 and 288) | none, largest step 4.77 ps | h_line/P_d1_s5 |
 | line, ss, third deck by hand, 5 ps | unsettled positions (before: 352, 353, 384, 416 and 448) | 352, largest step 5.04 ps | h_line/P_d2_s5 |
+| line, ss, whole coverage, 10 ps (the bench) | unsettled positions | 22: 258, 286, 287, 289, 290, 318, 319, 321, 350 to 354, 382, 383, 385, 386 and 414 to 418 | h_line/P_line_ss |
 
 The boundary ring is smaller but not gone. At 5 ps the boundaries still move by up to 1.2 ps a period five periods
 after the select change, and P = 352 moved by 0.27 ps in the last period of its hold, where the row allows 0.2 ps.
-The rest of that ring is not in the coarse line, whose displaced edge now dies out within about six periods at tap
-14, and has not been traced (open): the mux trees and the interpolator are next. The bench at 10 ps cannot show
-the row, because its own step moves the top run, and at 5 ps it refuses the third deck on the extra edge after the
-jump from 386 to 413. The range at 1.6 GHz, ff, which was already short (note 3.10), is 788.8 ps against 790.7 ps
-before (line16 bench, h_line/P_line16_ff, schematic), still open.
+At the bench's 10 ps step the kept cell leaves 22 positions unsettled, all of which but P = 352 settle at 5 ps (P
+= 318 moved by 0.04 ps in its last period), while the top run now settles. The 10 ps step by itself moves the
+output by more than 0.2 ps a period at positions that change with the circuit, so the row can be judged only at 5
+ps, and at 5 ps the bench refuses the third deck on the extra edge after the jump from 386 to 413.
+
+P = 352 was then held for 20 periods with the taps, the mux outputs and vbn written out (h_line/Q352, ss, 5 ps,
+schematic), and again with vbn held by a source at its mean of 845.0 mV (h_line/Q352fix). In both runs the even
+mux output, which carried no unit at that moment, took up its new tap over five periods: its edges moved by 148 ps
+in the first period and by a further 21, 8.7, 4.0 and 1.7 ps in the next four. The output moved by 2.7 and 1.9 ps
+and then by up to 0.69 ps a period, and was within 0.2 ps from the tenth period after the change. With vbn held
+its late motion was at most 0.48 ps and within 0.2 ps from the seventh period. So the rest of the ring comes from
+the select's kick on vbn, passed on by the odd mux path that carries the weight, and from the slow settling of the
+newly selected even path, which reaches the output through the keep-alive. Neither has been mended (open). The
+range at 1.6 GHz, ff, which was already short (note 3.10), is 788.8 ps against 790.7 ps before (line16 bench,
+h_line/P_line16_ff, schematic), still open.
 
 ## 4. Detector
 
