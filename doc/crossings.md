@@ -14,10 +14,10 @@ The table gives each row's verdict at each crossing as signoff printed it, or, f
 | spine | spine_rep, spine_seg, spine_bias | slow_cold_fast_passives | spine_far_end_swing | met on the schematic: 287.6 mV (at least 270) at slow_cold_fast_passives |
 | spine | spine_rep, spine_seg, spine_bias | slow_cold_fast_passives | spine_step_settle | met on the schematic: 0 (at most 8) at slow_cold_fast_passives |
 | detector | detector, cml_buf | slow_cold_fast_passives | offset_ps | -1.2975, no mismatch |
-| driver | cml_driver | slow_cold_fast_passives | duty_pct | 50, no mismatch |
+| driver | cml_driver | slow_cold_fast_passives | duty_pct | 50.001, no mismatch |
 | div16 | cml_counter, div_clear, cml2cmos | slow_cold_fast_passives | divider_clear | met on the schematic: 0 (at most 0) at slow_cold_fast_passives |
-| taps | cml_buf, cml_delay | slow_cold_fast_passives | duty_t15_pct | 5.0000000000e+01, no mismatch |
-| handover | cml_buf, cml_delay, cml_mux2, interp, cml_driver | slow_cold_fast_passives | handover_pulse | met on the schematic: 49.33 % (at least 45) at slow_cold_fast_passives |
+| taps | cml_buf, cml_delay | slow_cold_fast_passives | duty_t15_pct | 5.0000999980e+01, no mismatch |
+| handover | cml_buf, cml_delay, cml_mux2, interp, cml_driver | slow_cold_fast_passives | handover_pulse | met on the schematic: 49.37 % (at least 45) at slow_cold_fast_passives |
 | handover | cml_buf, cml_delay, cml_mux2, interp, cml_driver | slow_cold_fast_passives | handover_edges | met on the schematic: 0 (at most 0) at slow_cold_fast_passives |
 | bias | bias_gen | fast_hot_slow_passives | bias_ready_time | met on the schematic: 21.17 ns (at most 30) at fast_hot_slow_passives |
 | bias | bias_gen | fast_hot_slow_passives | bias_ready_after_settle | met on the schematic: 4.346 ns (at least 0) at fast_hot_slow_passives |
@@ -27,10 +27,10 @@ The table gives each row's verdict at each crossing as signoff printed it, or, f
 | spine | spine_rep, spine_seg, spine_bias | fast_hot_slow_passives | spine_far_end_swing | met on the schematic: 304.1 mV (at least 270) at fast_hot_slow_passives |
 | spine | spine_rep, spine_seg, spine_bias | fast_hot_slow_passives | spine_step_settle | met on the schematic: 3 (at most 8) at fast_hot_slow_passives |
 | detector | detector, cml_buf | fast_hot_slow_passives | offset_ps | -1.8025, no mismatch |
-| driver | cml_driver | fast_hot_slow_passives | duty_pct | 49.934, no mismatch |
+| driver | cml_driver | fast_hot_slow_passives | duty_pct | 49.994, no mismatch |
 | div16 | cml_counter, div_clear, cml2cmos | fast_hot_slow_passives | divider_clear | met on the schematic: 0 (at most 0) at fast_hot_slow_passives |
-| taps | cml_buf, cml_delay | fast_hot_slow_passives | duty_t15_pct | 5.0002999820e+01, no mismatch |
-| handover | cml_buf, cml_delay, cml_mux2, interp, cml_driver | fast_hot_slow_passives | handover_pulse | met on the schematic: 47.31 % (at least 45) at fast_hot_slow_passives |
+| taps | cml_buf, cml_delay | fast_hot_slow_passives | duty_t15_pct | 5.0000000000e+01, no mismatch |
+| handover | cml_buf, cml_delay, cml_mux2, interp, cml_driver | fast_hot_slow_passives | handover_pulse | met on the schematic: 47.64 % (at least 45) at fast_hot_slow_passives |
 | handover | cml_buf, cml_delay, cml_mux2, interp, cml_driver | fast_hot_slow_passives | handover_edges | met on the schematic: 0 (at most 0) at fast_hot_slow_passives |
 | bias | bias_gen | fast_hot_low | bias_ready_time | met on the schematic: 17.06 ns (at most 30) at fast_hot_low |
 | bias | bias_gen | fast_hot_low | bias_ready_after_settle | met on the schematic: 1.236 ns (at least 0) at fast_hot_low |
@@ -43,5 +43,5 @@ The table gives each row's verdict at each crossing as signoff printed it, or, f
 | driver | cml_driver | fast_hot_low | duty_pct | 50, no mismatch |
 | div16 | cml_counter, div_clear, cml2cmos | fast_hot_low | divider_clear | met on the schematic: 0 (at most 0) at fast_hot_low |
 | taps | cml_buf, cml_delay | fast_hot_low | duty_t15_pct | 5.0000000000e+01, no mismatch |
-| handover | cml_buf, cml_delay, cml_mux2, interp, cml_driver | fast_hot_low | handover_pulse | met on the schematic: 48.78 % (at least 45) at fast_hot_low |
+| handover | cml_buf, cml_delay, cml_mux2, interp, cml_driver | fast_hot_low | handover_pulse | met on the schematic: 48.86 % (at least 45) at fast_hot_low |
 | handover | cml_buf, cml_delay, cml_mux2, interp, cml_driver | fast_hot_low | handover_edges | met on the schematic: 0 (at most 0) at fast_hot_low |
