@@ -618,7 +618,8 @@ bench ran at a 10 ps maximum step. Hand runs of the same deck at fast_hot_low ra
 maximum step, or with a 5 ps print step, and stopped at 10 ps (runs drv_fhl/p3 to p7, schematic). Fix: the
 bench's maximum step is 5 ps. It then read 49.9 to 50.0% duty without mismatch at the three crossings
 (make crossings, build/crossings, schematic, with the three-stage and again with the four-stage coarse cell), and 49.1 to 51.7% at tt and 46.7 to 57.1% at ss over eight
-mismatch samples (signoff sim run drv_new, schematic).
+mismatch samples with the three-stage coarse cell (signoff sim run drv_new, schematic), 49.4 to 52.1% at tt and
+46.5 to 56.2% at ss with the four-stage one (run lc_drv).
 
 ## 8. Logic
 
