@@ -26,8 +26,8 @@ with Icarus. Scripts and measurements are Python (cuydel/).
 
 The table gives each row of the locked limits and of the project with its figure at every corner where it ran,
 the verdict and where the figure comes from. It is written by cuydel/results.py from the sign-off run of the CI
-rehearsal of commit 620a4f0 (`.ci/run` in a clean clone, 120 minutes on 8 cores, SIGNOFF OPEN: every row not met
-is on the pending list). No block is drawn yet, so every circuit figure comes from schematics. The loop's figures come from its
+rehearsal of commit 51e79c7 (`.ci/run` in a clean clone with an empty HOME, 45 min 35 s on the 8 cores of this
+session's machine, SIGNOFF OPEN: every row not met is on the pending list). No block is drawn yet, so every circuit figure comes from schematics. The loop's figures come from its
 two runs (section 3.3): the start error and the held updates from the model with the RTL fitted to a transistor
 probe, the rest from the transistor run.
 
@@ -35,24 +35,24 @@ probe, the rest from the transistor run.
 
 | Row | Limit | Figure by corner | Verdict | From |
 |---|---|---|---|---|
-| static_phase_error | -10 to 10 ps | -1.564 tt; -4.923 ss; -0.284 ss_cold; 1.6 ff | pass | transistors (schematic) and the model fitted to them, bench loop |
+| static_phase_error | -10 to 10 ps | -0.291 tt; -6.713 ss; -2.755 ss_cold; 1.491 ff | pass | transistors (schematic) and the model fitted to them, bench loop |
 | detector_offset | at most 1.6666 ps (sigma) | 0.7015 ff, sigma of 20 samples; 2.898 ss, sigma of 20 samples; 1.239 ss_cold, sigma of 20 samples; 1.178 tt, sigma of 20 samples | open | schematic, bench detector |
-| duty_cycle | 46 to 54 % | 50.91 ff sample 1; 49.39 ff sample 2; 49.82 ff sample 3; 49.81 ff sample 4; 51.12 ff sample 5; 50.05 ff sample 6; 49.99 ff sample 7; 49.14 ff sample 8; 52.93 ss sample 1; 47.95 ss sample 2; 51.91 ss sample 3; 57.18 ss sample 4; 53 ss sample 5; 45.8 ss sample 6; 43.88 ss sample 7; 47.82 ss sample 8; 51.59 ss_cold sample 1; 49.3 ss_cold sample 2; 49.8 ss_cold sample 3; 51.05 ss_cold sample 4; 51.63 ss_cold sample 5; 49.32 ss_cold sample 6; 48.7 ss_cold sample 7; 48.73 ss_cold sample 8; 51.36 tt sample 1; 49.19 tt sample 2; 49.84 tt sample 3; 51.14 tt sample 4; 51.56 tt sample 5; 49.36 tt sample 6; 48.77 tt sample 7; 48.94 tt sample 8 | open | schematic, bench driver |
-| delay_range | at least 800 ps | 830.6 ff | pass | schematic, bench line |
+| duty_cycle | 46 to 54 % | 50 ff sample 1; 50.01 ff sample 2; 50.98 ff sample 3; 51.35 ff sample 4; 50.42 ff sample 5; 49.62 ff sample 6; 51.2 ff sample 7; 50.72 ff sample 8; 53.76 ss sample 1; 53.35 ss sample 2; 53.54 ss sample 3; 46.46 ss sample 4; 50.87 ss sample 5; 48.72 ss sample 6; 55.17 ss sample 7; 56.16 ss sample 8; 50.67 ss_cold sample 1; 50.57 ss_cold sample 2; 51.49 ss_cold sample 3; 50.81 ss_cold sample 4; 50.94 ss_cold sample 5; 49.35 ss_cold sample 6; 52.07 ss_cold sample 7; 51.58 ss_cold sample 8; 50.57 tt sample 1; 50.54 tt sample 2; 51.4 tt sample 3; 50.69 tt sample 4; 50.7 tt sample 5; 49.43 tt sample 6; 52.06 tt sample 7; 51.57 tt sample 8 | open | schematic, bench driver |
+| delay_range | at least 800 ps | 818.7 ff | pass | schematic, bench line |
 | fine_step | at most 6 ps | not measured | open | schematic, bench line |
-| relock | at most 128 updates | 77.9 tt; 54.6 ss; 80.9 ss_cold; 118.9 ff | pass | model, parameters from schematic decks, bench model |
-| cold_lock | at most 4 us | 3.024 tt; 2.474 ss; 2.884 ss_cold; 3.324 ff | pass | model, parameters from schematic decks, bench model |
-| active_power | at most 100 mW | 76.22 tt | pass | transistors (schematic) and the model fitted to them, bench loop |
+| relock | at most 128 updates | 79.9 tt; 55.9 ss; 82.9 ss_cold; 118.9 ff | pass | model, parameters from schematic decks, bench model |
+| cold_lock | at most 4 us | 3.024 tt; 2.434 ss; 2.844 ss_cold; 3.324 ff | pass | model, parameters from schematic decks, bench model |
+| active_power | at most 100 mW | 82.27 tt | pass | transistors (schematic) and the model fitted to them, bench loop |
 | line_random_jitter (stretch) | at most 0.5 ps | not measured | not run | schematic, bench noise |
 | standby_power (stretch) | at most 1 mW | not measured | not run | schematic, bench standby |
 | deterministic_jitter (stretch) | ps | not measured | not run | schematic, bench noise |
 | total_jitter (stretch) | ps | not measured | not run | schematic, bench noise |
 | detector_area (stretch) | um2 | not measured | not run | schematic, bench detector |
-| lock_start_error | at least 25 ps | 28.9 tt; 28.29 ss; 29.57 ss_cold; 30.55 ff | pass | transistors (schematic) and the model fitted to them, bench loop |
-| lock_typical | at least 16 updates | 70 tt | pass | transistors (schematic) and the model fitted to them, bench loop |
-| lock_every_corner | at least 16 updates | 70 tt; 78 ss; 68 ss_cold; 54 ff | pass | transistors (schematic) and the model fitted to them, bench loop |
-| bandwidth | at most 0.1 | 0.0858 tt; 0.0827 ss; 0.081 ss_cold; 0.0833 ff | pass | model, parameters from schematic decks, bench model |
-| model_agreement | at most 20 % | 4.51 tt; 5.86 ss; 12.92 ss_cold; 5.19 ff | pass | transistors (schematic) and the model fitted to them, bench loop |
+| lock_start_error | at least 25 ps | 30.26 tt; 31.87 ss; 31.06 ss_cold; 29.86 ff | pass | transistors (schematic) and the model fitted to them, bench loop |
+| lock_typical | at least 16 updates | 68 tt | pass | transistors (schematic) and the model fitted to them, bench loop |
+| lock_every_corner | at least 16 updates | 68 tt; 76 ss; 66 ss_cold; 56 ff | pass | transistors (schematic) and the model fitted to them, bench loop |
+| bandwidth | at most 0.1 | 0.0826 tt; 0.0827 ss; 0.0769 ss_cold; 0.0834 ff | pass | model, parameters from schematic decks, bench model |
+| model_agreement | at most 20 % | 14.62 tt; 5.12 ss; 18.6 ss_cold; 6.87 ff | pass | transistors (schematic) and the model fitted to them, bench loop |
 | logic_bench | at most 0 | 0 tt | pass | RTL under Icarus, bench logic |
 | logic_cases | at least 8 | 15 tt | pass | RTL under Icarus, bench logic |
 | logic_short_line | at least 1 | 1 tt | pass | RTL under Icarus, bench logic |
@@ -63,27 +63,28 @@ probe, the rest from the transistor run.
 | loop_update_cycles_min | at least 16 | 16 tt; 16 ss; 16 ss_cold; 16 ff | pass | transistors (schematic) and the model fitted to them, bench loop |
 | loop_update_cycles_max | at most 16 | 16 tt; 16 ss; 16 ss_cold; 16 ff | pass | transistors (schematic) and the model fitted to them, bench loop |
 | loop_correction_sign | at least 1 | 1 tt; 1 ss; 1 ss_cold; 1 ff | pass | transistors (schematic) and the model fitted to them, bench loop |
-| handover_pulse | at least 45 % | 48.93 tt; 46.11 ss; 48.86 ss_cold; 49.36 ff | pass | schematic, bench handover |
+| handover_pulse | at least 45 % | 48.94 tt; 46.13 ss; 48.94 ss_cold; 48.88 ff | pass | schematic, bench handover |
 | handover_edges | at most 0 | 0 tt; 0 ss; 0 ss_cold; 0 ff | pass | schematic, bench handover |
 | divider_clear | at most 0 | 0 tt; 0 ss; 0 ss_cold; 0 ff | pass | schematic, bench div16 |
-| delay_range_1g6 | at least 800 ps | 790.1 ff | open | schematic, bench line16 |
-| fine_step_1g6 | at most 6 ps | 5.731 ss | pass | schematic, bench line16 |
-| tap_duty | 46 to 54 % | 49.76 ff sample 1; 49.15 ff sample 2; 50.07 ff sample 3; 49.98 ff sample 4; 48.26 ss sample 1; 48.81 ss sample 2; 50.4 ss sample 3; 50.58 ss sample 4 | pass | schematic, bench taps |
+| delay_range_1g6 | at least 800 ps | 788.8 ff | open | schematic, bench line16 |
+| fine_step_1g6 | at most 6 ps | 5.761 ss | pass | schematic, bench line16 |
+| tap_duty | 46 to 54 % | 49.93 ff sample 1; 49.65 ff sample 2; 50.29 ff sample 3; 50.26 ff sample 4; 50.29 ss sample 1; 48.35 ss sample 2; 50.75 ss sample 3; 51.83 ss sample 4 | pass | schematic, bench taps |
 | bias_ready_time | at most 30 ns | 17.68 tt; 23.64 ss; 24.36 ss_cold; 13.44 ff | pass | schematic, bench bias |
 | bias_ready_after_settle | at least 0 ns | 3.257 tt; 4.617 ss; 4.789 ss_cold; 2.168 ff | pass | schematic, bench bias |
 | bias_ready_steady | at most 0 | 0 tt; 0 ss; 0 ss_cold; 0 ff | pass | schematic, bench bias |
 | bias_wake_after_settle | at least 0 ns | 6.957 tt; 7.499 ss; 3.647 ss_cold; 3.473 ff | pass | schematic, bench bias |
 | spine_lost_edges | at most 0 | 0 tt; 0 ss; 0 ss_cold; 0 ff | pass | schematic, bench spine |
-| spine_far_end_swing | at least 270 mV | 297.9 tt; 298.9 ss; 287.4 ss_cold; 298.4 ff | pass | schematic, bench spine |
-| spine_step_settle | at most 8 | 2 tt; 3 ss; 2 ss_cold; 1 ff | pass | schematic, bench spine |
+| spine_far_end_swing | at least 270 mV | 297.8 tt; 298.8 ss; 287.3 ss_cold; 298.5 ff | pass | schematic, bench spine |
+| spine_step_settle | at most 8 | 2 tt; 3 ss; 3 ss_cold; 1 ff | pass | schematic, bench spine |
 
 <!-- end of results -->
 
 Rows not met, and parts of the specification not built yet, are listed in signoff/pending with their reasons.
-The tuning curve (doc/tuning_curve.png) is the line bench's coverage at ss from the rehearsal, and the lock
-transient (doc/lock_transient.png) the loop bench at tt in build/signoff/loop_tt2 (commit 63ab3f8), both drawn by
-cuydel/plots.py. The crossings of process, temperature and passives are recorded in doc/crossings.md, and the model's parameters
-and figures in doc/model.md.
+The tuning curve (doc/tuning_curve.png) is the line bench's coverage at ss and the lock transient
+(doc/lock_transient.png) the loop bench at tt, both from the rehearsal of commit 51e79c7 and drawn by
+cuydel/plots.py. The crossings of process, temperature and passives are recorded in doc/crossings.md (make
+crossings, schematic: every block's bench at every crossing, every row met), and the model's parameters and
+figures in doc/model.md.
 
 ## 2. Set-up and use
 
@@ -156,26 +157,29 @@ the relock, cold-lock and bandwidth rows.
 
 ### 3.4 CPU budget
 
-The loop bench dominates CI. In the CI rehearsal of commit e9e0e93, with other runs beside it, its first probe
-(48 ns) took 13 to 18 minutes of wall time, the second (10 ns) 2 to 6 and the transistor run (210 ns) 61 at tt,
-63 at ss, 85 at ss_cold and 88 at ff (times of the run folder's files). The table gives each bench's CPU minutes as CI printed them in the CI
-rehearsal of commit e9e0e93 (cuydel/cpu_table.py), summed over the corners and samples that sign-off runs. The
-sum is about twice the 300 CPU minutes aimed at, and the rehearsal took 119 minutes on 8 cores against
-45, because of the loop bench (open under `ci_time`).
+The loop bench dominates CI. The table gives each bench's CPU minutes as CI printed them in the rehearsal of
+commit 51e79c7 (cuydel/cpu_table.py), summed over the corners and samples that sign-off runs. On this session's
+machine the rehearsal took 45 min 35 s on 8 cores (sign-off spec 42 minutes, planted faults 199 s) and 239.1
+CPU minutes, against the 45 minutes and 300 CPU minutes aimed at. The loop bench at ff sets CI's length.
 
 | Bench | Runs | CPU minutes | Longest run |
 |---|---|---|---|
-| loop | 4 corners | 355.1 | 106.2 (ff) |
-| line, line16 | coverage at ss, ends at ff | 74.9 | 35.1 |
-| handover | 4 corners | 40.8 | 13.3 |
-| driver | 4 corners, 8 samples | 38.7 | 1.8 |
-| detector | 4 corners, 20 samples | 27.9 | 0.4 |
-| model | 4 corners | 27.5 | 8.7 |
-| taps | ss and ff, 4 samples | 11.5 | 1.8 |
-| div16, bias, spine | 4 corners | 15.3 | 2.2 |
-| logic | once | 0.2 | 0.2 |
-| total | | 591.9 | |
-| planted faults: logic bench once, model bench at 4 corners | | about 28 | |
+| loop | 4 corners | 133.9 | 41.5 (ff) |
+| driver | 4 corners, 8 samples | 30.3 | 1.3 |
+| line, line16 | coverage at ss, ends at ff | 29.5 | 14.2 |
+| handover | 4 corners | 14.3 | 4.6 |
+| model | 4 corners | 11.2 | 3.7 |
+| detector | 4 corners, 20 samples | 10.9 | 0.2 |
+| taps | ss and ff, 4 samples | 4.3 | 0.7 |
+| div16, bias, spine | 4 corners | 4.6 | 0.8 |
+| logic | once | 0.1 | 0.1 |
+| total | | 239.1 | |
+
+Note that the machine that runs CI is slower. The rehearsal of commit 620a4f0 on an earlier machine spent 357.1
+CPU minutes in the loop bench, 82.8 a corner on average and 108.7 at ff, for the same loop figures that this
+machine gave in 26.2 minutes at tt and 40.2 at ff (signoff sim runs base_tt and base_ff of commit f3f3d10): each
+ngspice run there was about 2.7 to 3.2 times slower, and CI of commit f3f3d10 took 6578 s. The targets are not
+met on such a machine (open under `ci_time`, doc/failures.md note 1.10).
 
 ### 3.5 Documents
 
