@@ -415,6 +415,12 @@ newly selected even path, which reaches the output through the keep-alive. Neith
 range at 1.6 GHz, ff, which was already short (note 3.10), is 788.8 ps against 790.7 ps before (line16 bench,
 h_line/P_line16_ff, schematic), still open.
 
+In the CI rehearsal of commit 51e79c7 the line bench with the kept cell left the same 22 positions unsettled at ss
+and read 818.7 ps of range at ff. The loop with the kept cell met every row at every corner, but its model
+agreement fell to 14.6% at tt and 18.6% at ss_cold against 4.5% and 12.9% with the three-stage cell (limit 20%),
+and its active power at tt rose from 76.2 to 82.3 mW. The model's line is still fitted to the probe's mean fine
+step, so the loss of agreement may come from the steps near the lock point; it has not been traced yet (open).
+
 ## 4. Detector
 
 **4.1 Emitter-follower clock shift left the latch tails no room cold.** Fix: the clock reaches the NMOS clock
