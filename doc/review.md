@@ -24,5 +24,5 @@ for each finding, the bench, test or row that shows it fixed, or the open item i
 | R14 search step moves all 32 units | fixed | a search step moves at most 15 units an update (rtl/sequencer.sv, logic bench); benches/handover.sp changes codes at 8 phases of a period with the split search step, the back-off and the carries, rows handover_pulse and handover_edges at every corner (48.9% at tt and 46.1% at ss, no bad period, in the CI rehearsal of commit 0532cf2, schematic) |
 | R15 a short transistor run reports its preset | fixed in the loop bench | two transistor probes set the preset (the second holds the first one's estimate, so the lock point is measured a step or two away); the transistor run starts two fine steps late of it, runs sixteen updates and fails unless P reverses with at least four updates after the first reversal; static phase error is the mean after the first reversal, and the same run carries the model comparison (cuydel/loop_bench.py, README 3.3). A second reversal is not required: after the first, LOCK raises the threshold to TH_TRACK 4, and the model puts the second reversal 8 to 13 updates later, which would add over 15 CPU minutes a corner |
 | R16 CI's CPU time | partly | CI prints each bench's CPU minutes and the whole time (cuydel/cpu_table.py); the budget per bench is in README, 3.4; the loop bench keeps the sum over the 300 CPU minutes aimed at (open under `ci_time`) |
-| R17 crossings never run | partly | `make crossings` (benches/crossings.toml: slow and cold with fast passives, fast and hot with slow passives, fast and hot, all at low supply), results in doc/crossings.md; open under `crossings` until every block's bench has run there |
+| R17 crossings never run | fixed | `make crossings` (benches/crossings.toml: slow and cold with fast passives, fast and hot with slow passives, fast and hot, all at low supply), results in doc/crossings.md: every block's bench ran at every crossing and every row judged there is met; the driver bench, which stopped at the first clock edge at 125 C, was mended (doc/failures.md 7.8) |
 | R18 one band at ff and ss | partly | graded interpolator units and halved keep-alive (doc/failures.md 3.10, three attempts): range 831.4 ps at ff (met), fine step 5.73 ps at 1.6 GHz, ss (met, every position of the coverage settled); at 2.0 GHz, ss, the select changes ring (3.11) and fine_step is open; the range at 1.6 GHz, ff, is 790.7 ps (open) |
