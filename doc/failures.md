@@ -126,12 +126,12 @@ same hold deck took 1836 to 1925 time points against 2247 at 5 ps, but read +7.1
 misplaces them. ngspice sets trtol to 1 by itself in the loop deck, because it holds XSPICE devices (the
 bridges and d_cosim), which is why the run takes about 8% more time points a ns than the probes.
 
-The machine sets the rest. On this session's machine the loop bench took 1570 CPU s at tt and 2411 at ff
-(runs base_tt and base_ff of signoff sim, with the same figures as the rehearsal's), where the rehearsal of
-commit 620a4f0 spent about 83 and 109 CPU minutes: the CI machine ran each ngspice about 2.7 times slower. A
-run that stops four updates after the first reversal would save 21% at ff and 12% at tt but nothing at ss,
-whose reversal came at update 14 of 18, and would read the static phase error over four updates of a limit
-cycle, so the run keeps its sixteen updates.
+The machine sets the rest. On this session's machine the loop bench took 1570 CPU s at tt and 2411 at ff (runs
+base_tt and base_ff of signoff sim, with the same figures as the rehearsal's), where the rehearsal of commit
+620a4f0 spent 108.7 CPU minutes at ff and 82.8 a corner on average over the other three: the earlier machine ran
+each ngspice about 2.7 to 3.2 times slower. A run that stops four updates after the first reversal would save 21%
+at ff and 12% at tt but nothing at ss, whose reversal came at update 14 of 18, and would read the static phase
+error over four updates of a limit cycle, so the run keeps its sixteen updates.
 
 **1.11 The probe reads a path that has not settled.** In the loop bench at tt (build/signoff/loop_tt2, commit
 63ab3f8, before the line's tap buffers) the probe at 44 ns put the lock point at P = 255.9, and the run's first
