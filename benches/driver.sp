@@ -3,7 +3,7 @@ Cuydel driver bench: duty cycle into the first spine segment at 2.0 GHz, mid cod
 * driver.sp   Driver duty cycle into the spine's first segment
 * ------------------------------------------------------------------------------------------------------------
 * The clock comes from a 50 ohm source through the forward path at mid code (P = 240: interval 7, fine 16):
-* IBUF with a divider stage as its second load, the coarse line, both mux trees and the interpolator. Duty
+* IBUF with the divider's counter as its second load, the coarse line, both mux trees and the interpolator. Duty
 * is the high time of outp - outn over its period, averaged over four cycles from 11.5 ns, because at ss the
 * path and the spine's bias settle near 11 ns after the supply ramp.
 
