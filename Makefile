@@ -9,7 +9,10 @@ RUN    := PATH=$(abspath $(VENV))/bin:$$PATH
 RTL    := rtl/position_map.sv rtl/code_stage.sv rtl/vote_filter.sv rtl/clock_gate.sv rtl/clock_control.sv \
           rtl/sequencer.sv rtl/registers.sv rtl/cuydel_logic.sv rtl/cuydel_loop.sv
 
-.PHONY: all venv rtl test logic loop loop-full behavioural line-sweep crossings signoff codes plots clean
+.PHONY: all venv rtl kit test logic loop loop16 loop-full behavioural line-sweep crossings signoff codes plots clean
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 
 all: venv rtl
 
@@ -37,6 +40,11 @@ $(BUILD)/rtl/test_loop_wrapper.vvp: $(RTL) tb/test_loop_wrapper.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -s test_loop_wrapper -o $@ $(RTL) tb/test_loop_wrapper.sv
 
+# ---------------------------------------------------------------- the kit every simulation needs
+kit:
+	@test -d "$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice" || \
+	    { echo "the IHP SG13G2 kit is not under PDK_ROOT ($(PDK_ROOT)): set PDK_ROOT to the folder that holds ihp-sg13g2" >&2; exit 1; }
+
 # ---------------------------------------------------------------- tests
 test: venv rtl $(BUILD)/rtl/test_position_map.vvp $(BUILD)/rtl/test_loop_wrapper.vvp
 	vvp -N $(BUILD)/rtl/test_position_map.vvp
@@ -48,15 +56,19 @@ logic: venv rtl
 	$(RUN) signoff sim signoff/cuydel.toml logic --corner tt --out $(BUILD)/signoff/logic
 
 # ---------------------------------------------------------------- the closed loop at typical
-loop: venv rtl
+loop: venv rtl kit
 	$(RUN) signoff sim signoff/cuydel.toml loop --corner tt
 
+# the same at the low end of the input range, for the datasheet; no row
+loop16: venv rtl kit
+	$(RUN) signoff sim signoff/cuydel.toml loop16 --corner tt --out $(BUILD)/signoff/loop16
+
 # the whole loop on transistors from its start error: over an hour of CPU
-loop-full: venv rtl
+loop-full: venv rtl kit
 	$(RUN) signoff sim signoff/cuydel.toml loop_full --corner tt --out $(BUILD)/signoff/loop_full
 
 # every line position at ss and ff, both frequencies: about three CPU hours
-line-sweep: venv rtl
+line-sweep: venv rtl kit
 	for corner in ss ff; do for bench in line_sweep line16_sweep; do \
 	    $(RUN) signoff sim signoff/cuydel.toml $$bench --corner $$corner --out $(BUILD)/signoff/$${bench}_$$corner || exit 1; \
 	done; done
@@ -65,11 +77,11 @@ behavioural: venv rtl
 	$(RUN) python -m cuydel.behavioural --out $(BUILD)/behavioural
 
 # ---------------------------------------------------------------- blocks at the crossing corners, outside CI
-crossings: venv rtl
+crossings: venv rtl kit
 	$(RUN) python -m cuydel.crossings
 
 # ---------------------------------------------------------------- sign-off
-signoff: venv rtl
+signoff: venv rtl kit
 	$(RUN) signoff run signoff/cuydel.toml
 
 # ---------------------------------------------------------------- generated files and plots

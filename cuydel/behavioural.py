@@ -52,7 +52,7 @@ Aout       [{status} {weights}] [{analog}] to_analog
 .tran 5p {stop_ns}n 0 10p
 .control
 run
-wrdata {folder}/wave.txt v(ref) v(ret) v(clk_upd) v(lock) v(vdd)*0 v(vdd)*0 v(vdd)*0 v(vdd)*0 v(vdd) {' '.join(f'v(p{i})' for i in range(9))} v(div_rst)
+wrdata wave.txt v(ref) v(ret) v(clk_upd) v(lock) v(vdd)*0 v(vdd)*0 v(vdd)*0 v(vdd)*0 v(vdd) {' '.join(f'v(p{i})' for i in range(9))} v(div_rst) v(cycle)
 .endc
 .end
 """
@@ -74,7 +74,7 @@ def main():
     loop_deck.compile_logic(folder, preset=preset)
     stop_ns = RESET_NS + (loop_deck.START_UPDATES + arguments.updates) * 16 * period * 1e9 + 1
     time, columns = loop_deck.simulate(folder, "behavioural", deck(folder, stop_ns, RESET_NS))
-    _, returned, errors = loop_deck.edges(time, columns)
+    _, returned, errors = loop_deck.edges(time, columns, loop_deck.FREQUENCY)
     updates = measure.crossings(time, columns["clk_upd"], 0.6)
     updates = updates[updates > RESET_NS * 1e-9]
     per_update, at = measure.per_update(updates, returned, errors)

@@ -15,7 +15,7 @@ PARENTS = ["coarse_line", "mux8", "div16", "spine", "cuydel"]
 
 # d_cosim ports in declaration order, most significant bit first
 LOGIC_IN = ["clk_upd", "rst_n", "dec", "bias_ready"]
-STATUS = ["lock", "oor", *(f"sel_e{i}" for i in (2, 1, 0)), *(f"sel_o{i}" for i in (2, 1, 0)),
+STATUS = ["cycle", "lock", "oor", *(f"sel_e{i}" for i in (2, 1, 0)), *(f"sel_o{i}" for i in (2, 1, 0)),
           *(f"p{i}" for i in range(8, -1, -1)), "div_rst", "tails_on"]
 WEIGHTS = [f"wo{i}" for i in range(31, -1, -1)]
 OUTPUTS = STATUS + WEIGHTS
@@ -27,7 +27,7 @@ START_UPDATES = 2 + BIASWAIT + 3   # gate, bias wait and divider clear before tr
 FREQUENCY = 2.0e9
 RAMP = "2n"           # supply ramp
 COLUMNS = ["ref", "ret", "clk_upd", "lock", "icc", "idd", "even", "odd", "ready", *(f"p{i}" for i in range(9)),
-           "div_rst"]
+           "div_rst", "cycle"]
 
 
 def compile_logic(folder, **parameters):
@@ -104,20 +104,26 @@ Vclock     vclk    0  pwl(0 0 {RAMP} {{vcc}})
 
 
 def deck(folder, header, netlist, vdd, vcc, stop_ns, reset_ns, codes=None, frequency=FREQUENCY, state=None,
-         save=None, step_ps=5):
+         save=None, step_ps=5, stop_on_cycle=False):
     """The closed-loop deck; with codes (a dict of pin levels) the logic is replaced by fixed levels.
 
-    With state (a file of .ic lines, keep_state) the run starts at full supply from an operating point with
-    those nodes held, and with save the node voltages at the end are written to that file. A saved state must
-    end on a whole reference period, so that the clock source of the next deck starts in phase with it.
-    step_ps is the largest time step: at 10 ps the path reads about 5 ps early against 5 ps (doc/failures.md 1.10).
+    With state (a file of .ic lines in folder, keep_state) the run starts at full supply from an operating point
+    with those nodes held, and with save the node voltages at the end are written to that file in folder. A
+    saved state must end on a whole reference period, so that the clock source of the next deck starts in phase
+    with it. step_ps is the largest time step: at 10 ps the path reads about 5 ps early against 5 ps
+    (doc/failures.md 1.10). With stop_on_cycle the run ends where the wrapper's monitor has seen one whole limit
+    cycle after LOCK, or at stop_ns.
+
+    ngspice runs in folder, and every file it reads or writes there goes by a relative, lower-case name, because
+    wrnodev lowercases the name it is given.
     """
     period = 1 / frequency
     includes = "\n".join(f".include {ROOT}/cells/top/{name}.sp" for name in PARENTS)
     pins = " ".join(f"{name}_pin" for name in PINS)
     control = fixed_codes(codes) if codes is not None else logic_block()
-    initial = f".include {state}\n" if state is not None else ""
-    write_state = f"wrnodev {save}\n" if save is not None else ""
+    initial = f".include {local_name(folder, state)}\n" if state is not None else ""
+    write_state = f"wrnodev {local_name(folder, save)}\n" if save is not None else ""
+    stop = "stop when v(cycle) > 0.5\n" if stop_on_cycle else ""
     return f"""* Cuydel closed loop
 .include {header}
 .include {netlist}
@@ -140,14 +146,24 @@ Xspine     vcc_sp 0 ckoutp ckoutn ckretp ckretn spine
 Vrst       rst_n   0  pwl(0 0 {reset_ns:.6g}n 0 {reset_ns + 0.1:.6g}n {{vdd}})
 {control}
 {initial}.options method=trap reltol=1e-3
-.tran 2p {stop_ns}n 0 {step_ps}p
+.tran 2p {stop_ns:.6g}n 0 {step_ps}p
 .control
-save v(ckinp) v(ckinn) v(ckretp) v(ckretn) v(clk_upd) v(lock) i(vvcc) i(vvdd) v(xdut.evenp) v(xdut.evenn) v(xdut.oddp) v(xdut.oddn) v(bias_ready) {' '.join(f'v(p{i})' for i in range(9))} v(div_rst_pin)
-run
-{write_state}wrdata {folder}/wave.txt v(ckinp)-v(ckinn) v(ckretp)-v(ckretn) v(clk_upd) v(lock) i(vvcc) i(vvdd) v(xdut.evenp)-v(xdut.evenn) v(xdut.oddp)-v(xdut.oddn) v(bias_ready) {' '.join(f'v(p{i})' for i in range(9))} v(div_rst_pin)
+save v(ckinp) v(ckinn) v(ckretp) v(ckretn) v(clk_upd) v(lock) i(vvcc) i(vvdd) v(xdut.evenp) v(xdut.evenn) v(xdut.oddp) v(xdut.oddn) v(bias_ready) {' '.join(f'v(p{i})' for i in range(9))} v(div_rst_pin) v(cycle)
+{stop}run
+{write_state}wrdata wave.txt v(ckinp)-v(ckinn) v(ckretp)-v(ckretn) v(clk_upd) v(lock) i(vvcc) i(vvdd) v(xdut.evenp)-v(xdut.evenn) v(xdut.oddp)-v(xdut.oddn) v(bias_ready) {' '.join(f'v(p{i})' for i in range(9))} v(div_rst_pin) v(cycle)
 .endc
 .end
 """
+
+
+def local_name(folder, path):
+    """A file's name relative to the run folder, which ngspice runs in; it must lie there and be lower case."""
+    path = pathlib.Path(path)
+    if path.parent.resolve() != pathlib.Path(folder).resolve():
+        raise ValueError(f"{path} is not in the run folder {folder}")
+    if path.name != path.name.lower():
+        raise ValueError(f"{path.name}: ngspice lowercases the names it writes, so the name must be lower case")
+    return path.name
 
 
 def simulate(folder, name, text, columns=COLUMNS):
@@ -167,7 +183,7 @@ def simulate(folder, name, text, columns=COLUMNS):
         sys.exit(f"{path} at corner {os.environ.get('SIGNOFF_CORNER', '?')}: {error}")
 
 
-def edges(time, columns, frequency=FREQUENCY):
+def edges(time, columns, frequency):
     """Reference and returned rising edges at the pins, and each returned edge's wrapped error."""
     reference = measure.crossings(time, columns["ref"])
     returned = measure.crossings(time, columns["ret"])

@@ -137,3 +137,36 @@ def reversals(positions):
     index = numpy.nonzero(moves)[0]
     signs = numpy.sign(moves[index])
     return index[1:][signs[1:] != signs[:-1]] + 1
+
+
+def limit_cycle(positions, locked):
+    """The first whole limit cycle after LOCK, as (start, stop) update indices, stop excluded.
+
+    positions[i] is the code in force over update i. A cycle runs from a code change to the next change into
+    the same code in the same direction, however many codes it holds. Raises when the run ends first.
+    """
+    positions, locked = numpy.asarray(positions, int), numpy.asarray(locked, bool)
+    if positions.shape != locked.shape:
+        raise MeasureError(f"{positions.size} positions for {locked.size} lock flags")
+    if not locked.any():
+        raise MeasureError("LOCK never rose")
+    entered = {}
+    for index in range(1, positions.size):
+        move = int(positions[index]) - int(positions[index - 1])
+        if move == 0 or not locked[index]:
+            continue
+        key = (int(positions[index]), 1 if move > 0 else -1)
+        if key in entered:
+            return entered[key], index
+        entered[key] = index
+    raise MeasureError(f"the run ended before a limit cycle closed: {len(entered)} code changes after LOCK, "
+                       "none into a code in the same direction twice")
+
+
+def cycle_codes(errors, positions, start, stop):
+    """Each code of a cycle in the order first held: (code, dwell in updates, mean error)."""
+    errors, positions = numpy.asarray(errors, float)[start:stop], numpy.asarray(positions, int)[start:stop]
+    if errors.size == 0 or errors.size != positions.size:
+        raise MeasureError("an empty cycle, or errors and positions of different lengths")
+    codes = list(dict.fromkeys(int(code) for code in positions))
+    return [(code, int(numpy.sum(positions == code)), float(numpy.mean(errors[positions == code]))) for code in codes]

@@ -509,9 +509,14 @@ def environment_from_signoff():
             "corner": os.environ.get("SIGNOFF_CORNER", "?")}
 
 
-def measure_corner(folder, environment, frequencies=(2.0e9, 1.6e9)):
-    """Runs every deck in folder, one after another, and reduces them."""
+def measure_corner(folder, environment, frequencies=(2.0e9, 1.6e9), bias=True):
+    """Runs every deck in folder, one after another, and reduces them.
+
+    Without bias the bias deck is left out, and bias and wake times read zero: a loop that starts with its bias
+    up, as the loop bench's does, never waits for them.
+    """
     folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     seconds = 0.0
 
     def deck(name, text, columns):
@@ -532,8 +537,10 @@ def measure_corner(folder, environment, frequencies=(2.0e9, 1.6e9)):
     time, columns = deck("detector", detector_deck(environment, FIXED_FREQUENCY), ["ckin", "ckret", "dec"])
     rise, fall = flips(time, columns, FIXED_FREQUENCY, DETECTOR_HOLD_NS * 1e-9)
 
-    time, columns = deck("bias", bias_deck(environment), ["tails_on", "ready"])
-    bias_time, wake_time = bias_times(time, columns, float(environment["vdd"]))
+    bias_time = wake_time = 0.0
+    if bias:
+        time, columns = deck("bias", bias_deck(environment), ["tails_on", "ready"])
+        bias_time, wake_time = bias_times(time, columns, float(environment["vdd"]))
     measured = Measured(environment.get("corner", "?"), taps, positions, drivers, delays, rise, fall, bias_time,
                         wake_time, seconds, frequencies[0])
     for frequency in frequencies:

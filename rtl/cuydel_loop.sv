@@ -13,7 +13,7 @@ module cuydel_loop #(
   parameter int HOST_HALF = 500    // 1 GHz: the load leaves 3 to 4 ns after the first gated update
 ) (
   input  logic [3:0]  loop_in,    // clk_upd rst_n dec bias_ready
-  output logic [18:0] loop_out,   // lock oor sel_e sel_o position div_rst tails_on
+  output logic [19:0] loop_out,   // cycle_done lock oor sel_e sel_o position div_rst tails_on
   output logic [31:0] loop_wo     // wo
 );
 
@@ -35,9 +35,10 @@ module cuydel_loop #(
   logic [3:0]  host_address;
   logic [15:0] host_wdata;
   logic [15:0] host_rdata;
+  logic        cycle_done;
 
   assign {clk_upd, rst_n, dec, bias_ready} = loop_in;
-  assign loop_out = {lock, oor, sel_e, sel_o, position, div_rst, tails_on};
+  assign loop_out = {cycle_done, lock, oor, sel_e, sel_o, position, div_rst, tails_on};
   assign loop_wo  = wo;
 
   // codes rest at PRESET through reset, so that the path has settled there before the load
@@ -107,5 +108,53 @@ module cuydel_loop #(
       endcase
     end
   end
+
+  // ----------------------------------------------------------------------------------------------------------
+  // Limit-cycle monitor
+  // ----------------------------------------------------------------------------------------------------------
+
+  // cycle_done rises two updates after the position, since LOCK, first enters a code in the same direction
+  // as it did before: one whole limit cycle has then passed, and the transistor deck stops on it to save CPU.
+  // The bench measures the cycle again from the waveforms and fails a run that stopped short.
+  localparam int ENTRIES = 16;
+
+  logic [8:0] seen_position;
+  logic [9:0] entries [ENTRIES];
+  logic [4:0] entry_count;
+  logic [9:0] entry;
+  logic       entered;
+  logic       closed;
+  logic [1:0] after_close;
+
+  assign entry = {position > seen_position, position};
+
+  always_comb begin
+    entered = 1'b0;
+    for (int i = 0; i < ENTRIES; i++)
+      if (i < int'(entry_count) && entries[i] == entry) entered = 1'b1;
+  end
+
+  always_ff @(posedge clk_upd or negedge rst_n) begin
+    if (!rst_n) begin
+      seen_position <= 9'(PRESET);
+      entry_count   <= 5'd0;
+      closed        <= 1'b0;
+      after_close   <= 2'd0;
+      for (int i = 0; i < ENTRIES; i++) entries[i] <= 10'd0;
+    end else begin
+      seen_position <= position;
+      if (lock && !closed && position != seen_position) begin
+        if (entered)
+          closed <= 1'b1;
+        else if (int'(entry_count) < ENTRIES) begin
+          entries[entry_count] <= entry;
+          entry_count          <= entry_count + 5'd1;
+        end
+      end
+      if (closed && after_close != 2'd2) after_close <= after_close + 2'd1;
+    end
+  end
+
+  assign cycle_done = (after_close == 2'd2);
 
 endmodule

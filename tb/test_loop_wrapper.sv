@@ -21,7 +21,7 @@ module wrapper_case #(
   logic        rst_n;
   logic        dec        = 1'b0;
   logic        bias_ready = 1'b0;
-  logic [18:0] loop_out;
+  logic [19:0] loop_out;
   logic [31:0] loop_wo;
   int          updates    = 0;
   int          clears     = 0;
@@ -64,6 +64,15 @@ module wrapper_case #(
 
   always @(posedge loop_out[1]) clears++;
 
+  // the limit-cycle monitor closes only after LOCK, and only once the position has reversed twice
+  int changes_locked = 0;
+  logic [8:0] last_position;
+  always @(posedge clk_upd) begin
+    if (loop_out[18] && loop_out[10:2] != last_position) changes_locked++;
+    last_position = loop_out[10:2];
+  end
+  always @(posedge loop_out[19]) check(changes_locked >= 3, $sformatf("cycle_done after %0d changes in lock", changes_locked));
+
   // reset falls from unknown, as an asynchronous reset needs an edge
   initial begin
     rst_n = 1'b0;
@@ -78,6 +87,7 @@ module wrapper_case #(
     check(tracking > 0 && tracking <= START + 1, $sformatf("tracking from update %0d", tracking));
     check(first_move > 0 && first_move < 20, $sformatf("first move at update %0d", first_move));
     check(loop_out[18], "no lock about the preset");
+    check(loop_out[19], "no whole limit cycle seen");
     check(dut.host_done, "host clock still running");
     check(loop_out[10:2] >= 9'(PRESET - 2) && loop_out[10:2] <= 9'(PRESET + 2), "lock away from the preset");
   end

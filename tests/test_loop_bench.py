@@ -1,9 +1,14 @@
 # ------------------------------------------------------------------------------------------------------------
 # test_loop_bench.py   Model comparison and saved state of the loop bench
 # ------------------------------------------------------------------------------------------------------------
+import shutil
+import subprocess
+
 import pytest
 
-from cuydel import loop_bench, loop_deck, measure
+from cuydel import loop_bench, loop_deck, measure, position
+from model import loop as model_loop
+from model import plant
 
 
 STEP = 3e-12
@@ -52,10 +57,52 @@ def test_a_trace_that_never_turns_or_is_garbled_fails():
         loop_bench.model_error(([0.0] * 9, TRANSISTOR), (errors(TRANSISTOR), TRANSISTOR))
 
 
-def test_fitted_model_places_the_probe_error():
-    model = loop_bench.fitted_model(-20e-12, 3e-12, 100)
-    assert model.delay[100] + model.fixed == pytest.approx(-20e-12)
-    assert model.delay[1] - model.delay[0] == pytest.approx(3e-12)
+def model_line(step=3e-12, skew=2e-12):
+    return plant.linear(2.0e9, step, fixed=1.0e-9, reference=0.1e-9, skew=skew)
+
+
+def test_settling_preset_lies_at_the_start_error_on_either_side():
+    model = model_line()
+    drift = model_loop.matching_drift(model, 100, -20e-12 + model.skew)
+    errors = loop_bench.pins_errors(model, drift)
+    assert errors[100] == pytest.approx(-20e-12)
+    late = loop_bench.settling_preset(model, drift, 100, 30e-12)
+    assert late == 117 and errors[late] == pytest.approx(31e-12)
+    early = loop_bench.settling_preset(model, drift, 100, -40e-12)
+    assert early == 93 and errors[early] == pytest.approx(-41e-12)
+
+
+def test_deck_names_its_files_relative_and_lower_case(tmp_path):
+    folder = tmp_path / "Run_Folder"
+    folder.mkdir()
+    text = loop_deck.deck(folder, "h.spice", "n.spice", 1.2, 1.8, 10, 1, codes=position.outputs(224),
+                          state=folder / "hold_state.ic", save=folder / "probe.ic")
+    assert "wrnodev probe.ic\n" in text and ".include hold_state.ic\n" in text and "wrdata wave.txt " in text
+    assert "Run_Folder" not in text
+    with pytest.raises(ValueError):
+        loop_deck.deck(folder, "h", "n", 1.2, 1.8, 10, 1, codes=position.outputs(224), save=folder / "Probe.ic")
+    with pytest.raises(ValueError):
+        loop_deck.deck(folder, "h", "n", 1.2, 1.8, 10, 1, codes=position.outputs(224), save=tmp_path / "probe.ic")
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_ngspice_writes_a_saved_state_in_a_folder_with_capitals(tmp_path):
+    folder = tmp_path / "Clone_Of_Cuydel"
+    folder.mkdir()
+    name = loop_deck.local_name(folder, folder / "probe.ic")
+    (folder / "state.sp").write_text(f"""* saved state in a folder with capitals
+V1 a 0 1
+R1 a b 1k
+R2 b 0 1k
+.tran 1n 10n
+.control
+run
+wrnodev {name}
+.endc
+.end
+""")
+    subprocess.run(["ngspice", "-b", "state.sp"], cwd=folder, check=True, capture_output=True)
+    assert ".ic v(b)" in (folder / "probe.ic").read_text()
 
 
 def test_keep_state_takes_the_ip_and_its_pins(tmp_path):

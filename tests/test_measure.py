@@ -135,10 +135,12 @@ def test_cpu_seconds_take_the_last_total():
 
 def test_probe_mean_of_errors_either_side_of_half_a_period():
     from cuydel import loop_bench
-    assert numpy.isclose(loop_bench.circular_mean([249e-12, -249e-12, 249e-12]), 249.6667e-12, atol=1e-15)
-    straddle = loop_bench.circular_mean([248e-12, -248e-12])
+    assert numpy.isclose(loop_bench.circular_mean([249e-12, -249e-12, 249e-12], PERIOD), 249.6667e-12, atol=1e-15)
+    straddle = loop_bench.circular_mean([248e-12, -248e-12], PERIOD)
     assert numpy.isclose(abs(straddle), 250e-12, atol=0.1e-12)
-    assert numpy.isclose(loop_bench.circular_mean([-3e-12, 1e-12]), -1e-12)
+    assert numpy.isclose(loop_bench.circular_mean([-3e-12, 1e-12], PERIOD), -1e-12)
+    slow = 1 / 1.6e9
+    assert numpy.isclose(loop_bench.circular_mean([310e-12, -310e-12], slow), 312.5e-12, atol=0.1e-12)
 
 
 def test_edges_per_window_count_both_clocks():
@@ -163,3 +165,94 @@ def test_reversals_skip_held_updates():
     assert list(measure.reversals([100, 100, 99, 98, 98, 99, 99, 98])) == [5, 7]
     assert list(measure.reversals([98, 99, 99, 98, 98, 99])) == [3, 5]
     assert list(measure.reversals([5, 6, 7, 7])) == []
+
+
+# ---------------------------------------------------------------- limit cycle after LOCK
+
+STEP = 4.6e-12
+
+
+def walk(codes, flip=196.5, step=STEP):
+    """Per-update errors of a walk over codes, a line of step per code through zero at flip."""
+    return [(code - flip) * step for code in codes]
+
+
+def locked_from(codes, first):
+    return [index >= first for index in range(len(codes))]
+
+
+# the walk of the loop at ss: an overshoot down at the relock threshold, then a reversal with LOCK
+APPROACH = [200, 200, 199, 199, 198, 197, 197, 196, 195, 195, 196]
+
+
+def test_two_code_cycle_after_an_overshoot():
+    # LOCK on the reversal into 196; the cycle is 196 and 197, eight updates each
+    codes = APPROACH + [196] * 3 + [197] * 8 + [196] * 8 + [197] * 8
+    locked = locked_from(codes, len(APPROACH) - 1)
+    start, stop = measure.limit_cycle(codes, locked)
+    assert codes[start] == 197 and codes[start - 1] == 196
+    assert stop - start == 16 and codes[stop] == 197
+    errors = walk(codes)
+    assert numpy.mean(errors[start:stop]) == pytest.approx(0.0)
+    assert measure.cycle_codes(errors, codes, start, stop) == [(197, 8, pytest.approx(0.5 * STEP)),
+                                                               (196, 8, pytest.approx(-0.5 * STEP))]
+
+
+def test_two_code_cycle_entered_from_below():
+    codes = [190, 190, 191, 192, 193, 194, 194, 193] + [193] * 3 + [192] * 8 + [193] * 8 + [192] * 9
+    locked = locked_from(codes, 7)
+    start, stop = measure.limit_cycle(codes, locked)
+    assert stop - start == 16 and codes[start] == 192
+    errors = walk(codes, flip=192.5)
+    assert numpy.mean(errors[start:stop]) == pytest.approx(0.0)
+
+
+def test_three_code_cycle_reads_its_dwell_weighted_mean():
+    # the middle code lies inside the detector's band: it is held from either side, eight updates each time
+    # LOCK on the reversal into 196, which the cycle enters upward again after 195
+    codes = APPROACH + [196] * 7 + [197] * 8 + [196] * 8 + [195] * 8 + [196] * 8 + [197] * 2
+    locked = locked_from(codes, len(APPROACH) - 1)
+    start, stop = measure.limit_cycle(codes, locked)
+    assert start == len(APPROACH) - 1 and stop - start == 32
+    errors = walk(codes, flip=196.25)
+    assert numpy.mean(errors[start:stop]) == pytest.approx(-0.25 * STEP)
+    found = measure.cycle_codes(errors, codes, start, stop)
+    assert sorted((code, dwell) for code, dwell, _ in found) == [(195, 8), (196, 16), (197, 8)]
+
+
+def test_three_code_cycle_from_the_other_side():
+    # overshoot up to 304, LOCK on the reversal into 303, which lies inside the band
+    codes = [298, 299, 299, 300, 301, 301, 302, 303, 304, 303] + [303] * 7 + [302] * 8 + [301] * 8 + [302] * 8
+    codes += [303] * 8 + [302] * 3
+    locked = locked_from(codes, 9)
+    start, stop = measure.limit_cycle(codes, locked)
+    assert codes[start] == 302 and codes[start - 1] == 303 and stop - start == 32
+    assert numpy.mean(walk(codes, flip=302)[start:stop]) == pytest.approx(0.0)
+
+
+def test_the_mean_is_not_that_of_the_updates_after_the_reversal():
+    codes = APPROACH + [196] * 3 + [197] * 8 + [196] * 8 + [197] * 8
+    errors = walk(codes, flip=196.8)
+    reversal = len(APPROACH) - 1
+    start, stop = measure.limit_cycle(codes, locked_from(codes, reversal))
+    assert numpy.mean(errors[start:stop]) == pytest.approx(-0.3 * STEP)
+    assert abs(numpy.mean(errors[reversal:reversal + 4]) - numpy.mean(errors[start:stop])) > 0.4 * STEP
+
+
+def test_a_run_that_ends_before_its_cycle_closes_fails():
+    codes = APPROACH + [196] * 3 + [197] * 8 + [196] * 8
+    with pytest.raises(measure.MeasureError, match="before a limit cycle closed"):
+        measure.limit_cycle(codes, locked_from(codes, len(APPROACH) - 1))
+    with pytest.raises(measure.MeasureError, match="LOCK never rose"):
+        measure.limit_cycle(codes, [False] * len(codes))
+    with pytest.raises(measure.MeasureError):
+        measure.limit_cycle(codes, [True] * (len(codes) - 1))
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_codes([], [], 0, 0)
+
+
+def test_changes_before_lock_open_no_cycle():
+    # the walk passes 197 downward twice before LOCK; only the changes after it count
+    codes = [198, 197, 198, 197, 196, 196, 197, 196, 196]
+    with pytest.raises(measure.MeasureError):
+        measure.limit_cycle(codes, locked_from(codes, 6))

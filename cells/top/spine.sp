@@ -72,6 +72,7 @@ XS30       b29p      b29n      a30p      a30n      cm        vss                
 XR30       vcc_sp    vss       vbn       a30p      a30n      b30p      b30n      spine_rep
 
 * far-end driver: no segment before it, two stages in parallel for the detector's input and the dummy
-XD         vcc_sp    vss       vbn       b30p      b30n      outp      outn      spine_rep m=2
+XD1        vcc_sp    vss       vbn       b30p      b30n      outp      outn      spine_rep
+XD2        vcc_sp    vss       vbn       b30p      b30n      outp      outn      spine_rep
 
 .ends spine
