@@ -29,6 +29,7 @@ import argparse
 import os
 import pathlib
 import resource
+import subprocess
 import sys
 
 import numpy
@@ -178,10 +179,11 @@ def model_error(transistor, model):
     return 100 * abs(slew_m - slew_t) / slew_t
 
 
-def cycle(errors, moved, locked):
-    """First whole limit cycle after LOCK: its update span, its mean error and each code's dwell and error."""
+def cycle(errors, moved, locked, codes):
+    """First whole limit cycle after LOCK in P: its update span, its mean error and the dwell and error of each
+    position whose codes were in force over it (codes, a update)."""
     start, stop = measure.limit_cycle(moved, locked)
-    return (start, stop), float(numpy.mean(errors[start:stop])), measure.cycle_codes(errors, moved, start, stop)
+    return (start, stop), float(numpy.mean(errors[start:stop])), measure.cycle_codes(errors, codes, start, stop)
 
 
 def print_cycle(name, span, codes):
@@ -219,8 +221,10 @@ def run(arguments):
     print(f"frequency_ghz = {frequency / 1e9:g}")
 
     # the model at this corner, from the model bench's own block decks
+    # at 1.6 GHz the model bench stitches D(P) on the 2.0 GHz curve, so the same decks run here
+    frequencies = (frequency,) if frequency == loop_deck.FREQUENCY else (loop_deck.FREQUENCY, frequency)
     measured = model_parameters.measure_corner(folder / "model", model_parameters.environment_from_signoff(),
-                                               frequencies=(frequency,), bias=False)
+                                               frequencies=frequencies, bias=False)
     parameters = model_parameters.parameters(measured, frequency)
     print(f"# model: block decks at this corner (schematic), sigma an estimate; deck CPU {measured.cpu_seconds:.1f} s")
     print(f"model_skew_ps = {parameters.skew * 1e12:.3f}")
@@ -295,7 +299,8 @@ def run(arguments):
     else:
         turns = measure.reversals(moved)
         print(f"reversals = {turns.size}")
-        span, static, codes = cycle(errors, moved, locked)
+        # P as read lags the codes in force by one update, two where a step fills a side
+        span, static, codes = cycle(errors, moved, locked, position.in_force(moved))
         print_cycle("transistor", span, codes)
         print(f"cycle_updates = {span[1] - span[0]}")
         print(f"cycle_codes = {len(codes)}")
@@ -313,7 +318,9 @@ def run(arguments):
             parameters, preset, max(MODEL_UPDATES, moved.size), folder / "comparison", drift=drift)
         modelled = modelled - parameters.skew
         print(f"model_error_pct = {model_error((errors, moved), (modelled, modelled_moved)):.2f}")
-        model_span, model_static, model_codes = cycle(modelled, modelled_moved, modelled_lock.astype(bool))
+        # the model's trace gives the codes in force
+        model_span, model_static, model_codes = cycle(modelled, modelled_moved, modelled_lock.astype(bool),
+                                                      modelled_moved)
         print_cycle("model", model_span, model_codes)
         print(f"model_static_phase_error_ps = {model_static * 1e12:.3f}")
         print(f"model_lock_error_ps = {(model_static - static) * 1e12:.3f}")
@@ -335,7 +342,8 @@ def main():
         fail(missing)
     try:
         run(arguments)
-    except (BenchError, measure.MeasureError, model_parameters.DeckError, model_loop.LoopError, ValueError) as error:
+    except (BenchError, measure.MeasureError, model_parameters.DeckError, model_loop.LoopError, ValueError, OSError,
+            subprocess.CalledProcessError) as error:
         print(f"cpu_seconds = {cpu_seconds():.1f}")
         fail(error)
     print(f"cpu_seconds = {cpu_seconds():.1f}")

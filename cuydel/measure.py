@@ -142,8 +142,9 @@ def reversals(positions):
 def limit_cycle(positions, locked):
     """The first whole limit cycle after LOCK, as (start, stop) update indices, stop excluded.
 
-    positions[i] is the code in force over update i. A cycle runs from a code change to the next change into
-    the same code in the same direction, however many codes it holds. Raises when the run ends first.
+    positions[i] is P as read at update i. A cycle runs from a code change to the next change into the same
+    code in the same direction, however many codes it holds, with LOCK held throughout. Raises when the run ends
+    first.
     """
     positions, locked = numpy.asarray(positions, int), numpy.asarray(locked, bool)
     if positions.shape != locked.shape:
@@ -152,8 +153,12 @@ def limit_cycle(positions, locked):
         raise MeasureError("LOCK never rose")
     entered = {}
     for index in range(1, positions.size):
+        # a loss of lock opens the count again
+        if not locked[index]:
+            entered.clear()
+            continue
         move = int(positions[index]) - int(positions[index - 1])
-        if move == 0 or not locked[index]:
+        if move == 0:
             continue
         key = (int(positions[index]), 1 if move > 0 else -1)
         if key in entered:

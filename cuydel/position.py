@@ -28,3 +28,25 @@ def outputs(position):
     levels |= {f"sel_o{bit}": (odd >> bit) & 1 for bit in range(3)}
     levels |= {f"wo{unit}": int(unit < odd_units) for unit in range(UNITS)}
     return levels
+
+
+def fills_a_side(old, new):
+    """True when the step from old to new must move the select of a side that carries no unit, before its weights."""
+    even_old, odd_old, units_old = decode(old)
+    even_new, odd_new, _ = decode(new)
+    return (even_new != even_old and units_old == UNITS) or (odd_new != odd_old and units_old == 0)
+
+
+def in_force(positions):
+    """The position whose codes are in force over each update, from P read at each update edge.
+
+    The code stage writes the weights one update after P changes, and a step that fills a side waits one update
+    more, for its select. The first entry is taken as in force, as the codes rest there through reset.
+    """
+    positions = [int(place) for place in positions]
+    found = positions[:1]
+    for index in range(1, len(positions)):
+        late = index >= 2 and positions[index - 1] != positions[index - 2] and fills_a_side(positions[index - 2],
+                                                                                              positions[index - 1])
+        found.append(positions[index - 2] if late else positions[index - 1])
+    return found

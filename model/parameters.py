@@ -519,28 +519,30 @@ def measure_corner(folder, environment, frequencies=(2.0e9, 1.6e9), bias=True):
     folder.mkdir(parents=True, exist_ok=True)
     seconds = 0.0
 
-    def deck(name, text, columns):
+    def deck(name, text, columns, reduction, *arguments):
+        """Runs deck NAME and reduces its table; a reduction that fails names the deck and the corner."""
         nonlocal seconds
         seconds += cpu.seconds(run(folder, name, text.replace(f"wrdata {name.split('_')[0]}.txt", f"wrdata {name}.txt")))
-        return measure.read_table(folder / f"{name}.txt", columns)
+        try:
+            return reduction(*measure.read_table(folder / f"{name}.txt", columns), *arguments)
+        except measure.MeasureError as error:
+            raise DeckError(f"{folder / name}.sp at corner {environment.get('corner', '?')}: {error}") from None
 
     taps, positions, drivers = {}, {}, {}
     for frequency in frequencies:
         name = f"path_{frequency / 1e9:.1f}".replace(".", "g")
         schedule = SCHEDULE if frequency == frequencies[0] else HANDOVERS
-        time, columns = deck(name, path_deck(environment, frequency, schedule), PATH_COLUMNS)
-        taps[frequency], positions[frequency], drivers[frequency] = path_delays(time, columns, frequency, schedule)
+        taps[frequency], positions[frequency], drivers[frequency] = deck(
+            name, path_deck(environment, frequency, schedule), PATH_COLUMNS, path_delays, frequency, schedule)
 
-    time, columns = deck("fixed", fixed_deck(environment, FIXED_FREQUENCY), FIXED_COLUMNS)
-    delays = fixed_delays(time, columns, FIXED_FREQUENCY)
-
-    time, columns = deck("detector", detector_deck(environment, FIXED_FREQUENCY), ["ckin", "ckret", "dec"])
-    rise, fall = flips(time, columns, FIXED_FREQUENCY, DETECTOR_HOLD_NS * 1e-9)
+    delays = deck("fixed", fixed_deck(environment, FIXED_FREQUENCY), FIXED_COLUMNS, fixed_delays, FIXED_FREQUENCY)
+    rise, fall = deck("detector", detector_deck(environment, FIXED_FREQUENCY), ["ckin", "ckret", "dec"], flips,
+                      FIXED_FREQUENCY, DETECTOR_HOLD_NS * 1e-9)
 
     bias_time = wake_time = 0.0
     if bias:
-        time, columns = deck("bias", bias_deck(environment), ["tails_on", "ready"])
-        bias_time, wake_time = bias_times(time, columns, float(environment["vdd"]))
+        bias_time, wake_time = deck("bias", bias_deck(environment), ["tails_on", "ready"], bias_times,
+                                    float(environment["vdd"]))
     measured = Measured(environment.get("corner", "?"), taps, positions, drivers, delays, rise, fall, bias_time,
                         wake_time, seconds, frequencies[0])
     for frequency in frequencies:

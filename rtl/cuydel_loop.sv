@@ -115,6 +115,7 @@ module cuydel_loop #(
 
   // cycle_done rises two updates after the position, since LOCK, first enters a code in the same direction
   // as it did before: one whole limit cycle has then passed, and the transistor deck stops on it to save CPU.
+  // A loss of lock clears the entries.
   // The bench measures the cycle again from the waveforms and fails a run that stopped short.
   localparam int ENTRIES = 16;
 
@@ -143,7 +144,9 @@ module cuydel_loop #(
       for (int i = 0; i < ENTRIES; i++) entries[i] <= 10'd0;
     end else begin
       seen_position <= position;
-      if (lock && !closed && position != seen_position) begin
+      if (!lock && !closed)
+        entry_count <= 5'd0;
+      else if (lock && !closed && position != seen_position) begin
         if (entered)
           closed <= 1'b1;
         else if (int'(entry_count) < ENTRIES) begin

@@ -256,3 +256,29 @@ def test_changes_before_lock_open_no_cycle():
     codes = [198, 197, 198, 197, 196, 196, 197, 196, 196]
     with pytest.raises(measure.MeasureError):
         measure.limit_cycle(codes, locked_from(codes, 6))
+
+
+def test_a_loss_of_lock_opens_the_count_again():
+    # LOCK on 200, a walk down that loses lock, LOCK again on 191: without the loss the second entry into 192
+    # downward would close on the first
+    codes = [199, 200, 199, 198, 197, 196, 195, 194, 193, 192, 191, 190, 191, 192, 193, 193, 192, 192, 193, 193, 192]
+    locked = [index >= 1 for index in range(len(codes))]
+    locked[10:12] = [False, False]
+    start, stop = measure.limit_cycle(codes, locked)
+    assert (start, stop) == (14, 18) and codes[start] == 193 and all(locked[start:stop])
+
+
+def test_codes_in_force_lag_p_by_one_update_or_two_where_a_side_fills():
+    from cuydel import position
+    # 63 to 64 empties the odd side (weights first); 64 to 63 fills it (its select first)
+    assert position.fills_a_side(64, 63) and not position.fills_a_side(63, 64)
+    assert not position.fills_a_side(100, 101) and not position.fills_a_side(101, 100)
+    assert position.in_force([63, 63, 64, 64, 64, 63, 63, 63]) == [63, 63, 63, 64, 64, 64, 64, 63]
+    assert position.in_force([101, 100, 100, 101]) == [101, 101, 100, 100]
+    # a cycle read against the codes in force gives each code its own error
+    read = [196] * 3 + [197] * 8 + [196] * 8 + [197] * 8 + [196] * 2
+    force = position.in_force(read)
+    errors = [(code - 196.5) * STEP for code in force]
+    start, stop = measure.limit_cycle(read, [True] * len(read))
+    assert measure.cycle_codes(errors, force, start, stop) == [(196, 8, pytest.approx(-0.5 * STEP)),
+                                                               (197, 8, pytest.approx(0.5 * STEP))]

@@ -131,29 +131,41 @@ element (doc/failures.md, note 1.10).
 ### 3.3 The closed loop in CI
 
 The whole loop on transistors takes over 30 minutes a corner, so CI runs the specification's two-run form at
-every corner. A probe on transistors ramps the supplies, holds the codes at P = 224 for 48 ns from the ramp and estimates the
-lock point from the phase error there and one coarse delay between the mux outputs, which gives the fine step.
-It runs at a 10 ps maximum time step, which reads the path about 5 ps early, because it only settles the bias
-and places the second probe; every later deck runs at 5 ps. A
-second probe starts from the first one's node voltages (saved with wrnodev) and holds the codes at that estimate
-for 10 ns, so the lock point is measured a step or two away instead of extrapolated along the line. The settling
-run is the phase-domain model with the RTL as its controller (model/, the line fitted to the second probe),
-starting 30 ps late of lock; it gives the start error and the held updates. The transistor run starts from the
-second probe's node voltages with the logic preset two fine steps late of the lock point and runs sixteen
-updates with every analog block as transistors. It fails unless every update window after the divider clear
-holds as many returned as reference edges and the position reverses with at least four updates after the first
-reversal. It gives the static phase error (the mean after the first reversal), the active power, the input
-cycles per update and whether the first correction opposes the error. The model then runs from the transistor
-run's first error. model_error_pct compares the two on the approach, from the last update before the first move
-to the last one before the first reversal, as the relative difference of the phase error's slew in ps an
-update. The number of updates in the approach is not compared, because over two or three steps it changes by a
-whole move when the lock point falls on the other side of a step. In the transistor run the logic passes its
-clock gate, a bias wait of two updates and the divider clear before it tracks from the preset, seven updates
-after the run starts, which its co-simulation wrapper loads through the register port on a 1 GHz host clock
-(doc/logic.md, section 3). The bench fails if the logic leaves the preset to search.
+every corner. A probe on transistors ramps the supplies, holds the codes at P = 224 for 96 input periods and
+estimates the lock point from the phase error there and one coarse delay between the mux outputs, which gives the
+fine step. It runs at a 10 ps maximum time step, which reads the path about 5 ps early, because it only settles
+the bias and places the second probe; every later deck runs at 5 ps. A second probe starts from the first one's
+node voltages (saved with wrnodev) and holds the codes at that estimate for 20 periods, so the lock point is
+measured a step or two away instead of extrapolated along the line.
 
-The model bench runs the same model with parameters from its own short decks at the corner (doc/model.md) for
-the relock, cold-lock and bandwidth rows.
+The settling run is the phase-domain model with the RTL as its controller, with the same parameters as the model
+bench: D(P), the handover steps, the buffers' skew, the detector's offset and band, all from the model's own block
+decks at the corner (doc/model.md). Only its drift comes from the second probe, because block decks cannot place
+a 3.4 ns round trip within a fine step. It starts 30 ps late of lock and gives the start error and the held
+updates.
+
+The transistor run starts from the second probe's node voltages with the logic preset two fine steps late of the
+lock point. It runs through LOCK and one whole limit cycle after it, from a code change to the next change into
+the same code in the same direction, however many codes the cycle holds. A monitor in the co-simulation wrapper
+stops the deck two updates after that change, and the bench measures the cycle again from the waveforms; a run
+that ends first, at most 48 updates after the start, fails and prints no figure. The static phase error is the
+mean of the returned clock's error at the pins over that cycle, and the bench prints the cycle's codes with
+their dwell and error, the active power over the same cycle, the input cycles per update and whether the first
+correction opposes the error. The run fails unless every update window after the divider clear holds as many
+returned as reference edges. The model then runs from the transistor run's first error, referred to the
+sampler's inputs by the buffers' skew. model_error_pct compares the two on the approach, from the last update
+before the first move to the last one before the first reversal, as the relative difference of the phase error's
+slew in ps an update, and model_lock_error_ps is the model's own limit-cycle mean less the transistors'. The number
+of updates in the approach is not compared, because over two or three steps it changes by a whole move when the
+lock point falls on the other side of a step. In the transistor run the logic passes its clock gate, a bias wait
+of two updates and the divider clear before it tracks from the preset, seven updates after the run starts,
+which its co-simulation wrapper loads through the register port on a 1 GHz host clock (doc/logic.md, section 3).
+The bench fails if the logic leaves the preset to search.
+
+The model bench runs the same model, with the bias deck added, for the relock, cold-lock and bandwidth rows. The
+loop bench takes the input frequency as a parameter: `make loop16` runs it at 1.6 GHz, for the datasheet and no
+row. ngspice runs in the bench's run folder and writes its files there by relative lower-case names, because it
+lowercases the name given to wrnodev.
 
 ### 3.4 CPU budget
 

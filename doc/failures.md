@@ -610,7 +610,7 @@ Kept: thirty sections. The bias takes its four-fold transistors as one instance 
 because the kit's HBT has no mismatch model. Its resistors get no m, because rsil draws its mismatch per
 instance. Each set of four strips becomes one strip instead, 2.06 um wide for four 0.5 um strips in parallel and
 1164 um long for the V-to-I resistor's four 290 um strips in series, which match their resistance within 0.02%
-with the strips' ends. The far-end pair is one repeater with m=2. Swing, delay and supply current stay within 0.1% at tt, ss, ss_cold and
+with the strips' ends. The far-end pair was one repeater with m=2, and is now two instances of it, because ngspice can drop an m= on a subcircuit of the project's own without a word; the spine bench read the same swing, delay, settle and supply current at tt, ss, ss_cold and ff as before (signoff sim runs spine_tt, spine_ss, spine_ss_cold and spine_ff in build/runs, schematic). Swing, delay and supply current stay within 0.1% at tt, ss, ss_cold and
 ff (runs h_spine/after_<corner>, schematic). Run side by side with the previous netlist at ff, the bench took
 44.2 and 44.5 CPU s against 48.9 and 49.8 s (runs h_spine/pair1_after_ff, pair1_before_ff, pair2_after_ff and
 pair2_before_ff, schematic). At ss_cold the settle row now reads 3 periods for 2, because the delay after the step
