@@ -49,3 +49,13 @@ def test_a_missing_folder_fails(tmp_path, monkeypatch):
     monkeypatch.setattr("sys.argv", ["cpu_table", str(tmp_path / "none")])
     with pytest.raises(SystemExit):
         cpu_table.main()
+
+
+def test_markdown_names_the_longest_run_and_the_runs_without_a_time(tmp_path):
+    write(tmp_path, "loop/tt/command.log", "cpu_seconds = 600\n")
+    write(tmp_path, "loop/ff/command.log", "cpu_seconds = 1800\n")
+    write(tmp_path, "line/ss/command.log", "ngspice failed\n")
+    text = cpu_table.markdown(cpu_table.runs(tmp_path))
+    assert "| loop | 2 | 40.0 | 30.0 (ff) |" in text
+    assert "| line | 1, 1 without a CPU time | 0.0 | none printed |" in text
+    assert "| total | 3 | 40.0 | |" in text

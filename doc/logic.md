@@ -111,7 +111,7 @@ order of the bridge node lists in cuydel/loop_bench.py and cuydel/behavioural.py
 | Vector | Bits, most significant first |
 |---|---|
 | loop_in[3:0] | clk_upd, rst_n, dec, bias_ready |
-| loop_out[18:0] | lock, oor, sel_e[2:0], sel_o[2:0], position[8:0], div_rst, tails_on |
+| loop_out[19:0] | cycle_done, lock, oor, sel_e[2:0], sel_o[2:0], position[8:0], div_rst, tails_on |
 | loop_wo[31:0] | wo[31:0] |
 
 The wrapper holds standby low and plays the host on an internal 1 GHz clock: after reset it writes
@@ -122,6 +122,13 @@ PRESET at TH_RELOCK seven updates after the gate opens (two for the gate, two fo
 the clear). tb/test_loop_wrapper.sv checks this order in Icarus with the update clock's first edge at 32 phases
 of its period: with a 500 MHz host clock four of them fail, the load leaving on an update edge and arriving
 one update after the clear, when the sequencer has already jumped to the search's first boundary.
+
+The wrapper also watches the position for the loop bench. From LOCK on it records each code change as the code
+entered and the direction, and cycle_done rises two updates after the first change that repeats an earlier one:
+one whole limit cycle has then passed, and the transistor deck stops there. A loss of lock clears the record.
+The monitor only saves CPU. The bench finds the cycle again from the waveforms (measure.limit_cycle) and fails a
+run that stopped before it closed. tb/test_loop_wrapper.sv checks that cycle_done rises in every phase's run, and
+only after LOCK and three code changes.
 
 ## 4. Logic bench
 
