@@ -6,7 +6,7 @@ Design review
 =============
 
 The plan was reviewed against the requirements before any circuit was designed. Each case below was worked
-through the plan step by step, and the plan was fixed. A second reading of the plan added S1 and S2, and the review of the first loop added R14 to R18. doc/review.md names the run or test that covers each case today.
+through the plan step by step, and the plan was fixed. A second reading of the plan added S1 and S2, the review of the first loop added R14 to R18, and a reading of the loop's run folders at every corner added R19 to R24. doc/review.md names the run or test that covers each case today.
 
 The table lists each failing case, its severity, the fix and the test that covers it.
 
@@ -119,3 +119,34 @@ The table lists each failing case, its severity, the fix and the test that cover
      - fine step row missed
      - One band with Td near 55 ps at ff and an interpolator ratio of at most 1.2 at ss; a band bit only after three recorded attempts.
      - line benches at ss and ff
+   * - R19
+     - At ss the codes walk 200 to 195 and back to 196 at TH_RELOCK 2 with latency 3; the mean of the four updates after the first reversal (-6.7 ps) still carries the overshoot, and at TH_TRACK 4 the cycle that follows lasts 16 updates or more (24 on three codes when one lies inside the detector's band).
+     - false figure
+     - Static phase error is the mean over the first whole limit cycle after LOCK on transistors, from a code change to the next change into the same code in the same direction; a run that ends first fails.
+     - unit tests of measure.limit_cycle, loop bench at every corner
+   * - R20
+     - The loop bench's settling run and comparison use a line fitted to the transistor probe itself, so model_agreement compares the transistors with a fit to themselves, and the slew of the approach at TH_RELOCK 2 cannot show t_os or the band.
+     - model never checked
+     - The loop bench runs the model bench's block decks at its corner; only the drift comes from the probe. model_lock_error_ps compares the limit-cycle means.
+     - loop bench at every corner
+   * - R21
+     - The loop bench at ff took 39 CPU minutes alone with seven cores idle for its last ten; on a machine three times slower that one run takes 105 to 125 minutes, past CI's 120.
+     - CI does not land
+     - Every bench run at most 30 CPU minutes and the sum at most 240 on 8 cores; the transistor run stops on its own limit cycle.
+     - CI's printed CPU table (open: ci_time)
+   * - R22
+     - cells/top/spine.sp instantiates spine_rep with m=2, which ngspice can drop without a word.
+     - far-end swing halved unseen
+     - The far-end pair is two instances of spine_rep.
+     - spine bench at every corner
+   * - R23
+     - A run folder whose path holds a capital letter breaks the loop bench: ngspice lowercases the file name given to wrnodev, so the probe's state goes to a folder that does not exist.
+     - bench fails for a user
+     - ngspice runs in the run folder and every file it reads or writes there goes by a relative, lower-case name.
+     - tests/test_loop_bench.py, with a real run in a folder named with capitals
+   * - R24
+     - The whole loop at ss stops at 239.94 ns with a time step too small in IBUF's input HBT, 120 ps after an update edge, from either start.
+     - long runs at ss abort
+     - See doc/failures.md.
+     - make loop-full at ss
+
