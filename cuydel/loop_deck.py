@@ -115,7 +115,10 @@ def deck(folder, header, netlist, vdd, vcc, stop_ns, reset_ns, codes=None, frequ
     cycle after LOCK, or at stop_ns.
 
     ngspice runs in folder, and every file it reads or writes there goes by a relative, lower-case name, because
-    wrnodev lowercases the name it is given.
+    wrnodev lowercases the name it is given. minbreak is the value ngspice takes without XSPICE devices: with them
+    it merges a breakpoint with a time point only within 1e-10 of the maximum step, less than ten units in the
+    last place of the time from 238 ns on, and a bridge's edge due a rounding error after a time point then asked
+    for a step of 5e-22 s, which no solve of the deck survives (doc/failures.md 1.15).
     """
     period = 1 / frequency
     includes = "\n".join(f".include {ROOT}/cells/top/{name}.sp" for name in PARENTS)
@@ -145,7 +148,7 @@ Xspine     vcc_sp 0 ckoutp ckoutn ckretp ckretn spine
 * logic: reset, then tracking from the preset
 Vrst       rst_n   0  pwl(0 0 {reset_ns:.6g}n 0 {reset_ns + 0.1:.6g}n {{vdd}})
 {control}
-{initial}.options method=trap reltol=1e-3
+{initial}.options method=trap reltol=1e-3 minbreak={step_ps * 5e-5:g}p
 .tran 2p {stop_ns:.6g}n 0 {step_ps}p
 .control
 save v(ckinp) v(ckinn) v(ckretp) v(ckretn) v(clk_upd) v(lock) i(vvcc) i(vvdd) v(xdut.evenp) v(xdut.evenn) v(xdut.oddp) v(xdut.oddn) v(bias_ready) {' '.join(f'v(p{i})' for i in range(9))} v(div_rst_pin) v(cycle)
