@@ -230,6 +230,43 @@ build/signoff/line_ss_13). At ff both ends settle within 8 periods and are held 
 positions start more slowly at 2.0 GHz: a deck that started at P = 444 still moved 1.5 ps a period after 20
 periods (hand run build/ana/runs/B_10p), because of the ring of note 3.11, so no deck starts there.
 
+**2.7 Range at 1.6 GHz, ff, 11 ps short.** With the four-stage cell of note 3.12 the line16 bench read 788.8 ps at
+ff (at least 800), because Td at ff is about 5% shorter at 1.6 GHz than at 2.0 GHz (note 3.10). Td was lengthened
+by widening one pair of stage loads at the same 1.5 kohm, so that only the rsil's own capacitance grows. That
+capacitance does not follow the resistor's corners, so the added delay is about twice as long at ss as at ff,
+against 2.8 times for the whole cell. Three places were compared in a chain deck like that of note 3.12 (2.0 GHz,
+one input edge displaced by 5 ps, peak at tap 14). The figures are listed in this table (hand runs in the run
+folder h_td/imp and signoff sim runs in h_td, schematic).
+
+| Loads widened | Td at ss | Td at ff | Peak at tap 14, ss | Range, line16 at ff | Run |
+|---|---|---|---|---|---|
+| none (before) | 155.4 ps | 54.7 ps | 3.76 ps | 788.8 ps | imp/w060 |
+| output stage, 0.6 to 0.71 um | 158.1 ps | 56.1 ps | 4.26 ps | 808.8 ps | imp/w071, C_line16_ff |
+| second stage, 1 to 1.08 um (kept) | 158.3 ps | 56.1 ps | 4.01 ps | 808.7 ps | imp/s2, D_line16_ff |
+| third stage, 1 to 1.08 um | 157.3 ps | 55.2 ps | 3.67 ps | not run | imp/s3 |
+
+The third stage's load adds four times as much delay at ss as at ff, so it would cost the fine step at ss most.
+The output and second-stage loads give the same Td, and the second stage adds half the ring. This deck reads
+3.76 ps for the cell before against 4.4 ps in note 3.12's deck, so only its own rows compare. In every variant the
+displaced edge shrinks along the line and tap 14 is within 0.2 ps of its place from the fifth period after it, so
+the ring of note 3.12 has not come back. The kept cell was run through the benches that hold the line (signoff
+sim at the bench's settings unless a hand run is named, schematic).
+
+| Bench and corner | Figure | Kept cell | Run |
+|---|---|---|---|
+| line16, ff, 1.6 GHz | range | 808.7 ps, met (at least 800) | h_td/D_line16_ff |
+| line, ff, 2.0 GHz | range | 839.7 ps, met | h_td/D_line_ff |
+| line16, ss, 1.6 GHz | largest fine step, 156 positions settled | 5.706 ps, ratio 1.154, met | h_td/D_line16_ss |
+| line, ss, first deck by hand, 5 ps | largest step, none unsettled | 5.987 ps at P = 51 (before 5.765 ps at P = 53) | h_td/d0/D_d0_s5, base_d0_s5 |
+| handover, ss | shortest pulse, periods that lost or gained an edge | 45.89 %, 0, met | h_td/D_handover_ss |
+| taps, ss, 4 mismatch samples | duty cycle at tap 15 | 48.31 to 51.87 %, met | h_td/D_taps_ss |
+| taps, ff, 4 mismatch samples | duty cycle at tap 15 | 49.69 to 50.30 %, met | h_td/D_taps_ff |
+
+The fine step at 2.0 GHz, ss, is now within 0.013 ps of its limit of 6 ps. The steps in the middle of an interval
+grow by about twice the rise of Td at ss (3.9% against 1.9%), because the taps are further apart in phase, so any
+further range must come from the interpolator's law rather than from the cell. The whole coverage at ss, 2.0 GHz,
+was not run (the boundary ring of note 3.12 is still open), nor the loop and model benches with this cell.
+
 ## 3. Mux and interpolator
 
 **3.1 Complementary steering on one gate.** An NMOS to the odd pair and a PMOS to the even pair on the same wo
@@ -288,10 +325,12 @@ halved the keep-alive (w = 0.15 um, l = 4 um in interp.sp). Every boundary step 
 steps inside an interval moved by less than 0.02 ps. The select steps settled within the same holds as
 before.
 
-The range at 1.6 GHz still misses (open): at ff the cells are 5% faster at 1.6 GHz than at 2.0 GHz (Td 52.8
-against 55.5 ps), while at ss Td is 158.5 ps at 1.6 GHz. For 800 ps at ff, 1.6 GHz, Td must rise by about
-1.5%. The fine step at ss would then grow by the same 1.5%: about 5.8 ps at 1.6 GHz, and 5.9 ps at 2.0 GHz,
-where the middle of an interval sets it. That change to cml_delay has not been run.
+The range at 1.6 GHz missed: at ff the cells are 5% faster at 1.6 GHz than at 2.0 GHz (Td 52.8 against 55.5 ps),
+while at ss Td is 158.5 ps at 1.6 GHz. For 800 ps at ff, 1.6 GHz, Td must rise by about 1.5%. The fine step at ss
+would then grow by the same 1.5%: about 5.8 ps at 1.6 GHz, and 5.9 ps at 2.0 GHz, where the middle of an interval
+sets it. That change to cml_delay has not been run. With the four-stage cell of note 3.12 the range fell to 788.8
+ps, and the cell's second-stage loads were widened for 808.7 ps (note 2.7). The largest fine step at ss is then
+5.71 ps at 1.6 GHz and 5.99 ps at 2.0 GHz (first deck by hand at a 5 ps step).
 
 **3.11 Select changes ring through the line at 2.0 GHz, ss.** In the CI rehearsal of commit 0532cf2 the line
 bench at ss, 2.0 GHz, left P = 256, 288, 352, 384, 385, 416 and 448 unsettled: every boundary from 256 up,
