@@ -234,7 +234,7 @@ periods (hand run build/ana/runs/B_10p), because of the ring of note 3.11, so no
 ff (at least 800), because Td at ff is about 5% shorter at 1.6 GHz than at 2.0 GHz (note 3.10). Td was lengthened
 by widening one pair of stage loads at the same 1.5 kohm, so that only the rsil's own capacitance grows. That
 capacitance does not follow the resistor's corners, so the added delay is about twice as long at ss as at ff,
-against 2.8 times for the whole cell. Three places were compared in a chain deck like that of note 3.12 (2.0 GHz,
+against 2.8 times for the whole cell. Four loads were compared in a chain deck like that of note 3.12 (2.0 GHz,
 one input edge displaced by 5 ps, peak at tap 14). The figures are listed in this table (hand runs in the run
 folder h_td/imp and signoff sim runs in h_td, schematic).
 
@@ -242,15 +242,18 @@ folder h_td/imp and signoff sim runs in h_td, schematic).
 |---|---|---|---|---|---|
 | none (before) | 155.4 ps | 54.7 ps | 3.76 ps | 788.8 ps | imp/w060 |
 | output stage, 0.6 to 0.71 um | 158.1 ps | 56.1 ps | 4.26 ps | 808.8 ps | imp/w071, C_line16_ff |
+| first stage, 1 to 1.08 um | 158.3 ps | 56.2 ps | 4.23 ps | not run | imp/s1 |
 | second stage, 1 to 1.08 um (kept) | 158.3 ps | 56.1 ps | 4.01 ps | 808.7 ps | imp/s2, D_line16_ff |
 | third stage, 1 to 1.08 um | 157.3 ps | 55.2 ps | 3.67 ps | not run | imp/s3 |
 
-The third stage's load adds four times as much delay at ss as at ff, so it would cost the fine step at ss most.
-The output and second-stage loads give the same Td, and the second stage adds half the ring. This deck reads
-3.76 ps for the cell before against 4.4 ps in note 3.12's deck, so only its own rows compare. In every variant the
-displaced edge shrinks along the line and tap 14 is within 0.2 ps of its place from the fifth period after it, so
-the ring of note 3.12 has not come back. The kept cell was run through the benches that hold the line (signoff
-sim at the bench's settings unless a hand run is named, schematic).
+The third stage's load adds four times as much delay at ss as at ff, so it would cost the fine step at ss most. The
+other three give the same Td, and the second stage's load adds half the ring that the output's or the first stage's
+adds. The output load would leave 0.014 ps more of the fine step at 2.0 GHz (5.973 against 5.987 ps, first deck by
+hand at a 5 ps step, h_td/d0/C_d0_s5). This deck reads 3.76 ps for the cell before against 4.4 ps in note 3.12's
+deck, so only its own rows compare. In every variant the displaced edge shrinks along the line and tap 14 is within
+0.2 ps of its place from the fifth period after it, so the ring of note 3.12 has not come back. The kept cell was
+run through the benches that hold the line (signoff sim at the bench's settings unless a hand run is named,
+schematic).
 
 | Bench and corner | Figure | Kept cell | Run |
 |---|---|---|---|
@@ -262,10 +265,11 @@ sim at the bench's settings unless a hand run is named, schematic).
 | taps, ss, 4 mismatch samples | duty cycle at tap 15 | 48.31 to 51.87 %, met | h_td/D_taps_ss |
 | taps, ff, 4 mismatch samples | duty cycle at tap 15 | 49.69 to 50.30 %, met | h_td/D_taps_ff |
 
-The fine step at 2.0 GHz, ss, is now within 0.013 ps of its limit of 6 ps. The steps in the middle of an interval
-grow by about twice the rise of Td at ss (3.9% against 1.9%), because the taps are further apart in phase, so any
-further range must come from the interpolator's law rather than from the cell. The whole coverage at ss, 2.0 GHz,
-was not run (the boundary ring of note 3.12 is still open), nor the loop and model benches with this cell.
+In the first deck the largest step at 2.0 GHz, ss, is now within 0.013 ps of the 6 ps limit. The steps in the
+middle of an interval grow by about twice the rise of Td at ss (3.9% against 1.9%), because the taps are further
+apart in phase, so any further range must come from the interpolator's law rather than from the cell. The whole
+coverage at ss, 2.0 GHz, was not run (the boundary ring of note 3.12 is still open), nor the loop and model benches
+with this cell.
 
 ## 3. Mux and interpolator
 
