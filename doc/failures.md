@@ -262,6 +262,7 @@ schematic).
 | line16, ss, 1.6 GHz | largest fine step, 156 positions settled | 5.706 ps, ratio 1.154, met | h_td/D_line16_ss |
 | line, ss, first deck by hand, 5 ps | largest step, none unsettled | 5.987 ps at P = 51 (before 5.765 ps at P = 53) | h_td/d0/D_d0_s5, base_d0_s5 |
 | handover, ss | shortest pulse, periods that lost or gained an edge | 45.89 %, 0, met | h_td/D_handover_ss |
+| handover, tt and ff | the same | 48.84 and 49.15 %, 0, met | h_td/D_handover_tt and D_handover_ff |
 | taps, ss, 4 mismatch samples | duty cycle at tap 15 | 48.31 to 51.87 %, met | h_td/D_taps_ss |
 | taps, ff, 4 mismatch samples | duty cycle at tap 15 | 49.69 to 50.30 %, met | h_td/D_taps_ff |
 
