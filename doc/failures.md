@@ -184,6 +184,26 @@ divider clear, so no update window counts them, and the ten updates before track
 settle, but the run does not start from the probe's state undisturbed. Pins held at the preset's levels until
 the logic's first output would remove it.
 
+**1.16 Static phase error read over four updates after the first reversal (R19).** The loop bench took the mean
+of the updates after the first reversal of a sixteen-update run. At ss the codes of the CI rehearsal of commit
+51e79c7 walked 200 to 195 at TH_RELOCK 2 and back to 196, and the four updates read -6.7 ps, which still carried
+the overshoot; the limit cycle that follows at TH_TRACK 4 lasts 16 updates or more. Fix: the transistor run goes
+on through LOCK and the first whole limit cycle after it, from a code change to the next change into the same
+code in the same direction, and a monitor in the co-simulation wrapper stops the deck two updates after that
+change (cuydel/loop_bench.py, rtl/cuydel_loop.sv). The figures of the first runs are listed in this table
+(signoff sim of the loop bench, runs in build/runs, schematic, cores loaded by other runs).
+
+| Corner | Cycle | Static phase error | Model's cycle mean | model_error_pct | Updates run | CPU | Run |
+|---|---|---|---|---|---|---|---|
+| tt | 248 and 247, 8 updates each | +0.70 ps | +0.75 ps | 0.46 % | 34 | 51.7 min | loop_tt_a |
+| ff | 112 and 111, 8 updates each | +1.87 ps | +1.62 ps | 3.12 % | 32 | 79.1 min | loop_ff_a |
+SSROWS
+The first run at ss (loop_ss_a) stopped at 261.94 ns of its deck with a time step too small in IBUF's input HBT,
+which is note 1.15; the runs at ss above had minbreak set. The cost is the open side of the fix. A whole cycle
+is 128 ns at 2.0 GHz on top of the logic's start and the approach, so the run is about 300 ns where it was 194,
+and the bench takes 52 CPU minutes at tt and 79 at ff against 26 and 40 before (note 1.10). No bench run of
+the loop can then stay within 30 CPU minutes at ff on this machine, so CI's time stays open under ci_time.
+
 ## 2. Coarse line (cml_delay, cml_buf)
 
 **2.1 One slow stage per cell multiplied pulse-width error.** A single RC stage with Td about 70 ps does not
