@@ -57,6 +57,13 @@ def sweep(decks=4):
 PLANS = {"coverage": coverage, "ends": ends, "sweep": sweep}
 
 
+# A jump of 27 units at once stalled the output near zero for about 100 ps at ss, 2.0 GHz, and gave it an extra
+# edge at a 5 ps time step. A jump is walked instead, at most STRIDE units a step and WALK periods apart, which
+# stays inside the 15-unit moves that the handover bench checks at every phase of the clock.
+STRIDE = 9
+WALK = 2
+
+
 class Timing:
     """Hold lengths in periods: warm-up before the first position, a fine step, a step that moves a select, and
     the lead-in after a jump."""
@@ -68,6 +75,8 @@ class Timing:
         holds = [(positions[0], self.warm + self.hold)]
         for old, new in zip(positions, positions[1:]):
             if abs(new - old) > 1:
+                steps = -(-abs(new - old) // STRIDE)
+                holds += [(old + (new - old) * n // steps, WALK) for n in range(1, steps)]
                 holds.append((new, self.lead))
             else:
                 holds.append((new, self.select_hold if line_codes.moves_select(old, new) else self.hold))
@@ -168,10 +177,10 @@ def main():
             sys.exit(f"ngspice failed on {name}.sp at corner {corner}: see {name}/{name}.log")
 
     found, taps = [], []
-    for name, positions, holds in zip(names, plan, decks):
+    for name, holds in zip(names, decks):
         time, columns = measure.read_table(folder / name / "line.txt", ["in", "out"])
         edges, residues = output_residues(time, columns["in"], columns["out"], arguments.frequency, (timing.warm - 1) / arguments.frequency)
-        found.append(position_residues(edges, residues, holds, arguments.frequency, Timing.measured(positions)))
+        found.append(position_residues(edges, residues, holds, arguments.frequency, Timing.measured([place for place, _ in holds])))
         taps.append(tap_delays(*read_taps((folder / name / f"{name}.log").read_text(errors="replace")), arguments.frequency))
     found = absolute(found, taps, arguments.frequency)
     span, largest, mean, unsettled, delay = figures(found)

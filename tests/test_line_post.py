@@ -105,9 +105,18 @@ def test_a_plan_without_both_ends_fails():
 def test_a_jump_and_a_select_change_get_longer_holds():
     from cuydel import line_bench
     timing = line_bench.Timing(warm=20, hold=4, select_hold=16, lead=12)
-    assert timing.holds([30, 31, 32, 33, 62]) == [(30, 24), (31, 4), (32, 16), (33, 4), (62, 12)]
+    assert timing.holds([30, 31, 32, 33, 40]) == [(30, 24), (31, 4), (32, 16), (33, 4), (40, 12)]
     assert timing.measured([30, 31, 32, 33, 62, 63]) == [False, True, True, True, False, True]
     assert timing.measured([0, 1, 30]) == [True, True, False]
+
+
+def test_a_long_jump_is_walked_and_no_step_of_the_walk_is_measured():
+    from cuydel import line_bench
+    timing = line_bench.Timing(warm=20, hold=4, select_hold=16, lead=12)
+    plan = timing.holds([386, 413, 414])
+    assert plan == [(386, 24), (395, line_bench.WALK), (404, line_bench.WALK), (413, 12), (414, 4)]
+    assert all(abs(new - old) <= line_bench.STRIDE for (old, _), (new, _) in zip(plan, plan[1:]))
+    assert timing.measured([place for place, _ in plan]) == [False, False, False, False, True]
 
 
 def test_a_lead_in_is_held_but_not_measured():
