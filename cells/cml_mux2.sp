@@ -21,8 +21,8 @@ XQbp   yn   bp    eb   vss  npn13G2  Nx=1 selft=0
 XQbn   yp   bn    eb   vss  npn13G2  Nx=1 selft=0
 
 * tail switches
-XMsa   ea   selb  tail vss  sg13_lv_nmos  w=12u  l=0.13u  ng=6  $ wide: low Vgs keeps the tail in saturation
-XMsb   eb   sel   tail vss  sg13_lv_nmos  w=12u  l=0.13u  ng=6
+XMsa   ea   ga    tail vss  sg13_lv_nmos  w=12u  l=0.13u  ng=6  $ wide: low Vgs keeps the tail in saturation
+XMsb   eb   gb    tail vss  sg13_lv_nmos  w=12u  l=0.13u  ng=6
 
 * tail
 XMt    tail vbl   vss  vss  sg13_lv_nmos  w=5u   l=0.5u   ng=5  $ 5 units: 14 cells within 15 mW
@@ -39,8 +39,16 @@ XCvb   vbl  vss   cap_cmim           w=10.6u l=10.6u           $ 170 fF
 XMka   ea   vbl   vss  vss  sg13_lv_nmos  w=0.15u l=2u   ng=1
 XMkb   eb   vbl   vss  vss  sg13_lv_nmos  w=0.15u l=2u   ng=1
 
-* select inverter
-XMip   selb sel   vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1  $ minimum, select is static
-XMin   selb sel   vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
+* select drivers
+* Make-before-break: each switch gate rises fast and falls over about 0.5 ns, so the new pair conducts before
+* the old one lets go. With the select and one inverter on the gates, both switches were off near the crossing
+* (tail at 0.46 V): the tail's drain collapsed, the gate lines kicked vbn by 1 mV at ss, and the line and the
+* weighted tree rang for ten periods.
+XMip   selb sel   vdd  vdd  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1
+XMin   selb sel   vss  vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1  $ strong: gb rises early on a rising select
+XMap   ga   sel   vdd  vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1  $ fast rise into the switch gate
+XMan   ga   sel   vss  vss  sg13_lv_nmos  w=0.15u l=0.3u   ng=1  $ weak: slow fall, both switches overlap
+XMbp   gb   selb  vdd  vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1
+XMbn   gb   selb  vss  vss  sg13_lv_nmos  w=0.15u l=0.3u   ng=1
 
 .ends cml_mux2
