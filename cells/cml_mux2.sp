@@ -47,8 +47,8 @@ XMkb   eb   vbl   vss  vss  sg13_lv_nmos  w=0.15u l=2u   ng=1
 XMip   selb sel   vdd  vdd  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1
 XMin   selb sel   vss  vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1  $ strong: gb rises early on a rising select
 XMap   ga   sel   vdd  vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1  $ fast rise into the switch gate
-XMan   ga   sel   vss  vss  sg13_lv_nmos  w=0.15u l=0.3u   ng=1  $ weak: slow fall, both switches overlap
+XMan   ga   sel   vss  vss  sg13_lv_nmos  w=0.3u  l=0.6u   ng=1  $ weak: slow fall, both switches overlap
 XMbp   gb   selb  vdd  vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1
-XMbn   gb   selb  vss  vss  sg13_lv_nmos  w=0.15u l=0.3u   ng=1
+XMbn   gb   selb  vss  vss  sg13_lv_nmos  w=0.3u  l=0.6u   ng=1
 
 .ends cml_mux2
