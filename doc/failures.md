@@ -411,7 +411,7 @@ in the first period and by a further 21, 8.7, 4.0 and 1.7 ps in the next four. T
 and then by up to 0.69 ps a period, and was within 0.2 ps from the tenth period after the change. With vbn held
 its late motion was at most 0.48 ps and within 0.2 ps from the seventh period. So the rest of the ring comes from
 the select's kick on vbn, passed on by the odd mux path that carries the weight, and from the slow settling of the
-newly selected even path, which reaches the output through the keep-alive. Neither has been mended (open). The
+newly selected even path, which reaches the output through the keep-alive (the kick on vbn is mended in note 3.13). The
 range at 1.6 GHz, ff, which was already short (note 3.10), is 788.8 ps against 790.7 ps before (line16 bench,
 h_line/P_line16_ff, schematic), still open.
 
@@ -420,6 +420,78 @@ and read 818.7 ps of range at ff. The loop with the kept cell met every row at e
 agreement fell to 14.6% at tt and 18.6% at ss_cold against 4.5% and 12.9% with the three-stage cell (limit 20%),
 and its active power at tt rose from 76.2 to 82.3 mW. The model's line is still fitted to the probe's mean fine
 step, so the loss of agreement may come from the steps near the lock point; it has not been traced yet (open).
+
+**3.13 A select change left the mux tail without a path.** With the four-stage cell P = 352 still moved by 0.28 ps
+in the last period of its hold at ss, 2.0 GHz, 5 ps (hand deck of P = 349..353 with the mux outputs, the tails and
+their gate lines written out, h_ring/hand/base, schematic). In the period after the even tree's select change vbn
+fell by 1.0 mV on average, the gate line of a first-level cell dipped by 17 mV and that of a second-level cell by
+2.6 mV, and the second-level tail's drain fell from 0.46 to 0.35 V. Each switch gate was driven by the select or
+by a minimum inverter, so near the crossing both gates sat near vdd/2 with the switches' sources at 0.46 V and
+neither switch conducted. The tail pulled its drain down, and the charge reached vbn through the bias filter of
+each of the six cells that switch. The odd tree, which carried the whole weight, then moved by up to 0.57 ps from
+one period to the next, and the output followed it. The even tree's own slow take-up of its new tap (note 3.12)
+hardly reaches the output.
+
+Fix: every switch gate of cml_mux2 is driven by an inverter with a fast rise (2 um PMOS) and a slow fall (0.3/0.6
+um NMOS), and the select's own inverter has a 1 um pull-down. The incoming gate passes 0.9 V 180 ps after the
+select edge and the outgoing one 260 ps after it, so the tail always has a path. Its drain then stays above 0.41
+V, the first-level gate line moves by 0.5 mV, vbn by no more than the clock's ripple, and P = 352 moved by 0.09 ps
+in the last period of its hold (h_ring/hand/v2). The drivers tried are listed in this table (same hand deck, ss,
+2.0 GHz, 5 ps, schematic).
+
+| Switch gate drive | vbn, mean over the period after the change | P = 352, last period of its hold | Run |
+|---|---|---|---|
+| The select and a minimum inverter (before) | -1.04 mV | 0.28 ps | hand/base |
+| Skewed inverters, 0.15/0.5 um pull-down | +0.06 mV | 0.07 ps | hand/mbb1 |
+| Skewed inverters, 0.3/0.13 um pull-down | -0.11 mV, a second-level tail's drain still fell to 0.20 V on a rising select | 0.13 ps | hand/mbb3 |
+| Cross-coupled NAND gates | no operating point | none | hand/nand |
+| Skewed inverters, 0.15/0.3 um pull-down, 1 um select pull-down | +0.05 mV | 0.09 ps | hand/mbb5 |
+| Skewed inverters, 0.3/0.6 um pull-down, 1 um select pull-down (kept) | +0.05 mV | 0.09 ps | hand/v2 |
+
+The 0.15/0.3 um pull-down passed this deck, but the line bench's third deck then found no operating point at its
+first position, P = 317 (h_ring/L1_s5 and hand/op317_new). The kept 0.3/0.6 um devices, of the same ratio, found
+it there and at the other decks' first positions, P = 0 and 93 (hand/op317_v2, op0_v2, op93_v2). So the line
+deck's operating point is fragile against small changes of the circuit, and a new block should be tried at every
+deck's start before a whole run.
+
+At 5 ps the bench had refused the third deck on an extra output edge after the lead-in jump from 386 to 413
+(note 3.12). A lead-in jump is now walked, at most 9 units a step and 2 periods apart, which stays inside the
+15-unit moves that the handover bench checks at eight phases of the clock, and the lead-in's 16 periods follow the
+last step. The line bench at 5 ps then ran all three decks. With the kept driver it settled P = 352 and 384 but
+left 416 and 448 unsettled, by 0.22 and 0.27 ps, which the old driver had passed by 0.18 and 0.16 ps (L2_s5 and
+L0_s5 in the table below). At these two boundaries only s0 moves. P = 413..417 was held by hand with taps 12 to 15
+written out (h_ring/hand/p416, ss, 5 ps, schematic). Four to six periods after the change the taps, which no
+select touches, moved together by 0.2 to 0.4 ps from period to period, and the odd tree, which carried the
+weight, by up to 0.56 ps. s0 drove all four first-level cells, so a select change switched pairs on eight taps at
+once, from tap 0 up, and the disturbance took those periods to run down the line to the deep taps.
+
+A select decode in mux8 was tried (three inverters, four NOR3 and two NOR2 gates), which gives s0 only to the
+first-level cell on the selected path and s1 only to the second-level cell on it, the others holding their first
+input. In the same hand deck P = 416 then moved by 0.01 ps in the last period of its hold, and the odd tree by at
+most 0.04 ps a period from the third period on (hand/p416d). It was not kept. The line and line16 benches at ss
+found no operating point at the third deck's first position, P = 317 (L3_s5 and L16d_ss), and the deselected
+cells, which now hold other taps, changed the feed-through of the idle pairs: the delay in interval 12 moved by
+about 3 ps, and the largest step of the first two decks rose from 5.78 to 5.93 ps (P = 50, L3_s5 against
+L2_s5). So P = 416 and 448 are left unsettled at ss, 2.0 GHz (open), and the fine step row prints no figure. The
+cause is in the tree's first level, and a decode that finds its operating point and keeps the idle pairs'
+feed-through the same is the next step.
+
+The results are listed in this table (signoff sim runs in the run folder h_ring, schematic).
+
+| Bench and corner | Circuit | Figure | Result | Run |
+|---|---|---|---|---|
+| line, ss, 5 ps | before (the select and a minimum inverter) | unsettled positions, CPU | 1 of 156 (P = 352), 1797.8 s | L0_s5 |
+| line, ss, 5 ps | kept driver | unsettled positions, CPU | 2 of 156 (P = 416 and 448), 1945.3 s | L2_s5 |
+| line16, ss | kept driver | largest step, unsettled, CPU | 5.776 ps (ratio 1.19), 0 of 156, 1117.4 s | L16_ss |
+| handover, ss | kept driver | shortest pulse, bad periods | 46.48 %, 0 | H2_ss |
+| handover, ff | kept driver | shortest pulse, bad periods | 48.88 %, 0 | H2_ff |
+| handover, ss | kept driver and the decode (not kept) | shortest pulse, bad periods | 45.62 %, 0 | H3_ss |
+| line and line16, ss | kept driver and the decode (not kept) | third deck | no operating point at P = 317 | L3_s5, L16d_ss |
+
+The line bench at 5 ps took 1797.8 and 1945.3 CPU s here with the machine fully loaded, at or over the 30 CPU
+minutes a bench run may take (open). Holding a fine step 4 periods instead of 5 would save about a tenth: in L2_s5
+the last two edges of every fine step after its fourth period agree within 0.15 ps, but that bench has not been
+run.
 
 ## 4. Detector
 
