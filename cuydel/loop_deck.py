@@ -139,7 +139,10 @@ Xspine     vcc_sp 0 ckoutp ckoutn ckretp ckretn spine
 * logic: reset, then tracking from the preset
 Vrst       rst_n   0  pwl(0 0 {reset_ns:.6g}n 0 {reset_ns + 0.1:.6g}n {{vdd}})
 {control}
-{initial}.options method=trap reltol=1e-3
+{initial}* Breakpoints closer than 5e-5 of the largest step are merged, as in SPICE3. XSPICE's own limit of 1e-10 of
+* the step is about ten units of the time's last bit past 238 ns, where a logic edge due on a time point
+* fell just beyond it and forced a step that no solve survives (doc/failures.md, note 1.15).
+.options method=trap reltol=1e-3 minbreak={step_ps * 5e-17:.3g}
 .tran 2p {stop_ns}n 0 {step_ps}p
 .control
 save v(ckinp) v(ckinn) v(ckretp) v(ckretn) v(clk_upd) v(lock) i(vvcc) i(vvdd) v(xdut.evenp) v(xdut.evenn) v(xdut.oddp) v(xdut.oddn) v(bias_ready) {' '.join(f'v(p{i})' for i in range(9))} v(div_rst_pin)
