@@ -184,6 +184,29 @@ divider clear, so no update window counts them, and the ten updates before track
 settle, but the run does not start from the probe's state undisturbed. Pins held at the preset's levels until
 the logic's first output would remove it.
 
+**1.15 The whole loop at ss stopped where a weight's edge fell just past a time point.** The whole loop from its
+ramp at ss (bench loop_full) stopped at 239.94 ns with a time step too small on IBUF's HBT (xdut.xibuf.xqp), from
+40 ps early (preset P = 190) and from 30 ps late (P = 205) alike (hand run build/h_abort/e40_241 of the loop deck
+cut at 241 ns, and signoff sim run build/h_abort/base, schematic). The update edge that crossed at 239.82 ns
+carried the weight of the move the position had taken one update before (198 to 197 and 197 to 196), because the
+codes follow the position by one update, so a weight pin's bridge was due to start its edge 120 ps later, at
+239.9425 ns. The steps sat at the 5 ps maximum from the crossing on, so that edge falls on a time point in exact
+arithmetic, and rounding put it 5.29e-22 s after the accepted one. XSPICE merges a breakpoint with a time point
+only within 1e-10 of the maximum step (5e-22 s), less than ten units in the last place of the time from 238.4 ns on
+(5.29e-23 s each), so ngspice took a step of 5.29e-22 s. No solve of the deck converges over so short a step:
+ngspice rejected it, an eighth of it and delmin (5e-23 s), and stopped, and these were the run's only rejected time
+points. At every earlier update the weight's edge fell on its time point or just before it. Fix: the loop decks set
+minbreak to 5e-5 of the maximum step (0.25 fs at 5 ps), the value ngspice takes without XSPICE, so an edge that
+close starts at the next time point, at most one step late. With it the deck from 40 ps early (P = 190) ran to its
+end at 407 ns (hand run build/h_abort/fix_e40, schematic, 3498 s) with every time point up to 239.9425 ns equal to
+the stopped run's, no rejected time point, and 16 cycles in every update window: it walked up to P = 198, reversed
+to 197 with LOCK and then moved between 196 and 197, start error 31.09 ps, 21 held updates, static phase error
+-2.48 ps, active power 52.3 mW (figures of the bench's own functions on that run). From 30 ps late (P = 205) the
+bench itself ran to its end (signoff sim run build/h_abort/fix_own, schematic, 3692 CPU s), walking down to P = 195
+and reversing with LOCK: start error 37.81 ps, 17 held updates, static phase error -3.66 ps, active power 52.3 mW.
+The abort of note 1.12 (a weight due 120 ps after an update at 248.32 ns, at ss) has the same signature, so KLU may
+not have been its cause.
+
 ## 2. Coarse line (cml_delay, cml_buf)
 
 **2.1 One slow stage per cell multiplied pulse-width error.** A single RC stage with Td about 70 ps does not
