@@ -147,6 +147,6 @@ The table lists each failing case, its severity, the fix and the test that cover
    * - R24
      - The whole loop at ss stops at 239.94 ns with a time step too small in IBUF's input HBT, 120 ps after an update edge, from either start.
      - long runs at ss abort
-     - See doc/failures.md.
-     - make loop-full at ss
+     - The loop decks set minbreak to ngspice's own value, 5e-5 of the maximum step: with the mixed-signal devices it merges a breakpoint only within 1e-10 of the step, and a bridge edge due a rounding error past a time point asked for a step no solve survives.
+     - make loop-full at ss; loop bench at ss
 

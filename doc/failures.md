@@ -162,7 +162,8 @@ updated at 248.32 ns and its outputs began to ramp at 248.44 ns, to move P from 
 interpolator weight that leaves both mux trees as they were. The same deck (same preset, logic build and corner)
 with KLU removed ran through the move and to its end (255 ns, 4323 CPU s, run build/hand/ss_noklu, schematic).
 Cause: a failed solve in KLU at the weight change, and not the mux tail filter, whose device only carried the
-solver's report. Fix: the loop decks use ngspice's own solver (note 1.10).
+solver's report. Fix: the loop decks use ngspice's own solver (note 1.10). The whole loop at ss later stopped the same way without KLU, on a
+weight edge due just past a time point (note 1.15), which may have been this abort's cause too.
 
 **1.13 The logic searched in a run from a saved state.** In the loop bench at tt with a bias wait of one
 update (build/signoff/loop_tt_1, schematic) the logic jumped from the preset P = 248 to the search's start,
