@@ -92,8 +92,9 @@ The project needs the sign-off command `signoff`, ngspice 45 with d_cosim, Icaru
 kit under `PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN`
 means that what failed is on the pending list.
 
-The closed loop at typical, as CI runs it (two transistor probes, the settling run and the transistor run from
-two fine steps late, printing lock, phase error, power and the model's agreement; about an hour of CPU):
+The closed loop at typical, as CI runs it (the model's block decks, two transistor probes, the settling run and
+the transistor run from two fine steps late through one whole limit cycle, printing lock, static phase error,
+power and the model's agreement; about an hour of CPU):
 
     make loop
 
@@ -101,7 +102,8 @@ The tests (what CI runs: the RTL self-check, the unit tests, and `signoff run` o
 
     bash .ci/run
 
-Other targets: `make loop-full` runs the whole loop on transistors from its start error (over an hour of CPU),
+Other targets: `make loop16` runs the same loop bench at 1.6 GHz, `make loop-full` runs the whole loop on
+transistors from its start error (over an hour of CPU),
 `make behavioural` closes the loop on behavioural blocks around the same RTL, `make logic` runs the logic
 bench (the RTL around the phase-domain plant under cocotb), `make test` runs the RTL and Python tests alone, `make crossings` runs each block's shortest bench at the crossing corners (doc/crossings.md), and `make plots LINE=... LOOP=...` redraws the figures in doc/ from run folders.
 
@@ -126,7 +128,9 @@ rsil resistor into a unit NMOS diode, which tracks rsil as bias_gen does. The sp
 bandgap core of its own (spine_bias) on its own supply. A loop deck that starts from saved node voltages holds
 every node of the IP and the spine at them for its operating point, at full supply. The loop decks use ngspice's
 own solver, because KLU gave the same edges and the same CPU there and cannot hold a node that has no diagonal
-element (doc/failures.md, note 1.10).
+element (doc/failures.md, note 1.10). They also set minbreak to the value ngspice takes without its mixed-signal devices, 5e-5 of the
+maximum step: with them it merges a breakpoint with a time point only within 1e-10 of the step, and past 238 ns a
+bridge edge due a rounding error after a time point stopped the run at ss (note 1.15).
 
 ### 3.3 The closed loop in CI
 
