@@ -223,7 +223,7 @@ and the mux select drivers as they were before notes 2.7 and 3.13; the CI rehear
 | tt | 248 and 247, 8 updates each | +0.70 ps | +0.75 ps | 0.46 % | 34 | 51.7 min | loop_tt_a |
 | ff | 112 and 111, 8 updates each | +1.87 ps | +1.62 ps | 3.12 % | 32 | 79.1 min | loop_ff_a |
 | ss | 196 and 197, 8 updates each | -3.25 ps | -5.73 ps | 14.67 % | 38 | 54.6 min | loop_ss_b |
-| ss_cold | cycle of 16 updates on two codes | +0.05 ps | -0.31 ps | 3.18 % | 38 | 76.5 min | loop_ss_cold_b |
+| ss_cold | 290 and 291, 8 updates each | +0.05 ps | -0.31 ps | 3.18 % | 38 | 76.5 min | loop_ss_cold_b |
 The first run at ss (loop_ss_a) stopped at 261.94 ns of its deck with a time step too small in IBUF's input HBT,
 which is note 1.15; the runs at ss above had minbreak set. The cost is the open side of the fix. A whole cycle
 is 128 ns at 2.0 GHz on top of the logic's start and the approach, so the run is about 300 ns where it was 194,
