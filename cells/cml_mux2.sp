@@ -44,11 +44,11 @@ XMkb   eb   vbl   vss  vss  sg13_lv_nmos  w=0.15u l=2u   ng=1
 * the old one lets go. With the select and one inverter on the gates, both switches were off near the crossing
 * (tail at 0.46 V): the tail's drain collapsed, the gate lines kicked vbn by 1 mV at ss, and the line and the
 * weighted tree rang for ten periods.
-XMip   selb sel   vdd  vdd  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1
+XMip   selb sel   vdd  vdd  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1  $ weak: gb falls late on a falling select
 XMin   selb sel   vss  vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1  $ strong: gb rises early on a rising select
 XMap   ga   sel   vdd  vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1  $ fast rise into the switch gate
 XMan   ga   sel   vss  vss  sg13_lv_nmos  w=0.3u  l=0.6u   ng=1  $ weak: slow fall, both switches overlap
-XMbp   gb   selb  vdd  vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1
-XMbn   gb   selb  vss  vss  sg13_lv_nmos  w=0.3u  l=0.6u   ng=1
+XMbp   gb   selb  vdd  vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1  $ as XMap, for the other switch
+XMbn   gb   selb  vss  vss  sg13_lv_nmos  w=0.3u  l=0.6u   ng=1  $ as XMan, for the other switch
 
 .ends cml_mux2
