@@ -230,6 +230,33 @@ is 128 ns at 2.0 GHz on top of the logic's start and the approach, so the run is
 and the bench takes 52 CPU minutes at tt and 79 at ff against 26 and 40 before (note 1.10). No bench run of
 the loop can then stay within 30 CPU minutes at ff on this machine, so CI's time stays open under ci_time.
 
+**1.17 No loop bench run with a whole transistor cycle fits 30 CPU minutes (R21, out of reach here).** The CI
+rehearsal of commit 6d57078 took 401.9 CPU minutes, 256.5 of them in the loop bench (80.3 at ss_cold, 76.0 at
+ff), against 30 a run and 240 in all. 24 ns of the loop deck at tt from the hold probe's state were run by hand
+with ngspice's rusage (hand runs build/h_cpu, schematic). At the 5 ps maximum step the deck took 5402 time
+points and 22744 Newton iterations in 200 s, 73% of it in the devices' load, so the cost is the device count
+times the time points, and the time points are set by the maximum step. The levers are listed in this table,
+with the phase error at the pins over the last 8 periods.
+
+| Option | Time points | Iterations | CPU | Phase error at the pins | Run |
+|---|---|---|---|---|---|
+| trap, 5 ps maximum step (the bench) | 5402 | 22744 | 201 s | +4.77 ps | s5 |
+| trap, maximum step 2 ps (the .tran step) | 12588 | 46452 | 376 s | +1.51 ps | s0 |
+| trap, 10 ps | 3707 | 17734 | 154 s | +12.95 ps | s10 |
+| trap, 20 ps | 3795 | 18457 | 131 s | +19.26 ps | s20 |
+| gear order 2, 5 ps | 6073 | 25434 | 222 s | +13.47 ps | gear |
+| trap, 5 ps, reltol 2e-3 | 5390 | 22121 | 175 s, run alone | +4.82 ps | r2 |
+
+A longer step moves the path's delay by several fine steps, gear costs more and is further off, and reltol
+saves 3% of the iterations (the rest of its CPU gain is the idle machine it ran on). KLU and a longer step were
+measured before with the same result (note 1.10). The run itself cannot be shortened enough either. The logic's
+start from a saved state takes 56 ns (gate, bias wait and divider clear), the approach to LOCK from two steps late
+40 to 80 ns, the first change after LOCK up to 32 ns and the cycle 128 ns (192 for three codes), about 260 to
+390 ns at 8 to 12 CPU s a ns. A separate cycle bench started at the lock estimate saves only the approach's two
+steps, so the longest run stays near 45 CPU minutes at ff and the sum grows by its probes. With TH_TRACK 4 and 16
+periods an update, no bench that shows a whole limit cycle on transistors holds 30 CPU minutes at ff on this
+machine, and CI's time stays open under ci_time with these figures.
+
 ## 2. Coarse line (cml_delay, cml_buf)
 
 **2.1 One slow stage per cell multiplied pulse-width error.** A single RC stage with Td about 70 ps does not
