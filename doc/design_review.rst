@@ -133,7 +133,7 @@ The table lists each failing case, its severity, the fix and the test that cover
      - The loop bench at ff took 39 CPU minutes alone with seven cores idle for its last ten; on a machine three times slower that one run takes 105 to 125 minutes, past CI's 120.
      - CI does not land
      - Every bench run at most 30 CPU minutes and the sum at most 240 on 8 cores; the transistor run stops on its own limit cycle.
-     - CI's printed CPU table (open: ci_time)
+     - CI's printed CPU table (open, out of reach on this machine: ci_time, doc/failures.md 1.17)
    * - R22
      - cells/top/spine.sp instantiates spine_rep with m=2, which ngspice can drop without a word.
      - far-end swing halved unseen

@@ -28,7 +28,7 @@ for each finding, the bench, test or row that shows it fixed, or the open item i
 | R18 one band at ff and ss | partly | graded interpolator units and halved keep-alive (doc/failures.md 3.10, three attempts): range 831.4 ps at ff (met), fine step 5.73 ps at 1.6 GHz, ss (met, every position of the coverage settled); at 2.0 GHz, ss, the select changes ring (3.11) and fine_step is open; the range at 1.6 GHz, ff, is 790.7 ps (open) |
 | R19 static phase error read over four updates after the first reversal | fixed | the transistor run goes on through LOCK and the first whole limit cycle after it, where the co-simulation wrapper's monitor stops the deck, and static_phase_error_ps is the mean over that cycle (measure.limit_cycle: tests/test_measure.py walks a two-code and a three-code cycle from either side after an overshoot, a loss of lock, and a run that ends first, which fails); the bench prints the cycle's codes with their dwell and error |
 | R20 the model held against a fit to the transistors | fixed | the loop bench runs the model bench's block decks at its corner (model/parameters.py) for the settling run and the comparison, and takes only the drift from the probe; it prints model_error_pct (the approach's slew) and model_lock_error_ps (limit-cycle means) |
-| R21 CI on a machine three times slower | open (ci_time) | the whole limit cycle of R19 costs 16 to 24 updates of transistor time on top of the approach, so the loop bench cannot stay within 30 CPU minutes a run (doc/failures.md 1.16) |
+| R21 CI on a machine three times slower | open, out of reach here (ci_time) | a whole limit cycle on transistors is 260 to 390 ns of run at 8 to 12 CPU s a ns, set by the 5 ps maximum step; no step, method or tolerance lever holds the figures, and a separate cycle bench does not shorten the longest run (doc/failures.md 1.16, 1.17) |
 | R22 m= on the project's own spine_rep | fixed | cells/top/spine.sp repeats the instance; the spine bench reads the same swing, delay, settle and current at every corner (doc/failures.md 7.7) |
 | R23 a run folder with capitals | fixed | ngspice runs in its run folder and writes by relative lower-case names (cuydel/loop_deck.py); tests/test_loop_bench.py checks the deck text and runs ngspice's wrnodev in a folder named with capitals; make loop16 ran in such a folder |
 | R24 the whole loop aborts at ss | fixed | the loop decks set minbreak (doc/failures.md 1.15); the loop bench's run at ss, which now reaches 260 ns from its saved state, met the same abort at 261.94 ns before the fix |
