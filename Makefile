@@ -9,7 +9,7 @@ RUN    := PATH=$(abspath $(VENV))/bin:$$PATH
 RTL    := rtl/position_map.sv rtl/code_stage.sv rtl/vote_filter.sv rtl/clock_gate.sv rtl/clock_control.sv \
           rtl/sequencer.sv rtl/registers.sv rtl/cuydel_logic.sv rtl/cuydel_loop.sv
 
-.PHONY: all venv rtl kit test logic loop loop16 loop-full behavioural line-sweep crossings signoff codes plots clean
+.PHONY: all venv rtl kit test logic flow loop loop16 loop-full behavioural line-sweep crossings signoff codes plots clean
 
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -54,6 +54,10 @@ test: venv rtl $(BUILD)/rtl/test_position_map.vvp $(BUILD)/rtl/test_loop_wrapper
 # ---------------------------------------------------------------- the logic around the model
 logic: venv rtl
 	$(RUN) signoff sim signoff/cuydel.toml logic --corner tt --out $(BUILD)/signoff/logic
+
+# ---------------------------------------------------------------- the logic through the stock OpenROAD flow
+flow: venv kit
+	$(RUN) signoff sim signoff/cuydel.toml flow --out $(BUILD)/signoff/flow
 
 # ---------------------------------------------------------------- the closed loop at typical
 loop: venv rtl kit

@@ -849,6 +849,13 @@ once the load is taken, and a bias wait of 3, one update more than the shortest 
 falling edge, so no flop of the wrapper left X. Fix: testbenches drive rst_n from unknown to 0, as ngspice's
 bridge does at the start of a run.
 
+**8.8 The release of rst_n failed a clock-gating hold check in the flow.** rst_n was first given an input
+delay on clk_upd like the other inputs. Synthesis turns the gate latch's reset into its gate pin,
+nand(rst_n, clk_upd), so the release was timed as a clock-gating check and had to stay still through the high
+phase. The flow put ten delay cells in the reset and still left -0.27 ns of hold at the fast corner
+(build/h_flow/try1). The release is asynchronous and harmless there, because the latch's enable comes from
+flops that the same reset clears, so the latch holds 0 through it. Fix: a false path from rst_n in the SDC.
+
 ## 9. Benches
 
 **9.1 Clock sources starting at a logic level heated one transistor of each pair** (self-heating drift read as
