@@ -59,8 +59,13 @@ def sta(folder, corner, library, results, environment):
     figures = {name: float(value) for name, value in FIGURE.findall(text)}
     if set(figures) != {"setup_slack", "hold_slack"}:
         raise FlowError(f"{log}: no slack lines")
-    if re.search(r"^(Error|Warning: .*(not found|unannotated))", text, re.M):
-        raise FlowError(f"{log}: OpenSTA reported an error or missing parasitics")
+    if re.search(r"^(Error|Warning)", text, re.M):
+        raise FlowError(f"{log}: OpenSTA reported an error or a warning")
+    # rst_n alone has no input delay, being a false path; any other finding would leave paths untimed
+    findings = pathlib.Path(f"{report}.check").read_text(errors="replace").split()
+    if findings != "Warning: There is 1 input port missing set_input_delay. rst_n".split():
+        raise FlowError(f"{report}.check: check_setup found more than rst_n without an input delay")
+
     # the tree's dummy loads drive nothing, so they alone may lack parasitics
     annotation = pathlib.Path(f"{report}.parasitics").read_text(errors="replace")
     counted = re.search(r"^Found (\d+) unannotated drivers", annotation, re.M)

@@ -161,3 +161,57 @@ weights (bar a load or the search's first boundary). The cases are listed below.
 The bench prints failures (failed checks, a case that raised or left no result counting as one),
 cases, short_line_flagged (1 only if every short case flags and no designed case does), reset_unknown_outputs
 and cpu_seconds.
+
+## 5. Physical flow
+
+`cuydel_logic` is placed and routed by the stock OpenROAD-flow-scripts flow for ihp-sg13g2 from flow/config.mk
+and flow/cuydel_logic.sdc, and flow/run_flow.py runs it (bench `flow`, make flow). Yosys reads the RTL through
+its slang front end, because its own reader does not take a return inside a function. The flow repairs at the
+kit's slow and fast Liberty corners, and its work folders stay in the run folder.
+
+### 5.1 Constraints
+
+The clocks are given below. The host clock is constrained at the rate at which the logic bench runs its host.
+
+| Clock | Port | Period | Source |
+|---|---|---|---|
+| clk_upd | clk_upd | 8.0 ns | 2.0 GHz input over 16 (125 MHz) |
+| host_clk | host_clk | 25.0 ns | host port (40 MHz) |
+
+Every input and output has a fifth of its clock's period outside the block. div_rst is launched on the falling
+edge, so it has half an update period less. Every delay carries a derate of 0.95 early and 1.05 late, in the
+flow and at sign-off.
+
+Every crossing between the two clocks is a toggle through two flops, with a bus (transfer_* or snap_*) that
+holds still from before the toggle until the answer returns, or the Gray-coded update count. Setup across the
+two clocks is bounded by one update period (8 ns) in both directions, so that a bus settles before its toggle
+has passed the synchroniser. Hold across is not timed, because the clocks have no phase relation.
+
+rst_n is a false path. It is released with no relation to either clock, and nothing depends on where the
+release falls: the gate's latch holds 0 through it because its enable comes from flops that the same reset
+clears, and the gated flops see no edge until the bias flops have counted two updates (note 8.8 of the design
+failures).
+
+### 5.2 Results
+
+The routed block is timed by flow/timing.tcl in OpenSTA, one Liberty corner at a time, with propagated clocks and
+the parasitics that OpenRCX extracted from the routing. The results are given below.
+
+| Corner | Liberty | Setup slack | Hold slack |
+|---|---|---|---|
+| slow | 1.08 V, 125 C | 0.889 ns | 0.257 ns |
+| fast | 1.32 V, -40 C | 1.732 ns | 0.108 ns |
+| typical | 1.20 V, 25 C | 1.424 ns | 0.163 ns |
+
+The worst setup path is div_rst to its port, with half an update period, at the slow corner. The worst hold
+path is a host-side synchroniser stage at the fast corner. The block's other figures are given below.
+
+| Figure | Value |
+|---|---|
+| Routing violations (detailed-route DRC and antenna) | 0 |
+| Standard-cell area, without fill | 38086 um2 |
+| Die | 315 x 315 um, 40% core utilisation |
+| Power at typical, OpenSTA's default activity | 2.36 mW |
+| CPU time of the bench, one core | 548.6 s |
+
+All figures are from signoff sim run build/h_flow/flow_1 on the routed and extracted layout of the block.
