@@ -212,6 +212,10 @@ path is a host-side synchroniser stage at the fast corner. The block's other fig
 | Standard-cell area, without fill | 38086 um2 |
 | Die | 315 x 315 um, 40% core utilisation |
 | Power at typical, OpenSTA's default activity | 2.36 mW |
-| CPU time of the bench, one core | 548.6 s |
+| CPU time of the bench, one core | 547.5 s |
 
-All figures are from signoff sim run build/h_flow/flow_1 on the routed and extracted layout of the block.
+All figures are from signoff sim run build/h_flow/flow_2 on the routed and extracted layout of the block. An
+earlier run with the same configuration and SDC (flow_1) gave the same slacks, area and power in 548.6 CPU s. The routed block
+is shown below.
+
+![Routed cuydel_logic, run flow_2](logic_layout.png)
