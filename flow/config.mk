@@ -6,8 +6,6 @@ ROOT_DIR := $(abspath $(FLOW_DIR)/..)
 LIB_DIR  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 
 # ---------------------------------------------------------------- design
-export NUM_CORES ?= 1
-
 export DESIGN_NAME     = cuydel_logic
 export DESIGN_NICKNAME = cuydel_logic
 export PLATFORM        = ihp-sg13g2
@@ -19,7 +17,9 @@ export SDC_FILE      = $(FLOW_DIR)/cuydel_logic.sdc
 # Yosys's own reader stops at a return in a function, so the flow reads the RTL through slang
 export SYNTH_HDL_FRONTEND = slang
 
-# ---------------------------------------------------------------- corners
+# ---------------------------------------------------------------- corners and cores
+export NUM_CORES ?= 1
+
 # the flow repairs at both timing corners of the kit
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(LIB_DIR)/sg13g2_stdcell_slow_1p08V_125C.lib

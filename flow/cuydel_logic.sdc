@@ -17,7 +17,7 @@ set_timing_derate -early 0.95
 set_timing_derate -late  1.05
 
 # ---------------------------------------------------------------- update-side ports
-# dec comes from the detector on the update clock's own tree, and bias_ready and standby enter
+# dec comes from the detector, clocked from the same input as the divider, and bias_ready and standby enter
 # synchronisers; each gets a fifth of the period, as do the codes to the line
 set update_inputs  [get_ports {dec bias_ready standby}]
 set update_outputs [get_ports {lock oor sel_e[*] sel_o[*] wo[*] position[*] state[*] div_rst tails_on}]
@@ -34,9 +34,10 @@ set_load 0.01 [all_outputs]
 
 # ---------------------------------------------------------------- reset
 # rst_n is released with no relation to either clock and is not timed. Through the release the gate's latch
-# holds 0, because its enable comes from flops that the same reset clears, and the gated flops see no edge
-# until the bias flops have counted two updates. Timed as a clk_upd input, its release into the latch's
-# gate read as a clock-gating hold miss.
+# holds 0, because its enable comes from flops that the same reset clears, the gated flops see no edge until
+# the bias flops have counted two updates, and the other ungated flops are synchronisers. On the host side
+# only the snapshot request can toggle on the first edge, and its handshake takes either outcome. Timed as a
+# clk_upd input, the release into the latch's gate read as a clock-gating hold miss.
 set_false_path -from [get_ports rst_n]
 
 # ---------------------------------------------------------------- crossings

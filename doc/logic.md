@@ -189,8 +189,9 @@ has passed the synchroniser. Hold across is not timed, because the clocks have n
 
 rst_n is a false path. It is released with no relation to either clock, and nothing depends on where the
 release falls: the gate's latch holds 0 through it because its enable comes from flops that the same reset
-clears, and the gated flops see no edge until the bias flops have counted two updates (note 8.8 of the design
-failures).
+clears, the gated flops see no edge until the bias flops have counted two updates, and the other ungated flops
+are synchronisers. On the host side only the snapshot request can toggle on the first edge, and its handshake
+takes either outcome (note 8.8 of the design failures).
 
 ### 5.2 Results
 
@@ -214,8 +215,9 @@ path is a host-side synchroniser stage at the fast corner. The block's other fig
 | Power at typical, OpenSTA's default activity | 2.36 mW |
 | CPU time of the bench, one core | 547.5 s |
 
-All figures are from signoff sim run build/h_flow/flow_2 on the routed and extracted layout of the block. An
-earlier run with the same configuration and SDC (flow_1) gave the same slacks, area and power in 548.6 CPU s. The routed block
+All figures are from signoff sim run build/h_flow/flow_3 on the routed and extracted layout of the block. Two
+earlier runs with the same constraints (flow_1 and flow_2) gave the same slacks, area and power in 548.6 and
+547.5 CPU s. The routed block
 is shown below.
 
-![Routed cuydel_logic, run flow_2](logic_layout.png)
+![Routed cuydel_logic, run flow_3](logic_layout.png)
