@@ -213,11 +213,10 @@ path is a host-side synchroniser stage at the fast corner. The block's other fig
 | Standard-cell area, without fill | 38086 um2 |
 | Die | 315 x 315 um, 40% core utilisation |
 | Power at typical, OpenSTA's default activity | 2.36 mW |
-| CPU time of the bench, one core | 547.5 s |
+| CPU time of the bench, one core | 529.0 s |
 
 All figures are from signoff sim run build/h_flow/flow_3 on the routed and extracted layout of the block. Two
 earlier runs with the same constraints (flow_1 and flow_2) gave the same slacks, area and power in 548.6 and
-547.5 CPU s. The routed block
-is shown below.
+547.5 CPU s. The routed block is shown below.
 
 ![Routed cuydel_logic, run flow_3](logic_layout.png)
