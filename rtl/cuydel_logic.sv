@@ -7,7 +7,7 @@
 module cuydel_logic #(
   parameter int BIASWAIT       = 125,
   parameter int RESET_POSITION = 64,
-  parameter int ALIVE_CYCLES   = 16
+  parameter int ALIVE_CYCLES   = 8
 ) (
   input  logic        clk_upd,
   input  logic        rst_n,

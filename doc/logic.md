@@ -200,9 +200,9 @@ the parasitics that OpenRCX extracted from the routing. The results are given be
 
 | Corner | Liberty | Setup slack | Hold slack |
 |---|---|---|---|
-| slow | 1.08 V, 125 C | 0.889 ns | 0.257 ns |
-| fast | 1.32 V, -40 C | 1.732 ns | 0.108 ns |
-| typical | 1.20 V, 25 C | 1.424 ns | 0.163 ns |
+| slow | 1.08 V, 125 C | 0.887 ns | 0.250 ns |
+| fast | 1.32 V, -40 C | 1.730 ns | 0.106 ns |
+| typical | 1.20 V, 25 C | 1.422 ns | 0.159 ns |
 
 The worst setup path is div_rst to its port, with half an update period, at the slow corner. The worst hold
 path is a host-side synchroniser stage at the fast corner. The block's other figures are given below.
@@ -210,13 +210,14 @@ path is a host-side synchroniser stage at the fast corner. The block's other fig
 | Figure | Value |
 |---|---|
 | Routing violations (detailed-route DRC and antenna) | 0 |
-| Standard-cell area, without fill | 38086 um2 |
+| Standard-cell area, without fill | 37881 um2 |
 | Die | 315 x 315 um, 40% core utilisation |
-| Power at typical, OpenSTA's default activity | 2.36 mW |
-| CPU time of the bench, one core | 529.0 s |
+| Power at typical, OpenSTA's default activity | 2.39 mW |
+| CPU time of the bench, one core | 493.7 s |
 
-All figures are from signoff sim run build/h_flow/flow_3 on the routed and extracted layout of the block. Two
-earlier runs with the same constraints (flow_1 and flow_2) gave the same slacks, area and power in 548.6 and
-547.5 CPU s. The routed block is shown below.
+All figures are from signoff sim run build/runs/flow_alive8 on the routed and extracted layout of the block,
+with ALIVE_CYCLES 8 at the top. Three earlier runs with ALIVE_CYCLES 16 (flow_1 to flow_3) gave the same
+figures among themselves: setup 0.889 ns, hold 0.108 ns, 38086 um2 and 2.36 mW. The routed block of run flow_3
+is shown below.
 
 ![Routed cuydel_logic, run flow_3](logic_layout.png)
