@@ -9,7 +9,7 @@ RUN    := PATH=$(abspath $(VENV))/bin:$$PATH
 RTL    := rtl/position_map.sv rtl/code_stage.sv rtl/vote_filter.sv rtl/clock_gate.sv rtl/clock_control.sv \
           rtl/sequencer.sv rtl/registers.sv rtl/cuydel_logic.sv rtl/cuydel_loop.sv
 
-.PHONY: all venv rtl kit test logic loop loop16 loop-full behavioural line-sweep crossings signoff codes plots clean
+.PHONY: all venv rtl kit test logic loop loop16 loop-full behavioural line-sweep crossings signoff layout codes plots clean
 
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -83,6 +83,13 @@ crossings: venv rtl kit
 # ---------------------------------------------------------------- sign-off
 signoff: venv rtl kit
 	$(RUN) signoff run signoff/cuydel.toml
+
+# ---------------------------------------------------------------- the detector's layout
+# The script needs a Python with the klayout module, which the venv does not install.
+PYTHON_EXE ?= python3
+
+layout: kit
+	$(PYTHON_EXE) layout/detector.py
 
 # ---------------------------------------------------------------- generated files and plots
 codes: venv
