@@ -12,25 +12,412 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev PCells
 
 OUT = "build/layout/detector.gds"
 
+# ------------------------------------------------------------------------------------------------------------
+# Sizes, as in cells/detector.sp (um)
+# ------------------------------------------------------------------------------------------------------------
+# A resistor is drawn as serial segments of equal length, segments * length = the schematic's l.
+SIZE = {
+    "buffer_load":   dict(w=1.0,  l=53.3,  segments=2),
+    "buffer_tail":   dict(w=8.0,  l=0.5,   ng=8),
+    "buffer_units":  4,
+    "master_load":   dict(w=1.0,  l=53.3,  segments=2),
+    "master_tail":   dict(w=8.0,  l=0.5,   ng=8),
+    "slave_load":    dict(w=1.0,  l=107.3, segments=4),
+    "slave_tail":    dict(w=4.0,  l=0.5,   ng=4),
+    "latch_clock":   dict(w=10.0, l=0.13,  ng=4),
+    "clock_cap":     dict(w=11.5, l=11.5),
+    "clock_series":  dict(w=2.0,  l=13.6,  segments=1),
+    "clock_bias":    dict(w=0.5,  l=293.0, segments=8),
+    "vck_upper":     dict(w=0.5,  l=488.0, segments=12),
+    "vck_lower":     dict(w=0.5,  l=831.5, segments=20),
+    "vck_cap":       dict(w=11.5, l=11.5),
+}
+
+# ------------------------------------------------------------------------------------------------------------
+# Layers and rules
+# ------------------------------------------------------------------------------------------------------------
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
+GATPOLY, CONT, TOPVIA1, TOPMETAL1 = (5, 0), (6, 0), (125, 0), (126, 0)
+PIN_M4, TEXT_M4 = (50, 2), (50, 25)
+
+CUT = 0.19
+PAD = 0.39
+STUB = 0.2
+TRACK = 0.8
+PITCH = 7.4
+
 layout = db.Layout()
 layout.dbu = 0.001
-top = layout.create_cell("detector")
+
+
+def layer(spec):
+    return layout.layer(*spec)
+
+
+def rect(cell, spec, x1, y1, x2, y2):
+    cell.shapes(layer(spec)).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def square(cell, spec, x, y, size):
+    rect(cell, spec, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def stack(cell, x, y, low, high):
+    for metal in range(low, high + 1):
+        square(cell, METAL[metal], x, y, PAD)
+    for metal in range(low, high):
+        square(cell, VIA[metal], x, y, CUT)
 
 
 def pcell(name, **params):
-    return layout.create_cell(name, "SG13_dev", {k: v for k, v in params.items()})
+    return layout.create_cell(name, "SG13_dev", params)
 
 
-def place(cell, x, y, mirror=False):
-    trans = db.DTrans(db.DTrans.M90 if mirror else db.DTrans.R0, db.DVector(x, y))
-    top.insert(db.DCellInstArray(cell.cell_index(), trans))
+def um(value):
+    return f"{value:.4g}u"
 
 
-place(pcell("npn13G2", Nx=1), 0, 0)
-place(pcell("nmos", w="8u", l="0.5u", ng="8"), 10, 0)
-place(pcell("rsil", w="1u", l="53.3u"), 25, 0)
-place(pcell("cmim", w="11.5u", l="11.5u"), 30, 0)
-place(pcell("ptap1", w="1u", l="1u"), 0, 8)
+# ------------------------------------------------------------------------------------------------------------
+# Devices with their pins raised to Metal4
+# ------------------------------------------------------------------------------------------------------------
+class Device:
+    def __init__(self, cell, pins):
+        self.cell = cell
+        self.pins = pins
 
-os.makedirs(os.path.dirname(OUT), exist_ok=True)
-layout.write(OUT)
+
+def npn():
+    cell = layout.create_cell("npn_unit")
+    cell.insert(db.DCellInstArray(pcell("npn13G2", Nx=1).cell_index(), db.DTrans()))
+    rect(cell, METAL[1], -0.75, 1.01, -0.35, 1.95)
+    rect(cell, METAL[1], 0.35, -1.95, 0.75, -1.02)
+    stack(cell, -0.55, 1.75, 1, 4)
+    stack(cell, 0.55, -1.75, 1, 4)
+    stack(cell, 0.0, 0.0, 2, 4)
+    return Device(cell, {"c": (-0.55, 1.75), "b": (0.55, -1.75), "e": (0.0, 0.0)})
+
+
+def nmos(name, w, l, ng):
+    cell = layout.create_cell(name)
+    device = pcell("nmos", w=um(w), l=um(l), ng=str(ng))
+    cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans()))
+    finger = w / ng
+    strips = sorted(box.left for box in (s.dbox for s in device.shapes(layer(METAL[1])).each()))
+    gates = sorted(box.left for box in (s.dbox for s in device.shapes(layer(GATPOLY)).each()))
+    left, right = strips[0], strips[-1] + 0.16
+
+    # gate strap
+    rect(cell, GATPOLY, gates[0] + l / 2 - 0.15, finger + 0.18, gates[-1] + l / 2 + 0.15, finger + 0.54)
+    for gate in gates:
+        square(cell, CONT, gate + l / 2, finger + 0.36, 0.16)
+    rect(cell, METAL[1], left - 0.6, finger + 0.23, right, finger + 0.66)
+
+    # sources below, drains on Metal2
+    for index, x in enumerate(strips):
+        if index % 2 == 0:
+            rect(cell, METAL[1], x, -0.6, x + 0.16, 0.0)
+        else:
+            square(cell, METAL[1], x + 0.08, finger / 2, 0.29)
+            square(cell, VIA[1], x + 0.08, finger / 2, CUT)
+    rect(cell, METAL[1], left, -0.8, right + 0.6, -0.4)
+    rect(cell, METAL[2], strips[1] - 0.06, finger / 2 - 0.145, strips[-2] + 0.22, finger / 2 + 0.145)
+
+    gate_pin = (left - 0.35, finger + 0.46)
+    source_pin = (right + 0.35, -0.6)
+    drain_pin = (strips[1] + 0.08, finger / 2)
+    stack(cell, *gate_pin, 1, 4)
+    stack(cell, *source_pin, 1, 4)
+    stack(cell, *drain_pin, 2, 4)
+    return Device(cell, {"g": gate_pin, "s": source_pin, "d": drain_pin})
+
+
+def rsil(name, w, l, segments):
+    cell = layout.create_cell(name)
+    params = dict(w=um(w), l=um(l / segments))
+    if segments > 1:
+        params.update(NumberOfSegments=segments, SegmentConnection="Serial", SegmentSpacing=um(w + 0.8))
+    device = pcell("rsil", **params)
+    cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans()))
+    ends = sorted((box.left, box.bottom) for box in (shape.dbox for shape in device.shapes(layer((8, 2))).each()))
+    last_x = ends[-1][0]
+    heights = [y for x, y in ends if x == last_x]
+    last_y = min(heights) if segments % 2 == 0 else max(heights)
+    first, second = (w / 2, -0.2), (last_x - 0.02 + w / 2, last_y + 0.13)
+
+    # A single wide segment has both pins in one column: move them apart, so that the far pin's drop passes.
+    if segments == 1:
+        first, second = (0.3, first[1]), (w - 0.3, second[1])
+    stack(cell, *first, 1, 4)
+    stack(cell, *second, 1, 4)
+    return Device(cell, {"a": first, "b": second})
+
+
+def mim(name, w, l):
+    cell = layout.create_cell(name)
+    cell.insert(db.DCellInstArray(pcell("cmim", w=um(w), l=um(l)).cell_index(), db.DTrans()))
+    middle = l / 2
+
+    # top plate out to a Metal5 island
+    rect(cell, TOPMETAL1, w - 0.5, middle - 0.82, w + 2.4, middle + 0.82)
+    rect(cell, METAL[5], w + 1.0, middle - 0.41, w + 2.2, middle + 0.41)
+    square(cell, TOPVIA1, w + 1.6, middle, 0.42)
+    stack(cell, w + 1.6, middle, 4, 5)
+
+    # bottom plate through a Metal5 tab
+    rect(cell, METAL[5], -2.0, middle - 0.3, -0.5, middle + 0.3)
+    stack(cell, -1.4, middle, 4, 5)
+    return Device(cell, {"plus": (w + 1.6, middle), "minus": (-1.4, middle)})
+
+
+def ptap():
+    cell = layout.create_cell("ptap_unit")
+    cell.insert(db.DCellInstArray(pcell("ptap1", w="1u", l="1u").cell_index(), db.DTrans()))
+    stack(cell, 0.5, 0.5, 1, 4)
+    return Device(cell, {"sub": (0.5, 0.5)})
+
+
+# ------------------------------------------------------------------------------------------------------------
+# Blocks: devices in rows, one Metal3 track a net, Metal4 drops
+# ------------------------------------------------------------------------------------------------------------
+class Block:
+    def __init__(self, name):
+        self.cell = layout.create_cell(name)
+        self.pins = {}
+        self.ports = {}
+        self.tracks = {}
+        self.metal4 = []
+
+    def add(self, device, x, y, nets, mirror=False):
+        trans = db.DTrans(db.DTrans.M90 if mirror else db.DTrans.R0, db.DVector(x, y))
+        self.cell.insert(db.DCellInstArray(device.cell.cell_index(), trans))
+        for terminal, net in nets.items():
+            point = trans * db.DPoint(*device.pins[terminal])
+            self.pins.setdefault(net, []).append((point.x, point.y))
+            self.claim(net, point.x, point.y, point.y, PAD / 2)
+
+    def export(self, net, x, y):
+        self.pins.setdefault(net, []).append((x, y))
+        self.ports[net] = (x, y)
+
+    def channel(self, y, nets, wide=("vss", "vcc")):
+        width = 0.0
+        for net in nets:
+            next_width = 1.0 if net in wide else 0.4
+            y += (width + next_width) / 2 + 0.4 if width else 0.0
+            width = next_width
+            self.route(net, y, width)
+
+    def route(self, net, y, width=0.4):
+        self.tracks[net] = y
+        points = self.pins[net]
+        xs = [x for x, _ in points]
+        rect(self.cell, METAL[3], min(xs) - PAD / 2, y - width / 2, max(xs) + PAD / 2, y + width / 2)
+        for x, y_pin in points:
+            self.claim(net, x, y_pin, y, STUB / 2)
+            self.claim(net, x, y, y, PAD / 2)
+            rect(self.cell, METAL[4], x - STUB / 2, y_pin, x + STUB / 2, y)
+            square(self.cell, VIA[3], x, y, CUT)
+            square(self.cell, METAL[4], x, y, PAD)
+
+    # Every Metal4 drop and pad is kept, so that two nets that would touch stop the script.
+    def claim(self, net, x, y1, y2, half):
+        low, high = min(y1, y2) - half, max(y1, y2) + half
+        for other, x_other, low_other, high_other, half_other in self.metal4:
+            if other != net and abs(x - x_other) < half + half_other + 0.21 \
+                    and low < high_other + 0.21 and high > low_other - 0.21:
+                raise ValueError(f"{self.cell.name}: {net} and {other} meet at x = {x:.2f}, y = {y1:.2f}")
+        self.metal4.append((net, x, low, high, half))
+
+    def device(self):
+        return Device(self.cell, self.ports)
+
+
+def resistor_pins(name):
+    size = SIZE[name]
+    return rsil(name, size["w"], size["l"], size["segments"])
+
+
+def mos_of(name, split=1):
+    size = SIZE[name]
+    return nmos(f"{name}_{split}", size["w"] / split, size["l"], size["ng"] // split)
+
+
+NPN = npn()
+TAP = ptap()
+
+
+# ------------------------------------------------------------------------------------------------------------
+# Input buffer
+# ------------------------------------------------------------------------------------------------------------
+# Units p n n p p n n p about the middle, the right half mirrored.
+def buffer():
+    block = Block("detector_buffer")
+    units = 2 * SIZE["buffer_units"]
+    middle = PITCH * units / 2
+    order = ["p", "n", "n", "p"] * (units // 4)
+    for index, side in enumerate(order):
+        x = PITCH * (index + 0.5)
+        nets = {"c": "outn", "b": "inp", "e": "tail"} if side == "p" else {"c": "outp", "b": "inn", "e": "tail"}
+        block.add(NPN, x, 11.5, nets, mirror=x > middle)
+    for x in (-2.0, PITCH * units + 1.0):
+        block.add(TAP, x, 11.0, {"sub": "vss"})
+
+    tail = mos_of("buffer_tail")
+    block.add(tail, middle - 3.67, 0.0, {"g": "vbn", "d": "tail", "s": "vss"})
+    block.add(TAP, middle - 11.0, 0.0, {"sub": "vss"})
+    block.add(TAP, middle + 11.0, 0.0, {"sub": "vss"})
+
+    load = resistor_pins("buffer_load")
+    block.add(load, middle - 3.0, 20.0, {"a": "vcc", "b": "outp"})
+    block.add(load, middle + 3.0, 20.0, {"a": "vcc", "b": "outn"}, mirror=True)
+
+    for net, column in (("vbn", 0), ("outp", 1), ("vcc", 3), ("vss", 5), ("outn", 7)):
+        block.export(net, PITCH * column, -3.0)
+    for net, column in (("inp", 2), ("inn", 6)):
+        block.export(net, PITCH * column, 50.0)
+
+    block.channel(3.0, ["vss", "vbn", "tail", "inp", "inn"])
+    block.channel(16.5, ["outp", "outn", "vcc"])
+    return block.device()
+
+
+# ------------------------------------------------------------------------------------------------------------
+# Latch (master and slave)
+# ------------------------------------------------------------------------------------------------------------
+# HBTs: dummy, latch, data | data, latch, dummy; the data pair and the latch pair are each mirrored about the
+# middle. The clock pair is split in two halves, track and hold in ABBA about the tail, with dummies outside.
+def latch(name, load_name, tail_name):
+    block = Block(name)
+    middle = 3 * PITCH
+    vss = {"c": "vss", "b": "vss", "e": "vss"}
+    row = [(vss, vss),
+           ({"c": "qn", "b": "qp", "e": "elatch"}, {"c": "qp", "b": "qn", "e": "elatch"}),
+           ({"c": "qn", "b": "dp", "e": "edata"}, {"c": "qp", "b": "dn", "e": "edata"})]
+    for index, (left, right) in enumerate(row):
+        x = PITCH * (index + 0.5)
+        block.add(NPN, x, 15.5, left)
+        block.add(NPN, 2 * middle - x, 15.5, right, mirror=True)
+    for x in (-2.0, 2 * middle + 1.0):
+        block.add(TAP, x, 15.0, {"sub": "vss"})
+
+    half = mos_of("latch_clock", split=2)
+    for x, nets in ((2.4, {"g": "vss", "d": "vss", "s": "vss"}),
+                    (8.6, {"g": "track", "d": "edata", "s": "tail"}),
+                    (11.4, {"g": "hold", "d": "elatch", "s": "tail"})):
+        block.add(half, x, 0.0, nets)
+        block.add(half, 2 * middle - x, 0.0, nets, mirror=True)
+    tail = mos_of(tail_name)
+    block.add(tail, middle - (0.88 * SIZE[tail_name]["ng"] + 0.3) / 2, 0.0, {"g": "vbn", "d": "tail", "s": "vss"})
+    block.add(TAP, -2.5, 0.0, {"sub": "vss"})
+    block.add(TAP, 2 * middle + 1.5, 0.0, {"sub": "vss"})
+
+    load = resistor_pins(load_name)
+    spread = 3.0 if SIZE[load_name]["segments"] == 2 else 9.0
+    block.add(load, middle - spread, 24.0, {"a": "vcc", "b": "qp"})
+    block.add(load, middle + spread, 24.0, {"a": "vcc", "b": "qn"}, mirror=True)
+
+    top = 53.0
+    for net, column in (("vss", 0), ("vbn", 1), ("dp", 2), ("track", 3), ("dn", 4), ("hold", 5), ("vcc", 6)):
+        block.export(net, PITCH * column, top)
+    block.export("qp", PITCH - 1.0, top)
+    block.export("qn", 2 * middle - PITCH + 1.0, top)
+
+    block.channel(4.5, ["vss", "vbn", "tail", "hold", "track", "edata", "elatch", "dp", "dn"])
+    block.channel(20.5, ["qp", "qn", "vcc"])
+    return block.device()
+
+
+
+# ------------------------------------------------------------------------------------------------------------
+# Sampler: master, slave, clock coupling and gate bias
+# ------------------------------------------------------------------------------------------------------------
+def sampler(master, slave):
+    block = Block("detector_sampler")
+    block.add(master, 0.0, 0.0, {"vcc": "vcc", "vss": "vss", "vbn": "vbn", "dp": "dp", "dn": "dn",
+                                 "track": "gn", "hold": "gp", "qp": "mp", "qn": "mn"})
+    block.add(slave, 50.0, 0.0, {"vcc": "vcc", "vss": "vss", "vbn": "vbn", "dp": "mp", "dn": "mn",
+                                 "track": "gp", "hold": "gn", "qp": "qp", "qn": "qn"})
+
+    cap = mim("clock_cap", SIZE["clock_cap"]["w"], SIZE["clock_cap"]["l"])
+    series = resistor_pins("clock_series")
+    bias = resistor_pins("clock_bias")
+    base = 70.0
+    right = 96.0
+    block.add(cap, 0.0, base, {"plus": "ckp", "minus": "cp"})
+    block.add(cap, right, base, {"plus": "ckn", "minus": "cn"}, mirror=True)
+    block.add(series, 18.5, base, {"a": "cp", "b": "gp"})
+    block.add(series, right - 18.5, base, {"a": "cn", "b": "gn"}, mirror=True)
+    block.add(bias, 26.0, base, {"a": "gp", "b": "vck"})
+    block.add(bias, right - 26.0, base, {"a": "gn", "b": "vck"}, mirror=True)
+
+    top = base + SIZE["clock_bias"]["l"] / SIZE["clock_bias"]["segments"] + 3.0
+    for net, x in (("ckp", 17.0), ("dp", 39.5), ("vcc", 41.0), ("vss", 42.5), ("vbn", 46.0), ("vck", 47.5),
+                   ("qp", 52.0), ("qn", 53.5), ("dn", 55.0), ("ckn", right - 17.5)):
+        block.export(net, x, top)
+
+    nets = ["vss", "vcc", "vbn", "vck", "gp", "gn", "cp", "cn", "ckp", "ckn", "dp", "dn", "mp", "mn", "qp", "qn"]
+    block.channel(55.0, nets)
+    return block.device()
+
+
+# ------------------------------------------------------------------------------------------------------------
+# Clock common mode
+# ------------------------------------------------------------------------------------------------------------
+def common_mode():
+    block = Block("detector_vck")
+    upper = resistor_pins("vck_upper")
+    lower = resistor_pins("vck_lower")
+    cap = mim("vck_cap", SIZE["vck_cap"]["w"], SIZE["vck_cap"]["l"])
+    block.add(upper, 0.0, 0.0, {"a": "vcc", "b": "vck"})
+    block.add(lower, 18.0, 0.0, {"a": "vck", "b": "vss"})
+    block.add(cap, 49.0, 0.0, {"plus": "vck", "minus": "vss"})
+    block.add(TAP, -3.0, 0.0, {"sub": "vss"})
+    for net, x in (("vcc", 16.2), ("vck", 17.0), ("vss", 45.3)):
+        block.export(net, x, 49.6)
+    block.channel(-4.0, ["vss", "vck", "vcc"], wide=())
+    return block.device()
+
+
+# ------------------------------------------------------------------------------------------------------------
+# Detector
+# ------------------------------------------------------------------------------------------------------------
+# The reference half is drawn on the left and mirrored to the right with the returned half's nets, so both
+# buffers, both samplers and their crossing clock routes are images of each other. The crossing pairs take
+# neighbouring tracks, so their lengths are equal and only their drops differ, by one track.
+PORTS = ["vcc", "vss", "vbn", "refp", "refn", "retp", "retn", "decp", "decn"]
+
+
+def label(cell, net, x, y):
+    square(cell, PIN_M4, x, y, STUB)
+    cell.shapes(layer(TEXT_M4)).insert(db.DText(net, db.DTrans(db.DVector(x, y))))
+
+
+def main():
+    buffer_cell = buffer()
+    master = latch("detector_master", "master_load", "master_tail")
+    slave = latch("detector_slave", "slave_load", "slave_tail")
+    sample = sampler(master, slave)
+    bias = common_mode()
+
+    block = Block("detector")
+    supplies = {"vcc": "vcc", "vss": "vss", "vbn": "vbn"}
+    block.add(buffer_cell, -119.5, 126.0, dict(supplies, inp="refp", inn="refn", outp="rbp", outn="rbn"))
+    block.add(buffer_cell, 119.5, 126.0, dict(supplies, inp="retp", inn="retn", outp="tbp", outn="tbn"), mirror=True)
+    block.add(sample, -133.0, 0.0, dict(supplies, vck="vck", dp="rbp", dn="rbn", ckp="tbp", ckn="tbn",
+                                        qp="decp", qn="decn"))
+    block.add(sample, 133.0, 0.0, dict(supplies, vck="vck", dp="tbp", dn="tbn", ckp="rbp", ckn="rbn",
+                                       qp="mirp", qn="mirn"), mirror=True)
+    block.add(bias, -30.0, 60.0, {"vcc": "vcc", "vck": "vck", "vss": "vss"})
+
+    block.channel(112.0, ["vss", "vcc", "vbn", "vck", "rbp", "tbp", "rbn", "tbn", "decp", "decn"])
+    block.channel(178.0, ["refp", "refn", "retp", "retn"])
+    for net in PORTS:
+        x = block.pins[net][0][0]
+        label(block.cell, net, x, block.tracks[net])
+
+    os.makedirs(os.path.dirname(OUT), exist_ok=True)
+    layout.write(OUT)
+
+
+main()
