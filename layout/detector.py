@@ -87,18 +87,23 @@ class Device:
         self.pins = pins
 
 
-def npn():
-    cell = layout.create_cell("npn_unit")
+def npn(dummy=False):
+    cell = layout.create_cell("npn_dummy" if dummy else "npn_unit")
     cell.insert(db.DCellInstArray(pcell("npn13G2", Nx=1).cell_index(), db.DTrans()))
     rect(cell, METAL[1], -0.75, 1.01, -0.35, 1.95)
     rect(cell, METAL[1], 0.35, -1.95, 0.75, -1.02)
     stack(cell, -0.55, 1.75, 1, 4)
     stack(cell, 0.55, -1.75, 1, 4)
     stack(cell, 0.0, 0.0, 2, 4)
+
+    # a dummy has its collector and base on the emitter's Metal2
+    if dummy:
+        rect(cell, METAL[2], -0.75, 0.7, -0.35, 1.95)
+        rect(cell, METAL[2], 0.35, -1.95, 0.75, -0.7)
     return Device(cell, {"c": (-0.55, 1.75), "b": (0.55, -1.75), "e": (0.0, 0.0)})
 
 
-def nmos(name, w, l, ng):
+def nmos(name, w, l, ng, dummy=False):
     cell = layout.create_cell(name)
     device = pcell("nmos", w=um(w), l=um(l), ng=str(ng))
     cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans()))
@@ -129,6 +134,13 @@ def nmos(name, w, l, ng):
     stack(cell, *gate_pin, 1, 4)
     stack(cell, *source_pin, 1, 4)
     stack(cell, *drain_pin, 2, 4)
+
+    # a dummy has its gate and drain on the source
+    if dummy:
+        rect(cell, METAL[1], left - 0.6, -0.8, left - 0.2, finger + 0.66)
+        rect(cell, METAL[1], left - 0.6, -0.8, left, -0.4)
+        rect(cell, METAL[2], drain_pin[0], drain_pin[1] - 0.15, source_pin[0] + 0.1, drain_pin[1] + 0.15)
+        rect(cell, METAL[2], source_pin[0] - 0.1, source_pin[1], source_pin[0] + 0.1, drain_pin[1] + 0.15)
     return Device(cell, {"g": gate_pin, "s": source_pin, "d": drain_pin})
 
 
@@ -208,17 +220,29 @@ class Block:
             width = next_width
             self.route(net, y, width)
 
+    # Drops of one net closer than a via pitch share one via, and the Metal4 between them is filled.
     def route(self, net, y, width=0.4):
         self.tracks[net] = y
-        points = self.pins[net]
+        points = sorted(self.pins[net])
         xs = [x for x, _ in points]
         rect(self.cell, METAL[3], min(xs) - PAD / 2, y - width / 2, max(xs) + PAD / 2, y + width / 2)
+        clusters = []
         for x, y_pin in points:
-            self.claim(net, x, y_pin, y, STUB / 2)
-            self.claim(net, x, y, y, PAD / 2)
-            rect(self.cell, METAL[4], x - STUB / 2, y_pin, x + STUB / 2, y)
-            square(self.cell, VIA[3], x, y, CUT)
-            square(self.cell, METAL[4], x, y, PAD)
+            if clusters and x - clusters[-1][-1][0] < PAD + 0.21:
+                clusters[-1].append((x, y_pin))
+            else:
+                clusters.append([(x, y_pin)])
+        for cluster in clusters:
+            for x, y_pin in cluster:
+                self.claim(net, x, y_pin, y, STUB / 2)
+                rect(self.cell, METAL[4], x - STUB / 2, y_pin, x + STUB / 2, y)
+            x_first, x_last = cluster[0][0], cluster[-1][0]
+            nearest = min((y_pin for _, y_pin in cluster), key=lambda y_pin: abs(y_pin - y))
+            rect(self.cell, METAL[4], x_first - PAD / 2, y - PAD / 2, x_last + PAD / 2, y + PAD / 2)
+            if len(cluster) > 1 and all((y_pin - y) * (nearest - y) > 0 for _, y_pin in cluster):
+                rect(self.cell, METAL[4], x_first - STUB / 2, y, x_last + STUB / 2, nearest)
+            self.claim(net, x_first, y, y, PAD / 2)
+            square(self.cell, VIA[3], x_first, y, CUT)
 
     # Every Metal4 drop and pad is kept, so that two nets that would touch stop the script.
     def claim(self, net, x, y1, y2, half):
@@ -238,12 +262,14 @@ def resistor_pins(name):
     return rsil(name, size["w"], size["l"], size["segments"])
 
 
-def mos_of(name, split=1):
+def mos_of(name, split=1, dummy=False):
     size = SIZE[name]
-    return nmos(f"{name}_{split}", size["w"] / split, size["l"], size["ng"] // split)
+    label = f"{name}_dummy" if dummy else f"{name}_{split}"
+    return nmos(label, size["w"] / split, size["l"], size["ng"] // split, dummy)
 
 
 NPN = npn()
+NPN_DUMMY = npn(dummy=True)
 TAP = ptap()
 
 
@@ -269,8 +295,8 @@ def buffer():
     block.add(TAP, middle + 11.0, 0.0, {"sub": "vss"})
 
     load = resistor_pins("buffer_load")
-    block.add(load, middle - 3.0, 20.0, {"a": "vcc", "b": "outp"})
-    block.add(load, middle + 3.0, 20.0, {"a": "vcc", "b": "outn"}, mirror=True)
+    block.add(load, middle - 3.3, 20.0, {"a": "vcc", "b": "outp"})
+    block.add(load, middle + 3.3, 20.0, {"a": "vcc", "b": "outn"}, mirror=True)
 
     for net, column in (("vbn", 0), ("outp", 1), ("vcc", 3), ("vss", 5), ("outn", 7)):
         block.export(net, PITCH * column, -3.0)
@@ -290,30 +316,32 @@ def buffer():
 def latch(name, load_name, tail_name):
     block = Block(name)
     middle = 3 * PITCH
-    vss = {"c": "vss", "b": "vss", "e": "vss"}
+    vss = {"e": "vss"}
     row = [(vss, vss),
            ({"c": "qn", "b": "qp", "e": "elatch"}, {"c": "qp", "b": "qn", "e": "elatch"}),
            ({"c": "qn", "b": "dp", "e": "edata"}, {"c": "qp", "b": "dn", "e": "edata"})]
     for index, (left, right) in enumerate(row):
         x = PITCH * (index + 0.5)
-        block.add(NPN, x, 15.5, left)
-        block.add(NPN, 2 * middle - x, 15.5, right, mirror=True)
+        device = NPN_DUMMY if index == 0 else NPN
+        block.add(device, x, 15.5, left)
+        block.add(device, 2 * middle - x, 15.5, right, mirror=True)
     for x in (-2.0, 2 * middle + 1.0):
         block.add(TAP, x, 15.0, {"sub": "vss"})
 
     half = mos_of("latch_clock", split=2)
-    for x, nets in ((2.4, {"g": "vss", "d": "vss", "s": "vss"}),
-                    (8.6, {"g": "track", "d": "edata", "s": "tail"}),
-                    (11.4, {"g": "hold", "d": "elatch", "s": "tail"})):
-        block.add(half, x, 0.0, nets)
-        block.add(half, 2 * middle - x, 0.0, nets, mirror=True)
+    dummy = mos_of("latch_clock", split=2, dummy=True)
+    for device, x, nets in ((dummy, 2.4, {"s": "vss"}),
+                            (half, 8.6, {"g": "track", "d": "edata", "s": "tail"}),
+                            (half, 11.4, {"g": "hold", "d": "elatch", "s": "tail"})):
+        block.add(device, x, 0.0, nets)
+        block.add(device, 2 * middle - x, 0.0, nets, mirror=True)
     tail = mos_of(tail_name)
     block.add(tail, middle - (0.88 * SIZE[tail_name]["ng"] + 0.3) / 2, 0.0, {"g": "vbn", "d": "tail", "s": "vss"})
     block.add(TAP, -2.5, 0.0, {"sub": "vss"})
     block.add(TAP, 2 * middle + 1.5, 0.0, {"sub": "vss"})
 
     load = resistor_pins(load_name)
-    spread = 3.0 if SIZE[load_name]["segments"] == 2 else 9.0
+    spread = 3.3 if SIZE[load_name]["segments"] == 2 else 9.0
     block.add(load, middle - spread, 24.0, {"a": "vcc", "b": "qp"})
     block.add(load, middle + spread, 24.0, {"a": "vcc", "b": "qn"}, mirror=True)
 
