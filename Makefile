@@ -85,11 +85,13 @@ signoff: venv rtl kit
 	$(RUN) signoff run signoff/cuydel.toml
 
 # ---------------------------------------------------------------- the detector's layout
-# The script needs a Python with the klayout module, which the venv does not install.
+# The script needs a Python with the klayout module, which the venv does not install. The schematic that LVS
+# reads is cells/detector.sp without its wire-load estimates, which the drawn wires replace.
 PYTHON_EXE ?= python3
 
 layout: kit
 	$(PYTHON_EXE) layout/detector.py
+	sed '/^Cw/d' cells/detector.sp > $(BUILD)/layout/detector.sp
 
 # ---------------------------------------------------------------- generated files and plots
 codes: venv

@@ -144,6 +144,8 @@ def nmos(name, w, l, ng, dummy=False):
     return Device(cell, {"g": gate_pin, "s": source_pin, "d": drain_pin})
 
 
+# LVS adds up the segments' lengths, but each segment is simulated with two heads of rzspec / w (4.5e-6 ohm m),
+# so a chain of N extracts (N - 1) 2 rzspec / w above the schematic's resistor.
 def rsil(name, w, l, segments):
     cell = layout.create_cell(name)
     params = dict(w=um(w), l=um(l / segments))
