@@ -90,7 +90,7 @@ signoff: venv rtl kit
 PYTHON_EXE ?= python3
 
 layout: kit
-	$(PYTHON_EXE) layout/detector.py
+	$(PYTHON_EXE) layout/detector.py --png doc/detector_layout.png
 	sed '/^Cw/d' cells/detector.sp > $(BUILD)/layout/detector.sp
 
 # ---------------------------------------------------------------- generated files and plots

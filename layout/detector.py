@@ -11,6 +11,7 @@ sys.path += [KLAYOUT, os.path.join(KLAYOUT, "pycell4klayout-api", "source", "pyt
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev PCells
 
 OUT = "build/layout/detector.gds"
+LAYERS = os.path.join(KLAYOUT, "..", "tech", "sg13g2.lyp")
 
 # ------------------------------------------------------------------------------------------------------------
 # Sizes, as in cells/detector.sp (um)
@@ -448,6 +449,28 @@ def main():
 
     os.makedirs(os.path.dirname(OUT), exist_ok=True)
     layout.write(OUT)
+    if "--png" in sys.argv:
+        picture(sys.argv[sys.argv.index("--png") + 1])
 
+
+# The caption names the script, because the picture is committed and the GDS is not.
+def picture(path):
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.load_layout(OUT)
+    view.load_layer_props(LAYERS)
+    for key, value in (("text-visible", "false"), ("cell-box-visible", "false"), ("grid-visible", "false"),
+                       ("background-color", "#ffffff")):
+        view.set_config(key, value)
+    view.max_hier()
+    frame = layout.top_cell().dbbox()
+    caption = lay.Annotation()
+    caption.p1 = caption.p2 = db.DPoint(frame.left, frame.bottom - 6.0)
+    caption.fmt = "detector, drawn by layout/detector.py (make layout)"
+    caption.style = lay.Annotation.StyleLine
+    view.insert_annotation(caption)
+    view.zoom_box(frame.enlarged(8.0, 12.0))
+    view.save_image(path, 1000, 760)
 
 main()
