@@ -76,7 +76,7 @@ def pcell(name, **params):
 
 
 def um(value):
-    return f"{value:.4g}u"
+    return f"{round(value / 0.005) * 0.005:.3f}u"
 
 
 # ------------------------------------------------------------------------------------------------------------
@@ -88,6 +88,7 @@ class Device:
         self.pins = pins
 
 
+# npn13G2: collector strip above the emitter, base strip below, emitter on Metal2
 def npn(dummy=False):
     cell = layout.create_cell("npn_dummy" if dummy else "npn_unit")
     cell.insert(db.DCellInstArray(pcell("npn13G2", Nx=1).cell_index(), db.DTrans()))
@@ -104,6 +105,8 @@ def npn(dummy=False):
     return Device(cell, {"c": (-0.55, 1.75), "b": (0.55, -1.75), "e": (0.0, 0.0)})
 
 
+# The PCell leaves fingers apart: the gates are strapped in poly above, the sources on Metal1 below and the drains
+# on Metal2 across the middle.
 def nmos(name, w, l, ng, dummy=False):
     cell = layout.create_cell(name)
     device = pcell("nmos", w=um(w), l=um(l), ng=str(ng))
@@ -119,7 +122,7 @@ def nmos(name, w, l, ng, dummy=False):
         square(cell, CONT, gate + l / 2, finger + 0.36, 0.16)
     rect(cell, METAL[1], left - 0.6, finger + 0.23, right, finger + 0.66)
 
-    # sources below, drains on Metal2
+    # sources and drains
     for index, x in enumerate(strips):
         if index % 2 == 0:
             rect(cell, METAL[1], x, -0.6, x + 0.16, 0.0)
@@ -168,6 +171,7 @@ def rsil(name, w, l, segments):
     return Device(cell, {"a": first, "b": second})
 
 
+# The top plate leaves on TopMetal1 for a Metal5 island, because Metal5 under the plate is the bottom plate.
 def mim(name, w, l):
     cell = layout.create_cell(name)
     cell.insert(db.DCellInstArray(pcell("cmim", w=um(w), l=um(l)).cell_index(), db.DTrans()))
@@ -415,7 +419,8 @@ def common_mode():
 # ------------------------------------------------------------------------------------------------------------
 # The reference half is drawn on the left and mirrored to the right with the returned half's nets, so both
 # buffers, both samplers and their crossing clock routes are images of each other. The crossing pairs take
-# neighbouring tracks, so their lengths are equal and only their drops differ, by one track.
+# neighbouring tracks of equal length, with a quiet bias or supply track on their other side, so that each
+# crossing net couples to its image and to one quiet net; only their drops differ, by one track.
 PORTS = ["vcc", "vss", "vbn", "refp", "refn", "retp", "retn", "decp", "decn"]
 
 
@@ -441,7 +446,7 @@ def main():
                                        qp="mirp", qn="mirn"), mirror=True)
     block.add(bias, -30.0, 60.0, {"vcc": "vcc", "vck": "vck", "vss": "vss"})
 
-    block.channel(112.0, ["vss", "vcc", "vbn", "vck", "rbp", "tbp", "rbn", "tbn", "decp", "decn"])
+    block.channel(112.0, ["vss", "decp", "decn", "vck", "rbp", "tbp", "vbn", "tbn", "rbn", "vcc"])
     block.channel(178.0, ["refp", "refn", "retp", "retn"])
     for net in PORTS:
         x = block.pins[net][0][0]

@@ -993,3 +993,24 @@ machine's eight cores busy the bench took 314 to 472 CPU s a corner (ss, ss_cold
 after the wake, so a wake slowed to a microsecond stopped the model bench with no figure, although a wake of
 1.28 us alone fails the relock row. Fix: 1.5 us for each, with steps of up to 1 ns. The bias time then reads
 within 0.6 ns of 0.1 ns steps at tt, and the deck still costs 6 to 7 CPU s.
+
+## 11. Layout
+
+**11.1 Serial rsil segments overlapped.** The rsil PCell's SegmentSpacing is the segments' pitch, not their gap,
+so 1 um put w = 1 um segments edge to edge and w = 0.5 um segments 0.14 um apart (EXTBlock, ContBar and
+Metal1 spacing in the KLayout deck). Fix: a pitch of w + 0.8 um.
+
+**11.2 npn13G2 units 7 um apart broke the pSD spacing** (0.30 against 0.31 um between the units' rings). Fix:
+a 7.4 um pitch.
+
+**11.3 Close pins of one net.** Dummy HBTs and dummy NMOS at the row ends put vss vias 0.3 um apart (Via3
+spacing and Metal4 notches). Fix: a dummy has its terminals joined inside its own cell, and drops of one net
+closer than a via pitch share one via with the Metal4 between them filled.
+
+**11.4 LVS refused the schematic's wire loads** (Cwp, Cwn and Cwg, ideal capacitors). Fix: make layout writes
+the schematic for LVS without them, and the extracted wires take their place.
+
+**11.5 Extracted rsil chains read above the schematic (open).** LVS adds up a chain's segments, but every
+segment is simulated with its own two heads of rzspec / w, so a chain of N reads (N - 1) 2 rzspec / w more: the
+buffer and master loads (2 segments) 2.4%, the slave loads (4 segments) 3.6%, the gate bias and the vck divider
+about 3%. Shortening the segments to pay for it fails LVS by more than 1%.
