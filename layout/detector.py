@@ -207,8 +207,10 @@ class Block:
         self.tracks = {}
         self.metal4 = []
 
-    def add(self, device, x, y, nets, mirror=False):
-        trans = db.DTrans(db.DTrans.M90 if mirror else db.DTrans.R0, db.DVector(x, y))
+    def add(self, device, x, y, nets, mirror=False, flip=False):
+        orientation = {(False, False): db.DTrans.R0, (True, False): db.DTrans.M90,
+                       (False, True): db.DTrans.M0, (True, True): db.DTrans.R180}[(mirror, flip)]
+        trans = db.DTrans(orientation, db.DVector(x, y))
         self.cell.insert(db.DCellInstArray(device.cell.cell_index(), trans))
         for terminal, net in nets.items():
             point = trans * db.DPoint(*device.pins[terminal])
@@ -352,13 +354,12 @@ def latch(name, load_name, tail_name):
     block.add(load, middle - spread, 24.0, {"a": "vcc", "b": "qp"})
     block.add(load, middle + spread, 24.0, {"a": "vcc", "b": "qn"}, mirror=True)
 
-    top = 53.0
     for net, column in (("vss", 0), ("vbn", 1), ("dp", 2), ("track", 3), ("dn", 4), ("hold", 5), ("vcc", 6)):
-        block.export(net, PITCH * column, top)
-    block.export("qp", PITCH - 1.0, top)
-    block.export("qn", 2 * middle - PITCH + 1.0, top)
+        block.export(net, PITCH * column, -3.0)
+    block.export("qp", PITCH - 1.0, -3.0)
+    block.export("qn", 2 * middle - PITCH + 1.0, -3.0)
 
-    block.channel(4.5, ["vss", "vbn", "tail", "hold", "track", "edata", "elatch", "dp", "dn"])
+    block.channel(4.5, ["vss", "hold", "vbn", "track", "tail", "edata", "dp", "elatch", "dn"])
     block.channel(20.5, ["qp", "qn", "vcc"])
     return block.device()
 
@@ -367,32 +368,35 @@ def latch(name, load_name, tail_name):
 # ------------------------------------------------------------------------------------------------------------
 # Sampler: master, slave, clock coupling and gate bias
 # ------------------------------------------------------------------------------------------------------------
+# The latches face the channel with their clock and data side, and the passives, turned over, face it with their
+# pins. The clock capacitors sit at the end that is placed at the detector's middle, next to the other half.
 def sampler(master, slave):
     block = Block("detector_sampler")
-    block.add(master, 0.0, 0.0, {"vcc": "vcc", "vss": "vss", "vbn": "vbn", "dp": "dp", "dn": "dn",
-                                 "track": "gn", "hold": "gp", "qp": "mp", "qn": "mn"})
-    block.add(slave, 50.0, 0.0, {"vcc": "vcc", "vss": "vss", "vbn": "vbn", "dp": "mp", "dn": "mn",
-                                 "track": "gp", "hold": "gn", "qp": "qp", "qn": "qn"})
+    latches = 50.0
+    block.add(master, 0.0, latches, {"vcc": "vcc", "vss": "vss", "vbn": "vbn", "dp": "dp", "dn": "dn",
+                                     "track": "gn", "hold": "gp", "qp": "mp", "qn": "mn"})
+    block.add(slave, 50.0, latches, {"vcc": "vcc", "vss": "vss", "vbn": "vbn", "dp": "mp", "dn": "mn",
+                                     "track": "gp", "hold": "gn", "qp": "qp", "qn": "qn"})
 
     cap = mim("clock_cap", SIZE["clock_cap"]["w"], SIZE["clock_cap"]["l"])
     series = resistor_pins("clock_series")
     bias = resistor_pins("clock_bias")
-    base = 70.0
-    right = 96.0
-    block.add(cap, 0.0, base, {"plus": "ckp", "minus": "cp"})
-    block.add(cap, right, base, {"plus": "ckn", "minus": "cn"}, mirror=True)
-    block.add(series, 18.5, base, {"a": "cp", "b": "gp"})
-    block.add(series, right - 18.5, base, {"a": "cn", "b": "gn"}, mirror=True)
-    block.add(bias, 26.0, base, {"a": "gp", "b": "vck"})
-    block.add(bias, right - 26.0, base, {"a": "gn", "b": "vck"}, mirror=True)
+    base = 29.0
+    block.add(bias, 2.0, base, {"a": "gp", "b": "vck"}, flip=True)
+    block.add(bias, 14.0, base, {"a": "gn", "b": "vck"}, flip=True)
+    block.add(series, 27.0, base, {"a": "cp", "b": "gp"}, flip=True)
+    block.add(series, 31.0, base, {"a": "cn", "b": "gn"}, flip=True)
+    block.add(cap, 60.0, base, {"plus": "ckp", "minus": "cp"}, flip=True)
+    block.add(cap, 78.0, base, {"plus": "ckn", "minus": "cn"}, flip=True)
 
-    top = base + SIZE["clock_bias"]["l"] / SIZE["clock_bias"]["segments"] + 3.0
-    for net, x in (("ckp", 17.0), ("dp", 39.5), ("vcc", 41.0), ("vss", 42.5), ("vbn", 46.0), ("vck", 47.5),
-                   ("qp", 52.0), ("qn", 53.5), ("dn", 55.0), ("ckn", right - 17.5)):
-        block.export(net, x, top)
+    bottom = base - SIZE["clock_bias"]["l"] / SIZE["clock_bias"]["segments"] - 2.0
+    for net, x in (("dp", 34.0), ("dn", 35.5), ("vcc", 39.5), ("vss", 41.0), ("vbn", 42.5), ("vck", 46.0),
+                   ("qp", 47.5), ("qn", 52.0), ("ckp", 74.8), ("ckn", 93.5)):
+        block.export(net, x, bottom)
 
-    nets = ["vss", "vcc", "vbn", "vck", "gp", "gn", "cp", "cn", "ckp", "ckn", "dp", "dn", "mp", "mn", "qp", "qn"]
-    block.channel(55.0, nets)
+    # Each clock side's three nets move together, so they share a group, with vck between the two groups.
+    nets = ["vss", "dp", "vcc", "dn", "vbn", "ckp", "cp", "gp", "vck", "gn", "cn", "ckn", "mp", "qp", "mn", "qn"]
+    block.channel(31.0, nets)
     return block.device()
 
 
@@ -408,7 +412,7 @@ def common_mode():
     block.add(lower, 18.0, 0.0, {"a": "vck", "b": "vss"})
     block.add(cap, 49.0, 0.0, {"plus": "vck", "minus": "vss"})
     block.add(TAP, -3.0, 0.0, {"sub": "vss"})
-    for net, x in (("vcc", 16.2), ("vck", 17.0), ("vss", 45.3)):
+    for net, x in (("vcc", 16.0), ("vck", 16.8), ("vss", 17.6)):
         block.export(net, x, 49.6)
     block.channel(-4.0, ["vss", "vck", "vcc"], wide=())
     return block.device()
@@ -436,18 +440,20 @@ def main():
     sample = sampler(master, slave)
     bias = common_mode()
 
+    # samplers above the channel, buffers turned over below it, common mode under the buffers
     block = Block("detector")
     supplies = {"vcc": "vcc", "vss": "vss", "vbn": "vbn"}
-    block.add(buffer_cell, -119.5, 126.0, dict(supplies, inp="refp", inn="refn", outp="rbp", outn="rbn"))
-    block.add(buffer_cell, 119.5, 126.0, dict(supplies, inp="retp", inn="retn", outp="tbp", outn="tbn"), mirror=True)
-    block.add(sample, -133.0, 0.0, dict(supplies, vck="vck", dp="rbp", dn="rbn", ckp="tbp", ckn="tbn",
-                                        qp="decp", qn="decn"))
-    block.add(sample, 133.0, 0.0, dict(supplies, vck="vck", dp="tbp", dn="tbn", ckp="rbp", ckn="rbn",
-                                       qp="mirp", qn="mirn"), mirror=True)
-    block.add(bias, -30.0, 60.0, {"vcc": "vcc", "vck": "vck", "vss": "vss"})
+    block.add(sample, -100.0, 22.0, dict(supplies, vck="vck", dp="rbp", dn="rbn", ckp="tbp", ckn="tbn",
+                                         qp="decp", qn="decn"))
+    block.add(sample, 100.0, 22.0, dict(supplies, vck="vck", dp="tbp", dn="tbn", ckp="rbp", ckn="rbn",
+                                        qp="mirp", qn="mirn"), mirror=True)
+    block.add(buffer_cell, -75.5, -5.0, dict(supplies, inp="refp", inn="refn", outp="rbp", outn="rbn"), flip=True)
+    block.add(buffer_cell, 75.5, -5.0, dict(supplies, inp="retp", inn="retn", outp="tbp", outn="tbn"),
+              mirror=True, flip=True)
+    block.add(bias, -17.0, -113.0, {"vcc": "vcc", "vck": "vck", "vss": "vss"})
 
-    block.channel(112.0, ["vss", "decp", "decn", "vck", "rbp", "tbp", "vbn", "tbn", "rbn", "vcc"])
-    block.channel(178.0, ["refp", "refn", "retp", "retn"])
+    block.channel(0.0, ["vss", "decp", "decn", "vck", "rbp", "tbp", "vbn", "tbn", "rbn", "vcc"])
+    block.channel(-58.0, ["refp", "refn", "retp", "retn"])
     for net in PORTS:
         x = block.pins[net][0][0]
         label(block.cell, net, x, block.tracks[net])
