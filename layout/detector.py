@@ -45,7 +45,6 @@ PIN_M4, TEXT_M4 = (50, 2), (50, 25)
 CUT = 0.19
 PAD = 0.39
 STUB = 0.2
-TRACK = 0.8
 PITCH = 7.4
 
 layout = db.Layout()
@@ -221,11 +220,12 @@ class Block:
         self.pins.setdefault(net, []).append((x, y))
         self.ports[net] = (x, y)
 
+    # Signal tracks are of minimum width 0.6 um apart, because their coupling to each other is most of their load.
     def channel(self, y, nets, wide=("vss", "vcc")):
         width = 0.0
         for net in nets:
-            next_width = 1.0 if net in wide else 0.4
-            y += (width + next_width) / 2 + 0.4 if width else 0.0
+            next_width = 1.0 if net in wide else 0.2
+            y += (width + next_width) / 2 + 0.6 if width else 0.0
             width = next_width
             self.route(net, y, width)
 
@@ -247,7 +247,8 @@ class Block:
                 rect(self.cell, METAL[4], x - STUB / 2, y_pin, x + STUB / 2, y)
             x_first, x_last = cluster[0][0], cluster[-1][0]
             nearest = min((y_pin for _, y_pin in cluster), key=lambda y_pin: abs(y_pin - y))
-            rect(self.cell, METAL[4], x_first - PAD / 2, y - PAD / 2, x_last + PAD / 2, y + PAD / 2)
+            for metal in (3, 4):
+                rect(self.cell, METAL[metal], x_first - PAD / 2, y - PAD / 2, x_last + PAD / 2, y + PAD / 2)
             if len(cluster) > 1 and all((y_pin - y) * (nearest - y) > 0 for _, y_pin in cluster):
                 rect(self.cell, METAL[4], x_first - STUB / 2, y, x_last + STUB / 2, nearest)
             self.claim(net, x_first, y, y, PAD / 2)
