@@ -267,12 +267,12 @@ class Block:
         return Device(self.cell, self.ports)
 
 
-def resistor_pins(name):
+def resistor(name):
     size = SIZE[name]
     return rsil(name, size["w"], size["l"], size["segments"])
 
 
-def mos_of(name, split=1, dummy=False):
+def transistor(name, split=1, dummy=False):
     size = SIZE[name]
     label = f"{name}_dummy" if dummy else f"{name}_{split}"
     return nmos(label, size["w"] / split, size["l"], size["ng"] // split, dummy)
@@ -299,12 +299,12 @@ def buffer():
     for x in (-2.0, PITCH * units + 1.0):
         block.add(TAP, x, 11.0, {"sub": "vss"})
 
-    tail = mos_of("buffer_tail")
+    tail = transistor("buffer_tail")
     block.add(tail, middle - 3.67, 0.0, {"g": "vbn", "d": "tail", "s": "vss"})
     block.add(TAP, middle - 11.0, 0.0, {"sub": "vss"})
     block.add(TAP, middle + 11.0, 0.0, {"sub": "vss"})
 
-    load = resistor_pins("buffer_load")
+    load = resistor("buffer_load")
     block.add(load, middle - 3.3, 20.0, {"a": "vcc", "b": "outp"})
     block.add(load, middle + 3.3, 20.0, {"a": "vcc", "b": "outn"}, mirror=True)
 
@@ -338,19 +338,19 @@ def latch(name, load_name, tail_name):
     for x in (-2.0, 2 * middle + 1.0):
         block.add(TAP, x, 15.0, {"sub": "vss"})
 
-    half = mos_of("latch_clock", split=2)
-    dummy = mos_of("latch_clock", split=2, dummy=True)
+    half = transistor("latch_clock", split=2)
+    dummy = transistor("latch_clock", split=2, dummy=True)
     for device, x, nets in ((dummy, 2.4, {"s": "vss"}),
                             (half, 8.6, {"g": "track", "d": "edata", "s": "tail"}),
                             (half, 11.4, {"g": "hold", "d": "elatch", "s": "tail"})):
         block.add(device, x, 0.0, nets)
         block.add(device, 2 * middle - x, 0.0, nets, mirror=True)
-    tail = mos_of(tail_name)
+    tail = transistor(tail_name)
     block.add(tail, middle - (0.88 * SIZE[tail_name]["ng"] + 0.3) / 2, 0.0, {"g": "vbn", "d": "tail", "s": "vss"})
     block.add(TAP, -2.5, 0.0, {"sub": "vss"})
     block.add(TAP, 2 * middle + 1.5, 0.0, {"sub": "vss"})
 
-    load = resistor_pins(load_name)
+    load = resistor(load_name)
     spread = 3.3 if SIZE[load_name]["segments"] == 2 else 9.0
     block.add(load, middle - spread, 24.0, {"a": "vcc", "b": "qp"})
     block.add(load, middle + spread, 24.0, {"a": "vcc", "b": "qn"}, mirror=True)
@@ -380,8 +380,8 @@ def sampler(master, slave):
                                      "track": "gp", "hold": "gn", "qp": "qp", "qn": "qn"})
 
     cap = mim("clock_cap", SIZE["clock_cap"]["w"], SIZE["clock_cap"]["l"])
-    series = resistor_pins("clock_series")
-    bias = resistor_pins("clock_bias")
+    series = resistor("clock_series")
+    bias = resistor("clock_bias")
     base = 29.0
     block.add(bias, 2.0, base, {"a": "gp", "b": "vck"}, flip=True)
     block.add(bias, 14.0, base, {"a": "gn", "b": "vck"}, flip=True)
@@ -406,8 +406,8 @@ def sampler(master, slave):
 # ------------------------------------------------------------------------------------------------------------
 def common_mode():
     block = Block("detector_vck")
-    upper = resistor_pins("vck_upper")
-    lower = resistor_pins("vck_lower")
+    upper = resistor("vck_upper")
+    lower = resistor("vck_lower")
     cap = mim("vck_cap", SIZE["vck_cap"]["w"], SIZE["vck_cap"]["l"])
     block.add(upper, 0.0, 0.0, {"a": "vcc", "b": "vck"})
     block.add(lower, 18.0, 0.0, {"a": "vck", "b": "vss"})
