@@ -314,7 +314,7 @@ def buffer():
         block.export(net, PITCH * column, 50.0)
 
     block.channel(3.0, ["vss", "vbn", "tail", "inp", "inn"])
-    block.channel(16.5, ["outp", "outn", "vcc"])
+    block.channel(16.5, ["outp", "vcc", "outn"])
     return block.device()
 
 
@@ -361,7 +361,7 @@ def latch(name, load_name, tail_name):
     block.export("qn", 2 * middle - PITCH + 1.0, -3.0)
 
     block.channel(4.5, ["vss", "hold", "vbn", "track", "tail", "edata", "dp", "elatch", "dn"])
-    block.channel(20.5, ["qp", "qn", "vcc"])
+    block.channel(20.5, ["qp", "vcc", "qn"])
     return block.device()
 
 
