@@ -1022,12 +1022,13 @@ against offset2_ss), so the offset row holds either way, but the loop deck with 
 the NaN of the thermal node again.
 
 **11.7 Wiring moved the offset at ss by about -8 ps (open).** The detector offset bench with no mismatch reads
-0.67, -11.87, -0.17 and 2.83 ps at tt, ss, ss_cold and ff on the extracted detector of commit 6402009
+-0.02, -12.73, -0.90 and 2.36 ps at tt, ss, ss_cold and ff on the extracted detector of commit c3a3381
 (signoff run, build/signoff/detector), against 0.13, -4.67, 0.12 and 0.90 ps on the schematic
 (build/h_lay/offset_*_sch). The drawn wiring is about ten times the schematic's estimates: 35 to 40 fF on each
 buffer output against 4 fF, 27 fF on a gate node against 3 fF, 16 fF on a master output against 2 fF, and 8 to
 14 fF on the emitter and tail nodes, which had none. At ss the extracted devices alone read -3.25 ps
 (hand_e0), with the buffer and top-level wiring -6.93 ps (hand_e2) and with all of it -12.65 ps (hand_e1), on
 the layout of commit 2d8ce8f. Turning the samplers to face the buffers, minimum-width tracks and the two clock
-groups apart took the buffer outputs from 76 to 40 fF and the gate nodes from 38 to 27 fF. The clock delay that
-cancels the master's setup time (Rdp, Rdn) must be set again on the extracted detector.
+groups apart took the buffer outputs from 76 to 38 fF and the gate nodes from 38 to 27 fF, and vcc between
+the output tracks halved their coupling, with no gain at ss (-12.73 ps, build/h_lay/offset3_ss). The clock
+delay that cancels the master's setup time (Rdp, Rdn) must be set again on the extracted detector.
