@@ -9,7 +9,7 @@ RUN    := PATH=$(abspath $(VENV))/bin:$$PATH
 RTL    := rtl/position_map.sv rtl/code_stage.sv rtl/vote_filter.sv rtl/clock_gate.sv rtl/clock_control.sv \
           rtl/sequencer.sv rtl/registers.sv rtl/cuydel_logic.sv rtl/cuydel_loop.sv
 
-.PHONY: all venv rtl kit test logic flow loop loop16 loop-full behavioural line-sweep crossings signoff codes plots clean
+.PHONY: all venv rtl kit test logic flow loop loop16 loop-full behavioural line-sweep crossings signoff layout layout-png codes plots clean
 
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -22,7 +22,7 @@ venv: $(VENV)/installed
 # the stamp follows this file, so that a package added here reaches an existing venv
 $(VENV)/installed: Makefile
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet --disable-pip-version-check numpy matplotlib pytest cocotb
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check numpy matplotlib pytest cocotb klayout psutil
 	touch $@
 
 # ---------------------------------------------------------------- logic
@@ -87,6 +87,15 @@ crossings: venv rtl kit
 # ---------------------------------------------------------------- sign-off
 signoff: venv rtl kit
 	$(RUN) signoff run signoff/cuydel.toml
+
+# ---------------------------------------------------------------- the detector's layout
+# The schematic that LVS reads is cells/detector.sp without its wire-load estimates, which the drawn wires replace.
+layout: venv kit
+	$(PYTHON) layout/detector.py
+	sed '/^Cw/d' cells/detector.sp > $(BUILD)/layout/detector.sp
+
+layout-png: layout
+	$(PYTHON) layout/detector.py --png doc/detector_layout.png
 
 # ---------------------------------------------------------------- generated files and plots
 codes: venv

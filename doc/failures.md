@@ -1000,3 +1000,42 @@ machine's eight cores busy the bench took 314 to 472 CPU s a corner (ss, ss_cold
 after the wake, so a wake slowed to a microsecond stopped the model bench with no figure, although a wake of
 1.28 us alone fails the relock row. Fix: 1.5 us for each, with steps of up to 1 ns. The bias time then reads
 within 0.6 ns of 0.1 ns steps at tt, and the deck still costs 6 to 7 CPU s.
+
+## 11. Layout
+
+**11.1 Serial rsil segments overlapped.** The rsil PCell's SegmentSpacing is the segments' pitch, not their gap,
+so 1 um put w = 1 um segments edge to edge and w = 0.5 um segments 0.14 um apart (EXTBlock, ContBar and
+Metal1 spacing in the KLayout deck). Fix: a pitch of w + 0.8 um.
+
+**11.2 npn13G2 units 7 um apart broke the pSD spacing** (0.30 against 0.31 um between the units' rings). Fix:
+a 7.4 um pitch.
+
+**11.3 Close pins of one net.** Dummy HBTs and dummy NMOS at the row ends put vss vias 0.3 um apart (Via3
+spacing and Metal4 notches). Fix: a dummy has its terminals joined inside its own cell, and drops of one net
+closer than a via pitch share one via with the Metal4 between them filled.
+
+**11.4 LVS refused the schematic's wire loads** (Cwp, Cwn and Cwg, ideal capacitors). Fix: make layout writes
+the schematic for LVS without them, and the extracted wires take their place.
+
+**11.5 Extracted rsil chains read above the schematic (open).** LVS adds up a chain's segments, but every
+segment is simulated with its own two heads of rzspec / w, so a chain of N reads (N - 1) 2 rzspec / w more: the
+buffer and master loads (2 segments) 2.4%, the slave loads (4 segments) 3.6%, the gate bias and the vck divider
+about 3%. Shortening the segments to pay for it fails LVS by more than 1%.
+
+**11.6 The extracted HBTs run with self-heating (open).** Magic's netlist gives every npn13G2 only nx, so the
+kit's default selft=1 replaces the schematic's selft=0, and ngspice reports a NaN in the temperature limiter at
+ss. With selft=0 put back by hand the offset at ss moved by 0.1 ps (-12.53 to -12.65 ps, build/h_lay/hand_e1
+against offset2_ss), so the offset row holds either way, but the loop deck with the extracted detector will meet
+the NaN of the thermal node again.
+
+**11.7 Wiring moved the offset at ss by about -8 ps (open).** The detector offset bench with no mismatch reads
+-0.02, -12.73, -0.90 and 2.36 ps at tt, ss, ss_cold and ff on the extracted detector of commit c3a3381
+(signoff run, build/signoff/detector), against 0.13, -4.67, 0.12 and 0.90 ps on the schematic
+(build/h_lay/offset_*_sch). The drawn wiring is about ten times the schematic's estimates: 35 to 40 fF on each
+buffer output against 4 fF, 27 fF on a gate node against 3 fF, 16 fF on a master output against 2 fF, and 8 to
+14 fF on the emitter and tail nodes, which had none. At ss the extracted devices alone read -3.25 ps
+(hand_e0), with the buffer and top-level wiring -6.93 ps (hand_e2) and with all of it -12.65 ps (hand_e1), on
+the layout of commit 2d8ce8f. Turning the samplers to face the buffers, minimum-width tracks and the two clock
+groups apart took the buffer outputs from 76 to 38 fF and the gate nodes from 38 to 27 fF, and vcc between
+the output tracks halved their coupling, with no gain at ss (-12.73 ps, build/h_lay/offset3_ss). The clock
+delay that cancels the master's setup time (Rdp, Rdn) must be set again on the extracted detector.
