@@ -3,10 +3,11 @@
 * ------------------------------------------------------------------------------------------------------------
 * s0 selects at the first level, s2 at the output stage. The output stage is meant to drive the
 * interpolator, whose input ramp capacitors make it the low-swing stage.
-* A first-level cell shallower than the selected one holds its second input, and the others follow s0. With s0
-* on all four, a change of s0 alone switched pairs on eight taps from tap 0 up, and at ss, 2.0 GHz the deep
-* taps still moved by 0.2 to 0.3 ps a period at the end of a 10-period hold. Holding the shallow cells on their
-* second input leaves every tree as it was whenever s0 is 1, so the decode changes no delay there.
+* A first-level cell shallower than the selected one holds its second input, unless the idle second-level cell
+* passes it to the output stage; the others follow s0. With s0 on all four, a change of s0 alone switched pairs
+* on eight taps from tap 0 up, and at ss, 2.0 GHz the deep taps still moved by 0.2 to 0.3 ps a period at the
+* end of a 10-period hold. The cell that the idle second-level cell passes on must still follow s0, because the
+* output stage's idle pair feeds its tap through: held, it moved the tree's delay by up to 4.3 ps at ss.
 
 .subckt mux8 vcc vdd vss vbn i0p i0n i1p i1n i2p i2n i3p i3n i4p i4n i5p i5n i6p i6n i7p i7n s0 s1 s2
 + yp yn
@@ -25,21 +26,23 @@ X21    vcc  vdd  vss  vbn  a2p  a2n  a3p  a3n  s1  b1p  b1n  cml_mux2
 X30    vcc  vdd  vss  vbn  b0p  b0n  b1p  b1n  s2  yp   yn   cml_mux2
 
 * first-level selects
-* g0 = s0 + s1 + s2
-XM0p1  n0a  s0   vdd  vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1  $ three in series
-XM0p2  n0b  s1   n0a  vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1
-XM0p3  n0   s2   n0b  vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1
+* g0 = s0 + s1
+XM0p1  n0a  s0   vdd  vdd  sg13_lv_pmos  w=1.5u  l=0.13u  ng=1  $ two in series
+XM0p2  n0   s1   n0a  vdd  sg13_lv_pmos  w=1.5u  l=0.13u  ng=1
 XM0n1  n0   s0   vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
 XM0n2  n0   s1   vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
-XM0n3  n0   s2   vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
 XM0ip  g0   n0   vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
 XM0in  g0   n0   vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
 
-* g1 = s0 + s2
-XM1p1  n1a  s0   vdd  vdd  sg13_lv_pmos  w=1.5u  l=0.13u  ng=1  $ two in series
+* g1 = s0 + s2 /s1
+XMbp   s1b  s1   vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
+XMbn   s1b  s1   vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
+XM1p1  n1a  s0   vdd  vdd  sg13_lv_pmos  w=1.5u  l=0.13u  ng=1
 XM1p2  n1   s2   n1a  vdd  sg13_lv_pmos  w=1.5u  l=0.13u  ng=1
+XM1p3  n1   s1b  n1a  vdd  sg13_lv_pmos  w=1.5u  l=0.13u  ng=1
 XM1n1  n1   s0   vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
-XM1n2  n1   s2   vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
+XM1n2  n1   s2   n1b  vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1
+XM1n3  n1b  s1b  vss  vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1
 XM1ip  g1   n1   vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
 XM1in  g1   n1   vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
 
