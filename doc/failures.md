@@ -610,6 +610,54 @@ minutes a bench run may take (open). Holding a fine step 4 periods instead of 5 
 the last two edges of every fine step after its fourth period agree within 0.15 ps, but that bench has not been
 run.
 
+**3.14 A change of s0 alone rang the deep taps (fourth attempt: a first-level select decode).** With s0 on every
+first-level cell the line bench at ss, 2.0 GHz left P = 416 and 448 unsettled (note 3.13). At both boundaries
+only s0 moves, and it switched the pairs of eight taps from tap 0 up. mux8 now decodes each first-level select
+from s0, s1 and s2. The cell on the selected path and every deeper cell follow s0, and a shallower cell holds its
+second input, except the one that the idle second-level cell passes to the output stage, which still follows s0.
+The deeper cells' taps lie past the taps that either tree uses, so their kick does not reach the output. At P =
+416 and 448 two cells of the switching tree now switch instead of four, the second and the last. s1 still drives
+both second-level cells, because holding the idle one was what moved interval 12 in the third attempt.
+
+A first version held every shallower cell on its second input. It settled both boundaries by hand and in the line
+bench, but where s0 is 0 the output stage's idle pair then fed a different tap through, and the tree's delay moved
+by 3.3 ps at P = 256 and by 4.3 ps at P = 416. Intervals 7 and 11 would have widened by about as much, and their
+middle steps, which the bench's coverage does not hold, by about 2%. The kept decode brings those delays back
+within 0.5 ps. The hand decks are listed in this table (P = 413..417 and 445..449 after a 24-period warm-up, P =
+256 held alone for 25 periods, ss, 2.0 GHz, 5 ps, run folder h_fine, schematic).
+
+| First-level selects | P = 416, last period | P = 448, last period | Delay at P = 256, 416 against before | Run |
+|---|---|---|---|---|
+| s0 on every cell (before) | 0.21 ps | 0.27 ps in the bench (h_ring/L2_s5) | none | base416, W_base_256 |
+| s0 + s1 + s2, s0 + s2, s0 + s1 s2, s0 (first version) | 0.008 ps | 0.016 ps | +3.26 ps, +4.33 ps | A416, A448, W_A_256 |
+| s0 + s1, s0 + s2 s1', s0 + s1 s2, s0 (kept) | 0.045 ps | 0.046 ps | -0.44 ps, +0.49 ps | C416, C448, W_C_256 |
+
+The operating point was found without an aid at every deck's first position (P = 0, 93 and 317) with either
+version (opA and opC), so the line bench needs no nodeset. The benches are listed in this table (signoff sim runs
+in the run folder h_fine, schematic).
+
+| Bench and corner | Decode | Figure | Result | Run |
+|---|---|---|---|---|
+| line, ss | first version | unsettled positions, largest step, CPU | 0 of 156, 5.996 ps (P = 50), 2110 s | LA_ss |
+| line16, ss | first version | unsettled positions, largest step, CPU | 0 of 156, 5.702 ps, 1130.5 s | L16A_ss |
+| handover, ss and ff | first version | shortest pulse, bad periods | 47.96 % and 49.15 %, 0 | HA_ss, HA_ff |
+| line, ss | kept | unsettled positions, largest step, CPU | 0 of 156, 5.996 ps (P = 50), 2159.8 s | LC_ss |
+| line16, ss | kept | unsettled positions, largest step, CPU | 0 of 156, 5.702 ps, 1213.5 s | L16C_ss |
+| handover, ss and ff | kept | shortest pulse, bad periods | 47.91 % and 49.15 %, 0 | HC_ss, HC_ff |
+
+The largest step at 2.0 GHz lies in the first deck, where each tree's selected cell is the first one and the decode
+changes nothing. A hand deck of P = 48..52 gave the same delays with the old and the new mux8 within 0.002 ps, and
+the step from 50 to 51 read 6.009 ps there (F_base and F_A). It comes from the coarse cell's widened loads (note
+2.7, 5.987 ps by hand). The row is met by 4 fs, and a deck that reaches P = 50 by another path reads over 6 ps
+(open, in the coarse cell).
+
+The line bench at ss took 2159.8 CPU s with the machine loaded by other runs, over the 30 CPU minutes a run may
+take. In that run every select step's last period moved by at most 0.055 ps (P = 416), and the edges of every fine
+step's third and fourth periods agreed within 0.146 ps (P = 31), so a 4-period hold would pass the same test. The
+coverage would then take 988 periods instead of 1132, about 1890 CPU s at this load, still over the limit, and the
+step at P = 50 would be taken one period earlier, where 4 fs of margin could be lost. The hold is set in the bench's
+command in the sign-off configuration and has not been changed (open).
+
 ## 4. Detector
 
 **4.1 Emitter-follower clock shift left the latch tails no room cold.** Fix: the clock reaches the NMOS clock
