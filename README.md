@@ -175,6 +175,19 @@ loop bench takes the input frequency as a parameter: `make loop16` runs it at 1.
 row. ngspice runs in the bench's run folder and writes its files there by relative lower-case names, because it
 lowercases the name given to wrnodev.
 
+The whole loop on transistors (`make loop-full`, bench loop_full) runs from a supply ramp through reset, the bias
+wait and the divider clear to tracking from a preset, every analog block as transistors and the RTL in d_cosim.
+Both runs below went to the end of their 407 ns deck (schematic, figures of the bench's own functions).
+
+| Corner | Start | Walk | Start error | Held updates | Static phase error | CPU | Run |
+|---|---|---|---|---|---|---|---|
+| ss | 40 ps early, P = 190 | up to 198, reversed to 197 with LOCK, then 196 and 197 | 31.09 ps | 21 | -2.48 ps | 3498 s | hand run h_abort/fix_e40 (doc/failures.md 1.15) |
+| ff | 28.8 ps late, P = 124 | down to 106, one code every two updates, reversed to 107 with LOCK at 383 ns | 28.80 ps | 3 | -0.65 ps | 6731 s | signoff sim run build/runs/full_ff |
+
+At ff the run ends three updates after LOCK, so its static phase error is a mean over those three and not over a
+limit cycle. The active power of the ff run, 127.3 mW over its last updates, is above the typical corner's 100 mW
+row, which the specification states at tt only.
+
 ### 3.4 CPU budget
 
 The loop bench dominates CI. The table is written by cuydel/cpu_table.py from the CI rehearsal of commit 6d57078,
