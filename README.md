@@ -185,7 +185,7 @@ Both runs below went to the end of their 407 ns deck (schematic, figures of the 
 | ff | 28.8 ps late, P = 124 | down to 106, one code every two updates, reversed to 107 with LOCK at 383 ns | 28.80 ps | 3 | -0.65 ps | 6731 s | signoff sim run build/runs/full_ff |
 
 At ff the run ends three updates after LOCK, so its static phase error is a mean over those three and not over a
-limit cycle. The active power of the ff run, 127.3 mW over its last updates, is above the typical corner's 100 mW
+limit cycle. The ff run printed an active power of 127.3 mW, above the typical corner's 100 mW
 row, which the specification states at tt only.
 
 ### 3.4 CPU budget
