@@ -208,12 +208,7 @@ def kick_deck(header, netlist, vdd, vcc, place, path):
     stop = (WARM + 2 * REFERENCE + SPACING * KICKS * len(KICK_NODES)) * period
     after = (WARM - 2) * period
     sources = "\n".join(kick_source(kick, index) for index, kick in enumerate(KICK_NODES))
-    slopes = []
-    for index, stage in enumerate(path):
-        slopes.append(f"let vd{index} = {difference(stage.node)}")
-        slopes.append(f"meas tran rise{index} deriv vd{index} when vd{index}=0 rise=1 td={after:.6e}")
-        slopes.append(f"meas tran fall{index} deriv vd{index} when vd{index}=0 fall=1 td={after:.6e}")
-    slopes = "\n".join(slopes)
+    nodes = " ".join(difference(stage.node) for stage in path)
     return f"""{head("Cuydel noise deck: charge kicks along the path", header, netlist, vdd, vcc, place)}
 * charge kicks, {KICKS} a node, one every {SPACING} periods, stepping through the period
 {sources}
@@ -222,7 +217,7 @@ def kick_deck(header, netlist, vdd, vcc, place, path):
 .control
 tran 1p {stop:.6e} 0 {STEP:.3e}
 wrdata kick.txt {difference("out")}
-{slopes}
+wrdata slopes.txt {nodes}
 rusage time
 .endc
 .end
@@ -300,14 +295,24 @@ def mux_levels(path, powers, margin=2.0):
     return powers, swapped
 
 
-def slopes(log, count):
-    found = {}
-    for name, value in re.findall(r"^(rise\d+|fall\d+)\s+=\s+([0-9.eE+-]+)", log, re.M):
-        found[name] = abs(float(value))
-    missing = [index for index in range(count) if f"rise{index}" not in found or f"fall{index}" not in found]
-    if missing:
-        raise measure.MeasureError(f"no slope at the crossing of stages {missing}")
-    return [0.5 * (found[f"rise{index}"] + found[f"fall{index}"]) for index in range(count)]
+def slopes(path, count, period):
+    """Each stage's differential slope at its crossings in the two periods before the first kick, both
+    directions, in V/s."""
+    time, columns = measure.read_table(path, [f"s{k}" for k in range(count)])
+    window = (time > (WARM + REFERENCE - 2) * period) & (time < (WARM + REFERENCE) * period)
+    time = time[window]
+    found = []
+    for index in range(count):
+        value = columns[f"s{index}"][window]
+        derivative = numpy.gradient(value, time)
+        steep = []
+        for rising in (True, False):
+            edges = measure.crossings(time, value, rising=rising)
+            steep += list(numpy.abs(numpy.interp(edges, time, derivative)))
+        if len(steep) < 2:
+            raise measure.MeasureError(f"stage {index} does not cross in the two periods before the first kick")
+        found.append(float(numpy.mean(steep)))
+    return found
 
 
 def deviations(time, value, period, span=6):
@@ -386,6 +391,31 @@ UPDATE_CYCLES = 16
 SEED = 1
 
 
+# ---------------------------------------------------------------- plot for the docs
+
+def plot_spectra(folder, source):
+    """doc/phase_noise.png: each group's stage noise referred to time, as phase noise at the clock before the
+    output's sampling folds it, from a run's spectra.txt."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plot
+
+    with open(folder / "spectra.txt") as table:
+        groups = [name.rsplit("_s2", 1)[0] for name in table.readline().split()[2:]]
+    data = numpy.loadtxt(folder / "spectra.txt", ndmin=2)
+    figure, axis = plot.subplots(figsize=(6, 3.4), dpi=100)
+    for column, group in enumerate(groups, start=1):
+        phase = (2 * math.pi * FREQUENCY) ** 2 * data[:, column] / 2
+        axis.semilogx(data[:, 0], 10 * numpy.log10(phase), label=group)
+    axis.set_xlabel("offset frequency (Hz)")
+    axis.set_ylabel("L(f) (dBc/Hz)")
+    axis.set_title(f"Line phase noise by source at 2.0 GHz, an estimate from .noise, schematic, {source}", fontsize=8)
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "phase_noise.png")
+
+
 # ---------------------------------------------------------------- bench
 
 def cpu_seconds():
@@ -397,7 +427,12 @@ def cpu_seconds():
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--place", type=int, default=PLACE)
+    parser.add_argument("--plot", type=pathlib.Path, help="draw doc/phase_noise.png from this run folder and stop")
+    parser.add_argument("--source", default="", help="the run that made the data, for the title")
     arguments = parser.parse_args()
+    if arguments.plot:
+        plot_spectra(arguments.plot, arguments.source)
+        return
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd, vcc = os.environ["SIGNOFF_VDD"], os.environ["SIGNOFF_VCC"]
@@ -415,15 +450,20 @@ def main():
         devices = [owned(names, stage) for stage in path]
         simulate(folder, "noise", noise_deck(header, netlist, vdd, vcc, arguments.place, path, devices))
         spur = dither_spur(folder / "model", environment)
-        kick_log = kicked.result()
+        kicked.result()
 
     # random jitter by stage
-    slope = slopes(kick_log, len(path))
-    powers = []
+    slope = slopes(folder / "slopes.txt", len(path), period)
+    powers, densities = [], []
     for index in range(len(path)):
         frequency, density = own_noise(folder / f"stage{index}.txt", len(devices[index]))
         powers.append(float(numpy.trapezoid(density, frequency)))
+        densities.append(density)
     powers, swapped = mux_levels(path, powers)
+    for name in swapped:
+        index = [stage.name for stage in path].index(name)
+        other = [stage.name for stage in path].index(("even" if name.startswith("odd") else "odd") + name[name.index("."):])
+        densities[index] = densities[other]
     print(f"# line random jitter: an estimate from .noise at the balanced bias point ({BAND[0]}Hz to {BAND[1]}Hz at "
           f"each stage), referred through each stage's slope, at P = {arguments.place}, {FREQUENCY / 1e9:g} GHz")
     if swapped:
@@ -444,6 +484,15 @@ def main():
     for group, value in groups.items():
         print(f"# group {group:<10} {math.sqrt(value) * 1e15:8.1f} fs")
     line_rj = math.sqrt(total)
+    spectra = {}
+    for index, stage in enumerate(path):
+        group = stage.name.split(".")[0] if stage.side == "common" else stage.side
+        group = "line" if group.startswith("cell") else group
+        spectra[group] = spectra.get(group, 0.0) + (share[stage.side] / slope[index]) ** 2 * densities[index]
+    with open(folder / "spectra.txt", "w") as table:
+        table.write("# frequency_Hz " + " ".join(f"{group}_s2_per_Hz" for group in spectra) + "\n")
+        for row, value in enumerate(frequency):
+            table.write(f"{value:.6e} " + " ".join(f"{spectra[group][row]:.6e}" for group in spectra) + "\n")
     with open(folder / "stages.txt", "w") as table:
         table.write("# stage side weight noise_V2 slope_V_per_s sigma_s\n")
         for stage in path:

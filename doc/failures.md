@@ -925,6 +925,25 @@ cuydel/cpu_table.py failed on every plain deck: those print ngspice's "Total ana
 that timed out or aborted) without failing, since the sign-off judges the runs; tests/test_cpu_table.py covers
 both lines and the listing.
 
+**9.13 ngspice's per-device noise totals did not add up.** In the noise bench's first run the integrated totals
+of the IBUF's four devices at its own output came to 2.6e-3 V^2 against an output total of 1.6e-3 V^2, and a
+150 ohm load read 4e-4 V^2 where its density (1.6 nV/rtHz to about 40 GHz) gives 1e-7 (build/h_noise/t2). The
+densities were consistent with the output's. Fix: the bench writes each stage's device densities and
+integrates them itself.
+
+**9.14 The balanced path's gain reached the stage under test.** With the clock held at its crossing every
+stage has its small-signal gain at once. The odd side's last two mux levels then read up to 1.8 uV/rtHz near
+20 MHz from their own devices, 10 mV rms against 0.4 mV on the even side, first through the shared vbn
+and, with vbn held by 1 nF, still from the cells themselves (hand runs in build/h_noise/n3). The peak sits where
+the gain from the unselected late taps is largest, and the same cells at the same bias on the even side stay
+below 25 nV/rtHz. Fix: vbn is held quiet in the noise deck, and a mux level that differs from the other side's by
+more than two in power takes the other side's figure, which the bench prints. Open: the cause of the peak.
+
+**9.15 Slopes by meas deriv on a let vector failed.** Every `meas tran ... deriv vd when vd=0` on a vector made
+by `let` failed at tt and the bench stopped after 313 s of transient (build/h_noise/tt1). Fix: the stage
+waveforms are written out and the slopes taken in the bench. The same run showed the path still drifting by
+0.5 ps over 50 ns as its couplings settle, so each edge is taken against a running median of its neighbours.
+
 ## 10. Model
 
 Figures in these notes are from hand runs of the model's decks and from runs of the model bench, on the

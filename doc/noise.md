@@ -1,0 +1,72 @@
+# Cuydel jitter estimates
+
+The forward path adds random jitter to the clock it delays, and the loop's limit cycle adds a deterministic
+phase modulation at a fraction of the update rate. ngspice has no periodic noise analysis and its devices are
+silent in transient, so every random-jitter figure below is an estimate from small-signal noise and simulated
+sensitivities. The jitter of a noiseless transient is never given as random jitter.
+
+## 1. Line random jitter
+
+Every stage of the path at P = 240 (interval 7, eight units on each side of the interpolator) is taken at its
+own crossing. When the clock input is held at its crossing, every stage of the path sits at that point at
+once, so one operating point serves them all. A `.noise` run at each stage's output gives the mean-square
+noise of that stage's own devices from 10 kHz to 100 GHz. Its root, divided by the stage's differential slope
+at the crossing in a transient of the same path, is the stage's jitter. The stages add in power, and those on
+one side of the interpolator are weighted by that side's share of the units (0.5 at P = 240).
+
+The output is read once a period, so the whole stage bandwidth folds into the band up to half the clock rate
+(1 GHz at 2.0 GHz). The figure therefore covers 10 kHz to 1 GHz of the output's jitter. Flicker noise below
+10 kHz is left out.
+
+Two corrections are made at the balanced point, because it holds the gain of every stage at once:
+
+- vbn is held by 1 nF in the noise deck. Its noise is common to every tail, and at the balanced point it
+  returned through the path's gain and swamped the stage under test.
+- Each mux level takes the smaller of its two sides' figures when they differ by more than two in power. The
+  odd side's last two levels read a peak of up to 1.8 uV/rtHz near 20 MHz, where the gain from the unselected
+  late taps is largest. The same cells at the same bias on the even side stay below 25 nV/rtHz.
+
+## 2. Charge kicks
+
+The transient of the path carries 12 charge kicks at each of two nodes, one every third period, stepping
+through the period. The delay change of the output per unit charge is the node's impulse sensitivity function
+(ISF). With the stage's own noise taken as a white current across the node, S_i = v_n^2 / integral |Z|^2 df
+(Z from an ac run at the balanced point), the ISF gives a jitter per edge of sqrt(S_i / 4 * integral of ISF^2
+over a period). The bench prints its ratio to the slope figure for each node.
+
+The table lists the kick nodes.
+
+| Node | Kick | Stage |
+|---|---|---|
+| xline.c4 | 20 aC | output of coarse cell 4, shared by both sides |
+| even | 0.3 fC | even input of the interpolator, across its 0.24 pF |
+
+The path still drifts by a few hundred fs over the run as its couplings settle. Each output edge is taken
+against the running median of the 13 edges of its own direction around it.
+
+## 3. Deterministic and total jitter
+
+The dither spur is taken from the phase-domain model at the bench's own corner. Its parameters come from the
+model's own decks at 2.0 GHz (path, fixed and detector), and the RTL runs 640 updates from two fine steps off
+the middle lock point. Over the whole limit cycles after LOCK the delay held at each update's code is
+transformed, each line weighted by sinc(f T_update) for the hold, and the largest line gives dP in dBc.
+
+    DJpp = (2/pi) 10^(dP/20) UI
+    TJ   = 14.069 sigma + DJpp        at BER 1e-12
+
+sigma is the line random jitter of section 1. The model's own detector sigma stays at its 0.5 ps estimate.
+
+## 4. Bench
+
+`signoff sim signoff/cuydel.toml noise --corner CORNER` runs the bench (cuydel/noise_bench.py). The kick
+transient runs beside the noise deck and the model's decks, two ngspice processes at most. The bench prints the
+figures below, each stage's noise, slope and jitter, the jitter by group and the kick check.
+
+| Figure | Meaning |
+|---|---|
+| line_rj_ps | line random jitter, an estimate (section 1) |
+| dither_spur_dbc | largest spur of the model's limit cycle |
+| dj_pp_ps | DJpp from that spur |
+| tj_ps | total jitter at BER 1e-12 |
+| kick_ratio_cell4, kick_ratio_even | jitter from the ISF over jitter from the slope at the kick node |
+| cpu_seconds | the bench's CPU, ngspice and the model included |
