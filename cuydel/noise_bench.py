@@ -409,7 +409,7 @@ def plot_spectra(folder, source):
         axis.semilogx(data[:, 0], 10 * numpy.log10(phase), label=group)
     axis.set_xlabel("offset frequency (Hz)")
     axis.set_ylabel("L(f) (dBc/Hz)")
-    axis.set_title(f"Line phase noise by source at 2.0 GHz, an estimate from .noise, schematic, {source}", fontsize=8)
+    axis.set_title(f"Line phase noise by source at 2.0 GHz before sampling\nan estimate from .noise, schematic, {source}", fontsize=8)
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7)
     figure.tight_layout()

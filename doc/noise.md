@@ -70,3 +70,38 @@ figures below, each stage's noise, slope and jitter, the jitter by group and the
 | tj_ps | total jitter at BER 1e-12 |
 | kick_ratio_cell4, kick_ratio_even | jitter from the ISF over jitter from the slope at the kick node |
 | cpu_seconds | the bench's CPU, ngspice and the model included |
+
+## 5. Figures at the corners
+
+The table gives the bench's figures from `signoff sim` runs of the schematics at 2.0 GHz, P = 240. The row
+limit is 0.5 ps for the line's random jitter, a stretch row; DJ and TJ carry no limit.
+
+| Corner | line_rj_ps | dither_spur_dbc | dj_pp_ps | tj_ps | kick_ratio_cell4 | kick_ratio_even | CPU s | Run |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.894 | -41.9 | 2.56 | 15.13 | 2.88 | 0.42 | 505 | build/h_noise/tt2 |
+| ss | 4.339 | -31.3 | 8.66 | 69.70 | 3.17 | 0.076 | 516 | build/h_noise/ss1 |
+
+At tt the line's figure comes mostly from four places, each 0.25 to 0.54 ps: the coarse cells together, each
+side's last mux level into the interpolator (0.51 ps before its weight of 0.5), the interpolator and the
+driver's first stage. The slowest nodes carry the most, because the interpolator's inputs ramp at 0.86 mV/ps
+across 0.24 pF. The model's limit cycle at tt runs 22 updates on three codes (P = 237 to 239), and its
+largest spur lies at 5.68 MHz.
+
+The kick check does not confirm the slope figure within a factor of three. At the coarse cell the ISF gives
+2.9 times the slope figure, with 12 kicks 42 ps apart across a crossing of about 40 ps, so the ISF's peak is
+sampled once or twice. At the interpolator's input it gives 0.42 times, because that node holds a kick for
+most of a half-period and its noise is not the white current across one pole that the comparison assumes.
+The line's figure is therefore an estimate within a factor of about three either way at tt.
+
+At ss the figure is not confirmed. The interpolator gives 3.5 ps and each side's last mux level 2.5 ps before its
+weight, and at the interpolator's input the kicks give 0.076 times the slope figure (0.19 ps against 2.54 ps).
+The phase noise by source below (doc/phase_noise.png, from build/h_noise/ss1) shows where that figure comes
+from: a narrow peak near 0.5 GHz in the interpolator and both last mux levels, and a step near 30 MHz in the
+coarse cells and the interpolator. Neither shape belongs to a cell's own white and flicker noise, and both
+are taken for errors of the balanced point, as in failure note 9.14. The slopes at ss are also about 2.5 times
+lower than at tt (0.48 mV/ps at the interpolator's input), so every stage's figure grows by that much.
+
+At ss the model's limit cycle runs 24 updates on three codes (P = 238 to 240), with its largest spur at
+5.21 MHz.
+
+![Line phase noise by source at ss](phase_noise.png)
