@@ -937,7 +937,10 @@ stage has its small-signal gain at once. The odd side's last two mux levels then
 and, with vbn held by 1 nF, still from the cells themselves (hand runs in build/h_noise/n3). The peak sits where
 the gain from the unselected late taps is largest, and the same cells at the same bias on the even side stay
 below 25 nV/rtHz. Fix: vbn is held quiet in the noise deck, and a mux level that differs from the other side's by
-more than two in power takes the other side's figure, which the bench prints. Open: the cause of the peak.
+more than two in power takes the other side's figure, which the bench prints. At ss both sides' last mux levels
+and the interpolator show a narrow peak near 0.5 GHz, which the rule cannot catch, and the line reads 4.34 ps
+where the kicks at the interpolator's input give 0.076 of the slope figure (build/h_noise/ss1). Open: the
+cause of the peaks, and a figure at ss that the kicks confirm.
 
 **9.15 Slopes by meas deriv on a let vector failed.** Every `meas tran ... deriv vd when vd=0` on a vector made
 by `let` failed at tt and the bench stopped after 313 s of transient (build/h_noise/tt1). Fix: the stage
