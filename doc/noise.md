@@ -80,6 +80,7 @@ limit is 0.5 ps for the line's random jitter, a stretch row; DJ and TJ carry no 
 |---|---|---|---|---|---|---|---|---|
 | tt | 0.894 | -41.9 | 2.56 | 15.13 | 2.88 | 0.42 | 505 | build/h_noise/tt2 |
 | ss | 4.339 | -31.3 | 8.66 | 69.70 | 3.17 | 0.076 | 516 | build/h_noise/ss1 |
+| ff | 0.979 | -49.1 | 1.12 | 14.89 | 7.80 | 0.86 | 689 | build/h_noise/ff1 |
 
 At tt the line's figure comes mostly from four places, each 0.25 to 0.54 ps: the coarse cells together, each
 side's last mux level into the interpolator (0.51 ps before its weight of 0.5), the interpolator and the
@@ -100,6 +101,10 @@ from: a narrow peak near 0.5 GHz in the interpolator and both last mux levels, a
 coarse cells and the interpolator. Neither shape belongs to a cell's own white and flicker noise, and both
 are taken for errors of the balanced point, as in failure note 9.14. The slopes at ss are also about 2.5 times
 lower than at tt (0.48 mV/ps at the interpolator's input), so every stage's figure grows by that much.
+
+At ff the interpolator's input agrees within 15% (0.29 against 0.34 ps), while the coarse cell's ISF gives 7.8
+times its slope figure, 0.30 against 0.04 ps, for the coarse sampling described above. At ff the bench took 689
+CPU seconds, over the 600 aimed at, 447 of them in the kick transient and 131 in the model's decks.
 
 At ss the model's limit cycle runs 24 updates on three codes (P = 238 to 240), with its largest spur at
 5.21 MHz.
