@@ -10,10 +10,11 @@
 * Input buffer
 * ------------------------------------------------------------------------------------------------------------
 .subckt detector_buffer vcc vss vbn inp inn outp outn
-XRp    vcc   outp  vss          rsil          w=1u   l=53.3u          $ 375 ohm: 300 mV at 0.8 mA
-XRn    vcc   outn  vss          rsil          w=1u   l=53.3u          $ 375 ohm: 300 mV at 0.8 mA
+* 1.2 mA on 250 ohm: the edge rate at the master's data and clock inputs sets the offset spread at ss.
+XRp    vcc   outp  vss          rsil          w=1u   l=34.8u          $ 250 ohm: 300 mV at 1.2 mA
+XRn    vcc   outn  vss          rsil          w=1u   l=34.8u          $ 250 ohm: 300 mV at 1.2 mA
 * Four Nx=1 devices a side: the kit draws each device's area on its own, so the pair's offset halves.
-XQp1   outn  inp   tail  vss    npn13G2       Nx=1 selft=0            $ 0.2 mA each
+XQp1   outn  inp   tail  vss    npn13G2       Nx=1 selft=0            $ 0.3 mA each
 XQp2   outn  inp   tail  vss    npn13G2       Nx=1 selft=0
 XQp3   outn  inp   tail  vss    npn13G2       Nx=1 selft=0
 XQp4   outn  inp   tail  vss    npn13G2       Nx=1 selft=0
@@ -21,7 +22,7 @@ XQn1   outp  inn   tail  vss    npn13G2       Nx=1 selft=0
 XQn2   outp  inn   tail  vss    npn13G2       Nx=1 selft=0
 XQn3   outp  inn   tail  vss    npn13G2       Nx=1 selft=0
 XQn4   outp  inn   tail  vss    npn13G2       Nx=1 selft=0
-XMt    tail  vbn   vss   vss    sg13_lv_nmos  w=8u   l=0.5u  ng=8     $ 8 units: 0.8 mA
+XMt    tail  vbn   vss   vss    sg13_lv_nmos  w=12u  l=0.5u  ng=12    $ 12 units: 1.2 mA
 Cwp    outp  vss   4f                                                 $ wire estimate
 Cwn    outn  vss   4f                                                 $ wire estimate
 .ends detector_buffer
@@ -36,8 +37,12 @@ XRp    vcc   qp    vss          rsil          w=1u   l=53.3u          $ 375 ohm:
 XRn    vcc   qn    vss          rsil          w=1u   l=53.3u
 XQdp   qn    dp    edata vss    npn13G2       Nx=1 selft=0            $ data pair
 XQdn   qp    dn    edata vss    npn13G2       Nx=1 selft=0
-XQlp   qn    qp    elatch vss   npn13G2       Nx=1 selft=0            $ latch pair: loop gain about 6
-XQln   qp    qn    elatch vss   npn13G2       Nx=1 selft=0
+* Two Nx=1 devices a side in the latch pair: its offset decides near the flip at ss, where the master resolves
+* late. Their load moves the setup, which the clock delay below is tuned for.
+XQlp1  qn    qp    elatch vss   npn13G2       Nx=1 selft=0            $ latch pair: loop gain about 6
+XQlp2  qn    qp    elatch vss   npn13G2       Nx=1 selft=0
+XQln1  qp    qn    elatch vss   npn13G2       Nx=1 selft=0
+XQln2  qp    qn    elatch vss   npn13G2       Nx=1 selft=0
 XMtr   edata track tail  vss    sg13_lv_nmos  w=10u  l=0.13u ng=4     $ wide: full steer on 200 mV, low mismatch
 XMho   elatch hold tail  vss    sg13_lv_nmos  w=10u  l=0.13u ng=4     $ matched to the track device
 XMt    tail  vbn   vss   vss    sg13_lv_nmos  w=8u   l=0.5u  ng=8     $ 8 units: 0.8 mA
@@ -69,8 +74,8 @@ Cwn    qn    vss   2f                                                 $ wire est
 .subckt detector_sampler vcc vss vbn vck dp dn ckp ckn qp qn
 XCp    ckp   cp    cap_cmim     w=11.5u  l=11.5u                      $ 200 fF: 0.8 of the swing at the gates
 XCn    ckn   cn    cap_cmim     w=11.5u  l=11.5u                      $ 200 fF
-XRdp   cp    gp    vss          rsil          w=2u   l=13.6u          $ 50 ohm: delay cancels master setup
-XRdn   cn    gn    vss          rsil          w=2u   l=13.6u          $ 50 ohm
+XRdp   cp    gp    vss          rsil          w=2u   l=27.4u          $ 100 ohm: delay cancels master setup
+XRdn   cn    gn    vss          rsil          w=2u   l=27.4u          $ 100 ohm
 XRbp   gp    vck   vss          rsil          w=0.5u l=293u           $ 4 kohm: 1 ns, half period 250 ps
 XRbn   gn    vck   vss          rsil          w=0.5u l=293u           $ 4 kohm
 Cwgp   gp    vss   3f                                                 $ wire estimate
