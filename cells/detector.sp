@@ -13,7 +13,8 @@
 * 1.2 mA on 250 ohm: the edge rate at the master's data and clock inputs sets the offset spread at ss.
 XRp    vcc   outp  vss          rsil          w=1u   l=34.8u          $ 250 ohm: 300 mV at 1.2 mA
 XRn    vcc   outn  vss          rsil          w=1u   l=34.8u          $ 250 ohm: 300 mV at 1.2 mA
-* Four Nx=1 devices a side: the kit draws each device's area on its own, so the pair's offset halves.
+* Four Nx=1 devices a side: the kit draws each device's area on its own, so the pair's offset halves. They are
+* placed ABBA ABBA in one row with a dummy HBT at each end.
 XQp1   outn  inp   tail  vss    npn13G2       Nx=1 selft=0            $ 0.3 mA each
 XQp2   outn  inp   tail  vss    npn13G2       Nx=1 selft=0
 XQp3   outn  inp   tail  vss    npn13G2       Nx=1 selft=0
@@ -38,7 +39,8 @@ XRn    vcc   qn    vss          rsil          w=1u   l=53.3u
 XQdp   qn    dp    edata vss    npn13G2       Nx=1 selft=0            $ data pair
 XQdn   qp    dn    edata vss    npn13G2       Nx=1 selft=0
 * Two Nx=1 devices a side in the latch pair: its offset decides near the flip at ss, where the master resolves
-* late. Their load moves the setup, which the clock delay below is tuned for.
+* late. Their load moves the setup, which the clock delay below is tuned for. They are placed ABBA with a dummy
+* HBT at each end, and the clock pair's fingers interleave ABBA between dummy gates.
 XQlp1  qn    qp    elatch vss   npn13G2       Nx=1 selft=0            $ latch pair: loop gain about 6
 XQlp2  qn    qp    elatch vss   npn13G2       Nx=1 selft=0
 XQln1  qp    qn    elatch vss   npn13G2       Nx=1 selft=0

@@ -634,6 +634,44 @@ rising flip grows from about 1 ps at tt to 2 to 3 ps at ss (the pull of the held
 further). Eight samples read -3.8 to -8.6 ps against a mean of -2.8 ps. The repair belongs with the detector's
 layout.
 
+**4.6 Attribution at ss.** The kit draws no random number for a device with mm_ok=0, so switching mismatch off
+shifts every later device's draw (note 4.4 compared different circuits). The hand runs give each device switched
+off a grounded twin with mm_ok=1 right after it, which takes its draw, so every device keeps its value of the
+sample. With one group on at a time over seeds 1 to 10 at ss (all on: 2.80 ps), sigma is 2.87 ps for the master's
+latch pair, 1.52 for its clock pair and 1.09 for its data pair. The bench's own clock shaping stages add 0.73 and
+its bias stand-in 0.47, and each of B_ref, B_ret, the slave and the mirror sampler adds about 0.4. The master's
+loads and tail, IBUF and its dummy, the clock coupling, the vck divider and cml2cmos add 0.2 or less
+(build/h_det/grp_ss). A fixed 5 mV offset moves the flip at ss by 2.6 ps on the latch pair, 1.6 on the clock pair
+and 0.95 on the data pair, against 0.97, 0.67 and 0.59 at tt. The cause is the handover at ss: the clock gives the
+tail to the latch pair while the master's output is still at -0.19 V of its 0.27 V, and the latch then sits near
+balance for about 50 ps while the data pair's remaining current pulls the output across. Both pairs' offsets act
+on that race.
+
+**4.7 Latch pairs of two and four devices a side, clock delay as it was.** The flip at ss moved from -4.5 to
++3.4 ps with two a side and past the bench's sweep with four (no rising flip), because the added capacitance
+slows the master's output. Two a side read 2.74 ps over 10 samples at ss (build/h_det/runs/vA, vB). Kept at two a
+side with the clock delay retuned (note 4.12).
+
+**4.8 Master current.** 1.2 mA on 250 ohm put the flip at -18.9 ps at ss, outside the sweep, and with two latch
+devices a side it read -6.7 ps and 2.80 ps sigma, the latch pair's shift growing to 3.4 ps per 5 mV
+(build/h_det/runs/vD, vE). A slower master (0.6 mA on 500 ohm) cut the latch shift to 2.0 ps per 5 mV, but 0.4 mA
+on 750 ohm put the flip outside the sweep (vS4, vS5). A faster master makes the race more sensitive, so the master
+stays at 0.8 mA.
+
+**4.9 Clock delay alone.** With the 50 ohm delay resistors at 0 and 100 ohm the flip at ss moved by +4 and -4.6 ps.
+At 0 ohm sigma rose to 5.0 ps and one sample of 10 had no flip, and at 100 ohm five samples had none
+(build/h_det/runs/vR0, vR100). The delay only centres the flip.
+
+**4.10 Wider clock pairs.** Clock pairs of 20 um (ng=8), with and without 300 fF coupling, put the flip at -10 ps
+at ss and left the latch pair's shift at 2.56 ps per 5 mV, with 2.0 on the clock pair (build/h_det/runs/vG, vH).
+Incomplete steering of the clock pair is not the cause. Dropped.
+
+**4.11 Buffer edge rate.** The buffers at 1.0 mA on 300 ohm cut the shifts at ss to 2.0, 1.23 and 0.86 ps per
+5 mV (latch, clock, data). With the master at 0.6 mA as well (power unchanged) they fell to 1.73, 1.09 and 0.66 and
+the flip lay within 2.1 to 3.3 ps at all four corners, but with an 80 ohm delay to centre it sigma at ss was still
+2.49 ps over 20 samples (vT1). Two latch devices a side with the master at 0.8 mA and the 80 ohm delay read
+2.24 ps (vU1), and with the buffers at 1.2 mA on 250 ohm 1.95 ps (vU3).
+
 ## 5. Divider
 
 **5.1 Clock follower too low at ss_cold** (tail in triode, 200 mV swing). Fix: 16 um follower.
