@@ -621,11 +621,11 @@ current density) delaying the clock gates.
 **4.3 Hysteresis between sweep directions** (about 1.3 ps): the slave's data pair loads the master by a Cbc that
 follows the held dec. The bench takes the mean of both directions.
 
-**4.4 Mismatch offset (open).** sigma 1.9 ps over eight seeds at tt and ss_cold against 1.67 ps. Attribution by
+**4.4 Mismatch offset (met at tt, ss_cold and ff by note 4.12).** sigma 1.9 ps over eight seeds at tt and ss_cold against 1.67 ps. Attribution by
 switching mismatch off from the end of the instance order puts about 1 ps each on the master's data, latch and
 clock pairs. Two devices a side made the master slow (6.8 ps offset) and needs the clock delay retuned with it.
 
-**4.5 Offset spread at ss (open).** The rehearsal's 2.25 ps over 19 samples at ss came from the bench (note 9.9):
+**4.5 Offset spread at ss (open, reduced by note 4.12).** The rehearsal's 2.25 ps over 19 samples at ss came from the bench (note 9.9):
 15 of its 19 rising walks stopped within a cycle of starting, and one never armed. With decisions sampled once a
 cycle the bench reads 2.90 ps at ss and 1.18 ps at tt (run build/signoff/detector_s, schematic), 1.24 ps at
 ss_cold and 0.70 ps at ff (build/signoff/detector_cf). The cause is the master at ss: near the flip its held value
@@ -671,6 +671,30 @@ Incomplete steering of the clock pair is not the cause. Dropped.
 the flip lay within 2.1 to 3.3 ps at all four corners, but with an 80 ohm delay to centre it sigma at ss was still
 2.49 ps over 20 samples (vT1). Two latch devices a side with the master at 0.8 mA and the 80 ohm delay read
 2.24 ps (vU1), and with the buffers at 1.2 mA on 250 ohm 1.95 ps (vU3).
+
+**4.12 Faster buffers, two latch devices a side, 100 ohm clock delay (open at ss).** The buffers run at 1.2 mA on
+250 ohm (300 mV swing as before), the master's latch pair has two Nx=1 devices a side, and the clock delay
+resistors are 100 ohm, which centres the flip that the latch devices' load moved. At ss a 5 mV offset now moves
+the flip by 1.81 ps on the latch pair (whose offset is 1/sqrt(2) of the old one), 1.11 on the clock pair and 0.66
+on the data pair. The table gives the detector bench on the final circuit (runs build/h_det/final_CORNER with 20
+samples and build/h_det/final_nom_CORNER without mismatch, schematic). Every sample found both flips.
+
+| Corner | Sigma before (ps) | Sigma now (ps) | Systematic before (ps) | Systematic now (ps) | Supply before (mA) | Supply now (mA) |
+|---|---|---|---|---|---|---|
+| tt | 1.18 | 0.55 | 0.73 | 2.42 | 3.91 | 4.72 |
+| ss | 2.90 | 1.37 | -4.51 | 0.91 | 2.40 | 2.90 |
+| ss_cold | 1.24 | 0.54 | 0.41 | 2.70 | 3.71 | 4.48 |
+| ff | 0.70 | 0.35 | 1.64 | 1.94 | 6.17 | 7.43 |
+
+The ss figure depends on the draw. With --seed 2 the same bench reads 1.81 ps (build/h_det/final_ss_seed2), and a
+third draw of 20 by hand reads 2.08 ps (build/h_det/runs/vW/mc_ss), so sigma at ss is about 1.8 ps and the row is
+still short there. The hand sigmas of notes 4.7 to 4.11 are such draws of their own too, because the twins of
+devices that carried a comment drew as well. The buffers' extra 0.8 mA raises the detector's supply by 21%. The
+input pairs are unchanged, so the load on IBUF and on the returned clock moves only by the base current (0.49 to
+0.74 uA a side at tt), and the input capacitance at 2 GHz goes from 33.1 to 32.7 fF (hand AC runs,
+build/h_det/load). The master's data pair and the slave's pairs remain one device a side, so they are not yet
+drawable as a common centroid. The latch pair's shift per millivolt at ss is still about twice that at tt, so the
+next lever is the handover of note 4.6 itself rather than device area.
 
 ## 5. Divider
 
