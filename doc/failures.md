@@ -669,11 +669,11 @@ current density) delaying the clock gates.
 **4.3 Hysteresis between sweep directions** (about 1.3 ps): the slave's data pair loads the master by a Cbc that
 follows the held dec. The bench takes the mean of both directions.
 
-**4.4 Mismatch offset (open).** sigma 1.9 ps over eight seeds at tt and ss_cold against 1.67 ps. Attribution by
+**4.4 Mismatch offset (met at tt, ss_cold and ff by note 4.12).** sigma 1.9 ps over eight seeds at tt and ss_cold against 1.67 ps. Attribution by
 switching mismatch off from the end of the instance order puts about 1 ps each on the master's data, latch and
 clock pairs. Two devices a side made the master slow (6.8 ps offset) and needs the clock delay retuned with it.
 
-**4.5 Offset spread at ss (open).** The rehearsal's 2.25 ps over 19 samples at ss came from the bench (note 9.9):
+**4.5 Offset spread at ss (open, reduced by note 4.12).** The rehearsal's 2.25 ps over 19 samples at ss came from the bench (note 9.9):
 15 of its 19 rising walks stopped within a cycle of starting, and one never armed. With decisions sampled once a
 cycle the bench reads 2.90 ps at ss and 1.18 ps at tt (run build/signoff/detector_s, schematic), 1.24 ps at
 ss_cold and 0.70 ps at ff (build/signoff/detector_cf). The cause is the master at ss: near the flip its held value
@@ -681,6 +681,68 @@ starts close to zero at the clock edge and takes about 100 ps to resolve, and th
 rising flip grows from about 1 ps at tt to 2 to 3 ps at ss (the pull of the held decision, note 4.3, reaching
 further). Eight samples read -3.8 to -8.6 ps against a mean of -2.8 ps. The repair belongs with the detector's
 layout.
+
+**4.6 Attribution at ss.** The kit draws no random number for a device with mm_ok=0, so switching mismatch off
+shifts every later device's draw (note 4.4 compared different circuits). The hand runs give each device switched
+off a grounded twin with mm_ok=1 right after it, which takes its draw, so every device keeps its value of the
+sample. With one group on at a time over seeds 1 to 10 at ss (all on: 2.80 ps), sigma is 2.87 ps for the master's
+latch pair, 1.52 for its clock pair and 1.09 for its data pair. The bench's own clock shaping stages add 0.73 and
+its bias stand-in 0.47, and each of B_ref, B_ret, the slave and the mirror sampler adds about 0.4. The master's
+loads and tail, IBUF and its dummy, the clock coupling, the vck divider and cml2cmos add 0.2 or less
+(build/h_det/grp_ss). A fixed 5 mV offset moves the flip at ss by 2.6 ps on the latch pair, 1.6 on the clock pair
+and 0.95 on the data pair, against 0.97, 0.67 and 0.59 at tt. The cause is the handover at ss: the clock gives the
+tail to the latch pair while the master's output is still at -0.19 V of its 0.27 V, and the latch then sits near
+balance for about 50 ps while the data pair's remaining current pulls the output across. Both pairs' offsets act
+on that race.
+
+**4.7 Latch pairs of two and four devices a side, clock delay as it was.** The flip at ss moved from -4.5 to
++3.4 ps with two a side and past the bench's sweep with four (no rising flip), because the added capacitance
+slows the master's output. Two a side read 2.74 ps over 10 samples at ss (build/h_det/runs/vA, vB). Kept at two a
+side with the clock delay retuned (note 4.12).
+
+**4.8 Master current.** 1.2 mA on 250 ohm put the flip at -18.9 ps at ss, outside the sweep, and with two latch
+devices a side it read -6.7 ps and 2.80 ps sigma, the latch pair's shift growing to 3.4 ps per 5 mV
+(build/h_det/runs/vD, vE). A slower master (0.6 mA on 500 ohm) cut the latch shift to 2.0 ps per 5 mV, but 0.4 mA
+on 750 ohm put the flip outside the sweep (vS4, vS5). A faster master makes the race more sensitive, so the master
+stays at 0.8 mA.
+
+**4.9 Clock delay alone.** With the 50 ohm delay resistors at 0 and 100 ohm the flip at ss moved by +4 and -4.6 ps.
+At 0 ohm sigma rose to 5.0 ps and one sample of 10 had no flip, and at 100 ohm five samples had none
+(build/h_det/runs/vR0, vR100). The delay only centres the flip.
+
+**4.10 Wider clock pairs.** Clock pairs of 20 um (ng=8), with and without 300 fF coupling, put the flip at -10 ps
+at ss and left the latch pair's shift at 2.56 ps per 5 mV, with 2.0 on the clock pair (build/h_det/runs/vG, vH).
+Incomplete steering of the clock pair is not the cause. Dropped.
+
+**4.11 Buffer edge rate.** The buffers at 1.0 mA on 300 ohm cut the shifts at ss to 2.0, 1.23 and 0.86 ps per
+5 mV (latch, clock, data). With the master at 0.6 mA as well (power unchanged) they fell to 1.73, 1.09 and 0.66 and
+the flip lay within 2.1 to 3.3 ps at all four corners, but with an 80 ohm delay to centre it sigma at ss was still
+2.49 ps over 20 samples (vT1). Two latch devices a side with the master at 0.8 mA and the 80 ohm delay read
+2.24 ps (vU1), and with the buffers at 1.2 mA on 250 ohm 1.95 ps (vU3).
+
+**4.12 Faster buffers, two latch devices a side, 100 ohm clock delay (open at ss).** The buffers run at 1.2 mA on
+250 ohm (300 mV swing as before), the master's latch pair has two Nx=1 devices a side, and the clock delay
+resistors are 100 ohm, which centres the flip that the latch devices' load moved. At ss a 5 mV offset now moves
+the flip by 1.81 ps on the latch pair (whose offset is 1/sqrt(2) of the old one), 1.11 on the clock pair and 0.66
+on the data pair. The table gives the detector bench on the final circuit (runs build/h_det/final_CORNER with 20
+samples and build/h_det/final_nom_CORNER without mismatch, schematic). Every sample found both flips.
+
+| Corner | Sigma before (ps) | Sigma now (ps) | Systematic before (ps) | Systematic now (ps) | Supply before (mA) | Supply now (mA) |
+|---|---|---|---|---|---|---|
+| tt | 1.18 | 0.55 | 0.73 | 2.42 | 3.91 | 4.72 |
+| ss | 2.90 | 1.37 | -4.51 | 0.91 | 2.40 | 2.90 |
+| ss_cold | 1.24 | 0.54 | 0.41 | 2.70 | 3.71 | 4.48 |
+| ff | 0.70 | 0.35 | 1.64 | 1.94 | 6.17 | 7.43 |
+
+The ss figure depends on the draw. With --seed 2 the same bench reads 1.81 ps (build/h_det/final_ss_seed2), and a
+third draw of 20 by hand reads 2.08 ps (build/h_det/runs/vW/mc_ss), so sigma at ss is about 1.8 ps and the row is
+still short there. The hand sigmas of notes 4.7 to 4.11 are such draws of their own too, because the twins of
+devices that carried a comment drew as well. The buffers' extra 0.8 mA raises the detector's supply by 21%. The
+input pairs are unchanged, so the load on IBUF and on the returned clock moves only by the base current (0.49 to
+0.74 uA a side at tt), and the input capacitance at 2 GHz goes from 33.1 to 32.7 fF (hand AC runs,
+build/h_det/load). The master's data pair and the slave's pairs remain one device a side, so they are not yet
+drawable as a common centroid. The latch pair's shift per millivolt at ss is still about twice that at tt, so the
+next lever is the handover of note 4.6 itself rather than device area.
 
 ## 5. Divider
 
