@@ -37,6 +37,11 @@ EDGE_THRESHOLDS = (4,)
 LONG_THRESHOLDS = (4, 5)
 SHORT, LONG = (160, 4), (480, 6)
 R13_THRESHOLD = 2
+# Slow drift while tracking at the default threshold, at 2.0 GHz and the middle place: ramps of DRIFT_UPDATES
+# up and as many back, the rate bisected DRIFT_TRIES times below one fine step an update.
+DRIFT_FREQUENCY = 2.0e9
+DRIFT_UPDATES = 160
+DRIFT_TRIES = 6
 
 
 def fine_step(parameters_at):
@@ -72,6 +77,12 @@ def relock_cases(parameters_at):
 def cold_cases(parameters_at):
     return [{"kind": "cold", "place": place, "drift": loop.lock_drift(parameters_at, place)}
             for place in cold_places(parameters_at)]
+
+
+def drift_cases(parameters_at):
+    place = places(parameters_at)[1]
+    return [{"kind": "drift", "place": place, "drift": loop.lock_drift(parameters_at, place),
+             "high": fine_step(parameters_at), "updates": DRIFT_UPDATES, "tries": DRIFT_TRIES}]
 
 
 def segment_length(ratio, long=False):
@@ -115,6 +126,30 @@ def relock_result(trace, parameters_at):
     index = figures.confirmed_lock(lock, error, int(numpy.searchsorted(time, exit_time)))
     window = error[index + 1:index + 1 + figures.WINDOW]
     return updates, float(window.mean()), float(window.max() - window.min())
+
+
+def held_codes(trace):
+    """True when the codes in force stay the same through standby and the wake, until tracking resumes.
+
+    The state reads standby two updates after the pin is asserted, and a step that the filter decided before
+    that lands one update later, so the codes are taken from the update after the first that reads standby.
+    """
+    state, position = trace["state"], trace["position"]
+    entry = trace["marks"]["entry"]
+    if "standby" not in state[entry:]:
+        raise figures.FigureError("the logic never entered standby")
+    start = state.index("standby", entry) + 1
+    wake = state.index("track", start) if "track" in state[start:] else len(position)
+    found = set(position[start:wake])
+    return len(found) == 1 and -1 not in found
+
+
+def drift_result(trace):
+    """Largest rate tried that held the error within the limit (s an update), and the tries."""
+    from model import scenarios
+    tried = trace["marks"]["tried"]
+    held = [rate for rate, peak, _ in tried if peak <= scenarios.DRIFT_LIMIT]
+    return (max(held) if held else 0.0), tried
 
 
 def cold_result(trace):
@@ -195,11 +230,14 @@ def run(folder, measured, bandwidth_thresholds=THRESHOLDS):
     report_parameters(measured, at)
 
     relocks, means, dithers, colds, bandwidths, forced, held = {}, {}, {}, {}, {}, {}, {}
+    codes_held, drift_rate, drift_tries = [], None, []
     for frequency, parameters_at in at.items():
         tag = f"{frequency / 1e9:.1f}".replace(".", "g")
         cases = relock_cases(parameters_at) + cold_cases(parameters_at)
         cases += bandwidth_cases(parameters_at, bandwidth_thresholds[frequency]) + edge_cases(parameters_at)
         cases += bandwidth_cases(parameters_at, [R13_THRESHOLD], force=True)
+        if frequency == DRIFT_FREQUENCY:
+            cases += drift_cases(parameters_at)
         traces = loop.simulate(folder / f"loop_{tag}", parameters_at, cases, SEED)
         for trace in traces:
             case = trace["case"]
@@ -207,6 +245,9 @@ def run(folder, measured, bandwidth_thresholds=THRESHOLDS):
             if case["kind"] == "relock":
                 name += f" step {'+' if case['step'] > 0 else '-'}80ps"
                 relocks[name], means[name], dithers[name] = relock_result(trace, parameters_at)
+                codes_held.append(held_codes(trace))
+            elif case["kind"] == "drift":
+                drift_rate, drift_tries = drift_result(trace)
             elif case["kind"] == "cold":
                 colds[name] = cold_result(trace)
             else:
@@ -226,6 +267,7 @@ def run(folder, measured, bandwidth_thresholds=THRESHOLDS):
     mean_error, where = figures.worst({name: abs(value) for name, value in means.items()})
     print(f"relock_mean_error_ps = {mean_error * 1e12:.3f}")
     print(f"relock_dither_pp_ps = {figures.worst(dithers)[0] * 1e12:.3f}")
+    print(f"relock_codes_held = {int(all(codes_held))}")
     cold, where = figures.worst(colds)
     print(f"# worst cold lock: {where}")
     print(f"cold_lock_us = {cold * 1e6:.4f}")
@@ -242,6 +284,12 @@ def run(folder, measured, bandwidth_thresholds=THRESHOLDS):
     ratio2, where = figures.worst(forced)
     print(f"# threshold 2, forced in the logic (its register refuses it): widest at {where}")
     print(f"bandwidth_ratio_th2 = {ratio2:.4f}")
+    if drift_rate is not None:
+        for rate, peak, dropped in drift_tries:
+            print(f"# drift {rate * 1e12:.3f} ps an update: largest error {peak * 1e12:.2f} ps{', LOCK fell' if dropped else ''}")
+        rate_us = drift_rate * DRIFT_FREQUENCY / 16 * 1e-6
+        print(f"drift_rate_ps_per_update = {drift_rate * 1e12:.4f}")
+        print(f"drift_rate_ps_per_us = {rate_us * 1e12:.2f}")
 
 
 def main():

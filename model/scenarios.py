@@ -27,6 +27,8 @@ RELOCK_LIMIT = 480
 LOCK_LIMIT = 1200
 TAIL = 96
 BANDWIDTH_SETTLE = 48
+DRIFT_LIMIT = 10e-12
+DRIFT_TAIL = 16
 
 
 class ModelLoop(Loop):
@@ -69,6 +71,7 @@ async def relock(loop, case):
     await loop.until(lambda record: record.lock == 1, LOCK_LIMIT)
     await loop.updates(SETTLE)
     await loop.standby(True)
+    entry_index = loop.index
     await loop.updates(STANDBY_UPDATES)
     loop.drift = lambda index: case["drift"] + case["step"]
     exit_index, exit_ns = loop.index, get_sim_time("ns")
@@ -76,7 +79,57 @@ async def relock(loop, case):
     await loop.until(lambda record: record.lock == 0, RELOCK_LIMIT)
     await loop.until(lambda record: record.lock == 1, RELOCK_LIMIT)
     await loop.updates(TAIL)
-    return {"exit": exit_index, "exit_ns": exit_ns}
+    return {"exit": exit_index, "exit_ns": exit_ns, "entry": entry_index}
+
+
+async def ramp(loop, base, rate, updates):
+    """Drift up at rate (s an update) for updates, back down as long, then DRIFT_TAIL updates held.
+
+    Returns the largest error at the pins, whether LOCK fell, and the drift left in force. The ramp stops where
+    the error first leaves DRIFT_LIMIT, and the drift is held there.
+    """
+    start = loop.index
+
+    def drift(index):
+        count = index - start
+        return base + rate * (count if count <= updates else max(2 * updates - count, 0))
+
+    loop.drift = drift
+    skew = loop.plant.parameters.skew
+    peak, dropped = 0.0, False
+    while loop.index - start < 2 * updates + DRIFT_TAIL:
+        await loop.updates(1)
+        record = loop.trace[-1]
+        error = abs(record.error_s - skew) if math.isfinite(record.error_s) else math.inf
+        peak = max(peak, error)
+        dropped = dropped or record.lock != 1
+        if peak > DRIFT_LIMIT:
+            held = drift(record.index)
+            loop.drift = lambda index: held
+            return peak, dropped, held
+    return peak, dropped, base
+
+
+async def drift(loop, case):
+    """Ramps up and back at rates bisected between zero and case["high"] (s an update), locked between them."""
+    base = case["drift"]
+    loop.drift = lambda index: base
+    await preset(loop, case)
+    await loop.until(lambda record: record.lock == 1, LOCK_LIMIT)
+    await loop.updates(SETTLE)
+    low, high = 0.0, case["high"]
+    tried = []
+    for _ in range(case["tries"]):
+        rate = 0.5 * (low + high)
+        peak, dropped, base = await ramp(loop, base, rate, case["updates"])
+        tried.append([rate, peak, dropped])
+        if peak > DRIFT_LIMIT:
+            high = rate
+        else:
+            low = rate
+        await loop.until(lambda record: record.lock == 1, RELOCK_LIMIT)
+        await loop.updates(SETTLE)
+    return {"tried": tried}
 
 
 async def bandwidth(loop, case):
@@ -114,7 +167,7 @@ async def step(loop, case):
     return {"loaded": loaded}
 
 
-KINDS = {"cold": cold, "relock": relock, "bandwidth": bandwidth, "step": step}
+KINDS = {"cold": cold, "relock": relock, "bandwidth": bandwidth, "step": step, "drift": drift}
 
 
 @cocotb.test()
