@@ -722,6 +722,25 @@ slow_cold_fast_passives. The table gives both margins.
 | fast_hot_slow_passives  | 9.791       | 11.51      |
 | fast_hot_low            | 6.773       | 2.680      |
 
+**6.11 Standby power over 1 mW at tt, ss_cold and ff (open).** The analog top in standby, with its tails off
+and the codes held, draws 1.185 mW at tt, 0.839 mW at ss, 1.141 mW at ss_cold and 1.699 mW at ff, almost all of
+it from vcc (649 uA at tt, 884 uA at ff; standby bench, runs build/h_stby/sb_CORNER, schematic). bias_gen alone
+draws 0.994 mW at tt after 100 ns of standby (bias bench, build/h_stby/bias_tt), so the bandgap core, its
+4 kohm output branch and the reference copy, which stay on, set the figure. The bench reads its power 29 ns into
+standby, when the supply current still falls by 0.2 to 0.4 uA a ns at tt. Not fixed, because bias_gen is in every
+loop run: the row needs the bandgap to run at a lower current in standby, and the wake rows proved again
+(note 6.8 has the attempt with half the load).
+
+**6.12 At wake the tails reach 0.5% of their current up to 10 ns after bias_ready (open, covered by WAKEWAIT).**
+A probe tail on vbn, averaged over a clock period, settles within 0.5% at 22.2 ns into the wake at tt and
+17.6 ns at ff, against bias_ready at 12.0 and 7.8 ns (standby bench, same runs). At ss and ss_cold the gap is
+2.0 ns and -1.9 ns. The ready row holds vbn within 0.5%, and a tail's current moves two to three times
+as much as vbn near its final value. The logic waits WAKEWAIT (8 updates, 64 ns at 2.0 GHz) after the clock
+gate opens, so tracking resumes on settled tails. The held code's delay moved by 0.08, 0.44, -0.04 and 0.00 ps
+at tt, ss, ss_cold and ff across standby, against the smallest mean fine step of 1.75 ps (ff). The bench's
+standby lasts 30 ns, and its wake to bias_ready reads 1.9 ns shorter at tt than the bias bench's after 100 ns
+(11.96 against 13.82 ns), which the model takes from its own bias deck.
+
 ## 7. Driver and spine stand-in
 
 **7.1 Mismatch upstream set the duty** (46.3 to 54.5% at tt, 44.2 to 58.2% at ss). Fix: the driver input is
