@@ -1012,3 +1012,12 @@ machine's eight cores busy the bench took 314 to 472 CPU s a corner (ss, ss_cold
 after the wake, so a wake slowed to a microsecond stopped the model bench with no figure, although a wake of
 1.28 us alone fails the relock row. Fix: 1.5 us for each, with steps of up to 1 ns. The bias time then reads
 within 0.6 ns of 0.1 ns steps at tt, and the deck still costs 6 to 7 CPU s.
+
+**10.11 LOCK falls during a drift that the loop still holds (open).** At tt, 2.0 GHz and threshold 4, a ramp
+of 0.733 ps an update (91.65 ps a microsecond, a quarter of the mean fine step) kept the error at the pins
+within 9.18 ps, but its run of eight steps the same way raised loss of lock, and LOCK read low until the ramp
+turned (model bench, run build/h_stby/model_tt, schematic). Single ramps on the same parameters by hand
+(build/h_stby/drift_try/slow) kept LOCK up to 0.29 ps an update and lost it from 0.44 ps an update, with the
+error within 7.4 and 8.0 ps. Between those rates the filter no longer reverses within eight steps. A host
+that reads LOL as a fault must allow for drifts above about 35 ps a microsecond at tt.
+

@@ -60,6 +60,8 @@ worst over 1.6 and 2.0 GHz, both step directions and the lock point's place in t
 | bandwidth_ratio | -3 dB of the delay the loop puts in against a sinusoidal drift, as a fraction of the update rate; the highest ratio still tracked at -3 dB, over TH_TRACK 4 to 15 at the middle place and amplitudes of 0.5, 1, 2 and 4 fine steps, TH_TRACK 4 also at the low and high places and half a step off a code; TH_TRACK 4 runs at both frequencies, the others at one each (5, 7 to 15 odd at 2.0 GHz, 6 to 14 even at 1.6 GHz) |
 | relock_mean_error_ps, relock_dither_pp_ps | the 32 updates after the relock's LOCK |
 | bandwidth_ratio_th2, held_dither_pp_th2_ps | the tracking threshold forced to 2 inside the logic, whose register refuses it |
+| relock_codes_held | 1 when every relock case keeps the codes in force unchanged through standby and the wake, until tracking resumes |
+| drift_rate_ps_per_update, drift_rate_ps_per_us | 2.0 GHz, middle place, TH_TRACK 4: the largest rate of a ramp in the loop's delay, 160 updates up and 160 back, over which the error at the pins stays within 10 ps; bisected six times below one fine step an update, a datasheet figure with no row |
 
 ## 3. Use from the loop bench
 
@@ -86,6 +88,25 @@ change in the list of cases moves it: at ss an earlier run read 0.0916. Relock i
 step is smallest (1.66 ps at 1.6 GHz), so an 80 ps step takes the most steps at threshold 2. Forced to
 threshold 2, the loop tracks past a tenth of the update rate at every corner, which is why the register holds
 TH_TRACK at 4 or more.
+
+The relock cases cover both signs of the 80 ps step at the three places and both frequencies, and each pays
+the wake that the bias deck measures at the corner (14.07 ns at tt, after 100 ns of standby). The codes in
+force change once after standby is asserted, when a step that the filter had already decided lands, and then
+hold until tracking resumes. The table gives the drift figures at tt (run h_stby/model_tt, schematic).
+
+| Figure | tt |
+|---|---|
+| drift_rate_ps_per_update | 0.733 |
+| drift_rate_ps_per_us | 91.65 |
+| fine_step_mean_2g0_ps | 2.933 |
+| held_dither_pp_th4_ps | 6.920 |
+| relock_updates | 77.9 |
+| relock_codes_held | 1 |
+| CPU s, decks and loop | 151 + 40 |
+
+The largest rate held is a quarter of the mean fine step an update, the slew of threshold 4. At that rate LOCK
+falls after eight steps the same way, and the logic tracks at TH_RELOCK until the ramp turns. A ramp stops at
+its first error over 10 ps, so the faster ones read 10.0 to 10.9 ps (the tries are printed as comments).
 
 ### 4.1 Deck settings
 
