@@ -1018,6 +1018,6 @@ of 0.733 ps an update (91.65 ps a microsecond, a quarter of the mean fine step) 
 within 9.18 ps, but its run of eight steps the same way raised loss of lock, and LOCK read low until the ramp
 turned (model bench, run build/h_stby/model_tt, schematic). Single ramps on the same parameters by hand
 (build/h_stby/drift_try/slow) kept LOCK up to 0.29 ps an update and lost it from 0.44 ps an update, with the
-error within 7.4 and 8.0 ps. Between those rates the filter no longer reverses within eight steps. A host
-that reads LOL as a fault must allow for drifts above about 35 ps a microsecond at tt.
+error within 7.4 and 8.0 ps. Between those rates the filter no longer reverses within eight steps. So LOL can
+rise at tt for a steady drift of 55 ps a microsecond, while 37 ps a microsecond holds LOCK.
 
