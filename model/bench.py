@@ -37,8 +37,9 @@ EDGE_THRESHOLDS = (4,)
 LONG_THRESHOLDS = (4, 5)
 SHORT, LONG = (160, 4), (480, 6)
 R13_THRESHOLD = 2
-# Slow drift while tracking at the default threshold, at 2.0 GHz and the middle place: ramps of DRIFT_UPDATES
-# up and as many back, the rate bisected DRIFT_TRIES times below one fine step an update.
+# Slow drift while tracking at the default threshold, at 2.0 GHz and the middle place: the mean error over 32
+# updates must stay within 10 ps over ramps of DRIFT_UPDATES up and as many back, the rate bisected
+# DRIFT_TRIES times below one fine step an update.
 DRIFT_FREQUENCY = 2.0e9
 DRIFT_UPDATES = 160
 DRIFT_TRIES = 6
@@ -145,7 +146,7 @@ def held_codes(trace):
 
 
 def drift_result(trace):
-    """Largest rate tried that held the error within the limit (s an update), and the tries."""
+    """Largest rate tried that held the mean error within the limit (s an update), and the tries."""
     from model import scenarios
     tried = trace["marks"]["tried"]
     held = [rate for rate, peak, _ in tried if peak <= scenarios.DRIFT_LIMIT]
@@ -286,7 +287,7 @@ def run(folder, measured, bandwidth_thresholds=THRESHOLDS):
     print(f"bandwidth_ratio_th2 = {ratio2:.4f}")
     if drift_rate is not None:
         for rate, peak, dropped in drift_tries:
-            print(f"# drift {rate * 1e12:.3f} ps an update: largest error {peak * 1e12:.2f} ps{', LOCK fell' if dropped else ''}")
+            print(f"# drift {rate * 1e12:.3f} ps an update: largest mean error {peak * 1e12:.2f} ps{', LOCK fell' if dropped else ''}")
         rate_us = drift_rate * DRIFT_FREQUENCY / 16 * 1e-6
         print(f"drift_rate_ps_per_update = {drift_rate * 1e12:.4f}")
         print(f"drift_rate_ps_per_us = {rate_us * 1e12:.2f}")

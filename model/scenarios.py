@@ -8,6 +8,7 @@ The other cases shorten the logic's bias wait to one update and load a preset po
 search: they start where a stored calibration would.
 """
 
+import collections
 import json
 import math
 import os
@@ -28,6 +29,7 @@ LOCK_LIMIT = 1200
 TAIL = 96
 BANDWIDTH_SETTLE = 48
 DRIFT_LIMIT = 10e-12
+DRIFT_WINDOW = 32
 DRIFT_TAIL = 16
 
 
@@ -85,8 +87,9 @@ async def relock(loop, case):
 async def ramp(loop, base, rate, updates):
     """Drift up at rate (s an update) for updates, back down as long, then DRIFT_TAIL updates held.
 
-    Returns the largest error at the pins, whether LOCK fell, and the drift left in force. The ramp stops where
-    the error first leaves DRIFT_LIMIT, and the drift is held there.
+    Returns the largest mean error at the pins over DRIFT_WINDOW updates, whether LOCK fell, and the drift left
+    in force. The ramp stops where that mean first leaves DRIFT_LIMIT, and the drift is held there. The mean is
+    taken, as in the lock rows, because at ss the code's limit cycle alone spans 10 ps where a step is large.
     """
     start = loop.index
 
@@ -96,12 +99,16 @@ async def ramp(loop, base, rate, updates):
 
     loop.drift = drift
     skew = loop.plant.parameters.skew
+    recent = collections.deque(maxlen=DRIFT_WINDOW)
+    for record in loop.trace[-DRIFT_WINDOW:]:
+        recent.append(record.error_s - skew)
     peak, dropped = 0.0, False
     while loop.index - start < 2 * updates + DRIFT_TAIL:
         await loop.updates(1)
         record = loop.trace[-1]
-        error = abs(record.error_s - skew) if math.isfinite(record.error_s) else math.inf
-        peak = max(peak, error)
+        recent.append(record.error_s - skew)
+        error = abs(sum(recent) / len(recent))
+        peak = max(peak, error if math.isfinite(error) else math.inf)
         dropped = dropped or record.lock != 1
         if peak > DRIFT_LIMIT:
             held = drift(record.index)
