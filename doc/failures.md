@@ -1021,3 +1021,12 @@ turned (model bench, run build/h_stby/model_tt, schematic). Single ramps on the 
 error within 7.4 and 8.0 ps. Between those rates the filter no longer reverses within eight steps. So LOL can
 rise at tt for a steady drift of 55 ps a microsecond, while 37 ps a microsecond holds LOCK.
 
+**10.12 At ss no drift rate held the error within 10 ps.** The drift figure first took the largest error at
+the pins over each ramp. At ss the middle place's limit cycle alone spans 10.39 ps at threshold 4, where a fine
+step reaches 11 ps, so even 0.077 ps an update read 11.46 ps and the bench printed a rate of zero (model bench,
+run build/h_stby/model_ss, schematic). It read 0.733 ps an update at tt and 0.552 at ff (runs model_tt and
+model_ff). Fix: the error is the mean over 32 updates, as in the relock and cold-lock rows, so the figure
+measures the loop's lag and not its dither, which the bench prints on its own (held_dither_pp_th4_ps). It
+now reads 0.779, 0.620 and 0.635 ps an update at tt, ss and ff (97.37, 77.48 and 79.32 ps a microsecond; runs
+model_tt2, model_ss2 and model_ff2).
+

@@ -61,7 +61,7 @@ worst over 1.6 and 2.0 GHz, both step directions and the lock point's place in t
 | relock_mean_error_ps, relock_dither_pp_ps | the 32 updates after the relock's LOCK |
 | bandwidth_ratio_th2, held_dither_pp_th2_ps | the tracking threshold forced to 2 inside the logic, whose register refuses it |
 | relock_codes_held | 1 when every relock case keeps the codes in force unchanged through standby and the wake, until tracking resumes |
-| drift_rate_ps_per_update, drift_rate_ps_per_us | 2.0 GHz, middle place, TH_TRACK 4: the largest rate of a ramp in the loop's delay, 160 updates up and 160 back, over which the error at the pins stays within 10 ps; bisected six times below one fine step an update, a datasheet figure with no row |
+| drift_rate_ps_per_update, drift_rate_ps_per_us | 2.0 GHz, middle place, TH_TRACK 4: the largest rate of a ramp in the loop's delay, 160 updates up and 160 back, over which the mean error at the pins over any 32 updates stays within 10 ps; bisected six times below one fine step an update, a datasheet figure with no row |
 
 ## 3. Use from the loop bench
 
@@ -92,21 +92,25 @@ TH_TRACK at 4 or more.
 The relock cases cover both signs of the 80 ps step at the three places and both frequencies, and each pays
 the wake that the bias deck measures at the corner (14.07 ns at tt, after 100 ns of standby). The codes in
 force change once after standby is asserted, when a step that the filter had already decided lands, and then
-hold until tracking resumes. The table gives the drift figures at tt (run h_stby/model_tt, schematic).
+hold until tracking resumes. The table gives the drift figures at three corners (runs h_stby/model_tt2,
+model_ss2 and model_ff2, schematic).
 
-| Figure | tt |
-|---|---|
-| drift_rate_ps_per_update | 0.733 |
-| drift_rate_ps_per_us | 91.65 |
-| fine_step_mean_2g0_ps | 2.933 |
-| held_dither_pp_th4_ps | 6.920 |
-| relock_updates | 77.9 |
-| relock_codes_held | 1 |
-| CPU s, decks and loop | 151 + 40 |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| drift_rate_ps_per_update | 0.779 | 0.620 | 0.635 |
+| drift_rate_ps_per_us | 97.37 | 77.48 | 79.32 |
+| fine_step_mean_2g0_ps | 2.933 | 4.959 | 1.766 |
+| held_dither_pp_th4_ps | 6.920 | 10.387 | 3.820 |
+| relock_updates | 77.9 | 55.9 | 118.9 |
+| relock_codes_held | 1 | 1 | 1 |
+| wake_time_ns | 14.07 | 20.47 | 9.19 |
+| CPU s, decks and loop | 135 + 35 | 115 + 40 | 201 + 38 |
 
-The largest rate held is a quarter of the mean fine step an update, the slew of threshold 4. At that rate LOCK
-falls after eight steps the same way, and the logic tracks at TH_RELOCK until the ramp turns. A ramp stops at
-its first error over 10 ps, so the faster ones read 10.0 to 10.9 ps (the tries are printed as comments).
+At tt and ff the largest rate held is 0.27 and 0.36 of the mean fine step an update, above the slew of
+threshold 4 (a quarter), because LOCK falls after eight steps the same way and the logic then tracks at
+TH_RELOCK until the ramp turns. At ss the rate is an eighth of a step an update, because the mean error at the lock point
+already uses most of the 10 ps there. A ramp stops at its first mean error over 10 ps, and the tries are
+printed as comments.
 
 ### 4.1 Deck settings
 
