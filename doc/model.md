@@ -92,21 +92,21 @@ TH_TRACK at 4 or more.
 The relock cases cover both signs of the 80 ps step at the three places and both frequencies, and each pays
 the wake that the bias deck measures at the corner (14.07 ns at tt, after 100 ns of standby). The codes in
 force change once after standby is asserted, when a step that the filter had already decided lands, and then
-hold until tracking resumes. The table gives the drift figures at three corners (runs h_stby/model_tt2,
-model_ss2 and model_ff2, schematic).
+hold until tracking resumes. The table gives the drift figures at each corner (runs h_stby/model_tt2,
+model_ss2, model_ss_cold2 and model_ff2, schematic).
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| drift_rate_ps_per_update | 0.779 | 0.620 | 0.635 |
-| drift_rate_ps_per_us | 97.37 | 77.48 | 79.32 |
-| fine_step_mean_2g0_ps | 2.933 | 4.959 | 1.766 |
-| held_dither_pp_th4_ps | 6.920 | 10.387 | 3.820 |
-| relock_updates | 77.9 | 55.9 | 118.9 |
-| relock_codes_held | 1 | 1 | 1 |
-| wake_time_ns | 14.07 | 20.47 | 9.19 |
-| CPU s, decks and loop | 135 + 35 | 115 + 40 | 201 + 38 |
+| Figure | tt | ss | ss_cold | ff |
+|---|---|---|---|---|
+| drift_rate_ps_per_update | 0.779 | 0.620 | 0.812 | 0.635 |
+| drift_rate_ps_per_us | 97.37 | 77.48 | 101.54 | 79.32 |
+| fine_step_mean_2g0_ps | 2.933 | 4.959 | 2.736 | 1.766 |
+| held_dither_pp_th4_ps | 6.920 | 10.387 | 6.924 | 3.820 |
+| relock_updates | 77.9 | 55.9 | 80.9 | 118.9 |
+| relock_codes_held | 1 | 1 | 1 | 1 |
+| wake_time_ns | 14.07 | 20.47 | 10.55 | 9.19 |
+| CPU s, decks and loop | 135 + 35 | 115 + 40 | 163 + 35 | 201 + 38 |
 
-At tt and ff the largest rate held is 0.27 and 0.36 of the mean fine step an update, above the slew of
+At tt, ss_cold and ff the largest rate held is 0.27 to 0.36 of the mean fine step an update, above the slew of
 threshold 4 (a quarter), because LOCK falls after eight steps the same way and the logic then tracks at
 TH_RELOCK until the ramp turns. At ss the rate is an eighth of a step an update, because the mean error at the lock point
 already uses most of the 10 ps there. A ramp stops at its first mean error over 10 ps, and the tries are
