@@ -832,6 +832,25 @@ slow_cold_fast_passives. The table gives both margins.
 | fast_hot_slow_passives  | 9.791       | 11.51      |
 | fast_hot_low            | 6.773       | 2.680      |
 
+**6.11 Standby power over 1 mW at tt, ss_cold and ff (open).** The analog top in standby, with its tails off
+and the codes held, draws 1.185 mW at tt, 0.839 mW at ss, 1.141 mW at ss_cold and 1.699 mW at ff, almost all of
+it from vcc (649 uA at tt, 884 uA at ff; standby bench, runs build/h_stby/sb_CORNER, schematic). bias_gen alone
+draws 0.994 mW at tt after 100 ns of standby (bias bench, build/h_stby/bias_tt), so the bandgap core, its
+4 kohm output branch and the reference copy, which stay on, set the figure. The bench reads its power 29 ns into
+standby, when the supply current still falls by 0.2 to 0.4 uA a ns at tt. Not fixed, because bias_gen is in every
+loop run: the row needs the bandgap to run at a lower current in standby, and the wake rows proved again
+(note 6.8 has the attempt with half the load).
+
+**6.12 At wake the tails reach 0.5% of their current up to 10 ns after bias_ready (open, covered by WAKEWAIT).**
+A probe tail on vbn, averaged over a clock period, settles within 0.5% at 22.2 ns into the wake at tt and
+17.6 ns at ff, against bias_ready at 12.0 and 7.8 ns (standby bench, same runs). At ss and ss_cold the gap is
+2.0 ns and -1.9 ns. The ready row holds vbn within 0.5%, and a tail's current moves two to three times
+as much as vbn near its final value. The logic waits WAKEWAIT (8 updates, 64 ns at 2.0 GHz) after the clock
+gate opens, so tracking resumes on settled tails. The held code's delay moved by 0.08, 0.44, -0.04 and 0.00 ps
+at tt, ss, ss_cold and ff across standby, against the smallest mean fine step of 1.75 ps (ff). The bench's
+standby lasts 30 ns, and its wake to bias_ready reads 1.9 ns shorter at tt than the bias bench's after 100 ns
+(11.96 against 13.82 ns), which the model takes from its own bias deck.
+
 ## 7. Driver and spine stand-in
 
 **7.1 Mismatch upstream set the duty** (46.3 to 54.5% at tt, 44.2 to 58.2% at ss). Fix: the driver input is
@@ -1132,6 +1151,23 @@ machine's eight cores busy the bench took 314 to 472 CPU s a corner (ss, ss_cold
 after the wake, so a wake slowed to a microsecond stopped the model bench with no figure, although a wake of
 1.28 us alone fails the relock row. Fix: 1.5 us for each, with steps of up to 1 ns. The bias time then reads
 within 0.6 ns of 0.1 ns steps at tt, and the deck still costs 6 to 7 CPU s.
+
+**10.11 LOCK falls during a drift that the loop still holds (open).** At tt, 2.0 GHz and threshold 4, a ramp
+of 0.733 ps an update (91.65 ps a microsecond, a quarter of the mean fine step) kept the error at the pins
+within 9.18 ps, but its run of eight steps the same way raised loss of lock, and LOCK read low until the ramp
+turned (model bench, run build/h_stby/model_tt, schematic). Single ramps on the same parameters by hand
+(build/h_stby/drift_try/slow) kept LOCK up to 0.29 ps an update and lost it from 0.44 ps an update, with the
+error within 7.4 and 8.0 ps. Between those rates the filter no longer reverses within eight steps. So LOL can
+rise at tt for a steady drift of 55 ps a microsecond, while 37 ps a microsecond holds LOCK.
+
+**10.12 At ss no drift rate held the error within 10 ps.** The drift figure first took the largest error at
+the pins over each ramp. At ss the middle place's limit cycle alone spans 10.39 ps at threshold 4, where a fine
+step reaches 11 ps, so even 0.077 ps an update read 11.46 ps and the bench printed a rate of zero (model bench,
+run build/h_stby/model_ss, schematic). It read 0.733 ps an update at tt and 0.552 at ff (runs model_tt and
+model_ff). Fix: the error is the mean over 32 updates, as in the relock and cold-lock rows, so the figure
+measures the loop's lag and not its dither, which the bench prints on its own (held_dither_pp_th4_ps). It
+now reads 0.779, 0.620 and 0.635 ps an update at tt, ss and ff (97.37, 77.48 and 79.32 ps a microsecond; runs
+model_tt2, model_ss2 and model_ff2).
 
 ## 11. Layout
 
