@@ -18,16 +18,18 @@ LAYERS = os.path.join(KLAYOUT, "..", "tech", "sg13g2.lyp")
 # ------------------------------------------------------------------------------------------------------------
 # A resistor is drawn as serial segments of equal length, segments * length = the schematic's l.
 SIZE = {
-    "buffer_load":   dict(w=1.0,  l=53.3,  segments=2),
-    "buffer_tail":   dict(w=8.0,  l=0.5,   ng=8),
+    "buffer_load":   dict(w=1.0,  l=34.8,  segments=2),
+    "buffer_tail":   dict(w=12.0, l=0.5,   ng=12),
     "buffer_units":  4,
     "master_load":   dict(w=1.0,  l=53.3,  segments=2),
     "master_tail":   dict(w=8.0,  l=0.5,   ng=8),
+    "master_latch":  2,
     "slave_load":    dict(w=1.0,  l=107.3, segments=4),
     "slave_tail":    dict(w=4.0,  l=0.5,   ng=4),
+    "slave_latch":   1,
     "latch_clock":   dict(w=10.0, l=0.13,  ng=4),
     "clock_cap":     dict(w=11.5, l=11.5),
-    "clock_series":  dict(w=2.0,  l=13.6,  segments=1),
+    "clock_series":  dict(w=2.0,  l=27.4,  segments=1),
     "clock_bias":    dict(w=0.5,  l=293.0, segments=8),
     "vck_upper":     dict(w=0.5,  l=488.0, segments=12),
     "vck_lower":     dict(w=0.5,  l=831.5, segments=20),
@@ -300,7 +302,8 @@ def buffer():
         block.add(TAP, x, 11.0, {"sub": "vss"})
 
     tail = transistor("buffer_tail")
-    block.add(tail, middle - 3.67, 0.0, {"g": "vbn", "d": "tail", "s": "vss"})
+    offset = (0.88 * SIZE["buffer_tail"]["ng"] + 0.3) / 2
+    block.add(tail, middle - offset, 0.0, {"g": "vbn", "d": "tail", "s": "vss"})
     block.add(TAP, middle - 11.0, 0.0, {"sub": "vss"})
     block.add(TAP, middle + 11.0, 0.0, {"sub": "vss"})
 
@@ -322,14 +325,16 @@ def buffer():
 # Latch (master and slave)
 # ------------------------------------------------------------------------------------------------------------
 # HBTs: dummy, latch, data | data, latch, dummy; the data pair and the latch pair are each mirrored about the
-# middle. The clock pair is split in two halves, track and hold in ABBA about the tail, with dummies outside.
-def latch(name, load_name, tail_name):
+# middle. A latch pair of two devices a side goes ABBA (p n | n p) between the dummy and the data pair. The clock
+# pair is split in two halves, track and hold in ABBA about the tail, with dummies outside.
+def latch(name, load_name, tail_name, units):
     block = Block(name)
-    middle = 3 * PITCH
+    middle = (units + 2) * PITCH
     vss = {"e": "vss"}
-    row = [(vss, vss),
-           ({"c": "qn", "b": "qp", "e": "elatch"}, {"c": "qp", "b": "qn", "e": "elatch"}),
-           ({"c": "qn", "b": "dp", "e": "edata"}, {"c": "qp", "b": "dn", "e": "edata"})]
+    latch_p = {"c": "qn", "b": "qp", "e": "elatch"}
+    latch_n = {"c": "qp", "b": "qn", "e": "elatch"}
+    pairs = [(latch_p, latch_p), (latch_n, latch_n)] if units == 2 else [(latch_p, latch_n)]
+    row = [(vss, vss)] + pairs + [({"c": "qn", "b": "dp", "e": "edata"}, {"c": "qp", "b": "dn", "e": "edata"})]
     for index, (left, right) in enumerate(row):
         x = PITCH * (index + 0.5)
         device = NPN_DUMMY if index == 0 else NPN
@@ -370,12 +375,14 @@ def latch(name, load_name, tail_name):
 # Sampler: master, slave, clock coupling and gate bias
 # ------------------------------------------------------------------------------------------------------------
 # The latches face the channel with their clock and data side, and the passives, turned over, face it with their
-# pins. The clock capacitors sit at the end that is placed at the detector's middle, next to the other half.
+# pins. The clock capacitors sit at the end that is placed at the detector's middle, next to the other half, so
+# a wider master grows away from it.
 def sampler(master, slave):
     block = Block("detector_sampler")
     latches = 50.0
-    block.add(master, 0.0, latches, {"vcc": "vcc", "vss": "vss", "vbn": "vbn", "dp": "dp", "dn": "dn",
-                                     "track": "gn", "hold": "gp", "qp": "mp", "qn": "mn"})
+    shift = -2 * PITCH * (SIZE["master_latch"] - 1)
+    block.add(master, shift, latches, {"vcc": "vcc", "vss": "vss", "vbn": "vbn", "dp": "dp", "dn": "dn",
+                                       "track": "gn", "hold": "gp", "qp": "mp", "qn": "mn"})
     block.add(slave, 50.0, latches, {"vcc": "vcc", "vss": "vss", "vbn": "vbn", "dp": "mp", "dn": "mn",
                                      "track": "gp", "hold": "gn", "qp": "qp", "qn": "qn"})
 
@@ -436,8 +443,8 @@ def label(cell, net, x, y):
 
 def main():
     buffer_cell = buffer()
-    master = latch("detector_master", "master_load", "master_tail")
-    slave = latch("detector_slave", "slave_load", "slave_tail")
+    master = latch("detector_master", "master_load", "master_tail", SIZE["master_latch"])
+    slave = latch("detector_slave", "slave_load", "slave_tail", SIZE["slave_latch"])
     sample = sampler(master, slave)
     bias = common_mode()
 
