@@ -1171,3 +1171,9 @@ the layout of commit 2d8ce8f. Turning the samplers to face the buffers, minimum-
 groups apart took the buffer outputs from 76 to 38 fF and the gate nodes from 38 to 27 fF, and vcc between
 the output tracks halved their coupling, with no gain at ss (-12.73 ps, build/h_lay/offset3_ss). The clock
 delay that cancels the master's setup time (Rdp, Rdn) must be set again on the extracted detector.
+
+**11.8 Offset at ff just outside on the redrawn detector (open).** With the 250 ohm buffer loads, two-device
+master latch pairs and 100 ohm clock delay drawn (commit d9adc42), DRC and LVS pass and the offset bench with no
+mismatch reads 2.63, -2.52, 2.62 and 3.27 ps at tt, ss, ss_cold and ff on the extracted detector (signoff run,
+build/h_lay2/full_spec), against a limit of 3 ps. The ss shortfall of 11.7 is gone, but tt, ss_cold and ff now
+sit above 2.6 ps, so the clock delay (Rdp, Rdn) must still be set on the extracted detector.
