@@ -22,7 +22,7 @@ venv: $(VENV)/installed
 # the stamp follows this file, so that a package added here reaches an existing venv
 $(VENV)/installed: Makefile
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet --disable-pip-version-check numpy matplotlib pytest cocotb klayout psutil
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check numpy matplotlib pytest cocotb klayout
 	touch $@
 
 # ---------------------------------------------------------------- logic
