@@ -109,7 +109,7 @@ The tests (what CI runs: the RTL self-check, the unit tests, and `signoff run` o
 Other targets: `make loop16` runs the same loop bench at 1.6 GHz, `make loop-full` runs the whole loop on
 transistors from its start error (over an hour of CPU),
 `make behavioural` closes the loop on behavioural blocks around the same RTL, `make logic` runs the logic
-bench (the RTL around the phase-domain plant under cocotb), `make test` runs the RTL and Python tests alone, `make crossings` runs each block's shortest bench at the crossing corners (doc/crossings.md), and `make plots LINE=... LOOP=...` redraws the figures in doc/ from run folders.
+bench (the RTL around the phase-domain plant under cocotb), `make test` runs the RTL and Python tests alone, `make layout` draws the detector (build/layout/detector.gds, by layout/detector.py with the kit's PCells) and `make layout-png` its picture, `make flow` runs the logic through the stock OpenROAD flow, `make crossings` runs each block's shortest bench at the crossing corners (doc/crossings.md), and `make plots LINE=... LOOP=...` redraws the figures in doc/ from run folders.
 
 ## 3. Design notes
 
@@ -219,7 +219,24 @@ bench at ss_cold and ff sets CI's length: its transistor run now goes on through
 A machine that runs ngspice 2.7 to 3.2 times slower, as an earlier one did (doc/failures.md 1.10), would not finish
 the loop bench at ff within CI's 120 minutes; the targets are open under `ci_time`.
 
-### 3.5 Documents
+### 3.5 Drawn detector, logic flow, jitter and standby
+
+The detector and its two input buffers are drawn by layout/detector.py, one klayout.db script that places and
+wires the kit's PCells, symmetric about one axis (doc/detector_layout.png). signoff/detector.toml checks it
+alone: DRC, LVS against cells/detector.sp without its wire-load estimates, extraction, and its systematic offset
+with no mismatch on the extracted netlist. The loop and the benches of signoff/cuydel.toml still simulate the
+schematic, because the extracted offset is not yet within 3 ps at every corner and Magic's netlist gives the HBTs
+the kit's self-heating (doc/failures.md section 11).
+
+The logic goes through the stock OpenROAD-flow-scripts flow for ihp-sg13g2 (flow/, bench flow) and is timed on
+the routed block with the kit's slow and fast Liberty corners and a 5% derate (doc/logic.md, section 5). The
+noise bench gives the line's random jitter as an estimate from .noise of each stage over its edge's slope, with
+charge kicks in one transient as a check, and the dither spur's DJ from the model's limit cycle
+(doc/noise.md). The standby bench holds P = 240 on the analog top through standby and wake and prints the
+standby power, the wake time and the delay before and after. The model bench prints the largest drift rate that
+tracking holds within 10 ps (doc/model.md).
+
+### 3.6 Documents
 
 doc/failures.md keeps each design failure with its cause and fix, doc/review.md maps the plan's review
 findings to their benches and tests, and doc/design_review.rst holds the review cases. doc/logic.md describes
