@@ -9,7 +9,7 @@ RUN    := PATH=$(abspath $(VENV))/bin:$$PATH
 RTL    := rtl/position_map.sv rtl/code_stage.sv rtl/vote_filter.sv rtl/clock_gate.sv rtl/clock_control.sv \
           rtl/sequencer.sv rtl/registers.sv rtl/cuydel_logic.sv rtl/cuydel_loop.sv
 
-.PHONY: all venv rtl kit test logic flow loop loop16 loop-full behavioural line-sweep crossings signoff layout layout-png codes plots clean
+.PHONY: all venv rtl kit test logic flow loop loop16 loop-full behavioural line-sweep crossings signoff layout layout-png flow-png codes plots clean
 
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -58,6 +58,9 @@ logic: venv rtl
 # ---------------------------------------------------------------- the logic through the stock OpenROAD flow
 flow: venv kit
 	$(RUN) signoff sim signoff/cuydel.toml flow --out $(BUILD)/signoff/flow
+
+flow-png: venv
+	$(PYTHON) flow/picture.py $(BUILD)/signoff/flow/spec/flow/tt doc/logic_layout.png
 
 # ---------------------------------------------------------------- the closed loop at typical
 loop: venv rtl kit

@@ -1,10 +1,10 @@
 # ------------------------------------------------------------------------------------------------------------
-# results.py   README results table from a sign-off run
+# results.py   Results tables from a sign-off run
 # ------------------------------------------------------------------------------------------------------------
-"""Writes the results table of README.md, section 1, from the values.csv and report.json of one sign-off run.
+"""Writes the results table of README.md and doc/datasheet.md from the values.csv and report.json of one sign-off run.
 
 Each row gives the figure at every corner where it ran (least and greatest over mismatch samples), its limit,
-the verdict and where the figure comes from. The table sits between two marker lines in README.md.
+the verdict and where the figure comes from. The table sits between two marker lines in each file.
 """
 
 import argparse
@@ -23,7 +23,10 @@ SOURCES = {
     "loop": "transistors (schematic) and the model from block decks",
     "model": "model, parameters from schematic decks",
     "logic": "RTL under Icarus",
+    "flow": "routed block, OpenSTA on its extracted parasitics",
+    "noise": "schematic, an estimate from .noise and charge kicks, with the model",
 }
+FILES = ["README.md", "doc/datasheet.md"]
 
 
 def limits(config):
@@ -88,12 +91,14 @@ def main():
     for need in ("spec/values.csv", "report.json"):
         if not (arguments.folder / need).exists():
             sys.exit(f"results: {arguments.folder / need} is missing")
-    readme = ROOT / "README.md"
-    text = readme.read_text()
-    if START not in text or END not in text:
-        sys.exit("results: README.md has no results markers")
-    head, rest = text.split(START, 1)
-    readme.write_text(head + table(arguments.config, arguments.folder) + rest.split(END, 1)[1])
+    generated = table(arguments.config, arguments.folder)
+    for name in FILES:
+        path = ROOT / name
+        text = path.read_text()
+        if START not in text or END not in text:
+            sys.exit(f"results: {name} has no results markers")
+        head, rest = text.split(START, 1)
+        path.write_text(head + generated + rest.split(END, 1)[1])
 
 
 if __name__ == "__main__":

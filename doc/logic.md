@@ -217,7 +217,7 @@ path is a host-side synchroniser stage at the fast corner. The block's other fig
 
 All figures are from signoff sim run build/runs/flow_alive8 on the routed and extracted layout of the block,
 with ALIVE_CYCLES 8 at the top. Three earlier runs with ALIVE_CYCLES 16 (flow_1 to flow_3) gave the same
-figures among themselves: setup 0.889 ns, hold 0.108 ns, 38086 um2 and 2.36 mW. The routed block of run flow_3
-is shown below.
+figures among themselves: setup 0.889 ns, hold 0.108 ns, 38086 um2 and 2.36 mW. The routed block of run
+flow_alive8 is shown below, drawn by flow/picture.py (make flow-png).
 
-![Routed cuydel_logic, run flow_3](logic_layout.png)
+![Routed cuydel_logic, run flow_alive8](logic_layout.png)
