@@ -92,10 +92,9 @@ signoff: venv rtl kit
 	$(RUN) signoff run signoff/cuydel.toml
 
 # ---------------------------------------------------------------- the detector's layout
-# The schematic that LVS reads is cells/detector.sp without its wire-load estimates, which the drawn wires replace.
 layout: venv kit
 	$(PYTHON) layout/detector.py
-	sed '/^Cw/d' cells/detector.sp > $(BUILD)/layout/detector.sp
+	$(PYTHON) layout/extracted.py
 
 layout-png: layout
 	$(PYTHON) layout/detector.py --png doc/detector_layout.png

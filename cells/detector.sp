@@ -4,7 +4,7 @@
 * Junction areas are left at 0 on every MOS: the kit computes them from w and ng.
 * Every npn13G2 has selft=0: with self-heating on, the whole loop's operating point fails (NaN in the HBT
 * thermal node).
-* Wire loads (Cw...) are estimates for the schematic and go once the block is drawn.
+* The block is drawn (layout/detector.py): its wire loads come from the extracted layout, not from this file.
 
 * ------------------------------------------------------------------------------------------------------------
 * Input buffer
@@ -24,8 +24,6 @@ XQn2   outp  inn   tail  vss    npn13G2       Nx=1 selft=0
 XQn3   outp  inn   tail  vss    npn13G2       Nx=1 selft=0
 XQn4   outp  inn   tail  vss    npn13G2       Nx=1 selft=0
 XMt    tail  vbn   vss   vss    sg13_lv_nmos  w=12u  l=0.5u  ng=12    $ 12 units: 1.2 mA
-Cwp    outp  vss   4f                                                 $ wire estimate
-Cwn    outn  vss   4f                                                 $ wire estimate
 .ends detector_buffer
 
 * ------------------------------------------------------------------------------------------------------------
@@ -48,8 +46,6 @@ XQln2  qp    qn    elatch vss   npn13G2       Nx=1 selft=0
 XMtr   edata track tail  vss    sg13_lv_nmos  w=10u  l=0.13u ng=4     $ wide: full steer on 200 mV, low mismatch
 XMho   elatch hold tail  vss    sg13_lv_nmos  w=10u  l=0.13u ng=4     $ matched to the track device
 XMt    tail  vbn   vss   vss    sg13_lv_nmos  w=8u   l=0.5u  ng=8     $ 8 units: 0.8 mA
-Cwp    qp    vss   2f                                                 $ wire estimate
-Cwn    qn    vss   2f                                                 $ wire estimate
 .ends detector_master
 
 * ------------------------------------------------------------------------------------------------------------
@@ -65,8 +61,6 @@ XQln   qp    qn    elatch vss   npn13G2       Nx=1 selft=0
 XMtr   edata track tail  vss    sg13_lv_nmos  w=10u  l=0.13u ng=4     $ as in the master: equal clock load
 XMho   elatch hold tail  vss    sg13_lv_nmos  w=10u  l=0.13u ng=4
 XMt    tail  vbn   vss   vss    sg13_lv_nmos  w=4u   l=0.5u  ng=4     $ 4 units: 0.4 mA
-Cwp    qp    vss   2f                                                 $ wire estimate
-Cwn    qn    vss   2f                                                 $ wire estimate
 .ends detector_slave
 
 * ------------------------------------------------------------------------------------------------------------
@@ -80,8 +74,6 @@ XRdp   cp    gp    vss          rsil          w=2u   l=27.4u          $ 100 ohm:
 XRdn   cn    gn    vss          rsil          w=2u   l=27.4u          $ 100 ohm
 XRbp   gp    vck   vss          rsil          w=0.5u l=293u           $ 4 kohm: 1 ns, half period 250 ps
 XRbn   gn    vck   vss          rsil          w=0.5u l=293u           $ 4 kohm
-Cwgp   gp    vss   3f                                                 $ wire estimate
-Cwgn   gn    vss   3f                                                 $ wire estimate
 
 * master holds D at the clock's rising edge
 Xmaster vcc vss vbn dp dn gn gp mp mn       detector_master
