@@ -9,7 +9,7 @@ RUN    := PATH=$(abspath $(VENV))/bin:$$PATH
 RTL    := rtl/position_map.sv rtl/code_stage.sv rtl/vote_filter.sv rtl/clock_gate.sv rtl/clock_control.sv \
           rtl/sequencer.sv rtl/registers.sv rtl/cuydel_logic.sv rtl/cuydel_loop.sv
 
-.PHONY: all venv rtl kit test logic flow loop loop16 loop-full behavioural line-sweep crossings signoff layout layout-png flow-png codes plots clean
+.PHONY: all venv rtl kit test logic flow loop loop16 loop-full behavioural line-sweep crossings signoff gds layout layout-png flow-png codes plots clean
 
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -92,8 +92,10 @@ signoff: venv rtl kit
 	$(RUN) signoff run signoff/cuydel.toml
 
 # ---------------------------------------------------------------- the detector's layout
-layout: venv kit
+gds: venv kit
 	$(PYTHON) layout/detector.py
+
+layout: gds
 	$(PYTHON) layout/extracted.py
 
 layout-png: layout
