@@ -7,7 +7,7 @@ div16 clear bench: clk_upd through a div_rst clear
 * and stays high for two update periods (32 input cycles). Figures: clk_upd rising edges before, during and
 * after div_rst; the shortest high and low times; missing_edges, the count of update intervals outside 0.45
 * to 1.5 nominal periods, with the one interval that holds the clear left out and printed as
-* rephase_interval_ns; power_mw of the whole deck.
+* rephase_interval_ns, and one more where the clock stops for good; power_mw of the whole deck.
 
 .param vcc=1.8 vdd=1.2
 .param fin=2.0e9 per={1/fin}
@@ -72,7 +72,20 @@ let vth = 0.5*v(vdd)[length(v(vdd))-1]
 let tper = v(tper)[0]
 let tstart = 0.5*tper
 meas tran trise when v(div_rst)=$&vth rise=1
-meas tran tdrop when v(div_rst)=$&vth fall=1
+
+* div_rst falls on a clk_upd edge, so a clock that stops holds it high: the clear then lasts to the end
+let tend = time[length(time)-1]
+let r = v(div_rst) - vth
+let nr = length(r)
+let sr = r gt 0
+let dr = sr[1,nr-1] - sr[0,nr-2]
+let down = (abs(dr) - dr)/2
+let nfall = floor(mean(down)*length(down) + 0.5)
+let tdrop = tend
+if nfall > 0
+  meas tran tfall when v(div_rst)=$&vth fall=1
+  let tdrop = tfall
+end
 let before = 0
 let during = 0
 let after = 0
@@ -89,9 +102,11 @@ let dx = sx[1,npt-1] - sx[0,npt-2]
 let up = (dx + abs(dx))/2
 let nrise = floor(mean(up)*length(up) + 0.5)
 
+let tlast = 0
 let k = 1
 dowhile k <= nrise
   meas tran tr when v(clk_upd)=$&vth rise=$&k
+  let tlast = tr
   let tr_ns = tr*1e9
   echo "clk_upd rises at $&tr_ns ns"
   if tr > tstart
@@ -135,6 +150,13 @@ dowhile k <= nrise
     end
   end
   let k = k + 1
+end
+
+* a clock that stops misses every edge after its last one
+if tend - tlast > 1.5*tper
+  let missing = missing + 1
+  let tlast_ns = tlast*1e9
+  echo "clk_upd stops after $&tlast_ns ns"
 end
 
 let high_min_ns = high_min*1e9
