@@ -61,7 +61,48 @@ README's table.
 
 ## 4. Power and area
 
+The CML blocks and the bias draw from vcc, and the logic, the select and weight switches and the converters
+from vdd. Active power is the mean of both supplies over one whole limit cycle of the loop bench's transistor
+run. Standby power is the standby bench's mean with the tails off and P = 240 held on the analog top, both
+supplies, without the logic. The table gives both at every corner, from the schematics with the drawn detector
+extracted.
+
+ACTIVE_POWER_TABLE
+
+The active power row (at most 100 mW) is stated at tt, and the standby row (at most 1 mW) is a stretch row,
+missed at tt, ss_cold and ff (signoff/pending). In standby, bias_gen alone draws 0.994 mW at tt in its bandgap
+core, output branch and reference copy, which stay on for the wake time (doc/failures.md, note 6.11).
+
+The blocks whose own figures are known are given in the table below.
+
+| Block | Figure | Value | Source |
+|---|---|---|---|
+| Detector with its two input buffers | supply on vcc at tt | 4.72 mA | detector bench, run build/h_det/final_nom_tt, schematic (doc/failures.md, note 4.12) |
+| Detector with its two input buffers | drawn area | 56447 um2 | signoff run of signoff/detector.toml, layout of commit d9adc42 |
+| Logic (cuydel_logic) | power at typical, OpenSTA's default activity | 2.39 mW | flow bench, signoff sim run build/runs/flow_alive8, routed and extracted |
+| Logic (cuydel_logic) | standard-cell area, without fill | 37881 um2 | the same run |
+
+The other blocks are not drawn, so the IP has no total area yet.
+
 ## 5. Jitter
+
+The line's random jitter is an estimate. It is taken from .noise of each stage at the balanced operating point,
+referred to time through the slope of that stage's edge in a transient of the line at P = 240 and 2.0 GHz, with
+charge kicks in the same transient as a check (doc/noise.md). The deterministic jitter is the dither spur of the
+model's limit cycle at the corner, and the total jitter at a bit error ratio of 1e-12 is 14.069 sigma + DJpp.
+The table gives the figures by corner.
+
+| Corner | Line RJ, estimate (ps rms) | Dither spur (dBc) | DJpp (ps) | TJ at 1e-12 (ps) | Run |
+|---|---|---|---|---|---|
+| tt | 0.894 | -41.9 | 2.56 | 15.13 | signoff sim run build/h_noise/tt2, schematic |
+| ss | 4.339 | -31.3 | 8.66 | 69.70 | signoff sim run build/h_noise/ss1, schematic |
+| ff | 0.979 | -49.1 | 1.12 | 14.89 | signoff sim run build/h_noise/ff1, schematic |
+
+The noise bench had not been run at ss_cold when these runs were made.
+
+The stretch row asks at most 0.5 ps of random jitter from the line, and it is not met. The kick check does not
+confirm the .noise figure within a factor of about three, and the ss figure is dominated by a narrow peak near
+0.5 GHz that looks like an error of the balanced operating point (doc/noise.md, doc/failures.md, note 9.14).
 
 ## 6. Plots
 

@@ -1083,6 +1083,13 @@ by `let` failed at tt and the bench stopped after 313 s of transient (build/h_no
 waveforms are written out and the slopes taken in the bench. The same run showed the path still drifting by
 0.5 ps over 50 ns as its couplings settle, so each edge is taken against a running median of its neighbours.
 
+**9.16 The divider bench passed a clock that stopped.** With the clear one-shot's end term on the wrong polarity
+(tests/faults/clear_end_polarity.patch) clk_upd stopped after the clear began, div_rst never fell, and the bench
+failed to measure its fall instead of counting the lost edges. Fix: a div_rst that never falls holds the clear to
+the end of the run, and a clock whose last edge lies more than 1.5 update periods before the end counts one
+missing edge. The patched copy then read missing_edges = 1 at tt and ss, and the clean circuit 0 at tt
+(signoff sim run build/runs/div16_tt, schematic).
+
 ## 10. Model
 
 Figures in these notes are from hand runs of the model's decks and from runs of the model bench, on the
@@ -1190,11 +1197,11 @@ segment is simulated with its own two heads of rzspec / w, so a chain of N reads
 buffer and master loads (2 segments) 2.4%, the slave loads (4 segments) 3.6%, the gate bias and the vck divider
 about 3%. Shortening the segments to pay for it fails LVS by more than 1%.
 
-**11.6 The extracted HBTs run with self-heating (open).** Magic's netlist gives every npn13G2 only nx, so the
+**11.6 The extracted HBTs ran with self-heating.** Magic's netlist gives every npn13G2 only nx, so the
 kit's default selft=1 replaces the schematic's selft=0, and ngspice reports a NaN in the temperature limiter at
 ss. With selft=0 put back by hand the offset at ss moved by 0.1 ps (-12.53 to -12.65 ps, build/h_lay/hand_e1
 against offset2_ss), so the offset row holds either way, but the loop deck with the extracted detector will meet
-the NaN of the thermal node again.
+the NaN of the thermal node again. Fix: the project extracts its own netlist (make layout, layout/extracted.py), which is Magic's through signoff extract with selft=0 added to each npn13G2 and nothing else changed, and both configurations name it as the extracted netlist, so pex matches it against the schematic.
 
 **11.7 Wiring moved the offset at ss by about -8 ps (open).** The detector offset bench with no mismatch reads
 -0.02, -12.73, -0.90 and 2.36 ps at tt, ss, ss_cold and ff on the extracted detector of commit c3a3381
