@@ -1208,8 +1208,25 @@ groups apart took the buffer outputs from 76 to 38 fF and the gate nodes from 38
 the output tracks halved their coupling, with no gain at ss (-12.73 ps, build/h_lay/offset3_ss). The clock
 delay that cancels the master's setup time (Rdp, Rdn) must be set again on the extracted detector.
 
-**11.8 Offset at ff just outside on the redrawn detector (open).** With the 250 ohm buffer loads, two-device
+**11.8 Offset at ff just outside on the redrawn detector (met by note 11.10).** With the 250 ohm buffer loads, two-device
 master latch pairs and 100 ohm clock delay drawn (commit d9adc42), DRC and LVS pass and the offset bench with no
 mismatch reads 2.63, -2.52, 2.62 and 3.27 ps at tt, ss, ss_cold and ff on the extracted detector (signoff run,
 build/h_lay2/full_spec), against a limit of 3 ps. The ss shortfall of 11.7 is gone, but tt, ss_cold and ff now
 sit above 2.6 ps, so the clock delay (Rdp, Rdn) must still be set on the extracted detector.
+
+**11.9 The rsil clock delay moved ss against the other corners.** With the delay resistors shorted (0.2 squares
+left) the offset bench reads 8.73, 7.16, 8.05 and 6.91 ps at tt, ss, ss_cold and ff (hand runs
+build/runs/hand/rd0_CORNER, extracted netlist of commit 2d01429). The master's setup time therefore moves by less
+than 2 ps over the corners and is shortest at ss, while the 100 ohm rsil delay took off 5.97, 9.70, 5.43 and
+3.63 ps, following rsil's 99, 147, 89 and 68 ohm. A longer or shorter rsil delay only trades ss against ff. Fix:
+a delay that holds its value over the corners (note 11.10).
+
+**11.10 Clock delay in rppd (met at the four corners).** rppd stays within 0.94 to 1.08 of its tt value over the
+corners (tc1 of 170 ppm/K, 10% process spread on the body and none on the contacts). Sized by hand on the
+extracted netlist of commit 2d01429, Rdp and Rdn in rppd of w = 4 um and l = 1.55 um (118 ohm at tt) read 2.00,
+-0.30, 0.80 and 1.18 ps at tt, ss, ss_cold and ff (hand runs pd118_CORNER), and in rppd of w = 2 um and
+l = 0.76 um (133 ohm at tt, 125 to 144 ohm over the corners) 1.06 and -1.14 ps at tt and ss (p2w76_CORNER). The
+narrower one keeps a larger share in the contacts and is drawn (commit d3a9ed8). DRC and LVS pass and the
+offset bench on the extracted detector reads 1.42, -0.30, 0.40 and 0.64 ps (build/runs/pd_CORNER). The drawn
+resistor is about 27 um shorter than the rsil one, so each gate node lost 1.5 to 2 fF of wiring, which leaves tt
+0.36 ps above its hand run.
