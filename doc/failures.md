@@ -1208,11 +1208,11 @@ groups apart took the buffer outputs from 76 to 38 fF and the gate nodes from 38
 the output tracks halved their coupling, with no gain at ss (-12.73 ps, build/h_lay/offset3_ss). The clock
 delay that cancels the master's setup time (Rdp, Rdn) must be set again on the extracted detector.
 
-**11.8 Offset at ff just outside on the redrawn detector (met by note 11.10).** With the 250 ohm buffer loads, two-device
-master latch pairs and 100 ohm clock delay drawn (commit d9adc42), DRC and LVS pass and the offset bench with no
-mismatch reads 2.63, -2.52, 2.62 and 3.27 ps at tt, ss, ss_cold and ff on the extracted detector (signoff run,
-build/h_lay2/full_spec), against a limit of 3 ps. The ss shortfall of 11.7 is gone, but tt, ss_cold and ff now
-sit above 2.6 ps, so the clock delay (Rdp, Rdn) must still be set on the extracted detector.
+**11.8 Offset at ff just outside on the redrawn detector (met by note 11.10).** With the 250 ohm buffer loads,
+two-device master latch pairs and 100 ohm clock delay drawn (commit d9adc42), DRC and LVS pass and the offset
+bench with no mismatch reads 2.63, -2.52, 2.62 and 3.27 ps at tt, ss, ss_cold and ff on the extracted detector
+(signoff run, build/h_lay2/full_spec), against a limit of 3 ps. The ss shortfall of 11.7 is gone, but tt, ss_cold
+and ff now sit above 2.6 ps, so the clock delay (Rdp, Rdn) must still be set on the extracted detector.
 
 **11.9 The rsil clock delay moved ss against the other corners.** With the delay resistors shorted (0.2 squares
 left) the offset bench reads 8.73, 7.16, 8.05 and 6.91 ps at tt, ss, ss_cold and ff (hand runs
