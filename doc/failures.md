@@ -1224,12 +1224,12 @@ a delay that holds its value over the corners (note 11.10).
 **11.10 Clock delay in rppd (met at the four corners).** rppd stays within 0.94 to 1.08 of its tt value over the
 corners (tc1 of 170 ppm/K, 10% process spread on the body and none on the contacts). Sized by hand on the
 extracted netlist of commit 2d01429, Rdp and Rdn in rppd of w = 4 um and l = 1.55 um (118 ohm at tt) read 2.00,
--0.30, 0.80 and 1.18 ps at tt, ss, ss_cold and ff (hand runs pd118_CORNER), and in rppd of w = 2 um and l = 0.76
-um (133 ohm at tt, 125 to 144 ohm over the corners) 1.06 and -1.14 ps at tt and ss (p2w76_CORNER). The narrower
-one keeps a larger share in the contacts and is drawn (commit d3a9ed8). DRC and LVS pass and the offset bench on
-the extracted detector reads 1.42, -0.30, 0.40 and 0.64 ps (build/runs/pd_CORNER, and the same in the whole
-signoff run, build/signoff/detector). The drawn resistor is about 27 um shorter than the rsil one, so each gate
-node lost 1.5 to 2 fF of wiring, which leaves tt 0.36 ps above its hand run.
+-0.30, 0.80 and 1.18 ps at tt, ss, ss_cold and ff (hand runs pd118_CORNER), and in rppd of w = 2 um and
+l = 0.76 um (133 ohm at tt, 125 to 144 ohm over the corners) 1.06 and -1.14 ps at tt and ss (p2w76_CORNER). The
+narrower one keeps a larger share in the contacts and is drawn (commit d3a9ed8). DRC and LVS pass and the offset
+bench on the extracted detector reads 1.42, -0.30, 0.40 and 0.64 ps (build/runs/pd_CORNER, and the same in the
+whole signoff run, build/signoff/detector). The drawn resistor is about 27 um shorter than the rsil one, so each
+gate node lost 1.5 to 2 fF of wiring, which leaves tt 0.36 ps above its hand run.
 
 **11.11 Mismatch at ss on the extracted detector (open).** With the rppd delay the detector bench over 20 samples
 (signoff's seeds) reads a sigma of 3.23 ps at ss, 1.29 ps at tt and 1.27 ps at ss_cold on the extracted detector
