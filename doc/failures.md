@@ -1232,11 +1232,11 @@ whole signoff run, build/signoff/detector). The drawn resistor is about 27 um sh
 gate node lost 1.5 to 2 fF of wiring, which leaves tt 0.36 ps above its hand run.
 
 **11.11 Mismatch at ss on the extracted detector (open).** With the rppd delay the detector bench over 20 samples
-(signoff's seeds) reads a sigma of 3.23 ps at ss, 1.29 ps at tt and 1.27 ps at ss_cold on the extracted detector
-(build/runs/mc_ss, mc_tt, mc_ss_cold), against 1.37, 0.55 and 0.54 ps on the schematic (note 4.12). The ss samples
-lie between -8.01 and +4.07 ps and every one found both flips. The delay's form is not the cause. Three of those
-samples rerun with the 100 ohm rsil delay and the same draws (build/runs/pair/rsil_N) lie as far from that delay's
-nominal offset (-2.54 ps, build/runs/base_ss) as they do from -0.30 ps with rppd: -7.5 against -7.7, -5.1 against
--5.7 and +5.6 against +4.4 ps. The drawn wiring slows the master at ss (note 11.7), which stretches the handover
-of note 4.6, so the fix belongs with the master's output and the buffer outputs' wiring, or with the master's
-current and load (note 4.8), and the delay must be set again after either.
+(signoff's seeds) reads a sigma of 3.23 ps at ss, 1.29 ps at tt, 1.27 ps at ss_cold and 0.64 ps at ff on the
+extracted detector (build/runs/mc_CORNER), against 1.37, 0.55, 0.54 and 0.35 ps on the schematic (note 4.12). The
+ss samples lie between -8.01 and +4.07 ps and every one found both flips. The delay's form is not the cause. Three
+of those samples rerun with the 100 ohm rsil delay and the same draws (build/runs/pair/rsil_N) lie as far from
+that delay's nominal offset (-2.54 ps, build/runs/base_ss) as they do from -0.30 ps with rppd: -7.5 against -7.7,
+-5.1 against -5.7 and +5.6 against +4.4 ps. The drawn wiring slows the master at ss (note 11.7), which stretches
+the handover of note 4.6, so the fix belongs with the master's output and the buffer outputs' wiring, or with the
+master's current and load (note 4.8), and the delay must be set again after either.
