@@ -1215,8 +1215,35 @@ groups apart took the buffer outputs from 76 to 38 fF and the gate nodes from 38
 the output tracks halved their coupling, with no gain at ss (-12.73 ps, build/h_lay/offset3_ss). The clock
 delay that cancels the master's setup time (Rdp, Rdn) must be set again on the extracted detector.
 
-**11.8 Offset at ff just outside on the redrawn detector (open).** With the 250 ohm buffer loads, two-device
-master latch pairs and 100 ohm clock delay drawn (commit d9adc42), DRC and LVS pass and the offset bench with no
-mismatch reads 2.63, -2.52, 2.62 and 3.27 ps at tt, ss, ss_cold and ff on the extracted detector (signoff run,
-build/h_lay2/full_spec), against a limit of 3 ps. The ss shortfall of 11.7 is gone, but tt, ss_cold and ff now
-sit above 2.6 ps, so the clock delay (Rdp, Rdn) must still be set on the extracted detector.
+**11.8 Offset at ff just outside on the redrawn detector (met by note 11.10).** With the 250 ohm buffer loads,
+two-device master latch pairs and 100 ohm clock delay drawn (commit d9adc42), DRC and LVS pass and the offset
+bench with no mismatch reads 2.63, -2.52, 2.62 and 3.27 ps at tt, ss, ss_cold and ff on the extracted detector
+(signoff run, build/h_lay2/full_spec), against a limit of 3 ps. The ss shortfall of 11.7 is gone, but tt, ss_cold
+and ff now sit above 2.6 ps, so the clock delay (Rdp, Rdn) must still be set on the extracted detector.
+
+**11.9 The rsil clock delay moved ss against the other corners.** With the delay resistors shorted (0.2 squares
+left) the offset bench reads 8.73, 7.16, 8.05 and 6.91 ps at tt, ss, ss_cold and ff (hand runs
+build/runs/hand/rd0_CORNER, extracted netlist of commit 2d01429). The master's setup time therefore moves by less
+than 2 ps over the corners and is shortest at ss, while the 100 ohm rsil delay took off 5.97, 9.70, 5.43 and
+3.63 ps, following rsil's 99, 147, 89 and 68 ohm. A longer or shorter rsil delay only trades ss against ff. Fix:
+a delay that holds its value over the corners (note 11.10).
+
+**11.10 Clock delay in rppd (met at the four corners).** rppd stays within 0.94 to 1.08 of its tt value over the
+corners (tc1 of 170 ppm/K, 10% process spread on the body and none on the contacts). Sized by hand on the
+extracted netlist of commit 2d01429, Rdp and Rdn in rppd of w = 4 um and l = 1.55 um (118 ohm at tt) read 2.00,
+-0.30, 0.80 and 1.18 ps at tt, ss, ss_cold and ff (hand runs pd118_CORNER), and in rppd of w = 2 um and
+l = 0.76 um (133 ohm at tt, 125 to 144 ohm over the corners) 1.06 and -1.14 ps at tt and ss (p2w76_CORNER). The
+narrower one keeps a larger share in the contacts and is drawn (commit d3a9ed8). DRC and LVS pass and the offset
+bench on the extracted detector reads 1.42, -0.30, 0.40 and 0.64 ps (build/runs/pd_CORNER, and the same in the
+whole signoff run, build/signoff/detector). The drawn resistor is about 27 um shorter than the rsil one, so each
+gate node lost 1.5 to 2 fF of wiring, which leaves tt 0.36 ps above its hand run.
+
+**11.11 Mismatch at ss on the extracted detector (open).** With the rppd delay the detector bench over 20 samples
+(signoff's seeds) reads a sigma of 3.23 ps at ss, 1.29 ps at tt, 1.27 ps at ss_cold and 0.64 ps at ff on the
+extracted detector (build/runs/mc_CORNER), against 1.37, 0.55, 0.54 and 0.35 ps on the schematic (note 4.12). The
+ss samples lie between -8.01 and +4.07 ps and every one found both flips. The delay's form is not the cause. Three
+of those samples rerun with the 100 ohm rsil delay and the same draws (build/runs/pair/rsil_N) lie as far from
+that delay's nominal offset (-2.54 ps, build/runs/base_ss) as they do from -0.30 ps with rppd: -7.5 against -7.7,
+-5.1 against -5.7 and +5.6 against +4.4 ps. The drawn wiring slows the master at ss (note 11.7), which stretches
+the handover of note 4.6, so the fix belongs with the master's output and the buffer outputs' wiring, or with the
+master's current and load (note 4.8), and the delay must be set again after either.
