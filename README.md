@@ -222,11 +222,27 @@ the loop bench at ff within CI's 120 minutes; the targets are open under `ci_tim
 ### 3.5 Drawn detector, logic flow, jitter and standby
 
 The detector and its two input buffers are drawn by layout/detector.py, one klayout.db script that places and
-wires the kit's PCells, symmetric about one axis (doc/detector_layout.png). signoff/detector.toml checks it
-alone: DRC, LVS against cells/detector.sp without its wire-load estimates, extraction, and its systematic offset
-with no mismatch on the extracted netlist. The loop and the benches of signoff/cuydel.toml still simulate the
-schematic, because the extracted offset is not yet within 3 ps at every corner and Magic's netlist gives the HBTs
-the kit's self-heating (doc/failures.md section 11).
+wires the kit's PCells, symmetric about one axis (doc/detector_layout.png). `make layout` draws it and writes the
+project's extracted netlist (layout/extracted.py): Magic's netlist through `signoff extract`, with the
+schematic's selft=0 added to each npn13G2 because the kit's default self-heating breaks the loop's operating
+point (doc/failures.md, note 11.6). signoff/detector.toml checks the block alone: DRC, LVS against
+cells/detector.sp, extraction, the systematic offset with no mismatch, and a planted layout fault (a dummy's gate
+on the clock track) that LVS must catch. In signoff/cuydel.toml the detector has its layout key, so the loop and
+every bench simulate that extracted netlist. Its clock delay is rppd, whose value holds over the corners, and
+the offset with no mismatch reads +1.42, -0.30, +0.40 and +0.64 ps at tt, ss, ss_cold and ff against -3 to +3 ps
+(signoff run of signoff/detector.toml on the branch that set it, doc/failures.md, note 11.10), where the
+schematic without wire loads reads +1.80, +0.44, +2.08 and +1.53 ps with the earlier rsil delay
+(signoff sim runs build/runs/off_sch_CORNER). signoff names the block's figure schematic, because the bench's
+own input stages (cml_buf, cml2cmos) are not drawn. The mismatch sigma at ss is 3.23 ps on the extracted
+detector against 1.67 ps, three times the schematic's, and is pending (note 11.11).
+
+The loop with the extracted detector (of commit 2d01429, before the rppd delay) ran at every corner beside CI
+(signoff sim runs build/runs/ext_loop_CORNER): static phase error +1.91, -1.87, +1.63 and +2.90 ps over one whole
+limit cycle at tt, ss, ss_cold and ff, model agreement 3.9, 17.8, 0.9 and 0.03%, and 4770, 4400, 4967 and 5465
+CPU seconds with eight runs sharing the cores. At tt the schematic detector without wire loads read +0.97 ps
+(signoff sim --schematic, run build/runs/sch_loop_tt), so drawing the detector moved the static phase error at
+tt by +0.94 ps there. The shift on the present detector is the CI run's figure at tt against
+build/runs/sch2_loop_tt.
 
 The logic goes through the stock OpenROAD-flow-scripts flow for ihp-sg13g2 (flow/, bench flow) and is timed on
 the routed block with the kit's slow and fast Liberty corners and a 5% derate (doc/logic.md, section 5). The

@@ -64,10 +64,17 @@ README's table.
 The CML blocks and the bias draw from vcc, and the logic, the select and weight switches and the converters
 from vdd. Active power is the mean of both supplies over one whole limit cycle of the loop bench's transistor
 run. Standby power is the standby bench's mean with the tails off and P = 240 held on the analog top, both
-supplies, without the logic. The table gives both at every corner, from the schematics with the drawn detector
-extracted.
+supplies, without the logic. The table gives both at every corner.
 
-ACTIVE_POWER_TABLE
+| Corner | Active power (mW) | Run | Standby power (mW) | Run |
+|---|---|---|---|---|
+| tt | 83.74 | signoff sim run build/runs/ext_loop_tt | 1.185 | signoff sim run build/h_stby/sb_tt |
+| ss | 53.27 | signoff sim run build/runs/ext_loop_ss | 0.839 | signoff sim run build/h_stby/sb_ss |
+| ss_cold | 81.85 | signoff sim run build/runs/ext_loop_ss_cold | 1.141 | signoff sim run build/h_stby/sb_ss_cold |
+| ff | 129.6 | signoff sim run build/runs/ext_loop_ff | 1.699 | signoff sim run build/h_stby/sb_ff |
+
+The active power runs simulate the extracted detector of commit 2d01429 (before its clock delay went to rppd)
+and every other block as its schematic. The standby runs are of the schematics.
 
 The active power row (at most 100 mW) is stated at tt, and the standby row (at most 1 mW) is a stretch row,
 missed at tt, ss_cold and ff (signoff/pending). In standby, bias_gen alone draws 0.994 mW at tt in its bandgap
