@@ -1247,3 +1247,40 @@ that delay's nominal offset (-2.54 ps, build/runs/base_ss) as they do from -0.30
 -5.1 against -5.7 and +5.6 against +4.4 ps. The drawn wiring slows the master at ss (note 11.7), which stretches
 the handover of note 4.6, so the fix belongs with the master's output and the buffer outputs' wiring, or with the
 master's current and load (note 4.8), and the delay must be set again after either.
+
+**11.12 Where the sigma at ss comes from (extracted detector).** Hand runs of the detector bench at ss with the
+mismatch of one device group only, on samples 9 and 12 of signoff's seeds (all groups: -8.01 and +4.07 ps,
+nominal -0.30 ps), move the flip from nominal by -4.88 and -1.81 ps with the master's latch pair, +1.66 and
++2.98 ps with its clock pair, -1.26 and -0.55 ps with its data pair, -0.15 and -0.26 ps with the buffers and
+-0.30 and +0.16 ps with the slave (build/runs/attr/sN_GROUP; the other devices keep their draws through grounded
+twins as in note 4.6). A 5 mV offset on the latch pair moves the flip at ss by 2.97 ps on the extracted detector
+(build/runs/attr/nom_all_off_ss), 1.62 ps on the schematic and 3.86 ps on the schematic with the extracted wiring
+added as lumped capacitors. That schematic reads a sigma of 3.23 ps over signoff's 20 seeds at ss, as the
+extracted detector does (build/runs/attr/schfull_N). With only the master outputs' 19 to 20 fF added it reads
+1.27 ps over the 12 samples that flip within the sweep (schcap_N), because that load moves the flip by +9 ps and
+leaves the latch pair's shift at 1.61 ps per 5 mV. Halving the master outputs' wiring on the extracted netlist
+likewise moves the flip by -6.2 ps and leaves the shift at 3.02 ps (nom_s3_ss). The sigma follows the clock's
+edge at the gates: without the gate nodes' wiring (gp, gn, cp, cn) the lumped schematic reads 1.91 ps, with it
+halved 2.48 ps, without the buffer outputs' wiring 2.31 ps and without the master's emitter and tail wiring
+2.86 ps over the 18 samples that flip (sf_nogate_N, gh_N, sf_nobuf_N, sf_noem_N).
+
+**11.13 Master outputs and slave inputs at the near ends (not kept).** The master's outputs were taken out at its
+end next to the slave, and the slave's data and clock inputs at its end next to the master. The extracted master
+outputs went from 20.0 and 18.5 fF to 18.2 and 20.0 fF, with the coupling between them up from 2.3 to 4.6 fF
+because the two drops now run side by side, and the gate nodes from 26.9 and 29.1 fF to 26.2 and 27.5 fF. Most of
+the outputs' wiring is inside the master (its output tracks across the latch and the drops over both device rows),
+and note 11.12 shows that this load does not set the sigma. The script was restored.
+
+**11.14 Master at 0.6 mA on 500 ohm (not kept).** With six tail units and 500 ohm loads on the extracted netlist
+the flip at ss moves to +6.13 ps and a 5 mV latch offset moves it by 2.46 ps against 2.97 ps
+(build/runs/attr/nom_s1_ss). On the lumped schematic of note 11.12, with the clock delay made 1.5 times longer
+(rppd l = 1.14 um) to centre the flip (-0.33 ps), sigma at ss is 2.77 ps over 20 samples (mcM06_N), and 2.20 ps
+with the gate nodes' wiring halved as well (ghM06_N). The slower master helps by about a seventh only.
+
+**11.15 Four latch devices a side (not kept).** On the lumped schematic, four Nx=1 devices a side in the master's
+latch pair with the clock delay doubled (rppd l = 1.52 um, flip at -0.08 ps) read a sigma of 2.62 ps at ss over
+20 samples (mcL4_N), and 2.13 ps with the gate nodes' wiring halved, where the flip sits at +5.18 ps (ghL4_N).
+One device a side on the extracted netlist moved the flip to -9.51 ps and the shift per 5 mV to 3.24 ps, on a
+pair whose offset is larger by the square root of 2 (nom_s2_ss). None of the three levers reaches 1.67 ps alone.
+The gate nodes and the buffer outputs carry the sigma, so the next step is a sampler whose clock coupling, delay
+and bias sit at the clock pairs, with short buffer outputs.
