@@ -1262,7 +1262,8 @@ leaves the latch pair's shift at 1.61 ps per 5 mV. Halving the master outputs' w
 likewise moves the flip by -6.2 ps and leaves the shift at 3.02 ps (nom_s3_ss). The sigma follows the clock's
 edge at the gates: without the gate nodes' wiring (gp, gn, cp, cn) the lumped schematic reads 1.91 ps, with it
 halved 2.48 ps, without the buffer outputs' wiring 2.31 ps and without the master's emitter and tail wiring
-2.86 ps over the 18 samples that flip (sf_nogate_N, gh_N, sf_nobuf_N, sf_noem_N).
+2.86 ps over the 18 samples that flip (sf_nogate_N, gh_N, sf_nobuf_N, sf_noem_N). Without the wiring of both
+the gate nodes and the buffer outputs it reads 1.38 ps, as the bare schematic does (sf_nogb_N, flip at +4.80 ps).
 
 **11.13 Master outputs and slave inputs at the near ends (not kept).** The master's outputs were taken out at its
 end next to the slave, and the slave's data and clock inputs at its end next to the master. The extracted master
@@ -1282,5 +1283,5 @@ latch pair with the clock delay doubled (rppd l = 1.52 um, flip at -0.08 ps) rea
 20 samples (mcL4_N), and 2.13 ps with the gate nodes' wiring halved, where the flip sits at +5.18 ps (ghL4_N).
 One device a side on the extracted netlist moved the flip to -9.51 ps and the shift per 5 mV to 3.24 ps, on a
 pair whose offset is larger by the square root of 2 (nom_s2_ss). None of the three levers reaches 1.67 ps alone.
-The gate nodes and the buffer outputs carry the sigma, so the next step is a sampler whose clock coupling, delay
-and bias sit at the clock pairs, with short buffer outputs.
+The gate nodes and the buffer outputs together carry the sigma (note 11.12), so the next step is a sampler whose
+clock coupling, delay and bias sit at the clock pairs, with short buffer outputs, and the clock delay set again.
