@@ -1252,18 +1252,21 @@ master's current and load (note 4.8), and the delay must be set again after eith
 mismatch of one device group only, on samples 9 and 12 of signoff's seeds (all groups: -8.01 and +4.07 ps, nominal
 -0.30 ps), move the flip from nominal by -4.88 and -1.81 ps with the master's latch pair, +1.66 and +2.98 ps with
 its clock pair, -1.26 and -0.55 ps with its data pair, -0.15 and -0.26 ps with the buffers and -0.30 and +0.16 ps
-with the slave (build/runs/attr/sN_GROUP; the other devices keep their draws through grounded twins as in note
-4.6). A 5 mV offset on the latch pair moves the flip at ss by 2.97 ps on the extracted detector
-(build/runs/attr/nom_all_off_ss against note 11.10), 1.62 ps on the schematic and 3.86 ps on the schematic with the
-extracted wiring added as lumped capacitors. That schematic reads a sigma of 3.23 ps over signoff's 20 seeds at ss,
-as the extracted detector does (build/runs/attr/schfull_N). With only the master outputs' 19 to 20 fF added it
-reads 1.27 ps over the 12 samples that flip within the sweep (schcap_N), because that load moves the flip by +9 ps
-and leaves the latch pair's shift at 1.61 ps per 5 mV. Halving the master outputs' wiring on the extracted netlist
-likewise moves the flip by -6.2 ps and leaves the shift at 3.02 ps (nom_s3_ss). The sigma follows the clock's edge
-at the gates: without the gate nodes' wiring (gp, gn, cp, cn) the lumped schematic reads 1.91 ps, with it halved
-2.48 ps, without the buffer outputs' wiring 2.31 ps and without the master's emitter and tail wiring 2.86 ps over
-the 18 samples that flip (sf_nogate_N, gh_N, sf_nobuf_N, sf_noem_N). Without the wiring of both the gate nodes and
-the buffer outputs it reads 1.38 ps, as the bare schematic does (sf_nogb_N, mean flip +4.80 ps).
+with the slave, and +1.15 and +0.14 ps with every other device, among them the bench's clock stages and bias, the
+mirror sampler, the master's loads and tail and the clock coupling (build/runs/attr/sN_GROUP; the other devices
+keep their draws through grounded twins as in note 4.6). The groups do not add up: their sums are -3.78 and +0.66
+ps against -7.71 and +4.37 ps, so the shifts grow together once the flip has moved. A 5 mV offset on the latch pair
+moves the flip at ss by 2.97 ps on the extracted detector (build/runs/attr/nom_all_off_ss against note 11.10), 1.62
+ps on the schematic and 3.86 ps on the schematic with the extracted wiring added as lumped capacitors. That
+schematic reads a sigma of 3.23 ps over signoff's 20 seeds at ss, as the extracted detector does
+(build/runs/attr/schfull_N). With only the master outputs' 19 to 20 fF added it reads 1.27 ps over the 12 samples
+that flip within the sweep (schcap_N), because that load moves the flip by +9 ps and leaves the latch pair's shift
+at 1.61 ps per 5 mV. Halving the master outputs' wiring on the extracted netlist likewise moves the flip by -6.2 ps
+and leaves the shift at 3.02 ps (nom_s3_ss). The sigma follows the clock's edge at the gates: without the gate
+nodes' wiring (gp, gn, cp, cn) the lumped schematic reads 1.91 ps, with it halved 2.48 ps, without the buffer
+outputs' wiring 2.31 ps and without the master's emitter and tail wiring 2.86 ps over the 18 samples that flip
+(sf_nogate_N, gh_N, sf_nobuf_N, sf_noem_N). Without the wiring of both the gate nodes and the buffer outputs it
+reads 1.38 ps, as the bare schematic does (sf_nogb_N, mean flip +4.80 ps).
 
 **11.13 Master outputs and slave inputs at the near ends (not kept).** The master's outputs were taken out at its
 end next to the slave, and the slave's data and clock inputs at its end next to the master. The extracted master
