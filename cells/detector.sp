@@ -70,10 +70,8 @@ XMt    tail  vbn   vss   vss    sg13_lv_nmos  w=4u   l=0.5u  ng=4     $ 4 units:
 .subckt detector_sampler vcc vss vbn vck dp dn ckp ckn qp qn
 XCp    ckp   cp    cap_cmim     w=11.5u  l=11.5u                      $ 200 fF: 0.8 of the swing at the gates
 XCn    ckn   cn    cap_cmim     w=11.5u  l=11.5u                      $ 200 fF
-* The clock delay cancels the master's setup time, which moves by less than 2 ps over the corners. It is rppd,
-* because an rsil delay grows 2.7 to 1 from ff to ss at 125 C and moved the offset by 6 ps between them.
-XRdp   cp    gp    vss          rppd          w=2u   l=0.76u          $ 133 ohm at tt, 125 at ff, 142 at ss
-XRdn   cn    gn    vss          rppd          w=2u   l=0.76u          $ 133 ohm
+XRdp   cp    gp    vss          rsil          w=2u   l=27.4u          $ 100 ohm: delay cancels master setup
+XRdn   cn    gn    vss          rsil          w=2u   l=27.4u          $ 100 ohm
 XRbp   gp    vck   vss          rsil          w=0.5u l=293u           $ 4 kohm: 1 ns, half period 250 ps
 XRbn   gn    vck   vss          rsil          w=0.5u l=293u           $ 4 kohm
 

@@ -16,8 +16,7 @@ LAYERS = os.path.join(KLAYOUT, "..", "tech", "sg13g2.lyp")
 # ------------------------------------------------------------------------------------------------------------
 # Sizes, as in cells/detector.sp (um)
 # ------------------------------------------------------------------------------------------------------------
-# A resistor is rsil unless a kind is given, drawn as serial segments of equal length, segments * length = the
-# schematic's l.
+# A resistor is drawn as serial segments of equal length, segments * length = the schematic's l.
 SIZE = {
     "buffer_load":   dict(w=1.0,  l=34.8,  segments=2),
     "buffer_tail":   dict(w=12.0, l=0.5,   ng=12),
@@ -30,7 +29,7 @@ SIZE = {
     "slave_latch":   1,
     "latch_clock":   dict(w=10.0, l=0.13,  ng=4),
     "clock_cap":     dict(w=11.5, l=11.5),
-    "clock_series":  dict(w=2.0,  l=0.76,  segments=1, kind="rppd"),
+    "clock_series":  dict(w=2.0,  l=27.4,  segments=1),
     "clock_bias":    dict(w=0.5,  l=293.0, segments=8),
     "vck_upper":     dict(w=0.5,  l=488.0, segments=12),
     "vck_lower":     dict(w=0.5,  l=831.5, segments=20),
@@ -152,12 +151,12 @@ def nmos(name, w, l, ng, dummy=False):
 
 # LVS adds up the segments' lengths, but each segment is simulated with two heads of rzspec / w (4.5e-6 ohm m),
 # so a chain of N extracts (N - 1) 2 rzspec / w above the schematic's resistor.
-def poly_resistor(name, kind, w, l, segments):
+def rsil(name, w, l, segments):
     cell = layout.create_cell(name)
     params = dict(w=um(w), l=um(l / segments))
     if segments > 1:
         params.update(NumberOfSegments=segments, SegmentConnection="Serial", SegmentSpacing=um(w + 0.8))
-    device = pcell(kind, **params)
+    device = pcell("rsil", **params)
     cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans()))
     ends = sorted((box.left, box.bottom) for box in (shape.dbox for shape in device.shapes(layer((8, 2))).each()))
     last_x = ends[-1][0]
@@ -272,7 +271,7 @@ class Block:
 
 def resistor(name):
     size = SIZE[name]
-    return poly_resistor(name, size.get("kind", "rsil"), size["w"], size["l"], size["segments"])
+    return rsil(name, size["w"], size["l"], size["segments"])
 
 
 def transistor(name, split=1, dummy=False):

@@ -228,21 +228,24 @@ schematic's selft=0 added to each npn13G2 because the kit's default self-heating
 point (doc/failures.md, note 11.6). signoff/detector.toml checks the block alone: DRC, LVS against
 cells/detector.sp, extraction, the systematic offset with no mismatch, and a planted layout fault (a dummy's gate
 on the clock track) that LVS must catch. In signoff/cuydel.toml the detector has its layout key, so the loop and
-every bench simulate that extracted netlist. Its clock delay is rppd, whose value holds over the corners, and
-the offset with no mismatch reads +1.42, -0.30, +0.40 and +0.64 ps at tt, ss, ss_cold and ff against -3 to +3 ps
-(signoff run of signoff/detector.toml on the branch that set it, doc/failures.md, note 11.10), where the
-schematic without wire loads reads +1.80, +0.44, +2.08 and +1.53 ps with the earlier rsil delay
-(signoff sim runs build/runs/off_sch_CORNER). signoff names the block's figure schematic, because the bench's
-own input stages (cml_buf, cml2cmos) are not drawn. The mismatch sigma at ss is 3.23 ps on the extracted
-detector against 1.67 ps, three times the schematic's, and is pending (note 11.11).
+every bench simulate that extracted netlist. Its clock delay is 100 ohm of rsil. The offset with no mismatch
+reads +2.63, -2.52, +2.62 and +3.27 ps at tt, ss, ss_cold and ff against -3 to +3 ps on the extracted detector
+(doc/failures.md, note 11.8), where the schematic without wire loads reads +1.80, +0.44, +2.08 and +1.53 ps
+(signoff sim runs build/runs/off_sch_CORNER). A delay in rppd, whose value holds over the corners, brought the
+extracted offset to +1.42, -0.30, +0.40 and +0.64 ps (note 11.10), but in the CI rehearsal of commit c333ff1 it
+moved the loop's limit cycle at ss one code above the model's and model_agreement to 37.32%, so it was reverted
+(note 11.16). signoff names the block's figure schematic, because the bench's own input stages (cml_buf,
+cml2cmos) are not drawn. The mismatch sigma at ss is 3.23 ps on the extracted detector against 1.67 ps, three
+times the schematic's, and is pending with its attribution and three attempts (notes 11.11 to 11.15).
 
-The loop with the extracted detector (of commit 2d01429, before the rppd delay) ran at every corner beside CI
-(signoff sim runs build/runs/ext_loop_CORNER): static phase error +1.91, -1.87, +1.63 and +2.90 ps over one whole
-limit cycle at tt, ss, ss_cold and ff, model agreement 3.9, 17.8, 0.9 and 0.03%, and 4770, 4400, 4967 and 5465
-CPU seconds with eight runs sharing the cores. At tt the schematic detector without wire loads read +0.97 ps
-(signoff sim --schematic, run build/runs/sch_loop_tt), so drawing the detector moved the static phase error at
-tt by +0.94 ps there. The shift on the present detector is the CI run's figure at tt against
-build/runs/sch2_loop_tt.
+The loop with the extracted detector and the rsil delay, as committed, ran at every corner beside CI (signoff sim
+runs build/runs/ext_loop_CORNER): static phase error +1.91, -1.87, +1.63 and +2.90 ps over one whole limit cycle
+at tt, ss, ss_cold and ff, model agreement 3.9, 17.8, 0.9 and 0.03%, and 4770, 4400, 4967 and 5465 CPU seconds
+with eight runs sharing the cores. The model bench on the same detector met relock, cold_lock and bandwidth at
+every corner (signoff sim runs build/runs/rv_model_CORNER). At tt the schematic detector without wire loads read
++0.97 ps (signoff sim --schematic, run build/runs/sch_loop_tt), so drawing the detector moved the static phase
+error at tt by +0.94 ps. With the rppd delay the same comparison read +1.02 ps on the schematic
+(build/runs/sch2_loop_tt) against +0.63 ps extracted (CI rehearsal of commit c333ff1), a shift of -0.39 ps.
 
 The logic goes through the stock OpenROAD-flow-scripts flow for ihp-sg13g2 (flow/, bench flow) and is timed on
 the routed block with the kit's slow and fast Liberty corners and a 5% derate (doc/logic.md, section 5). The

@@ -1215,7 +1215,7 @@ groups apart took the buffer outputs from 76 to 38 fF and the gate nodes from 38
 the output tracks halved their coupling, with no gain at ss (-12.73 ps, build/h_lay/offset3_ss). The clock
 delay that cancels the master's setup time (Rdp, Rdn) must be set again on the extracted detector.
 
-**11.8 Offset at ff just outside on the redrawn detector (met by note 11.10).** With the 250 ohm buffer loads,
+**11.8 Offset at ff just outside on the redrawn detector (open: met by note 11.10, which was reverted by note 11.16).** With the 250 ohm buffer loads,
 two-device master latch pairs and 100 ohm clock delay drawn (commit d9adc42), DRC and LVS pass and the offset
 bench with no mismatch reads 2.63, -2.52, 2.62 and 3.27 ps at tt, ss, ss_cold and ff on the extracted detector
 (signoff run, build/h_lay2/full_spec), against a limit of 3 ps. The ss shortfall of 11.7 is gone, but tt, ss_cold
@@ -1228,7 +1228,7 @@ than 2 ps over the corners and is shortest at ss, while the 100 ohm rsil delay t
 3.63 ps, following rsil's 99, 147, 89 and 68 ohm. A longer or shorter rsil delay only trades ss against ff. Fix:
 a delay that holds its value over the corners (note 11.10).
 
-**11.10 Clock delay in rppd (met at the four corners).** rppd stays within 0.94 to 1.08 of its tt value over the
+**11.10 Clock delay in rppd (met at the four corners, reverted by note 11.16).** rppd stays within 0.94 to 1.08 of its tt value over the
 corners (tc1 of 170 ppm/K, 10% process spread on the body and none on the contacts). Sized by hand on the
 extracted netlist of commit 2d01429, Rdp and Rdn in rppd of w = 4 um and l = 1.55 um (118 ohm at tt) read 2.00,
 -0.30, 0.80 and 1.18 ps at tt, ss, ss_cold and ff (hand runs pd118_CORNER), and in rppd of w = 2 um and
@@ -1289,3 +1289,12 @@ on a pair whose offset is larger by the square root of 2 (nom_s2_ss). None of th
 alone. The gate nodes and the buffer outputs together carry the sigma (note 11.12), so the next step is a sampler
 whose clock coupling, delay and bias sit at the clock pairs, with short buffer outputs, and the clock delay set
 again.
+
+**11.16 The rppd clock delay moved the loop at ss one code above the model (reverted).** In the CI rehearsal of
+commit c333ff1, with the rppd delay of note 11.10, the loop bench at ss cycled on P = 192 (-0.01 ps) and 193
+(+4.26 ps), while the model from block decks, whose detector deck puts the flip at -1.05 ps at the pins, cycled
+on 191 and 192. The approach from P = 193 then differs by a code, and model_agreement read 37.32% against 20%,
+a row met with the rsil delay (17.83%, signoff sim run build/runs/ext_loop_ss, extracted). The in-loop detector
+reads a code at -0.01 ps as early, so it flips at least 1 ps above the detector deck's figure, which the rsil
+delay hid because its codes lay 1.5 ps clear of the flip. The rsil delay is restored, with its offset of +3.27 ps
+at ff (note 11.8), until the detector deck and the loop agree at ss.
