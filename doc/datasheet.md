@@ -73,8 +73,8 @@ supplies, without the logic. The table gives both at every corner.
 | ss_cold | 81.85 | signoff sim run build/runs/ext_loop_ss_cold | 1.141 | signoff sim run build/h_stby/sb_ss_cold |
 | ff | 129.6 | signoff sim run build/runs/ext_loop_ff | 1.699 | signoff sim run build/h_stby/sb_ff |
 
-The active power runs simulate the extracted detector of commit 2d01429 (before its clock delay went to rppd)
-and every other block as its schematic. The standby runs are of the schematics.
+The active power runs simulate the extracted detector with the rsil clock delay, as committed, and every other
+block as its schematic. The standby runs are of the schematics.
 
 The active power row (at most 100 mW) is stated at tt, and the standby row (at most 1 mW) is a stretch row,
 missed at tt, ss_cold and ff (signoff/pending). In standby, bias_gen alone draws 0.994 mW at tt in its bandgap
