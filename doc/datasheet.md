@@ -101,15 +101,18 @@ The table gives the figures by corner.
 
 | Corner | Line RJ, estimate (ps rms) | Dither spur (dBc) | DJpp (ps) | TJ at 1e-12 (ps) | Run |
 |---|---|---|---|---|---|
-| tt | 0.894 | -41.9 | 2.56 | 15.13 | signoff sim run build/h_noise/tt2, schematic |
-| ss | 4.339 | -31.3 | 8.66 | 69.70 | signoff sim run build/h_noise/ss1, schematic |
-| ff | 0.979 | -49.1 | 1.12 | 14.89 | signoff sim run build/h_noise/ff1, schematic |
+| tt | 0.893 | -48.6 | 1.19 | 13.75 | CI rehearsal of commit c333ff1, schematic |
+| ss | not measured | | | | the bench found no operating point for .noise and reached its limit in the same rehearsal |
+| ss_cold | 0.919 | -48.0 | 1.27 | 14.20 | CI rehearsal of commit c333ff1, schematic |
+| ff | 0.808 | -52.7 | 0.73 | 12.11 | CI rehearsal of commit c333ff1, schematic |
 
-The noise bench had not been run at ss_cold when these runs were made.
+At ss an earlier run, before the mux decode of doc/failures.md note 3.14, read 4.339 ps of random jitter and
+69.7 ps of total jitter (signoff sim run build/h_noise/ss1).
 
 The stretch row asks at most 0.5 ps of random jitter from the line, and it is not met. The kick check does not
-confirm the .noise figure within a factor of about three, and the ss figure is dominated by a narrow peak near
-0.5 GHz that looks like an error of the balanced operating point (doc/noise.md, doc/failures.md, note 9.14).
+confirm the .noise figure within a factor of about three, and the earlier ss figure was dominated by a narrow
+peak near 0.5 GHz that looks like an error of the balanced operating point (doc/noise.md, doc/failures.md, note
+9.14).
 
 ## 6. Plots
 
