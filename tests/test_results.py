@@ -25,7 +25,7 @@ def test_table_gives_each_corner_and_its_spread(tmp_path):
                       '[[spec]]\nname = "relock"\nfigure = "model.relock_updates"\nmax = 128\nunit = "updates"\n')
     text = results.table(config, run_folder(tmp_path))
     assert "| duty_cycle | 46 to 54 % | 49.9 tt; 44 to 51.5 ss | open | schematic, bench driver |" in text
-    assert "| relock | at most 128 updates | 116.9 ff | pass | model, parameters from schematic decks, bench model |" in text
+    assert "| relock | at most 128 updates | 116.9 ff | pass | model, parameters from block decks (schematic, the detector extracted), bench model |" in text
 
 
 def test_a_missing_run_folder_fails(tmp_path, monkeypatch):

@@ -42,39 +42,39 @@ cycle after LOCK.
 
 | Row | Limit | Figure by corner | Verdict | From |
 |---|---|---|---|---|
-| static_phase_error | -10 to 10 ps | 0.665 tt; -1.773 ss; 0.914 ss_cold; 1.01 ff | pass | transistors (schematic) and the model from block decks, bench loop |
-| detector_offset | at most 1.6666 ps (sigma) | 0.7015 ff, sigma of 20 samples; 2.898 ss, sigma of 20 samples; 1.239 ss_cold, sigma of 20 samples; 1.178 tt, sigma of 20 samples | open | schematic, bench detector |
-| duty_cycle | 46 to 54 % | 49.91 ff sample 1; 49.72 ff sample 2; 51.04 ff sample 3; 50.54 ff sample 4; 50.42 ff sample 5; 49.9 ff sample 6; 51.08 ff sample 7; 49.31 ff sample 8; 46.52 ss sample 1; 51.23 ss sample 2; 53.18 ss sample 3; 45.33 ss sample 4; 49.45 ss sample 5; 51.01 ss sample 6; 58.31 ss sample 7; 45.82 ss sample 8; 49.18 ss_cold sample 1; 50.03 ss_cold sample 2; 51.61 ss_cold sample 3; 49.7 ss_cold sample 4; 50.65 ss_cold sample 5; 50.03 ss_cold sample 6; 52.66 ss_cold sample 7; 48.72 ss_cold sample 8; 49.32 tt sample 1; 49.89 tt sample 2; 51.49 tt sample 3; 49.73 tt sample 4; 50.65 tt sample 5; 49.98 tt sample 6; 52.6 tt sample 7; 48.96 tt sample 8 | open | schematic, bench driver |
+| static_phase_error | -10 to 10 ps | 0.629 tt; 2.124 ss; -1.165 ss_cold; 0.966 ff | pass | transistors (schematic, the detector extracted) and the model from block decks, bench loop |
+| detector_offset | at most 1.6666 ps (sigma) | 0.6441 ff, sigma of 20 samples; 3.229 ss, sigma of 20 samples; 1.275 ss_cold, sigma of 20 samples; 1.289 tt, sigma of 20 samples | open | schematic buffers and converter around the extracted detector, bench detector |
+| duty_cycle | 46 to 54 % | 49.65 ff sample 1; 50.07 ff sample 2; 50.01 ff sample 3; 51.19 ff sample 4; 50.82 ff sample 5; 49.68 ff sample 6; 51.09 ff sample 7; 49.83 ff sample 8; 51.57 ss sample 1; 53.69 ss sample 2; 52.25 ss sample 3; 46.49 ss sample 4; 51.7 ss sample 5; 43.36 ss sample 6; 49.47 ss sample 7; 49.06 ss sample 8; 49.78 ss_cold sample 1; 50.5 ss_cold sample 2; 50.51 ss_cold sample 3; 50.8 ss_cold sample 4; 51.21 ss_cold sample 5; 48.57 ss_cold sample 6; 51.11 ss_cold sample 7; 49.78 ss_cold sample 8; 49.86 tt sample 1; 50.57 tt sample 2; 50.54 tt sample 3; 50.62 tt sample 4; 51.28 tt sample 5; 48.53 tt sample 6; 51.06 tt sample 7; 49.92 tt sample 8 | open | schematic, bench driver |
 | delay_range | at least 800 ps | 839.6 ff | pass | schematic, bench line |
-| fine_step | at most 6 ps | not measured | open | schematic, bench line |
-| relock | at most 128 updates | 77.9 tt; 55.9 ss; 80.9 ss_cold; 118.9 ff | pass | model, parameters from schematic decks, bench model |
-| cold_lock | at most 4 us | 3.044 tt; 2.474 ss; 2.864 ss_cold; 3.544 ff | pass | model, parameters from schematic decks, bench model |
-| active_power | at most 100 mW | 82.26 tt | pass | transistors (schematic) and the model from block decks, bench loop |
-| line_random_jitter (stretch) | at most 0.5 ps | not measured | not run | schematic, bench noise |
-| standby_power (stretch) | at most 1 mW | not measured | not run | schematic, bench standby |
-| deterministic_jitter (stretch) | ps | not measured | not run | schematic, bench noise |
-| total_jitter (stretch) | ps | not measured | not run | schematic, bench noise |
-| detector_area (stretch) | um2 | not measured | not run | schematic, bench detector |
-| lock_start_error | at least 25 ps | 28.66 tt; 30.36 ss; 29.14 ss_cold; 30.24 ff | pass | transistors (schematic) and the model from block decks, bench loop |
-| lock_typical | at least 16 updates | 68 tt | pass | transistors (schematic) and the model from block decks, bench loop |
-| lock_every_corner | at least 16 updates | 68 tt; 74 ss; 70 ss_cold; 56 ff | pass | transistors (schematic) and the model from block decks, bench loop |
-| bandwidth | at most 0.1 | 0.0854 tt; 0.0819 ss; 0.0784 ss_cold; 0.0843 ff | pass | model, parameters from schematic decks, bench model |
-| model_agreement | at most 20 % | 3.68 tt; 17.85 ss; 13.75 ss_cold; 10 ff | pass | transistors (schematic) and the model from block decks, bench loop |
+| fine_step | at most 6 ps | 5.996 ss | pass | schematic, bench line |
+| relock | at most 128 updates | 75.9 tt; 55.9 ss; 79.6 ss_cold; 116.9 ff | pass | model, parameters from block decks (schematic, the detector extracted), bench model |
+| cold_lock | at most 4 us | 3.024 tt; 2.514 ss; 2.884 ss_cold; 3.544 ff | pass | model, parameters from block decks (schematic, the detector extracted), bench model |
+| active_power | at most 100 mW | 83.74 tt | pass | transistors (schematic, the detector extracted) and the model from block decks, bench loop |
+| line_random_jitter (stretch) | at most 0.5 ps | not measured | not run | schematic, an estimate from .noise and charge kicks, with the model, bench noise |
+| standby_power (stretch) | at most 1 mW | 1.18 tt; 0.8366 ss; 1.136 ss_cold; 1.689 ff | not run | schematic, the detector extracted, bench standby |
+| deterministic_jitter (stretch) | ps | not measured | not run | schematic, an estimate from .noise and charge kicks, with the model, bench noise |
+| total_jitter (stretch) | ps | not measured | not run | schematic, an estimate from .noise and charge kicks, with the model, bench noise |
+| detector_area (stretch) | um2 | 5.645e+04 the bounding box of detector | not run | schematic buffers and converter around the extracted detector, bench detector |
+| lock_start_error | at least 25 ps | 31.11 tt; 28.52 ss; 28.37 ss_cold; 30.5 ff | pass | transistors (schematic, the detector extracted) and the model from block decks, bench loop |
+| lock_typical | at least 16 updates | 66 tt | pass | transistors (schematic, the detector extracted) and the model from block decks, bench loop |
+| lock_every_corner | at least 16 updates | 66 tt; 76 ss; 70 ss_cold; 54 ff | pass | transistors (schematic, the detector extracted) and the model from block decks, bench loop |
+| bandwidth | at most 0.1 | 0.0889 tt; 0.0829 ss; 0.08 ss_cold; 0.0833 ff | pass | model, parameters from block decks (schematic, the detector extracted), bench model |
+| model_agreement | at most 20 % | 3.96 tt; 37.32 ss; 2.99 ss_cold; 3.66 ff | fail | transistors (schematic, the detector extracted) and the model from block decks, bench loop |
 | logic_bench | at most 0 | 0 tt | pass | RTL under Icarus, bench logic |
 | logic_cases | at least 8 | 15 tt | pass | RTL under Icarus, bench logic |
 | logic_short_line | at least 1 | 1 tt | pass | RTL under Icarus, bench logic |
 | logic_reset | at most 0 | 0 tt | pass | RTL under Icarus, bench logic |
-| logic_setup_slack | at least 0 ns | not measured | open | schematic, bench flow |
-| logic_hold_slack | at least 0 ns | not measured | open | schematic, bench flow |
-| logic_routed | at most 0 | not measured | open | schematic, bench flow |
-| loop_update_cycles_min | at least 16 | 16 tt; 16 ss; 16 ss_cold; 16 ff | pass | transistors (schematic) and the model from block decks, bench loop |
-| loop_update_cycles_max | at most 16 | 16 tt; 16 ss; 16 ss_cold; 16 ff | pass | transistors (schematic) and the model from block decks, bench loop |
-| loop_correction_sign | at least 1 | 1 tt; 1 ss; 1 ss_cold; 1 ff | pass | transistors (schematic) and the model from block decks, bench loop |
-| handover_pulse | at least 45 % | 48.84 tt; 46.08 ss; 48.87 ss_cold; 49.15 ff | pass | schematic, bench handover |
+| logic_setup_slack | at least 0 ns | 0.887 tt | pass | routed block, OpenSTA on its extracted parasitics, bench flow |
+| logic_hold_slack | at least 0 ns | 0.106 tt | pass | routed block, OpenSTA on its extracted parasitics, bench flow |
+| logic_routed | at most 0 | 0 tt | pass | routed block, OpenSTA on its extracted parasitics, bench flow |
+| loop_update_cycles_min | at least 16 | 16 tt; 16 ss; 16 ss_cold; 16 ff | pass | transistors (schematic, the detector extracted) and the model from block decks, bench loop |
+| loop_update_cycles_max | at most 16 | 16 tt; 16 ss; 16 ss_cold; 16 ff | pass | transistors (schematic, the detector extracted) and the model from block decks, bench loop |
+| loop_correction_sign | at least 1 | 1 tt; 1 ss; 1 ss_cold; 1 ff | pass | transistors (schematic, the detector extracted) and the model from block decks, bench loop |
+| handover_pulse | at least 45 % | 48.84 tt; 47.91 ss; 48.87 ss_cold; 49.15 ff | pass | schematic, bench handover |
 | handover_edges | at most 0 | 0 tt; 0 ss; 0 ss_cold; 0 ff | pass | schematic, bench handover |
 | divider_clear | at most 0 | 0 tt; 0 ss; 0 ss_cold; 0 ff | pass | schematic, bench div16 |
 | delay_range_1g6 | at least 800 ps | 808.8 ff | pass | schematic, bench line16 |
-| fine_step_1g6 | at most 6 ps | 5.704 ss | pass | schematic, bench line16 |
+| fine_step_1g6 | at most 6 ps | 5.702 ss | pass | schematic, bench line16 |
 | tap_duty | 46 to 54 % | 49.95 ff sample 1; 49.69 ff sample 2; 50.3 ff sample 3; 50.24 ff sample 4; 50.28 ss sample 1; 48.31 ss sample 2; 50.75 ss sample 3; 51.87 ss sample 4 | pass | schematic, bench taps |
 | bias_ready_time | at most 30 ns | 17.68 tt; 23.64 ss; 24.36 ss_cold; 13.44 ff | pass | schematic, bench bias |
 | bias_ready_after_settle | at least 0 ns | 3.257 tt; 4.617 ss; 4.789 ss_cold; 2.168 ff | pass | schematic, bench bias |
