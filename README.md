@@ -27,7 +27,7 @@ with Icarus. Scripts and measurements are Python (cuydel/).
 The table gives each row of the locked limits and of the project with its figure at every corner where it ran,
 the verdict and where the figure comes from. It is written by cuydel/results.py from the sign-off run of the CI
 rehearsal of commit c333ff1 (`.ci/run` in a clean clone with an empty HOME on the 8 cores of this session's
-machine; signoff/cuydel.toml's spec check took 6060 s, and 33 of its 36 items passed). That commit ran the
+machine, 118 min 16 s with other runs sharing the cores, exit 1). signoff/cuydel.toml ended SIGNOFF FAIL: its spec check took 6060 s and passed 33 of 36 items, and its planted faults were caught 3 of 3. signoff/detector.toml ended SIGNOFF OPEN, with DRC, LVS, pex and its layout fault passed and the offset row on the pending list. That commit ran the
 drawn detector, extracted, in the loop and in every bench, with its clock delay in rppd. The rppd delay moved the
 loop at ss one code above the model, and model_agreement read 37.32% there against 20%, so the committed design
 has the rsil delay back (doc/failures.md, note 11.16). On it the loop bench read 17.83% at ss and met every loop
