@@ -1090,6 +1090,12 @@ the end of the run, and a clock whose last edge lies more than 1.5 update period
 missing edge. The patched copy then read missing_edges = 1 at tt and ss, and the clean circuit 0 at tt
 (signoff sim run build/runs/div16_tt, schematic).
 
+**9.17 The noise bench at ss found no operating point (open).** In the CI rehearsal of commit c333ff1 every
+stage's .noise at ss failed its transient operating point (timestep too small at xibuf.xqp), and ngspice went
+on stage by stage until the bench reached its 30-minute limit, so it printed nothing at ss. The run of the same
+bench before the mux decode of note 3.14 finished (build/h_noise/ss1). The cause is not found yet. The deck
+must stop at the first stage that fails, so that the bench fails at once.
+
 ## 10. Model
 
 Figures in these notes are from hand runs of the model's decks and from runs of the model bench, on the
