@@ -235,8 +235,8 @@ point (doc/failures.md, note 11.6). signoff/detector.toml checks the block alone
 cells/detector.sp, extraction, the systematic offset with no mismatch, and a planted layout fault (a dummy's gate
 on the clock track) that LVS must catch. In signoff/cuydel.toml the detector has its layout key, so the loop and
 every bench simulate that extracted netlist. Its clock delay is 100 ohm of rsil. The offset with no mismatch
-reads +2.63, -2.52, +2.62 and +3.27 ps at tt, ss, ss_cold and ff against -3 to +3 ps on the extracted detector
-(doc/failures.md, note 11.8), where the schematic without wire loads reads +1.80, +0.44, +2.08 and +1.53 ps
+reads +2.755, -2.54, +2.71 and +3.275 ps at tt, ss, ss_cold and ff against -3 to +3 ps on the project's
+extracted netlist (signoff run of signoff/detector.toml after the revert, build/signoff/detector), where the schematic without wire loads reads +1.80, +0.44, +2.08 and +1.53 ps
 (signoff sim runs build/runs/off_sch_CORNER). A delay in rppd, whose value holds over the corners, brought the
 extracted offset to +1.42, -0.30, +0.40 and +0.64 ps (note 11.10), but in the CI rehearsal of commit c333ff1 it
 moved the loop's limit cycle at ss one code above the model's and model_agreement to 37.32%, so it was reverted
