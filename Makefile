@@ -105,8 +105,13 @@ layout-png: layout
 codes: venv
 	$(PYTHON) -m cuydel.line_codes
 
+# SIGNED is a sign-off's folder (build/signoff/cuydel): the tuning curves come from its model and line runs at
+# every corner, the lock transient from its loop run at tt; LINE and LOOP name single run folders instead
+SIGNED ?=
 plots: venv
-	$(PYTHON) -m cuydel.plots $(if $(LINE),--line $(LINE)) $(if $(LOOP),--loop $(LOOP)) --source "$(SOURCE)"
+	$(PYTHON) -m cuydel.plots $(if $(SIGNED),--model $(foreach c,tt ss ss_cold ff,$(c)=$(SIGNED)/spec/model/$(c)) \
+	    --lines ss=$(SIGNED)/spec/line/ss ff=$(SIGNED)/spec/line/ff --loop $(SIGNED)/spec/loop/tt) \
+	    $(if $(LINE),--line $(LINE)) $(if $(LOOP),--loop $(LOOP)) --source "$(SOURCE)"
 
 clean:
 	rm -rf $(BUILD)

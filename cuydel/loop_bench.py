@@ -26,6 +26,7 @@ side of a step. With --full the whole loop runs on transistors from START_ERROR 
 """
 
 import argparse
+import concurrent.futures
 import os
 import pathlib
 import resource
@@ -216,20 +217,50 @@ def run(arguments):
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd, vcc = os.environ["SIGNOFF_VDD"], os.environ["SIGNOFF_VCC"]
     frequency = arguments.frequency
-    period = 1 / frequency
-    update_ns = 16 * period * 1e9
     print(f"frequency_ghz = {frequency / 1e9:g}")
 
-    # the model at this corner, from the model bench's own block decks
+    # the model at this corner, from the model bench's own block decks, side by side with the probes and the
+    # transistor run, which need none of it: the bench then takes about as long as its transistor runs alone
     # at 1.6 GHz the model bench stitches D(P) on the 2.0 GHz curve, so the same decks run here
     frequencies = (frequency,) if frequency == loop_deck.FREQUENCY else (loop_deck.FREQUENCY, frequency)
-    measured = model_parameters.measure_corner(folder / "model", model_parameters.environment_from_signoff(),
-                                               frequencies=frequencies, bias=False)
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
+    modelled_corner = pool.submit(model_parameters.measure_corner, folder / "model",
+                                  model_parameters.environment_from_signoff(), frequencies=frequencies, bias=False)
+    try:
+        return transistor_part(arguments, folder, header, netlist, vdd, vcc, frequency, modelled_corner)
+    finally:
+        # a failed probe or run still waits for the decks, so no ngspice process outlives the bench
+        pool.shutdown(wait=True)
+
+
+def model_at_corner(modelled_corner, frequency):
+    """The model's parameters once the block decks are done, and their lines of output."""
+    measured = modelled_corner.result()
     parameters = model_parameters.parameters(measured, frequency)
     print(f"# model: block decks at this corner (schematic), sigma an estimate; deck CPU {measured.cpu_seconds:.1f} s")
     print(f"model_skew_ps = {parameters.skew * 1e12:.3f}")
     print(f"model_offset_ps = {parameters.offset * 1e12:.3f}")
     print(f"model_band_ps = {parameters.band * 1e12:.3f}")
+    return parameters
+
+
+def settling(parameters, drift, late, folder):
+    """The settling run on the model with the RTL, from the preset START_ERROR late; prints its figures."""
+    errors, moved, locked = model_loop.step_trace(parameters, late, SETTLING_UPDATES, folder / "settling",
+                                                  drift=drift)
+    errors = errors - parameters.skew
+    numpy.savetxt(folder / "settling_updates.txt", numpy.column_stack([errors, locked, moved]),
+                  header="error lock position")
+    print("# settling run: the model with the RTL, from block decks at this corner, its drift from the probe")
+    print(f"settling_preset = {late}")
+    print(f"start_error_ps = {abs(errors[0]) * 1e12:.3f}")
+    print(f"held_updates = {measure.held_updates(locked.astype(bool), errors, HELD_BAND)}")
+
+
+def transistor_part(arguments, folder, header, netlist, vdd, vcc, frequency, modelled_corner):
+    """The probes, the transistor run and, once the block decks are done, the model's runs."""
+    period = 1 / frequency
+    update_ns = 16 * period * 1e9
 
     # lock point: an estimate from the line's middle, then a probe at the estimate
     supplies = (header, netlist, vdd, vcc)
@@ -247,21 +278,13 @@ def run(arguments):
     print(f"fine_slope_ps = {slope * 1e12:.4f}")
     print(f"lock_position = {lock_position:.2f}")
 
-    # the model's drift puts its error at the probe's place where the transistors read it
-    drift = model_loop.matching_drift(parameters, place, probe_error + parameters.skew)
-    late = settling_preset(parameters, drift, place, arguments.start_error)
     if arguments.full:
-        transistor_updates, preset = arguments.updates, late
+        # the whole loop starts where the settling run would, so it needs the model first
+        parameters = model_at_corner(modelled_corner, frequency)
+        drift = model_loop.matching_drift(parameters, place, probe_error + parameters.skew)
+        transistor_updates = arguments.updates
+        preset = settling_preset(parameters, drift, place, arguments.start_error)
     else:
-        errors, moved, locked = model_loop.step_trace(parameters, late, SETTLING_UPDATES, folder / "settling",
-                                                      drift=drift)
-        errors = errors - parameters.skew
-        numpy.savetxt(folder / "settling_updates.txt", numpy.column_stack([errors, locked, moved]),
-                      header="error lock position")
-        print("# settling run: the model with the RTL, from block decks at this corner, its drift from the probe")
-        print(f"settling_preset = {late}")
-        print(f"start_error_ps = {abs(errors[0]) * 1e12:.3f}")
-        print(f"held_updates = {measure.held_updates(locked.astype(bool), errors, HELD_BAND)}")
         transistor_updates, preset = RUN_UPDATES, int(round(lock_position + PHASE_STEPS))
     if not 0 <= preset < POSITIONS:
         raise BenchError(f"no preset in range for a lock point at P = {lock_position:.1f}")
@@ -297,6 +320,10 @@ def run(arguments):
         print(f"held_updates = {held}")
         static = float(numpy.mean(errors[-max(held, 1):]))
     else:
+        # the model's drift puts its error at the probe's place where the transistors read it
+        parameters = model_at_corner(modelled_corner, frequency)
+        drift = model_loop.matching_drift(parameters, place, probe_error + parameters.skew)
+        settling(parameters, drift, settling_preset(parameters, drift, place, arguments.start_error), folder)
         turns = measure.reversals(moved)
         print(f"reversals = {turns.size}")
         # P as read lags the codes in force by one update, two where a step fills a side

@@ -103,6 +103,12 @@ Vclock     vclk    0  pwl(0 0 {RAMP} {{vcc}})
 """
 
 
+# KLU solves the loop deck's matrix about 15% faster than ngspice's own sparse solver, on the same time points
+# and iterations (a 2 ns run at ff from a saved state: 23.9 against 28.3 s of transient). With .ic lines KLU
+# asks for a diagonal element on every node, which rshunt gives: 1e12 ohm to ground, 1 pA at 1 V.
+SOLVER = "klu rshunt=1e12"
+
+
 def deck(folder, header, netlist, vdd, vcc, stop_ns, reset_ns, codes=None, frequency=FREQUENCY, state=None,
          save=None, step_ps=5, stop_on_cycle=False):
     """The closed-loop deck; with codes (a dict of pin levels) the logic is replaced by fixed levels.
@@ -148,7 +154,7 @@ Xspine     vcc_sp 0 ckoutp ckoutn ckretp ckretn spine
 * logic: reset, then tracking from the preset
 Vrst       rst_n   0  pwl(0 0 {reset_ns:.6g}n 0 {reset_ns + 0.1:.6g}n {{vdd}})
 {control}
-{initial}.options method=trap reltol=1e-3 minbreak={step_ps * 5e-5:g}p
+{initial}.options method=trap reltol=1e-3 minbreak={step_ps * 5e-5:g}p {SOLVER}
 .tran 2p {stop_ns:.6g}n 0 {step_ps}p
 .control
 save v(ckinp) v(ckinn) v(ckretp) v(ckretn) v(clk_upd) v(lock) i(vvcc) i(vvdd) v(xdut.evenp) v(xdut.evenn) v(xdut.oddp) v(xdut.oddn) v(bias_ready) {' '.join(f'v(p{i})' for i in range(9))} v(div_rst_pin) v(cycle)

@@ -141,11 +141,29 @@ def balanced(crossing):
     return f"alter vckp dc = {crossing}\nalter vckn dc = {crossing}\nalter @vckp[acmag] = 1"
 
 
+# The names deck's operating point is the noise deck's first guess: at ss the noise deck's impedance probes and
+# its quiet bias capacitor change the matrix enough that gmin and source stepping fail from ngspice's own start,
+# stage after stage, where the names deck converges (doc/failures.md 9.17).
+OPERATING_POINT = "names_op.ic"
+NODESET = "names_nodeset.inc"
+
+
+def nodeset(folder):
+    """The names deck's operating point as .nodeset lines for the noise deck."""
+    lines = (folder / OPERATING_POINT).read_text(errors="replace").splitlines()
+    kept = [".nodeset " + line[len(".ic "):] for line in lines if line.startswith(".ic ")]
+    if not kept:
+        raise measure.MeasureError(f"{OPERATING_POINT}: no node voltages written by the names deck")
+    (folder / NODESET).write_text("\n".join(kept) + "\n")
+
+
 def names_deck(header, netlist, vdd, vcc, place):
-    """One short .noise that lists every noise source of the path by name."""
+    """One short .noise that lists every noise source of the path by name, and writes its operating point."""
     return f"""{head("Cuydel noise deck: names of the noise sources", header, netlist, vdd, vcc, place)}
 .control
 {balanced(float(vcc) - 0.15)}
+op
+wrnodev {OPERATING_POINT}
 noise v(outp,outn) vckp dec 1 1g 10g 1
 print all > names.txt
 rusage time
@@ -179,6 +197,9 @@ def noise_deck(header, netlist, vdd, vcc, place, path, devices):
 * through it and swamped the stage under test (a 1 uV/rtHz peak near 30 MHz at the odd side's last mux).
 * vbn is held quiet here; its noise is common-mode to every stage.
 Cquiet vbn 0 1n
+
+* the names deck's operating point, a first guess only
+.include {NODESET}
 
 .control
 {balanced(float(vcc) - 0.15)}
@@ -224,12 +245,33 @@ rusage time
 """
 
 
+# ngspice goes on to the next analysis of a control section after one whose operating point failed, and each
+# of the noise deck's stages retries it through gmin and source stepping and a transient op, so a failed point
+# is caught in the log as it grows and the deck is stopped there.
+NO_POINT = re.compile(r"operating point (could not be simulated|failed)|Transient op failed")
+WATCH_SECONDS = 2
+
+
 def simulate(folder, name, text):
+    """Runs deck NAME in folder; stops it at the first operating point that fails."""
     (folder / f"{name}.sp").write_text(text)
-    with open(folder / f"{name}.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    log = (folder / f"{name}.log").read_text(errors="replace")
-    if done.returncode or "simulation(s) aborted" in log or "Timestep too small" in log:
+    path = folder / f"{name}.log"
+    with open(path, "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        while True:
+            try:
+                process.wait(timeout=WATCH_SECONDS)
+                break
+            except subprocess.TimeoutExpired:
+                found = NO_POINT.search(path.read_text(errors="replace"))
+                if found:
+                    process.kill()
+                    process.wait()
+                    raise measure.MeasureError(f"ngspice found no operating point in {name}.sp ('{found.group(0)}'), "
+                                               f"stopped there: see {name}.log")
+    log = path.read_text(errors="replace")
+    found = NO_POINT.search(log)
+    if process.returncode or found or "simulation(s) aborted" in log or "Timestep too small" in log:
         raise measure.MeasureError(f"ngspice failed on {name}.sp: see {name}.log")
     return log
 
@@ -447,6 +489,7 @@ def main():
         kicked = pool.submit(simulate, folder, "kick", kick_deck(header, netlist, vdd, vcc, arguments.place, path))
         simulate(folder, "names", names_deck(header, netlist, vdd, vcc, arguments.place))
         names = device_names(folder / "names.txt")
+        nodeset(folder)
         devices = [owned(names, stage) for stage in path]
         simulate(folder, "noise", noise_deck(header, netlist, vdd, vcc, arguments.place, path, devices))
         spur = dither_spur(folder / "model", environment)

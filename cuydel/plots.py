@@ -1,8 +1,13 @@
 # ------------------------------------------------------------------------------------------------------------
 # plots.py   Tuning curve and lock transient plots for the docs
 # ------------------------------------------------------------------------------------------------------------
-"""Draws doc/tuning_curve.png from a line run's delay file and doc/lock_transient.png from a loop run's
-updates file. Both inputs are what the benches leave in their run folders under build/signoff.
+"""Draws doc/tuning_curve.png and doc/lock_transient.png from what the benches leave in their run folders under
+build/signoff.
+
+The tuning curve is D(P) over all 480 positions at each corner as the model stitches it from its path deck at
+that corner (the tap delays and interval 7 with its handovers, on transistors), with the positions that the
+line bench ran on the whole line at the same corner drawn over it. The lock transient is a loop run's settling
+run on the model and its transistor run.
 """
 
 import argparse
@@ -15,6 +20,34 @@ import matplotlib.pyplot as plot  # noqa: E402
 import numpy  # noqa: E402
 
 DOCS = pathlib.Path(__file__).resolve().parent.parent / "doc"
+
+
+def model_curve(folder, frequency=2.0e9):
+    """D(P) in ps, stitched as the model does from the path deck that a model or loop bench left in folder."""
+    from cuydel import measure
+    from model import parameters
+
+    name = f"path_{frequency / 1e9:.1f}".replace(".", "g")
+    time, columns = measure.read_table(folder / f"{name}.txt", parameters.PATH_COLUMNS)
+    taps, positions, _ = parameters.path_delays(time, columns, frequency, parameters.SCHEDULE)
+    return parameters.stitch(taps, positions)[0] * 1e12
+
+
+def tuning_curves(model_folders, line_folders, source):
+    """Model D(P) a corner, each from its own path deck, with the line bench's positions on the whole line."""
+    figure, axis = plot.subplots(figsize=(6, 3.6), dpi=100)
+    colours = {}
+    for corner, folder in model_folders:
+        delay = model_curve(folder)
+        (line,) = axis.plot(numpy.arange(delay.size), delay - delay[0], linewidth=1,
+                            label=f"{corner}: model D(P) from block decks")
+        colours[corner] = line.get_color()
+    for corner, folder in line_folders:
+        place, delay = numpy.loadtxt(folder / "delay.txt", unpack=True, ndmin=2)
+        axis.plot(place, delay - delay[place == 0][0] if (place == 0).any() else delay, marker="o", markersize=2.5,
+                  linestyle="none", color=colours.get(corner), label=f"{corner}: line bench, whole line")
+    finish(figure, axis, "position P", "delay from P = 0 (ps)", f"Line tuning curve at 2.0 GHz, {source}",
+           "tuning_curve.png")
 
 
 def tuning_curve(delay_files, source):
@@ -52,9 +85,16 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--line", type=pathlib.Path, help="run folder of a line bench")
     parser.add_argument("--loop", type=pathlib.Path, help="run folder of a loop bench")
+    parser.add_argument("--model", nargs="*", default=[], metavar="CORNER=FOLDER",
+                        help="run folders of model benches, a corner each, for the tuning curves")
+    parser.add_argument("--lines", nargs="*", default=[], metavar="CORNER=FOLDER",
+                        help="run folders of line benches drawn over the model's curves")
     parser.add_argument("--source", default="", help="the run that made the data, for the titles")
     arguments = parser.parse_args()
-    if arguments.line:
+    if arguments.model:
+        pairs = lambda items: [(corner, pathlib.Path(folder)) for corner, folder in (item.split("=", 1) for item in items)]
+        tuning_curves(pairs(arguments.model), pairs(arguments.lines), arguments.source)
+    elif arguments.line:
         tuning_curve([(arguments.line / "delay.txt", "2.0 GHz")], arguments.source)
     if arguments.loop:
         transistor = arguments.loop / "updates.txt"

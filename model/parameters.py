@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------------------------------------
 """The phase-domain model's parameters, measured on the IP's own cells at the corner under test.
 
-Four decks run in turn, one ngspice process at a time:
+Four decks, five with the second frequency, run side by side, one ngspice process (one thread) each:
 
 - path, once a frequency: the forward path of the line bench stepped through the positions of SCHEDULE at
   2.0 GHz and of HANDOVERS at 1.6 GHz. It gives the 16 tap delays, the interpolator's curve over interval 7
@@ -23,6 +23,7 @@ is added at every handover of the same side and tapered to zero over TAPER posit
 sigma is not simulated: ngspice devices are silent in transient. It is the estimate SIGMA_ESTIMATE, see there.
 """
 
+import concurrent.futures
 import dataclasses
 import math
 import os
@@ -77,6 +78,11 @@ BIAS_STEP_NS = 1.0
 
 class DeckError(RuntimeError):
     """A deck that did not run, or whose waveform cannot give the figure."""
+
+
+# The decks with the extracted detector run KLU, with 1e12 ohm from every node to ground (rshunt) that its
+# floating metal pieces need for KLU's pivots: the detector bench ran 2.4 times faster so, with the same figures.
+DETECTOR_SOLVER = "klu rshunt=1e12"
 
 
 # ---------------------------------------------------------------- running a deck
@@ -186,7 +192,7 @@ Xdet       vcc 0 vbn ckinp ckinn ckretp ckretn decp decn             detector
 Xdummy     vcc 0 vbn ckretp ckretn dummyp dummyn                     cml_buf
 Xdecconv   vcc vdd 0 vbn decp decn dec                               cml2cmos
 
-.options method=trap reltol=1e-3
+.options method=trap reltol=1e-3 {DETECTOR_SOLVER}
 .control
 tran 2p {FIXED_NS}n 0 5p
 wrdata fixed.txt v(ckinp)-v(ckinn) v(yp)-v(yn) v(ckoutp)-v(ckoutn) v(b1p)-v(b1n) v(b2p)-v(b2n) v(ckretp)-v(ckretn) v(xdet.rbp)-v(xdet.rbn) v(xdet.tbp)-v(xdet.tbn)
@@ -394,7 +400,7 @@ Xdummy     vcc 0 vbn ckretp ckretn dummyp dummyn                     cml_buf
 Xdet       vcc 0 vbn ckinp ckinn ckretp ckretn decp decn             detector
 Xdecconv   vcc vdd 0 vbn decp decn dec                               cml2cmos
 
-.options method=trap reltol=1e-3
+.options method=trap reltol=1e-3 {DETECTOR_SOLVER}
 .control
 tran 2p {stop:.6g} 0 5p
 wrdata detector.txt v(ckinp)-v(ckinn) v(ckretp)-v(ckretn) v(decp)-v(decn)
@@ -510,39 +516,50 @@ def environment_from_signoff():
 
 
 def measure_corner(folder, environment, frequencies=(2.0e9, 1.6e9), bias=True):
-    """Runs every deck in folder, one after another, and reduces them.
+    """Runs every deck in folder side by side, one ngspice process each, and reduces them.
 
-    Without bias the bias deck is left out, and bias and wake times read zero: a loop that starts with its bias
-    up, as the loop bench's does, never waits for them.
+    The decks share nothing, so running them at once changes no figure and leaves the model bench's wall time
+    at its longest deck's. Without bias the bias deck is left out, and bias and wake times read zero: a loop
+    that starts with its bias up, as the loop bench's does, never waits for them.
     """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    seconds = 0.0
 
     def deck(name, text, columns, reduction, *arguments):
         """Runs deck NAME and reduces its table; a reduction that fails names the deck and the corner."""
-        nonlocal seconds
-        seconds += cpu.seconds(run(folder, name, text.replace(f"wrdata {name.split('_')[0]}.txt", f"wrdata {name}.txt")))
+        seconds = cpu.seconds(run(folder, name, text.replace(f"wrdata {name.split('_')[0]}.txt", f"wrdata {name}.txt")))
         try:
-            return reduction(*measure.read_table(folder / f"{name}.txt", columns), *arguments)
+            return seconds, reduction(*measure.read_table(folder / f"{name}.txt", columns), *arguments)
         except measure.MeasureError as error:
             raise DeckError(f"{folder / name}.sp at corner {environment.get('corner', '?')}: {error}") from None
 
-    taps, positions, drivers = {}, {}, {}
+    jobs = {}
     for frequency in frequencies:
         name = f"path_{frequency / 1e9:.1f}".replace(".", "g")
         schedule = SCHEDULE if frequency == frequencies[0] else HANDOVERS
-        taps[frequency], positions[frequency], drivers[frequency] = deck(
-            name, path_deck(environment, frequency, schedule), PATH_COLUMNS, path_delays, frequency, schedule)
+        jobs[frequency] = (name, path_deck(environment, frequency, schedule), PATH_COLUMNS, path_delays, frequency,
+                           schedule)
+    jobs["fixed"] = ("fixed", fixed_deck(environment, FIXED_FREQUENCY), FIXED_COLUMNS, fixed_delays,
+                     FIXED_FREQUENCY)
+    jobs["detector"] = ("detector", detector_deck(environment, FIXED_FREQUENCY), ["ckin", "ckret", "dec"], flips,
+                        FIXED_FREQUENCY, DETECTOR_HOLD_NS * 1e-9)
+    if bias:
+        jobs["bias"] = ("bias", bias_deck(environment), ["tails_on", "ready"], bias_times, float(environment["vdd"]))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        futures = {key: pool.submit(deck, *job) for key, job in jobs.items()}
+        # every deck is waited for, so a failure is raised only once none is still running
+        concurrent.futures.wait(futures.values())
+        results = {key: future.result() for key, future in futures.items()}
+    seconds = sum(spent for spent, _ in results.values())
 
-    delays = deck("fixed", fixed_deck(environment, FIXED_FREQUENCY), FIXED_COLUMNS, fixed_delays, FIXED_FREQUENCY)
-    rise, fall = deck("detector", detector_deck(environment, FIXED_FREQUENCY), ["ckin", "ckret", "dec"], flips,
-                      FIXED_FREQUENCY, DETECTOR_HOLD_NS * 1e-9)
-
+    taps, positions, drivers = {}, {}, {}
+    for frequency in frequencies:
+        taps[frequency], positions[frequency], drivers[frequency] = results[frequency][1]
+    delays = results["fixed"][1]
+    rise, fall = results["detector"][1]
     bias_time = wake_time = 0.0
     if bias:
-        bias_time, wake_time = deck("bias", bias_deck(environment), ["tails_on", "ready"], bias_times,
-                                    float(environment["vdd"]))
+        bias_time, wake_time = results["bias"][1]
     measured = Measured(environment.get("corner", "?"), taps, positions, drivers, delays, rise, fall, bias_time,
                         wake_time, seconds, frequencies[0])
     for frequency in frequencies:
