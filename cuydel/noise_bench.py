@@ -141,29 +141,11 @@ def balanced(crossing):
     return f"alter vckp dc = {crossing}\nalter vckn dc = {crossing}\nalter @vckp[acmag] = 1"
 
 
-# The names deck's operating point is the noise deck's first guess: at ss the noise deck's impedance probes and
-# its quiet bias capacitor change the matrix enough that gmin and source stepping fail from ngspice's own start,
-# stage after stage, where the names deck converges (doc/failures.md 9.17).
-OPERATING_POINT = "names_op.ic"
-NODESET = "names_nodeset.inc"
-
-
-def nodeset(folder):
-    """The names deck's operating point as .nodeset lines for the noise deck."""
-    lines = (folder / OPERATING_POINT).read_text(errors="replace").splitlines()
-    kept = [".nodeset " + line[len(".ic "):] for line in lines if line.startswith(".ic ")]
-    if not kept:
-        raise measure.MeasureError(f"{OPERATING_POINT}: no node voltages written by the names deck")
-    (folder / NODESET).write_text("\n".join(kept) + "\n")
-
-
 def names_deck(header, netlist, vdd, vcc, place):
-    """One short .noise that lists every noise source of the path by name, and writes its operating point."""
+    """One short .noise that lists every noise source of the path by name."""
     return f"""{head("Cuydel noise deck: names of the noise sources", header, netlist, vdd, vcc, place)}
 .control
 {balanced(float(vcc) - 0.15)}
-op
-wrnodev {OPERATING_POINT}
 noise v(outp,outn) vckp dec 1 1g 10g 1
 print all > names.txt
 rusage time
@@ -197,9 +179,6 @@ def noise_deck(header, netlist, vdd, vcc, place, path, devices):
 * through it and swamped the stage under test (a 1 uV/rtHz peak near 30 MHz at the odd side's last mux).
 * vbn is held quiet here; its noise is common-mode to every stage.
 Cquiet vbn 0 1n
-
-* the names deck's operating point, a first guess only
-.include {NODESET}
 
 .control
 {balanced(float(vcc) - 0.15)}
@@ -489,7 +468,6 @@ def main():
         kicked = pool.submit(simulate, folder, "kick", kick_deck(header, netlist, vdd, vcc, arguments.place, path))
         simulate(folder, "names", names_deck(header, netlist, vdd, vcc, arguments.place))
         names = device_names(folder / "names.txt")
-        nodeset(folder)
         devices = [owned(names, stage) for stage in path]
         simulate(folder, "noise", noise_deck(header, netlist, vdd, vcc, arguments.place, path, devices))
         spur = dither_spur(folder / "model", environment)

@@ -1091,10 +1091,16 @@ missing edge. The patched copy then read missing_edges = 1 at tt and ss, and the
 (signoff sim run build/runs/div16_tt, schematic).
 
 **9.17 The noise bench at ss found no operating point (open).** In the CI rehearsal of commit c333ff1 every
-stage's .noise at ss failed its transient operating point (timestep too small at xibuf.xqp), and ngspice went
-on stage by stage until the bench reached its 30-minute limit, so it printed nothing at ss. The run of the same
-bench before the mux decode of note 3.14 finished (build/h_noise/ss1). The cause is not found yet. The deck
-must stop at the first stage that fails, so that the bench fails at once.
+stage's .noise at ss failed its operating point (gmin and source stepping, then the transient op, timestep too
+small at xibuf.xqp), and ngspice went on stage by stage until the bench reached its 30-minute limit, so it
+printed nothing at ss. The names deck, the same path without the impedance probes and the quiet bias capacitor,
+converges at ss by dynamic gmin stepping. Given that point as .nodeset, every stage of the noise deck converged
+by true gmin stepping, but at about 55 s a stage on a loaded machine, and the 48 stages ran past the 30 minutes
+again (signoff sim run build/signoff/cuydel.sim.noise at ss, 30 stages done, schematic). Hand runs of two
+stages with noopiter or gminsteps=20 took 40 to 44 s a stage. Fix so far: the bench watches the noise deck's log
+and stops at the first failed operating point, so at ss it fails within minutes and names the deck. Open: a
+balanced point that converges without stepping (the divider's latches held at the clock's crossing are the
+likely cause), or one operating point shared by every stage.
 
 ## 10. Model
 
