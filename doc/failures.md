@@ -257,6 +257,33 @@ steps, so the longest run stays near 45 CPU minutes at ff and the sum grows by i
 periods an update, no bench that shows a whole limit cycle on transistors holds 30 CPU minutes at ff on this
 machine, and CI's time stays open under ci_time with these figures.
 
+**1.18 The CI of commit 5e1ee02 did not finish within 7200 s.** Its spec check of signoff/cuydel.toml alone
+took 6376 s, and signoff/detector.toml ran after it. In the rehearsal of commit c333ff1 the loop bench at ff set
+that length: 95 minutes from its start, of which 5 went to the model's block decks, 10 to the first probe, 2.5 to
+the second and 77 to the transistor run of 325 ns. The planted faults then took 13.5 minutes, because the model
+bench ran its decks one after another at each corner, and signoff/detector.toml 4 more. A 2 ns run of the loop
+deck at ff from a saved state took 490 time points and 2964 Newton iterations, 74% of its time in the devices'
+load (about 850 PSP transistors, 420 HBTs and 600 rsil), so the run's length and the device count set its cost.
+Neither the extracted detector's capacitors nor its dummy devices, a sine clock, or d_cosim moved it by more than
+the run-to-run spread (hand runs, extracted). Fixes that change no figure:
+
+- The model's block decks run side by side, and in the loop bench beside the probes and the transistor run. The
+  model bench at tt then read every figure as before with 189 against 283 deck CPU seconds (signoff sim run
+  build/signoff/cuydel.sim.model against build/runs/rv_model_tt).
+- The loop decks solve with KLU and rshunt = 1e12 ohm, which gives every node the diagonal element that KLU needs
+  for the .ic lines (note 1.12 saw KLU without it stop at ss). The 2 ns run took 23.9 against 28.3 s of transient
+  on the same time points and iterations, and the loop bench printed every figure as before at every corner,
+  with 11% (ff) to 18% (tt) less CPU: 3931, 3731, 4191 and 4838 s at tt, ss, ss_cold and ff against 4770, 4400,
+  4967 and 5465 s (signoff sim runs klu_loop_CORNER in worktrees beside the project, nine runs sharing the 8
+  cores, against build/runs/ext_loop_CORNER; extracted detector).
+- The decks with the extracted detector (the detector bench and the model's fixed and detector decks) run KLU
+  with the same rshunt, which its floating metal pieces need. A detector sample ran 2.4 times faster with the same
+  offset and supply current.
+- The noise bench stops at the first failed operating point (note 9.17), and .ci/run signs off its
+  configurations side by side.
+
+The loop bench at ff still takes about an hour of CPU, so ci_time stays open (note 1.17).
+
 ## 2. Coarse line (cml_delay, cml_buf)
 
 **2.1 One slow stage per cell multiplied pulse-width error.** A single RC stage with Td about 70 ps does not
