@@ -1337,3 +1337,29 @@ a row met with the rsil delay (17.83%, signoff sim run build/runs/ext_loop_ss, e
 reads a code at -0.01 ps as early, so it flips at least 1 ps above the detector deck's figure, which the rsil
 delay hid because its codes lay 1.5 ps clear of the flip. The rsil delay is restored, with its offset of +3.27 ps
 at ff (note 11.8), until the detector deck and the loop agree at ss.
+
+**11.17 Clock delay as rsil and rppd in series (attempt, not kept).** rsil alone cannot meet both ends: at
+107 ohm the offset bench reads -3.42 ps at ss and +2.97 ps at ff (signoff sim runs build/runs/rs107_CORNER). The
+clock delay was drawn as one chain of rsil and rppd in series (w = 2 um, joined on Metal1), sized to keep the
+offset at ss near the -2.54 ps of the 100 ohm rsil delay. On the extracted detector with no mismatch the bench
+reads, at tt, ss, ss_cold and ff (signoff sim runs in build/runs):
+
+- 40 ohm rsil and 103 ohm rppd: 0.50, -2.85, -0.19 and 0.36 ps (mix40_CORNER).
+- 40 ohm rsil and 100 ohm rppd, the shortest rppd (l = 0.5 um): 0.78, -2.55, 0.11 and 0.64 ps (mix40b_CORNER,
+  and the same in the whole signoff run mix40b_signoff).
+- 30 ohm rsil and 115 ohm rppd: 0.49, -2.54, -0.19 and 0.25 ps (mix30_CORNER, signoff run mix30_signoff).
+- 26 ohm rsil and 121 ohm rppd: 0.49, -2.55, -0.50 and 0.26 ps (mix26_CORNER).
+- 170 ohm rppd alone: -0.49, -2.85, -2.00 and -0.87 ps (pd170_CORNER).
+
+DRC, LVS and pex pass in both signoff runs. The 40 and 100 ohm chain is drawn, because with it the model bench at
+ss reads the same detector deck as with the rsil delay: flip -3.567 against -3.566 ps and band 1.446 against
+1.447 ps (build/runs/mix40b_model_ss against main_model_ss). Its model offset moves from 0.386 to 0.192 ps only
+because the buffer skew moves from 3.18 to 3.38 ps. The 30 and 115 ohm chain moves that deck's falling flip by
+one 1 ps step (flip -3.082 ps, band 0.476 ps, mix30_model_ss). The loop bench with the 40 and 100 ohm chain
+(signoff sim runs d8_loop_CORNER in worktrees beside the project, extracted) met every loop row at tt, ss and
+ss_cold: static phase error +0.62, -1.85 and -1.17 ps, model agreement 3.94, 17.83 and 3.04%, the same cycle
+codes at ss as with the rsil delay. At ff the transistors cycled over 106 and 107 (+0.96 ps), but the model from
+the same decks cycled over three codes, 105 to 107, and model agreement read 22.28% against 20%. The schematic
+with the chain read +1.01 ps at tt (signoff sim --schematic, run d8s_loop_tt), a shift of -0.39 ps. The chain is
+not kept, because it fails a met row at ff; the rsil delay stays with its +3.275 ps at ff. ss also keeps only
+0.45 ps of margin with it.
