@@ -69,10 +69,8 @@ Xdummy vcc 0 vbn retp retn dummyp dummyn    cml_buf
 Xdet   vccdet 0 vbn refp refn retp retn decp decn   detector
 Xc2c   vcc vdd 0 vbn decp decn dec          cml2cmos
 
-* KLU, with 1e12 ohm from every node to ground (rshunt) that the extracted detector's floating metal pieces
-* need for KLU's pivots: 2.4 times faster than ngspice's own solver, with the same figures (tt, mismatch
-* sample 1 on the extracted detector: offset 0.42 ps and 4.71727 mA either way)
-.options noinit klu rshunt=1e12
+* ngspice's own solver: with KLU and rshunt one mismatch sample at ss found no operating point
+.options noinit
 .tran 5p 16.5n
 
 .control

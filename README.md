@@ -42,24 +42,24 @@ cycle after LOCK.
 
 | Row | Limit | Figure by corner | Verdict | From |
 |---|---|---|---|---|
-| static_phase_error | -10 to 10 ps | 0.629 tt; 2.124 ss; -1.165 ss_cold; 0.966 ff | pass | transistors (schematic, the detector extracted) and the model from block decks, bench loop |
-| detector_offset | at most 1.6666 ps (sigma) | 0.6441 ff, sigma of 20 samples; 3.229 ss, sigma of 20 samples; 1.275 ss_cold, sigma of 20 samples; 1.289 tt, sigma of 20 samples | open | schematic buffers and converter around the extracted detector, bench detector |
+| static_phase_error | -10 to 10 ps | 1.908 tt; -1.866 ss; 1.628 ss_cold; 2.903 ff | pass | transistors (schematic, the detector extracted) and the model from block decks, bench loop |
+| detector_offset | at most 1.6666 ps (sigma) | not measured | open | schematic buffers and converter around the extracted detector, bench detector |
 | duty_cycle | 46 to 54 % | 49.65 ff sample 1; 50.07 ff sample 2; 50.01 ff sample 3; 51.19 ff sample 4; 50.82 ff sample 5; 49.68 ff sample 6; 51.09 ff sample 7; 49.83 ff sample 8; 51.57 ss sample 1; 53.69 ss sample 2; 52.25 ss sample 3; 46.49 ss sample 4; 51.7 ss sample 5; 43.36 ss sample 6; 49.47 ss sample 7; 49.06 ss sample 8; 49.78 ss_cold sample 1; 50.5 ss_cold sample 2; 50.51 ss_cold sample 3; 50.8 ss_cold sample 4; 51.21 ss_cold sample 5; 48.57 ss_cold sample 6; 51.11 ss_cold sample 7; 49.78 ss_cold sample 8; 49.86 tt sample 1; 50.57 tt sample 2; 50.54 tt sample 3; 50.62 tt sample 4; 51.28 tt sample 5; 48.53 tt sample 6; 51.06 tt sample 7; 49.92 tt sample 8 | open | schematic, bench driver |
 | delay_range | at least 800 ps | 839.6 ff | pass | schematic, bench line |
 | fine_step | at most 6 ps | 5.996 ss | pass | schematic, bench line |
-| relock | at most 128 updates | 75.9 tt; 55.9 ss; 79.6 ss_cold; 116.9 ff | pass | model, parameters from block decks (schematic, the detector extracted), bench model |
-| cold_lock | at most 4 us | 3.024 tt; 2.514 ss; 2.884 ss_cold; 3.544 ff | pass | model, parameters from block decks (schematic, the detector extracted), bench model |
+| relock | at most 128 updates | 75.9 tt; 54.6 ss; 79.6 ss_cold; 116.9 ff | pass | model, parameters from block decks (schematic, the detector extracted), bench model |
+| cold_lock | at most 4 us | 3.024 tt; 2.474 ss; 2.884 ss_cold; 3.544 ff | pass | model, parameters from block decks (schematic, the detector extracted), bench model |
 | active_power | at most 100 mW | 83.74 tt | pass | transistors (schematic, the detector extracted) and the model from block decks, bench loop |
 | line_random_jitter (stretch) | at most 0.5 ps | not measured | not run | schematic, an estimate from .noise and charge kicks, with the model, bench noise |
-| standby_power (stretch) | at most 1 mW | 1.18 tt; 0.8366 ss; 1.136 ss_cold; 1.689 ff | not run | schematic, the detector extracted, bench standby |
+| standby_power (stretch) | at most 1 mW | 1.18 tt; 0.8365 ss; 1.136 ss_cold; 1.689 ff | not run | schematic, the detector extracted, bench standby |
 | deterministic_jitter (stretch) | ps | not measured | not run | schematic, an estimate from .noise and charge kicks, with the model, bench noise |
 | total_jitter (stretch) | ps | not measured | not run | schematic, an estimate from .noise and charge kicks, with the model, bench noise |
 | detector_area (stretch) | um2 | 5.645e+04 the bounding box of detector | not run | schematic buffers and converter around the extracted detector, bench detector |
-| lock_start_error | at least 25 ps | 31.11 tt; 28.52 ss; 28.37 ss_cold; 30.5 ff | pass | transistors (schematic, the detector extracted) and the model from block decks, bench loop |
+| lock_start_error | at least 25 ps | 31.09 tt; 28.49 ss; 31.63 ss_cold; 30.47 ff | pass | transistors (schematic, the detector extracted) and the model from block decks, bench loop |
 | lock_typical | at least 16 updates | 66 tt | pass | transistors (schematic, the detector extracted) and the model from block decks, bench loop |
-| lock_every_corner | at least 16 updates | 66 tt; 76 ss; 70 ss_cold; 54 ff | pass | transistors (schematic, the detector extracted) and the model from block decks, bench loop |
-| bandwidth | at most 0.1 | 0.0889 tt; 0.0829 ss; 0.08 ss_cold; 0.0833 ff | pass | model, parameters from block decks (schematic, the detector extracted), bench model |
-| model_agreement | at most 20 % | 3.96 tt; 37.32 ss; 2.99 ss_cold; 3.66 ff | fail | transistors (schematic, the detector extracted) and the model from block decks, bench loop |
+| lock_every_corner | at least 16 updates | 66 tt; 76 ss; 70 ss_cold; 56 ff | pass | transistors (schematic, the detector extracted) and the model from block decks, bench loop |
+| bandwidth | at most 0.1 | 0.0864 tt; 0.0834 ss; 0.0797 ss_cold; 0.0834 ff | pass | model, parameters from block decks (schematic, the detector extracted), bench model |
+| model_agreement | at most 20 % | 3.87 tt; 17.83 ss; 0.92 ss_cold; 0.03 ff | pass | transistors (schematic, the detector extracted) and the model from block decks, bench loop |
 | logic_bench | at most 0 | 0 tt | pass | RTL under Icarus, bench logic |
 | logic_cases | at least 8 | 15 tt | pass | RTL under Icarus, bench logic |
 | logic_short_line | at least 1 | 1 tt | pass | RTL under Icarus, bench logic |
@@ -203,22 +203,22 @@ the extracted detector. The noise bench at ss printed no CPU time, because it re
 
 | Bench | Runs | CPU minutes | Longest run |
 |---|---|---|---|
-| bias | 4 | 0.5 | 0.1 (tt) |
-| detector | 80 | 107.4 | 5.0 (tt_sample_11) |
-| div16 | 4 | 2.2 | 0.6 (ff) |
-| driver | 32 | 32.2 | 1.5 (ff_sample_5) |
-| flow | 1 | 7.0 | 7.0 (tt) |
-| handover | 4 | 22.2 | 7.2 (ff) |
-| line | 2 | 31.0 | 29.7 (ss) |
-| line16 | 2 | 21.9 | 20.2 (ss) |
+| bias | 4 | 0.4 | 0.1 (ff) |
+| detector | 80 | 26.3 | 0.7 (tt_sample_4) |
+| div16 | 4 | 1.8 | 0.5 (ss_cold) |
+| driver | 32 | 32.3 | 1.6 (ff_sample_8) |
+| flow | 1 | 7.4 | 7.4 (tt) |
+| handover | 4 | 19.5 | 6.1 (ff) |
+| line | 2 | 32.2 | 30.7 (ss) |
+| line16 | 2 | 19.0 | 17.1 (ss) |
 | logic | 1 | 0.1 | 0.1 (tt) |
-| loop | 4 | 270.6 | 83.6 (ff) |
-| model | 4 | 19.8 | 6.6 (ss) |
-| noise | 4, 1 without a CPU time | 28.0 | 10.5 (ff) |
-| spine | 4 | 3.2 | 1.0 (ff) |
-| standby | 4 | 31.0 | 10.3 (ff) |
-| taps | 8 | 6.1 | 1.0 (ff_sample_1) |
-| total | 158 | 583.2 | |
+| loop | 4 | 223.2 | 64.3 (ff) |
+| model | 4 | 13.1 | 3.8 (ff) |
+| noise | 4 | 30.7 | 9.6 (ff) |
+| spine | 4 | 2.8 | 0.8 (ff) |
+| standby | 4 | 27.6 | 8.9 (ff) |
+| taps | 8 | 4.8 | 0.7 (ff_sample_4) |
+| total | 158 | 441.3 | |
 
 <!-- end of cpu -->
 
@@ -240,7 +240,9 @@ extracted netlist (signoff run of signoff/detector.toml after the revert, build/
 (signoff sim runs build/runs/off_sch_CORNER). A delay in rppd, whose value holds over the corners, brought the
 extracted offset to +1.42, -0.30, +0.40 and +0.64 ps (note 11.10), but in the CI rehearsal of commit c333ff1 it
 moved the loop's limit cycle at ss one code above the model's and model_agreement to 37.32%, so it was reverted
-(note 11.16). signoff names the block's figure schematic, because the bench's own input stages (cml_buf,
+(note 11.16). A chain of 40 ohm of rsil and 100 ohm of rppd read +0.78, -2.55, +0.11 and +0.64 ps and kept the
+loop at ss as the rsil delay does, but at ff the model's limit cycle then ran over three codes and model_agreement
+read 22.28%, so it is not kept either (note 11.17, loop runs beside CI). signoff names the block's figure schematic, because the bench's own input stages (cml_buf,
 cml2cmos) are not drawn. The mismatch sigma at ss is 3.23 ps on the extracted detector against 1.67 ps, three
 times the schematic's, and is pending with its attribution and three attempts (notes 11.11 to 11.15).
 

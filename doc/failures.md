@@ -276,9 +276,11 @@ the run-to-run spread (hand runs, extracted). Fixes that change no figure:
   with 11% (ff) to 18% (tt) less CPU: 3931, 3731, 4191 and 4838 s at tt, ss, ss_cold and ff against 4770, 4400,
   4967 and 5465 s (signoff sim runs klu_loop_CORNER in worktrees beside the project, nine runs sharing the 8
   cores, against build/runs/ext_loop_CORNER; extracted detector).
-- The decks with the extracted detector (the detector bench and the model's fixed and detector decks) run KLU
-  with the same rshunt, which its floating metal pieces need. A detector sample ran 2.4 times faster with the same
-  offset and supply current.
+- The model's fixed and detector decks, which hold the extracted detector, run KLU with the same rshunt, which
+  its floating metal pieces need. The detector bench ran 2.4 times faster so with the same offset, but in the CI
+  rehearsal of commit 3945202 its mismatch sample 19 at ss found no operating point with KLU and read 1.2175 ps
+  without it (hand run of the same deck), so the detector bench keeps ngspice's own solver.
+- That rehearsal took 70 min 25 s and 441.3 CPU minutes, the loop bench 223.2 (64.3 at ff).
 - The noise bench stops at the first failed operating point (note 9.17), and .ci/run signs off its
   configurations side by side.
 
