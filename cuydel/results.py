@@ -12,6 +12,7 @@ import collections
 import csv
 import json
 import pathlib
+import re
 import sys
 import tomllib
 
@@ -57,7 +58,7 @@ def values(path):
     table = collections.defaultdict(lambda: collections.defaultdict(list))
     with open(path, newline="") as stream:
         for entry in csv.DictReader(stream):
-            corner = entry["where"].split("_sample")[0]
+            corner = re.split(r"[_ ]sample", entry["where"])[0]
             table[entry["row"]][corner].append(float(entry["value"]))
     return table
 

@@ -21,7 +21,8 @@ def test_minutes_add_up_by_bench(tmp_path):
     lines, missing = cpu_table.table(found)
     assert missing == []
     assert lines[2].split() == ["loop", "2", "30.0", "20.0"]
-    assert lines[-1].split() == ["total", "3", "31.0"]
+    assert lines[-2].split() == ["total", "3", "31.0"]
+    assert lines[-1] == "budget: 31.0 of 300 CPU minutes in all, longest run 20.0 of 45"
 
 
 def test_a_run_without_a_figure_is_missing(tmp_path):
@@ -59,3 +60,14 @@ def test_markdown_names_the_longest_run_and_the_runs_without_a_time(tmp_path):
     assert "| loop | 2 | 40.0 | 30.0 (ff) |" in text
     assert "| line | 1, 1 without a CPU time | 0.0 | none printed |" in text
     assert "| total | 3 | 40.0 | |" in text
+
+
+def test_planted_faults_count_as_benches_of_their_own(tmp_path):
+    write(tmp_path, "model/tt/command.log", "cpu_seconds = 120\n")
+    fault = tmp_path / "faults" / "slow_ready_filter" / "run" / "spec" / "model" / "ff" / "command.log"
+    fault.parent.mkdir(parents=True)
+    fault.write_text("cpu_seconds = 240\n")
+    found = cpu_table.runs(tmp_path)
+    assert found[("fault slow_ready_filter", "model/ff")] == 240
+    lines, _ = cpu_table.table(found)
+    assert lines[-2].split() == ["total", "2", "6.0"]

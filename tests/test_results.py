@@ -13,7 +13,7 @@ def run_folder(tmp_path):
     (tmp_path / "spec" / "values.csv").write_text(
         "row,where,value,unit,netlist\n"
         "duty_cycle,ss_sample_1,44.0,%,schematic\nduty_cycle,ss_sample_2,51.5,%,schematic\n"
-        "duty_cycle,tt_sample_1,49.9,%,schematic\nrelock,ff,116.9,updates,schematic\n")
+        "duty_cycle,ss sample 3,45.0,%,schematic\nduty_cycle,tt_sample_1,49.9,%,schematic\nrelock,ff,116.9,updates,schematic\n")
     (tmp_path / "report.json").write_text(json.dumps({"checks": {"spec": {"items": [
         {"name": "duty_cycle", "status": "fail", "pending": "open"}, {"name": "relock", "status": "pass"}]}}}))
     return tmp_path
