@@ -131,9 +131,9 @@ tail bias has settled within 0.5%. The logic leaves reset with the supplies, and
 bias_ready is up. The block benches take their tail bias from a stand-in of kit devices, (vcc - Vgs) over an
 rsil resistor into a unit NMOS diode, which tracks rsil as bias_gen does. The spine stand-in has a copy of the
 bandgap core of its own (spine_bias) on its own supply. A loop deck that starts from saved node voltages holds
-every node of the IP and the spine at them for its operating point, at full supply. The loop decks use ngspice's
-own solver, because KLU gave the same edges and the same CPU there and cannot hold a node that has no diagonal
-element (doc/failures.md, note 1.10). They also set minbreak to the value ngspice takes without its mixed-signal devices, 5e-5 of the
+every node of the IP and the spine at them for its operating point, at full supply. The loop decks solve with KLU and
+rshunt=1e12, which gave the same edges with 11 to 18% less CPU at every corner; rshunt gives every node held by
+a saved state the diagonal element that KLU needs (doc/failures.md, notes 1.10 and 1.18). They also set minbreak to the value ngspice takes without its mixed-signal devices, 5e-5 of the
 maximum step: with them it merges a breakpoint with a time point only within 1e-10 of the step, and past 238 ns a
 bridge edge due a rounding error after a time point stopped the run at ss (note 1.15).
 

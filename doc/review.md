@@ -25,7 +25,7 @@ for each finding, the bench, test or row that shows it fixed, or the open item i
 | R15 a short transistor run reports its preset | fixed in the loop bench | two transistor probes set the preset (the second holds the first one's estimate, so the lock point is measured a step or two away); the transistor run starts two fine steps late of it, runs sixteen updates and fails unless P reverses with at least four updates after the first reversal; static phase error is the mean after the first reversal, and the same run carries the model comparison (cuydel/loop_bench.py, README 3.3). A second reversal is not required: after the first, LOCK raises the threshold to TH_TRACK 4, and the model puts the second reversal 8 to 13 updates later, which would add over 15 CPU minutes a corner |
 | R16 CI's CPU time | partly | CI prints each bench's CPU minutes and the whole time (cuydel/cpu_table.py); the budget per bench is in README, 3.4; the loop bench keeps the sum over the 300 CPU minutes aimed at (open under `ci_time`) |
 | R17 crossings never run | fixed | `make crossings` (benches/crossings.toml: slow and cold with fast passives, fast and hot with slow passives, fast and hot, all at low supply), results in doc/crossings.md: every block's bench ran at every crossing and every row judged there is met; the driver bench, which stopped at the first clock edge at 125 C, was mended (doc/failures.md 7.8) |
-| R18 one band at ff and ss | partly | graded interpolator units and halved keep-alive (doc/failures.md 3.10, three attempts): range 831.4 ps at ff (met), fine step 5.73 ps at 1.6 GHz, ss (met, every position of the coverage settled); at 2.0 GHz, ss, the select changes ring (3.11) and fine_step is open; the range at 1.6 GHz, ff, is 790.7 ps (open) |
+| R18 one band at ff and ss | fixed | graded interpolator units and halved keep-alive (doc/failures.md 3.10), the coarse cell's wider second-stage loads (2.7) and the mux decode (3.14): rows delay_range, delay_range_1g6, fine_step and fine_step_1g6 at their corners in CI (839.6 and 808.8 ps at ff, 5.996 and 5.702 ps at ss in the CI rehearsal of commit 3945202, schematic) |
 | R19 static phase error read over four updates after the first reversal | fixed | the transistor run goes on through LOCK and the first whole limit cycle after it, where the co-simulation wrapper's monitor stops the deck, and static_phase_error_ps is the mean over that cycle (measure.limit_cycle: tests/test_measure.py walks a two-code and a three-code cycle from either side after an overshoot, a loss of lock, and a run that ends first, which fails); the bench prints the cycle's codes with their dwell and error |
 | R20 the model held against a fit to the transistors | fixed | the loop bench runs the model bench's block decks at its corner (model/parameters.py) for the settling run and the comparison, and takes only the drift from the probe; it prints model_error_pct (the approach's slew) and model_lock_error_ps (limit-cycle means) |
 | R21 CI on a machine three times slower | open, out of reach here (ci_time) | a whole limit cycle on transistors is 260 to 390 ns of run at 8 to 12 CPU s a ns, set by the 5 ps maximum step; no step, method or tolerance lever holds the figures, and a separate cycle bench does not shorten the longest run (doc/failures.md 1.16, 1.17) |
