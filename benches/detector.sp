@@ -69,7 +69,8 @@ Xdummy vcc 0 vbn retp retn dummyp dummyn    cml_buf
 Xdet   vccdet 0 vbn refp refn retp retn decp decn   detector
 Xc2c   vcc vdd 0 vbn decp decn dec          cml2cmos
 
-* ngspice's own solver: with KLU and rshunt one mismatch sample at ss found no operating point
+* The bench script adds KLU with rshunt, and runs this deck again as it stands, on ngspice's own solver, where
+* KLU finds no operating point (mismatch sample 19 at ss).
 .options noinit
 .tran 5p 16.5n
 

@@ -2,6 +2,7 @@
 # test_detector_bench.py   Deck, figures and solver reruns of the detector bench
 # ------------------------------------------------------------------------------------------------------------
 import os
+import re
 import stat
 
 import pytest
@@ -107,7 +108,7 @@ def test_a_klu_failure_reruns_the_same_deck_on_the_own_solver(tmp_path, monkeypa
     detector_bench.main()
     out = capsys.readouterr().out
     assert "solver_reruns = 1" in out
-    assert all(line.startswith("#") or " = " in line for line in out.splitlines())
+    assert all(re.fullmatch(r"\w+ = \S+", line) for line in out.splitlines())
     assert "offset_ps = -1.9025" in out
     assert "cpu_seconds = 208.1" in out
     klu, own = (run / "detector_klu.sp").read_text(), (run / "detector_own.sp").read_text()
