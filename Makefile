@@ -9,7 +9,7 @@ RUN    := PATH=$(abspath $(VENV))/bin:$$PATH
 RTL    := rtl/position_map.sv rtl/code_stage.sv rtl/vote_filter.sv rtl/clock_gate.sv rtl/clock_control.sv \
           rtl/sequencer.sv rtl/registers.sv rtl/cuydel_logic.sv rtl/cuydel_loop.sv
 
-.PHONY: all venv rtl kit test logic flow loop loop16 loop-full behavioural line-sweep crossings signoff gds layout layout-png flow-png codes plots clean
+.PHONY: all venv rtl kit test logic flow loop loop16 loop-full behavioural line-sweep crossings signoff gds layout layout-png flow-png codes states plots clean
 
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -104,6 +104,16 @@ layout-png: layout
 # ---------------------------------------------------------------- generated files and plots
 codes: venv
 	$(PYTHON) -m cuydel.line_codes
+
+# saved states of the benches that start settled, at every corner, after any change to their circuit
+STATES := standby
+states: venv kit layout
+	rm -rf $(BUILD)/states
+	for bench in $(STATES); do \
+	    $(RUN) signoff sim signoff/cuydel.toml $${bench}_state --corner tt,ss,ss_cold,ff -j 2 \
+	        --out $(BUILD)/states/$$bench || exit 1; \
+	done
+	$(PYTHON) -m cuydel.settled --collect $(BUILD)/states
 
 # SIGNED is a sign-off's folder (build/signoff/cuydel): the tuning curves come from its model and line runs at
 # every corner, the lock transient from its loop run at tt; LINE and LOOP name single run folders instead

@@ -3,7 +3,8 @@
 # ------------------------------------------------------------------------------------------------------------
 """Reads standby.txt from the standby bench's run folder and prints the power in standby and before it, the
 wake to bias_ready and to the tails within 0.5% of their final current, and the path's delay at the held code,
-modulo the period, before standby and after the wake.
+modulo the period, before standby and after the wake. The run starts from a settled active state, so the
+first rise of bias_ready is the bias bench's figure, not this one's.
 """
 
 import os
@@ -16,9 +17,9 @@ from cuydel import bias_post, cpu, measure
 
 COLUMNS = ["ckin", "ibuf", "tap", "interp", "ckout", "vbn", "tail", "ready", "tails_on", "vcc", "vdd", "icc", "idd"]
 PERIOD = 500e-12
-STANDBY = 45e-9    # tails_on falls
-WAKE = 75e-9       # tails_on rises
-STOP = 110e-9
+STANDBY = 13e-9    # tails_on falls
+WAKE = 43e-9       # tails_on rises
+STOP = 78e-9
 WINDOW = 10e-9     # power is averaged over the last 10 ns before each state ends
 MARGIN = 1e-9
 GRID = 5e-12
@@ -55,17 +56,20 @@ def path_phase(time, columns, end, period=PERIOD, count=EDGES):
     return float(numpy.mean(phases)), float(abs(phases[-1] - phases[-2]))
 
 
+def check_ready(time, ready, level):
+    """bias_ready must be high from the settled start to standby, and low late in standby."""
+    if numpy.any(ready[time < STANDBY - MARGIN] < level):
+        raise measure.MeasureError("bias_ready is low before standby: the run did not start settled")
+    if float(numpy.interp(WAKE - MARGIN, time, ready)) > level:
+        raise measure.MeasureError("bias_ready is still high in standby")
+
+
 def figures(time, columns):
     vcc, vdd = (float(numpy.interp(STANDBY - MARGIN, time, columns[name])) for name in ("vcc", "vdd"))
     level = vdd / 2
     supplies = [columns["icc"], columns["idd"]]
 
-    # bias_ready up before standby, down in it
-    ready = bias_post.first_rise(time, columns["ready"], level)
-    if ready > STANDBY:
-        raise measure.MeasureError(f"bias_ready first rose at {ready * 1e9:g} ns, after standby")
-    if float(numpy.interp(WAKE - MARGIN, time, columns["ready"])) > level:
-        raise measure.MeasureError("bias_ready is still high in standby")
+    check_ready(time, columns["ready"], level)
 
     # wake: tails_on to bias_ready, and to the probe tail within 0.5%
     woken = bias_post.first_rise(time, columns["tails_on"], level, WAKE - MARGIN)
@@ -82,7 +86,6 @@ def figures(time, columns):
         "active_mw": measure.mean_power(time, supplies, [vcc, vdd], STANDBY - MARGIN - WINDOW, STANDBY - MARGIN) * 1e3,
         "standby_icc_ua": 1e6 * float(numpy.mean(columns["icc"][quiet])),
         "standby_idd_ua": 1e6 * float(numpy.mean(columns["idd"][quiet])),
-        "bias_ready_ns": ready * 1e9,
         "wake_ns": (wake_ready - woken) * 1e9,
         "wake_tails_ns": (settle - woken) * 1e9,
         "tails_after_ready_ns": (settle - wake_ready) * 1e9,

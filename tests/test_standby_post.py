@@ -32,3 +32,14 @@ def test_ripple_at_the_clock_period_is_averaged_away():
     uniform, smooth = standby_post.smoothed(TIME, value)
     assert numpy.max(numpy.abs(smooth / 100e-6 - 1)) < 0.001
     assert uniform[0] > TIME[0] and uniform[-1] < TIME[-1]
+
+
+@pytest.mark.parametrize("low_from, low_to, fails", [(13e-9, 45e-9, False), (5e-9, 5.2e-9, True), (0.0, 45e-9, True),
+                                                     (13e-9, 40e-9, True)])
+def test_bias_ready_is_high_before_standby_and_low_in_it(low_from, low_to, fails):
+    ready = numpy.where((TIME > low_from) & (TIME < low_to), 0.0, 1.2)
+    if fails:
+        with pytest.raises(measure.MeasureError):
+            standby_post.check_ready(TIME, ready, 0.6)
+    else:
+        standby_post.check_ready(TIME, ready, 0.6)
