@@ -39,7 +39,7 @@ module cuydel_loop #(
   logic [15:0] host_rdata;
   logic        cycle_done;
   logic        logic_clk;
-  logic        handed;
+  logic        handed     = (WARM == 0);
   logic        tracking;
 
   // sequencer states the wrapper watches
@@ -124,13 +124,11 @@ module cuydel_loop #(
   localparam int START_HALF  = 10;
   localparam int START_EDGES = 64;
 
-  logic start_clk;
+  logic start_clk = 1'b0;
 
   assign logic_clk = handed ? clk_upd : start_clk;
 
   initial begin
-    start_clk = 1'b0;
-    handed    = (WARM == 0);
     if (WARM != 0) begin
       wait (rst_n === 1'b1);
       // bias wait and clear only, since an edge in tracking would count the decision the sampler held
