@@ -12,7 +12,7 @@ module cuydel_loop #(
   parameter int BIASWAIT  = 2,
   parameter int HOST_HALF = 500,   // 1 GHz: the load leaves 3 to 4 ns after the first gated update
   parameter int WARM      = 0,     // 1: a run from a saved state, tracking from the first update it takes
-  parameter int SETTLE    = 4000   // warm start: no update edge reaches the logic before this time
+  parameter int SETTLE    = 5000   // warm start: no update edge reaches the logic before this time
 ) (
   input  logic [3:0]  loop_in,    // clk_upd rst_n dec bias_ready
   output logic [20:0] loop_out,   // tracking cycle_done lock oor sel_e sel_o position div_rst tails_on

@@ -108,7 +108,7 @@ module warm_case #(
 
   localparam int PERIOD = 8000;
   localparam int PRESET = 301;
-  localparam int SETTLE = 4000;
+  localparam int SETTLE = 5000;
 
   logic        clk_upd    = 1'b0;
   logic        rst_n;

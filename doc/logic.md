@@ -126,7 +126,7 @@ tracking is high while the logic has the update clock and is in TRACK.
 
 With WARM = 1 the wrapper serves a run that starts from a saved state, where the bias is up and the divider
 already runs. The logic's start then runs on a 50 GHz clock of the wrapper's own and a host clock twice as
-fast, within the first nanosecond, and the update clock is handed to the logic while low, at SETTLE (4 ns in
+fast, within the first nanosecond, and the update clock is handed to the logic while low, at SETTLE (5 ns in
 the loop bench) or later, so that the first decision it keeps was taken on the preset's codes. With a 50 GHz
 start clock the load needs a bias wait of 8 to arrive in time (2 sends the sequencer to the search), so the
 loop bench builds the warm wrapper with BIASWAIT 8. d_cosim gives zeros on every output from the operating
