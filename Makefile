@@ -103,7 +103,7 @@ layout-png: layout
 
 # ---------------------------------------------------------------- generated files and plots
 codes: venv
-	$(PYTHON) -m cuydel.line_codes
+	$(PYTHON) -m common.line_codes
 
 # saved states of the benches that start settled, at every corner, after any change to their circuit
 STATES := standby

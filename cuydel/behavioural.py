@@ -14,7 +14,8 @@ import sys
 
 import numpy
 
-from cuydel import loop_deck, measure
+from common import measure
+from cuydel import loop_deck
 
 FIXED_DELAY = 1.15e-9   # IBUF, mux, interpolator, driver and spine
 FINE_STEP = 2.4e-12     # Td / 32 at typical

@@ -11,7 +11,7 @@ import sys
 
 import numpy
 
-from cuydel import cpu, measure
+from common import cpu, measure
 
 COLUMNS = ["vbn", "ready", "tails_on", "tail", "vbg", "vcc", "vdd", "icc", "idd"]
 STANDBY = 150e-9   # tails_on falls

@@ -11,7 +11,7 @@ import sys
 
 import numpy
 
-from cuydel import cpu, measure
+from common import cpu, measure
 
 PERIOD = 500e-12
 SETTLE = 7.5e-9   # the path settles (7 ns at ss) before the first code change at 8 ns

@@ -21,7 +21,7 @@ import sys
 
 import numpy
 
-from cuydel import line_codes, measure, position
+from common import line_codes, measure, position
 from cuydel.line_post import SETTLED, absolute, figures, output_residues, position_residues, read_taps, tap_delays, windows
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent

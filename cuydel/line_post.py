@@ -12,7 +12,7 @@ import re
 
 import numpy
 
-from cuydel import measure, position
+from common import measure, position
 
 SETTLED = 0.2e-12
 MARGIN = 0.25      # periods kept clear of the next code change

@@ -40,7 +40,8 @@ import sys
 
 import numpy
 
-from cuydel import loop_deck, measure, position
+from common import measure, position
+from cuydel import loop_deck
 from model import loop as model_loop
 from model import parameters as model_parameters
 from model.plant import POSITIONS, Plant

@@ -8,7 +8,7 @@ import pathlib
 import subprocess
 import sys
 
-from cuydel import measure
+from common import measure
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PARENTS = ["coarse_line", "mux8", "div16", "spine", "cuydel"]

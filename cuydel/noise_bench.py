@@ -27,7 +27,7 @@ import sys
 
 import numpy
 
-from cuydel import measure, position
+from common import measure, position
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 FREQUENCY = 2.0e9

@@ -24,7 +24,7 @@ DOCS = pathlib.Path(__file__).resolve().parent.parent / "doc"
 
 def model_curve(folder, frequency=2.0e9):
     """D(P) in ps, stitched as the model does from the path deck that a model or loop bench left in folder."""
-    from cuydel import measure
+    from common import measure
     from model import parameters
 
     name = f"path_{frequency / 1e9:.1f}".replace(".", "g")

@@ -13,7 +13,7 @@ import sys
 
 import numpy
 
-from cuydel import cpu, measure
+from common import cpu, measure
 
 PERIOD = 500e-12
 START = 30e-9          # the clock's first edge

@@ -13,7 +13,8 @@ import sys
 
 import numpy
 
-from cuydel import bias_post, cpu, measure
+from common import cpu, measure
+from cuydel import bias_post
 
 COLUMNS = ["ckin", "ibuf", "tap", "interp", "ckout", "vbn", "tail", "ready", "tails_on", "vcc", "vdd", "icc", "idd"]
 PERIOD = 500e-12

@@ -15,7 +15,7 @@ import sys
 
 import numpy
 
-from cuydel import measure
+from common import measure
 from model import figures, linear, loop, parameters
 from model.plant import POSITIONS
 

@@ -32,7 +32,7 @@ import subprocess
 
 import numpy
 
-from cuydel import cpu, line_codes, measure, position
+from common import cpu, line_codes, measure, position
 from model.plant import POSITIONS, Parameters
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent

@@ -4,7 +4,8 @@
 import numpy
 import pytest
 
-from cuydel import bias_post, measure
+from common import measure
+from cuydel import bias_post
 
 TIME = numpy.arange(0, 100e-9, 10e-12)
 

@@ -4,7 +4,8 @@
 import numpy
 import pytest
 
-from cuydel import handover_post, measure
+from common import measure
+from cuydel import handover_post
 
 PERIOD = handover_post.PERIOD
 

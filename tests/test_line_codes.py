@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------------------------------------------------
 # test_line_codes.py   Code timelines of the handover bench
 # ------------------------------------------------------------------------------------------------------------
-from cuydel import line_codes, position
+from common import line_codes, position
 
 
 def test_changes_sweep_eight_phases():

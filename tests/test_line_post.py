@@ -4,7 +4,8 @@
 import numpy
 import pytest
 
-from cuydel import line_post, measure
+from common import measure
+from cuydel import line_post
 
 FREQUENCY = 2.0e9
 PERIOD = 1 / FREQUENCY
@@ -139,7 +140,8 @@ def test_a_deck_of_lead_ins_alone_fails():
 
 
 def test_the_coverage_holds_every_select_step_and_jumps_only_forward():
-    from cuydel import line_bench, line_codes, position
+    from common import line_codes, position
+    from cuydel import line_bench
     decks = line_bench.coverage()
     steps = {(old, new) for deck in decks for old, new in zip(deck, deck[1:])}
     for boundary in range(32, position.POSITIONS, 32):

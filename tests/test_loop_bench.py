@@ -7,7 +7,8 @@ import subprocess
 import numpy
 import pytest
 
-from cuydel import loop_bench, loop_deck, measure, position
+from common import measure, position
+from cuydel import loop_bench, loop_deck
 from model import loop as model_loop
 from model import plant
 

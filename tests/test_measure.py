@@ -4,7 +4,7 @@
 import numpy
 import pytest
 
-from cuydel import measure
+from common import measure
 
 PERIOD = 500e-12
 
@@ -111,7 +111,7 @@ def test_read_table_refuses_a_short_or_garbled_file(tmp_path):
 
 
 def test_position_map_moves_one_unit_and_only_an_idle_select():
-    from cuydel import position
+    from common import position
     for step in range(position.POSITIONS - 1):
         before, after = position.decode(step), position.decode(step + 1)
         assert abs(before[2] - after[2]) == 1, step
@@ -126,7 +126,7 @@ def test_position_map_moves_one_unit_and_only_an_idle_select():
 
 
 def test_cpu_seconds_take_the_last_total():
-    from cuydel import cpu
+    from common import cpu
     text = "x\nTotal analysis time (seconds) = 2.5\ny\n Total analysis time (seconds) = 12.5\n"
     assert cpu.seconds(text) == 12.5
     with pytest.raises(ValueError):
@@ -269,7 +269,7 @@ def test_a_loss_of_lock_opens_the_count_again():
 
 
 def test_codes_in_force_lag_p_by_one_update_or_two_where_a_side_fills():
-    from cuydel import position
+    from common import position
     # 63 to 64 empties the odd side (weights first); 64 to 63 fills it (its select first)
     assert position.fills_a_side(64, 63) and not position.fills_a_side(63, 64)
     assert not position.fills_a_side(100, 101) and not position.fills_a_side(101, 100)

@@ -4,7 +4,7 @@
 import numpy
 import pytest
 
-from cuydel import measure, position
+from common import measure, position
 from model import parameters
 
 PERIOD = 500e-12

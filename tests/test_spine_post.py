@@ -4,7 +4,8 @@
 import numpy
 import pytest
 
-from cuydel import measure, spine_post
+from common import measure
+from cuydel import spine_post
 
 PERIOD = spine_post.PERIOD
 TIME = numpy.arange(0, 75e-9, 1e-12)

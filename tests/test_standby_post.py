@@ -4,7 +4,8 @@
 import numpy
 import pytest
 
-from cuydel import measure, standby_post
+from common import measure
+from cuydel import standby_post
 
 PERIOD = standby_post.PERIOD
 TIME = numpy.arange(0, 60e-9, 2e-12)
