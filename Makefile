@@ -9,7 +9,7 @@ RUN    := PATH=$(abspath $(VENV))/bin:$$PATH
 RTL    := rtl/position_map.sv rtl/code_stage.sv rtl/vote_filter.sv rtl/clock_gate.sv rtl/clock_control.sv \
           rtl/sequencer.sv rtl/registers.sv rtl/cuydel_logic.sv rtl/cuydel_loop.sv
 
-.PHONY: all venv rtl kit test logic flow loop loop16 loop-full behavioural line-sweep crossings signoff gds layout layout-png flow-png codes plots clean
+.PHONY: all venv rtl kit test logic flow loop loop16 loop-full noise-seeded behavioural line-sweep crossings signoff gds layout layout-png flow-png codes plots clean
 
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -74,6 +74,10 @@ loop16: venv rtl kit
 loop-full: venv rtl kit
 	$(RUN) signoff sim signoff/cuydel.toml loop_full --corner tt --out $(BUILD)/signoff/loop_full
 
+# the coarse cell with seeded noise currents, the noise bench's second method (a few CPU minutes)
+noise-seeded: venv kit
+	$(RUN) signoff sim signoff/cuydel.toml noise_seeded --corner tt --out $(BUILD)/signoff/noise_seeded
+
 # every line position at ss and ff, both frequencies: about three CPU hours
 line-sweep: venv rtl kit
 	for corner in ss ff; do for bench in line_sweep line16_sweep; do \
@@ -106,12 +110,14 @@ codes: venv
 	$(PYTHON) -m cuydel.line_codes
 
 # SIGNED is a sign-off's folder (build/signoff/cuydel): the tuning curves come from its model and line runs at
-# every corner, the lock transient from its loop run at tt; LINE and LOOP name single run folders instead
+# every corner, the lock transient from its loop run at tt, the phase noise from its noise run at tt; LINE, LOOP
+# and NOISE name single run folders instead
 SIGNED ?=
 plots: venv
 	$(PYTHON) -m cuydel.plots $(if $(SIGNED),--model $(foreach c,tt ss ss_cold ff,$(c)=$(SIGNED)/spec/model/$(c)) \
-	    --lines ss=$(SIGNED)/spec/line/ss ff=$(SIGNED)/spec/line/ff --loop $(SIGNED)/spec/loop/tt) \
-	    $(if $(LINE),--line $(LINE)) $(if $(LOOP),--loop $(LOOP)) --source "$(SOURCE)"
+	    --lines ss=$(SIGNED)/spec/line/ss ff=$(SIGNED)/spec/line/ff --loop $(SIGNED)/spec/loop/tt \
+	    --noise $(SIGNED)/spec/noise/tt) \
+	    $(if $(LINE),--line $(LINE)) $(if $(LOOP),--loop $(LOOP)) $(if $(NOISE),--noise $(NOISE)) --source "$(SOURCE)"
 
 clean:
 	rm -rf $(BUILD)

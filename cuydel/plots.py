@@ -1,13 +1,14 @@
 # ------------------------------------------------------------------------------------------------------------
-# plots.py   Tuning curve and lock transient plots for the docs
+# plots.py   Tuning curve, lock transient and phase noise plots
 # ------------------------------------------------------------------------------------------------------------
-"""Draws doc/tuning_curve.png and doc/lock_transient.png from what the benches leave in their run folders under
-build/signoff.
+"""Draws doc/tuning_curve.png, doc/lock_transient.png and doc/phase_noise.png from what the benches leave in their
+run folders under build/signoff.
 
 The tuning curve is D(P) over all 480 positions at each corner as the model stitches it from its path deck at
 that corner (the tap delays and interval 7 with its handovers, on transistors), with the positions that the
 line bench ran on the whole line at the same corner drawn over it. The lock transient is a loop run's settling
-run on the model and its transistor run.
+run on the model and its transistor run. The phase noise by source is a noise bench run's spectra.txt: the
+output's jitter density at P = 240 by group of cells and shared source, as phase noise at 2.0 GHz.
 """
 
 import argparse
@@ -71,6 +72,23 @@ def lock_transient(settling_file, transistor_file, source):
     finish(figure, axis, "update", "t_ret - t_ref at the pins (ps)", f"Closed loop, {source}", "lock_transient.png")
 
 
+def phase_noise(folder, source, frequency=2.0e9):
+    """L(f) = (2 pi f0)^2 S_t(f) / 2 of each group in a noise run's spectra.txt, with their sum."""
+    with open(folder / "spectra.txt") as table:
+        groups = [name.strip() for name in table.readline().split("|")[1:]]
+    data = numpy.loadtxt(folder / "spectra.txt", ndmin=2)
+    if data.shape[1] != len(groups) + 1 or not groups:
+        raise SystemExit(f"{folder / 'spectra.txt'}: {data.shape[1] - 1} columns for {len(groups)} groups")
+    offset = data[:, 0]
+    scale = (2 * numpy.pi * frequency) ** 2 / 2
+    figure, axis = plot.subplots(figsize=(6, 3.6), dpi=100)
+    for column, group in enumerate(groups, start=1):
+        axis.semilogx(offset, 10 * numpy.log10(scale * data[:, column]), linewidth=1, label=group)
+    axis.semilogx(offset, 10 * numpy.log10(scale * data[:, 1:].sum(axis=1)), color="black", linewidth=1.5, label="sum")
+    finish(figure, axis, "offset frequency (Hz)", "L(f) (dBc/Hz)",
+           f"Line phase noise by source at 2.0 GHz, P = 240, an estimate\n{source}", "phase_noise.png")
+
+
 def finish(figure, axis, xlabel, ylabel, title, name):
     axis.set_xlabel(xlabel)
     axis.set_ylabel(ylabel)
@@ -89,6 +107,7 @@ def main():
                         help="run folders of model benches, a corner each, for the tuning curves")
     parser.add_argument("--lines", nargs="*", default=[], metavar="CORNER=FOLDER",
                         help="run folders of line benches drawn over the model's curves")
+    parser.add_argument("--noise", type=pathlib.Path, help="run folder of a noise bench, for the phase noise")
     parser.add_argument("--source", default="", help="the run that made the data, for the titles")
     arguments = parser.parse_args()
     if arguments.model:
@@ -96,6 +115,8 @@ def main():
         tuning_curves(pairs(arguments.model), pairs(arguments.lines), arguments.source)
     elif arguments.line:
         tuning_curve([(arguments.line / "delay.txt", "2.0 GHz")], arguments.source)
+    if arguments.noise:
+        phase_noise(arguments.noise, arguments.source)
     if arguments.loop:
         transistor = arguments.loop / "updates.txt"
         lock_transient(arguments.loop / "settling_updates.txt", transistor if transistor.exists() else None, arguments.source)

@@ -200,7 +200,7 @@ def cpu_seconds():
 
 
 def report_parameters(measured, at):
-    print(f"# parameters: decks at {measured.corner} on the schematics, sigma an estimate (not simulated)")
+    print(f"# parameters: decks at {measured.corner} on the schematics, sigma an estimate from the cell decks")
     for frequency, parameters_at in at.items():
         tag = f"{frequency / 1e9:.1f}".replace(".", "g")
         steps = numpy.diff(parameters_at.delay)
@@ -226,8 +226,8 @@ def report_parameters(measured, at):
     print(f"deck_cpu_seconds = {measured.cpu_seconds:.1f}")
 
 
-def run(folder, measured, bandwidth_thresholds=THRESHOLDS):
-    at = {frequency: parameters.parameters(measured, frequency) for frequency in FREQUENCIES}
+def run(folder, measured, bandwidth_thresholds=THRESHOLDS, sigma=parameters.SIGMA_ESTIMATE):
+    at = {frequency: parameters.parameters(measured, frequency, sigma=sigma) for frequency in FREQUENCIES}
     report_parameters(measured, at)
 
     relocks, means, dithers, colds, bandwidths, forced, held = {}, {}, {}, {}, {}, {}, {}
@@ -293,13 +293,29 @@ def run(folder, measured, bandwidth_thresholds=THRESHOLDS):
         print(f"drift_rate_ps_per_us = {rate_us * 1e12:.2f}")
 
 
+def detector_sigma(folder, environment):
+    """sigma at the detector from the noise bench's cell decks, kicked at SIGMA_SPACING to stay cheap."""
+    from cuydel import noise_bench
+    sigma, line, buffer = noise_bench.detector_sigma(folder / "sigma", environment, SIGMA_SPACING)
+    print(f"# sigma at the detector: line {line * 1e12:.3f} ps at P = {noise_bench.PLACE} and each detector buffer "
+          f"{buffer * 1e12:.3f} ps in power, an estimate from charge kicks {SIGMA_SPACING * 1e12:g} ps apart and .noise")
+    print(f"model_sigma_ps = {sigma * 1e12:.4f}")
+    return sigma
+
+
+# The noise bench kicks every 3 ps; at 9 ps the cells' figures moved by under 5% at tt (doc/noise.md), for a
+# third of the CPU.
+SIGMA_SPACING = 9e-12
+
+
 def main():
     argparse.ArgumentParser(description=__doc__).parse_args()
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     try:
-        measured = parameters.measure_corner(folder, parameters.environment_from_signoff())
-        run(folder, measured)
-    except (parameters.DeckError, loop.LoopError, measure.MeasureError, figures.FigureError) as error:
+        environment = parameters.environment_from_signoff()
+        measured = parameters.measure_corner(folder, environment)
+        run(folder, measured, sigma=detector_sigma(folder, environment))
+    except (parameters.DeckError, loop.LoopError, measure.MeasureError, figures.FigureError, RuntimeError) as error:
         print(f"cpu_seconds = {cpu_seconds():.1f}")
         sys.exit(f"model bench at {os.environ.get('SIGNOFF_CORNER', '?')}: {error}")
     print(f"cpu_seconds = {cpu_seconds():.1f}")

@@ -20,7 +20,8 @@ interpolator's normalised curve measured over interval 7. At the handovers next 
 delays depart from the stitched curve by a few ps; that departure, one for each side whose select changes,
 is added at every handover of the same side and tapered to zero over TAPER positions.
 
-sigma is not simulated: ngspice devices are silent in transient. It is the estimate SIGMA_ESTIMATE, see there.
+sigma, the rms jitter at the detector, is an estimate: the model bench takes it from the noise bench's cell decks
+(model/bench.py), and the loop bench keeps SIGMA_ESTIMATE.
 """
 
 import concurrent.futures
@@ -58,9 +59,9 @@ FIXED_NS = 12.0
 TAPER = 4
 SETTLED = 0.5e-12
 
-# sigma, rms jitter at the detector: an estimate, not a simulation. The line's random jitter is budgeted at
-# 0.4 ps and the reference from the PLL and the detector's own input noise are taken as 0.3 ps together;
-# their root sum is 0.5 ps. The noise bench will replace it with .noise-based figures.
+# sigma, rms jitter at the detector, where no cell deck has run: a budget, not a simulation. The line's random
+# jitter is budgeted at 0.4 ps and the reference from the PLL and the detector's own input noise at 0.3 ps
+# together; their root sum is 0.5 ps.
 SIGMA_ESTIMATE = 0.5e-12
 
 DETECTOR_HOLD_NS = 6.0
