@@ -427,9 +427,11 @@ def device_totals(vectors):
     A device's parts carry its total's name with a suffix, so a name that extends another by _suffix is a part.
     """
     names = [name for name in vectors if name.startswith("onoise_") and name != "onoise_spectrum"]
+    known = set(names)
     found = {}
     for name in names:
-        if "." not in name or any(name.startswith(other + "_") for other in names if other != name):
+        cuts = [index for index, letter in enumerate(name) if letter == "_" and index > len("onoise")]
+        if "." not in name or any(name[:index] in known for index in cuts):
             continue
         found[name.split(".", 1)[1].rsplit(".", 1)[0]] = vectors[name]
     if not found:
