@@ -120,10 +120,11 @@ The table gives the bench's figures from `signoff sim` runs of the schematics wi
 | Corner | line_rj_ps | worst (P) | detector_sigma_ps | dither_spur_dbc | dj_pp_ps | tj_ps | CPU s | Run |
 |---|---|---|---|---|---|---|---|---|
 | tt | 0.466 | 0.635 (479) | 0.471 | -46.2 | 1.56 | 8.11 | 893 | build/runs/n2_tt |
+| ff | 0.588 | 0.781 (479) | 0.595 | -50.0 | 1.00 | 9.28 | 508 | build/runs/n3_ff |
 | ss | 7.02 (not believed) | 7.09 (479) | 7.02 | -39.4 | 3.41 | 102.2 | 1144 | build/runs/n2_ss |
 
-Both runs spent about 450 CPU s in a reduction that compared every pair of noise-vector names, since replaced;
-the same tt data reduce in 11 s with the same figures, so the bench costs about 440 CPU s at tt. At ss the
+The tt and ss runs spent about 450 CPU s in a reduction that compared every pair of noise-vector names, since replaced;
+the same tt data reduce in 11 s with the same figures, so the bench costs about 440 CPU s at tt. The ff run had the faster reduction. At ff IBUF's figure moved by 26% when the spacing was doubled, above the 10% aimed at. At ss the
 output deck reads 6.4 ps at the driver, 2.7 ps at the interpolator and 0.8 ps at the last mux level, with
 peak sensitivities 10 to 20 times those at tt (194 against 12 ps/fC at the driver's coupling node) and every
 window end near its peak. The other cells at ss read 1.1 to 1.8 times their tt figures (coarse cell 215 fs,
