@@ -54,7 +54,8 @@ def dither_spur(folder, environment, sigma):
     cycles = (positions.size - start) // length
     if cycles < 2:
         raise measure.MeasureError("fewer than two whole limit cycles in the run")
-    held = numpy.asarray(position.in_force(positions), int)[start:start + cycles * length]
+    # the model's trace is already the codes in force
+    held = numpy.asarray(positions, int)[start:start + cycles * length]
     delay = at.delay[held] - numpy.mean(at.delay[held])
     spectrum = numpy.fft.rfft(delay) * 2 / delay.size
     update = UPDATE_CYCLES / FREQUENCY
