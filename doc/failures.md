@@ -104,6 +104,21 @@ and the loop decks solve with KLU and rshunt = 1e12 ohm, for 11% (ff) to 18% (tt
 klu_loop_CORNER against build/runs/ext_loop_CORNER). The detector bench keeps ngspice's own solver, as with KLU its
 sample 19 at ss found no operating point (CI rehearsal of commit 3945202). ci_time stays open (note 1.17).
 
+**1.19 The loop run spent its first seven updates in the logic's start, and at ff it began inside the detector's
+band.** From the held probe's state the run passed the clock gate, bias wait and divider clear on real updates
+(about 64 ns), its pins sat at 0 V until d_cosim's first output, and the preset 108 at ff lay 1.19 ps late of the
+detector's flip against one fine step plus half the band (2.09 ps). Fix: a warm wrapper runs the start on its own
+clock, sends the codes relative to the preset's levels, keeps the divider running from the probe, hands over the
+update clock at 5 ns and places the preset from the flip. Runs build/runs/before_ff and after_ff at ff: 4130 to
+3533 CPU s, the same cycle and static phase error; a hand run at ss (warm_ss) lost no edge.
+
+**1.20 The sign-off passed 300 CPU minutes (open).** The CI rehearsal of commit 3945202 summed 441 CPU minutes,
+about 520 with the detector bench on ngspice's own solver, the loop bench alone 223. Attempts, each judged side by
+side at one corner: the detector bench with KLU and a rerun on ngspice's own solver only where KLU fails, 2669 to
+549 CPU s over 20 samples at ss with every offset equal (note 9.19); the loop's warm start, 4130 to 3533 CPU s at
+ff (note 1.19); the standby bench from a saved state, 557.8 to 399.6 CPU s at ff, and the driver's rshunt, 464.1 to
+427.4 at ss over eight samples (notes 9.20 and 7.9); latency 2 in the logic, 3510 to 3040 at tt, not kept (8.9).
+
 ## 2. Coarse line (cml_delay, cml_buf)
 
 **2.1 One slow stage per cell multiplied pulse-width error.** A single RC stage with Td about 70 ps does not settle
@@ -380,6 +395,12 @@ ran through that edge at a 5 ps maximum step and stopped at the bench's 10 ps (r
 Fix: the bench's maximum step is 5 ps. It then read 49.9 to 50.0% duty without mismatch at the three crossings
 (make crossings, build/crossings), and 49.4 to 52.1% at tt over eight mismatch samples (run lc_drv).
 
+**7.9 The driver bench's zero-supply operating point took a third of its run.** At ss, sample 4, about 21 of 71 CPU
+s went to 4,223 iterations after a singular matrix at a resistor's inner node. Fix: rshunt = 1e12 ohm, 233
+iterations and 1.1 s; the eight samples at ss read each duty within 0.0005% in 427.4 against 464.1 CPU s (runs
+drv_oldhand_ss and drv_new_ss). A start from a nominal saved state was not kept: sample 4 read 46.93% at 3 ns and
+46.40% at 6 ns against 46.49% from the ramp (hand runs build/prof/s4n), and a 10 ps step read 46.406%.
+
 ## 8. Logic
 
 **8.1 A 49-bit d_cosim port was garbled.** The Icarus shim keeps one 32-bit word a port. Fix: two output vectors of
@@ -416,6 +437,12 @@ into its gate pin, nand(rst_n, clk_upd), so with an input delay on clk_upd the r
 check, and ten delay cells still left -0.27 ns of hold at the fast corner (build/h_flow/try1). The release is
 asynchronous and harmless there, because the latch's enable comes from flops that the same reset clears. Fix: a
 false path from rst_n in the SDC.
+
+**8.9 Latency 2 in the logic missed model agreement at tt (not kept).** The code stage took the codes of the next
+P on the edge that takes it, so a decision reached the detector two updates later. The transistor run at tt then
+cost 3040 against 3510 CPU s and held static phase error at +1.93 ps, but the model turned back at P = 240 where
+the transistors went on to 239, so the approach's slew differed by 21.87% against 20% (run loop_tt_after), and
+bandwidth at tt rose from 0.0857 to 0.0975 of 0.1 (model_tt_2). The logic stays at latency 3.
 
 ## 9. Benches
 
@@ -495,11 +522,27 @@ fall instead of counting the lost edges. Fix: a div_rst that never falls holds t
 a clock whose last edge lies more than 1.5 update periods before the end counts one missing edge. The patched copy
 then read missing_edges = 1 at tt and ss, and the clean circuit 0 at tt (signoff sim run build/runs/div16_tt).
 
-**9.17 The noise bench at ss found no operating point (open).** In the CI rehearsal of commit c333ff1 every stage's
+**9.17 The noise bench at ss found no operating point (closed by 9.18).** In the CI rehearsal of commit c333ff1 every stage's
 .noise at ss failed its operating point (timestep too small at xibuf.xqp), and the bench reached its 30-minute
 limit. With the names deck's point as .nodeset every stage converged, but at about 55 s a stage, past the limit
 again (signoff sim run build/signoff/cuydel.sim.noise at ss). Fix so far: the bench stops at the first failed
 point. Open: a balanced point that converges without stepping, or one point for all stages.
+
+**9.18 The balanced cascade read the cascade, not the cells, and its ss output deck still misreads (open).** The
+old bench held seventy stages at one balanced point with a 1 nF capacitor on vbn that the circuit lacks. Fix: each
+cell in a deck of its own with its real driver and load, kicks 3 ps apart on each crossing, .noise at each kick's
+point with every node held through 1 MH inductors (223 points from 61 to 2.8 s, run dev), edges from a cubic fit.
+Open: at ss the output deck reads 6.4 ps at the driver, ten to twenty times tt's sensitivity (run n2_ss).
+
+**9.19 The detector bench's KLU rerun fired on warnings and voided a good run.** KLU's singular-matrix warning
+during gmin stepping reran ss sample 2, which had solved (29.6 against 240 CPU s, run try_ss2), and a printed line
+naming the failed KLU deck made signoff void sample 19 although its figures were good (after2_ss). Fix: only a
+failed operating point, transient or figure reruns the deck, told by solver_reruns and solver.log alone.
+
+**9.20 An operating point from a held state cost more than the ramp it replaced.** With 1,534 held nodes the
+standby deck's point took 38 s with KLU and 59 s without, and plain Newton failed within 100 iterations. Fix:
+noopiter, and the thermal and HBT substrate nodes left free, 40.2 to 13.0 s (hand runs build/prof/e1 to e10); the
+standby bench from its saved state then cost 399.6 against 557.8 CPU s at ff with every figure equal (sb_new_ff).
 
 ## 10. Model
 
