@@ -6,7 +6,7 @@ Design review
 =============
 
 The plan was reviewed against the requirements before any circuit was designed. Each case below was worked
-through the plan step by step, and the plan was fixed. A second reading of the plan added S1 and S2, the review of the first loop added R14 to R18, and a reading of the loop's run folders at every corner added R19 to R24. doc/review.md names the run or test that covers each case today.
+through the plan step by step, and the plan was fixed. A second reading of the plan added S1 and S2, the review of the first loop added R14 to R18, a reading of the loop's run folders at every corner added R19 to R24, and a review of CI's cost, the jitter method and the datasheet added R25 to R27. doc/review.md names the run or test that covers each case today.
 
 The table lists each failing case, its severity, the fix and the test that covers it.
 
@@ -149,4 +149,18 @@ The table lists each failing case, its severity, the fix and the test that cover
      - long runs at ss abort
      - The loop decks set minbreak to ngspice's own value, 5e-5 of the maximum step: with the mixed-signal devices it merges a breakpoint only within 1e-10 of the step, and a bridge edge due a rounding error past a time point asked for a step no solve survives.
      - make loop-full at ss; loop bench at ss
-
+   * - R25
+     - .ci/run of commit dfeb773 on a machine about twice as slow ran 172 minutes: the loop runs at ss_cold and ff and the line run at ss reached their limits, and eight met rows printed no figure.
+     - CI does not land
+     - CI's table counts every run and fault against 300 CPU minutes and 45 a run; the detector bench solves with KLU and reruns only a failed sample on ngspice's own solver; the loop's transistor run starts warm from the held probe; the standby bench starts from a saved state.
+     - CI's printed CPU table and budget line (open under ci_time)
+   * - R26
+     - The noise bench holds seventy stages at one balanced point, a DC-coupled amplifier of very high gain, so it reads the cascade; a 1 nF capacitor on vbn that the circuit lacks hides vbn, and ss prints no figure.
+     - jitter figure meaningless
+     - Each cell in a deck of its own with its real driver and load; impulse sensitivity from kicks on each crossing and .noise at each kick's point; shared sources added in sign; the model takes its sigma from the same decks.
+     - noise bench at every corner, model bench's model_sigma_ps, tests/test_jitter.py
+   * - R27
+     - The datasheet takes its power from runs beside CI and its jitter from an older rehearsal, so no reader can tell which circuit its figures describe.
+     - datasheet inconsistent
+     - Every table of the datasheet is written from one sign-off folder by a script, and the plots are drawn from the same folder.
+     - tests/test_datasheet.py, tests/test_results.py
