@@ -20,13 +20,14 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$", re.
 # ---------------------------------------------------------------- tables
 POWER = [("loop", "active_power_mw", "Active power (mW)"),
          ("standby", "power_mw", "Standby power (mW)")]
-JITTER = [("noise", "line_rj_ps", "Line RJ, estimate (ps rms)"),
-          ("noise", "line_rj_worst_ps", "Line RJ at the worst position, estimate (ps rms)"),
-          ("noise", "shared_rj_ps", "Shared bias and supplies, estimate (ps rms)"),
+JITTER = [("noise", "line_rj_ps", "Line RJ at P = 240 (ps rms)"),
+          ("noise", "line_rj_devices_ps", "of it, device noise (ps rms)"),
+          ("noise", "line_rj_worst_ps", "Line RJ, worst position (ps rms)"),
+          ("noise", "detector_sigma_ps", "Sigma at the detector (ps rms)"),
+          ("model", "model_sigma_ps", "Sigma in the model bench (ps rms)"),
           ("noise", "dither_spur_dbc", "Dither spur (dBc)"),
           ("noise", "dj_pp_ps", "DJpp (ps)"),
-          ("noise", "tj_ps", "TJ at 1e-12 (ps)"),
-          ("model", "model_sigma_ps", "Sigma at the detector in the model (ps)")]
+          ("noise", "tj_ps", "TJ at 1e-12 (ps)")]
 BLOCKS = [("detector", "area_um2", "Detector with its two input buffers, drawn bounding box (um2)"),
           ("flow", "cell_area_um2", "Logic, standard-cell area without fill (um2)"),
           ("flow", "power_mw", "Logic, power at typical with OpenSTA's default activity (mW)")]
