@@ -201,7 +201,7 @@ def cpu_seconds():
 
 
 def report_parameters(measured, at):
-    print(f"# parameters: decks at {measured.corner} on the schematics, sigma an estimate from the cell decks")
+    print(f"# parameters: decks at {measured.corner} on the schematics, the detector extracted, sigma an estimate from the cell decks")
     for frequency, parameters_at in at.items():
         tag = f"{frequency / 1e9:.1f}".replace(".", "g")
         steps = numpy.diff(parameters_at.delay)

@@ -15,19 +15,19 @@ b is the band over which the detector keeps its last decision; with b = 0 the de
 ## 1. Parameters
 
 Every parameter comes from short decks that the model bench runs on the IP's cells at the corner under test
-(model/parameters.py), one ngspice process at a time. The table lists them.
+(model/parameters.py), side by side, one ngspice process a deck. The table lists them.
 
 | Parameter | Deck | Measured |
 |---|---|---|
 | tap delays t0 to t15 | path, each frequency | ckin at the pins to each tap, edges followed cell by cell |
-| interpolator curve h(f) | path, 2.0 GHz | interval 7 every eighth unit, normalised between its end taps |
-| handover steps | path, each frequency | P = 222 to 226 and 254 to 258, both select sides |
+| interpolator curve h(f) | path, 2.0 GHz | interval 7 at units 1, 10, 18, 26 and 31, normalised between its end taps |
+| handover steps | path, each frequency | P = 222 to 225 and 255 to 258, both select sides |
 | D(P) | stitched | A_k + (A_(k+1) - A_k) h(f), with A_k the tap delay and its side's mux delay |
 | D_fix | path and fixed | driver behind the interpolator, spine stand-in (the first and last section and 28 times a middle one), returned-clock buffer |
 | D_ref | fixed | reference buffer of the detector |
 | t_os | detector | flip of dec as the returned clock walks up and back, mean of both, at the sampler's inputs |
 | b | detector | distance between the two flips |
-| sigma | none | 0.5 ps, an estimate: line jitter budget 0.4 ps, reference and detector noise 0.3 ps |
+| sigma | cell decks of the path and the detector buffer (common/path_noise.py) | the returned clock's random jitter at P = 240 and both buffers' own, in power, from kicks 9 ps apart, an estimate; the loop bench's model keeps the 0.5 ps budget |
 | bias time, wake time | bias | bias_gen from the loop deck's 2 ns supply ramp; tails_on rising to bias_ready |
 
 Each position of the path deck is held three periods after an 8 ns warm-up and read from the mean of its
