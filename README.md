@@ -264,11 +264,18 @@ error at tt by +0.94 ps. With the rppd delay the same comparison read +1.02 ps o
 
 The logic goes through the stock OpenROAD-flow-scripts flow for ihp-sg13g2 (flow/, bench flow) and is timed on
 the routed block with the kit's slow and fast Liberty corners and a 5% derate (doc/logic.md, section 5). The
-noise bench gives the line's random jitter as an estimate from .noise of each stage over its edge's slope, with
-charge kicks in one transient as a check, and the dither spur's DJ from the model's limit cycle
-(doc/noise.md). The standby bench holds P = 240 on the analog top through standby and wake and prints the
-standby power, the wake time and the delay before and after. The model bench prints the largest drift rate that
-tracking holds within 10 ps (doc/model.md).
+noise bench gives the line's random jitter as an estimate. Each cell of the path sits in a deck of its own with
+its real driver and load, its impulse sensitivity comes from charge kicks 3 ps apart on each crossing and its
+sources from .noise at each kick's bias point. Device noise adds in power along the path, and vbn, vcc and vdd
+add in sign through each cell's delay sensitivity. The dither spur's DJ comes from the model's limit cycle
+(doc/noise.md). A seeded-noise transient of the coarse cell (make noise-seeded, outside CI) read 148.4 fs against
+the white part of its impulse-sensitivity figure, 137.8 fs, a ratio of 1.08 (signoff sim run
+build/runs/seeded_tt, schematic, tt). The model bench takes sigma at the detector from the same cell decks and
+prints model_sigma_ps. The standby bench holds P = 240 on the analog top through standby and wake, starting from
+a saved settled state of its circuit at the corner (benches/state/, written by make states and checked against
+a digest of the circuit), and prints the standby power, the wake time and the delay before and after. The
+detector bench solves with KLU and reruns a sample on ngspice's own solver only where KLU fails, and prints
+solver_reruns. The model bench prints the largest drift rate that tracking holds within 10 ps (doc/model.md).
 
 ### 3.6 Documents
 
