@@ -53,7 +53,7 @@ Aout       [{status} {weights}] [{analog}] to_analog
 .tran 5p {stop_ns}n 0 10p
 .control
 run
-wrdata wave.txt v(ref) v(ret) v(clk_upd) v(lock) v(vdd)*0 v(vdd)*0 v(vdd)*0 v(vdd)*0 v(vdd) {' '.join(f'v(p{i})' for i in range(9))} v(div_rst) v(cycle) v(tracking)
+wrdata wave.txt v(ref) v(ret) v(clk_upd) v(lock) v(vdd)*0 v(vdd)*0 v(vdd)*0 v(vdd)*0 v(vdd) {' '.join(f'v(p{i})' for i in range(9))} v(div_rst) v(cycle)
 .endc
 .end
 """

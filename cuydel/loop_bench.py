@@ -14,20 +14,15 @@ specification allows. The settling run is the phase-domain model with the RTL as
 parameters from the model bench's block decks at this corner and only its drift placed by the second probe,
 because decks cannot place a 3.4 ns round trip within a step. It starts START_ERROR late and gives the start
 error and the held updates. The transistor run starts from the second probe's node voltages, with every
-analog block as transistors and the logic preset PHASE_STEPS fine steps late of the detector's flip (further
-if that leaves the start within one fine step and half the detector's band, where the first decision could
-be the sampler's held one). The logic starts warm: its own start runs on the co-simulation wrapper's clock in
-the first nanosecond, the control pins hold the preset's levels throughout, the divider runs on from the probe
-without a clear, and the logic takes its first update SETTLE_NS or later into the run. The run goes through
-LOCK and one whole limit cycle after it, where the wrapper's monitor stops the deck. Update windows are counted
-from the second update the logic takes. The run gives the static phase error (the mean over that cycle), the
-active power over the same cycle, the input cycles per update and whether the first correction opposes the
-error. The same model then runs from the transistor run's first error: model_error_pct compares the phase
-error's slew over the approach, from the last update before the first move to the last one before the first
-reversal, and model_lock_error_ps the mean over the model's own first limit cycle after LOCK against the
-transistors'. The number of updates in the approach is not compared, because over a few steps it changes by
-a whole move when the lock point falls on the other side of a step. With --full the whole loop runs on
-transistors from START_ERROR and a supply ramp instead.
+analog block as transistors and the logic preset PHASE_STEPS fine steps late of the lock point, and runs
+through LOCK and one whole limit cycle after it, where the co-simulation wrapper's monitor stops the deck. It
+gives the static phase error (the mean over that cycle), the active power over the same cycle, the input
+cycles per update and whether the first correction opposes the error. The same model then runs from the
+transistor run's first error: model_error_pct compares the phase error's slew over the approach, from the last
+update before the first move to the last one before the first reversal, and model_lock_error_ps the mean over
+the model's own first limit cycle after LOCK against the transistors'. The number of updates in the approach
+is not compared, because over a few steps it changes by a whole move when the lock point falls on the other
+side of a step. With --full the whole loop runs on transistors from START_ERROR and a supply ramp instead.
 """
 
 import argparse
@@ -54,13 +49,10 @@ PROBE_PERIODS = 96       # the returned edges still spread by 3 ps at 32 ns at s
 PROBE_STEP_PS = 10       # the first probe only settles the bias and places the second, which runs at 5 ps
 HOLD_PERIODS = 20        # second probe at the estimate, from the first one's state
 WINDOW_PERIODS = 8       # each probe averages the edges of its last periods
-RUN_RESET_NS = 0.2       # a warm start's reset; the logic's own start then takes the wrapper's clock
-SETTLE_NS = 5.0          # no update edge reaches the logic before: at ss dec settled 3.75 ns after the jump
+RUN_RESET_NS = 1.0
 HELD_BAND = 25e-12       # an update further out than the start-error row is not held
-PHASE_STEPS = 2          # the transistor run's start, in fine steps late of the detector's flip
-START_MARGIN = 0.5       # fine steps beyond the start-error rule, for steps that differ from the line's mean
+PHASE_STEPS = 2          # the transistor run's start, in fine steps late of the lock point
 RUN_UPDATES = 48         # most updates after the start; a two-code cycle closes in about 30, a three-code in 40
-DIVIDER_SLIP = 0.25      # reference periods; a divider that lost or gained a count is a whole period off
 SETTLING_UPDATES = 96
 MODEL_UPDATES = 96       # the model's run from the transistor run's first error, through its own cycle
 
@@ -80,8 +72,7 @@ def circular_mean(errors, period):
 
 
 def probe(folder, name, supplies, place, periods, frequency, state=None, step_ps=5):
-    """Phase error at place, one fine step and the last update edge before the end (s, negative), from the last
-    WINDOW_PERIODS of a run with fixed codes.
+    """Phase error at place and one fine step, averaged over the last WINDOW_PERIODS of a run with fixed codes.
 
     At P = 32k + f the mux outputs carry adjacent taps k and k+1, so the time between their edges is one coarse
     cell delay, and 32 fine steps span it. The node voltages at the end are saved in NAME.ic.
@@ -94,10 +85,6 @@ def probe(folder, name, supplies, place, periods, frequency, state=None, step_ps
     time, columns = loop_deck.simulate(folder, name, text)
     if columns["ready"][-1] < float(vdd) / 2:
         raise BenchError(f"{name}: bias_ready is still low after {stop_ns:.4g} ns")
-    updates = measure.crossings(time, columns["clk_upd"], float(vdd) / 2)
-    if updates.size == 0:
-        raise BenchError(f"{name}: no update edge in {stop_ns:.4g} ns")
-    last_update = updates[-1] - stop_ns * 1e-9
     window = time > stop_ns * 1e-9 - WINDOW_PERIODS * period
     time, columns = time[window], {key: value[window] for key, value in columns.items()}
     reference, returned, errors = loop_deck.edges(time, columns, frequency)
@@ -108,7 +95,7 @@ def probe(folder, name, supplies, place, periods, frequency, state=None, step_ps
         raise BenchError(f"{name}: {reference.size} reference, {returned.size} returned, {even.size} even and "
                          f"{odd.size} odd edges in its last {WINDOW_PERIODS} periods")
     coarse = abs(circular_mean(measure.phase_errors(even, odd, period), period))
-    return circular_mean(errors, period), coarse / 32, last_update
+    return circular_mean(errors, period), coarse / 32
 
 
 def saved_state(folder, name):
@@ -133,51 +120,20 @@ def updates_after(time, columns, vdd, start):
     return updates[updates > start]
 
 
-def tracking_start(time, columns, vdd):
-    """The first update edge the logic takes after a warm start, where its tracking flag rises.
-
-    The flag rises once, while clk_upd is low, and stays up; a run whose logic never tracked, or left it,
-    fails.
-    """
-    rises = measure.crossings(time, columns["tracking"], vdd / 2)
-    falls = measure.crossings(time, columns["tracking"], vdd / 2, rising=False)
-    if rises.size != 1 or falls.size != 0:
-        raise BenchError(f"the logic's tracking flag rose {rises.size} and fell {falls.size} times, not once and never")
-    taken = updates_after(time, columns, vdd, rises[0])
-    if taken.size == 0:
-        raise BenchError("no update edge after the logic started tracking")
-    return taken[0]
-
-
-def divider_slip(time, columns, vdd, last_update, frequency):
-    """How far, in reference periods, the run's first update edge lies from where the held probe's divider
-    would put it (last_update is that probe's last edge, from its end, and the run starts at its end)."""
-    updates = measure.crossings(time, columns["clk_upd"], vdd / 2)
-    if updates.size == 0:
-        raise BenchError("no update edge in the run")
-    update_period = 16 / frequency
-    return float(measure.wrap(updates[0] - last_update, update_period)) * frequency
-
-
-def per_update(time, columns, vdd, frequency, start=None):
-    """Per-update errors, update times and lock flags, every window counted.
-
-    Windows start after start, or without it after the divider clear, whose one re-phased period is the div16
-    bench's to judge.
-    """
+def per_update(time, columns, vdd, frequency):
+    """Per-update errors, update times and lock flags after the logic leaves reset, every window counted."""
     reference, returned, errors = loop_deck.edges(time, columns, frequency)
-    if start is None:
-        cleared = measure.crossings(time, columns["div_rst"], vdd / 2, rising=False)
-        if cleared.size != 1:
-            raise BenchError(f"{cleared.size} divider clears in the run, not one")
-        start = cleared[0]
-    updates = updates_after(time, columns, vdd, start)
+    # windows start after the divider clear, whose one re-phased period is the div16 bench's to judge
+    cleared = measure.crossings(time, columns["div_rst"], vdd / 2, rising=False)
+    if cleared.size != 1:
+        raise BenchError(f"{cleared.size} divider clears in the run, not one")
+    updates = updates_after(time, columns, vdd, cleared[0])
     try:
         cycles = measure.edges_per_window(updates, reference, returned)
     except measure.MeasureError as error:
         raise BenchError(f"returned clock: {error}") from None
     if cycles.size < 3:
-        raise BenchError(f"only {cycles.size} update periods counted")
+        raise BenchError(f"only {cycles.size} update periods after the divider clear")
     errors, at = measure.per_update(updates, returned, errors)
     locked = numpy.interp(at, time, columns["lock"]) > vdd / 2
     return errors, at, locked, cycles
@@ -194,31 +150,6 @@ def settling_preset(parameters, drift, place, target=START_ERROR):
     errors = pins_errors(parameters, drift)
     reach = numpy.nonzero(numpy.abs(parameters.delay - parameters.delay[place]) < parameters.period / 2)[0]
     return int(reach[numpy.argmin(numpy.abs(errors[reach] - target))])
-
-
-def decision_error(error, parameters):
-    """An error at the pins referred to the detector's flip, as the model's sampler sees it (no noise)."""
-    return error + parameters.skew + parameters.offset
-
-
-def start_margin(error, slope, parameters):
-    """The start's error from the detector's flip, and the least it needs: one fine step and half the band."""
-    return decision_error(error, parameters), slope + parameters.band / 2
-
-
-def run_preset(lock_position, slope, parameters):
-    """The transistor run's preset: PHASE_STEPS fine steps late of the detector's flip, and further while the
-    line's mean step would leave the start within START_MARGIN of one fine step and half the band.
-
-    lock_position is where the held probe puts zero error at the pins; the flip lies where the buffers' skew
-    and the sampler's offset cancel the error instead.
-    """
-    flip = lock_position - decision_error(0.0, parameters) / slope
-    preset = int(round(flip + PHASE_STEPS))
-    _, needed = start_margin(0.0, slope, parameters)
-    while (preset - flip) * slope < needed + START_MARGIN * slope:
-        preset += 1
-    return preset
 
 
 def approach(errors, positions):
@@ -334,13 +265,12 @@ def transistor_part(arguments, folder, header, netlist, vdd, vcc, frequency, mod
 
     # lock point: an estimate from the line's middle, then a probe at the estimate
     supplies = (header, netlist, vdd, vcc)
-    first_error, first_slope, _ = probe(folder, "probe", supplies, PROBE_POSITION, PROBE_PERIODS, frequency,
-                                        step_ps=PROBE_STEP_PS)
+    first_error, first_slope = probe(folder, "probe", supplies, PROBE_POSITION, PROBE_PERIODS, frequency,
+                                     step_ps=PROBE_STEP_PS)
     if not first_slope > 0:
         raise BenchError("the probe found no coarse step between the mux outputs")
     place = int(numpy.clip(round(PROBE_POSITION - first_error / first_slope), 0, POSITIONS - 1))
-    probe_error, slope, hold_update = probe(folder, "hold", supplies, place, HOLD_PERIODS, frequency,
-                                            saved_state(folder, "probe"))
+    probe_error, slope = probe(folder, "hold", supplies, place, HOLD_PERIODS, frequency, saved_state(folder, "probe"))
     if not slope > 0:
         raise BenchError(f"the probe at P = {place} found no coarse step between the mux outputs")
     lock_position = place - probe_error / slope
@@ -349,53 +279,32 @@ def transistor_part(arguments, folder, header, netlist, vdd, vcc, frequency, mod
     print(f"fine_slope_ps = {slope * 1e12:.4f}")
     print(f"lock_position = {lock_position:.2f}")
 
-    # the model's buffers and detector place the decision point and its band, and so the preset
-    parameters = model_at_corner(modelled_corner, frequency)
-    drift = model_loop.matching_drift(parameters, place, probe_error + parameters.skew)
     if arguments.full:
+        # the whole loop starts where the settling run would, so it needs the model first
+        parameters = model_at_corner(modelled_corner, frequency)
+        drift = model_loop.matching_drift(parameters, place, probe_error + parameters.skew)
         transistor_updates = arguments.updates
         preset = settling_preset(parameters, drift, place, arguments.start_error)
     else:
-        transistor_updates = RUN_UPDATES
-        preset = run_preset(lock_position, slope, parameters)
+        transistor_updates, preset = RUN_UPDATES, int(round(lock_position + PHASE_STEPS))
     if not 0 <= preset < POSITIONS:
         raise BenchError(f"no preset in range for a lock point at P = {lock_position:.1f}")
 
     # transistor run
+    loop_deck.compile_logic(folder, preset=preset)
     if arguments.full:
-        loop_deck.compile_logic(folder, preset=preset)
         stop_ns = READY_NS + (loop_deck.START_UPDATES + transistor_updates) * update_ns + 1
         text = loop_deck.deck(folder, header, netlist, vdd, vcc, stop_ns, RESET_NS, frequency=frequency)
     else:
-        # from the held probe's state, the logic's own start on the wrapper's clock and the pins at the preset
-        loop_deck.compile_logic(folder, preset=preset, warm=1, settle=round(SETTLE_NS * 1e3),
-                                biaswait=loop_deck.WARM_BIASWAIT)
-        stop_ns = SETTLE_NS + (2 + transistor_updates) * update_ns + 1
+        # from the held probe's state: gate, bias wait, divider clear and one update for the divider's phase
+        stop_ns = RUN_RESET_NS + (loop_deck.START_UPDATES + 1 + transistor_updates) * update_ns + 1
         text = loop_deck.deck(folder, header, netlist, vdd, vcc, stop_ns, RUN_RESET_NS, frequency=frequency,
-                              state=saved_state(folder, "hold"), stop_on_cycle=True,
-                              rest=position.outputs(preset))
+                              state=saved_state(folder, "hold"), stop_on_cycle=True)
     time, columns = loop_deck.simulate(folder, "loop", text)
     # source currents flow into the positive node; the supplies deliver the negative of them
     columns["icc"], columns["idd"] = -columns["icc"], -columns["idd"]
-    if arguments.full:
-        errors, at, locked, cycles = per_update(time, columns, float(vdd), frequency)
-    else:
-        # no divider clear: the divider runs on from the held probe, and windows open at the second update the
-        # logic takes, after two settled updates
-        clears = measure.crossings(time, columns["div_rst"], float(vdd) / 2)
-        if clears.size:
-            raise BenchError(f"{clears.size} divider clears in a run that starts from the held probe's divider")
-        slip = divider_slip(time, columns, float(vdd), hold_update, frequency)
-        if abs(slip) > DIVIDER_SLIP:
-            raise BenchError(f"the run's first update lies {slip:+.2f} reference periods from the held probe's "
-                             "divider, which lost its count")
-        first_taken = tracking_start(time, columns, float(vdd))
-        errors, at, locked, cycles = per_update(time, columns, float(vdd), frequency, start=first_taken)
-        print(f"# warm start: the logic took its first update at {first_taken * 1e9:.3f} ns; the divider ran on "
-              f"{slip * period * 1e12:+.2f} ps from the held probe's count")
+    errors, at, locked, cycles = per_update(time, columns, float(vdd), frequency)
     moved = positions(time, columns, at, float(vdd))
-    if not arguments.full and moved[0] != preset:
-        raise BenchError(f"P = {int(moved[0])} at the first counted update, not the preset {preset}")
     if not arguments.full and numpy.max(numpy.abs(moved - preset)) > 16:
         raise BenchError(f"the logic left the preset {preset} for P = "
                          f"{int(moved[numpy.argmax(numpy.abs(moved - preset))])}, so it searched instead of tracking")
@@ -413,6 +322,8 @@ def transistor_part(arguments, folder, header, netlist, vdd, vcc, frequency, mod
         static = float(numpy.mean(errors[-max(held, 1):]))
     else:
         # the model's drift puts its error at the probe's place where the transistors read it
+        parameters = model_at_corner(modelled_corner, frequency)
+        drift = model_loop.matching_drift(parameters, place, probe_error + parameters.skew)
         settling(parameters, drift, settling_preset(parameters, drift, place, arguments.start_error), folder)
         turns = measure.reversals(moved)
         print(f"reversals = {turns.size}")
@@ -425,9 +336,6 @@ def transistor_part(arguments, folder, header, netlist, vdd, vcc, frequency, mod
         moves = numpy.diff(moved)
         first = moves[numpy.nonzero(moves)[0][0]]
         print(f"transistor_start_error_ps = {errors[0] * 1e12:.3f}")
-        decided, needed = start_margin(errors[0], slope, parameters)
-        print(f"# first decision: {decided * 1e12:+.3f} ps from the detector's flip, against one fine step and "
-              f"half the band, {needed * 1e12:.3f} ps")
         print(f"update_cycles_min = {int(cycles.min())}")
         print(f"update_cycles_max = {int(cycles.max())}")
         print(f"correction_right = {int(numpy.sign(first) == -numpy.sign(errors[0]))}")
@@ -447,10 +355,6 @@ def transistor_part(arguments, folder, header, netlist, vdd, vcc, frequency, mod
     power = measure.mean_power(time, [columns["icc"], columns["idd"]], [float(vcc), float(vdd)], *window)
     print(f"static_phase_error_ps = {static * 1e12:.3f}")
     print(f"active_power_mw = {power * 1e3:.3f}")
-    # the figures are printed first, because they show what such a start did
-    if not arguments.full and not abs(decided) > needed:
-        raise BenchError(f"the run started {decided * 1e12:+.3f} ps from the detector's flip, within "
-                         f"{needed * 1e12:.3f} ps, so its first decision may be the one the sampler held")
 
 
 def main():

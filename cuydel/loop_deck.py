@@ -15,7 +15,7 @@ PARENTS = ["coarse_line", "mux8", "div16", "spine", "cuydel"]
 
 # d_cosim ports in declaration order, most significant bit first
 LOGIC_IN = ["clk_upd", "rst_n", "dec", "bias_ready"]
-STATUS = ["tracking", "cycle", "lock", "oor", *(f"sel_e{i}" for i in (2, 1, 0)), *(f"sel_o{i}" for i in (2, 1, 0)),
+STATUS = ["cycle", "lock", "oor", *(f"sel_e{i}" for i in (2, 1, 0)), *(f"sel_o{i}" for i in (2, 1, 0)),
           *(f"p{i}" for i in range(8, -1, -1)), "div_rst", "tails_on"]
 WEIGHTS = [f"wo{i}" for i in range(31, -1, -1)]
 OUTPUTS = STATUS + WEIGHTS
@@ -23,12 +23,11 @@ CONTROLS = [name for name in OUTPUTS if name.startswith(("sel", "wo", "div_rst",
 PINS = ["sel_e0", "sel_e1", "sel_e2", "sel_o0", "sel_o1", "sel_o2", *(f"wo{i}" for i in range(32))]
 BIASWAIT = 2          # the wrapper's bias wait, enough for its preset load to arrive first
 START_UPDATES = 2 + BIASWAIT + 3   # gate, bias wait and divider clear before tracking from the preset
-WARM_BIASWAIT = 8     # a warm start's bias wait, on the wrapper's own clock (tb/test_loop_wrapper.sv)
 
 FREQUENCY = 2.0e9
 RAMP = "2n"           # supply ramp
 COLUMNS = ["ref", "ret", "clk_upd", "lock", "icc", "idd", "even", "odd", "ready", *(f"p{i}" for i in range(9)),
-           "div_rst", "cycle", "tracking"]
+           "div_rst", "cycle"]
 
 
 def compile_logic(folder, **parameters):
@@ -40,33 +39,18 @@ def compile_logic(folder, **parameters):
                    check=True, stdout=subprocess.DEVNULL)
 
 
-def rest_levels(position_levels):
-    """Every control pin's level at a position (a dict of sel and wo levels), with the tails on and no clear."""
-    return position_levels | {"tails_on": 1, "div_rst": 0}
-
-
-def logic_block(vdd_level="{vdd}", rest=None):
-    """The logic in d_cosim behind its bridges, driving the control pins through cell output resistance.
-
-    With rest (rest_levels) the wrapper is built warm and sends each control bit as its difference from that
-    level, and the pins that rest high take an inverter, so that the zeros d_cosim gives from the operating
-    point until its first output hold every pin at its rest level.
-    """
+def logic_block(vdd_level="{vdd}"):
+    """The logic in d_cosim behind its bridges, driving the control pins through cell output resistance."""
     inputs = " ".join(LOGIC_IN)
     digital_in = " ".join(f"d_{name}" for name in LOGIC_IN)
     status = " ".join(f"d_{name}" for name in STATUS)
     weights = " ".join(f"d_{name}" for name in WEIGHTS)
-    high = [name for name in CONTROLS if rest is not None and rest[name]]
-    bridged = " ".join(f"r_{name}" if name in high else f"d_{name}" for name in OUTPUTS)
-    inverters = "".join(f"Arest_{name:<6} d_{name} r_{name} rest_high\n" for name in high)
-    if high:
-        inverters += ".model rest_high d_inverter(rise_delay=1p fall_delay=1p)\n"
     drivers = "\n".join(f"Rlogic_{name} {name} {name}_pin 1k" for name in CONTROLS)
     return f"""Ain        [{inputs}] [{digital_in}] to_logic
 .model to_logic adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=20p fall_delay=20p)
 Alogic     [{digital_in}] [{status} {weights}] logic
 .model logic d_cosim(simulation="ivlng" sim_args=["./loop.vvp"] delay=100p)
-{inverters}Aout       [{bridged}] [{' '.join(OUTPUTS)}] to_pins
+Aout       [{status} {weights}] [{' '.join(OUTPUTS)}] to_pins
 .model to_pins dac_bridge(out_low=0 out_high={vdd_level} t_rise=100p t_fall=100p input_load=1e-15)
 * standard-cell output resistance
 {drivers}
@@ -75,7 +59,7 @@ Alogic     [{digital_in}] [{status} {weights}] logic
 
 def fixed_codes(levels):
     """Control pins held at a position's levels through the same cell output resistance."""
-    levels = rest_levels(levels)
+    levels = levels | {"tails_on": 1, "div_rst": 0}
     lines = [f"Rlogic_{name} {'vdd' if levels[name] else '0'} {name}_pin 1k" for name in PINS + ["tails_on", "div_rst"]]
     lines += [f"Vstatus_{name} {name} 0 0" for name in STATUS if name not in CONTROLS]
     return "\n".join(lines) + "\n"
@@ -126,10 +110,8 @@ SOLVER = "klu rshunt=1e12"
 
 
 def deck(folder, header, netlist, vdd, vcc, stop_ns, reset_ns, codes=None, frequency=FREQUENCY, state=None,
-         save=None, step_ps=5, stop_on_cycle=False, rest=None):
+         save=None, step_ps=5, stop_on_cycle=False):
     """The closed-loop deck; with codes (a dict of pin levels) the logic is replaced by fixed levels.
-
-    rest (a dict of pin levels) goes with a logic built warm: the pins hold those levels until it drives them.
 
     With state (a file of .ic lines in folder, keep_state) the run starts at full supply from an operating point
     with those nodes held, and with save the node voltages at the end are written to that file in folder. A
@@ -147,7 +129,7 @@ def deck(folder, header, netlist, vdd, vcc, stop_ns, reset_ns, codes=None, frequ
     period = 1 / frequency
     includes = "\n".join(f".include {ROOT}/cells/top/{name}.sp" for name in PARENTS)
     pins = " ".join(f"{name}_pin" for name in PINS)
-    control = fixed_codes(codes) if codes is not None else logic_block(rest=rest_levels(rest) if rest else None)
+    control = fixed_codes(codes) if codes is not None else logic_block()
     initial = f".include {local_name(folder, state)}\n" if state is not None else ""
     write_state = f"wrnodev {local_name(folder, save)}\n" if save is not None else ""
     stop = "stop when v(cycle) > 0.5\n" if stop_on_cycle else ""
@@ -175,9 +157,9 @@ Vrst       rst_n   0  pwl(0 0 {reset_ns:.6g}n 0 {reset_ns + 0.1:.6g}n {{vdd}})
 {initial}.options method=trap reltol=1e-3 minbreak={step_ps * 5e-5:g}p {SOLVER}
 .tran 2p {stop_ns:.6g}n 0 {step_ps}p
 .control
-save v(ckinp) v(ckinn) v(ckretp) v(ckretn) v(clk_upd) v(lock) i(vvcc) i(vvdd) v(xdut.evenp) v(xdut.evenn) v(xdut.oddp) v(xdut.oddn) v(bias_ready) {' '.join(f'v(p{i})' for i in range(9))} v(div_rst_pin) v(cycle) v(tracking)
+save v(ckinp) v(ckinn) v(ckretp) v(ckretn) v(clk_upd) v(lock) i(vvcc) i(vvdd) v(xdut.evenp) v(xdut.evenn) v(xdut.oddp) v(xdut.oddn) v(bias_ready) {' '.join(f'v(p{i})' for i in range(9))} v(div_rst_pin) v(cycle)
 {stop}run
-{write_state}wrdata wave.txt v(ckinp)-v(ckinn) v(ckretp)-v(ckretn) v(clk_upd) v(lock) i(vvcc) i(vvdd) v(xdut.evenp)-v(xdut.evenn) v(xdut.oddp)-v(xdut.oddn) v(bias_ready) {' '.join(f'v(p{i})' for i in range(9))} v(div_rst_pin) v(cycle) v(tracking)
+{write_state}wrdata wave.txt v(ckinp)-v(ckinn) v(ckretp)-v(ckretn) v(clk_upd) v(lock) i(vvcc) i(vvdd) v(xdut.evenp)-v(xdut.evenn) v(xdut.oddp)-v(xdut.oddn) v(bias_ready) {' '.join(f'v(p{i})' for i in range(9))} v(div_rst_pin) v(cycle)
 .endc
 .end
 """
@@ -199,13 +181,9 @@ def simulate(folder, name, text, columns=COLUMNS):
     path.write_text(text)
     (folder / "wave.txt").unlink(missing_ok=True)
     with open(folder / f"{name}.log", "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-        # the deck's own CPU, as the model's decks run beside it
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    print(f"# deck {name}: {usage.ru_utime + usage.ru_stime:.1f} CPU s")
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     log_text = (folder / f"{name}.log").read_text(errors="replace")
-    if (process.returncode != 0 or not (folder / "wave.txt").exists() or "Timestep too small" in log_text
+    if (done.returncode != 0 or not (folder / "wave.txt").exists() or "Timestep too small" in log_text
             or "simulation(s) aborted" in log_text):
         sys.exit(f"ngspice failed on {path} at corner {os.environ.get('SIGNOFF_CORNER', '?')}: see {name}.log")
     try:

@@ -152,7 +152,7 @@ The table lists each failing case, its severity, the fix and the test that cover
    * - R25
      - .ci/run of commit dfeb773 on a machine about twice as slow ran 172 minutes: the loop runs at ss_cold and ff and the line run at ss reached their limits, and eight met rows printed no figure.
      - CI does not land
-     - CI's table counts every run and fault against 300 CPU minutes and 45 a run; the detector bench solves with KLU and reruns only a failed sample on ngspice's own solver; the loop's transistor run starts warm from the held probe; the standby bench starts from a saved state.
+     - CI's table counts every run and fault against 300 CPU minutes and 45 a run; the detector bench solves with KLU and reruns only a failed sample on ngspice's own solver; the standby bench starts from a saved state; the loop's warm start and latency 2 were measured and not kept.
      - CI's printed CPU table and budget line (open under ci_time)
    * - R26
      - The noise bench holds seventy stages at one balanced point, a DC-coupled amplifier of very high gain, so it reads the cascade; a 1 nF capacitor on vbn that the circuit lacks hides vbn, and ss prints no figure.

@@ -21,7 +21,7 @@ module wrapper_case #(
   logic        rst_n;
   logic        dec        = 1'b0;
   logic        bias_ready = 1'b0;
-  logic [20:0] loop_out;
+  logic [19:0] loop_out;
   logic [31:0] loop_wo;
   int          updates    = 0;
   int          clears     = 0;
@@ -88,121 +88,7 @@ module wrapper_case #(
     check(first_move > 0 && first_move < 20, $sformatf("first move at update %0d", first_move));
     check(loop_out[18], "no lock about the preset");
     check(loop_out[19], "no whole limit cycle seen");
-    check(loop_out[20], "tracking flag low");
     check(dut.host_done, "host clock still running");
-    check(loop_out[10:2] >= 9'(PRESET - 2) && loop_out[10:2] <= 9'(PRESET + 2), "lock away from the preset");
-  end
-
-endmodule
-
-// A warm start, as the transistor run from a saved state: the bias is up and the update clock runs from the
-// first instant, its first edge PHASE in. The start runs on the wrapper's own clock, where a bias wait of 8
-// leaves the preset's load time to cross (2 sends the sequencer to the search). Until the wrapper hands the update clock to the logic every control
-// bit must go out as zero (the preset's level), the divider clear must never reach its pin, and the sampler's
-// held decision, late here while the preset is early of the lock point, must not move the position.
-module warm_case #(
-  parameter int PHASE = 0
-) (
-  output int failed
-);
-
-  localparam int PERIOD = 8000;
-  localparam int PRESET = 301;
-  localparam int SETTLE = 5000;
-
-  logic        clk_upd    = 1'b0;
-  logic        rst_n;
-  logic        dec        = 1'b1;
-  logic        bias_ready = 1'b1;
-  logic [20:0] loop_out;
-  logic [31:0] loop_wo;
-  int          taken      = 0;
-  int          first_move = -1;
-  int          first_up   = 0;
-  int          clears     = 0;
-  int          moved_held = 0;
-  int          loud_pins  = 0;
-  time         handed_at  = 0;
-  time         first_edge = 0;
-
-  cuydel_loop #(
-    .PRESET   (PRESET),
-    .BIASWAIT (8),
-    .WARM     (1),
-    .SETTLE   (SETTLE)
-  ) dut (
-    .loop_in  ({clk_upd, rst_n, dec, bias_ready}),
-    .loop_out (loop_out),
-    .loop_wo  (loop_wo)
-  );
-
-  task automatic check(input bit condition, input string what);
-    if (!condition) begin
-      failed++;
-      $display("FAIL warm phase %0d ps, %0t ps: %s", PHASE, $time, what);
-    end
-  endtask
-
-  initial begin
-    failed = 0;
-    #(PHASE);
-    forever #(PERIOD / 2) clk_upd = !clk_upd;
-  end
-
-  // control bits sent while the logic waits for its update clock
-  always @(loop_out or loop_wo) begin
-    if (!loop_out[20] && (loop_wo != 32'd0 || loop_out[16:11] != 6'd0 || loop_out[1:0] != 2'd0)) loud_pins++;
-    if (!loop_out[20] && loop_out[10:2] != 9'(PRESET) && $time > 0) moved_held++;
-  end
-
-  always @(posedge loop_out[1]) clears++;
-
-  always @(posedge loop_out[20]) begin
-    handed_at = $time;
-    check(clk_upd == 1'b0, "update clock handed over while high");
-  end
-
-  // after the hand-over the decisions are late above the preset and early below it
-  always @(posedge clk_upd) begin
-    if (loop_out[20]) begin
-      taken++;
-      if (taken == 1) first_edge = $time;
-    end
-  end
-
-  always @(negedge clk_upd) begin
-    if (loop_out[20]) dec = (loop_out[10:2] > 9'(PRESET));
-    if (loop_out[10:2] != 9'(PRESET) && first_move < 0) begin
-      first_move = taken;
-      first_up   = (loop_out[10:2] > 9'(PRESET));
-    end
-  end
-
-  int changes_locked = 0;
-  logic [8:0] last_position;
-  always @(posedge clk_upd) begin
-    if (loop_out[18] && loop_out[10:2] != last_position) changes_locked++;
-    last_position = loop_out[10:2];
-  end
-  always @(posedge loop_out[19]) check(changes_locked >= 3, $sformatf("cycle_done after %0d changes in lock", changes_locked));
-
-  // a short reset, as the run deck gives
-  initial begin
-    rst_n = 1'b0;
-    #200 rst_n = 1'b1;
-    #(SETTLE - 200 - 1);
-    check(!loop_out[20], "update clock handed over before SETTLE");
-    check(dut.state == 4'd5 && dut.host_done, "logic not tracking, or host still busy, by SETTLE");
-    #(60 * PERIOD);
-    check(loud_pins == 0, $sformatf("%0d control changes before the hand-over", loud_pins));
-    check(moved_held == 0, "position moved before the hand-over");
-    check(clears == 0, $sformatf("%0d divider clears on the pin", clears));
-    check(handed_at >= SETTLE && first_edge > handed_at && first_edge - SETTLE <= PERIOD,
-          $sformatf("handed over at %0t, first update at %0t", handed_at, first_edge));
-    check(first_move >= 2 && first_move <= 5, $sformatf("first move on update %0d taken", first_move));
-    check(first_up == 1, "first move followed the sampler's held decision");
-    check(loop_out[18], "no lock about the preset");
-    check(loop_out[19], "no whole limit cycle seen");
     check(loop_out[10:2] >= 9'(PRESET - 2) && loop_out[10:2] <= 9'(PRESET + 2), "lock away from the preset");
   end
 
@@ -214,21 +100,18 @@ module test_loop_wrapper;
   localparam int PHASES = 32;
 
   int failed [PHASES];
-  int warm_failed [PHASES];
 
-  // the update clock's first edge at every quarter nanosecond of its 8 ns period, on the host clock's edges too;
-  // the warm phases are offset so that no update edge falls at SETTLE itself
+  // the update clock's first edge at every quarter nanosecond of its 8 ns period, on the host clock's edges too
   for (genvar i = 0; i < PHASES; i++) begin : phase
     wrapper_case #(.PHASE(250 * i)) case_at (.failed(failed[i]));
-    warm_case #(.PHASE(250 * i + 125)) warm_at (.failed(warm_failed[i]));
   end
 
   initial begin
     int total;
     #(70 * 8000);
     total = 0;
-    foreach (failed[i]) total += failed[i] + warm_failed[i];
-    $display("wrapper: %0d phases, cold and warm, %0d failed checks", PHASES, total);
+    foreach (failed[i]) total += failed[i];
+    $display("wrapper: %0d phases, %0d failed checks", PHASES, total);
     if (total != 0) $stop(0);
     $finish(0);
   end

@@ -4,7 +4,6 @@
 import shutil
 import subprocess
 
-import numpy
 import pytest
 
 from common import measure, position
@@ -126,92 +125,3 @@ def test_keep_state_refuses_an_empty_or_missing_state(tmp_path):
         loop_deck.keep_state(tmp_path / "empty.ic", tmp_path / "kept.ic")
     with pytest.raises(OSError):
         loop_deck.keep_state(tmp_path / "missing.ic", tmp_path / "kept.ic")
-
-
-# ------------------------------------------------------------------------------------------------------------
-# Warm start of the transistor run
-# ------------------------------------------------------------------------------------------------------------
-UPDATE = 16 * 500e-12
-VDD = 1.2
-
-
-def run_waves(first_update=3e-9, handed=4.5e-9, updates=8, tracking_falls=None, clear_at=None):
-    """Clock, tracking flag, returned clock one fine step late and divider clear of a warm run, 1 ps a point."""
-    time = numpy.arange(0, first_update + updates * UPDATE, 1e-12)
-    phase = (time - first_update) % UPDATE
-    clk_upd = numpy.where((time >= first_update) & (phase < UPDATE / 2), VDD, 0.0)
-    tracking = numpy.where(time >= handed, VDD, 0.0)
-    if tracking_falls is not None:
-        tracking[time >= tracking_falls] = 0.0
-    div_rst = numpy.where((clear_at is not None) & (time >= (clear_at or 0)) & (time < (clear_at or 0) + 1e-9),
-                          VDD, 0.0)
-    ref = numpy.where((time % 500e-12) < 250e-12, 0.3, -0.3)
-    ret = numpy.where(((time - 3e-12) % 500e-12) < 250e-12, 0.3, -0.3)
-    return time, {"clk_upd": clk_upd, "tracking": tracking, "div_rst": div_rst, "ref": ref, "ret": ret,
-                  "lock": numpy.zeros_like(time)}
-
-
-def test_first_update_taken_is_the_first_after_the_flag():
-    time, columns = run_waves(first_update=3e-9, handed=4.5e-9)
-    assert loop_bench.tracking_start(time, columns, VDD) == pytest.approx(3e-9 + UPDATE, abs=2e-12)
-    time, columns = run_waves(first_update=0.5e-9, handed=4.2e-9)
-    assert loop_bench.tracking_start(time, columns, VDD) == pytest.approx(8.5e-9, abs=2e-12)
-
-
-@pytest.mark.parametrize("case", [{"handed": 1.0}, {"tracking_falls": 30e-9}])
-def test_a_logic_that_never_tracked_or_left_it_fails(case):
-    time, columns = run_waves(**case)
-    with pytest.raises(loop_bench.BenchError):
-        loop_bench.tracking_start(time, columns, VDD)
-
-
-def test_windows_open_at_the_second_update_taken():
-    time, columns = run_waves(first_update=3e-9, handed=4.5e-9, updates=8)
-    start = loop_bench.tracking_start(time, columns, VDD)
-    errors, at, locked, cycles = loop_bench.per_update(time, columns, VDD, 2.0e9, start=start)
-    assert at[0] == pytest.approx(3e-9 + 2 * UPDATE, abs=2e-12)
-    assert at.size == 6 and list(cycles) == [16] * 5
-    assert numpy.allclose(errors, 3e-12, atol=1e-12)
-
-
-def test_a_cold_run_still_needs_its_one_divider_clear():
-    time, columns = run_waves(clear_at=None)
-    with pytest.raises(loop_bench.BenchError):
-        loop_bench.per_update(time, columns, VDD, 2.0e9)
-    time, columns = run_waves(clear_at=5e-9)
-    _, at, _, _ = loop_bench.per_update(time, columns, VDD, 2.0e9)
-    assert at[0] == pytest.approx(3e-9 + UPDATE, abs=2e-12)
-
-
-@pytest.mark.parametrize("periods", [0, 1, -1, 3])
-def test_divider_slip_counts_reference_periods(periods):
-    time, columns = run_waves(first_update=3e-9 + periods * 500e-12)
-    # the held probe's last update came 5 ns before its end, so the run's falls 3 ns in
-    slip = loop_bench.divider_slip(time, columns, VDD, -5e-9, 2.0e9)
-    assert slip == pytest.approx(periods, abs=0.01)
-
-
-def test_the_preset_lies_past_the_rule_from_the_detectors_flip():
-    model = model_line(step=2e-12, skew=1e-12)
-    model.offset, model.band = 2e-12, 1e-12
-    # flip 3 ps early of zero at the pins, 1.5 steps: P = 98.5; two steps late of it is P = 100.5
-    preset = loop_bench.run_preset(100.0, 2e-12, model)
-    decided, needed = loop_bench.start_margin((preset - 100.0) * 2e-12, 2e-12, model)
-    assert needed == pytest.approx(2.5e-12)
-    assert preset == 101 and decided == pytest.approx(5e-12)
-    # a wide band pushes it further out
-    model.band = 6e-12
-    preset = loop_bench.run_preset(100.0, 2e-12, model)
-    decided, needed = loop_bench.start_margin((preset - 100.0) * 2e-12, 2e-12, model)
-    assert preset == 102 and decided == pytest.approx(7e-12) and decided > needed + 0.5 * 2e-12
-
-
-def test_warm_deck_inverts_the_pins_that_rest_high(tmp_path):
-    levels = position.outputs(108)
-    text = loop_deck.deck(tmp_path, "h", "n", 1.2, 1.8, 10, 0.2, state=tmp_path / "hold_state.ic", rest=levels)
-    inverted = {line.split()[1][2:] for line in text.splitlines() if line.startswith("Arest_")}
-    assert inverted == {name for name, level in levels.items() if level} | {"tails_on"}
-    bridge = next(line for line in text.splitlines() if line.startswith("Aout"))
-    assert "r_wo0]" in bridge and "d_wo31 " in bridge and "d_div_rst " in bridge and "[d_tracking " in bridge
-    cold = loop_deck.deck(tmp_path, "h", "n", 1.2, 1.8, 10, 1)
-    assert "Arest_" not in cold and "r_wo0" not in cold

@@ -153,30 +153,23 @@ decks at the corner (doc/model.md). Only its drift comes from the second probe, 
 a 3.4 ns round trip within a fine step. It starts 30 ps late of lock and gives the start error and the held
 updates.
 
-The transistor run starts from the second probe's node voltages with the logic already tracking at a preset
-placed from the detector's flip: two fine steps late of it, and further where needed so that the start exceeds
-one fine step plus half the detector's band, because a smaller start is what the sampler already holds. The
-logic's own start (clock gate, bias wait, divider clear and the preset's load through the register port) runs in
-the co-simulation wrapper on a clock of its own during the first nanosecond, so the deck spends no update on it
-(doc/logic.md, section 3). d_cosim drives its outputs to 0 V until its first output, so the wrapper sends each
-control bit relative to the preset's level and the deck inverts the pins that rest high. The divider runs on from
-the probe, and the bench fails if div_rst rises or the first update lies more than a quarter period from the
-probe's divider count. The update clock is handed to the logic at 5 ns, after the returned clock has settled
-from the probe's codes, and update windows are counted from the second update the logic takes.
-
-The run goes through LOCK and one whole limit cycle after it, from a code change to the next change into the same
-code in the same direction, however many codes the cycle holds. A monitor in the co-simulation wrapper stops the
-deck on the update that closes the cycle, and the bench measures the cycle again from the waveforms; a run that
-ends first, at most 48 updates after the start, fails and prints no figure. The static phase error is the mean of
-the returned clock's error at the pins over that cycle, and the bench prints the cycle's codes with their dwell
-and error, the active power over the same cycle, the input cycles per update and whether the first correction
-opposes the error. The run fails unless every counted update window holds as many returned as reference edges.
-The model then runs from the transistor run's first error, referred to the sampler's inputs by the buffers' skew.
-model_error_pct compares the two on the approach, from the last update before the first move to the last one
-before the first reversal, as the relative difference of the phase error's slew in ps an update, and
-model_lock_error_ps is the model's own limit-cycle mean less the transistors'. The number of updates in the
-approach is not compared, because over two or three steps it changes by a whole move when the lock point falls
-on the other side of a step. The bench fails if the logic leaves the preset to search.
+The transistor run starts from the second probe's node voltages with the logic preset two fine steps late of the
+lock point. It runs through LOCK and one whole limit cycle after it, from a code change to the next change into
+the same code in the same direction, however many codes the cycle holds. A monitor in the co-simulation wrapper
+stops the deck two updates after that change, and the bench measures the cycle again from the waveforms; a run
+that ends first, at most 48 updates after the start, fails and prints no figure. The static phase error is the
+mean of the returned clock's error at the pins over that cycle, and the bench prints the cycle's codes with
+their dwell and error, the active power over the same cycle, the input cycles per update and whether the first
+correction opposes the error. The run fails unless every update window after the divider clear holds as many
+returned as reference edges. The model then runs from the transistor run's first error, referred to the
+sampler's inputs by the buffers' skew. model_error_pct compares the two on the approach, from the last update
+before the first move to the last one before the first reversal, as the relative difference of the phase error's
+slew in ps an update, and model_lock_error_ps is the model's own limit-cycle mean less the transistors'. The number
+of updates in the approach is not compared, because over two or three steps it changes by a whole move when the
+lock point falls on the other side of a step. In the transistor run the logic passes its clock gate, a bias wait
+of two updates and the divider clear before it tracks from the preset, seven updates after the run starts,
+which its co-simulation wrapper loads through the register port on a 1 GHz host clock (doc/logic.md, section 3).
+The bench fails if the logic leaves the preset to search.
 
 The model bench runs the same model, with the bias deck added, for the relock, cold-lock and bandwidth rows. The
 loop bench takes the input frequency as a parameter: `make loop16` runs it at 1.6 GHz, for the datasheet and no

@@ -104,19 +104,17 @@ and the loop decks solve with KLU and rshunt = 1e12 ohm, for 11% (ff) to 18% (tt
 klu_loop_CORNER against build/runs/ext_loop_CORNER). The detector bench keeps ngspice's own solver, as with KLU its
 sample 19 at ss found no operating point (CI rehearsal of commit 3945202). ci_time stays open (note 1.17).
 
-**1.19 The loop run spent its first seven updates in the logic's start, and at ff it began inside the detector's
-band.** From the held probe's state the run passed the clock gate, bias wait and divider clear on real updates
-(about 64 ns), its pins sat at 0 V until d_cosim's first output, and the preset 108 at ff lay 1.19 ps late of the
-detector's flip against one fine step plus half the band (2.09 ps). Fix: a warm wrapper runs the start on its own
-clock, sends the codes relative to the preset's levels, keeps the divider running from the probe, hands over the
-update clock at 5 ns and places the preset from the flip. Runs build/runs/before_ff and after_ff at ff: 4130 to
-3533 CPU s, the same cycle and static phase error; a hand run at ss (warm_ss) lost no edge.
+**1.19 The loop run spends seven updates in the logic's start, and at ff it begins inside the detector's band
+(open).** The preset 108 at ff lay 1.19 ps late of the flip against one fine step plus half the band (2.09 ps).
+Tried: a wrapper that runs the start on its own clock with the pins held at the preset's levels, and a preset
+placed from the flip, 4130 to 3533 CPU s at ff (runs before_ff, after_ff). Not kept: in the CI rehearsal of
+commit 81c05cd the start one code further out read model_error_pct 23.25% at tt against 20%.
 
 **1.20 The sign-off passed 300 CPU minutes (open).** The CI rehearsal of commit 3945202 summed 441 CPU minutes,
 about 520 with the detector bench on ngspice's own solver, the loop bench alone 223. Attempts, each judged side by
 side at one corner: the detector bench with KLU and a rerun on ngspice's own solver only where KLU fails, 2669 to
 549 CPU s over 20 samples at ss with every offset equal (note 9.19); the loop's warm start, 4130 to 3533 CPU s at
-ff (note 1.19); the standby bench from a saved state, 557.8 to 399.6 CPU s at ff, and the driver's rshunt, 464.1 to
+ff, not kept (note 1.19); the standby bench from a saved state, 557.8 to 399.6 CPU s at ff, and the driver's rshunt, 464.1 to
 427.4 at ss over eight samples (notes 9.20 and 7.9); latency 2 in the logic, 3510 to 3040 at tt, not kept (8.9).
 
 ## 2. Coarse line (cml_delay, cml_buf)

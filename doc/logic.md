@@ -111,7 +111,7 @@ order of the bridge node lists in cuydel/loop_bench.py and cuydel/behavioural.py
 | Vector | Bits, most significant first |
 |---|---|
 | loop_in[3:0] | clk_upd, rst_n, dec, bias_ready |
-| loop_out[20:0] | tracking, cycle_done, lock, oor, sel_e[2:0], sel_o[2:0], position[8:0], div_rst, tails_on |
+| loop_out[19:0] | cycle_done, lock, oor, sel_e[2:0], sel_o[2:0], position[8:0], div_rst, tails_on |
 | loop_wo[31:0] | wo[31:0] |
 
 The wrapper holds standby low and plays the host on an internal 1 GHz clock: after reset it writes
@@ -121,29 +121,14 @@ before the load. With BIASWAIT 2 the load arrives by the end of the divider clea
 PRESET at TH_RELOCK seven updates after the gate opens (two for the gate, two for the bias wait, three for
 the clear). tb/test_loop_wrapper.sv checks this order in Icarus with the update clock's first edge at 32 phases
 of its period: with a 500 MHz host clock four of them fail, the load leaving on an update edge and arriving
-one update after the clear, when the sequencer has already jumped to the search's first boundary. The flag
-tracking is high while the logic has the update clock and is in TRACK.
-
-With WARM = 1 the wrapper serves a run that starts from a saved state, where the bias is up and the divider
-already runs. The logic's start then runs on a 50 GHz clock of the wrapper's own and a host clock twice as
-fast, within the first nanosecond, and the update clock is handed to the logic while low, at SETTLE (5 ns in
-the loop bench) or later, so that the first decision it keeps was taken on the preset's codes. With a 50 GHz
-start clock the load needs a bias wait of 8 to arrive in time (2 sends the sequencer to the search), so the
-loop bench builds the warm wrapper with BIASWAIT 8. d_cosim gives zeros on every output from the operating
-point until the logic's first output, so a warm wrapper sends each control bit as its difference from the
-preset's level, and the deck inverts the pins that rest high. The pins then hold the preset's levels from the
-first instant, and they stay there until the hand-over, which keeps the start's divider clear off its pin.
-tb/test_loop_wrapper.sv checks a warm start at 32 phases of the update clock: no control change and no clear
-before the hand-over, the hand-over at SETTLE or later with clk_upd low, and a first move that follows the
-decisions after it and not the sampler's held one.
+one update after the clear, when the sequencer has already jumped to the search's first boundary.
 
 The wrapper also watches the position for the loop bench. From LOCK on it records each code change as the code
-entered and the direction, and cycle_done rises on the update edge that sees the first change that repeats an
-earlier one: one whole limit cycle has then passed, and the transistor deck stops there. The bench reads P at
-each update edge, before that edge's own move, so the closing change is already in its waveforms. A loss of
-lock clears the record. The monitor only saves CPU. The bench finds the cycle again from the waveforms
-(measure.limit_cycle) and fails a run that stopped before it closed. tb/test_loop_wrapper.sv checks that
-cycle_done rises in every phase's run, and only after LOCK and three code changes.
+entered and the direction, and cycle_done rises two updates after the first change that repeats an earlier one:
+one whole limit cycle has then passed, and the transistor deck stops there. A loss of lock clears the record.
+The monitor only saves CPU. The bench finds the cycle again from the waveforms (measure.limit_cycle) and fails a
+run that stopped before it closed. tb/test_loop_wrapper.sv checks that cycle_done rises in every phase's run, and
+only after LOCK and three code changes.
 
 ## 4. Logic bench
 
