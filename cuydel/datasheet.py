@@ -8,6 +8,7 @@ figure that a run did not print is shown as such in its cell.
 """
 
 import argparse
+import csv
 import pathlib
 import re
 import sys
@@ -28,7 +29,7 @@ JITTER = [("noise", "line_rj_ps", "Line RJ at P = 240 (ps rms)"),
           ("noise", "dither_spur_dbc", "Dither spur (dBc)"),
           ("noise", "dj_pp_ps", "DJpp (ps)"),
           ("noise", "tj_ps", "TJ at 1e-12 (ps)")]
-BLOCKS = [("detector", "area_um2", "Detector with its two input buffers, drawn bounding box (um2)"),
+BLOCKS = [("detector", "detector_area", "Detector with its two input buffers, drawn bounding box (um2)"),
           ("flow", "cell_area_um2", "Logic, standard-cell area without fill (um2)"),
           ("flow", "power_mw", "Logic, power at typical with OpenSTA's default activity (mW)")]
 
@@ -70,11 +71,22 @@ def by_corner(signoff, columns, run):
     return lines + ["", f"Every figure in this table comes from {run}."]
 
 
+def row_value(signoff, row):
+    """A row's first value in the sign-off's values.csv, for figures that signoff itself prints (a drawn area)."""
+    path = signoff / "spec" / "values.csv"
+    if not path.exists():
+        return None
+    with open(path, newline="") as stream:
+        return next((float(entry["value"]) for entry in csv.DictReader(stream) if entry["row"] == row), None)
+
+
 def blocks(signoff, columns, run):
     lines = ["| Block | Value |", "|---|---|"]
     for bench, name, heading in columns:
         runs = bench_runs(signoff, bench)
         value = next((found[name] for found in runs.values() if name in found), None)
+        if value is None:
+            value = row_value(signoff, name)
         lines.append(f"| {heading} | {cell(value)} |")
     return lines + ["", f"Every figure in this table comes from {run}."]
 

@@ -25,7 +25,8 @@ def test_power_takes_each_corner_from_its_own_run(tmp_path):
 
 def test_last_printed_value_wins_and_comments_are_not_figures(tmp_path):
     bench(tmp_path, "flow", {"tt": "# power_mw = 9\npower_mw = 2.0\npower_mw = 2.39\ncell_area_um2 = 37881\n"})
-    bench(tmp_path, "detector", {"tt_sample_1": "area_um2 = 56447\n"})
+    bench(tmp_path, "detector", {"tt_sample_1": "offset_ps = 1.0\n"})
+    (tmp_path / "spec" / "values.csv").write_text("row,where,value,unit,netlist\ndetector_area,tt,56447,um2,extracted\n")
     lines = datasheet.blocks(tmp_path, datasheet.BLOCKS, "run X")
     assert any(line.endswith("| 2.39 |") for line in lines)
     assert any(line.endswith("| 3.788e+04 |") for line in lines)
