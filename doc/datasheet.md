@@ -60,24 +60,24 @@ README's table.
 
 | Row | Limit | Figure by corner | Verdict | From |
 |---|---|---|---|---|
-| static_phase_error | -10 to 10 ps | 1.908 tt; -1.866 ss; 1.628 ss_cold; 2.903 ff | pass | transistors (schematic, the detector extracted) and the model from block decks, bench loop |
-| detector_offset | at most 1.6666 ps (sigma) | not measured | open | schematic buffers and converter around the extracted detector, bench detector |
-| duty_cycle | 46 to 54 % | 49.65 ff sample 1; 50.07 ff sample 2; 50.01 ff sample 3; 51.19 ff sample 4; 50.82 ff sample 5; 49.68 ff sample 6; 51.09 ff sample 7; 49.83 ff sample 8; 51.57 ss sample 1; 53.69 ss sample 2; 52.25 ss sample 3; 46.49 ss sample 4; 51.7 ss sample 5; 43.36 ss sample 6; 49.47 ss sample 7; 49.06 ss sample 8; 49.78 ss_cold sample 1; 50.5 ss_cold sample 2; 50.51 ss_cold sample 3; 50.8 ss_cold sample 4; 51.21 ss_cold sample 5; 48.57 ss_cold sample 6; 51.11 ss_cold sample 7; 49.78 ss_cold sample 8; 49.86 tt sample 1; 50.57 tt sample 2; 50.54 tt sample 3; 50.62 tt sample 4; 51.28 tt sample 5; 48.53 tt sample 6; 51.06 tt sample 7; 49.92 tt sample 8 | open | schematic, bench driver |
+| static_phase_error | -10 to 10 ps | 1.908 tt; -1.868 ss; 1.628 ss_cold; 2.903 ff | pass | transistors (schematic, the detector extracted) and the model from block decks, bench loop |
+| detector_offset | at most 1.6666 ps (sigma) | 0.8444 ff, sigma of 20; 4.184 ss, sigma of 20; 1.572 ss_cold, sigma of 20; 1.604 tt, sigma of 20 | open | schematic buffers and converter around the extracted detector, bench detector |
+| duty_cycle | 46 to 54 % | 48.53 to 51.28 tt; 43.36 to 53.69 ss; 48.57 to 51.21 ss_cold; 49.65 to 51.19 ff | open | schematic, bench driver |
 | delay_range | at least 800 ps | 839.6 ff | pass | schematic, bench line |
 | fine_step | at most 6 ps | 5.996 ss | pass | schematic, bench line |
-| relock | at most 128 updates | 75.9 tt; 54.6 ss; 79.6 ss_cold; 116.9 ff | pass | model, parameters from block decks (schematic, the detector extracted), bench model |
-| cold_lock | at most 4 us | 3.024 tt; 2.474 ss; 2.884 ss_cold; 3.544 ff | pass | model, parameters from block decks (schematic, the detector extracted), bench model |
+| relock | at most 128 updates | 75.9 tt; 62.6 ss; 79.6 ss_cold; 116.9 ff | pass | model, parameters from block decks (schematic, the detector extracted), bench model |
+| cold_lock | at most 4 us | 3.024 tt; 2.814 ss; 2.904 ss_cold; 3.544 ff | pass | model, parameters from block decks (schematic, the detector extracted), bench model |
 | active_power | at most 100 mW | 83.74 tt | pass | transistors (schematic, the detector extracted) and the model from block decks, bench loop |
-| line_random_jitter (stretch) | at most 0.5 ps | not measured | not run | schematic, an estimate from .noise and charge kicks, with the model, bench noise |
+| line_random_jitter (stretch) | at most 0.5 ps | 0.4655 tt; 7.019 ss; 0.4375 ss_cold; 0.5883 ff | not run | schematic, an estimate from .noise and charge kicks, with the model, bench noise |
 | standby_power (stretch) | at most 1 mW | 1.18 tt; 0.8365 ss; 1.136 ss_cold; 1.689 ff | not run | schematic, the detector extracted, bench standby |
-| deterministic_jitter (stretch) | ps | not measured | not run | schematic, an estimate from .noise and charge kicks, with the model, bench noise |
-| total_jitter (stretch) | ps | not measured | not run | schematic, an estimate from .noise and charge kicks, with the model, bench noise |
+| deterministic_jitter (stretch) | ps | 1.596 tt; 3.411 ss; 1.441 ss_cold; 1.013 ff | not run | schematic, an estimate from .noise and charge kicks, with the model, bench noise |
+| total_jitter (stretch) | ps | 8.145 tt; 102.2 ss; 7.596 ss_cold; 9.29 ff | not run | schematic, an estimate from .noise and charge kicks, with the model, bench noise |
 | detector_area (stretch) | um2 | 5.645e+04 the bounding box of detector | not run | schematic buffers and converter around the extracted detector, bench detector |
 | lock_start_error | at least 25 ps | 31.09 tt; 28.49 ss; 31.63 ss_cold; 30.47 ff | pass | transistors (schematic, the detector extracted) and the model from block decks, bench loop |
 | lock_typical | at least 16 updates | 66 tt | pass | transistors (schematic, the detector extracted) and the model from block decks, bench loop |
 | lock_every_corner | at least 16 updates | 66 tt; 76 ss; 70 ss_cold; 56 ff | pass | transistors (schematic, the detector extracted) and the model from block decks, bench loop |
-| bandwidth | at most 0.1 | 0.0864 tt; 0.0834 ss; 0.0797 ss_cold; 0.0834 ff | pass | model, parameters from block decks (schematic, the detector extracted), bench model |
-| model_agreement | at most 20 % | 3.87 tt; 17.83 ss; 0.92 ss_cold; 0.03 ff | pass | transistors (schematic, the detector extracted) and the model from block decks, bench loop |
+| bandwidth | at most 0.1 | 0.0847 tt; 0.0417 ss; 0.0795 ss_cold; 0.0834 ff | pass | model, parameters from block decks (schematic, the detector extracted), bench model |
+| model_agreement | at most 20 % | 23.25 tt; 17.75 ss; 1.99 ss_cold; 7.49 ff | fail | transistors (schematic, the detector extracted) and the model from block decks, bench loop |
 | logic_bench | at most 0 | 0 tt | pass | RTL under Icarus, bench logic |
 | logic_cases | at least 8 | 15 tt | pass | RTL under Icarus, bench logic |
 | logic_short_line | at least 1 | 1 tt | pass | RTL under Icarus, bench logic |
@@ -93,7 +93,7 @@ README's table.
 | divider_clear | at most 0 | 0 tt; 0 ss; 0 ss_cold; 0 ff | pass | schematic, bench div16 |
 | delay_range_1g6 | at least 800 ps | 808.8 ff | pass | schematic, bench line16 |
 | fine_step_1g6 | at most 6 ps | 5.702 ss | pass | schematic, bench line16 |
-| tap_duty | 46 to 54 % | 49.95 ff sample 1; 49.69 ff sample 2; 50.3 ff sample 3; 50.24 ff sample 4; 50.28 ss sample 1; 48.31 ss sample 2; 50.75 ss sample 3; 51.87 ss sample 4 | pass | schematic, bench taps |
+| tap_duty | 46 to 54 % | 48.31 to 51.87 ss; 49.69 to 50.3 ff | pass | schematic, bench taps |
 | bias_ready_time | at most 30 ns | 17.68 tt; 23.64 ss; 24.36 ss_cold; 13.44 ff | pass | schematic, bench bias |
 | bias_ready_after_settle | at least 0 ns | 3.257 tt; 4.617 ss; 4.789 ss_cold; 2.168 ff | pass | schematic, bench bias |
 | bias_ready_steady | at most 0 | 0 tt; 0 ss; 0 ss_cold; 0 ff | pass | schematic, bench bias |
