@@ -772,6 +772,13 @@ def all_pins(deck, environment):
 
 BIAS_SETTLE_NS = 60.0
 
+VBN_LOAD = """* vbn load: the IP's 440 unit tail gates and their wire, drains at a CML tail's level
+Vtail      tail    0  0.7
+Xload      tail    vbn  0  0  sg13_lv_nmos  w=440u  l=0.5u  ng=440
+Cwire      vbn     0  200f
+Cready     bias_ready 0  5f
+"""
+
 
 def bias_gen_text(environment, title, ramp):
     """bias_gen with the IP's vbn load; ramp: the supplies rise from zero in 2 ns, else they are DC."""
@@ -788,12 +795,7 @@ Vtails     ton     0  {supply('vdd')}
 Rtails     ton     tails_on  1k
 Xbias      vcc vdd 0 tails_on bias_ready vbn                         bias_gen
 
-* vbn load: the IP's 440 unit tail gates and their wire, drains at a CML tail's level
-Vtail      tail    0  0.7
-Xload      tail    vbn  0  0  sg13_lv_nmos  w=440u  l=0.5u  ng=440
-Cwire      vbn     0  200f
-Cready     bias_ready 0  5f
-"""
+{VBN_LOAD}"""
 
 
 def bias_noise(folder, environment):

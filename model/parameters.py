@@ -33,7 +33,7 @@ import subprocess
 
 import numpy
 
-from common import cpu, line_codes, measure, position
+from common import cpu, jitter, line_codes, measure, position
 from model.plant import POSITIONS, Parameters
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -454,12 +454,7 @@ Vtails     ton     0  pwl(0 0 2n {{vdd}} {BIAS_STANDBY_NS}n {{vdd}} {BIAS_STANDB
 Rtails     ton     tails_on  1k
 Xbias      vcc vdd 0 tails_on bias_ready vbn                         bias_gen
 
-* vbn load: the IP's 440 unit tail gates and their wire, drains at a CML tail's level
-Vtail      tail    0  0.7
-Xload      tail    vbn  0  0  sg13_lv_nmos  w=440u  l=0.5u  ng=440
-Cwire      vbn     0  200f
-Cready     bias_ready 0  5f
-
+{jitter.VBN_LOAD}
 .options method=trap reltol=1e-3
 .control
 tran 0.1n {BIAS_STOP_NS}n 0 {BIAS_STEP_NS}n
