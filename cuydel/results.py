@@ -27,7 +27,7 @@ SOURCES = {
     "standby": "schematic, the detector extracted",
     "logic": "RTL under Icarus",
     "flow": "routed block, OpenSTA on its extracted parasitics",
-    "noise": "schematic, an estimate from .noise and charge kicks, with the model",
+    "noise": "schematic, an estimate from each cell's deck (charge kicks and .noise), with the model",
 }
 FILES = ["README.md", "doc/datasheet.md"]
 
@@ -79,7 +79,8 @@ def table(config, folder):
         by_corner = measured.get(name, {})
         figures = "; ".join(f"{shown(by_corner[c])} {c}" for c in CORNERS + sorted(set(by_corner) - set(CORNERS))
                             if c in by_corner) or "not measured"
-        verdict = next((value for key, value in status.items() if key == name or key.startswith(f"{name}/")), "not run")
+        verdict = next((value for key, value in status.items() if key == name or key.startswith(f"{name}/")),
+                       "printed, gates nothing" if stretch and by_corner else "not run")
         source = SOURCES.get(bench, "schematic")
         lines.append(f"| {name}{' (stretch)' * stretch} | {limit} | {figures} | {verdict} | {source}, bench {bench} |")
     lines += ["", END]

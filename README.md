@@ -48,11 +48,11 @@ last column says.
 | relock | at most 128 updates | 75.9 tt; 62.6 ss; 79.6 ss_cold; 116.9 ff | pass | model, parameters from block decks (schematic, the detector extracted), bench model |
 | cold_lock | at most 4 us | 3.024 tt; 2.814 ss; 2.904 ss_cold; 3.544 ff | pass | model, parameters from block decks (schematic, the detector extracted), bench model |
 | active_power | at most 100 mW | 83.74 tt | pass | transistors (schematic, the detector extracted) and the model from block decks, bench loop |
-| line_random_jitter (stretch) | at most 0.5 ps | 0.4655 tt; 7.019 ss; 0.4375 ss_cold; 0.5883 ff | not run | schematic, an estimate from .noise and charge kicks, with the model, bench noise |
-| standby_power (stretch) | at most 1 mW | 1.18 tt; 0.8365 ss; 1.136 ss_cold; 1.689 ff | not run | schematic, the detector extracted, bench standby |
-| deterministic_jitter (stretch) | ps | 1.596 tt; 3.411 ss; 1.441 ss_cold; 1.013 ff | not run | schematic, an estimate from .noise and charge kicks, with the model, bench noise |
-| total_jitter (stretch) | ps | 8.145 tt; 102.2 ss; 7.596 ss_cold; 9.29 ff | not run | schematic, an estimate from .noise and charge kicks, with the model, bench noise |
-| detector_area (stretch) | um2 | 5.645e+04 the bounding box of detector | not run | schematic buffers and converter around the extracted detector, bench detector |
+| line_random_jitter (stretch) | at most 0.5 ps | 0.4655 tt; 7.019 ss; 0.4375 ss_cold; 0.5883 ff | printed, gates nothing | schematic, an estimate from each cell's deck (charge kicks and .noise), with the model, bench noise |
+| standby_power (stretch) | at most 1 mW | 1.18 tt; 0.8365 ss; 1.136 ss_cold; 1.689 ff | printed, gates nothing | schematic, the detector extracted, bench standby |
+| deterministic_jitter (stretch) | ps | 1.596 tt; 3.411 ss; 1.441 ss_cold; 1.013 ff | printed, gates nothing | schematic, an estimate from each cell's deck (charge kicks and .noise), with the model, bench noise |
+| total_jitter (stretch) | ps | 8.145 tt; 102.2 ss; 7.596 ss_cold; 9.29 ff | printed, gates nothing | schematic, an estimate from each cell's deck (charge kicks and .noise), with the model, bench noise |
+| detector_area (stretch) | um2 | 5.645e+04 the bounding box of detector | printed, gates nothing | schematic buffers and converter around the extracted detector, bench detector |
 | lock_start_error | at least 25 ps | 31.09 tt; 28.49 ss; 31.63 ss_cold; 30.47 ff | pass | transistors (schematic, the detector extracted) and the model from block decks, bench loop |
 | lock_typical | at least 16 updates | 66 tt | pass | transistors (schematic, the detector extracted) and the model from block decks, bench loop |
 | lock_every_corner | at least 16 updates | 66 tt; 76 ss; 70 ss_cold; 56 ff | pass | transistors (schematic, the detector extracted) and the model from block decks, bench loop |
