@@ -22,6 +22,12 @@ XMn    wb   wo   vss  vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
 
 .ends interp_unit
 
+* ---------------------------------------------------------------- floorplan
+* The interpolator sits under the two mux trees' output stages (mux8.sp), about 100 by 50 um, its ramp MIMs
+* beside the pairs and its units in a row below. The driver is placed beside it towards the output pins, so the
+* output pair runs 100 um as a shielded Metal3 track at 0.18 fF/um (coarse_line.sp), 18 fF a side. The load
+* is placed here rather than in cml_driver.sp, so every deck that joins the two takes it.
+
 .subckt interp vcc vdd vss vbn ep en op on
 + wo0 wo1 wo2 wo3 wo4 wo5 wo6 wo7 wo8 wo9 wo10 wo11 wo12 wo13 wo14 wo15
 + wo16 wo17 wo18 wo19 wo20 wo21 wo22 wo23 wo24 wo25 wo26 wo27 wo28 wo29 wo30 wo31
@@ -36,6 +42,10 @@ XCo2   on   op   cap_cmim  w=9u  l=9u
 * loads
 XRp    vcc  yp   vss  rsil  w=2u  l=58u    $ 210 ohm: 280 mV at mid weight at tt, under 350 mV at ff
 XRn    vcc  yn   vss  rsil  w=2u  l=58u
+
+* wire to the driver
+Cwyp   yp   vss  18f
+Cwyn   yn   vss  18f
 
 * pairs
 XQep   yn   ep   te   vss  npn13G2  Nx=3 selft=0       $ Nx 3: far from high injection at 1.7 mA, weight-independent delay

@@ -94,8 +94,13 @@ Rsrcn      srcn      ckinn  50
 """
 
 
+# Wire loads of the line's and the mux trees' nets, as in coarse_line.sp and mux8.sp: the line's nodes 8 fF, its
+# taps 18 fF, and each mux level's output by level (the last one's run to the interpolator).
+LEVEL_WIRE = {1: "25f", 2: "47f", 3: "14f"}
+
+
 def wires(*items):
-    """Wire estimates, one capacitor a side: (node, value)."""
+    """Wire loads, one capacitor a side: (node, value)."""
     return "\n".join(f"C{node}{side:<6} {node}{side:<6} 0  {value}" for node, value in items for side in "pn")
 
 
@@ -115,7 +120,7 @@ def ibuf_deck():
 Xdut       vcc_d 0 vbn_d ckinp ckinn bp bn                           cml_buf
 Xload      vcc 0 vbn bp bn cp cn                                     cml_delay
 Xtap       vcc 0 vbn cp cn tcp tcn                                   cml_tap
-{wires(("b", "5f"), ("c", "5f"), ("tc", "15f"))}
+{wires(("b", "6f"), ("c", "8f"), ("tc", "18f"))}
 """
     nodes = [Node("ibuf", "bp", "bn", under("xdut", "xrp", "xrn", "xqp", "xqn", "xmt"), 60e-18)]
     return Deck("ibuf", "IBUF into coarse cell 0", body, nodes, ("cp", "cn"))
@@ -129,7 +134,7 @@ Xdut       vcc_d 0 vbn_d bp bn cp cn                                 cml_delay
 Xload      vcc 0 vbn cp cn dp dn                                     cml_delay
 Xtapc      vcc 0 vbn cp cn tcp tcn                                   cml_tap
 Xtapd      vcc 0 vbn dp dn tdp tdn                                   cml_tap
-{wires(("b", "5f"), ("c", "5f"), ("d", "5f"), ("tc", "15f"), ("td", "15f"))}
+{wires(("b", "8f"), ("c", "8f"), ("d", "8f"), ("tc", "18f"), ("td", "18f"))}
 """
     nodes = []
     for stage, devices in CELL_STAGES.items():
@@ -145,7 +150,7 @@ Xdrive     vcc 0 vbn ckinp ckinn bp bn                               cml_delay
 Xnext      vcc 0 vbn bp bn cp cn                                     cml_delay
 Xdut       vcc_d 0 vbn_d bp bn tp tn                                 cml_tap
 Xload      vcc vdd 0 vbn tp tn cp cn 0 yp yn                         cml_mux2
-{wires(("b", "5f"), ("c", "5f"), ("t", "15f"), ("y", "10f"))}
+{wires(("b", "8f"), ("c", "8f"), ("t", "18f"), ("y", LEVEL_WIRE[1]))}
 """
     nodes = [Node("tap", "tp", "tn", under("xdut", "xrp", "xrn", "xqp", "xqn", "xm"), 60e-18)]
     return Deck("tap", "tap buffer into a mux input", body, nodes, ("yp", "yn"))
@@ -158,15 +163,15 @@ def mux_deck(level):
     """
     chain = ["Xdrive     vcc 0 vbn ckinp ckinn bp bn                               cml_delay",
              "Xtap       vcc 0 vbn bp bn tp tn                                     cml_tap",
-             wires(("b", "5f"), ("t", "15f"))]
+             wires(("b", "8f"), ("t", "18f"))]
     previous = "t"
     for index in range(1, level):
         chain.append(f"Xmux{index}      vcc vdd 0 vbn {previous}p {previous}n bp bn 0 a{index}p a{index}n     cml_mux2")
-        chain.append(wires((f"a{index}", "10f")))
+        chain.append(wires((f"a{index}", LEVEL_WIRE[index])))
         previous = f"a{index}"
     chain += [f"Xdut       vcc_d vdd_d 0 vbn_d {previous}p {previous}n bp bn 0 yp yn        cml_mux2",
               "Xload      vcc vdd 0 vbn yp yn bp bn 0 zp zn                         cml_mux2",
-              wires(("y", "10f"), ("z", "10f"))]
+              wires(("y", LEVEL_WIRE[level]), ("z", LEVEL_WIRE[level + 1]))]
     body = f"{SOURCE}\n* mux level {level} behind its driver and into the next level\n" + "\n".join(chain) + "\n"
     nodes = [Node(f"mux{level}", "yp", "yn", under("xdut", *MUX_DEVICES), 60e-18)]
     return Deck(f"mux{level}", f"mux level {level}", body, nodes, ("zp", "zn"))
@@ -195,13 +200,14 @@ Xtapo      vcc 0 vbn bp bn top ton                                   cml_tap
 Xtape      vcc 0 vbn cp cn tep ten                                   cml_tap
 Xmuxo2     vcc vdd 0 vbn top ton bp bn 0 aop aon                     cml_mux2
 Xmuxe2     vcc vdd 0 vbn tep ten cp cn 0 aep aen                     cml_mux2
-{wires(("b", "5f"), ("c", "5f"), ("to", "15f"), ("te", "15f"), ("ao", "10f"), ("ae", "10f"))}
+{wires(("b", "8f"), ("c", "8f"), ("to", "18f"), ("te", "18f"), ("ao", LEVEL_WIRE[2]), ("ae", LEVEL_WIRE[2]))}
 
 * last mux levels, the interpolator at P = {place} and the driver
 {code_sources(place)}
 Xmuxo      vcc_d vdd_d 0 vbn_d aop aon bp bn 0 op on                 cml_mux2
 Xmuxe      vcc_d vdd_d 0 vbn_d aep aen cp cn 0 ep en                 cml_mux2
 Xinterp    vcc_d vdd_d 0 vbn_d ep en op on {units} yp yn             interp
+{wires(("e", LEVEL_WIRE[3]), ("o", LEVEL_WIRE[3]))}
 Xdriver    vcc_d 0 vbn_d yp yn outp outn                             cml_driver
 
 * first spine segment and repeater as the load

@@ -7,6 +7,13 @@
 
 .subckt div16 vcc vdd vss vbn ckp ckn div_rst clk_upd
 
+* input wire
+* The divider sits under the IBUF, one pitch left of coarse cell 0 (coarse_line.sp), between the line and the
+* logic. Its input runs 150 um from the IBUF's loads to the counter's first followers and the clear's input, a
+* shielded Metal3 track at 0.18 fF/um.
+Cwckp   ckp   vss  27f
+Cwckn   ckn   vss  27f
+
 * clear
 Xone    vcc vdd vss vbn ckp ckn div_rst pulsep pulsen        div_clear
 Xclr    vcc vdd vss vbn pulsep pulsen clr                    cml2cmos
