@@ -62,40 +62,42 @@ XMke   te   vbn  vss  vss  sg13_lv_nmos  w=0.15u l=4u  ng=1
 XMko   to   vbn  vss  vss  sg13_lv_nmos  w=0.15u l=4u  ng=1
 
 * units
-* The shares are graded against the interpolation law measured at ss, a compromise of 2.0 and 1.6 GHz: with
-* equal units the steps ran from 0.53 to 1.37 times the mean at 2.0 GHz. They are symmetric, so the same
-* grading serves the reversed weights of odd intervals.
-Xunit0   vdd  vss  vbn  wo0   te  to  interp_unit  share=1.16
-Xunit1   vdd  vss  vbn  wo1   te  to  interp_unit  share=1.33
-Xunit2   vdd  vss  vbn  wo2   te  to  interp_unit  share=1.22
-Xunit3   vdd  vss  vbn  wo3   te  to  interp_unit  share=1.13
-Xunit4   vdd  vss  vbn  wo4   te  to  interp_unit  share=1.07
-Xunit5   vdd  vss  vbn  wo5   te  to  interp_unit  share=1.02
-Xunit6   vdd  vss  vbn  wo6   te  to  interp_unit  share=0.98
-Xunit7   vdd  vss  vbn  wo7   te  to  interp_unit  share=0.95
+* The shares are graded against the interpolation law measured at ss with the floorplan's wire loads, where
+* the law at 2.0 GHz is steepest mid-interval and the one at 1.6 GHz at the ends: each share is set so that
+* the larger of the two steps it makes is the same for every unit. With equal units the steps ran from 0.53 to
+* 1.37 times the mean at 2.0 GHz. They are symmetric, so the same grading serves the reversed weights of odd
+* intervals.
+Xunit0   vdd  vss  vbn  wo0   te  to  interp_unit  share=1.21
+Xunit1   vdd  vss  vbn  wo1   te  to  interp_unit  share=1.35
+Xunit2   vdd  vss  vbn  wo2   te  to  interp_unit  share=1.26
+Xunit3   vdd  vss  vbn  wo3   te  to  interp_unit  share=1.18
+Xunit4   vdd  vss  vbn  wo4   te  to  interp_unit  share=1.14
+Xunit5   vdd  vss  vbn  wo5   te  to  interp_unit  share=1.10
+Xunit6   vdd  vss  vbn  wo6   te  to  interp_unit  share=1.07
+Xunit7   vdd  vss  vbn  wo7   te  to  interp_unit  share=1.00
 Xunit8   vdd  vss  vbn  wo8   te  to  interp_unit  share=0.93
-Xunit9   vdd  vss  vbn  wo9   te  to  interp_unit  share=0.91
-Xunit10  vdd  vss  vbn  wo10  te  to  interp_unit  share=0.90
-Xunit11  vdd  vss  vbn  wo11  te  to  interp_unit  share=0.89
-Xunit12  vdd  vss  vbn  wo12  te  to  interp_unit  share=0.88
-Xunit13  vdd  vss  vbn  wo13  te  to  interp_unit  share=0.88
-Xunit14  vdd  vss  vbn  wo14  te  to  interp_unit  share=0.88
-Xunit15  vdd  vss  vbn  wo15  te  to  interp_unit  share=0.88
-Xunit16  vdd  vss  vbn  wo16  te  to  interp_unit  share=0.88
-Xunit17  vdd  vss  vbn  wo17  te  to  interp_unit  share=0.88
-Xunit18  vdd  vss  vbn  wo18  te  to  interp_unit  share=0.88
-Xunit19  vdd  vss  vbn  wo19  te  to  interp_unit  share=0.88
-Xunit20  vdd  vss  vbn  wo20  te  to  interp_unit  share=0.89
-Xunit21  vdd  vss  vbn  wo21  te  to  interp_unit  share=0.90
-Xunit22  vdd  vss  vbn  wo22  te  to  interp_unit  share=0.91
+Xunit9   vdd  vss  vbn  wo9   te  to  interp_unit  share=0.88
+Xunit10  vdd  vss  vbn  wo10  te  to  interp_unit  share=0.85
+Xunit11  vdd  vss  vbn  wo11  te  to  interp_unit  share=0.82
+Xunit12  vdd  vss  vbn  wo12  te  to  interp_unit  share=0.81
+Xunit13  vdd  vss  vbn  wo13  te  to  interp_unit  share=0.80
+Xunit14  vdd  vss  vbn  wo14  te  to  interp_unit  share=0.80
+Xunit15  vdd  vss  vbn  wo15  te  to  interp_unit  share=0.81
+Xunit16  vdd  vss  vbn  wo16  te  to  interp_unit  share=0.81
+Xunit17  vdd  vss  vbn  wo17  te  to  interp_unit  share=0.80
+Xunit18  vdd  vss  vbn  wo18  te  to  interp_unit  share=0.80
+Xunit19  vdd  vss  vbn  wo19  te  to  interp_unit  share=0.81
+Xunit20  vdd  vss  vbn  wo20  te  to  interp_unit  share=0.82
+Xunit21  vdd  vss  vbn  wo21  te  to  interp_unit  share=0.85
+Xunit22  vdd  vss  vbn  wo22  te  to  interp_unit  share=0.88
 Xunit23  vdd  vss  vbn  wo23  te  to  interp_unit  share=0.93
-Xunit24  vdd  vss  vbn  wo24  te  to  interp_unit  share=0.95
-Xunit25  vdd  vss  vbn  wo25  te  to  interp_unit  share=0.98
-Xunit26  vdd  vss  vbn  wo26  te  to  interp_unit  share=1.02
-Xunit27  vdd  vss  vbn  wo27  te  to  interp_unit  share=1.07
-Xunit28  vdd  vss  vbn  wo28  te  to  interp_unit  share=1.13
-Xunit29  vdd  vss  vbn  wo29  te  to  interp_unit  share=1.22
-Xunit30  vdd  vss  vbn  wo30  te  to  interp_unit  share=1.33
-Xunit31  vdd  vss  vbn  wo31  te  to  interp_unit  share=1.16
+Xunit24  vdd  vss  vbn  wo24  te  to  interp_unit  share=1.00
+Xunit25  vdd  vss  vbn  wo25  te  to  interp_unit  share=1.07
+Xunit26  vdd  vss  vbn  wo26  te  to  interp_unit  share=1.10
+Xunit27  vdd  vss  vbn  wo27  te  to  interp_unit  share=1.14
+Xunit28  vdd  vss  vbn  wo28  te  to  interp_unit  share=1.18
+Xunit29  vdd  vss  vbn  wo29  te  to  interp_unit  share=1.26
+Xunit30  vdd  vss  vbn  wo30  te  to  interp_unit  share=1.35
+Xunit31  vdd  vss  vbn  wo31  te  to  interp_unit  share=1.21
 
 .ends interp

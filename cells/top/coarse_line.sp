@@ -20,7 +20,7 @@ XM     e     vbn   vss  vss  sg13_lv_nmos  w=2u  l=0.5u  ng=2  $ 2 units: 0.2 mA
 
 * ---------------------------------------------------------------- floorplan
 * The sixteen cells sit in one row at a 60 um pitch, each 92 um tall with its stages running left to right, so
-* cell k's output stage abuts cell k + 1's input pair. A cell holds about 3,600 um2 of rsil (2.1 mm of
+* cell k's output stage abuts cell k + 1's input pair. A cell holds about 3,500 um2 of rsil (2.1 mm of
 * resistor at the segment pitch w + 0.8 um), eight HBTs at 7.4 um and two 7 um MIMs. Each tap buffer (430 um
 * of rsil) is an 18 um strip under its cell. Below the buffers runs the mux channel, where each first-level
 * mux2 sits under the cell between its two taps (mux8.sp). The IBUF sits one pitch left of cell 0.
