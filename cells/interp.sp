@@ -67,37 +67,37 @@ XMko   to   vbn  vss  vss  sg13_lv_nmos  w=0.15u l=4u  ng=1
 * the larger of the two steps it makes is the same for every unit. With equal units the steps ran from 0.53 to
 * 1.37 times the mean at 2.0 GHz. They are symmetric, so the same grading serves the reversed weights of odd
 * intervals.
-Xunit0   vdd  vss  vbn  wo0   te  to  interp_unit  share=1.21
-Xunit1   vdd  vss  vbn  wo1   te  to  interp_unit  share=1.35
-Xunit2   vdd  vss  vbn  wo2   te  to  interp_unit  share=1.26
-Xunit3   vdd  vss  vbn  wo3   te  to  interp_unit  share=1.18
+Xunit0   vdd  vss  vbn  wo0   te  to  interp_unit  share=1.17
+Xunit1   vdd  vss  vbn  wo1   te  to  interp_unit  share=1.30
+Xunit2   vdd  vss  vbn  wo2   te  to  interp_unit  share=1.25
+Xunit3   vdd  vss  vbn  wo3   te  to  interp_unit  share=1.19
 Xunit4   vdd  vss  vbn  wo4   te  to  interp_unit  share=1.14
 Xunit5   vdd  vss  vbn  wo5   te  to  interp_unit  share=1.10
 Xunit6   vdd  vss  vbn  wo6   te  to  interp_unit  share=1.07
 Xunit7   vdd  vss  vbn  wo7   te  to  interp_unit  share=1.00
-Xunit8   vdd  vss  vbn  wo8   te  to  interp_unit  share=0.93
-Xunit9   vdd  vss  vbn  wo9   te  to  interp_unit  share=0.88
-Xunit10  vdd  vss  vbn  wo10  te  to  interp_unit  share=0.85
-Xunit11  vdd  vss  vbn  wo11  te  to  interp_unit  share=0.82
-Xunit12  vdd  vss  vbn  wo12  te  to  interp_unit  share=0.81
-Xunit13  vdd  vss  vbn  wo13  te  to  interp_unit  share=0.80
-Xunit14  vdd  vss  vbn  wo14  te  to  interp_unit  share=0.80
-Xunit15  vdd  vss  vbn  wo15  te  to  interp_unit  share=0.81
-Xunit16  vdd  vss  vbn  wo16  te  to  interp_unit  share=0.81
-Xunit17  vdd  vss  vbn  wo17  te  to  interp_unit  share=0.80
-Xunit18  vdd  vss  vbn  wo18  te  to  interp_unit  share=0.80
-Xunit19  vdd  vss  vbn  wo19  te  to  interp_unit  share=0.81
-Xunit20  vdd  vss  vbn  wo20  te  to  interp_unit  share=0.82
-Xunit21  vdd  vss  vbn  wo21  te  to  interp_unit  share=0.85
-Xunit22  vdd  vss  vbn  wo22  te  to  interp_unit  share=0.88
-Xunit23  vdd  vss  vbn  wo23  te  to  interp_unit  share=0.93
+Xunit8   vdd  vss  vbn  wo8   te  to  interp_unit  share=0.94
+Xunit9   vdd  vss  vbn  wo9   te  to  interp_unit  share=0.89
+Xunit10  vdd  vss  vbn  wo10  te  to  interp_unit  share=0.86
+Xunit11  vdd  vss  vbn  wo11  te  to  interp_unit  share=0.84
+Xunit12  vdd  vss  vbn  wo12  te  to  interp_unit  share=0.82
+Xunit13  vdd  vss  vbn  wo13  te  to  interp_unit  share=0.82
+Xunit14  vdd  vss  vbn  wo14  te  to  interp_unit  share=0.82
+Xunit15  vdd  vss  vbn  wo15  te  to  interp_unit  share=0.82
+Xunit16  vdd  vss  vbn  wo16  te  to  interp_unit  share=0.82
+Xunit17  vdd  vss  vbn  wo17  te  to  interp_unit  share=0.82
+Xunit18  vdd  vss  vbn  wo18  te  to  interp_unit  share=0.82
+Xunit19  vdd  vss  vbn  wo19  te  to  interp_unit  share=0.82
+Xunit20  vdd  vss  vbn  wo20  te  to  interp_unit  share=0.84
+Xunit21  vdd  vss  vbn  wo21  te  to  interp_unit  share=0.86
+Xunit22  vdd  vss  vbn  wo22  te  to  interp_unit  share=0.89
+Xunit23  vdd  vss  vbn  wo23  te  to  interp_unit  share=0.94
 Xunit24  vdd  vss  vbn  wo24  te  to  interp_unit  share=1.00
 Xunit25  vdd  vss  vbn  wo25  te  to  interp_unit  share=1.07
 Xunit26  vdd  vss  vbn  wo26  te  to  interp_unit  share=1.10
 Xunit27  vdd  vss  vbn  wo27  te  to  interp_unit  share=1.14
-Xunit28  vdd  vss  vbn  wo28  te  to  interp_unit  share=1.18
-Xunit29  vdd  vss  vbn  wo29  te  to  interp_unit  share=1.26
-Xunit30  vdd  vss  vbn  wo30  te  to  interp_unit  share=1.35
-Xunit31  vdd  vss  vbn  wo31  te  to  interp_unit  share=1.21
+Xunit28  vdd  vss  vbn  wo28  te  to  interp_unit  share=1.19
+Xunit29  vdd  vss  vbn  wo29  te  to  interp_unit  share=1.25
+Xunit30  vdd  vss  vbn  wo30  te  to  interp_unit  share=1.30
+Xunit31  vdd  vss  vbn  wo31  te  to  interp_unit  share=1.17
 
 .ends interp
