@@ -25,8 +25,9 @@ XMn    wb   wo   vss  vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
 * ---------------------------------------------------------------- floorplan
 * The interpolator sits under the two mux trees' output stages (mux8.sp), about 100 by 50 um, its ramp MIMs
 * beside the pairs and its units in a row below. The driver is placed beside it towards the output pins, so the
-* output pair runs 100 um as a shielded Metal3 track at 0.18 fF/um (coarse_line.sp), 18 fF a side. The load
-* is placed here rather than in cml_driver.sp, so every deck that joins the two takes it.
+* output pair runs 100 um as shielded Metal3 tracks 1 um wide (9 ohm against the 210 ohm loads) at 0.18 fF/um
+* (coarse_line.sp), 18 fF a side. The load is placed here rather than in cml_driver.sp, so every deck that
+* joins the two takes it.
 
 .subckt interp vcc vdd vss vbn ep en op on
 + wo0 wo1 wo2 wo3 wo4 wo5 wo6 wo7 wo8 wo9 wo10 wo11 wo12 wo13 wo14 wo15

@@ -28,8 +28,9 @@ XM     e     vbn   vss  vss  sg13_lv_nmos  w=2u  l=0.5u  ng=2  $ 2 units: 0.2 mA
 * Wire capacitance a micron, from the drawn detector's extraction (Metal3 tracks and Metal4 drops, 0.2 um
 * wide, 0.6 um apart): a routed net averages 0.10 fF/um, 0.04 fF/um of it to the substrate, and a straight
 * Metal3 track couples 0.068 fF/um to each neighbour. A long net runs as a shielded track, a quiet track on
-* either side, so 0.18 fF/um. Metal3 is 88 mohm/sq, 0.44 ohm/um at 0.2 um: below 5% of every source here,
-* so each wire is one capacitor per side.
+* either side, so 0.18 fF/um. Metal3 is 88 mohm/sq, 0.44 ohm/um at 0.2 um, below 5% of the 1.5 kohm sources
+* here, so each wire is one capacitor per side. The IBUF's outputs run 1 um wide (0.09 ohm/um against its
+* 150 ohm), which adds about 0.01 fF/um.
 *
 *   Net              Run                                            Length   Per um    Load a side
 *   inp, inn         IBUF to cell 0, local                            60 um    0.10      6 fF
