@@ -122,19 +122,23 @@ Xo2        bias_ready tails_off vss  vss       sg13_lv_nmos w=1u l=0.13u       $
 Xo3        nor_c     not_ok    vdd   vdd       sg13_lv_pmos w=4u l=0.13u       $ nor2 series pull-up
 Xo4        bias_ready tails_off nor_c vdd      sg13_lv_pmos w=4u l=0.13u       $ nor2 series pull-up
 
-* standby load: 36 kohm in series, so xp5 and the reference copy run at a tenth
-* xp5 keeps all its fingers in standby. Cutting fingers to hold core_out at its active level left the core loop
-* with a tenth of the output stage's gm against the same Miller capacitor, and it oscillated in standby.
-Xld        vi4       tails_on  vss   vss       sg13_lv_nmos w=40u l=0.13u ng=8 $ shorts the segment when on
+* standby load
+* 36 kohm goes in series, so xp5 and the reference copy run at a tenth. xp5 keeps all its fingers: with fingers
+* cut to hold core_out at its active level, the output stage had a tenth of its gm against the same Miller
+* capacitor and the core oscillated in standby.
+Xld        vi4       load_on   vss   vss       sg13_lv_nmos w=40u l=0.13u ng=8 $ shorts the segment when on
+Xlon       load_on   tails_off vss   vss       sg13_lv_nmos w=2u l=0.13u       $ two gates behind tails_on, as the kick
+Xlop       load_on   tails_off vdd   vdd       sg13_lv_pmos w=4u l=0.13u       $ inverter
 Xrsa       vi4       vs1       vss             rsil w=0.5u l=652u              $ 9 kohm, quad of the standby segment
 Xrsb       vs1       vs2       vss             rsil w=0.5u l=652u              $ 9 kohm
 Xrsc       vs2       vs3       vss             rsil w=0.5u l=652u              $ 9 kohm
 Xrsd       vs3       vss       vss             rsil w=0.5u l=652u              $ 9 kohm
 
-* wake kick: core_out steps down by the 0.23 to 0.25 V that xp5's gate moves between a tenth and all its current
-* Without it the load step at wake pulled vbg to 0.6 V and the start-up had to restart the core (wake 20 to 31 ns).
-* The kick is charge on a capacitor, so it does not depend on the pulse width. kick floats once the pulse ends:
-* held to vss, xck loaded core_out and delayed the cold start, and a weak holder gave a slow settling tail.
+* wake kick
+* At wake core_out must fall by the 0.23 to 0.25 V that xp5's gate moves between a tenth and all of its current.
+* Left to the core, the load step pulled vbg to 0.6 V and the start-up restarted it (wake 20 to 31 ns). The kick
+* is charge on xck, so the pulse width does not set it. kick floats after the pulse, because held to vss xck
+* loaded core_out and slowed the cold start, and a weak holder left a slow settling tail.
 Xck        core_out  kick      cap_cmim w=16u l=16u                            $ 0.38 pF: 0.25 V of core_out from vdd
 Xkup       kick      tails_on  vdd   vdd       sg13_lv_pmos w=2u l=0.13u       $ precharges kick to vdd in standby
 Xkdn       kick      pulse     vss   vss       sg13_lv_nmos w=4u l=0.13u       $ fires the kick at wake
