@@ -212,8 +212,8 @@ Xnext      repp repn nextp nextn cm_sp 0                             spine_seg
 """
     nodes = [Node("mux3", "ep", "en", under("xmuxe", *MUX_DEVICES), 0.5e-15),
              Node("interp", "yp", "yn", ["xinterp"], 0.15e-15),
-             Node("front", "xdriver.fp", "xdriver.fn", under("xdriver", "xrcp", "xrcn", "xrfp", "xrfn"), 0.1e-15),
-             Node("couple", "xdriver.bp", "xdriver.bn", under("xdriver", "xrbp", "xrbn"), 0.05e-15),
+             Node("front", "xdriver.fp", "xdriver.fn", under("xdriver", "xrfp", "xrfn"), 0.1e-15),
+             Node("couple", "xdriver.bp", "xdriver.bn", under("xdriver", "xrbp", "xrbn", "xrgp", "xrgn"), 0.05e-15),
              Node("mid", "xdriver.midp", "xdriver.midn", under("xdriver", "xrap", "xran", "xqap", "xqan", "xmta"), 0.06e-15),
              Node("driver", "outp", "outn", under("xdriver", "xrp", "xrn", "xqp", "xqn", "xmt"), 0.3e-15)]
     return Deck("output", f"last mux levels, interpolator at P = {place} and driver", body, nodes, ("repp", "repn"),
