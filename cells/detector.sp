@@ -10,13 +10,13 @@
 * Input buffer
 * ------------------------------------------------------------------------------------------------------------
 .subckt detector_buffer vcc vss vbn inp inn outp outn
-* 2.0 mA on 200 ohm: the edge rate at the master's data and clock inputs sets the offset spread at ss, where
-* the master's handover to its latch pair is slowest.
-XRp    vcc   outp  vss          rsil          w=1u   l=27.8u          $ 200 ohm: 400 mV at 2.0 mA
-XRn    vcc   outn  vss          rsil          w=1u   l=27.8u          $ 200 ohm: 400 mV at 2.0 mA
+* 2.8 mA on 143 ohm: the edge rate at the master's data and clock inputs sets the offset spread at ss, where
+* the master's handover to its latch pair is slowest, and the drawn outputs carry about 30 fF of wiring each.
+XRp    vcc   outp  vss          rsil          w=1u   l=19.9u          $ 143 ohm: 400 mV at 2.8 mA
+XRn    vcc   outn  vss          rsil          w=1u   l=19.9u          $ 143 ohm: 400 mV at 2.8 mA
 * Four Nx=1 devices a side: the kit draws each device's area on its own, so the pair's offset halves. They are
 * placed ABBA ABBA in one row with a dummy HBT at each end.
-XQp1   outn  inp   tail  vss    npn13G2       Nx=1 selft=0            $ 0.5 mA each
+XQp1   outn  inp   tail  vss    npn13G2       Nx=1 selft=0            $ 0.7 mA each
 XQp2   outn  inp   tail  vss    npn13G2       Nx=1 selft=0
 XQp3   outn  inp   tail  vss    npn13G2       Nx=1 selft=0
 XQp4   outn  inp   tail  vss    npn13G2       Nx=1 selft=0
@@ -24,7 +24,7 @@ XQn1   outp  inn   tail  vss    npn13G2       Nx=1 selft=0
 XQn2   outp  inn   tail  vss    npn13G2       Nx=1 selft=0
 XQn3   outp  inn   tail  vss    npn13G2       Nx=1 selft=0
 XQn4   outp  inn   tail  vss    npn13G2       Nx=1 selft=0
-XMt    tail  vbn   vss   vss    sg13_lv_nmos  w=20u  l=0.5u  ng=20    $ 20 units: 2.0 mA
+XMt    tail  vbn   vss   vss    sg13_lv_nmos  w=28u  l=0.5u  ng=28    $ 28 units: 2.8 mA
 .ends detector_buffer
 
 * ------------------------------------------------------------------------------------------------------------

@@ -18,8 +18,8 @@ LAYERS = os.path.join(KLAYOUT, "..", "tech", "sg13g2.lyp")
 # ------------------------------------------------------------------------------------------------------------
 # A resistor is drawn as serial segments of equal length, segments * length = the schematic's l.
 SIZE = {
-    "buffer_load":   dict(w=1.0,  l=27.8,  segments=2),
-    "buffer_tail":   dict(w=20.0, l=0.5,   ng=20),
+    "buffer_load":   dict(w=1.0,  l=19.9,  segments=2),
+    "buffer_tail":   dict(w=28.0, l=0.5,   ng=28),
     "buffer_units":  4,
     "master_load":   dict(w=1.0,  l=53.3,  segments=2),
     "master_tail":   dict(w=8.0,  l=0.5,   ng=8),
@@ -231,11 +231,11 @@ class Block:
         self.ports[net] = (x, y)
 
     # Signal tracks are of minimum width 0.6 um apart, because their coupling to each other is most of their load.
-    def channel(self, y, nets, wide=("vss", "vcc")):
+    def channel(self, y, nets, wide=("vss", "vcc"), gap=0.6):
         width = 0.0
         for net in nets:
             next_width = 1.0 if net in wide else 0.2
-            y += (width + next_width) / 2 + 0.6 if width else 0.0
+            y += (width + next_width) / 2 + gap if width else 0.0
             width = next_width
             self.route(net, y, width)
 
@@ -312,8 +312,8 @@ def buffer():
     tail = transistor("buffer_tail")
     offset = (0.88 * SIZE["buffer_tail"]["ng"] + 0.3) / 2
     block.add(tail, middle - offset, 0.0, {"g": "vbn", "d": "tail", "s": "vss"})
-    block.add(TAP, middle - 13.0, 0.0, {"sub": "vss"})
-    block.add(TAP, middle + 13.0, 0.0, {"sub": "vss"})
+    block.add(TAP, middle - 16.0, 0.0, {"sub": "vss"})
+    block.add(TAP, middle + 16.0, 0.0, {"sub": "vss"})
 
     load = resistor("buffer_load")
     block.add(load, middle - 3.3, 20.0, {"a": "vcc", "b": "outp"})
@@ -476,7 +476,7 @@ def main():
               mirror=True, flip=True)
     block.add(bias, -17.0, -113.0, {"vcc": "vcc", "vck": "vck", "vss": "vss"})
 
-    block.channel(0.0, ["vss", "decp", "decn", "vck", "rbp", "tbp", "vbn", "tbn", "rbn", "vcc"])
+    block.channel(0.0, ["vss", "decp", "decn", "vck", "rbp", "tbp", "vbn", "tbn", "rbn", "vcc"], gap=2.0)
     block.channel(-58.0, ["refp", "refn", "retp", "retn"])
     for net in PORTS:
         x = block.pins[net][0][0]
