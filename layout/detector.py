@@ -403,8 +403,8 @@ def sampler(master, slave):
     base = 29.0
     block.add(bias, 22.5, base, {"a": "vck", "b": "gp"}, flip=True)
     block.add(series, 33.0, base, {"a": "gp", "b": "cp"}, flip=True)
-    block.add(series, 38.4, base, {"a": "gn", "b": "cn"}, flip=True)
-    block.add(bias, 44.0, base, {"a": "vck", "b": "gn"}, flip=True)
+    block.add(series, 38.6, base, {"a": "gn", "b": "cn"}, flip=True)
+    block.add(bias, 44.2, base, {"a": "vck", "b": "gn"}, flip=True)
     block.add(cap, 60.0, base, {"plus": "ckp", "minus": "cp"}, flip=True)
     block.add(cap, 78.0, base, {"plus": "ckn", "minus": "cn"}, flip=True)
 
