@@ -104,6 +104,7 @@ class Deck:
     solver: str = ""
     warm: int = WARM
     step: float = MAX_STEP  # largest time step of the kick run
+    pairs: bool = True      # each offset kicked with both signs
 
 
 # ---------------------------------------------------------------- cells and their decks
@@ -153,9 +154,10 @@ Xtap       vcc 0 vbn cp cn tcp tcn                                   cml_tap
 {wires(("b", "5f"), ("c", "5f"), ("tc", "15f"))}
 """
     # the probe follows coarse cell 0's base coupling, which holds a kick's effect over two more periods
-    nodes = [Node("ibuf", "bp", "bn", under("xdut", "xrp", "xrn", "xqp", "xqn", "xmt"), 60e-18, memory=2)]
-    # IBUF's kicks move the probe by about 60 fs, and at 5 ps steps their even part was larger than that
-    return Deck("ibuf", "IBUF into coarse cell 0", body, nodes, ("cp", "cn"), step=1e-12)
+    nodes = [Node("ibuf", "bp", "bn", under("xdut", "xrp", "xrn", "xqp", "xqn", "xmt"), 60e-18, memory=2, points=12)]
+    # IBUF's kicks move the probe by about 60 fs, and at 5 ps steps their even part was larger than that; at
+    # 1 ps it was a hundredth of the peak, so each offset is kicked once
+    return Deck("ibuf", "IBUF into coarse cell 0", body, nodes, ("cp", "cn"), step=1e-12, pairs=False)
 
 
 def cell_deck():
@@ -210,7 +212,8 @@ def mux_deck(level):
               "Xload      vcc vdd 0 vbn yp yn bp bn 0 zp zn                         cml_mux2",
               wires(("y", "10f"), ("z", "10f"))]
     body = f"{SOURCE}\n* mux level {level} behind its driver and into the next level\n" + "\n".join(chain) + "\n"
-    nodes = [Node(f"mux{level}", "yp", "yn", under("xdut", *MUX_DEVICES), 60e-18, memory=1)]
+    # at 8 points across each window the second level moved by 10% on every other kick
+    nodes = [Node(f"mux{level}", "yp", "yn", under("xdut", *MUX_DEVICES), 60e-18, memory=1, points=12)]
     return Deck(f"mux{level}", f"mux level {level}", body, nodes, ("zp", "zn"))
 
 
@@ -252,22 +255,27 @@ Xseg       outp outn segp segn cm_sp 0                               spine_seg
 Xrep       vcc_sp 0 vbn_sp segp segn repp repn                       spine_rep
 Xnext      repp repn nextp nextn cm_sp 0                             spine_seg
 """
-    # The coupling capacitors hold a kick on their bias resistors for 2.5 kohm times 225 fF, about 0.8 ns at ss
-    # and 125 C, so each kick there is followed over five more periods; its lobe is smooth and takes fewer
-    # points. The probe edge comes over half a period after the last mux level's crossing, and the nodes up to
-    # the low-pass are followed over one more period.
-    nodes = [Node("mux3", "ep", "en", under("xmuxe", *MUX_DEVICES), 0.5e-15, memory=1),
-             Node("interp", "yp", "yn", ["xinterp"], 0.15e-15, memory=1),
+    # The driver's coupling capacitors hold a kick on their bias resistors for 2.5 kohm times 225 fF, about
+    # 0.8 ns at ss and 125 C, so each kick there is followed over five more periods, and a kick before them
+    # over three, because part of it reaches the coupling as a change of duty. A kick at the last mux level
+    # still moved the edges three and four periods later by 13% of its peak at ss, so it is followed over
+    # seven. The lobes up to the coupling span most of a period at ss and take fewer, wider steps.
+    nodes = [Node("mux3", "ep", "en", under("xmuxe", *MUX_DEVICES), 0.5e-15, memory=7, points=6, coarsest=35e-12),
+             Node("interp", "yp", "yn", ["xinterp"], 0.15e-15, memory=3, points=6, coarsest=35e-12),
              Node("front", "xdriver.fp", "xdriver.fn", under("xdriver", "xrcp", "xrcn", "xrfp", "xrfn"), 0.1e-15,
-                  memory=1),
+                  memory=3, points=6, coarsest=35e-12),
              Node("couple", "xdriver.bp", "xdriver.bn", under("xdriver", "xrbp", "xrbn"), 0.05e-15, memory=5, points=3,
                   coarsest=50e-12),
-             Node("mid", "xdriver.midp", "xdriver.midn", under("xdriver", "xrap", "xran", "xqap", "xqan", "xmta"), 0.06e-15),
-             Node("driver", "outp", "outn", under("xdriver", "xrp", "xrn", "xqp", "xqn", "xmt"), 0.3e-15)]
-    # The spine segment's coupling, 300 fF on 5 kohm of rsil, takes about 3 ns at ss and 125 C to forget the
-    # start-up, so this deck warms up for 28 ns before the probe's edge holds within SETTLED.
-    return Deck("output", f"last mux levels, interpolator at P = {place} and driver", body, nodes, ("repp", "repn"),
-                parents=["spine"], warm=56)
+             Node("mid", "xdriver.midp", "xdriver.midn", under("xdriver", "xrap", "xran", "xqap", "xqan", "xmta"), 0.06e-15,
+                  memory=2),
+             Node("driver", "outp", "outn", under("xdriver", "xrp", "xrn", "xqp", "xqn", "xmt"), 0.3e-15, memory=1)]
+    # The probe is the spine segment's far end, ahead of its coupling. Behind it, at the repeater's output, a
+    # kick at the last mux level at ss still moved the edge three periods later by a fifth of its peak: the
+    # coupling, 300 fF on 5 kohm of rsil, keeps a change of duty for about 3 ns at ss and 125 C, and that memory
+    # belongs to the spine, not to the IP. The same coupling forgets the start-up as slowly, so this deck warms
+    # up for 28 ns before the probe's edge holds within SETTLED.
+    return Deck("output", f"last mux levels, interpolator at P = {place} and driver", body, nodes,
+                ("xseg.midp", "xseg.midn"), parents=["spine"], warm=56)
 
 
 def detector_deck():
@@ -287,17 +295,22 @@ Xdummy     vcc 0 vbn ckretp ckretn dummyp dummyn                     cml_buf
 Xdut       vcc_d 0 vbn_d ckinp ckinn ckretp ckretn decp decn         detector
 Xdecconv   vcc vdd 0 vbn decp decn dec                               cml2cmos
 """
-    nodes = [Node("buffer", "xdut.rbp", "xdut.rbn", ["xdut"], 0.06e-15, points=6)]
+    nodes = [Node("buffer", "xdut.rbp", "xdut.rbn", ["xdut"], 0.06e-15, points=16)]
     # The extracted detector's transients take KLU, with the shunts that its floating metal needs for KLU's
     # pivots, as in the model's decks; .noise keeps ngspice's own solver, because KLU breaks it. The probe is
     # the kicked node itself, and at 5 ps steps its kicks after a crossing read up to a tenth of the peak on
-    # the next edge, so its kick run takes 1 ps steps.
+    # the next edge, so its kick run takes 1 ps steps, and each offset is kicked once.
     return Deck("detector", "detector reference buffer", body, nodes, ("xdut.rbp", "xdut.rbn"),
-                solver="klu rshunt=1e12", step=1e-12)
+                solver="klu rshunt=1e12", step=1e-12, pairs=False)
 
 
 def path_decks():
-    return [ibuf_deck(), cell_deck(), tap_deck(), mux_deck(1), mux_deck(2), output_deck()]
+    """The cell decks of the path. The output deck's kicks run as two decks of three nodes each, side by side,
+    because in one they took over 9 CPU minutes at ss; the second deck's supply steps are read but not used."""
+    output = output_deck()
+    return [ibuf_deck(), cell_deck(), tap_deck(), mux_deck(1), mux_deck(2),
+            dataclasses.replace(output, nodes=output.nodes[:3]),
+            dataclasses.replace(output, name="output2", nodes=output.nodes[3:])]
 
 
 # ---------------------------------------------------------------- deck text
@@ -608,6 +621,7 @@ class Plan:
     kicks: list         # (node, time, period, periods followed, sign) in run order, each offset twice
     end: int            # first unkicked period after the kicks, where the reference edges are read
     warm: int = WARM
+    pairs: bool = True
 
 
 def plan(deck, folder, points_scale=1.0):
@@ -632,13 +646,13 @@ def plan(deck, folder, points_scale=1.0):
     period = deck.warm + 2
     for node in deck.nodes:
         for offset in found[node.name]:
-            for sign in (1, -1):
+            for sign in (1, -1) if deck.pairs else (1,):
                 kicks.append((node.name, crossing[node.name] + (period - deck.warm) * PERIOD + offset, period,
                               node.memory + 1, sign))
                 period += node.memory + 1
         # three quiet periods, so the next node's first kick comes after this one's last edge
         period += 3
-    return Plan(crossing, found, kicks, period, deck.warm)
+    return Plan(crossing, found, kicks, period, deck.warm, deck.pairs)
 
 
 def bias_points(deck, folder, schedule):
@@ -707,10 +721,14 @@ def responses(deck, folder, schedule):
     for node in deck.nodes:
         labels = sorted(set(label for changes, _ in reads[node.name] for label in changes))
         table = numpy.array([[changes.get(label, 0.0) for label in labels] for changes, _ in reads[node.name]])
-        # each offset is kicked with both signs: the odd part is the response, the even part holds the time
-        # steps' error and the response's second order, both of which cancel in the difference
-        odd, even = (table[0::2] - table[1::2]) / 2, (table[0::2] + table[1::2]) / 2
-        last = [max([abs(odd[number, labels.index(label)]) for label in reads[node.name][2 * number][1]] + [0.0])
+        # each offset kicked with both signs: the odd part is the response, the even part holds the time steps'
+        # error and the response's second order, both of which cancel in the difference
+        if schedule.pairs:
+            odd, even = (table[0::2] - table[1::2]) / 2, (table[0::2] + table[1::2]) / 2
+        else:
+            odd, even = table, numpy.zeros_like(table)
+        every = 2 if schedule.pairs else 1
+        last = [max([abs(odd[number, labels.index(label)]) for label in reads[node.name][every * number][1]] + [0.0])
                 for number in range(odd.shape[0])]
         found[node.name] = (labels, odd, last, float(numpy.max(numpy.abs(even))))
     return found, drift

@@ -99,8 +99,11 @@ def measure_path(folder, environment, points_scale=1.0, jobs=2):
     Returns (path decks' results, the detector's, (vbn rms, frequency, density)).
     """
     decks = jitter.path_decks() + [jitter.detector_deck()]
+    # the output decks take the longest, so they start first
     with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
-        futures = [pool.submit(jitter.measure_cell, deck, folder / deck.name, environment, points_scale) for deck in decks]
+        futures = {deck.name: pool.submit(jitter.measure_cell, deck, folder / deck.name, environment, points_scale)
+                   for deck in sorted(decks, key=lambda deck: not deck.name.startswith("output"))}
+        futures = [futures[deck.name] for deck in decks]
         vbn_rms, frequency, density, _ = jitter.bias_noise(folder / "bias_gen", environment)
         concurrent.futures.wait(futures)
         results = [future.result() for future in futures]

@@ -207,3 +207,17 @@ def test_node_jitter_takes_the_mean_of_both_directions():
     white, _, area = jitter.node_jitter(offsets, h, numpy.full(11, 4e-23), numpy.full(11, 1e-18), [True, False])
     assert white == pytest.approx(0.25 * 4e-23 * 4e6 * 30e-12)
     assert area == pytest.approx((2e3 * 1e-9 * 30e-12) ** 2 / 2)
+
+
+def test_responses_of_single_kicks_have_no_even_part(tmp_path):
+    warm, period = jitter.WARM, jitter.PERIOD
+    crossing = (warm + 0.1) * period
+    kicks = [("a", crossing + 2 * period, warm + 2, 1, 1), ("a", crossing + 3.2 * period, warm + 3, 1, 1)]
+    plan = jitter.Plan({"a": crossing}, {"a": [0.0, 0.2 * period]}, kicks, warm + 6, warm, False)
+    write_probe(tmp_path / "kicks.txt", {warm + 2: 80e-15}, warm + 6 + jitter.STEP_READ + 2, {warm + 3: -30e-15})
+    deck = jitter.Deck("d", "", "", [jitter.Node("a", "p", "n", [], 1e-15)], ("p", "n"))
+    found, _ = jitter.responses(deck, tmp_path, plan)
+    labels, table, _, even = found["a"]
+    assert labels == [(False, 0), (True, 0), (True, 1)]
+    assert numpy.allclose(table, [[0.0, 80e-15, 0.0], [-30e-15, 0.0, 0.0]], atol=0.5e-15)
+    assert even == 0.0
