@@ -221,6 +221,19 @@ select from s0, s1 and s2, so only the cells on and past the selected path, and 
 passes on, follow s0. The line bench at ss then left no position unsettled (run h_fine/LC_ss). Open: its largest
 step, 5.996 ps at P = 50, comes from the loads of note 2.7 and is met by 4 fs, and the run took 2159.8 CPU s.
 
+**3.15 Wire loads put the fine step over its limit at ss.** With the floorplans' wire loads (0.18 fF/um on the long
+Metal3 tracks, 0.10 on routed nets, from the drawn detector's extraction) the line bench at ss, 2.0 GHz read 6.299
+ps at P = 49 to 50 (run w1_line_ss), because 8 fF between cells against 5 raised Td by about 4%, and at ss, 2.0 GHz
+the interpolation law is steepest mid-interval while at 1.6 GHz it is steepest at the ends. Fix: the coarse cell's
+second-stage loads back to 1 um and the interpolator's shares regraded twice so that the larger of the two laws'
+steps is equal for every unit: 5.630 and 5.619 ps at ss, 850.4 and 819.1 ps of range at ff (runs w3_line_ss,
+w4_line16_ss, w3_line_ff, w3_line16_ff).
+
+**3.16 The 10 ps step left positions unsettled at 1.6 GHz, ss.** With the wire loads, line16 at ss left P = 194,
+222, 223, 414 and 415 moving by 0.20 to 0.24 ps at the end of their holds (run w2_line16_ss). Short decks showed the
+cell-to-cell load and the time step behind it (0.14 to 0.16 ps at 5 ps). Fix: line16 runs at 5 ps, as the 2.0 GHz
+bench does since note 3.12, with no position unsettled (run w4_line16_ss), at 1.6 times the CPU at ss.
+
 ## 4. Detector
 
 **4.1 Emitter-follower clock shift left the latch tails no room cold.** Fix: the clock reaches the NMOS clock pair
@@ -277,6 +290,12 @@ the buffers at 1.2 mA on 250 ohm 1.95 ps (vU3).
 flip. Over 20 samples sigma reads 1.37 ps at ss against 2.90 before, and the detector draws 4.72 mA at tt against
 3.91 (runs build/h_det/final_ss and final_nom_tt, schematic). With --seed 2 ss reads 1.81 ps
 (build/h_det/final_ss_seed2), so the row is still short at ss, and the next lever is the handover of note 4.6.
+
+**4.13 Offset spread at ss, the circuit.** At ss the master's latch pair and clock pair set the spread (0.34 and
+0.21 ps a millivolt, data pair 0.12, slave none), because the master's data and clock inputs arrive on slow edges.
+Fix: the input buffers at 2.8 mA on 143 ohm and a 4 um slave clock pair. The schematic at ss read 1.18, 1.11 and 1.23
+ps over three draws of 20 with 2.0 mA buffers, and 0.82 ps with the committed circuit on CI's draw (runs
+mc_cand_ss_1 to 3, sch_final_ss). Emitter degeneration, other clock pairs and a delayed hold edge were each worse.
 
 ## 5. Divider
 
@@ -360,7 +379,7 @@ low-passed, AC-coupled and sliced at its mean (49.0 to 50.5% at tt over eight se
 **7.2 A DC-coupled RC spine multiplied duty error** (0.3% at the driver gave 35% at ckret). Fix: AC-coupled far end
 on each segment, and ten two-stage repeaters for 1.0 ns at tt.
 
-**7.3 Duty at ss with a bias that tracks rsil (open).** With 65 uA a tail unit at ss the driver's output reads 43.8
+**7.3 Duty at ss with a bias that tracks rsil (fixed in note 7.10).** With 65 uA a tail unit at ss the driver's output reads 43.8
 to 54.9% over eight samples, where the fixed 100 uA first used read 47.6 to 50.0%.
 
 **7.4 The returned clock lost edges at ss.** With ten sections, each two 1 mA stages into a 150 fF and 1 kohm
@@ -398,6 +417,16 @@ s went to 4,223 iterations after a singular matrix at a resistor's inner node. F
 iterations and 1.1 s; the eight samples at ss read each duty within 0.0005% in 427.4 against 464.1 CPU s (runs
 drv_oldhand_ss and drv_new_ss). A start from a nominal saved state was not kept: sample 4 read 46.93% at 3 ns and
 46.40% at 6 ns against 46.49% from the ramp (hand runs build/prof/s4n), and a 10 ps step read 46.406%.
+
+**7.10 Duty at ss over mismatch.** The kit draws an npn13G2's 10% area mismatch once a device whatever its Nx, so
+each pair carries about 4.9 mV of offset at 125 C, which moved the duty by 0.54% a millivolt at the slicing pair and
+0.17% at the output pair, and eight Nx=1 devices in parallel still read 46.0 to 55.8% (runs par1_ss, attribution in
+build/attr). Fix: the slicing pair's bias returns to the crossed outputs through 5 kohm and 0.5 pF, so the averaged
+output duty sets the threshold: 47.41 to 51.00% at ss and 48.54 to 51.30% in a second draw (runs fb2r_ss, fb2r_ss_seed2).
+
+**7.11 The driver bench found no operating point at ss, sample 4, with the duty correction.** With KLU and rshunt =
+1e12 gmin and source stepping failed (run fb2_ss). Fix: rshunt = 1e11, with which all 32 samples and the second draw
+ran.
 
 ## 8. Logic
 
@@ -703,3 +732,15 @@ and +2.97 ps at ff (signoff sim runs build/runs/rs107_CORNER). A chain of 40 ohm
 -2.55, 0.11 and 0.64 ps at tt, ss, ss_cold and ff on the extracted detector, with DRC, LVS and pex passing (signoff
 run mix40b_signoff), but at ff the model from the same decks cycled over three codes and model_agreement read
 22.28% against 20% (signoff sim runs d8_loop_CORNER). The rsil delay stays, with its +3.275 ps at ff.
+
+**11.18 Compact sampler (open at ss).** With the master and the clock capacitors at the block's middle, the clock
+pair's halves beside each tail and the gate resistors under the master-slave junction, the extracted buffer outputs
+fell from about 40 to 30 fF and the gate nodes from about 30 to 18 fF. Sigma on the extracted detector reads 0.83,
+0.76 and 0.48 ps at tt, ss_cold and ff, but 1.98, 2.02 and 2.04 ps at ss over three draws of 20 (runs ext4_ss_s1,
+val_ss_s2, val_ss_s3). Lumped runs put the budget for about 1.3 ps at 10 to 19 fF on a buffer output and 8 to 15 fF on
+a gate node, so the next step is a buffer beside each sampler.
+
+**11.19 Systematic offset over +3 ps at ff (fixed).** With the faster buffers of note 4.13 the rsil clock delay was
+set again on the extracted netlist, at 160 ohm. With no mismatch the flip reads +1.44, -0.03, +1.56 and +1.66 ps at
+tt, ss, ss_cold and ff against +2.755, -2.54, +2.71 and +3.275 before (run val_detector, signoff run of
+signoff/detector.toml).
