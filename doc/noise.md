@@ -143,32 +143,41 @@ which `make plots NOISE=...` draws doc/phase_noise.png.
 
 ## 5. Figures at the corners
 
-Only ss has run with this method. The earlier figures (0.466, 7.02, 0.438 and 0.588 ps at tt, ss, ss_cold and
-ff) came from kicks that the step control did not resolve and, at ss, from a reference that had not settled,
-and are withdrawn. The cells' figures at ss are listed in the next table, each per edge and unweighted, from
-the decks of run build/runs/ns8_ss reduced offline, where the last mux level was followed over eight periods
-instead of ten; every other check passed there.
+Only ss has run with this method so far. The table gives the bench's figures from the `signoff sim` run of the
+schematics with the extracted detector at 2.0 GHz. The row limit is 0.5 ps for the line's random jitter at
+P = 240, a stretch row, and every figure is an estimate. DJ and TJ carry no limit.
 
-| Cell | Jitter (fs) | Change at twice the spacing (%) |
-|---|---|---|
-| IBUF | 18 | 6.7 |
-| coarse cell | 330 | 3.9 |
-| tap buffer | 189 | 2.4 |
-| first mux level | 89 | 1.0 |
-| second mux level | 67 | 2.6 |
-| last mux level | 538 | 0.2 |
-| interpolator | 228 | 3.0 |
-| driver | 623 | 3.3 |
-| detector buffer | 63 | 6.5 |
+| Corner | line_rj_ps | of it, devices | worst (P) | detector_sigma_ps | dither_spur_dbc | dj_pp_ps | tj_ps | CPU s | Run |
+|---|---|---|---|---|---|---|---|---|---|
+| ss | 1.266 | 1.226 | 1.686 (479) | 1.269 | -40.2 | 3.12 | 20.9 | 1264 | build/runs/ns9_ss |
+
+The earlier figures (0.466, 7.02, 0.438 and 0.588 ps at tt, ss, ss_cold and ff) came from kicks that the step
+control did not resolve and, at ss, from a reference that had not settled, and are withdrawn. The 7.02 ps at ss
+was the output deck's reference drift of 8 ps read over each kick's charge.
+
+The cells' figures at ss are listed in the next table, each per edge and unweighted, from the same run. Every
+node's sensitivity had fallen below 3.3% of its peak by the end of the edges followed, and the probe's
+unkicked edge moved by at most 11.8 fs.
+
+| Cell | Jitter (fs) | Change at twice the spacing (%) | Own vbn (ps/V) |
+|---|---|---|---|
+| IBUF | 18 | 6.7 | -0.3 |
+| coarse cell | 330 | 3.9 | -104.6 |
+| tap buffer | 189 | 2.4 | -13.0 |
+| first mux level | 89 | 1.0 | -0.6 |
+| second mux level | 67 | 2.6 | -2.7 |
+| last mux level | 529 | 0.1 | +35.3 with the interpolator and driver |
+| interpolator | 228 | 3.0 | |
+| driver | 623 | 3.3 | |
+| detector buffer | 63 | 6.5 | +11.9 |
 
 At ss the coarse cell's five nodes each give 130 to 170 fs, close to kT/C of their 15 fF nodes at 125 C over
-a slew of about 5 mV/ps. The driver reads 623 fs because it slices a small signal: at ss and 125 C the
-low-pass keeps about 75 mV, and its node (368 fs) and the coupling node (458 fs) sit on 500 ohm and 2.5 kohm
-at a slew under 1 mV/ps. The last mux level drives the interpolator's ramp capacitors and its sensitivity
-spans the whole period at ss. The line's device part at P = 240 sums to about 1.2 ps at ss from these
-figures, an estimate; the bench's own figures are in the run named below when it has finished. The earlier
-7.02 ps at ss was the output deck's reference drift of 8 ps read over each kick's charge. tt, ss_cold and ff,
-the model bench's sigma at ss and the seeded check are still to be run with this method.
+a slew of about 5 mV/ps, and the eight cells both sides share dominate the line. The driver reads 623 fs
+because it slices a small signal: at ss and 125 C its low-pass keeps about 75 mV, and the low-pass node
+(368 fs) and the coupling node (458 fs) sit on 500 ohm and 2.5 kohm at a slew under 1 mV/ps. The last mux
+level drives the interpolator's ramp capacitors, and at ss its sensitivity spans the whole period. vbn adds
+316 fs through a path sensitivity of -870 ps/V. tt, ss_cold and ff, the model bench's sigma at ss and the
+seeded check have not yet run with this method, so the comparison of ss with ss_cold is open.
 
 ![Line phase noise by source at tt](phase_noise.png)
 
