@@ -174,8 +174,9 @@ Xtapd      vcc 0 vbn dp dn tdp tdn                                   cml_tap
     for stage, devices in CELL_STAGES.items():
         plus, minus = ("cp", "cn") if stage == "out" else (f"xdut.{stage}p", f"xdut.{stage}n")
         # The probe follows the next cell's base coupling, 74 fF on 2.5 kohm, which holds a kick's effect for about
-        # 0.3 ns at ss and 125 C, so the kicks are followed over two more periods; m1's had fallen to 3% after one.
-        memory = 1 if stage == "m1" else 2
+        # 0.3 ns at ss and 125 C, so the kicks are followed over two more periods. After one, m1's had fallen to
+        # 3% at ss but only to 7.6% at tt.
+        memory = 2
         points = 6 if stage == "b4" else POINTS
         nodes.append(Node(stage, plus, minus, under("xdut", *devices), 60e-18 if stage == "out" else 40e-18,
                           memory, points))

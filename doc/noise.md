@@ -55,8 +55,8 @@ The periods each kick is followed over are set by the couplings behind the node,
 
 | Node | Periods followed | Memory |
 |---|---|---|
-| IBUF, coarse cell m2, m3, b4 and output | 3 | the next cell's base coupling, 74 fF on 2.5 kohm |
-| coarse cell m1, mux levels 1 and 2, driver output | 2 | |
+| IBUF, every coarse cell node | 3 | the next cell's base coupling, 74 fF on 2.5 kohm |
+| mux levels 1 and 2, driver output | 2 | |
 | last mux level | 10 | a change of duty, still 5.1% of the peak eight periods on at ss |
 | interpolator, driver low-pass | 4 | the driver's coupling, reached as a change of duty |
 | driver coupling | 6 | its own 225 fF on 2.5 kohm, about 0.8 ns at ss and 125 C |
@@ -177,7 +177,9 @@ because it slices a small signal: at ss and 125 C its low-pass keeps about 75 mV
 (368 fs) and the coupling node (458 fs) sit on 500 ohm and 2.5 kohm at a slew under 1 mV/ps. The last mux
 level drives the interpolator's ramp capacitors, and at ss its sensitivity spans the whole period. vbn adds
 316 fs through a path sensitivity of -870 ps/V. tt, ss_cold and ff, the model bench's sigma at ss and the
-seeded check have not yet run with this method, so the comparison of ss with ss_cold is open.
+seeded check have not yet run with this method, so the comparison of ss with ss_cold is open. The first tt
+run (build/runs/ns9_tt) stopped on its own check: the coarse cell's m1 still read 7.6% of its peak at the end
+of two periods, and m1 is now followed over three, as the other nodes of the cell are.
 
 ![Line phase noise by source at tt](phase_noise.png)
 
