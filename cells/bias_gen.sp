@@ -31,7 +31,9 @@ Xr2d       emit      vss       vss             rsil w=0.5u l=630u              $
 Xp3        mirror    mirror    vcc   vcc       sg13_lv_pmos w=16u l=1u ng=8    $ 80 uA, eight unit fingers
 Xp4        core_out  mirror    vcc   vcc       sg13_lv_pmos w=16u l=1u ng=8    $ matches xp3
 Xcomp      core_out  comp_z    cap_cmim w=18.3u l=18.3u                        $ 0.5 pF Miller: settles without ringing at ff
-Xrz        comp_z    vbg       vss             rsil w=1u l=143u                $ 1 kohm: nulling zero, about 1/gm of xp5
+Xrz        comp_z    rz_sb     vss             rsil w=1u l=143u                $ 1 kohm: nulling zero, about 1/gm of xp5
+Xrzs       rz_sb     vbg       vss             rsil w=1u l=1144u               $ 8 kohm more in standby, see below
+Xrzp       rz_sb     tails_off vbg   vcc       sg13_lv_pmos w=8u l=0.13u ng=2  $ shorts xrzs while the tails are on
 
 * output branch and V-to-I
 Xp5        vbg       core_out  vcc   vcc       sg13_lv_pmos w=56u l=1u ng=28   $ 270 uA at unit density
@@ -126,6 +128,10 @@ Xo4        bias_ready tails_off nor_c vdd      sg13_lv_pmos w=4u l=0.13u       $
 * 36 kohm goes in series, so xp5 and the reference copy run at a tenth. xp5 keeps all its fingers: with fingers
 * cut to hold core_out at its active level, the output stage had a tenth of its gm against the same Miller
 * capacitor and the core oscillated in standby.
+* At a tenth of the load current 1/gm of xp5 is near 3 kohm, so the 1 kohm of xrz put the nulling zero in the
+* right half-plane and vbg rang with a 25 ns period for over 80 ns after entry. Xrzs brings the zero resistor
+* to 9 kohm in standby, above 1/gm again. Xrzp's drain capacitance on the Miller node costs 0.4 to 0.6 ns of
+* cold start.
 Xld        vi4       load_on   vss   vss       sg13_lv_nmos w=40u l=0.13u ng=8 $ shorts the segment when on
 Xlon       load_on   tails_off vss   vss       sg13_lv_nmos w=2u l=0.13u       $ two gates behind tails_on, as the kick
 Xlop       load_on   tails_off vdd   vdd       sg13_lv_pmos w=4u l=0.13u       $ inverter
