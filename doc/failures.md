@@ -345,7 +345,7 @@ at ff against 11.6 ns at ss. Fix: the filter discharges through a copy of the re
 ss), and a boost charges the tail gates only up to 80% of the copy, so vbn approaches from below. bias_ready now
 rises 2.2 to 4.8 ns after vbn settles from a cold ramp, and 1.7 to 11.7 ns after it at wake.
 
-**6.8 Power of the faster bias (open).** Active power is 2.34 mW at tt (1.28 mW before), and standby 0.99 mW at tt
+**6.8 Power of the faster bias (fixed in notes 6.13 and 6.14).** Active power is 2.34 mW at tt (1.28 mW before), and standby 0.99 mW at tt
 and 1.40 mW at ff (0.49 and 0.72 mW before), against the standby row of 1 mW for the whole IP, set by the 4 kohm
 load and the core branches. Switching half the load off in standby saved 0.35 mW at tt, but the load step at wake
 held vbn outside 0.5% for 12 ns, past bias_ready, so it was not kept.
@@ -359,7 +359,7 @@ standby, which set detect at 0.51 V there, under the nor4's threshold, and the f
 the standby hold is removed, so xpus pulls sense to vcc (detect 0.99 V) and the filter starts when the sensor first
 reports. The margin then read 1.477 ns there and at least 2.680 ns elsewhere (build/signoff/bias_CORNER_1).
 
-**6.11 Standby power over 1 mW at tt, ss_cold and ff (open).** The analog top in standby draws 1.185 mW at tt,
+**6.11 Standby power over 1 mW at tt, ss_cold and ff (fixed in notes 6.13 and 6.14).** The analog top in standby draws 1.185 mW at tt,
 0.839 mW at ss, 1.141 mW at ss_cold and 1.699 mW at ff (standby bench, runs build/h_stby/sb_CORNER, schematic).
 bias_gen alone draws 0.994 mW at tt (bias bench, build/h_stby/bias_tt), in the bandgap core, its 4 kohm output
 branch and the reference copy, which stay on. It is not fixed, because bias_gen is in every loop run, and the row
@@ -370,6 +370,20 @@ probe tail settles within 0.5% at 22.2 ns into the wake at tt against bias_ready
 build/h_stby/sb_CORNER), because a tail's current moves two to three times as much as vbn near its final value. The
 logic waits WAKEWAIT (8 updates, 64 ns at 2.0 GHz) after the gate opens, so tracking resumes on settled tails, and
 the held code's delay moved by at most 0.44 ps across standby.
+
+**6.13 Standby power: a longer V-to-I load in standby, and a kick at wake.** Budgeted branch by branch at ff (bias
+bench), bias_gen drew 1.398 mW in standby, 0.749 of it in the output branch and 0.135 in the reference copy. Fix: a
+36 kohm rsil segment in series with the 4 kohm load in standby, shorted by an NMOS while the tails are on, and a
+0.38 pF charge kick on core_out at wake, because without it vbg fell to 0.6 V at wake and the wake margin read
+-0.571 ns at ss (run hand/b1b_ss). Splitting xp5's fingers instead made the core oscillate (runs p2, p2c30). bias_gen
+in standby then drew 0.559 mW at ff (runs v3_bias_CORNER).
+
+**6.14 bias_gen rang after standby entry, and the standby figure was read inside the ring.** At a tenth of the load
+current 1/gm of xp5 is near 3 kohm, so the 1 kohm nulling resistor put the zero in the right half-plane, and vbg rang
+with a 25 ns period for over 80 ns: the bench read 0.458 mW at tt against about 0.63 mW settled. Fix: 8 kohm in
+series with xrz in standby, shorted by a PMOS while active; the bench holds standby 60 ns and its post fails unless
+the two halves of its window agree within 2%. Standby reads 0.634, 0.483, 0.561 and 0.861 mW at tt, ss, ss_cold and ff
+(runs v4_sb_a and v4_sb_b, schematic before the wire loads and the duty correction were merged).
 
 ## 7. Driver and spine stand-in
 
