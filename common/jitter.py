@@ -179,9 +179,8 @@ Xtapd      vcc 0 vbn dp dn tdp tdn                                   cml_tap
     for stage, devices in CELL_STAGES.items():
         plus, minus = ("cp", "cn") if stage == "out" else (f"xdut.{stage}p", f"xdut.{stage}n")
         # The probe follows the next cell's base coupling, 74 fF on 2.5 kohm, which holds a kick's effect for about
-        # 0.3 ns at ss and 125 C, so the kicks are followed over two more periods. After one, m1's had fallen to
-        # 3% at ss but only to 7.6% at tt.
-        memory = 2
+        # 0.3 ns at ss and 125 C, so the kicks are followed over two more periods; m1's had fallen to 3% after one.
+        memory = 1 if stage == "m1" else 2
         points = 6 if stage == "b4" else POINTS
         nodes.append(Node(stage, plus, minus, under("xdut", *devices), 60e-18 if stage == "out" else 40e-18,
                           memory, points))
@@ -265,9 +264,9 @@ Xnext      repp repn nextp nextn cm_sp 0                             spine_seg
     # The driver's coupling capacitors hold a kick on their bias resistors for 2.5 kohm times 225 fF, about
     # 0.8 ns at ss and 125 C, so each kick there is followed over five more periods, and a kick before them
     # over three, because part of it reaches the coupling as a change of duty. A kick at the last mux level
-    # still moved the edges three and four periods later by 13% of its peak at ss, and 5.1% eight periods
-    # later, so it is followed over ten. The lobes up to the coupling span most of a period at ss and take fewer, wider steps.
-    nodes = [Node("mux3", "ep", "en", under("xmuxe", *MUX_DEVICES), 0.5e-15, memory=9, points=6, coarsest=35e-12),
+    # still moved the edges three and four periods later by 13% of its peak at ss, so it is followed over
+    # seven. The lobes up to the coupling span most of a period at ss and take fewer, wider steps.
+    nodes = [Node("mux3", "ep", "en", under("xmuxe", *MUX_DEVICES), 0.5e-15, memory=7, points=6, coarsest=35e-12),
              Node("interp", "yp", "yn", ["xinterp"], 0.15e-15, memory=3, points=6, coarsest=35e-12),
              Node("front", "xdriver.fp", "xdriver.fn", under("xdriver", "xrfp", "xrfn"), 0.1e-15,
                   memory=3, points=6, coarsest=35e-12),

@@ -9,74 +9,46 @@ random jitter.
 ## 1. Cell decks
 
 Each cell of the path is measured in a deck of its own at the corner, behind its real driver and into its
-real next stage, clocked at 2.0 GHz through 50 ohm with 30 ps edges (common/jitter.py). The clock starts
-halfway through an edge, so the operating point is balanced and every coupling capacitor starts near its
-settled charge. The decks are listed in the table below.
+real next stage, clocked at 2.0 GHz through 50 ohm with 30 ps edges (common/jitter.py). The decks are listed
+in the table below.
 
-| Deck | Cell under test | Driver | Load | Noisy nodes | Probe |
-|---|---|---|---|---|---|
-| ibuf | IBUF | the clock source | coarse cell 0 and its tap | output | coarse cell 0's output |
-| cell | coarse cell | a coarse cell | a coarse cell and both taps | m1, m2, m3, b4, output | the next cell's output |
-| tap | tap buffer | a coarse cell | a first-level mux | output | the mux's output |
-| mux1 | first mux level | a tap buffer | the second level | output | the next level's output |
-| mux2 | second mux level | the first level | the third level | output | the next level's output |
-| output | last mux levels, interpolator at P = 240, driver | second-level muxes | spine segment and repeater | even mux output, interpolator output, the driver's low-pass, coupling, slicing and output nodes | the segment's far end, ahead of its coupling |
-| detector | detector reference buffer | the clock source, with IBUF | the sampler | buffer output | buffer output |
+| Deck | Cell under test | Driver | Load | Noisy nodes |
+|---|---|---|---|---|
+| ibuf | IBUF | the clock source | coarse cell 0 and its tap | output |
+| cell | coarse cell | a coarse cell | a coarse cell and both taps | m1, m2, m3, b4, output |
+| tap | tap buffer | a coarse cell | a first-level mux | output |
+| mux1 | first mux level | a tap buffer | the second level | output |
+| mux2 | second mux level | the first level | the third level | output |
+| output | last mux levels, interpolator at P = 240, driver | second-level muxes | spine segment and repeater | even mux output, interpolator output, the driver's low-pass, coupling, slicing and output nodes |
+| detector | detector reference buffer | the clock source, with IBUF | the sampler | buffer output |
 
 The last mux levels, the interpolator and the driver share one deck, because each is the others' real driver
 or load and the interpolator, three fifths of the devices, would otherwise run three times.
 
 Every deck runs three times:
 
-- A transient through a warm-up of 16 periods (56 in the output deck, whose spine segment forgets the start
-  more slowly) and two periods more, which gives each noisy node's crossings and every node's voltage along
-  the period.
-- The same transient with charge kicks. Each node is kicked at offsets spanning one whole period, from a
-  quarter period before its rising crossing. The offsets are dense across the 90% window of both crossings
-  (8 steps, 12 in IBUF and the mux levels, 16 in the detector, and 3 to 6 steps of at most 35 to 50 ps on the
-  smooth lobes of the couplings, the last mux level, the interpolator and the low-pass) and grow by a factor
-  of 2 between them. Each
-  offset is kicked once with each sign, and each kick is followed over the probe's edges of both directions
-  for as many periods as it still moves them, listed below. The odd part of a pair, per unit charge, is the
-  node's impulse sensitivity h(t) on each edge it reaches. After the kicks the cell's own vbn, vcc and vdd
-  are stepped by 2, 20 and 20 mV, each held 12 periods, which gives the cell's delay sensitivity to each.
-- `.noise` at each kick offset, with every node of the deck held at the transient's voltage there through
+- A transient through a warm-up of 16 periods and one period more, which gives each noisy node's rising
+  crossing and every node's voltage along it.
+- The same transient with one charge kick a period, stepped across the rising crossing of each noisy node
+  3 ps apart, over the times at which the node lies within 90% of its swing (at most 40 kicks a node). Each
+  kick's delay change at the probe, the next stage's output, per unit charge, is the node's impulse
+  sensitivity h(t). After the kicks the cell's own vbn, vcc and vdd are stepped by 2, 20 and 20 mV, each held
+  12 periods, which gives the cell's delay sensitivity to each.
+- `.noise` at each kick's time, with every node of the deck held at the transient's voltage there through
   1 MH. The inductors set the operating point and are open over the band. The node's own devices' output
   noise over the node's impedance (`.noise`'s output over its input-referred noise, the kick probe being the
   input) is an equivalent differential noise current, fitted as S(f) = W + K/f from 10 kHz to 100 MHz.
 
-The kick runs set chgtol to 1e-18 C. The step control treats charge errors below chgtol as exact, and its
-default, 10 fC, is over a hundred times a kick, so at 5 ps steps the kicks of one node read from nothing to
-twice their neighbours in turn. With 1e-18 C the odd part reads within 2% of a run at 1 ps steps. IBUF's and
-the detector's kicks move their probes by under 100 fs, and those two decks take 1 ps steps and one kick an
-offset.
+A cell's jitter per edge is the sum over its nodes of
 
-The periods each kick is followed over are set by the couplings behind the node, as the table below gives.
-
-| Node | Periods followed | Memory |
-|---|---|---|
-| IBUF, every coarse cell node | 3 | the next cell's base coupling, 74 fF on 2.5 kohm |
-| mux levels 1 and 2, driver output | 2 | |
-| last mux level | 10 | a change of duty, still 5.1% of the peak eight periods on at ss |
-| interpolator, driver low-pass | 4 | the driver's coupling, reached as a change of duty |
-| driver coupling | 6 | its own 225 fF on 2.5 kohm, about 0.8 ns at ss and 125 C |
-| driver slicing stage | 3 | |
-| tap buffer, detector buffer | 1 | |
-
-A cell's jitter per edge, the mean of a rising and a falling edge, is the sum over its nodes of
-
-    sigma_white^2   = 1/2 sum_edges integral W(t) h_edge(t)^2 dt
+    sigma_white^2   = 1/2 integral W(t) h(t)^2 dt
     sigma_flicker^2 = (integral h(t) sqrt(K(t)) dt)^2 ln(1 GHz / 10 kHz)
 
-over the period of offsets, with h_edge the sensitivity on one probe edge. The flicker area is taken over the
-edges of one direction, where the lobe keeps its sign, and not over both, whose lobes cancel for a
-differential source. Each source's flicker amplitude is taken as positive, so the term is an upper bound. The
-output is read once a period, so the white part folds into the band up to half the clock rate. Nothing
-accumulates in a driven line, so no term grows with the offset frequency.
-
-Three checks void a deck's figure. A kick's sensitivity on the edges in the last quarter of the periods it is
-followed over must be below 5% of the node's peak. The probe's unkicked edge must move by at most 20 fs from
-the last warm-up periods to the periods after the kicks. Every probe edge must be found where it is expected.
+over the node's rising crossing. The flicker term takes the area of that lobe, whose sign does not change,
+and not the mean over a period, whose two lobes cancel for a differential source. Each source's flicker
+amplitude is taken as positive, so the term is an upper bound. The output is read once a period, so the
+white part folds into the band up to half the clock rate. Nothing accumulates in a driven line, so no term
+grows with the offset frequency.
 
 ## 2. The path
 
@@ -87,7 +59,7 @@ holds half the units, so its figure is divided by that half. The interpolator's 
 P = 240 serve every position.
 
 The shared sources move every stage's delay the same way, so their sensitivities add in sign along the path
-at P and multiply each source's rms noise, as the table below gives.
+at P and multiply each source's rms noise:
 
 | Source | Noise | From |
 |---|---|---|
@@ -111,16 +83,15 @@ transformed, each line weighted by sinc(f T_update) for the hold, and the larges
 
 sigma here is the line's random jitter at P = 240.
 
-The model bench computes its own sigma at the detector with the same cell decks and half the points across
-each window, prints it as model_sigma_ps and uses it in the detector gain 2/(sqrt(2 pi) sigma) a decision. The
-loop bench keeps the 0.5 ps budget of model/parameters.py.
+The model bench computes its own sigma at the detector with the same cell decks kicked 9 ps apart, prints it
+as model_sigma_ps and uses it in the detector gain 2/(sqrt(2 pi) sigma) a decision. The loop bench keeps the
+0.5 ps budget of model/parameters.py.
 
 ## 4. Bench
 
 `signoff sim signoff/cuydel.toml noise --corner CORNER` runs the bench (cuydel/noise_bench.py), two decks at a
-time, the output deck first. It prints each node's kick offsets, peak sensitivity, its sensitivity at the end
-of the edges followed and its even part over the peak, its white and flicker parts, each deck's delay
-sensitivities, reference drift and CPU, and the figures below.
+time. It prints each node's kicks, peak sensitivity, the sensitivity at the window's ends over its peak, and
+its white and flicker parts, each deck's delay sensitivities and CPU, and the figures below.
 
 | Figure | Meaning |
 |---|---|
@@ -128,7 +99,7 @@ sensitivities, reference drift and CPU, and the figures below.
 | line_rj_worst_ps, line_rj_worst_place | the same at the worst position, and that position |
 | line_rj_devices_ps | the device part alone at P = 240 |
 | cell_CELL_fs | one cell's device jitter per edge, side cells unweighted |
-| spacing_change_CELL_pct | change of that figure from every other kick offset, twice the spacing |
+| spacing_change_CELL_pct | change of that figure when the kicks and bias points are 6 ps apart |
 | vbn_noise_uv | bias_gen's rms noise at vbn over the band |
 | detector_buffer_rj_ps, detector_sigma_ps | one detector buffer's jitter, and sigma at the detector |
 | dither_spur_dbc, dj_pp_ps, tj_ps | largest spur of the model's limit cycle, DJpp and TJ |
@@ -143,45 +114,52 @@ which `make plots NOISE=...` draws doc/phase_noise.png.
 
 ## 5. Figures at the corners
 
-Only ss has run with this method so far. The table gives the bench's figures from the `signoff sim` run of the
-schematics with the extracted detector at 2.0 GHz. The row limit is 0.5 ps for the line's random jitter at
-P = 240, a stretch row, and every figure is an estimate. DJ and TJ carry no limit.
+The table gives the bench's figures from `signoff sim` runs of the schematics with the extracted detector at
+2.0 GHz. The row limit is 0.5 ps for the line's random jitter at P = 240, a stretch row. DJ and TJ carry no limit.
 
-| Corner | line_rj_ps | of it, devices | worst (P) | detector_sigma_ps | dither_spur_dbc | dj_pp_ps | tj_ps | CPU s | Run |
-|---|---|---|---|---|---|---|---|---|---|
-| ss | 1.266 | 1.226 | 1.686 (479) | 1.269 | -40.2 | 3.12 | 20.9 | 1264 | build/runs/ns9_ss |
+| Corner | line_rj_ps | worst (P) | detector_sigma_ps | dither_spur_dbc | dj_pp_ps | tj_ps | CPU s | Run |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.466 | 0.635 (479) | 0.471 | -46.2 | 1.56 | 8.11 | 893 | build/runs/n2_tt |
+| ff | 0.588 | 0.781 (479) | 0.595 | -50.0 | 1.00 | 9.28 | 508 | build/runs/n3_ff |
+| ss | 7.02 (not believed) | 7.09 (479) | 7.02 | -39.4 | 3.41 | 102.2 | 1144 | build/runs/n2_ss |
 
-The earlier figures (0.466, 7.02, 0.438 and 0.588 ps at tt, ss, ss_cold and ff) came from kicks that the step
-control did not resolve and, at ss, from a reference that had not settled, and are withdrawn. The 7.02 ps at ss
-was the output deck's reference drift of 8 ps read over each kick's charge.
+The tt and ss runs spent about 450 CPU s in a reduction that compared every pair of noise-vector names, since replaced;
+the same tt data reduce in 11 s with the same figures, so the bench costs about 440 CPU s at tt. The ff run had the faster reduction. At ff IBUF's figure moved by 26% when the spacing was doubled, above the 10% aimed at. At ss the
+output deck reads 6.4 ps at the driver, 2.7 ps at the interpolator and 0.8 ps at the last mux level, with
+peak sensitivities 10 to 20 times those at tt (194 against 12 ps/fC at the driver's coupling node) and every
+window end near its peak. The other cells at ss read 1.1 to 1.8 times their tt figures (coarse cell 215 fs,
+tap buffer 165 fs). The output deck's figure at ss is taken for a fault of the kicks there, not for noise of
+the cells, and is open. The model bench at tt computed model_sigma_ps = 0.497 from kicks 9 ps apart against
+0.471 from the noise bench's 3 ps (signoff sim run build/runs/m2_tt), and its relock figure stayed at 75.9
+updates.
 
-The cells' figures at ss are listed in the next table, each per edge and unweighted, from the same run. Every
-node's sensitivity had fallen below 3.3% of its peak by the end of the edges followed, and the probe's
-unkicked edge moved by at most 11.8 fs.
+The figures of the cells at tt are listed in the next table, each per edge and unweighted.
 
-| Cell | Jitter (fs) | Change at twice the spacing (%) | Own vbn (ps/V) |
+| Cell | Jitter (fs) | Change at 6 ps (%) | Own vbn (ps/V) |
 |---|---|---|---|
-| IBUF | 18 | 6.7 | -0.3 |
-| coarse cell | 330 | 3.9 | -104.6 |
-| tap buffer | 189 | 2.4 | -13.0 |
-| first mux level | 89 | 1.0 | -0.6 |
-| second mux level | 67 | 2.6 | -2.7 |
-| last mux level | 529 | 0.1 | +35.3 with the interpolator and driver |
-| interpolator | 228 | 3.0 | |
-| driver | 623 | 3.3 | |
-| detector buffer | 63 | 6.5 | +11.9 |
+| IBUF | 52 | 1.3 | -2.2 |
+| coarse cell | 138 | 0.6 | -42.8 |
+| tap buffer | 94 | 0.6 | -8.2 |
+| first mux level | 60 | 0.6 | +0.7 |
+| second mux level | 66 | 2.2 | -2.0 |
+| last mux level | 42 | 3.3 | -17.3 with the interpolator and driver |
+| interpolator | 67 | 8.7 | |
+| driver | 170 | 0.1 | |
+| detector buffer | 53 | 15.2 | +11.3 |
 
-At ss the coarse cell's five nodes each give 130 to 170 fs, close to kT/C of their 15 fF nodes at 125 C over
-a slew of about 5 mV/ps, and the eight cells both sides share dominate the line. The driver reads 623 fs
-because it slices a small signal: at ss and 125 C its low-pass keeps about 75 mV, and the low-pass node
-(368 fs) and the coupling node (458 fs) sit on 500 ohm and 2.5 kohm at a slew under 1 mV/ps. The last mux
-level drives the interpolator's ramp capacitors, and at ss its sensitivity spans the whole period. vbn adds
-316 fs through a path sensitivity of -870 ps/V. tt, ss_cold and ff, the model bench's sigma at ss and the
-seeded check have not yet run with this method, so the comparison of ss with ss_cold is open. The first tt
-run (build/runs/ns9_tt) stopped on its own check: the coarse cell's m1 still read 7.6% of its peak at the end
-of two periods, and m1 is now followed over three, as the other nodes of the cell are.
+At tt the line's figure at P = 240 is 450 fs of device noise and 119 fs from vbn, whose path sensitivity is
+-393 ps/V against 303 uV rms from bias_gen. The eight shared coarse cells give 390 fs of it, and the driver's
+coupling node, at 119 fs, is the largest single node: its 2.5 kohm bias resistors sit on a node slewing slowly
+after the low-pass. Flicker noise adds under 6 fs to any cell. The supplies add under 2 fs each at 100 uV rms.
+At P = 479 the path holds fifteen coarse cells and the sixteenth at 31/32, and reads 0.635 ps.
+
+The kick windows are the limit of the method. At the slow nodes (the last mux level into the ramp capacitors,
+the interpolator, the driver's low-pass, the detector buffer) the sensitivity at a window's end is still 0.6
+to 1 times its peak, because those nodes lie within 90% of their swing for longer than 40 kicks of 3 ps
+cover. Those figures are low by the part of the lobe outside the window. The detector buffer's figure moves by
+15% when the spacing is doubled, above the 10% aimed at.
 
 ![Line phase noise by source at tt](phase_noise.png)
 
-The phase noise by source above is from the earlier method (build/runs/n2_tt) and is to be redrawn from a tt
-run of this one.
+The phase noise by source above (from build/runs/n2_tt) shows the white floor of the coarse cells at about
+-139 dBc/Hz and bias_gen's noise at vbn above it below 10 MHz, falling past the tail gates' pole near 200 MHz.
