@@ -7,14 +7,12 @@ Each deck is clocked at 2.0 GHz through 50 ohm with 30 ps edges and runs three t
 
 - bias: a transient through the warm-up and one more period, which gives each noisy node's rising crossing
   and every node's voltage at each bias point;
-- kicks: the same transient with small charge kicks stepped across a whole period around the rising crossing of
-  each noisy node, each followed over the probe edges until its effect has decayed, then a small step on the
-  cell's own vbn, vcc and vdd;
+- kicks: the same transient with one small charge kick a period, stepped across the rising crossing of each
+  noisy node at SPACING, then a small step on the cell's own vbn, vcc and vdd;
 - noise: .noise at each bias point, every node of the deck held at the transient's voltage through a large
   inductor, which sets the operating point and is open over the band.
 
-A kick's delay change at the probe's next edge and each later one, per unit charge, is the node's impulse
-sensitivity h(t), t running back over as many periods as the kick is followed. The node's own
+A kick's delay change at the probe, per unit charge, is the node's impulse sensitivity h(t). The node's own
 devices' noise at the node, over the node's impedance (.noise's output over its input-referred noise, the kick
 probe being the input), is an equivalent differential noise current, fitted as S(f) = W + K/f. The cell's
 jitter per edge is then
@@ -22,7 +20,7 @@ jitter per edge is then
     sigma_white^2   = 1/2 sum_nodes integral W(t) h(t)^2 dt
     sigma_flicker^2 = sum_nodes (integral h(t) sqrt(K(t)) dt)^2 ln(f_high / f_low)
 
-over every kick time that moves the probe's rising edge, whose lobe does not change sign. Each source's flicker amplitude is taken as
+over the rising crossing, whose lobe does not change sign. Each source's flicker amplitude is taken as
 positive, which bounds that term from above.
 """
 
@@ -47,28 +45,13 @@ WARM = 16
 STEP_HOLD = 12
 STEP_READ = 4
 
+SPACING = 3e-12
 MAX_STEP = 5e-12
 KICK_RAMP = 1e-12
-
-# The time step control takes charge errors below chgtol as exact, and its default, 10 fC, is 200 times a kick:
-# at 5 ps steps the kicks of one node then read from nothing to twice their neighbours in turn. At 1e-18 C
-# they read within 2% of a run at 1 ps steps for a quarter of its CPU (runs hand_cell/ka and kd at ss).
-CHARGE_TOLERANCE = 1e-18
-
-# kick grid: POINTS steps across the node's 90% window, steps growing by TAIL_GROWTH from there to half a period
-# either side of the crossing
 WINDOW = 0.9
-POINTS = 8
-TAIL_GROWTH = 2.0
-FINEST = 1e-12
-COARSEST = 25e-12
-
-# a kick's effect on the edges in the last HORIZON of the periods it is followed over must be below DECAYED of
-# the node's peak, and the probe's unkicked edge may move by at most SETTLED between the warm-up and the end of
-# the kicks
-DECAYED = 0.05
-HORIZON = 0.25
-SETTLED = 20e-15
+MOST_KICKS = 40
+# periods from one kick to the next; 2 leaves a quiet period after each, whose edge gives the residue
+GAP = 1
 PIN_HENRY = 1e6
 NOISE_POINTS = 1
 FIT_TOP = 1e8
@@ -87,9 +70,6 @@ class Node:
     minus: str
     devices: list
     charge: float
-    memory: int = 0         # periods after its own over which a kick still moves the probe
-    points: int = POINTS
-    coarsest: float = COARSEST
 
 
 @dataclasses.dataclass
@@ -102,29 +82,13 @@ class Deck:
     parents: list = dataclasses.field(default_factory=list)
     pins: list = dataclasses.field(default_factory=list)
     solver: str = ""
-    warm: int = WARM
-    step: float = MAX_STEP  # largest time step of the kick run
-    pairs: bool = True      # each offset kicked with both signs
 
 
 # ---------------------------------------------------------------- cells and their decks
 
-def clock(name, plus, minus):
-    """A differential clock of CML levels, 30 ps edges, that starts halfway through an edge.
-
-    Both sides start at the same level, so the operating point is balanced and every coupling capacitor starts
-    near its settled charge. A clock that starts at full swing charged the spine segment's coupling to it, and
-    at ss the probe's edge then drifted by 8 ps over the next 12 ns.
-    """
-    def side(high, low):
-        return (f"pwl(0 {{vcc-0.15}} 15p {low} {{period/2-15p}} {low} {{period/2+15p}} {high} "
-                f"{{period-15p}} {high} {{period+15p}} {low}) r=15p")
-    return (f"V{name}p{'':<{9 - len(name)}}{plus}  0  {side('{vcc}', '{vcc-0.3}')}\n"
-            f"V{name}n{'':<{9 - len(name)}}{minus}  0  {side('{vcc-0.3}', '{vcc}')}")
-
-
-SOURCE = f"""* clock from the PLL: CML levels behind 50 ohm, 30 ps edges
-{clock("ck", "srcp", "srcn")}
+SOURCE = """* clock from the PLL: CML levels behind 50 ohm, 30 ps edges
+Vckp       srcp      0  pulse({vcc} {vcc-0.3} 0 30p 30p {period/2-30p} {period})
+Vckn       srcn      0  pulse({vcc-0.3} {vcc} 0 30p 30p {period/2-30p} {period})
 Rsrcp      srcp      ckinp  50
 Rsrcn      srcn      ckinn  50
 """
@@ -158,11 +122,8 @@ Xload      vcc 0 vbn bp bn cp cn                                     cml_delay
 Xtap       vcc 0 vbn cp cn tcp tcn                                   cml_tap
 {wires(("b", "6f"), ("c", "8f"), ("tc", "18f"))}
 """
-    # the probe follows coarse cell 0's base coupling, which holds a kick's effect over two more periods
-    nodes = [Node("ibuf", "bp", "bn", under("xdut", "xrp", "xrn", "xqp", "xqn", "xmt"), 60e-18, memory=2, points=12)]
-    # IBUF's kicks move the probe by about 60 fs, and at 5 ps steps their even part was larger than that; at
-    # 1 ps it was a hundredth of the peak, so each offset is kicked once
-    return Deck("ibuf", "IBUF into coarse cell 0", body, nodes, ("cp", "cn"), step=1e-12, pairs=False)
+    nodes = [Node("ibuf", "bp", "bn", under("xdut", "xrp", "xrn", "xqp", "xqn", "xmt"), 60e-18)]
+    return Deck("ibuf", "IBUF into coarse cell 0", body, nodes, ("cp", "cn"))
 
 
 def cell_deck():
@@ -178,12 +139,7 @@ Xtapd      vcc 0 vbn dp dn tdp tdn                                   cml_tap
     nodes = []
     for stage, devices in CELL_STAGES.items():
         plus, minus = ("cp", "cn") if stage == "out" else (f"xdut.{stage}p", f"xdut.{stage}n")
-        # The probe follows the next cell's base coupling, 74 fF on 2.5 kohm, which holds a kick's effect for about
-        # 0.3 ns at ss and 125 C, so the kicks are followed over two more periods; m1's had fallen to 3% after one.
-        memory = 1 if stage == "m1" else 2
-        points = 6 if stage == "b4" else POINTS
-        nodes.append(Node(stage, plus, minus, under("xdut", *devices), 60e-18 if stage == "out" else 40e-18,
-                          memory, points))
+        nodes.append(Node(stage, plus, minus, under("xdut", *devices), 60e-18 if stage == "out" else 40e-18))
     return Deck("cell", "coarse cell between two coarse cells", body, nodes, ("dp", "dn"))
 
 
@@ -217,8 +173,7 @@ def mux_deck(level):
               "Xload      vcc vdd 0 vbn yp yn bp bn 0 zp zn                         cml_mux2",
               wires(("y", LEVEL_WIRE[level]), ("z", LEVEL_WIRE[level + 1]))]
     body = f"{SOURCE}\n* mux level {level} behind its driver and into the next level\n" + "\n".join(chain) + "\n"
-    # at 8 points across each window the second level moved by 10% on every other kick
-    nodes = [Node(f"mux{level}", "yp", "yn", under("xdut", *MUX_DEVICES), 60e-18, memory=1, points=12)]
+    nodes = [Node(f"mux{level}", "yp", "yn", under("xdut", *MUX_DEVICES), 60e-18)]
     return Deck(f"mux{level}", f"mux level {level}", body, nodes, ("zp", "zn"))
 
 
@@ -261,27 +216,14 @@ Xseg       outp outn segp segn cm_sp 0                               spine_seg
 Xrep       vcc_sp 0 vbn_sp segp segn repp repn                       spine_rep
 Xnext      repp repn nextp nextn cm_sp 0                             spine_seg
 """
-    # The driver's coupling capacitors hold a kick on their bias resistors for 2.5 kohm times 225 fF, about
-    # 0.8 ns at ss and 125 C, so each kick there is followed over five more periods, and a kick before them
-    # over three, because part of it reaches the coupling as a change of duty. A kick at the last mux level
-    # still moved the edges three and four periods later by 13% of its peak at ss, so it is followed over
-    # seven. The lobes up to the coupling span most of a period at ss and take fewer, wider steps.
-    nodes = [Node("mux3", "ep", "en", under("xmuxe", *MUX_DEVICES), 0.5e-15, memory=7, points=6, coarsest=35e-12),
-             Node("interp", "yp", "yn", ["xinterp"], 0.15e-15, memory=3, points=6, coarsest=35e-12),
-             Node("front", "xdriver.fp", "xdriver.fn", under("xdriver", "xrfp", "xrfn"), 0.1e-15,
-                  memory=3, points=6, coarsest=35e-12),
-             Node("couple", "xdriver.bp", "xdriver.bn", under("xdriver", "xrbp", "xrbn", "xrgp", "xrgn"), 0.05e-15, memory=5, points=3,
-                  coarsest=50e-12),
-             Node("mid", "xdriver.midp", "xdriver.midn", under("xdriver", "xrap", "xran", "xqap", "xqan", "xmta"), 0.06e-15,
-                  memory=2),
-             Node("driver", "outp", "outn", under("xdriver", "xrp", "xrn", "xqp", "xqn", "xmt"), 0.3e-15, memory=1)]
-    # The probe is the spine segment's far end, ahead of its coupling. Behind it, at the repeater's output, a
-    # kick at the last mux level at ss still moved the edge three periods later by a fifth of its peak: the
-    # coupling, 300 fF on 5 kohm of rsil, keeps a change of duty for about 3 ns at ss and 125 C, and that memory
-    # belongs to the spine, not to the IP. The same coupling forgets the start-up as slowly, so this deck warms
-    # up for 28 ns before the probe's edge holds within SETTLED.
-    return Deck("output", f"last mux levels, interpolator at P = {place} and driver", body, nodes,
-                ("xseg.midp", "xseg.midn"), parents=["spine"], warm=56)
+    nodes = [Node("mux3", "ep", "en", under("xmuxe", *MUX_DEVICES), 0.5e-15),
+             Node("interp", "yp", "yn", ["xinterp"], 0.15e-15),
+             Node("front", "xdriver.fp", "xdriver.fn", under("xdriver", "xrfp", "xrfn"), 0.1e-15),
+             Node("couple", "xdriver.bp", "xdriver.bn", under("xdriver", "xrbp", "xrbn", "xrgp", "xrgn"), 0.05e-15),
+             Node("mid", "xdriver.midp", "xdriver.midn", under("xdriver", "xrap", "xran", "xqap", "xqan", "xmta"), 0.06e-15),
+             Node("driver", "outp", "outn", under("xdriver", "xrp", "xrn", "xqp", "xqn", "xmt"), 0.3e-15)]
+    return Deck("output", f"last mux levels, interpolator at P = {place} and driver", body, nodes, ("repp", "repn"),
+                parents=["spine"])
 
 
 def detector_deck():
@@ -291,7 +233,8 @@ def detector_deck():
     detector is taken at the buffer's output: the sampler's noise seen there is counted with the buffer's.
     """
     body = f"""{SOURCE}
-{clock("rt", "rsrcp", "rsrcn")}
+Vrtp       rsrcp     0  pulse({{vcc}} {{vcc-0.3}} 0 30p 30p {{period/2-30p}} {{period}})
+Vrtn       rsrcn     0  pulse({{vcc-0.3}} {{vcc}} 0 30p 30p {{period/2-30p}} {{period}})
 Rrtp       rsrcp     ckretp  50
 Rrtn       rsrcn     ckretn  50
 
@@ -301,22 +244,15 @@ Xdummy     vcc 0 vbn ckretp ckretn dummyp dummyn                     cml_buf
 Xdut       vcc_d 0 vbn_d ckinp ckinn ckretp ckretn decp decn         detector
 Xdecconv   vcc vdd 0 vbn decp decn dec                               cml2cmos
 """
-    nodes = [Node("buffer", "xdut.rbp", "xdut.rbn", ["xdut"], 0.06e-15, points=16)]
+    nodes = [Node("buffer", "xdut.rbp", "xdut.rbn", ["xdut"], 0.06e-15)]
     # The extracted detector's transients take KLU, with the shunts that its floating metal needs for KLU's
-    # pivots, as in the model's decks; .noise keeps ngspice's own solver, because KLU breaks it. The probe is
-    # the kicked node itself, and at 5 ps steps its kicks after a crossing read up to a tenth of the peak on
-    # the next edge, so its kick run takes 1 ps steps, and each offset is kicked once.
+    # pivots, as in the model's decks; .noise keeps ngspice's own solver, because KLU breaks it.
     return Deck("detector", "detector reference buffer", body, nodes, ("xdut.rbp", "xdut.rbn"),
-                solver="klu rshunt=1e12", step=1e-12, pairs=False)
+                solver="klu rshunt=1e12")
 
 
 def path_decks():
-    """The cell decks of the path. The output deck's kicks run as two decks of three nodes each, side by side,
-    because in one they took over 9 CPU minutes at ss; the second deck's supply steps are read but not used."""
-    output = output_deck()
-    return [ibuf_deck(), cell_deck(), tap_deck(), mux_deck(1), mux_deck(2),
-            dataclasses.replace(output, nodes=output.nodes[:3]),
-            dataclasses.replace(output, name="output2", nodes=output.nodes[3:])]
+    return [ibuf_deck(), cell_deck(), tap_deck(), mux_deck(1), mux_deck(2), output_deck()]
 
 
 # ---------------------------------------------------------------- deck text
@@ -341,13 +277,14 @@ XMref      vbn       vbn  0  0  sg13_lv_nmos  w=1u  l=0.5u  ng=1
 """
 
 
-def step_times(end):
-    """(start of each supply step in s, last period), the steps following the reference periods from end."""
+def step_times(kicks):
+    """(first period after the kicks, start of each supply step in s, last period)."""
+    end = WARM + 2 + GAP * kicks + 2
     found, start = {}, end + STEP_READ
     for name in STEPS:
         found[name] = (start + 0.37) * PERIOD
         start += STEP_HOLD
-    return found, start
+    return end, found, start
 
 
 def own_supplies(steps=None):
@@ -363,13 +300,13 @@ def own_supplies(steps=None):
 
 
 def kick_sources(deck, kicks):
-    """One pwl current source a node, into its plus side, a kick of the node's charge and sign at each time."""
-    lines = ["* charge kicks, each followed by the periods it still moves"]
+    """One pwl current source a node, into its plus side, a kick of the node's charge at each of its times."""
+    lines = ["* charge kicks, each in a period of its own"]
     for node in deck.nodes:
+        current = node.charge / (2 * KICK_RAMP)
         points = ["0 0"]
-        for name, start, _, _, sign in kicks:
+        for name, start in kicks:
             if name == node.name:
-                current = sign * node.charge / (2 * KICK_RAMP)
                 points.append(f"{start:.6e} 0 {start + KICK_RAMP:.6e} {current:.4e} {start + 2 * KICK_RAMP:.6e} "
                               f"{current:.4e} {start + 3 * KICK_RAMP:.6e} 0")
         lines.append(f"Ik_{node.name:<8} {node.minus} {node.plus} pwl({' '.join(points)})")
@@ -388,7 +325,7 @@ def bias_text(deck, environment):
 {deck.body}
 .options method=trap {deck.solver}
 .control
-tran 1p {(deck.warm + 2) * PERIOD:.6e} 0 {MAX_STEP:.3e}
+tran 1p {(WARM + 2) * PERIOD:.6e} 0 {MAX_STEP:.3e}
 wrdata bias_nodes.txt {difference(*deck.probe)} {nodes}
 wrdata bias_pins.txt {pins}
 rusage time
@@ -397,15 +334,15 @@ rusage time
 """
 
 
-def kick_text(deck, environment, schedule):
-    steps, stop = step_times(schedule.end)
+def kick_text(deck, environment, kicks):
+    _, steps, stop = step_times(len(kicks))
     return f"""{head(deck, environment, "kicks and supply steps")}
 {own_supplies(steps)}
-{kick_sources(deck, schedule.kicks)}
+{kick_sources(deck, kicks)}
 {deck.body}
-.options method=trap chgtol={CHARGE_TOLERANCE:g} {deck.solver}
+.options method=trap {deck.solver}
 .control
-tran 1p {stop * PERIOD:.6e} 0 {deck.step:.3e}
+tran 1p {stop * PERIOD:.6e} 0 {MAX_STEP:.3e}
 wrdata kicks.txt {difference(*deck.probe)}
 rusage time
 .endc
@@ -568,97 +505,56 @@ def window(time, value, crossing, fraction=WINDOW):
     return float(low), float(high)
 
 
-# kicks span one period from a quarter before the rising crossing, so both crossings lie well inside it
-FIRST = -PERIOD / 4
-LAST = 3 * PERIOD / 4
-
-
-def fill(start, stop, start_step, stop_step=math.inf):
-    """Points strictly between start and stop, steps growing by TAIL_GROWTH away from each side."""
-    left, right = [], []
-    here, there = start, stop
-    grow_left, grow_right = start_step * TAIL_GROWTH, stop_step * TAIL_GROWTH
-    while there - here > 1.5 * min(grow_left, grow_right):
-        if grow_left <= grow_right:
-            here += grow_left
-            left.append(here)
-            grow_left *= TAIL_GROWTH
+def offsets(low, high, crossing, spacing):
+    """Kick offsets from the crossing at spacing over the window, at most MOST_KICKS, trimmed at the far side."""
+    first = math.floor((low - crossing) / spacing)
+    last = math.ceil((high - crossing) / spacing)
+    while last - first + 1 > MOST_KICKS:
+        if -first > last:
+            first += 1
         else:
-            there -= grow_right
-            right.append(there)
-            grow_right *= TAIL_GROWTH
-    return left + right[::-1]
-
-
-def offsets(windows, points, coarsest=COARSEST):
-    """Kick offsets from the rising crossing over one period, FIRST to LAST.
-
-    points steps span each crossing's 90% window (low, high), and outside them the steps grow by TAIL_GROWTH.
-    """
-    fine = []
-    for low, high in sorted(windows):
-        low, high = max(low, FIRST), min(high, LAST)
-        if high <= low:
-            continue
-        step = min(max((high - low) / points, FINEST), coarsest)
-        count = max(1, round((high - low) / step))
-        if fine and low <= fine[-1][1]:
-            low = fine[-1][0]
-            step = min(step, fine[-1][2])
-            count = max(1, round((high - low) / step))
-            fine.pop()
-        fine.append((low, high, (high - low) / count))
-    if not fine:
-        raise JitterError("no crossing window inside the kicked period")
-    found = [FIRST] + fill(FIRST, fine[0][0], math.inf, fine[0][2])
-    for number, (low, high, step) in enumerate(fine):
-        found += [low + k * step for k in range(round((high - low) / step) + 1)]
-        if number + 1 < len(fine):
-            found += fill(high, fine[number + 1][0], step, fine[number + 1][2])
-    found += fill(fine[-1][1], LAST, fine[-1][2]) + [LAST]
-    found = sorted(set(round(offset, 16) for offset in found))
-    return [offset for offset in found if FIRST <= offset <= LAST]
+            last -= 1
+    return [k * spacing for k in range(first, last + 1)]
 
 
 @dataclasses.dataclass
 class Plan:
     crossing: dict      # node: its rising crossing in the bias period, s
+    direction: dict     # node: True when the probe edge that follows it rises
+    lag: dict           # node: that probe edge after the crossing, s
     offsets: dict       # node: kick offsets from the crossing, s
-    kicks: list         # (node, time, period, periods followed, sign) in run order, each offset twice
-    end: int            # first unkicked period after the kicks, where the reference edges are read
-    warm: int = WARM
-    pairs: bool = True
+    kicks: list         # (node, time) in run order, one every GAP periods
 
 
-def plan(deck, folder, points_scale=1.0):
-    """The kick schedule from the bias run; points_scale scales every node's points across its windows."""
+def plan(deck, folder, spacing):
     names = ["probe", *(node.name for node in deck.nodes)]
     time, columns = measure.read_table(folder / "bias_nodes.txt", names)
-    crossing, found, kicks = {}, {}, []
+    probe_rise = measure.crossings(time, columns["probe"], rising=True)
+    probe_fall = measure.crossings(time, columns["probe"], rising=False)
+    crossing, direction, lag, found, kicks = {}, {}, {}, {}, []
     for node in deck.nodes:
         value = columns[node.name]
         rising = measure.crossings(time, value, rising=True)
-        rising = rising[rising > (deck.warm + 0.25) * PERIOD]
+        rising = rising[rising > (WARM + 0.25) * PERIOD]
         if rising.size == 0:
             raise JitterError(f"{deck.name}: node {node.name} does not rise in the bias period")
         crossing[node.name] = float(rising[0])
-        falling = measure.crossings(time, value, rising=False)
-        falling = falling[(falling > crossing[node.name]) & (falling < crossing[node.name] + PERIOD)]
-        if falling.size == 0:
-            raise JitterError(f"{deck.name}: node {node.name} does not fall after its rising crossing")
-        windows = [window(time, value, crossing[node.name]), window(time, -value, float(falling[0]))]
-        relative = [(low - crossing[node.name], high - crossing[node.name]) for low, high in windows]
-        found[node.name] = offsets(relative, max(2, round(node.points * points_scale)), node.coarsest)
-    period = deck.warm + 2
+        # a probe on the node itself gives the crossing back
+        rise = probe_rise[probe_rise > crossing[node.name] - KICK_RAMP]
+        fall = probe_fall[probe_fall > crossing[node.name] - KICK_RAMP]
+        if rise.size == 0 and fall.size == 0:
+            raise JitterError(f"{deck.name}: no probe edge follows node {node.name}")
+        direction[node.name] = bool(fall.size == 0 or (rise.size > 0 and rise[0] < fall[0]))
+        lag[node.name] = float((rise[0] if direction[node.name] else fall[0]) - crossing[node.name])
+        if lag[node.name] > 0.75 * PERIOD:
+            raise JitterError(f"{deck.name}: the probe edge comes {lag[node.name] * 1e12:.0f} ps after node {node.name}")
+        low, high = window(time, value, crossing[node.name])
+        found[node.name] = offsets(low, high, crossing[node.name], spacing)
     for node in deck.nodes:
         for offset in found[node.name]:
-            for sign in (1, -1) if deck.pairs else (1,):
-                kicks.append((node.name, crossing[node.name] + (period - deck.warm) * PERIOD + offset, period,
-                              node.memory + 1, sign))
-                period += node.memory + 1
-        # three quiet periods, so the next node's first kick comes after this one's last edge
-        period += 3
-    return Plan(crossing, found, kicks, period, deck.warm, deck.pairs)
+            period = WARM + 2 + GAP * len(kicks)
+            kicks.append((node.name, crossing[node.name] + (period - WARM) * PERIOD + offset))
+    return Plan(crossing, direction, lag, found, kicks)
 
 
 def bias_points(deck, folder, schedule):
@@ -680,71 +576,39 @@ def probe_phase(edges, start, stop):
 
 
 def responses(deck, folder, schedule):
-    """({node: (labels, changes, horizon, even)}, drift): the delay change of every probe edge a kick can reach,
-    the largest change in the last HORIZON of each kick's periods, and the largest even part.
+    """Delay change of each kick's probe edge, and of the edge one period later, from the kick run.
 
-    Each kick is followed over the probe edges, of both directions, whose unkicked times lie within its periods
-    followed. An edge is labelled by its direction and its unkicked time from the node's rising crossing, so the
-    same edge of every kick shares a column; a column holds zero where its edge came before the kick.
-
-    The reference is the probe edge's phase in the unkicked periods before the first kick and after the last
-    one's periods; a probe that moved between the two has not settled, and no figure is given.
+    The baseline is the probe edge's phase in the unkicked periods before the first kick and after the last.
     """
     time, columns = measure.read_table(folder / "kicks.txt", ["probe"])
+    end, steps, _ = step_times(len(schedule.kicks))
     found_edges = {rising: edges(time, columns["probe"], rising) for rising in (True, False)}
-    bases, drift = {}, 0.0
-    for rising in (True, False):
-        before = probe_phase(found_edges[rising], (schedule.warm - 4) * PERIOD, (schedule.warm + 1) * PERIOD)
-        after = probe_phase(found_edges[rising], schedule.end * PERIOD, (schedule.end + STEP_READ) * PERIOD)
-        both = numpy.unwrap(numpy.concatenate([before, after]) * 2 * math.pi / PERIOD) * PERIOD / (2 * math.pi)
-        early, late = float(numpy.median(both[:before.size])), float(numpy.median(both[before.size:]))
-        if abs(late - early) > SETTLED:
-            raise JitterError(f"{deck.name}: the probe's unkicked edge moved by {(late - early) * 1e15:.0f} fs from the "
-                              f"warm-up to the end of the kicks, over the {SETTLED * 1e15:.0f} fs allowed")
-        bases[rising] = ((early + late) / 2) % PERIOD
-        drift = max(drift, abs(late - early))
-    reads = {node.name: [] for node in deck.nodes}
-    for number, (name, kick, period, followed, _) in enumerate(schedule.kicks):
-        start = schedule.crossing[name] + (period - schedule.warm) * PERIOD
-        changes, horizon = {}, []
-        for rising in (True, False):
-            first = math.floor((kick - bases[rising]) / PERIOD) + 1
-            for count in range(first, first + followed + 1):
-                reference = bases[rising] + count * PERIOD
-                if not kick < reference <= kick + followed * PERIOD:
-                    continue
-                near = found_edges[rising][numpy.abs(found_edges[rising] - reference) < PERIOD / 4]
-                if near.size != 1:
-                    raise JitterError(f"{deck.name}: {near.size} probe edges near {reference * 1e9:.3f} ns after "
-                                      f"kick {number} at node {name}")
-                # the label: direction and the edge's time from the crossing, in whole periods from the first
-                label = (rising, round((reference - start - (bases[rising] - schedule.crossing[name]) % PERIOD) / PERIOD))
-                changes[label] = float(near[0] - reference)
-                if reference - kick > (followed - HORIZON) * PERIOD:
-                    horizon.append(label)
-        reads[name].append((changes, horizon))
-    found = {}
-    for node in deck.nodes:
-        labels = sorted(set(label for changes, _ in reads[node.name] for label in changes))
-        table = numpy.array([[changes.get(label, 0.0) for label in labels] for changes, _ in reads[node.name]])
-        # each offset kicked with both signs: the odd part is the response, the even part holds the time steps'
-        # error and the response's second order, both of which cancel in the difference
-        if schedule.pairs:
-            odd, even = (table[0::2] - table[1::2]) / 2, (table[0::2] + table[1::2]) / 2
-        else:
-            odd, even = table, numpy.zeros_like(table)
-        every = 2 if schedule.pairs else 1
-        last = [max([abs(odd[number, labels.index(label)]) for label in reads[node.name][every * number][1]] + [0.0])
-                for number in range(odd.shape[0])]
-        found[node.name] = (labels, odd, last, float(numpy.max(numpy.abs(even))))
-    return found, drift
+    found, residues = {node.name: [] for node in deck.nodes}, {node.name: [] for node in deck.nodes}
+    for number, (name, kick) in enumerate(schedule.kicks):
+        rising = schedule.direction[name]
+        period = WARM + 2 + GAP * number
+        crossing = schedule.crossing[name] + (period - WARM) * PERIOD
+        expected = crossing + schedule.lag[name]
+        before = numpy.concatenate([probe_phase(found_edges[rising], (WARM - 4) * PERIOD, (WARM + 1) * PERIOD),
+                                    probe_phase(found_edges[rising], end * PERIOD, (end + STEP_READ) * PERIOD)])
+        base = float(numpy.median(numpy.unwrap(before * 2 * math.pi / PERIOD) * PERIOD / (2 * math.pi)))
+        picks = []
+        for shift in (0, 1) if GAP > 1 else (0,):
+            near = found_edges[rising][numpy.abs(found_edges[rising] - expected - shift * PERIOD) < PERIOD / 4]
+            if near.size != 1:
+                raise JitterError(f"{deck.name}: {near.size} probe edges near kick {number} of node {name}")
+            phase = (near[0] - base) % PERIOD
+            picks.append(phase - PERIOD if phase > PERIOD / 2 else phase)
+        found[name].append(picks[0])
+        residues[name].append(picks[1] if GAP > 1 else math.nan)
+    return {name: numpy.array(value) for name, value in found.items()}, \
+        {name: numpy.array(value) for name, value in residues.items()}
 
 
 def step_sensitivity(folder, schedule):
     """Delay change of the probe per volt of each own supply step, both edge directions averaged."""
     time, columns = measure.read_table(folder / "kicks.txt", ["probe"])
-    end = schedule.end
-    steps, _ = step_times(end)
+    end, steps, _ = step_times(len(schedule.kicks))
     found, last = {}, None
 
     def delay(start):
@@ -768,11 +632,11 @@ class NodeJitter:
     white: float            # s^2 a edge
     flicker: float          # s^2 over BAND
     area: float             # flicker jitter density times f, s^2
-    coarse: float           # white and flicker from every other kick, s^2
+    coarse: float           # white and flicker at twice the spacing, s^2
     peak: float             # largest |h|, s/C
-    ends: float             # largest |h| at the edges in the last HORIZON of a kick's periods, over the peak
+    ends: float             # larger |h| at the window's two ends over the peak
     kicks: int
-    even: float             # largest even part of a kick pair over the peak
+    residue: float          # largest change of the edge after a kick over the largest kicked one
 
     @property
     def sigma(self):
@@ -784,79 +648,53 @@ class DeckJitter:
     name: str
     nodes: dict             # node: NodeJitter
     sensitivity: dict       # s/V of the own vbn, vcc and vdd
-    drift: float = 0.0      # the probe's unkicked edge, end of the kicks against the warm-up, s
     cpu_seconds: float = 0.0
 
 
-def node_jitter(offsets, h, white, flicker, rising=None):
-    """(white s^2, flicker s^2, area s^2) of one node, a probe edge's mean over both directions.
-
-    h holds the sensitivity at each kick offset, one column for each probe edge the kicks reach, and rising
-    tells each column's direction (all rising when not given); white and flicker are the node's sources at the
-    offsets. Each column is integrated over the offsets by trapezoids. White parts add in power over the
-    columns, flicker areas in sign over each direction's columns.
-    """
-    offsets = numpy.asarray(offsets, float)
-    h = numpy.asarray(h, float).reshape(offsets.size, -1)
-    rising = [True] * h.shape[1] if rising is None else list(rising)
-    directions = sorted(set(rising))
-    white_part = 0.5 * sum(float(numpy.trapezoid(white * h[:, edge] ** 2, offsets)) for edge in range(h.shape[1]))
-    areas = [sum(float(numpy.trapezoid(h[:, edge] * numpy.sqrt(flicker), offsets))
-                 for edge in range(h.shape[1]) if rising[edge] == direction) for direction in (True, False)]
-    area = (areas[0] ** 2 + areas[1] ** 2) / len(directions)
-    return white_part / len(directions), area * math.log(BAND[1] / BAND[0]), area
+def node_jitter(h, white, flicker, spacing):
+    """(white s^2, flicker s^2, area s^2) of one node from its ISF and its sources at spacing."""
+    white_part = 0.5 * float(numpy.sum(white * h ** 2)) * spacing
+    area = float(numpy.sum(h * numpy.sqrt(flicker))) * spacing
+    return white_part, area ** 2 * math.log(BAND[1] / BAND[0]), area ** 2
 
 
-def every_other(count):
-    """Indices of every other kick, both ends kept."""
-    chosen = list(range(0, count, 2))
-    return chosen if chosen[-1] == count - 1 else chosen + [count - 1]
-
-
-def reduce(deck, folder, schedule, points):
-    delays, drift = responses(deck, folder, schedule)
+def reduce(deck, folder, schedule, points, spacing):
+    delays, residues = responses(deck, folder, schedule)
     sources = {}
     for number, (name, _, _) in enumerate(points):
         node = next(item for item in deck.nodes if item.name == name)
         sources.setdefault(name, []).append(current_noise(read_raw(folder / f"point{number}.raw"), node.devices))
     nodes = {}
     for node in deck.nodes:
-        labels, table, last, even = delays[node.name]
-        h = table / node.charge
-        rising = [label[0] for label in labels]
-        offsets = numpy.array(schedule.offsets[node.name])
+        h = delays[node.name] / node.charge
         white = numpy.array([item[0] for item in sources[node.name]])
         flicker = numpy.array([item[1] for item in sources[node.name]])
-        part_white, part_flicker, area = node_jitter(offsets, h, white, flicker, rising)
-        chosen = every_other(offsets.size)
-        coarse = sum(node_jitter(offsets[chosen], h[chosen], white[chosen], flicker[chosen], rising)[:2])
+        part_white, part_flicker, area = node_jitter(h, white, flicker, spacing)
+        coarse = sum(node_jitter(h[::2], white[::2], flicker[::2], 2 * spacing)[:2])
         peak = float(numpy.max(numpy.abs(h)))
         if not peak > 0:
             raise JitterError(f"{deck.name}: no kick at node {node.name} moved the probe")
-        ends = max(last) / node.charge / peak
-        if ends > DECAYED:
-            raise JitterError(f"{deck.name}: node {node.name}'s kicks have not decayed within the edges read "
-                              f"({ends:.3f} of the peak at the last, {DECAYED} allowed)")
-        nodes[node.name] = NodeJitter(node.name, part_white, part_flicker, area, coarse, peak, ends, offsets.size,
-                                      even / node.charge / peak)
-    return DeckJitter(deck.name, nodes, step_sensitivity(folder, schedule), drift)
+        residue = float(numpy.max(numpy.abs(residues[node.name]))) / float(numpy.max(numpy.abs(delays[node.name])))
+        nodes[node.name] = NodeJitter(node.name, part_white, part_flicker, area, coarse, peak,
+                                      max(abs(h[0]), abs(h[-1])) / peak, h.size, residue)
+    return DeckJitter(deck.name, nodes, step_sensitivity(folder, schedule))
 
 
-def measure_cell(deck, folder, environment, points_scale=1.0, pool=None):
+def measure_cell(deck, folder, environment, spacing=SPACING, pool=None):
     """Runs a cell's three decks in folder and reduces them; the kick and noise runs go side by side."""
     folder = pathlib.Path(folder)
     deck = dataclasses.replace(deck, pins=all_pins(deck, environment))
     seconds = run(folder, "bias", bias_text(deck, environment))
-    schedule = plan(deck, folder, points_scale)
+    schedule = plan(deck, folder, spacing)
     points = bias_points(deck, folder, schedule)
     if pool is None:
-        seconds += run(folder, "kicks", kick_text(deck, environment, schedule))
+        seconds += run(folder, "kicks", kick_text(deck, environment, schedule.kicks))
         seconds += run(folder, "noise", noise_text(deck, environment, points))
     else:
-        kicked = pool.submit(run, folder, "kicks", kick_text(deck, environment, schedule))
+        kicked = pool.submit(run, folder, "kicks", kick_text(deck, environment, schedule.kicks))
         seconds += run(folder, "noise", noise_text(deck, environment, points))
         seconds += kicked.result()
-    result = reduce(deck, folder, schedule, points)
+    result = reduce(deck, folder, schedule, points, spacing)
     result.cpu_seconds = seconds
     return result
 
@@ -1024,7 +862,7 @@ def seeded_sources(deck, schedule, points_sources, stop, seed):
     for node in deck.nodes:
         offsets_node = numpy.array(schedule.offsets[node.name])
         white = numpy.array([item[0] for item in points_sources[node.name]])
-        phase = (time - schedule.crossing[node.name] - FIRST) % PERIOD + FIRST
+        phase = (time - schedule.crossing[node.name] + PERIOD / 2) % PERIOD - PERIOD / 2
         density = numpy.interp(phase, offsets_node, white)
         # one-sided W over samples held SEEDED_STEP apart: variance W / (2 step)
         current = generator.standard_normal(time.size) * numpy.sqrt(density / (2 * SEEDED_STEP))
@@ -1041,18 +879,18 @@ def seeded_jitter(deck, folder, environment, seed=1):
     folder = pathlib.Path(folder)
     deck = dataclasses.replace(deck, pins=all_pins(deck, environment))
     result = measure_cell(deck, folder, environment)
-    schedule = plan(deck, folder)
+    schedule = plan(deck, folder, SPACING)
     points = bias_points(deck, folder, schedule)
     sources = {}
     for number, (name, _, _) in enumerate(points):
         node = next(item for item in deck.nodes if item.name == name)
         sources.setdefault(name, []).append(current_noise(read_raw(folder / f"point{number}.raw"), node.devices))
-    stop = (deck.warm + SEEDED_PERIODS) * PERIOD
+    stop = (WARM + SEEDED_PERIODS) * PERIOD
     text = f"""{head(deck, environment, "seeded noise currents")}
 {own_supplies()}
 {seeded_sources(deck, schedule, sources, stop, seed)}
 {deck.body}
-.options method=trap chgtol={CHARGE_TOLERANCE:g} {deck.solver}
+.options method=trap {deck.solver}
 .control
 tran 1p {stop:.6e} 0 {SEEDED_STEP:.3e}
 wrdata seeded.txt {difference(*deck.probe)}
@@ -1065,7 +903,7 @@ rusage time
     spread = []
     for rising in (True, False):
         found = edges(time, columns["probe"], rising)
-        found = found[found > deck.warm * PERIOD]
+        found = found[found > WARM * PERIOD]
         if found.size < SEEDED_PERIODS - 2:
             raise JitterError(f"{found.size} probe edges in {SEEDED_PERIODS} periods")
         phase = numpy.unwrap(numpy.mod(found, PERIOD) * 2 * math.pi / PERIOD) * PERIOD / (2 * math.pi)

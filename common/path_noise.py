@@ -43,7 +43,7 @@ def cells_in_path(place):
 
 
 def cell_figures(results):
-    """{cell: (variance s^2, variance from every other kick)}, side cells unweighted.
+    """{cell: (variance s^2, variance at twice the spacing)}, side cells unweighted.
 
     The last mux level is kicked through the interpolator at PLACE, where its side holds a share of the
     units, so its figure is divided by that share squared.
@@ -93,27 +93,24 @@ def path_sigma(figures, sensitivity, place, vbn_rms):
     return math.sqrt(device_variance(figures, place) + sum(shared_variance(sensitivity, place, vbn_rms).values()))
 
 
-def measure_path(folder, environment, points_scale=1.0, jobs=2):
+def measure_path(folder, environment, spacing=jitter.SPACING, jobs=2):
     """Every cell deck and the detector's in its own folder, jobs at a time, and bias_gen's noise.
 
     Returns (path decks' results, the detector's, (vbn rms, frequency, density)).
     """
     decks = jitter.path_decks() + [jitter.detector_deck()]
-    # the output decks take the longest, so they start first
     with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
-        futures = {deck.name: pool.submit(jitter.measure_cell, deck, folder / deck.name, environment, points_scale)
-                   for deck in sorted(decks, key=lambda deck: not deck.name.startswith("output"))}
-        futures = [futures[deck.name] for deck in decks]
+        futures = [pool.submit(jitter.measure_cell, deck, folder / deck.name, environment, spacing) for deck in decks]
         vbn_rms, frequency, density, _ = jitter.bias_noise(folder / "bias_gen", environment)
         concurrent.futures.wait(futures)
         results = [future.result() for future in futures]
     return results[:-1], results[-1], (vbn_rms, frequency, density)
 
 
-def detector_sigma(folder, environment, points_scale=1.0):
+def detector_sigma(folder, environment, spacing=jitter.SPACING):
     """(sigma at the detector, the line's at PLACE, one detector buffer's), s: the returned clock's random jitter
     and both buffers' own, in power. The reference clock's own jitter and the spine's are not counted."""
-    path, detector, vbn = measure_path(pathlib.Path(folder), environment, points_scale)
+    path, detector, vbn = measure_path(pathlib.Path(folder), environment, spacing)
     figures = cell_figures(path)
     line = path_sigma(figures, sensitivities(path), PLACE, vbn[0])
     buffer = detector.nodes["buffer"].sigma

@@ -130,11 +130,10 @@ def environment_from_signoff():
 def report(results, vbn_rms, corner):
     print(f"# line random jitter at {corner}: an estimate from charge kicks and .noise at bias points, "
           f"each cell in a deck of its own, {jitter.BAND[0]:g} Hz to {jitter.BAND[1]:g} Hz, {FREQUENCY / 1e9:g} GHz")
-    print(f"# {'deck':<9} {'node':<8} {'kicks':>5} {'peak ps/fC':>10} {'ends':>5} {'even':>5} {'white fs':>9} "
-          f"{'flicker fs':>10}")
+    print(f"# {'deck':<9} {'node':<8} {'kicks':>5} {'peak ps/fC':>10} {'ends':>5} {'white fs':>9} {'flicker fs':>10}")
     for result in results:
         for name, node in result.nodes.items():
-            print(f"# {result.name:<9} {name:<8} {node.kicks:5d} {node.peak * 1e-3:10.3f} {node.ends:5.3f} {node.even:5.3f} "
+            print(f"# {result.name:<9} {name:<8} {node.kicks:5d} {node.peak * 1e-3:10.3f} {node.ends:5.2f} "
                   f"{math.sqrt(node.white) * 1e15:9.1f} {math.sqrt(node.flicker) * 1e15:10.1f}")
     figures = cell_figures(results)
     for cell, (value, coarse) in figures.items():
@@ -144,7 +143,7 @@ def report(results, vbn_rms, corner):
     for result in results:
         print(f"# {result.name:<9} delay per volt of its own " + ", ".join(
             f"{source} {value * 1e12:+.2f} ps/V" for source, value in result.sensitivity.items())
-              + f"; reference drift {result.drift * 1e15:.1f} fs; {result.cpu_seconds:.1f} CPU s")
+              + f"; {result.cpu_seconds:.1f} CPU s")
     print(f"vbn_noise_uv = {vbn_rms * 1e6:.1f}")
     return figures
 

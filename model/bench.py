@@ -295,17 +295,17 @@ def run(folder, measured, bandwidth_thresholds=THRESHOLDS, sigma=parameters.SIGM
 
 
 def detector_sigma(folder, environment):
-    """sigma at the detector from the noise bench's cell decks, with SIGMA_POINTS of their kicks to stay cheap."""
-    sigma, line, buffer = path_noise.detector_sigma(folder / "sigma", environment, SIGMA_POINTS)
+    """sigma at the detector from the noise bench's cell decks, kicked at SIGMA_SPACING to stay cheap."""
+    sigma, line, buffer = path_noise.detector_sigma(folder / "sigma", environment, SIGMA_SPACING)
     print(f"# sigma at the detector: line {line * 1e12:.3f} ps at P = {path_noise.PLACE} and each detector buffer "
-          f"{buffer * 1e12:.3f} ps in power, an estimate from charge kicks, {SIGMA_POINTS:g} of the noise bench's "
-          f"points across each window, and .noise")
+          f"{buffer * 1e12:.3f} ps in power, an estimate from charge kicks {SIGMA_SPACING * 1e12:g} ps apart and .noise")
     print(f"model_sigma_ps = {sigma * 1e12:.4f}")
     return sigma
 
 
-# Half the noise bench's points across each node's window; the tails outside it stay as they are.
-SIGMA_POINTS = 0.5
+# The noise bench kicks every 3 ps; at 9 ps the cells' figures moved by under 5% at tt (doc/noise.md), for a
+# third of the CPU.
+SIGMA_SPACING = 9e-12
 
 
 def main():

@@ -27,7 +27,7 @@ Every parameter comes from short decks that the model bench runs on the IP's cel
 | D_ref | fixed | reference buffer of the detector |
 | t_os | detector | flip of dec as the returned clock walks up and back, mean of both, at the sampler's inputs |
 | b | detector | distance between the two flips |
-| sigma | cell decks of the path and the detector buffer (common/path_noise.py) | the returned clock's random jitter at P = 240 and both buffers' own, in power, from the noise bench's kicks with half the points across each window, an estimate; the loop bench's model keeps the 0.5 ps budget |
+| sigma | cell decks of the path and the detector buffer (common/path_noise.py) | the returned clock's random jitter at P = 240 and both buffers' own, in power, from kicks 9 ps apart, an estimate; the loop bench's model keeps the 0.5 ps budget |
 | bias time, wake time | bias | bias_gen from the loop deck's 2 ns supply ramp; tails_on rising to bias_ready |
 
 Each position of the path deck is held three periods after an 8 ns warm-up and read from the mean of its
