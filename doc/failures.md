@@ -569,7 +569,7 @@ limit. With the names deck's point as .nodeset every stage converged, but at abo
 again (signoff sim run build/signoff/cuydel.sim.noise at ss). Fix so far: the bench stops at the first failed
 point. Open: a balanced point that converges without stepping, or one point for all stages.
 
-**9.18 The balanced cascade read the cascade, not the cells, and its ss output deck misread (closed in note 9.21).** The
+**9.18 The balanced cascade read the cascade, not the cells, and its ss output deck still misreads (open, note 9.21).** The
 old bench held seventy stages at one balanced point with a 1 nF capacitor on vbn that the circuit lacks. Fix: each
 cell in a deck of its own with its real driver and load, kicks 3 ps apart on each crossing, .noise at each kick's
 point with every node held through 1 MH inductors (223 points from 61 to 2.8 s, run dev), edges from a cubic fit.
@@ -585,22 +585,16 @@ standby deck's point took 38 s with KLU and 59 s without, and plain Newton faile
 noopiter, and the thermal and HBT substrate nodes left free, 40.2 to 13.0 s (hand runs build/prof/e1 to e10); the
 standby bench from its saved state then cost 399.6 against 557.8 CPU s at ff with every figure equal (sb_new_ff).
 
-**9.21 The ss output deck read its own start-up, not noise.** A full-swing clock start charged the spine segment's
-coupling (300 fF on 5 kohm, about 3 ns at ss and 125 C) at the operating point, and the probe still drifted 8 ps
-after the 16-period warm-up, so each kick read 8 ps over its charge (16, 53 and 160 ps/fC). Fix: a balanced clock
-start, a 56-period warm-up, a check that fails on a drift over 20 fs, and the probe ahead of the coupling. At ss the
-line then reads 1.266 ps, an estimate (runs hand_ss, ns9_ss).
-
-**9.22 Kicks below the step control's charge tolerance.** ngspice's chgtol of 10 fC is 20 to 250 times a kick, so
-at 5 ps steps one node's kicks read from nothing to twice their neighbours', which failed the spacing check on IBUF
-and the detector buffer. Fix: chgtol = 1e-18 in the kick runs (within 2% of 1 ps steps at a quarter of their CPU),
-kicks of both signs with the odd part kept, and 1 ps steps for IBUF and the detector (runs hand_cell, hand_det).
-
-**9.23 Kick windows cut the lobes and missed later edges.** Forty kicks 3 ps apart covered one lobe, ended at 0.6 to
-1 of the peak and read only the next edge, while the base and driver couplings carry a kick over 2 to 10 periods.
-Fix: offsets over a whole period, every edge of both directions read until the last quarter of the followed periods
-is under 5% of the node's peak, and the bench fails otherwise. The coarse cell at ss moved from 215 to 330 fs (run
-ns9_ss).
+**9.21 The ss output deck read its own start-up, not noise (cause found, fix not merged).** A full-swing clock start
+charges the spine segment's coupling (300 fF on 5 kohm, about 3 ns at ss and 125 C) at the operating point, and the
+probe still drifted 8 ps after the 16-period warm-up, so each kick read 8 ps over its charge (16, 53 and 160 ps/fC).
+ngspice's chgtol of 10 fC, 20 to 250 times a kick, made one node's kicks read from nothing to twice their
+neighbours', which is what failed the spacing check on IBUF and the detector buffer, and the kick windows cut the
+lobes short. A rework (balanced start, 56-period warm-up, chgtol = 1e-18, kicks of both signs over a whole period,
+every edge followed until under 5% of the peak, checks that fail otherwise) read 1.266 ps at ss (run ns9_ss), but on
+the merged circuits its own checks failed at tt, ss and ss_cold (decay 0.066 and 0.069 of the peak against 0.05, a
+drift of 23 fs against 20) and the model bench at ss stopped on the same check (runs noise_CORNER, model_ss), so it
+is not merged and the bench of note 9.18 stands.
 
 ## 10. Model
 
