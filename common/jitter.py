@@ -334,7 +334,7 @@ rusage time
 """
 
 
-def kick_text(deck, environment, kicks):
+def kick_text(deck, environment, kicks, max_step=MAX_STEP):
     _, steps, stop = step_times(len(kicks))
     return f"""{head(deck, environment, "kicks and supply steps")}
 {own_supplies(steps)}
@@ -342,7 +342,7 @@ def kick_text(deck, environment, kicks):
 {deck.body}
 .options method=trap {deck.solver}
 .control
-tran 1p {stop * PERIOD:.6e} 0 {MAX_STEP:.3e}
+tran 1p {stop * PERIOD:.6e} 0 {max_step:.3e}
 wrdata kicks.txt {difference(*deck.probe)}
 rusage time
 .endc
@@ -387,6 +387,24 @@ rusage time
 
 FAILED = re.compile(r"Timestep too small|simulation\(s\) aborted|iteration limit|"
                     r"operating point (could not be simulated|failed)|Transient op failed")
+
+
+# decks whose kick run was taken again at half the maximum step, as (folder, reason)
+KICK_RERUNS = []
+
+
+def run_kicks(folder, deck, environment, kicks):
+    """The kick run at MAX_STEP, and again at half of it where the time step collapses (the coarse cell at ss
+    stops on a kick's breakpoint at 5 ps and runs through at 2.5 ps); the first log is kept as kicks_first.log."""
+    try:
+        return run(folder, "kicks", kick_text(deck, environment, kicks))
+    except JitterError:
+        log = (folder / "kicks.log").read_text(errors="replace")
+        if "Timestep too small" not in log:
+            raise
+        (folder / "kicks_first.log").write_text(log)
+        KICK_RERUNS.append((str(folder), "time step too small at the maximum step"))
+        return run(folder, "kicks", kick_text(deck, environment, kicks, MAX_STEP / 2))
 
 
 def run(folder, name, text):
@@ -688,10 +706,10 @@ def measure_cell(deck, folder, environment, spacing=SPACING, pool=None):
     schedule = plan(deck, folder, spacing)
     points = bias_points(deck, folder, schedule)
     if pool is None:
-        seconds += run(folder, "kicks", kick_text(deck, environment, schedule.kicks))
+        seconds += run_kicks(folder, deck, environment, schedule.kicks)
         seconds += run(folder, "noise", noise_text(deck, environment, points))
     else:
-        kicked = pool.submit(run, folder, "kicks", kick_text(deck, environment, schedule.kicks))
+        kicked = pool.submit(run_kicks, folder, deck, environment, schedule.kicks)
         seconds += run(folder, "noise", noise_text(deck, environment, points))
         seconds += kicked.result()
     result = reduce(deck, folder, schedule, points, spacing)
