@@ -596,6 +596,12 @@ the merged circuits its own checks failed at tt, ss and ss_cold (decay 0.066 and
 drift of 23 fs against 20) and the model bench at ss stopped on the same check (runs noise_CORNER, model_ss), so it
 is not merged and the bench of note 9.18 stands.
 
+**9.22 The coarse cell's kick run stopped at ss with the wire loads.** With the floorplans' loads the cell deck's
+kick run at ss stopped at 30.5 ns with a time step too small in the tap's HBT, on a kick's breakpoint, with trap or
+gear, a tighter reltol or rshunt alike; without kicks, or at a 2.5 ps maximum step, it runs through (hand runs of
+the deck of run onoise_ss). Fix: a kick run whose time step collapses is taken again at half the step, its first log
+kept, and the noise and model benches print the count (kick_reruns, sigma_kick_reruns).
+
 ## 10. Model
 
 Figures in these notes are from hand runs of the model's decks and from runs of the model bench, on the schematics,
