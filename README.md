@@ -232,32 +232,26 @@ the loop bench at ff within CI's 120 minutes, and neither would the whole run; t
 ### 3.5 Drawn detector, logic flow, jitter and standby
 
 The detector and its two input buffers are drawn by layout/detector.py, one klayout.db script that places and
-wires the kit's PCells, symmetric about one axis (doc/detector_layout.png). `make layout` draws it and writes the
-project's extracted netlist (layout/extracted.py): Magic's netlist through `signoff extract`, with the
-schematic's selft=0 added to each npn13G2 because the kit's default self-heating breaks the loop's operating
-point (doc/failures.md, note 11.6). signoff/detector.toml checks the block alone: DRC, LVS against
-cells/detector.sp, extraction, the systematic offset with no mismatch, and a planted layout fault (a dummy's gate
-on the clock track) that LVS must catch. In signoff/cuydel.toml the detector has its layout key, so the loop and
-every bench simulate that extracted netlist. Its clock delay is 100 ohm of rsil. The offset with no mismatch
-reads +2.755, -2.54, +2.71 and +3.275 ps at tt, ss, ss_cold and ff against -3 to +3 ps on the project's
-extracted netlist (signoff run of signoff/detector.toml after the revert, build/signoff/detector), where the schematic without wire loads reads +1.80, +0.44, +2.08 and +1.53 ps
-(signoff sim runs build/runs/off_sch_CORNER). A delay in rppd, whose value holds over the corners, brought the
-extracted offset to +1.42, -0.30, +0.40 and +0.64 ps (note 11.10), but in the CI rehearsal of commit c333ff1 it
-moved the loop's limit cycle at ss one code above the model's and model_agreement to 37.32%, so it was reverted
-(note 11.16). A chain of 40 ohm of rsil and 100 ohm of rppd read +0.78, -2.55, +0.11 and +0.64 ps and kept the
-loop at ss as the rsil delay does, but at ff the model's limit cycle then ran over three codes and model_agreement
-read 22.28%, so it is not kept either (note 11.17, loop runs beside CI). signoff names the block's figure schematic, because the bench's own input stages (cml_buf,
-cml2cmos) are not drawn. The mismatch sigma at ss is 3.23 ps on the extracted detector against 1.67 ps, three
-times the schematic's, and is pending with its attribution and three attempts (notes 11.11 to 11.15).
+wires the kit's PCells, symmetric about one axis (doc/detector_layout.png). The master and the clock's coupling
+capacitors sit at the block's middle, the clock pair's halves beside each tail with their pins where master and
+slave meet, and the gate resistors under that point. `make layout` draws it and writes the project's extracted
+netlist (layout/extracted.py): Magic's netlist through `signoff extract`, with the schematic's selft=0 added to
+each npn13G2 because the kit's default self-heating breaks the loop's operating point (doc/failures.md, note
+11.6). signoff/detector.toml checks the block alone: DRC, LVS against cells/detector.sp, extraction, the
+systematic offset with no mismatch, and a planted layout fault (a dummy's gate on the clock track) that LVS must
+catch. In signoff/cuydel.toml the detector has its layout key, so the loop and every bench simulate that extracted
+netlist. The input buffers run at 2.8 mA on 143 ohm and the clock delay is 160 ohm of rsil, set on the extracted
+netlist. The offset with no mismatch reads +1.44, -0.03, +1.56 and +1.66 ps at tt, ss, ss_cold and ff against -3 to +3 ps (CI run of commit 6bbbad1, signoff run of signoff/detector.toml),
+and signoff names that figure schematic because the bench's own input stages (cml_buf, cml2cmos) are not drawn.
+The extracted buffer outputs carry 29 to 30 fF and the clock's gate nodes 18 fF (about 40 and 30 fF in the
+earlier drawing). The mismatch sigma at ss reads 1.673 ps on the extracted detector against 1.6666 ps, where the
+schematic reads 0.82 ps, so the remaining wiring carries the difference and the row is pending (notes 4.13 and
+11.18).
 
-The loop with the extracted detector and the rsil delay, as committed, ran at every corner beside CI (signoff sim
-runs build/runs/ext_loop_CORNER): static phase error +1.91, -1.87, +1.63 and +2.90 ps over one whole limit cycle
-at tt, ss, ss_cold and ff, model agreement 3.9, 17.8, 0.9 and 0.03%, and 4770, 4400, 4967 and 5465 CPU seconds
-with eight runs sharing the cores. The model bench on the same detector met relock, cold_lock and bandwidth at
-every corner (signoff sim runs build/runs/rv_model_CORNER). At tt the schematic detector without wire loads read
-+0.97 ps (signoff sim --schematic, run build/runs/sch_loop_tt), so drawing the detector moved the static phase
-error at tt by +0.94 ps. With the rppd delay the same comparison read +1.02 ps on the schematic
-(build/runs/sch2_loop_tt) against +0.63 ps extracted (CI rehearsal of commit c333ff1), a shift of -0.39 ps.
+The loop with this detector ran at every corner in the CI run of commit 6bbbad1: static phase error +0.85, +0.16, -0.03 and +1.90 ps over one whole
+limit cycle at tt, ss, ss_cold and ff, and model agreement 3.65, 5.11, 5.08 and 10.47%. At tt the schematic detector without
+wire loads read -1.58 ps (signoff sim --schematic, run build/runs/sch_loop_tt, beside CI), so drawing the
+detector moves the static phase error at tt by +2.43 ps. The block's bounding box is 56,447 um2.
 
 The logic goes through the stock OpenROAD-flow-scripts flow for ihp-sg13g2 (flow/, bench flow) and is timed on
 the routed block with the kit's slow and fast Liberty corners and a 5% derate (doc/logic.md, section 5). The
