@@ -23,24 +23,10 @@ Xprobe     probe_d   vbn       probe_s   0     sg13_lv_nmos w=1u l=0.5u ng=1
 Vprobe     probe_s   0         0                                    $ probe tail current
 Cwready    bias_ready 0        5f                                   $ wire and one flop input
 
-* standby budget: every device that draws from vcc, by branch (cuydel/bias_post.py, BRANCHES)
-.save all @n.xbias.xp3.nsg13_lv_pmos[ids] @n.xbias.xp4.nsg13_lv_pmos[ids] @n.xbias.xp5.nsg13_lv_pmos[ids]
-+     @n.xbias.xsp.nsg13_lv_pmos[ids] @n.xbias.xpx.nsg13_lv_pmos[ids] @n.xbias.xp1.nsg13_lv_pmos[ids]
-+     @n.xbias.xp2.nsg13_lv_pmos[ids] @n.xbias.xbth.nsg13_lv_pmos[ids] @n.xbias.xbd.nsg13_lv_pmos[ids]
-+     @n.xbias.xbp.nsg13_lv_pmos[ids] @n.xbias.xbk.nsg13_lv_pmos[ids] @n.xbias.xpth.nsg13_lv_pmos[ids]
-+     @n.xbias.xpus.nsg13_lv_pmos[ids] @n.xbias.xka.nsg13_lv_pmos[ids] @n.xbias.xkb.nsg13_lv_pmos[ids]
-+     @n.xbias.xkh.nsg13_lv_pmos[ids] @n.xbias.xhd.nsg13_lv_pmos[ids]
-
 .tran 20p 400n 0 50p
 .control
 run
 wrdata bias.txt v(vbn) v(bias_ready) v(tails_on) i(vprobe) v(xbias.vbg) v(vcc) v(vdd) i(vvcc) i(vvdd)
-wrdata budget.txt @n.xbias.xp3.nsg13_lv_pmos[ids] @n.xbias.xp4.nsg13_lv_pmos[ids] @n.xbias.xp5.nsg13_lv_pmos[ids]
-+ @n.xbias.xsp.nsg13_lv_pmos[ids] @n.xbias.xpx.nsg13_lv_pmos[ids] @n.xbias.xp1.nsg13_lv_pmos[ids]
-+ @n.xbias.xp2.nsg13_lv_pmos[ids] @n.xbias.xbth.nsg13_lv_pmos[ids] @n.xbias.xbd.nsg13_lv_pmos[ids]
-+ @n.xbias.xbp.nsg13_lv_pmos[ids] @n.xbias.xbk.nsg13_lv_pmos[ids] @n.xbias.xpth.nsg13_lv_pmos[ids]
-+ @n.xbias.xpus.nsg13_lv_pmos[ids] @n.xbias.xka.nsg13_lv_pmos[ids] @n.xbias.xkb.nsg13_lv_pmos[ids]
-+ @n.xbias.xkh.nsg13_lv_pmos[ids] @n.xbias.xhd.nsg13_lv_pmos[ids]
 rusage time
 .endc
 .end

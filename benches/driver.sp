@@ -69,11 +69,10 @@ XS1   outp outn a1p a1n cm_sp 0       spine_seg
 XR1   vcc_sp 0 vbn_sp a1p a1n b1p b1n spine_rep
 XS2   b1p b1n a2p a2n cm_sp 0         spine_seg
 
-* KLU gave the same duty to 0.01% as the default solver here, with 10% less CPU. Without rshunt (1e11 ohm from
-* every node to ground, 10 pA at 1 V) the operating point at zero supply met a singular matrix in a resistor's
-* inner node and took over 4000 iterations of gmin stepping, about 21 CPU s at ss; with it, about 1 s. With
-* 1e12 ohm, sample 4 at ss found no operating point once the driver had its duty correction.
-.options klu rshunt=1e11
+* KLU gave the same duty to 0.01% as the default solver here, with 10% less CPU. Without rshunt (1e12 ohm from
+* every node to ground, 1 pA at 1 V) the operating point at zero supply met a singular matrix in a resistor's
+* inner node and took over 4000 iterations of gmin stepping, about 21 CPU s at ss; with it, about 1 s.
+.options klu rshunt=1e12
 .save v(outp) v(outn) i(vdrv)
 
 * The step is held to 5 ps: at 10 ps the first clock edge after the ramp stopped the run in IBUF at 125 C

@@ -116,22 +116,24 @@ XE1   vccm vdd 0 vbn c1p c1n c3p c3n sele  e1p e1n  cml_mux2
 XE2   vcc  vdd 0 vbn e1p e1n c3p c3n 0     ep  en   cml_mux2
 XO1   vcc  vdd 0 vbn c2p c2n c0p c0n selo  o1p o1n  cml_mux2
 XO2   vcc  vdd 0 vbn o1p o1n c0p c0n 0     op  on   cml_mux2
-Cwe1p e1p 0 47f  $ second-level run, mux8.sp
-Cwe1n e1n 0 47f
-Cwo1p o1p 0 47f
-Cwo1n o1n 0 47f
-Cwep  ep  0 14f  $ run to the interpolator, mux8.sp
-Cwen  en  0 14f
-Cwop  op  0 14f
-Cwon  on  0 14f
+Cwe1p e1p 0 10f  $ wire estimate
+Cwe1n e1n 0 10f  $ wire estimate
+Cwo1p o1p 0 10f  $ wire estimate
+Cwo1n o1n 0 10f  $ wire estimate
+Cwep  ep  0 10f  $ wire estimate
+Cwen  en  0 10f  $ wire estimate
+Cwop  op  0 10f  $ wire estimate
+Cwon  on  0 10f  $ wire estimate
 
 * interpolator
 XI    vcci vdd 0 vbn ep en op on
 + wo0 wo1 wo2 wo3 wo4 wo5 wo6 wo7 wo8 wo9 wo10 wo11 wo12 wo13 wo14 wo15 wo16 wo17 wo18 wo19 wo20 wo21 wo22 wo23 wo24 wo25 wo26 wo27 wo28 wo29 wo30 wo31
 + yp yn  interp
 
-* load: driver input stand-in; the wire to it is in interp.sp
+* load: driver input stand-in
 XL    vcc  0 vbn yp yn lp ln  cml_delay
+Cwyp  yp  0 20f  $ wire estimate
+Cwyn  yn  0 20f  $ wire estimate
 Cwlp  lp  0 10f  $ wire estimate
 Cwln  ln  0 10f  $ wire estimate
 

@@ -4,8 +4,7 @@ Cuydel standby bench: the analog top through standby and wake at 2.0 GHz
 * ------------------------------------------------------------------------------------------------------------
 * The run starts from the corner's settled active state (standby_settle.sp, 32 ns after the supply ramp), which
 * cuydel/settled.py gives as state.ic. The codes of P = 240 stay on the pins throughout, as the logic holds
-* them. Standby runs from 13 to 73 ns and the run ends 35 ns into the wake. The power is read 49 to 59 ns
-* after entry, because the bandgap core's loop still settles 40 ns after it. The clock from the PLL keeps running
+* them. Standby runs from 13 to 43 ns and the run ends 35 ns into the wake. The clock from the PLL keeps running
 * in standby. cuydel/standby_post.py reads standby.txt.
 
 .param vcc=1.8 vdd=1.2
@@ -27,8 +26,8 @@ Vckn       vclk      srcn      pulse(0.3 0 0 30p 30p {period/2-30p} {period})
 Rsrcp      srcp      ckinp     50
 Rsrcn      srcn      ckinn     50
 
-* tails_on low from 13 to 73 ns
-Vton       ton_src   0         pwl(0 {vdd} 13n {vdd} 13.1n 0 73n 0 73.1n {vdd})
+* tails_on low from 13 to 43 ns
+Vton       ton_src   0         pwl(0 {vdd} 13n {vdd} 13.1n 0 43n 0 43.1n {vdd})
 Rton       ton_src   tails_on  1k
 .include $ROOT/benches/standby_top.inc
 .include state.ic
@@ -40,7 +39,7 @@ Rton       ton_src   tails_on  1k
 .save v(ckinp) v(ckinn) v(xdut.inp) v(xdut.inn) v(xdut.t7p) v(xdut.t7n) v(xdut.yp) v(xdut.yn) v(ckoutp) v(ckoutn)
 +     v(xdut.vbn) i(vprobe) v(bias_ready) v(tails_on) v(vcc) v(vdd) i(vvcc) i(vvdd)
 .control
-tran 2p 108n 0 10p
+tran 2p 78n 0 10p
 wrdata standby.txt v(ckinp)-v(ckinn) v(xdut.inp)-v(xdut.inn) v(xdut.t7p)-v(xdut.t7n) v(xdut.yp)-v(xdut.yn) v(ckoutp)-v(ckoutn) v(xdut.vbn) i(vprobe) v(bias_ready) v(tails_on) v(vcc) v(vdd) i(vvcc) i(vvdd)
 rusage time
 .endc

@@ -4,10 +4,10 @@
 * Brokaw core at 80 uA a side on a 4 kohm V-to-I load: with 8 kohm the vbg node's pole sat near the core
 * loop's crossover and vbg rang for 20 ns at ff. The start-up device is weaker than the core's own correction,
 * so the core regulates before it is released. A hard pull to vss saturated Q2 and stopped the ff run.
-* In standby (tails_on = 0) the tail copy is cut and the V-to-I load is ten times longer, with the core on.
+* The tail copy is cut in standby (tails_on = 0) with the core, its output branch and the ready reference on.
 * A boost charges the 3.7 pF of tail gates until a unit sensor reaches 80% of its copy. bias_ready then needs
 * the sensor at 90%, the core in regulation with headroom, and a filter whose current is a copy of the
-* reference, about 8 ns at tt. The standby load and the wake kick are in the last section of this file.
+* reference, about 8 ns at tt, which covers the last 0.5% of vbn's settling.
 * Junction areas are left to the kit, which computes them from w and ng. Every npn13G2 has selft=0.
 .subckt bias_gen vcc vdd vss tails_on bias_ready vbn
 
@@ -31,16 +31,14 @@ Xr2d       emit      vss       vss             rsil w=0.5u l=630u              $
 Xp3        mirror    mirror    vcc   vcc       sg13_lv_pmos w=16u l=1u ng=8    $ 80 uA, eight unit fingers
 Xp4        core_out  mirror    vcc   vcc       sg13_lv_pmos w=16u l=1u ng=8    $ matches xp3
 Xcomp      core_out  comp_z    cap_cmim w=18.3u l=18.3u                        $ 0.5 pF Miller: settles without ringing at ff
-Xrz        comp_z    rz_sb     vss             rsil w=1u l=143u                $ 1 kohm: nulling zero, about 1/gm of xp5
-Xrzs       rz_sb     vbg       vss             rsil w=1u l=1144u               $ 8 kohm more in standby, see below
-Xrzp       rz_sb     tails_off vbg   vcc       sg13_lv_pmos w=8u l=0.13u ng=2  $ shorts xrzs while the tails are on
+Xrz        comp_z    vbg       vss             rsil w=1u l=143u                $ 1 kohm: nulling zero, about 1/gm of xp5
 
 * output branch and V-to-I
 Xp5        vbg       core_out  vcc   vcc       sg13_lv_pmos w=56u l=1u ng=28   $ 270 uA at unit density
 Xrvi1      vbg       vi1       vss             rsil w=2u l=290u                $ 1 kohm segment, the tail load's width
 Xrvi2      vi1       vi2       vss             rsil w=2u l=290u                $ 1 kohm segment
 Xrvi3      vi2       vi3       vss             rsil w=2u l=290u                $ 1 kohm segment
-Xrvi4      vi3       vi4       vss             rsil w=2u l=286u                $ 1 kohm less xld's 13 ohm: 4k total, a low vbg node
+Xrvi4      vi3       vss       vss             rsil w=2u l=290u                $ 1 kohm segment: 4k total, a low vbg node
 
 * start-up
 Xs1        core_out  start_b   vss   vcc       sg13_lv_pmos w=2u l=1u          $ weaker than the core loop, so the core regulates before release
@@ -123,36 +121,4 @@ Xo1        bias_ready not_ok   vss   vss       sg13_lv_nmos w=1u l=0.13u       $
 Xo2        bias_ready tails_off vss  vss       sg13_lv_nmos w=1u l=0.13u       $ nor2: falls at once with tails_on
 Xo3        nor_c     not_ok    vdd   vdd       sg13_lv_pmos w=4u l=0.13u       $ nor2 series pull-up
 Xo4        bias_ready tails_off nor_c vdd      sg13_lv_pmos w=4u l=0.13u       $ nor2 series pull-up
-
-* standby load
-* 36 kohm goes in series, so xp5 and the reference copy run at a tenth. xp5 keeps all its fingers: with fingers
-* cut to hold core_out at its active level, the output stage had a tenth of its gm against the same Miller
-* capacitor and the core oscillated in standby.
-* At a tenth of the load current 1/gm of xp5 is near 3 kohm, so the 1 kohm of xrz put the nulling zero in the
-* right half-plane and vbg rang with a 25 ns period for over 80 ns after entry. Xrzs brings the zero resistor
-* to 9 kohm in standby, above 1/gm again. Xrzp's drain capacitance on the Miller node costs 0.4 to 0.6 ns of
-* cold start.
-Xld        vi4       load_on   vss   vss       sg13_lv_nmos w=40u l=0.13u ng=8 $ shorts the segment when on
-Xlon       load_on   tails_off vss   vss       sg13_lv_nmos w=2u l=0.13u       $ two gates behind tails_on, as the kick
-Xlop       load_on   tails_off vdd   vdd       sg13_lv_pmos w=4u l=0.13u       $ inverter
-Xrsa       vi4       vs1       vss             rsil w=0.5u l=652u              $ 9 kohm, quad of the standby segment
-Xrsb       vs1       vs2       vss             rsil w=0.5u l=652u              $ 9 kohm
-Xrsc       vs2       vs3       vss             rsil w=0.5u l=652u              $ 9 kohm
-Xrsd       vs3       vss       vss             rsil w=0.5u l=652u              $ 9 kohm
-
-* wake kick
-* At wake core_out must fall by the 0.23 to 0.25 V that xp5's gate moves between a tenth and all of its current.
-* Left to the core, the load step pulled vbg to 0.6 V and the start-up restarted it (wake 20 to 31 ns). The kick
-* is charge on xck, so the pulse width does not set it. kick floats after the pulse, because held to vss xck
-* loaded core_out and slowed the cold start, and a weak holder left a slow settling tail.
-Xck        core_out  kick      cap_cmim w=16u l=16u                            $ 0.38 pF: 0.25 V of core_out from vdd
-Xkup       kick      tails_on  vdd   vdd       sg13_lv_pmos w=2u l=0.13u       $ precharges kick to vdd in standby
-Xkdn       kick      pulse     vss   vss       sg13_lv_nmos w=4u l=0.13u       $ fires the kick at wake
-Xdan       late      tails_off vss   vss       sg13_lv_nmos w=1u l=0.13u       $ delayed tails_on
-Xdap       late      tails_off vdd   vdd       sg13_lv_pmos w=0.5u l=2u        $ slow rise: a pulse of about 3 ns
-Xdc        late      vdd       cap_cmim w=4u l=4u                              $ 24 fF to vdd: no pulse at power-up
-Xpna       pulse     tails_off vss   vss       sg13_lv_nmos w=1u l=0.13u       $ nor2: tails_on and not late
-Xpnb       pulse     late      vss   vss       sg13_lv_nmos w=1u l=0.13u       $ nor2
-Xppa       pulse_p   tails_off vdd   vdd       sg13_lv_pmos w=2u l=0.13u       $ nor2 series pull-up
-Xppb       pulse     late      pulse_p vdd     sg13_lv_pmos w=2u l=0.13u       $ nor2 series pull-up
 .ends bias_gen

@@ -6,12 +6,7 @@
 * The counter counts up on the rising edges of ckp, with bits q1p, q2p, q3n and q4p; each stage toggles as the
 * bit before it falls. clr is CMOS (0/vdd), active high: while it is high every stage is held with qp low,
 * which is count 4 with the third bit taken from q3n. Junction areas are left at 0: the kit computes them from
-* w and ng.
-*
-* The four stages sit in a row at a 50 um pitch, each about 50 by 40 um, with the clear sequencer at the
-* row's end. The wire loads use the drawn detector's 0.10 fF/um for routed nets (coarse_line.sp): about 30 um
-* from a follower to its clock switches, 40 um from a master to its slave, 80 um from a stage's outputs to the
-* next stage, and 200 um along the row for each clear line.
+* w and ng. Wire loads (Cw...) are estimates for the schematic.
 
 .subckt cml_counter vcc vdd vss vbn ckp ckn clr q4p q4n
 
@@ -38,8 +33,8 @@ XMfp   vcc   ckp   ckfp  vss    sg13_lv_nmos  w=16u  l=0.13u ng=8             $ 
 XMfn   vcc   ckn   ckfn  vss    sg13_lv_nmos  w=16u  l=0.13u ng=8             $ matched to XMfp
 XMbp   ckfp  vbn   vss   vss    sg13_lv_nmos  w=1u   l=0.5u  ng=1             $ 1 unit: 0.1 mA follower bias
 XMbn   ckfn  vbn   vss   vss    sg13_lv_nmos  w=1u   l=0.5u  ng=1             $ 1 unit
-Cwfp   ckfp  vss   3f                                                         $ 30 um
-Cwfn   ckfn  vss   3f
+Cwfp   ckfp  vss   3f                                                         $ wire estimate
+Cwfn   ckfn  vss   3f                                                         $ wire estimate
 
 * master: transparent while ckp is low, takes the inverted slave
 XRmp   vcc   mp    vss          rsil          w=0.5u l={216.4u/units}         $ 3 kohm/units: 300 mV at units x 0.1 mA
@@ -52,8 +47,8 @@ XMmd   emd   ckfn  srm   vss    sg13_lv_nmos  w={4u*units} l=0.13u ng={2*units} 
 XMml   eml   ckfp  srm   vss    sg13_lv_nmos  w={4u*units} l=0.13u ng={2*units} $ matched to XMmd
 XMme   srm   men   tm    vss    sg13_lv_nmos  w={4u*units} l=0.13u ng={2*units} $ enable: 20 mV in triode
 XMmt   tm    vbn   vss   vss    sg13_lv_nmos  w={1u*units} l=0.5u  ng={units}   $ units x 0.1 mA
-Cwmp   mp    vss   4f                                                         $ 40 um
-Cwmn   mn    vss   4f
+Cwmp   mp    vss   4f                                                         $ wire estimate
+Cwmn   mn    vss   4f                                                         $ wire estimate
 
 * slave: transparent while ckp is high
 XRsp   vcc   qp    vss          rsil          w=0.5u l={216.4u/units}         $ 3 kohm/units
@@ -66,8 +61,8 @@ XMsd   esd   ckfp  srs   vss    sg13_lv_nmos  w={4u*units} l=0.13u ng={2*units}
 XMsl   esl   ckfn  srs   vss    sg13_lv_nmos  w={4u*units} l=0.13u ng={2*units}
 XMse   srs   sen   ts    vss    sg13_lv_nmos  w={4u*units} l=0.13u ng={2*units} $ enable
 XMst   ts    vbn   vss   vss    sg13_lv_nmos  w={1u*units} l=0.5u  ng={units}   $ units x 0.1 mA
-Cwqp   qp    vss   8f                                                         $ 80 um to the next stage
-Cwqn   qn    vss   8f
+Cwqp   qp    vss   8f                                                         $ wire estimate: to the next stage
+Cwqn   qn    vss   8f                                                         $ wire estimate
 
 * clear
 * The clear switch moves each tail from its clock pair to a branch that pulls the positive output low through
@@ -127,8 +122,8 @@ XMman1 men   clr   man   vss    sg13_lv_nmos  w=8u   l=0.13u ng=4
 XMman2 man   clrm  vss   vss    sg13_lv_nmos  w=8u   l=0.13u ng=4
 
 * lines to every stage
-Cwsc   sclr  vss   20f                                                        $ 200 um along the four stages
-Cwse   sen   vss   20f
-Cwmc   mclr  vss   20f
-Cwme   men   vss   20f
+Cwsc   sclr  vss   10f                                                        $ wire estimate: four stages
+Cwse   sen   vss   10f                                                        $ wire estimate
+Cwmc   mclr  vss   10f                                                        $ wire estimate
+Cwme   men   vss   10f                                                        $ wire estimate
 .ends cml_counter_clear

@@ -14,10 +14,9 @@
 * droop of the coupling shortens a long pulse. A DC-coupled line multiplied pulse-width errors cell by cell at
 * ss.
 *
-* Td can be trimmed by the width of the second stage's loads at constant resistance. Only the rsil's own
+* Td is trimmed by the width of the second stage's loads at constant resistance. Only the rsil's own
 * capacitance grows, and it does not follow the sheet resistance's corners, so Td rises less at ss than at ff.
-* Widening the output load instead gave the same Td and twice the added ring at ss. With the floorplan's wire
-* loads on the line (coarse_line.sp) the range at 1.6 GHz, ff, is met with every load 1 um wide.
+* Widening the output load instead gave the same Td and twice the added ring at ss.
 
 .subckt cml_delay vcc vss vbn inp inn outp outn
 
@@ -29,8 +28,8 @@ XQ1n   m1p   inn   e1   vss  npn13G2       Nx=1 selft=0                $ smalles
 XM1    e1    vbn   vss  vss  sg13_lv_nmos  w=2u  l=0.5u  ng=2  $ 2 units: 0.2 mA
 
 * second stage
-XR2p   vcc   m2p   vss  rsil               w=1u    l=214u      $ 1.5 kohm: 300 mV at 0.2 mA
-XR2n   vcc   m2n   vss  rsil               w=1u    l=214u      $ 1.5 kohm: 300 mV at 0.2 mA
+XR2p   vcc   m2p   vss  rsil               w=1.08u l=231u      $ 1.5 kohm, 1.08 um wide: trims Td for the range at ff
+XR2n   vcc   m2n   vss  rsil               w=1.08u l=231u      $ 1.5 kohm, 1.08 um wide
 XQ2p   m2n   m1p   e2   vss  npn13G2       Nx=1 selft=0                $ smallest HBT
 XQ2n   m2p   m1n   e2   vss  npn13G2       Nx=1 selft=0                $ smallest HBT
 XM2    e2    vbn   vss  vss  sg13_lv_nmos  w=2u  l=0.5u  ng=2  $ 2 units: 0.2 mA

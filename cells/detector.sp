@@ -10,13 +10,12 @@
 * Input buffer
 * ------------------------------------------------------------------------------------------------------------
 .subckt detector_buffer vcc vss vbn inp inn outp outn
-* 2.8 mA on 143 ohm: the edge rate at the master's data and clock inputs sets the offset spread at ss, where
-* the master's handover to its latch pair is slowest, and the drawn outputs carry about 30 fF of wiring each.
-XRp    vcc   outp  vss          rsil          w=1u   l=19.9u          $ 143 ohm: 400 mV at 2.8 mA
-XRn    vcc   outn  vss          rsil          w=1u   l=19.9u          $ 143 ohm: 400 mV at 2.8 mA
+* 1.2 mA on 250 ohm: the edge rate at the master's data and clock inputs sets the offset spread at ss.
+XRp    vcc   outp  vss          rsil          w=1u   l=34.8u          $ 250 ohm: 300 mV at 1.2 mA
+XRn    vcc   outn  vss          rsil          w=1u   l=34.8u          $ 250 ohm: 300 mV at 1.2 mA
 * Four Nx=1 devices a side: the kit draws each device's area on its own, so the pair's offset halves. They are
 * placed ABBA ABBA in one row with a dummy HBT at each end.
-XQp1   outn  inp   tail  vss    npn13G2       Nx=1 selft=0            $ 0.7 mA each
+XQp1   outn  inp   tail  vss    npn13G2       Nx=1 selft=0            $ 0.3 mA each
 XQp2   outn  inp   tail  vss    npn13G2       Nx=1 selft=0
 XQp3   outn  inp   tail  vss    npn13G2       Nx=1 selft=0
 XQp4   outn  inp   tail  vss    npn13G2       Nx=1 selft=0
@@ -24,7 +23,7 @@ XQn1   outp  inn   tail  vss    npn13G2       Nx=1 selft=0
 XQn2   outp  inn   tail  vss    npn13G2       Nx=1 selft=0
 XQn3   outp  inn   tail  vss    npn13G2       Nx=1 selft=0
 XQn4   outp  inn   tail  vss    npn13G2       Nx=1 selft=0
-XMt    tail  vbn   vss   vss    sg13_lv_nmos  w=28u  l=0.5u  ng=28    $ 28 units: 2.8 mA
+XMt    tail  vbn   vss   vss    sg13_lv_nmos  w=12u  l=0.5u  ng=12    $ 12 units: 1.2 mA
 .ends detector_buffer
 
 * ------------------------------------------------------------------------------------------------------------
@@ -59,10 +58,8 @@ XQdp   qn    dp    edata vss    npn13G2       Nx=1 selft=0            $ smallest
 XQdn   qp    dn    edata vss    npn13G2       Nx=1 selft=0
 XQlp   qn    qp    elatch vss   npn13G2       Nx=1 selft=0            $ latch pair: loop gain about 6
 XQln   qp    qn    elatch vss   npn13G2       Nx=1 selft=0
-* The slave's offset never reaches the decision, so its clock pair is small: the master's gate nodes see less
-* load and their edge stays fast.
-XMtr   edata track tail  vss    sg13_lv_nmos  w=4u   l=0.13u ng=4
-XMho   elatch hold tail  vss    sg13_lv_nmos  w=4u   l=0.13u ng=4
+XMtr   edata track tail  vss    sg13_lv_nmos  w=10u  l=0.13u ng=4     $ as in the master: equal clock load
+XMho   elatch hold tail  vss    sg13_lv_nmos  w=10u  l=0.13u ng=4
 XMt    tail  vbn   vss   vss    sg13_lv_nmos  w=4u   l=0.5u  ng=4     $ 4 units: 0.4 mA
 .ends detector_slave
 
@@ -73,9 +70,8 @@ XMt    tail  vbn   vss   vss    sg13_lv_nmos  w=4u   l=0.5u  ng=4     $ 4 units:
 .subckt detector_sampler vcc vss vbn vck dp dn ckp ckn qp qn
 XCp    ckp   cp    cap_cmim     w=11.5u  l=11.5u                      $ 200 fF: 0.8 of the swing at the gates
 XCn    ckn   cn    cap_cmim     w=11.5u  l=11.5u                      $ 200 fF
-* The delay is set on the extracted detector, whose wiring slows the master's data inputs and outputs.
-XRdp   cp    gp    vss          rsil          w=2u   l=43.8u          $ 160 ohm: delay cancels master setup
-XRdn   cn    gn    vss          rsil          w=2u   l=43.8u          $ 160 ohm
+XRdp   cp    gp    vss          rsil          w=2u   l=27.4u          $ 100 ohm: delay cancels master setup
+XRdn   cn    gn    vss          rsil          w=2u   l=27.4u          $ 100 ohm
 XRbp   gp    vck   vss          rsil          w=0.5u l=293u           $ 4 kohm: 1 ns, half period 250 ps
 XRbn   gn    vck   vss          rsil          w=0.5u l=293u           $ 4 kohm
 

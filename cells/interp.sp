@@ -22,13 +22,6 @@ XMn    wb   wo   vss  vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
 
 .ends interp_unit
 
-* ---------------------------------------------------------------- floorplan
-* The interpolator sits under the two mux trees' output stages (mux8.sp), about 100 by 50 um, its ramp MIMs
-* beside the pairs and its units in a row below. The driver is placed beside it towards the output pins, so the
-* output pair runs 100 um as shielded Metal3 tracks 1 um wide (9 ohm against the 210 ohm loads) at 0.18 fF/um
-* (coarse_line.sp), 18 fF a side. The load is placed here rather than in cml_driver.sp, so every deck that
-* joins the two takes it.
-
 .subckt interp vcc vdd vss vbn ep en op on
 + wo0 wo1 wo2 wo3 wo4 wo5 wo6 wo7 wo8 wo9 wo10 wo11 wo12 wo13 wo14 wo15
 + wo16 wo17 wo18 wo19 wo20 wo21 wo22 wo23 wo24 wo25 wo26 wo27 wo28 wo29 wo30 wo31
@@ -43,10 +36,6 @@ XCo2   on   op   cap_cmim  w=9u  l=9u
 * loads
 XRp    vcc  yp   vss  rsil  w=2u  l=58u    $ 210 ohm: 280 mV at mid weight at tt, under 350 mV at ff
 XRn    vcc  yn   vss  rsil  w=2u  l=58u
-
-* wire to the driver
-Cwyp   yp   vss  18f
-Cwyn   yn   vss  18f
 
 * pairs
 XQep   yn   ep   te   vss  npn13G2  Nx=3 selft=0       $ Nx 3: far from high injection at 1.7 mA, weight-independent delay
@@ -63,42 +52,40 @@ XMke   te   vbn  vss  vss  sg13_lv_nmos  w=0.15u l=4u  ng=1
 XMko   to   vbn  vss  vss  sg13_lv_nmos  w=0.15u l=4u  ng=1
 
 * units
-* The shares are graded against the interpolation law measured at ss with the floorplan's wire loads, where
-* the law at 2.0 GHz is steepest mid-interval and the one at 1.6 GHz at the ends: each share is set so that
-* the larger of the two steps it makes is the same for every unit. With equal units the steps ran from 0.53 to
-* 1.37 times the mean at 2.0 GHz. They are symmetric, so the same grading serves the reversed weights of odd
-* intervals.
-Xunit0   vdd  vss  vbn  wo0   te  to  interp_unit  share=1.17
-Xunit1   vdd  vss  vbn  wo1   te  to  interp_unit  share=1.30
-Xunit2   vdd  vss  vbn  wo2   te  to  interp_unit  share=1.25
-Xunit3   vdd  vss  vbn  wo3   te  to  interp_unit  share=1.19
-Xunit4   vdd  vss  vbn  wo4   te  to  interp_unit  share=1.14
-Xunit5   vdd  vss  vbn  wo5   te  to  interp_unit  share=1.10
-Xunit6   vdd  vss  vbn  wo6   te  to  interp_unit  share=1.07
-Xunit7   vdd  vss  vbn  wo7   te  to  interp_unit  share=1.00
-Xunit8   vdd  vss  vbn  wo8   te  to  interp_unit  share=0.94
-Xunit9   vdd  vss  vbn  wo9   te  to  interp_unit  share=0.89
-Xunit10  vdd  vss  vbn  wo10  te  to  interp_unit  share=0.86
-Xunit11  vdd  vss  vbn  wo11  te  to  interp_unit  share=0.84
-Xunit12  vdd  vss  vbn  wo12  te  to  interp_unit  share=0.82
-Xunit13  vdd  vss  vbn  wo13  te  to  interp_unit  share=0.82
-Xunit14  vdd  vss  vbn  wo14  te  to  interp_unit  share=0.82
-Xunit15  vdd  vss  vbn  wo15  te  to  interp_unit  share=0.82
-Xunit16  vdd  vss  vbn  wo16  te  to  interp_unit  share=0.82
-Xunit17  vdd  vss  vbn  wo17  te  to  interp_unit  share=0.82
-Xunit18  vdd  vss  vbn  wo18  te  to  interp_unit  share=0.82
-Xunit19  vdd  vss  vbn  wo19  te  to  interp_unit  share=0.82
-Xunit20  vdd  vss  vbn  wo20  te  to  interp_unit  share=0.84
-Xunit21  vdd  vss  vbn  wo21  te  to  interp_unit  share=0.86
-Xunit22  vdd  vss  vbn  wo22  te  to  interp_unit  share=0.89
-Xunit23  vdd  vss  vbn  wo23  te  to  interp_unit  share=0.94
-Xunit24  vdd  vss  vbn  wo24  te  to  interp_unit  share=1.00
-Xunit25  vdd  vss  vbn  wo25  te  to  interp_unit  share=1.07
-Xunit26  vdd  vss  vbn  wo26  te  to  interp_unit  share=1.10
-Xunit27  vdd  vss  vbn  wo27  te  to  interp_unit  share=1.14
-Xunit28  vdd  vss  vbn  wo28  te  to  interp_unit  share=1.19
-Xunit29  vdd  vss  vbn  wo29  te  to  interp_unit  share=1.25
-Xunit30  vdd  vss  vbn  wo30  te  to  interp_unit  share=1.30
-Xunit31  vdd  vss  vbn  wo31  te  to  interp_unit  share=1.17
+* The shares are graded against the interpolation law measured at ss, a compromise of 2.0 and 1.6 GHz: with
+* equal units the steps ran from 0.53 to 1.37 times the mean at 2.0 GHz. They are symmetric, so the same
+* grading serves the reversed weights of odd intervals.
+Xunit0   vdd  vss  vbn  wo0   te  to  interp_unit  share=1.16
+Xunit1   vdd  vss  vbn  wo1   te  to  interp_unit  share=1.33
+Xunit2   vdd  vss  vbn  wo2   te  to  interp_unit  share=1.22
+Xunit3   vdd  vss  vbn  wo3   te  to  interp_unit  share=1.13
+Xunit4   vdd  vss  vbn  wo4   te  to  interp_unit  share=1.07
+Xunit5   vdd  vss  vbn  wo5   te  to  interp_unit  share=1.02
+Xunit6   vdd  vss  vbn  wo6   te  to  interp_unit  share=0.98
+Xunit7   vdd  vss  vbn  wo7   te  to  interp_unit  share=0.95
+Xunit8   vdd  vss  vbn  wo8   te  to  interp_unit  share=0.93
+Xunit9   vdd  vss  vbn  wo9   te  to  interp_unit  share=0.91
+Xunit10  vdd  vss  vbn  wo10  te  to  interp_unit  share=0.90
+Xunit11  vdd  vss  vbn  wo11  te  to  interp_unit  share=0.89
+Xunit12  vdd  vss  vbn  wo12  te  to  interp_unit  share=0.88
+Xunit13  vdd  vss  vbn  wo13  te  to  interp_unit  share=0.88
+Xunit14  vdd  vss  vbn  wo14  te  to  interp_unit  share=0.88
+Xunit15  vdd  vss  vbn  wo15  te  to  interp_unit  share=0.88
+Xunit16  vdd  vss  vbn  wo16  te  to  interp_unit  share=0.88
+Xunit17  vdd  vss  vbn  wo17  te  to  interp_unit  share=0.88
+Xunit18  vdd  vss  vbn  wo18  te  to  interp_unit  share=0.88
+Xunit19  vdd  vss  vbn  wo19  te  to  interp_unit  share=0.88
+Xunit20  vdd  vss  vbn  wo20  te  to  interp_unit  share=0.89
+Xunit21  vdd  vss  vbn  wo21  te  to  interp_unit  share=0.90
+Xunit22  vdd  vss  vbn  wo22  te  to  interp_unit  share=0.91
+Xunit23  vdd  vss  vbn  wo23  te  to  interp_unit  share=0.93
+Xunit24  vdd  vss  vbn  wo24  te  to  interp_unit  share=0.95
+Xunit25  vdd  vss  vbn  wo25  te  to  interp_unit  share=0.98
+Xunit26  vdd  vss  vbn  wo26  te  to  interp_unit  share=1.02
+Xunit27  vdd  vss  vbn  wo27  te  to  interp_unit  share=1.07
+Xunit28  vdd  vss  vbn  wo28  te  to  interp_unit  share=1.13
+Xunit29  vdd  vss  vbn  wo29  te  to  interp_unit  share=1.22
+Xunit30  vdd  vss  vbn  wo30  te  to  interp_unit  share=1.33
+Xunit31  vdd  vss  vbn  wo31  te  to  interp_unit  share=1.16
 
 .ends interp

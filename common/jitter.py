@@ -94,13 +94,8 @@ Rsrcn      srcn      ckinn  50
 """
 
 
-# Wire loads of the line's and the mux trees' nets, as in coarse_line.sp and mux8.sp: the line's nodes 8 fF, its
-# taps 18 fF, and each mux level's output by level (the last one's run to the interpolator).
-LEVEL_WIRE = {1: "25f", 2: "47f", 3: "14f"}
-
-
 def wires(*items):
-    """Wire loads, one capacitor a side: (node, value)."""
+    """Wire estimates, one capacitor a side: (node, value)."""
     return "\n".join(f"C{node}{side:<6} {node}{side:<6} 0  {value}" for node, value in items for side in "pn")
 
 
@@ -120,7 +115,7 @@ def ibuf_deck():
 Xdut       vcc_d 0 vbn_d ckinp ckinn bp bn                           cml_buf
 Xload      vcc 0 vbn bp bn cp cn                                     cml_delay
 Xtap       vcc 0 vbn cp cn tcp tcn                                   cml_tap
-{wires(("b", "6f"), ("c", "8f"), ("tc", "18f"))}
+{wires(("b", "5f"), ("c", "5f"), ("tc", "15f"))}
 """
     nodes = [Node("ibuf", "bp", "bn", under("xdut", "xrp", "xrn", "xqp", "xqn", "xmt"), 60e-18)]
     return Deck("ibuf", "IBUF into coarse cell 0", body, nodes, ("cp", "cn"))
@@ -134,7 +129,7 @@ Xdut       vcc_d 0 vbn_d bp bn cp cn                                 cml_delay
 Xload      vcc 0 vbn cp cn dp dn                                     cml_delay
 Xtapc      vcc 0 vbn cp cn tcp tcn                                   cml_tap
 Xtapd      vcc 0 vbn dp dn tdp tdn                                   cml_tap
-{wires(("b", "8f"), ("c", "8f"), ("d", "8f"), ("tc", "18f"), ("td", "18f"))}
+{wires(("b", "5f"), ("c", "5f"), ("d", "5f"), ("tc", "15f"), ("td", "15f"))}
 """
     nodes = []
     for stage, devices in CELL_STAGES.items():
@@ -150,7 +145,7 @@ Xdrive     vcc 0 vbn ckinp ckinn bp bn                               cml_delay
 Xnext      vcc 0 vbn bp bn cp cn                                     cml_delay
 Xdut       vcc_d 0 vbn_d bp bn tp tn                                 cml_tap
 Xload      vcc vdd 0 vbn tp tn cp cn 0 yp yn                         cml_mux2
-{wires(("b", "8f"), ("c", "8f"), ("t", "18f"), ("y", LEVEL_WIRE[1]))}
+{wires(("b", "5f"), ("c", "5f"), ("t", "15f"), ("y", "10f"))}
 """
     nodes = [Node("tap", "tp", "tn", under("xdut", "xrp", "xrn", "xqp", "xqn", "xm"), 60e-18)]
     return Deck("tap", "tap buffer into a mux input", body, nodes, ("yp", "yn"))
@@ -163,15 +158,15 @@ def mux_deck(level):
     """
     chain = ["Xdrive     vcc 0 vbn ckinp ckinn bp bn                               cml_delay",
              "Xtap       vcc 0 vbn bp bn tp tn                                     cml_tap",
-             wires(("b", "8f"), ("t", "18f"))]
+             wires(("b", "5f"), ("t", "15f"))]
     previous = "t"
     for index in range(1, level):
         chain.append(f"Xmux{index}      vcc vdd 0 vbn {previous}p {previous}n bp bn 0 a{index}p a{index}n     cml_mux2")
-        chain.append(wires((f"a{index}", LEVEL_WIRE[index])))
+        chain.append(wires((f"a{index}", "10f")))
         previous = f"a{index}"
     chain += [f"Xdut       vcc_d vdd_d 0 vbn_d {previous}p {previous}n bp bn 0 yp yn        cml_mux2",
               "Xload      vcc vdd 0 vbn yp yn bp bn 0 zp zn                         cml_mux2",
-              wires(("y", LEVEL_WIRE[level]), ("z", LEVEL_WIRE[level + 1]))]
+              wires(("y", "10f"), ("z", "10f"))]
     body = f"{SOURCE}\n* mux level {level} behind its driver and into the next level\n" + "\n".join(chain) + "\n"
     nodes = [Node(f"mux{level}", "yp", "yn", under("xdut", *MUX_DEVICES), 60e-18)]
     return Deck(f"mux{level}", f"mux level {level}", body, nodes, ("zp", "zn"))
@@ -200,14 +195,13 @@ Xtapo      vcc 0 vbn bp bn top ton                                   cml_tap
 Xtape      vcc 0 vbn cp cn tep ten                                   cml_tap
 Xmuxo2     vcc vdd 0 vbn top ton bp bn 0 aop aon                     cml_mux2
 Xmuxe2     vcc vdd 0 vbn tep ten cp cn 0 aep aen                     cml_mux2
-{wires(("b", "8f"), ("c", "8f"), ("to", "18f"), ("te", "18f"), ("ao", LEVEL_WIRE[2]), ("ae", LEVEL_WIRE[2]))}
+{wires(("b", "5f"), ("c", "5f"), ("to", "15f"), ("te", "15f"), ("ao", "10f"), ("ae", "10f"))}
 
 * last mux levels, the interpolator at P = {place} and the driver
 {code_sources(place)}
 Xmuxo      vcc_d vdd_d 0 vbn_d aop aon bp bn 0 op on                 cml_mux2
 Xmuxe      vcc_d vdd_d 0 vbn_d aep aen cp cn 0 ep en                 cml_mux2
 Xinterp    vcc_d vdd_d 0 vbn_d ep en op on {units} yp yn             interp
-{wires(("e", LEVEL_WIRE[3]), ("o", LEVEL_WIRE[3]))}
 Xdriver    vcc_d 0 vbn_d yp yn outp outn                             cml_driver
 
 * first spine segment and repeater as the load
@@ -218,8 +212,8 @@ Xnext      repp repn nextp nextn cm_sp 0                             spine_seg
 """
     nodes = [Node("mux3", "ep", "en", under("xmuxe", *MUX_DEVICES), 0.5e-15),
              Node("interp", "yp", "yn", ["xinterp"], 0.15e-15),
-             Node("front", "xdriver.fp", "xdriver.fn", under("xdriver", "xrfp", "xrfn"), 0.1e-15),
-             Node("couple", "xdriver.bp", "xdriver.bn", under("xdriver", "xrbp", "xrbn", "xrgp", "xrgn"), 0.05e-15),
+             Node("front", "xdriver.fp", "xdriver.fn", under("xdriver", "xrcp", "xrcn", "xrfp", "xrfn"), 0.1e-15),
+             Node("couple", "xdriver.bp", "xdriver.bn", under("xdriver", "xrbp", "xrbn"), 0.05e-15),
              Node("mid", "xdriver.midp", "xdriver.midn", under("xdriver", "xrap", "xran", "xqap", "xqan", "xmta"), 0.06e-15),
              Node("driver", "outp", "outn", under("xdriver", "xrp", "xrn", "xqp", "xqn", "xmt"), 0.3e-15)]
     return Deck("output", f"last mux levels, interpolator at P = {place} and driver", body, nodes, ("repp", "repn"),
@@ -334,7 +328,7 @@ rusage time
 """
 
 
-def kick_text(deck, environment, kicks, max_step=MAX_STEP):
+def kick_text(deck, environment, kicks):
     _, steps, stop = step_times(len(kicks))
     return f"""{head(deck, environment, "kicks and supply steps")}
 {own_supplies(steps)}
@@ -342,7 +336,7 @@ def kick_text(deck, environment, kicks, max_step=MAX_STEP):
 {deck.body}
 .options method=trap {deck.solver}
 .control
-tran 1p {stop * PERIOD:.6e} 0 {max_step:.3e}
+tran 1p {stop * PERIOD:.6e} 0 {MAX_STEP:.3e}
 wrdata kicks.txt {difference(*deck.probe)}
 rusage time
 .endc
@@ -387,24 +381,6 @@ rusage time
 
 FAILED = re.compile(r"Timestep too small|simulation\(s\) aborted|iteration limit|"
                     r"operating point (could not be simulated|failed)|Transient op failed")
-
-
-# decks whose kick run was taken again at half the maximum step, as (folder, reason)
-KICK_RERUNS = []
-
-
-def run_kicks(folder, deck, environment, kicks):
-    """The kick run at MAX_STEP, and again at half of it where the time step collapses (the coarse cell at ss
-    stops on a kick's breakpoint at 5 ps and runs through at 2.5 ps); the first log is kept as kicks_first.log."""
-    try:
-        return run(folder, "kicks", kick_text(deck, environment, kicks))
-    except JitterError:
-        log = (folder / "kicks.log").read_text(errors="replace")
-        if "Timestep too small" not in log:
-            raise
-        (folder / "kicks_first.log").write_text(log)
-        KICK_RERUNS.append((str(folder), "time step too small at the maximum step"))
-        return run(folder, "kicks", kick_text(deck, environment, kicks, MAX_STEP / 2))
 
 
 def run(folder, name, text):
@@ -706,10 +682,10 @@ def measure_cell(deck, folder, environment, spacing=SPACING, pool=None):
     schedule = plan(deck, folder, spacing)
     points = bias_points(deck, folder, schedule)
     if pool is None:
-        seconds += run_kicks(folder, deck, environment, schedule.kicks)
+        seconds += run(folder, "kicks", kick_text(deck, environment, schedule.kicks))
         seconds += run(folder, "noise", noise_text(deck, environment, points))
     else:
-        kicked = pool.submit(run_kicks, folder, deck, environment, schedule.kicks)
+        kicked = pool.submit(run, folder, "kicks", kick_text(deck, environment, schedule.kicks))
         seconds += run(folder, "noise", noise_text(deck, environment, points))
         seconds += kicked.result()
     result = reduce(deck, folder, schedule, points, spacing)

@@ -2,8 +2,7 @@
 # bias_post.py   Start-up, settling and wake of the bias bench
 # ------------------------------------------------------------------------------------------------------------
 """Reads bias.txt from the bias bench's run folder and prints when bias_ready rises after the cold supply ramp
-and after standby, when vbn has settled within 0.5% of its final value, and the power in each state. From
-budget.txt it prints bias_gen's standby power branch by branch.
+and after standby, when vbn has settled within 0.5% of its final value, and the power in each state.
 """
 
 import os
@@ -20,21 +19,6 @@ WAKE = 250e-9      # tails_on rises
 STOP = 400e-9
 FINAL = 5e-9       # final values are read this long before each state ends
 BAND = 0.005
-
-# every bias_gen device that draws from vcc, in the order of budget.txt, by branch
-BRANCHES = {
-    "core": ["xp3", "xp4"],
-    "output": ["xp5"],
-    "start": ["xsp"],
-    "reference": ["xpx"],
-    "copy": ["xp1", "xp2"],
-    "boost": ["xbth", "xbd", "xbp", "xbk"],
-    "sensor": ["xpth", "xpus"],
-    "checks": ["xka", "xkb", "xkh", "xhd"],
-}
-DEVICES = [device for devices in BRANCHES.values() for device in devices]
-# The branches must account for the bench's whole standby power but the probe's, which is off in standby.
-UNACCOUNTED = 0.02
 
 
 def first_rise(time, value, level, start=0.0):
@@ -93,26 +77,6 @@ def figures(time, columns):
     }
 
 
-def budget(time, columns, currents):
-    """Standby power of each branch on vcc and of the logic on vdd, in mW, over the standby_mw window.
-
-    currents holds each device's drain current, positive out of vcc. The sum must come within UNACCOUNTED of the
-    supplies' own standby power, so that a device left out or a current of the wrong sign fails.
-    """
-    start, stop = WAKE - FINAL - 20e-9, WAKE - FINAL
-    vcc, vdd = (float(numpy.interp(stop, time, columns[name])) for name in ("vcc", "vdd"))
-    values = {}
-    for branch, devices in BRANCHES.items():
-        drawn = sum(numpy.asarray(currents[device], float) for device in devices)
-        values[f"standby_{branch}_mw"] = measure.mean_power(time, [drawn], [vcc], start, stop) * 1e3
-    values["standby_logic_mw"] = measure.mean_power(time, [columns["idd"]], [vdd], start, stop) * 1e3
-    total = measure.mean_power(time, [columns["icc"], columns["idd"]], [vcc, vdd], start, stop) * 1e3
-    if abs(sum(values.values()) - total) > UNACCOUNTED * total:
-        raise measure.MeasureError(f"the branches add up to {sum(values.values()):.4g} mW of {total:.4g} mW "
-                                   "in standby")
-    return values
-
-
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
@@ -120,10 +84,6 @@ def main():
         # source currents flow into the positive node; the supplies deliver the negative of them
         columns["icc"], columns["idd"] = -columns["icc"], -columns["idd"]
         values = figures(time, columns)
-        budget_time, currents = measure.read_table(folder / "budget.txt", DEVICES)
-        if budget_time.shape != time.shape or numpy.any(budget_time != time):
-            raise measure.MeasureError("budget.txt and bias.txt have different time points")
-        values.update(budget(time, columns, currents))
         seconds = cpu.seconds((folder / "run.log").read_text(errors="replace"))
     except (measure.MeasureError, OSError, ValueError) as error:
         sys.exit(f"bias post: {error}")

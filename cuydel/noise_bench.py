@@ -190,9 +190,6 @@ def main():
     print(f"line_rj_devices_ps = {math.sqrt(device_variance(figures, PLACE)) * 1e12:.4f}")
     print(f"detector_buffer_rj_ps = {buffer * 1e12:.4f}")
     print(f"detector_sigma_ps = {at_detector * 1e12:.4f}")
-    for where, reason in jitter.KICK_RERUNS:
-        print(f"# kick run taken again at half the maximum step: {where} ({reason})")
-    print(f"kick_reruns = {len(jitter.KICK_RERUNS)}")
     frequency, found = spectra(path, PLACE, (vbn_frequency, vbn_density), sensitivity)
     write_spectra(folder, frequency, found)
 

@@ -6,7 +6,7 @@ Design review
 =============
 
 The plan was reviewed against the requirements before any circuit was designed. Each case below was worked
-through the plan step by step, and the plan was fixed. A second reading of the plan added S1 and S2, the review of the first loop added R14 to R18, a reading of the loop's run folders at every corner added R19 to R24, a review of CI's cost, the jitter method and the datasheet added R25 to R27, and a review of the binding rows at ss added R28 to R31. doc/review.md names the run or test that covers each case today.
+through the plan step by step, and the plan was fixed. A second reading of the plan added S1 and S2, the review of the first loop added R14 to R18, a reading of the loop's run folders at every corner added R19 to R24, and a review of CI's cost, the jitter method and the datasheet added R25 to R27. doc/review.md names the run or test that covers each case today.
 
 The table lists each failing case, its severity, the fix and the test that covers it.
 
@@ -164,23 +164,3 @@ The table lists each failing case, its severity, the fix and the test that cover
      - datasheet inconsistent
      - Every table of the datasheet is written from one sign-off folder by a script, and the plots are drawn from the same folder.
      - tests/test_datasheet.py, tests/test_results.py
-   * - R28
-     - The drawn detector reads 4.18 ps of offset sigma at ss: the master hands its tail to the latch before its output has developed, and the wiring on the buffer outputs and the clock's gate nodes is ten times the schematic's estimate over a block of 56,000 um2.
-     - binding row missed
-     - Faster input buffers and a smaller slave clock pair for the circuit; a sampler drawn around the master with the clock pair's halves beside each tail; the clock delay set again on the extracted netlist for the systematic offset.
-     - detector bench at every corner with two more draws at ss; signoff/detector.toml
-   * - R29
-     - Every undrawn block runs on wire estimates of the kind the detector's drawing found ten times too low.
-     - figures unproven
-     - A floorplan in each undrawn block's schematic, its long nets loaded at the drawn detector's capacitance a micron, the block benches rerun and the fine step repaired.
-     - line and line16 benches at ss and ff, taps, div16, handover, spine
-   * - R30
-     - The driver low-passes its input to about 75 mV at ss and slices it in one stage, so a few millivolts of HBT offset move the duty by percent: 43.4 to 53.7% over eight samples.
-     - binding row missed
-     - The slicing pair's bias returns to the crossed outputs through an RC, so the output's mean duty sets the slicing threshold all the time.
-     - driver bench at every corner, a second draw at ss
-   * - R31
-     - bias_gen draws 1.40 mW in standby at ff, 0.75 mW of it in its output branch, against 1 mW for the whole IP.
-     - stretch row missed
-     - A longer V-to-I load in standby with a charge kick on the core's output at wake, and a larger nulling resistor in standby so the core does not ring; the standby figure is read only once settled.
-     - standby bench at every corner, bias bench at every corner and crossing

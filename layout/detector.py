@@ -18,8 +18,8 @@ LAYERS = os.path.join(KLAYOUT, "..", "tech", "sg13g2.lyp")
 # ------------------------------------------------------------------------------------------------------------
 # A resistor is drawn as serial segments of equal length, segments * length = the schematic's l.
 SIZE = {
-    "buffer_load":   dict(w=1.0,  l=19.9,  segments=2),
-    "buffer_tail":   dict(w=28.0, l=0.5,   ng=28),
+    "buffer_load":   dict(w=1.0,  l=34.8,  segments=2),
+    "buffer_tail":   dict(w=12.0, l=0.5,   ng=12),
     "buffer_units":  4,
     "master_load":   dict(w=1.0,  l=53.3,  segments=2),
     "master_tail":   dict(w=8.0,  l=0.5,   ng=8),
@@ -27,10 +27,9 @@ SIZE = {
     "slave_load":    dict(w=1.0,  l=107.3, segments=4),
     "slave_tail":    dict(w=4.0,  l=0.5,   ng=4),
     "slave_latch":   1,
-    "master_clock":  dict(w=10.0, l=0.13,  ng=4),
-    "slave_clock":   dict(w=4.0,  l=0.13,  ng=4),
+    "latch_clock":   dict(w=10.0, l=0.13,  ng=4),
     "clock_cap":     dict(w=11.5, l=11.5),
-    "clock_series":  dict(w=2.0,  l=43.8,  segments=2),
+    "clock_series":  dict(w=2.0,  l=27.4,  segments=1),
     "clock_bias":    dict(w=0.5,  l=293.0, segments=8),
     "vck_upper":     dict(w=0.5,  l=488.0, segments=12),
     "vck_lower":     dict(w=0.5,  l=831.5, segments=20),
@@ -219,23 +218,16 @@ class Block:
             self.pins.setdefault(net, []).append((point.x, point.y))
             self.claim(net, point.x, point.y, point.y, PAD / 2)
 
-        # A dummy's other terminals are joined inside its cell to the one named, but their pads are still there.
-        tied = next(iter(nets.values()))
-        for terminal, place in device.pins.items():
-            if terminal not in nets:
-                point = trans * db.DPoint(*place)
-                self.claim(tied, point.x, point.y, point.y, PAD / 2)
-
     def export(self, net, x, y):
         self.pins.setdefault(net, []).append((x, y))
         self.ports[net] = (x, y)
 
     # Signal tracks are of minimum width 0.6 um apart, because their coupling to each other is most of their load.
-    def channel(self, y, nets, wide=("vss", "vcc"), gap=0.6):
+    def channel(self, y, nets, wide=("vss", "vcc")):
         width = 0.0
         for net in nets:
             next_width = 1.0 if net in wide else 0.2
-            y += (width + next_width) / 2 + gap if width else 0.0
+            y += (width + next_width) / 2 + 0.6 if width else 0.0
             width = next_width
             self.route(net, y, width)
 
@@ -312,8 +304,8 @@ def buffer():
     tail = transistor("buffer_tail")
     offset = (0.88 * SIZE["buffer_tail"]["ng"] + 0.3) / 2
     block.add(tail, middle - offset, 0.0, {"g": "vbn", "d": "tail", "s": "vss"})
-    block.add(TAP, middle - 16.0, 0.0, {"sub": "vss"})
-    block.add(TAP, middle + 16.0, 0.0, {"sub": "vss"})
+    block.add(TAP, middle - 11.0, 0.0, {"sub": "vss"})
+    block.add(TAP, middle + 11.0, 0.0, {"sub": "vss"})
 
     load = resistor("buffer_load")
     block.add(load, middle - 3.3, 20.0, {"a": "vcc", "b": "outp"})
@@ -334,9 +326,8 @@ def buffer():
 # ------------------------------------------------------------------------------------------------------------
 # HBTs: dummy, latch, data | data, latch, dummy; the data pair and the latch pair are each mirrored about the
 # middle. A latch pair of two devices a side goes ABBA (p n | n p) between the dummy and the data pair. The clock
-# pair is split in two halves, placed ABBA in one group beside the tail on the side given (1 right, -1 left), so
-# that the clock nets stay short, with a dummy at each end of the row. ports gives each pin's x at the bottom.
-def latch(name, load_name, tail_name, clock_name, units, side, ports):
+# pair is split in two halves, track and hold in ABBA about the tail, with dummies outside.
+def latch(name, load_name, tail_name, units):
     block = Block(name)
     middle = (units + 2) * PITCH
     vss = {"e": "vss"}
@@ -352,18 +343,15 @@ def latch(name, load_name, tail_name, clock_name, units, side, ports):
     for x in (-2.0, 2 * middle + 1.0):
         block.add(TAP, x, 15.0, {"sub": "vss"})
 
-    half = transistor(clock_name, split=2)
-    dummy = transistor(clock_name, split=2, dummy=True)
-    tail_x = middle - (0.88 * SIZE[tail_name]["ng"] + 0.3) / 2
-    first = 2 * middle - tail_x + 1.3 if side > 0 else tail_x - 11.3
-    for index, net in enumerate(("track", "hold", "hold", "track")):
-        drain = "edata" if net == "track" else "elatch"
-        block.add(half, first + 2.8 * index, 0.0, {"g": net, "d": drain, "s": "tail"})
-    outer = first + 14.6 if side > 0 else first - 6.2
-    block.add(dummy, outer, 0.0, {"s": "vss"})
-    block.add(dummy, 2 * middle - outer, 0.0, {"s": "vss"}, mirror=True)
+    half = transistor("latch_clock", split=2)
+    dummy = transistor("latch_clock", split=2, dummy=True)
+    for device, x, nets in ((dummy, 2.4, {"s": "vss"}),
+                            (half, 8.6, {"g": "track", "d": "edata", "s": "tail"}),
+                            (half, 11.4, {"g": "hold", "d": "elatch", "s": "tail"})):
+        block.add(device, x, 0.0, nets)
+        block.add(device, 2 * middle - x, 0.0, nets, mirror=True)
     tail = transistor(tail_name)
-    block.add(tail, tail_x, 0.0, {"g": "vbn", "d": "tail", "s": "vss"})
+    block.add(tail, middle - (0.88 * SIZE[tail_name]["ng"] + 0.3) / 2, 0.0, {"g": "vbn", "d": "tail", "s": "vss"})
     block.add(TAP, -2.5, 0.0, {"sub": "vss"})
     block.add(TAP, 2 * middle + 1.5, 0.0, {"sub": "vss"})
 
@@ -372,8 +360,10 @@ def latch(name, load_name, tail_name, clock_name, units, side, ports):
     block.add(load, middle - spread, 24.0, {"a": "vcc", "b": "qp"})
     block.add(load, middle + spread, 24.0, {"a": "vcc", "b": "qn"}, mirror=True)
 
-    for net, x in ports.items():
-        block.export(net, x, -3.0)
+    for net, column in (("vss", 0), ("vbn", 1), ("dp", 2), ("track", 3), ("dn", 4), ("hold", 5), ("vcc", 6)):
+        block.export(net, PITCH * column, -3.0)
+    block.export("qp", PITCH - 1.0, -3.0)
+    block.export("qn", 2 * middle - PITCH + 1.0, -3.0)
 
     block.channel(4.5, ["vss", "hold", "vbn", "track", "tail", "edata", "dp", "elatch", "dn"])
     block.channel(20.5, ["qp", "vcc", "qn"])
@@ -385,32 +375,31 @@ def latch(name, load_name, tail_name, clock_name, units, side, ports):
 # Sampler: master, slave, clock coupling and gate bias
 # ------------------------------------------------------------------------------------------------------------
 # The latches face the channel with their clock and data side, and the passives, turned over, face it with their
-# pins. The master and the clock capacitors sit at the end that is placed at the detector's middle, so that both
-# buffer outputs reach a data pair and a capacitor pair over a short track. The gate nodes' resistors sit under
-# the meeting point of the master's and the slave's clock pins, because the wiring on those nodes slows the
-# clock edge that sets the offset spread.
+# pins. The clock capacitors sit at the end that is placed at the detector's middle, next to the other half, so
+# a wider master grows away from it.
 def sampler(master, slave):
     block = Block("detector_sampler")
     latches = 50.0
-    block.add(slave, -14.8, latches, {"vcc": "vcc", "vss": "vss", "vbn": "vbn", "dp": "mp", "dn": "mn",
-                                      "track": "gp", "hold": "gn", "qp": "qp", "qn": "qn"})
-    block.add(master, 35.7, latches, {"vcc": "vcc", "vss": "vss", "vbn": "vbn", "dp": "dp", "dn": "dn",
-                                      "track": "gn", "hold": "gp", "qp": "mp", "qn": "mn"})
+    shift = -2 * PITCH * (SIZE["master_latch"] - 1)
+    block.add(master, shift, latches, {"vcc": "vcc", "vss": "vss", "vbn": "vbn", "dp": "dp", "dn": "dn",
+                                       "track": "gn", "hold": "gp", "qp": "mp", "qn": "mn"})
+    block.add(slave, 50.0, latches, {"vcc": "vcc", "vss": "vss", "vbn": "vbn", "dp": "mp", "dn": "mn",
+                                     "track": "gp", "hold": "gn", "qp": "qp", "qn": "qn"})
 
     cap = mim("clock_cap", SIZE["clock_cap"]["w"], SIZE["clock_cap"]["l"])
     series = resistor("clock_series")
     bias = resistor("clock_bias")
     base = 29.0
-    block.add(bias, 22.5, base, {"a": "vck", "b": "gp"}, flip=True)
-    block.add(series, 33.0, base, {"a": "gp", "b": "cp"}, flip=True)
-    block.add(series, 38.6, base, {"a": "gn", "b": "cn"}, flip=True)
-    block.add(bias, 44.2, base, {"a": "vck", "b": "gn"}, flip=True)
+    block.add(bias, 2.0, base, {"a": "gp", "b": "vck"}, flip=True)
+    block.add(bias, 14.0, base, {"a": "gn", "b": "vck"}, flip=True)
+    block.add(series, 27.0, base, {"a": "cp", "b": "gp"}, flip=True)
+    block.add(series, 31.0, base, {"a": "cn", "b": "gn"}, flip=True)
     block.add(cap, 60.0, base, {"plus": "ckp", "minus": "cp"}, flip=True)
     block.add(cap, 78.0, base, {"plus": "ckn", "minus": "cn"}, flip=True)
 
     bottom = base - SIZE["clock_bias"]["l"] / SIZE["clock_bias"]["segments"] - 2.0
-    for net, x in (("qn", 2.0), ("qp", 3.5), ("vck", 5.0), ("vbn", 12.0), ("vss", 13.5), ("vcc", 15.0),
-                   ("dp", 55.5), ("dn", 56.8), ("ckp", 74.8), ("ckn", 93.5)):
+    for net, x in (("dp", 34.0), ("dn", 35.5), ("vcc", 39.5), ("vss", 41.0), ("vbn", 42.5), ("vck", 46.0),
+                   ("qp", 47.5), ("qn", 52.0), ("ckp", 74.8), ("ckn", 93.5)):
         block.export(net, x, bottom)
 
     # Each clock side's three nets move together, so they share a group, with vck between the two groups.
@@ -454,13 +443,8 @@ def label(cell, net, x, y):
 
 def main():
     buffer_cell = buffer()
-    # the master's clock pins at its slave end, the slave's at its master end
-    master = latch("detector_master", "master_load", "master_tail", "master_clock", SIZE["master_latch"], -1,
-                   {"qn": 5.3, "qp": 6.2, "track": 11.0, "hold": 11.7, "dp": 28.0, "dn": 30.5, "vcc": 36.0,
-                    "vss": 44.0, "vbn": 46.0})
-    slave = latch("detector_slave", "slave_load", "slave_tail", "slave_clock", SIZE["slave_latch"], 1,
-                  {"vss": 6.0, "vbn": 7.7, "vcc": 9.0, "qn": 22.0, "qp": 23.2, "track": 37.0, "hold": 38.2,
-                   "dp": 43.0, "dn": 44.3})
+    master = latch("detector_master", "master_load", "master_tail", SIZE["master_latch"])
+    slave = latch("detector_slave", "slave_load", "slave_tail", SIZE["slave_latch"])
     sample = sampler(master, slave)
     bias = common_mode()
 
@@ -476,7 +460,7 @@ def main():
               mirror=True, flip=True)
     block.add(bias, -17.0, -113.0, {"vcc": "vcc", "vck": "vck", "vss": "vss"})
 
-    block.channel(0.0, ["vss", "decp", "decn", "vck", "rbp", "tbp", "vbn", "tbn", "rbn", "vcc"], gap=2.0)
+    block.channel(0.0, ["vss", "decp", "decn", "vck", "rbp", "tbp", "vbn", "tbn", "rbn", "vcc"])
     block.channel(-58.0, ["refp", "refn", "retp", "retn"])
     for net in PORTS:
         x = block.pins[net][0][0]

@@ -15,7 +15,7 @@ import sys
 
 import numpy
 
-from common import jitter, measure
+from common import measure
 from common import path_noise
 from model import figures, linear, loop, parameters
 from model.plant import POSITIONS
@@ -300,9 +300,6 @@ def detector_sigma(folder, environment):
     print(f"# sigma at the detector: line {line * 1e12:.3f} ps at P = {path_noise.PLACE} and each detector buffer "
           f"{buffer * 1e12:.3f} ps in power, an estimate from charge kicks {SIGMA_SPACING * 1e12:g} ps apart and .noise")
     print(f"model_sigma_ps = {sigma * 1e12:.4f}")
-    for where, reason in jitter.KICK_RERUNS:
-        print(f"# kick run taken again at half the maximum step: {where} ({reason})")
-    print(f"sigma_kick_reruns = {len(jitter.KICK_RERUNS)}")
     return sigma
 
 

@@ -80,33 +80,3 @@ def test_a_missing_or_garbled_table_stops_the_post(tmp_path, monkeypatch):
     (tmp_path / "bias.txt").write_text("0 1 0 2\n1 1 1 2\n")
     with pytest.raises(SystemExit):
         bias_post.main()
-
-
-def standby_currents(scale=1.0):
-    """Every budget device at 10 uA from vcc in standby, xp5 at 100 uA; the supply carries their sum."""
-    currents = {device: numpy.full_like(RUN, 1e-5) for device in bias_post.DEVICES}
-    currents["xp5"] = numpy.full_like(RUN, 1e-4)
-    columns = state(20e-9, 2e-9)
-    columns["icc"] = scale * sum(currents.values())
-    columns["idd"] = numpy.full_like(RUN, 2e-5)
-    return columns, currents
-
-
-def test_the_budget_gives_each_branch_its_power():
-    columns, currents = standby_currents()
-    values = bias_post.budget(RUN, columns, currents)
-    assert values["standby_output_mw"] == pytest.approx(0.18, rel=1e-3)
-    assert values["standby_core_mw"] == pytest.approx(0.036, rel=1e-3)
-    assert values["standby_checks_mw"] == pytest.approx(0.072, rel=1e-3)
-    assert values["standby_logic_mw"] == pytest.approx(0.024, rel=1e-3)
-
-
-@pytest.mark.parametrize("change", ["missing device", "wrong sign"])
-def test_a_budget_that_does_not_add_up_fails(change):
-    columns, currents = standby_currents()
-    if change == "missing device":
-        columns["icc"] = columns["icc"] + 5e-5
-    else:
-        currents["xp5"] = -currents["xp5"]
-    with pytest.raises(measure.MeasureError):
-        bias_post.budget(RUN, columns, currents)

@@ -94,37 +94,3 @@ def test_device_noise_adds_in_power_with_side_weights():
     figures["tap"] = (0.0, 0.0)
     figures["cell"] = (1e-26, 1e-26)
     assert noise_bench.device_variance(figures, 240) == pytest.approx(8.25e-26)
-
-
-# ---------------------------------------------------------------- kick run taken again at half the step
-
-def test_kick_run_halves_the_step_only_on_a_collapsed_time_step(tmp_path, monkeypatch):
-    texts = []
-
-    def fake_run(folder, name, text):
-        texts.append(text)
-        if len(texts) == 1:
-            (folder / "kicks.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 3.05e-08\n")
-            raise jitter.JitterError("failed")
-        return 1.0
-
-    monkeypatch.setattr(jitter, "run", fake_run)
-    monkeypatch.setattr(jitter, "kick_text", lambda deck, environment, kicks, max_step=jitter.MAX_STEP: f"step {max_step}")
-    monkeypatch.setattr(jitter, "KICK_RERUNS", [])
-    assert jitter.run_kicks(tmp_path, None, None, []) == 1.0
-    assert texts == [f"step {jitter.MAX_STEP}", f"step {jitter.MAX_STEP / 2}"]
-    assert len(jitter.KICK_RERUNS) == 1
-    assert (tmp_path / "kicks_first.log").exists()
-
-
-def test_kick_run_other_failures_are_not_taken_again(tmp_path, monkeypatch):
-    def fake_run(folder, name, text):
-        (folder / "kicks.log").write_text("Error: no such vector\n")
-        raise jitter.JitterError("failed")
-
-    monkeypatch.setattr(jitter, "run", fake_run)
-    monkeypatch.setattr(jitter, "kick_text", lambda deck, environment, kicks, max_step=jitter.MAX_STEP: "deck")
-    monkeypatch.setattr(jitter, "KICK_RERUNS", [])
-    with pytest.raises(jitter.JitterError):
-        jitter.run_kicks(tmp_path, None, None, [])
-    assert jitter.KICK_RERUNS == []

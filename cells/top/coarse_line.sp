@@ -18,24 +18,7 @@ XM     e     vbn   vss  vss  sg13_lv_nmos  w=2u  l=0.5u  ng=2  $ 2 units: 0.2 mA
 
 .ends cml_tap
 
-* ---------------------------------------------------------------- floorplan
-* The sixteen cells sit in one row at a 60 um pitch, each 92 um tall with its stages running left to right, so
-* cell k's output stage abuts cell k + 1's input pair. A cell holds about 3,500 um2 of rsil (2.1 mm of
-* resistor at the segment pitch w + 0.8 um), eight HBTs at 7.4 um and two 7 um MIMs. Each tap buffer (430 um
-* of rsil) is an 18 um strip under its cell. Below the buffers runs the mux channel, where each first-level
-* mux2 sits under the cell between its two taps (mux8.sp). The IBUF sits one pitch left of cell 0.
-*
-* Wire capacitance a micron, from the drawn detector's extraction (Metal3 tracks and Metal4 drops, 0.2 um
-* wide, 0.6 um apart): a routed net averages 0.10 fF/um, 0.04 fF/um of it to the substrate, and a straight
-* Metal3 track couples 0.068 fF/um to each neighbour. A long net runs as a shielded track, a quiet track on
-* either side, so 0.18 fF/um. Metal3 is 88 mohm/sq, 0.44 ohm/um at 0.2 um, below 5% of the 1.5 kohm sources
-* here, so each wire is one capacitor per side. The IBUF's outputs run 1 um wide (0.09 ohm/um against its
-* 150 ohm), which adds about 0.01 fF/um.
-*
-*   Net              Run                                            Length   Per um    Load a side
-*   inp, inn         IBUF to cell 0, local                            60 um    0.10      6 fF
-*   c0 .. c15        output stage to next input pair and tap buffer   80 um    0.10      8 fF
-*   t0 .. t15        tap buffer to its first-level mux2, one pitch   100 um    0.18     18 fF
+* ---------------------------------------------------------------- line
 
 .subckt coarse_line vcc vss vbn inp inn
 + t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n
@@ -77,76 +60,72 @@ Xtap13   vcc vss vbn c13p c13n t13p t13n cml_tap
 Xtap14   vcc vss vbn c14p c14n t14p t14n cml_tap
 Xtap15   vcc vss vbn c15p c15n t15p t15n cml_tap
 
-* line input
-Cinp   inp   vss 6f
-Cinn   inn   vss 6f
+* cell to cell, wire estimate 5 fF a side
+Cc0p   c0p   vss 5f
+Cc0n   c0n   vss 5f
+Cc1p   c1p   vss 5f
+Cc1n   c1n   vss 5f
+Cc2p   c2p   vss 5f
+Cc2n   c2n   vss 5f
+Cc3p   c3p   vss 5f
+Cc3n   c3n   vss 5f
+Cc4p   c4p   vss 5f
+Cc4n   c4n   vss 5f
+Cc5p   c5p   vss 5f
+Cc5n   c5n   vss 5f
+Cc6p   c6p   vss 5f
+Cc6n   c6n   vss 5f
+Cc7p   c7p   vss 5f
+Cc7n   c7n   vss 5f
+Cc8p   c8p   vss 5f
+Cc8n   c8n   vss 5f
+Cc9p   c9p   vss 5f
+Cc9n   c9n   vss 5f
+Cc10p  c10p  vss 5f
+Cc10n  c10n  vss 5f
+Cc11p  c11p  vss 5f
+Cc11n  c11n  vss 5f
+Cc12p  c12p  vss 5f
+Cc12n  c12n  vss 5f
+Cc13p  c13p  vss 5f
+Cc13n  c13n  vss 5f
+Cc14p  c14p  vss 5f
+Cc14n  c14n  vss 5f
+Cc15p  c15p  vss 5f
+Cc15n  c15n  vss 5f
 
-* cell to cell
-Cc0p   c0p   vss 8f
-Cc0n   c0n   vss 8f
-Cc1p   c1p   vss 8f
-Cc1n   c1n   vss 8f
-Cc2p   c2p   vss 8f
-Cc2n   c2n   vss 8f
-Cc3p   c3p   vss 8f
-Cc3n   c3n   vss 8f
-Cc4p   c4p   vss 8f
-Cc4n   c4n   vss 8f
-Cc5p   c5p   vss 8f
-Cc5n   c5n   vss 8f
-Cc6p   c6p   vss 8f
-Cc6n   c6n   vss 8f
-Cc7p   c7p   vss 8f
-Cc7n   c7n   vss 8f
-Cc8p   c8p   vss 8f
-Cc8n   c8n   vss 8f
-Cc9p   c9p   vss 8f
-Cc9n   c9n   vss 8f
-Cc10p  c10p  vss 8f
-Cc10n  c10n  vss 8f
-Cc11p  c11p  vss 8f
-Cc11n  c11n  vss 8f
-Cc12p  c12p  vss 8f
-Cc12n  c12n  vss 8f
-Cc13p  c13p  vss 8f
-Cc13n  c13n  vss 8f
-Cc14p  c14p  vss 8f
-Cc14n  c14n  vss 8f
-Cc15p  c15p  vss 8f
-Cc15n  c15n  vss 8f
-
-* taps to the mux trees
-Cw0p   t0p  vss 18f
-Cw0n   t0n  vss 18f
-Cw1p   t1p  vss 18f
-Cw1n   t1n  vss 18f
-Cw2p   t2p  vss 18f
-Cw2n   t2n  vss 18f
-Cw3p   t3p  vss 18f
-Cw3n   t3n  vss 18f
-Cw4p   t4p  vss 18f
-Cw4n   t4n  vss 18f
-Cw5p   t5p  vss 18f
-Cw5n   t5n  vss 18f
-Cw6p   t6p  vss 18f
-Cw6n   t6n  vss 18f
-Cw7p   t7p  vss 18f
-Cw7n   t7n  vss 18f
-Cw8p   t8p  vss 18f
-Cw8n   t8n  vss 18f
-Cw9p   t9p  vss 18f
-Cw9n   t9n  vss 18f
-Cw10p  t10p vss 18f
-Cw10n  t10n vss 18f
-Cw11p  t11p vss 18f
-Cw11n  t11n vss 18f
-Cw12p  t12p vss 18f
-Cw12n  t12n vss 18f
-Cw13p  t13p vss 18f
-Cw13n  t13n vss 18f
-Cw14p  t14p vss 18f
-Cw14n  t14n vss 18f
-Cw15p  t15p vss 18f
-Cw15n  t15n vss 18f
+* tap wires to the mux trees, wire estimate 15 fF a side
+Cw0p   t0p  vss 15f
+Cw0n   t0n  vss 15f
+Cw1p   t1p  vss 15f
+Cw1n   t1n  vss 15f
+Cw2p   t2p  vss 15f
+Cw2n   t2n  vss 15f
+Cw3p   t3p  vss 15f
+Cw3n   t3n  vss 15f
+Cw4p   t4p  vss 15f
+Cw4n   t4n  vss 15f
+Cw5p   t5p  vss 15f
+Cw5n   t5n  vss 15f
+Cw6p   t6p  vss 15f
+Cw6n   t6n  vss 15f
+Cw7p   t7p  vss 15f
+Cw7n   t7n  vss 15f
+Cw8p   t8p  vss 15f
+Cw8n   t8n  vss 15f
+Cw9p   t9p  vss 15f
+Cw9n   t9n  vss 15f
+Cw10p  t10p vss 15f
+Cw10n  t10n vss 15f
+Cw11p  t11p vss 15f
+Cw11n  t11n vss 15f
+Cw12p  t12p vss 15f
+Cw12n  t12n vss 15f
+Cw13p  t13p vss 15f
+Cw13n  t13n vss 15f
+Cw14p  t14p vss 15f
+Cw14n  t14n vss 15f
+Cw15p  t15p vss 15f
+Cw15n  t15n vss 15f
 
 .ends coarse_line

@@ -1,20 +1,6 @@
 * ------------------------------------------------------------------------------------------------------------
 * cuydel.sp   Analog top of the deskew DLL, logic ports out
 * ------------------------------------------------------------------------------------------------------------
-* ---------------------------------------------------------------- floorplan
-* The coarse line runs in one row, 960 um long at a 60 um pitch, with the IBUF at its left end next to the clock
-* pins and the detector. The two mux trees are spread along a channel under the line, the interpolator sits under
-* their output stages at the middle, and the driver beside it towards the output pins. The divider sits under the
-* IBUF, between the line and the logic. Each long net's wire load is placed in one of the blocks it joins:
-*
-*   Net                              Run          Load a side   Placed in
-*   inp, inn to cell 0                60 um        6 fF         coarse_line.sp
-*   inp, inn to the divider          150 um       27 fF         div16.sp
-*   taps to the first mux level      100 um       18 fF         coarse_line.sp
-*   first and second mux levels      140, 260 um  25, 47 fF     mux8.sp
-*   mux outputs to interpolator       80 um       14 fF         mux8.sp
-*   interpolator to driver           100 um       18 fF         interp.sp
-
 .subckt cuydel vcc vdd vss ckinp ckinn ckretp ckretn ckoutp ckoutn tails_on bias_ready div_rst clk_upd dec
 + sel_e0 sel_e1 sel_e2 sel_o0 sel_o1 sel_o2 wo0 wo1 wo2 wo3 wo4 wo5 wo6 wo7 wo8 wo9 wo10 wo11 wo12 wo13 wo14 wo15 wo16 wo17 wo18 wo19 wo20 wo21 wo22 wo23 wo24 wo25 wo26 wo27 wo28 wo29 wo30 wo31
 

@@ -7,13 +7,6 @@
 
 .subckt div16 vcc vdd vss vbn ckp ckn div_rst clk_upd
 
-* input wire
-* The divider sits under the IBUF, one pitch left of coarse cell 0 (coarse_line.sp), between the line and the
-* logic. Its input runs 150 um from the IBUF's loads to the counter's first followers and the clear's input, a
-* shielded Metal3 track 1 um wide (13 ohm against the IBUF's 150 ohm) at 0.18 fF/um (coarse_line.sp).
-Cwckp   ckp   vss  27f
-Cwckn   ckn   vss  27f
-
 * clear
 Xone    vcc vdd vss vbn ckp ckn div_rst pulsep pulsen        div_clear
 Xclr    vcc vdd vss vbn pulsep pulsen clr                    cml2cmos

@@ -9,19 +9,6 @@
 * end of a 10-period hold. The cell that the idle second-level cell passes on must still follow s0, because the
 * output stage's idle pair feeds its tap through: held, it moved the tree's delay by up to 4.3 ps at ss.
 
-* ---------------------------------------------------------------- floorplan
-* The tree is spread along the mux channel under the coarse line (coarse_line.sp, 60 um pitch), each mux2 in a
-* 30 um square (850 um2: its bias filter's rsil and MIM, four HBTs, the tail switches). The even tree's
-* first-level cells sit under cells 1, 5, 9 and 13, between their two taps, its second level under cells 3 and
-* 11 and its output stage under cell 7; the odd tree sits one pitch to the right. The interpolator is placed
-* below the two output stages. Every net runs as a shielded Metal3 track at 0.18 fF/um (coarse_line.sp); the
-* second-level outputs run 0.5 um wide, 46 ohm against the mux2's 670 ohm load, so each is lumped.
-*
-*   Net              Run                                            Length   Per um    Load a side
-*   a0 .. a3         first level to second level, two pitches         140 um    0.18     25 fF
-*   b0, b1           second level to output stage, four pitches       260 um    0.18     47 fF
-*   y                output stage to the interpolator's pairs          80 um    0.18     14 fF
-
 .subckt mux8 vcc vdd vss vbn i0p i0n i1p i1n i2p i2n i3p i3n i4p i4n i5p i5n i6p i6n i7p i7n s0 s1 s2
 + yp yn
 
@@ -70,21 +57,17 @@ XM2ip  g2   n2   vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
 XM2in  g2   n2   vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
 
 * wires between levels
-Cwa0p  a0p  vss  25f
-Cwa0n  a0n  vss  25f
-Cwa1p  a1p  vss  25f
-Cwa1n  a1n  vss  25f
-Cwa2p  a2p  vss  25f
-Cwa2n  a2n  vss  25f
-Cwa3p  a3p  vss  25f
-Cwa3n  a3n  vss  25f
-Cwb0p  b0p  vss  47f
-Cwb0n  b0n  vss  47f
-Cwb1p  b1p  vss  47f
-Cwb1n  b1n  vss  47f
-
-* output to the interpolator
-Cwyp   yp   vss  14f
-Cwyn   yn   vss  14f
+Cwa0p  a0p  vss  10f    $ wire estimate
+Cwa0n  a0n  vss  10f    $ wire estimate
+Cwa1p  a1p  vss  10f    $ wire estimate
+Cwa1n  a1n  vss  10f    $ wire estimate
+Cwa2p  a2p  vss  10f    $ wire estimate
+Cwa2n  a2n  vss  10f    $ wire estimate
+Cwa3p  a3p  vss  10f    $ wire estimate
+Cwa3n  a3n  vss  10f    $ wire estimate
+Cwb0p  b0p  vss  10f    $ wire estimate
+Cwb0n  b0n  vss  10f    $ wire estimate
+Cwb1p  b1p  vss  10f    $ wire estimate
+Cwb1n  b1n  vss  10f    $ wire estimate
 
 .ends mux8

@@ -126,10 +126,8 @@ Every figure in this table comes from the CI rehearsal of commit 81c05cd (schema
 <!-- end of power -->
 
 The active power row (at most 100 mW) is stated at tt, and the standby row (at most 1 mW) is a stretch row. In
-standby the bandgap core stays on for the wake time, its V-to-I load is ten times longer and its nulling resistor
-larger, so bias_gen draws about 0.56 mW at ff, where it drew 1.40 mW before (doc/failures.md, notes 6.13 and 6.14).
-The standby figure is read 49 to 59 ns after entry, and the bench fails unless the two halves of that window agree
-within 2%.
+standby, bias_gen draws most of the power in its bandgap core, output branch and reference copy, which stay on
+for the wake time (doc/failures.md, note 6.11).
 
 The blocks whose own figures are known are given in the table below. The other blocks are not drawn, so the IP
 has no total area yet.

@@ -221,19 +221,6 @@ select from s0, s1 and s2, so only the cells on and past the selected path, and 
 passes on, follow s0. The line bench at ss then left no position unsettled (run h_fine/LC_ss). Open: its largest
 step, 5.996 ps at P = 50, comes from the loads of note 2.7 and is met by 4 fs, and the run took 2159.8 CPU s.
 
-**3.15 Wire loads put the fine step over its limit at ss.** With the floorplans' wire loads (0.18 fF/um on the long
-Metal3 tracks, 0.10 on routed nets, from the drawn detector's extraction) the line bench at ss, 2.0 GHz read 6.299
-ps at P = 49 to 50 (run w1_line_ss), because 8 fF between cells against 5 raised Td by about 4%, and at ss, 2.0 GHz
-the interpolation law is steepest mid-interval while at 1.6 GHz it is steepest at the ends. Fix: the coarse cell's
-second-stage loads back to 1 um and the interpolator's shares regraded twice so that the larger of the two laws'
-steps is equal for every unit: 5.630 and 5.619 ps at ss, 850.4 and 819.1 ps of range at ff (runs w3_line_ss,
-w4_line16_ss, w3_line_ff, w3_line16_ff).
-
-**3.16 The 10 ps step left positions unsettled at 1.6 GHz, ss.** With the wire loads, line16 at ss left P = 194,
-222, 223, 414 and 415 moving by 0.20 to 0.24 ps at the end of their holds (run w2_line16_ss). Short decks showed the
-cell-to-cell load and the time step behind it (0.14 to 0.16 ps at 5 ps). Fix: line16 runs at 5 ps, as the 2.0 GHz
-bench does since note 3.12, with no position unsettled (run w4_line16_ss), at 1.6 times the CPU at ss.
-
 ## 4. Detector
 
 **4.1 Emitter-follower clock shift left the latch tails no room cold.** Fix: the clock reaches the NMOS clock pair
@@ -291,12 +278,6 @@ flip. Over 20 samples sigma reads 1.37 ps at ss against 2.90 before, and the det
 3.91 (runs build/h_det/final_ss and final_nom_tt, schematic). With --seed 2 ss reads 1.81 ps
 (build/h_det/final_ss_seed2), so the row is still short at ss, and the next lever is the handover of note 4.6.
 
-**4.13 Offset spread at ss, the circuit.** At ss the master's latch pair and clock pair set the spread (0.34 and
-0.21 ps a millivolt, data pair 0.12, slave none), because the master's data and clock inputs arrive on slow edges.
-Fix: the input buffers at 2.8 mA on 143 ohm and a 4 um slave clock pair. The schematic at ss read 1.18, 1.11 and 1.23
-ps over three draws of 20 with 2.0 mA buffers, and 0.82 ps with the committed circuit on CI's draw (runs
-mc_cand_ss_1 to 3, sch_final_ss). Emitter degeneration, other clock pairs and a delayed hold edge were each worse.
-
 ## 5. Divider
 
 **5.1 Clock follower too low at ss_cold** (tail in triode, 200 mV swing). Fix: 16 um follower.
@@ -345,7 +326,7 @@ at ff against 11.6 ns at ss. Fix: the filter discharges through a copy of the re
 ss), and a boost charges the tail gates only up to 80% of the copy, so vbn approaches from below. bias_ready now
 rises 2.2 to 4.8 ns after vbn settles from a cold ramp, and 1.7 to 11.7 ns after it at wake.
 
-**6.8 Power of the faster bias (fixed in notes 6.13 and 6.14).** Active power is 2.34 mW at tt (1.28 mW before), and standby 0.99 mW at tt
+**6.8 Power of the faster bias (open).** Active power is 2.34 mW at tt (1.28 mW before), and standby 0.99 mW at tt
 and 1.40 mW at ff (0.49 and 0.72 mW before), against the standby row of 1 mW for the whole IP, set by the 4 kohm
 load and the core branches. Switching half the load off in standby saved 0.35 mW at tt, but the load step at wake
 held vbn outside 0.5% for 12 ns, past bias_ready, so it was not kept.
@@ -359,7 +340,7 @@ standby, which set detect at 0.51 V there, under the nor4's threshold, and the f
 the standby hold is removed, so xpus pulls sense to vcc (detect 0.99 V) and the filter starts when the sensor first
 reports. The margin then read 1.477 ns there and at least 2.680 ns elsewhere (build/signoff/bias_CORNER_1).
 
-**6.11 Standby power over 1 mW at tt, ss_cold and ff (fixed in notes 6.13 and 6.14).** The analog top in standby draws 1.185 mW at tt,
+**6.11 Standby power over 1 mW at tt, ss_cold and ff (open).** The analog top in standby draws 1.185 mW at tt,
 0.839 mW at ss, 1.141 mW at ss_cold and 1.699 mW at ff (standby bench, runs build/h_stby/sb_CORNER, schematic).
 bias_gen alone draws 0.994 mW at tt (bias bench, build/h_stby/bias_tt), in the bandgap core, its 4 kohm output
 branch and the reference copy, which stay on. It is not fixed, because bias_gen is in every loop run, and the row
@@ -371,20 +352,6 @@ build/h_stby/sb_CORNER), because a tail's current moves two to three times as mu
 logic waits WAKEWAIT (8 updates, 64 ns at 2.0 GHz) after the gate opens, so tracking resumes on settled tails, and
 the held code's delay moved by at most 0.44 ps across standby.
 
-**6.13 Standby power: a longer V-to-I load in standby, and a kick at wake.** Budgeted branch by branch at ff (bias
-bench), bias_gen drew 1.398 mW in standby, 0.749 of it in the output branch and 0.135 in the reference copy. Fix: a
-36 kohm rsil segment in series with the 4 kohm load in standby, shorted by an NMOS while the tails are on, and a
-0.38 pF charge kick on core_out at wake, because without it vbg fell to 0.6 V at wake and the wake margin read
--0.571 ns at ss (run hand/b1b_ss). Splitting xp5's fingers instead made the core oscillate (runs p2, p2c30). bias_gen
-in standby then drew 0.559 mW at ff (runs v3_bias_CORNER).
-
-**6.14 bias_gen rang after standby entry, and the standby figure was read inside the ring.** At a tenth of the load
-current 1/gm of xp5 is near 3 kohm, so the 1 kohm nulling resistor put the zero in the right half-plane, and vbg rang
-with a 25 ns period for over 80 ns: the bench read 0.458 mW at tt against about 0.63 mW settled. Fix: 8 kohm in
-series with xrz in standby, shorted by a PMOS while active; the bench holds standby 60 ns and its post fails unless
-the two halves of its window agree within 2%. Standby reads 0.634, 0.483, 0.561 and 0.861 mW at tt, ss, ss_cold and ff
-(runs v4_sb_a and v4_sb_b, schematic before the wire loads and the duty correction were merged).
-
 ## 7. Driver and spine stand-in
 
 **7.1 Mismatch upstream set the duty** (46.3 to 54.5% at tt, 44.2 to 58.2% at ss). Fix: the driver input is
@@ -393,7 +360,7 @@ low-passed, AC-coupled and sliced at its mean (49.0 to 50.5% at tt over eight se
 **7.2 A DC-coupled RC spine multiplied duty error** (0.3% at the driver gave 35% at ckret). Fix: AC-coupled far end
 on each segment, and ten two-stage repeaters for 1.0 ns at tt.
 
-**7.3 Duty at ss with a bias that tracks rsil (fixed in note 7.10).** With 65 uA a tail unit at ss the driver's output reads 43.8
+**7.3 Duty at ss with a bias that tracks rsil (open).** With 65 uA a tail unit at ss the driver's output reads 43.8
 to 54.9% over eight samples, where the fixed 100 uA first used read 47.6 to 50.0%.
 
 **7.4 The returned clock lost edges at ss.** With ten sections, each two 1 mA stages into a 150 fF and 1 kohm
@@ -431,16 +398,6 @@ s went to 4,223 iterations after a singular matrix at a resistor's inner node. F
 iterations and 1.1 s; the eight samples at ss read each duty within 0.0005% in 427.4 against 464.1 CPU s (runs
 drv_oldhand_ss and drv_new_ss). A start from a nominal saved state was not kept: sample 4 read 46.93% at 3 ns and
 46.40% at 6 ns against 46.49% from the ramp (hand runs build/prof/s4n), and a 10 ps step read 46.406%.
-
-**7.10 Duty at ss over mismatch.** The kit draws an npn13G2's 10% area mismatch once a device whatever its Nx, so
-each pair carries about 4.9 mV of offset at 125 C, which moved the duty by 0.54% a millivolt at the slicing pair and
-0.17% at the output pair, and eight Nx=1 devices in parallel still read 46.0 to 55.8% (runs par1_ss, attribution in
-build/attr). Fix: the slicing pair's bias returns to the crossed outputs through 5 kohm and 0.5 pF, so the averaged
-output duty sets the threshold: 47.41 to 51.00% at ss and 48.54 to 51.30% in a second draw (runs fb2r_ss, fb2r_ss_seed2).
-
-**7.11 The driver bench found no operating point at ss, sample 4, with the duty correction.** With KLU and rshunt =
-1e12 gmin and source stepping failed (run fb2_ss). Fix: rshunt = 1e11, with which all 32 samples and the second draw
-ran.
 
 ## 8. Logic
 
@@ -569,7 +526,7 @@ limit. With the names deck's point as .nodeset every stage converged, but at abo
 again (signoff sim run build/signoff/cuydel.sim.noise at ss). Fix so far: the bench stops at the first failed
 point. Open: a balanced point that converges without stepping, or one point for all stages.
 
-**9.18 The balanced cascade read the cascade, not the cells, and its ss output deck still misreads (open, note 9.21).** The
+**9.18 The balanced cascade read the cascade, not the cells, and its ss output deck still misreads (open).** The
 old bench held seventy stages at one balanced point with a 1 nF capacitor on vbn that the circuit lacks. Fix: each
 cell in a deck of its own with its real driver and load, kicks 3 ps apart on each crossing, .noise at each kick's
 point with every node held through 1 MH inductors (223 points from 61 to 2.8 s, run dev), edges from a cubic fit.
@@ -584,23 +541,6 @@ failed operating point, transient or figure reruns the deck, told by solver_reru
 standby deck's point took 38 s with KLU and 59 s without, and plain Newton failed within 100 iterations. Fix:
 noopiter, and the thermal and HBT substrate nodes left free, 40.2 to 13.0 s (hand runs build/prof/e1 to e10); the
 standby bench from its saved state then cost 399.6 against 557.8 CPU s at ff with every figure equal (sb_new_ff).
-
-**9.21 The ss output deck read its own start-up, not noise (cause found, fix not merged).** A full-swing clock start
-charges the spine segment's coupling (300 fF on 5 kohm, about 3 ns at ss and 125 C) at the operating point, and the
-probe still drifted 8 ps after the 16-period warm-up, so each kick read 8 ps over its charge (16, 53 and 160 ps/fC).
-ngspice's chgtol of 10 fC, 20 to 250 times a kick, made one node's kicks read from nothing to twice their
-neighbours', which is what failed the spacing check on IBUF and the detector buffer, and the kick windows cut the
-lobes short. A rework (balanced start, 56-period warm-up, chgtol = 1e-18, kicks of both signs over a whole period,
-every edge followed until under 5% of the peak, checks that fail otherwise) read 1.266 ps at ss (run ns9_ss), but on
-the merged circuits its own checks failed at tt, ss and ss_cold (decay 0.066 and 0.069 of the peak against 0.05, a
-drift of 23 fs against 20) and the model bench at ss stopped on the same check (runs noise_CORNER, model_ss), so it
-is not merged and the bench of note 9.18 stands.
-
-**9.22 The coarse cell's kick run stopped at ss with the wire loads.** With the floorplans' loads the cell deck's
-kick run at ss stopped at 30.5 ns with a time step too small in the tap's HBT, on a kick's breakpoint, with trap or
-gear, a tighter reltol or rshunt alike; without kicks, or at a 2.5 ps maximum step, it runs through (hand runs of
-the deck of run onoise_ss). Fix: a kick run whose time step collapses is taken again at half the step, its first log
-kept, and the noise and model benches print the count (kick_reruns, sigma_kick_reruns).
 
 ## 10. Model
 
@@ -763,15 +703,3 @@ and +2.97 ps at ff (signoff sim runs build/runs/rs107_CORNER). A chain of 40 ohm
 -2.55, 0.11 and 0.64 ps at tt, ss, ss_cold and ff on the extracted detector, with DRC, LVS and pex passing (signoff
 run mix40b_signoff), but at ff the model from the same decks cycled over three codes and model_agreement read
 22.28% against 20% (signoff sim runs d8_loop_CORNER). The rsil delay stays, with its +3.275 ps at ff.
-
-**11.18 Compact sampler (open at ss).** With the master and the clock capacitors at the block's middle, the clock
-pair's halves beside each tail and the gate resistors under the master-slave junction, the extracted buffer outputs
-fell from about 40 to 30 fF and the gate nodes from about 30 to 18 fF. Sigma on the extracted detector reads 0.83,
-0.76 and 0.48 ps at tt, ss_cold and ff, but 1.98, 2.02 and 2.04 ps at ss over three draws of 20 (runs ext4_ss_s1,
-val_ss_s2, val_ss_s3). Lumped runs put the budget for about 1.3 ps at 10 to 19 fF on a buffer output and 8 to 15 fF on
-a gate node, so the next step is a buffer beside each sampler.
-
-**11.19 Systematic offset over +3 ps at ff (fixed).** With the faster buffers of note 4.13 the rsil clock delay was
-set again on the extracted netlist, at 160 ohm. With no mismatch the flip reads +1.44, -0.03, +1.56 and +1.66 ps at
-tt, ss, ss_cold and ff against +2.755, -2.54, +2.71 and +3.275 before (run val_detector, signoff run of
-signoff/detector.toml).

@@ -128,12 +128,8 @@ the same tt data reduce in 11 s with the same figures, so the bench costs about 
 output deck reads 6.4 ps at the driver, 2.7 ps at the interpolator and 0.8 ps at the last mux level, with
 peak sensitivities 10 to 20 times those at tt (194 against 12 ps/fC at the driver's coupling node) and every
 window end near its peak. The other cells at ss read 1.1 to 1.8 times their tt figures (coarse cell 215 fs,
-tap buffer 165 fs). The output deck's figure at ss is not noise of the cells. A full-swing clock start charges the spine
-segment's coupling at the operating point, and at ss the probe still drifts by about 8 ps after the warm-up, so
-each kick reads that drift over its charge (doc/failures.md, note 9.21). A rework with a balanced start, a longer
-warm-up and checks on drift and decay read 1.27 ps at ss, but its own checks failed at tt, ss and ss_cold on the
-present circuits, so it is not in the bench and the ss figure stays open. A kick run whose time step collapses
-is taken again at half the maximum step and counted in kick_reruns (note 9.22). The model bench at tt computed model_sigma_ps = 0.497 from kicks 9 ps apart against
+tap buffer 165 fs). The output deck's figure at ss is taken for a fault of the kicks there, not for noise of
+the cells, and is open. The model bench at tt computed model_sigma_ps = 0.497 from kicks 9 ps apart against
 0.471 from the noise bench's 3 ps (signoff sim run build/runs/m2_tt), and its relock figure stayed at 75.9
 updates.
 

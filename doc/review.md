@@ -1,7 +1,7 @@
 # Review findings and the runs that cover them
 
 The plan's design review found thirteen faults (R1 to R13) and a second reading of the plan found two more
-(S1, S2); the review of the first loop found five more (R14 to R18), a reading of the loop's run folders at every corner found six more (R19 to R24), a review of CI's cost, the jitter method and the datasheet found three more (R25 to R27), and a review of the binding rows at ss found four more (R28 to R31). The failing cases, their severity and their fixes are in doc/design_review.rst. The table below names,
+(S1, S2); the review of the first loop found five more (R14 to R18), a reading of the loop's run folders at every corner found six more (R19 to R24), and a review of CI's cost, the jitter method and the datasheet found three more (R25 to R27). The failing cases, their severity and their fixes are in doc/design_review.rst. The table below names,
 for each finding, the bench, test or row that shows it fixed, or the open item in signoff/pending that holds it.
 
 | Finding | Status | Shown by |
@@ -35,7 +35,3 @@ for each finding, the bench, test or row that shows it fixed, or the open item i
 | R25 a sign-off over 300 CPU minutes | partly, open under ci_time | CI's table (cuydel/cpu_table.py, the planted faults' reruns included) with its budget line; levers judged side by side: detector bench with KLU and a rerun on ngspice's own solver only where KLU fails (0.21 of its CPU at ss), standby from a saved state (0.72 at ff), the driver's rshunt (0.92 at ss); the loop's warm start (0.86 at ff) and latency 2 not kept, each for model agreement at tt (doc/failures.md 1.19, 1.20, 7.9, 8.9, 9.19, 9.20) |
 | R26 jitter read from a balanced cascade | partly | the noise bench measures each cell in a deck of its own (impulse sensitivity from kicks 3 ps apart, .noise at each kick's point), sums device noise in power and vbn, vcc and vdd in sign, prints the spacing check per cell, and the model bench prints model_sigma_ps from the same decks (doc/noise.md); open: the ss output deck (doc/failures.md 9.18) and the seeded second method's ratio (pending noise) |
 | R27 a datasheet from several runs | fixed | cuydel/results.py and cuydel/datasheet.py write the datasheet's rows, power, jitter and block tables from one sign-off folder, and make plots draws the tuning curves, the lock transient and the phase noise by source from the same folder; tests/test_datasheet.py |
-| R28 the detector's offset at ss | partly, open under detector_offset | the detector bench on the extracted detector at every corner and three draws at ss (sigma 1.98 to 2.04 ps at ss, 0.48 to 0.83 elsewhere; doc/failures.md 4.13, 11.18); the systematic offset row in signoff/detector.toml within 3 ps at every corner (note 11.19) |
-| R29 wire loads of the undrawn blocks | fixed | floorplans in cells/top/*.sp, cells/interp.sp and cells/cml_counter.sp at the drawn detector's 0.10 and 0.18 fF/um; rows fine_step, fine_step_1g6, delay_range and delay_range_1g6 (doc/failures.md 3.15, 3.16) |
-| R30 duty over mismatch at ss | fixed | the driver's duty correction; row duty_cycle at every corner and a second draw at ss (doc/failures.md 7.10) |
-| R31 standby within 1 mW | fixed | bias_gen's standby load, wake kick and standby zero; row standby_power at every corner, read only once settled (standby post's drift check), and the bias rows at every corner and crossing (doc/failures.md 6.13, 6.14) |
