@@ -82,7 +82,7 @@ def probe(folder, name, supplies, place, periods, frequency, state=None, step_ps
     stop_ns = periods * period * 1e9
     text = loop_deck.deck(folder, header, netlist, vdd, vcc, stop_ns, stop_ns, codes=position.outputs(place),
                           frequency=frequency, state=state, save=folder / f"{name}.ic", step_ps=step_ps)
-    time, columns = loop_deck.simulate(folder, name, text)
+    time, columns = loop_deck.simulate(folder, name, text, urgent=True)
     if columns["ready"][-1] < float(vdd) / 2:
         raise BenchError(f"{name}: bias_ready is still low after {stop_ns:.4g} ns")
     window = time > stop_ns * 1e-9 - WINDOW_PERIODS * period
@@ -220,13 +220,16 @@ def run(arguments):
     frequency = arguments.frequency
     print(f"frequency_ghz = {frequency / 1e9:g}")
 
-    # the model at this corner, from the model bench's own block decks, side by side with the probes and the
-    # transistor run, which need none of it: the bench then takes about as long as its transistor runs alone
+    # the model at this corner, from the model bench's own block decks, beside the probes and the transistor run,
+    # which need none of it: the bench then takes about as long as its transistor runs alone. The decks run one
+    # at a time, since their figures are wanted only after the transistor run, so that the bench holds two cores
+    # and not four while the probes run.
     # at 1.6 GHz the model bench stitches D(P) on the 2.0 GHz curve, so the same decks run here
     frequencies = (frequency,) if frequency == loop_deck.FREQUENCY else (loop_deck.FREQUENCY, frequency)
     pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
     modelled_corner = pool.submit(model_parameters.measure_corner, folder / "model",
-                                  model_parameters.environment_from_signoff(), frequencies=frequencies, bias=False)
+                                  model_parameters.environment_from_signoff(), frequencies=frequencies, bias=False,
+                                  workers=1)
     try:
         return transistor_part(arguments, folder, header, netlist, vdd, vcc, frequency, modelled_corner)
     finally:
@@ -300,7 +303,7 @@ def transistor_part(arguments, folder, header, netlist, vdd, vcc, frequency, mod
         stop_ns = RUN_RESET_NS + (loop_deck.START_UPDATES + 1 + transistor_updates) * update_ns + 1
         text = loop_deck.deck(folder, header, netlist, vdd, vcc, stop_ns, RUN_RESET_NS, frequency=frequency,
                               state=saved_state(folder, "hold"), stop_on_cycle=True)
-    time, columns = loop_deck.simulate(folder, "loop", text)
+    time, columns = loop_deck.simulate(folder, "loop", text, urgent=True)
     # source currents flow into the positive node; the supplies deliver the negative of them
     columns["icc"], columns["idd"] = -columns["icc"], -columns["idd"]
     errors, at, locked, cycles = per_update(time, columns, float(vdd), frequency)

@@ -23,15 +23,16 @@ import shutil
 import subprocess
 import sys
 
+from cuydel.loop_deck import FREE
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 STATES = ROOT / "benches" / "state"
 TOTAL = re.compile(r"^\s*Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.M)
 INCLUDE = re.compile(r"^\.include\s+\$ROOT/(\S+)", re.M | re.I)
 
 # The operating point clears each held node's row against every node in each of its iterations, about 0.1 s an
-# iteration for 1500 held nodes, so the nodes that need no holding are left to it: the thermal nodes of the
-# HBTs and resistors (t, dt: 0 V with self-heating off) and the HBTs' substrate node (s1).
-FREE = re.compile(r"^\.ic v\(\S+\.(t|dt|s1)\) = ")
+# iteration for 1500 held nodes, so the nodes that need no holding are left to it, the same ones the loop decks
+# leave free (FREE): the thermal nodes of the HBTs and resistors and the HBTs' substrate node.
 
 # deck, settle deck and the post script that reads the deck's waveforms and log
 BENCHES = {

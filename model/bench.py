@@ -8,6 +8,7 @@ Seeds are fixed: case n of a job draws its detector noise from seed SEED + n.
 """
 
 import argparse
+import concurrent.futures
 import os
 import pathlib
 import resource
@@ -313,8 +314,14 @@ def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     try:
         environment = parameters.environment_from_signoff()
-        measured = parameters.measure_corner(folder, environment)
-        run(folder, measured, sigma=detector_sigma(folder, environment))
+        # the cell decks for sigma share nothing with the block decks, so both sets run at once
+        with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+            sigma = pool.submit(detector_sigma, folder, environment)
+            try:
+                measured = parameters.measure_corner(folder, environment)
+            finally:
+                concurrent.futures.wait([sigma])
+        run(folder, measured, sigma=sigma.result())
     except (parameters.DeckError, loop.LoopError, measure.MeasureError, figures.FigureError, RuntimeError) as error:
         print(f"cpu_seconds = {cpu_seconds():.1f}")
         sys.exit(f"model bench at {os.environ.get('SIGNOFF_CORNER', '?')}: {error}")

@@ -511,8 +511,9 @@ def environment_from_signoff():
             "corner": os.environ.get("SIGNOFF_CORNER", "?")}
 
 
-def measure_corner(folder, environment, frequencies=(2.0e9, 1.6e9), bias=True):
-    """Runs every deck in folder side by side, one ngspice process each, and reduces them.
+def measure_corner(folder, environment, frequencies=(2.0e9, 1.6e9), bias=True, workers=None):
+    """Runs every deck in folder, workers at a time (all side by side by default), one ngspice process each, and
+    reduces them.
 
     The decks share nothing, so running them at once changes no figure and leaves the model bench's wall time
     at its longest deck's. Without bias the bias deck is left out, and bias and wake times read zero: a loop
@@ -541,7 +542,7 @@ def measure_corner(folder, environment, frequencies=(2.0e9, 1.6e9), bias=True):
                         FIXED_FREQUENCY, DETECTOR_HOLD_NS * 1e-9)
     if bias:
         jobs["bias"] = ("bias", bias_deck(environment), ["tails_on", "ready"], bias_times, float(environment["vdd"]))
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers or len(jobs)) as pool:
         futures = {key: pool.submit(deck, *job) for key, job in jobs.items()}
         # every deck is waited for, so a failure is raised only once none is still running
         concurrent.futures.wait(futures.values())

@@ -1,8 +1,10 @@
 # ------------------------------------------------------------------------------------------------------------
 # test_loop_bench.py   Model comparison and saved state of the loop bench
 # ------------------------------------------------------------------------------------------------------------
+import os
 import shutil
 import subprocess
+import sys
 
 import pytest
 
@@ -119,9 +121,39 @@ def test_keep_state_takes_the_ip_and_its_pins(tmp_path):
     assert not any("vcc" in line or "rst_n" in line or "(lock)" in line for line in kept)
 
 
+def test_keep_state_leaves_thermal_and_substrate_nodes_free(tmp_path):
+    saved = tmp_path / "saved.ic"
+    lines = [f".ic v(xdut.xline.n{i}) = 1.{i}" for i in range(120)]
+    lines += [".ic v(xdut.xbias.xq1a.t) = 0", ".ic v(xdut.xbias.xq1a.s1) = 0.01", ".ic v(xdut.xr3.dt) = 0",
+              ".ic v(xspine.xs3.xq2.s1) = 0", ".ic v(xdut.xdiv.s1a) = 0.9"]
+    saved.write_text("\n".join(lines) + "\n")
+    loop_deck.keep_state(saved, tmp_path / "kept.ic")
+    kept = (tmp_path / "kept.ic").read_text().splitlines()
+    assert len(kept) == 121 and ".ic v(xdut.xdiv.s1a) = 0.9" in kept
+    assert not any(line.split(")")[0].endswith((".t", ".s1", ".dt")) for line in kept)
+
+
+def test_only_a_deck_from_a_state_skips_plain_newton(tmp_path):
+    folder = tmp_path
+    (folder / "held.ic").write_text(".ic v(xdut.a) = 1\n")
+    ramp = loop_deck.deck(folder, "h", "n", 1.2, 1.8, 10, 1, codes=position.outputs(224))
+    held = loop_deck.deck(folder, "h", "n", 1.2, 1.8, 10, 1, codes=position.outputs(224), state=folder / "held.ic")
+    assert "noopiter" not in ramp
+    assert ".options noopiter method=trap" in held and ".include held.ic" in held
+
+
 def test_keep_state_refuses_an_empty_or_missing_state(tmp_path):
     (tmp_path / "empty.ic").write_text("* Intermediate Transient Solution\n.ic v(vcc) = 1.8\n")
     with pytest.raises(measure.MeasureError):
         loop_deck.keep_state(tmp_path / "empty.ic", tmp_path / "kept.ic")
     with pytest.raises(OSError):
         loop_deck.keep_state(tmp_path / "missing.ic", tmp_path / "kept.ic")
+
+
+def test_an_urgent_deck_leaves_the_lowered_priority_where_it_may():
+    lowered = subprocess.run(["nice", "-n", "10", sys.executable, "-c",
+                              "import os\nfrom cuydel import loop_deck\nloop_deck.first_priority()\n"
+                              "print(os.getpriority(os.PRIO_PROCESS, 0))"],
+                             capture_output=True, text=True, check=True, cwd=loop_deck.ROOT)
+    expected = 0 if os.geteuid() == 0 else min(os.getpriority(os.PRIO_PROCESS, 0) + 10, 19)
+    assert int(lowered.stdout) == expected

@@ -124,18 +124,23 @@ t_ckin at the pins, wrapped into (-T/2, T/2] about the nearest reference edge.
 
 ### 3.2 Simulation
 
-Every npn13G2 has selft=0: with self-heating the loop's operating point fails. Decks that hold bias_gen or
-DIV16 ramp the supplies from zero in 2 ns, because the bandgap and the dividers' latches have no operating point
-that ngspice finds at full supply. bias_gen raises bias_ready 13 to 24 ns after the ramp (bias bench), after its
-tail bias has settled within 0.5%. The logic leaves reset with the supplies, and its clock gate opens only once
-bias_ready is up. The block benches take their tail bias from a stand-in of kit devices, (vcc - Vgs) over an
-rsil resistor into a unit NMOS diode, which tracks rsil as bias_gen does. The spine stand-in has a copy of the
-bandgap core of its own (spine_bias) on its own supply. A loop deck that starts from saved node voltages holds
-every node of the IP and the spine at them for its operating point, at full supply. The loop decks solve with KLU and
-rshunt=1e12, which gave the same edges with 11 to 18% less CPU at every corner; rshunt gives every node held by
-a saved state the diagonal element that KLU needs (doc/failures.md, notes 1.10 and 1.18). They also set minbreak to the value ngspice takes without its mixed-signal devices, 5e-5 of the
-maximum step: with them it merges a breakpoint with a time point only within 1e-10 of the step, and past 238 ns a
-bridge edge due a rounding error after a time point stopped the run at ss (note 1.15).
+Every npn13G2 has selft=0: with self-heating the loop's operating point fails. Decks that hold bias_gen or DIV16
+ramp the supplies from zero in 2 ns, because the bandgap and the dividers' latches have no operating point that
+ngspice finds at full supply. With the supplies ramped in 2 ns, bias_gen raises bias_ready 13 to 24 ns from the
+start of the ramp (bias bench), after its tail bias has settled within 0.5%. bias_ready does not watch the
+supplies: on a slow ramp it rose before they reached their range and before vbn had settled within 0.5%, so rst_n
+must be held low until both supplies are within range. In the decks the logic leaves reset with the supplies, and
+its clock gate opens only once bias_ready is up. The block benches take their tail bias from a stand-in of kit
+devices, (vcc - Vgs) over an rsil resistor into a unit NMOS diode, which tracks rsil as bias_gen does. The spine
+stand-in has a copy of the bandgap core of its own (spine_bias) on its own supply. A loop deck that starts from
+saved node voltages holds every node of the IP and the spine at them for its operating point, at full supply, but
+the thermal nodes of the HBTs and resistors and the HBTs' substrate nodes, which it leaves free, and finds that
+point without plain Newton, a quarter of the time at tt (doc/failures.md, note 1.21). The loop decks solve with
+KLU and rshunt=1e12, which gave the same edges with 11 to 18% less CPU at every corner; rshunt gives every node
+held by a saved state the diagonal element that KLU needs (doc/failures.md, notes 1.10 and 1.18). They also set
+minbreak to the value ngspice takes without its mixed-signal devices, 5e-5 of the maximum step: with them it
+merges a breakpoint with a time point only within 1e-10 of the step, and past 238 ns a bridge edge due a rounding
+error after a time point stopped the run at ss (note 1.15).
 
 ### 3.3 The closed loop in CI
 
@@ -225,9 +230,18 @@ at ff) in the rehearsal of commit 3945202, so the committed design sums to about
 
 <!-- end of cpu -->
 
-A machine that runs ngspice 2.7 to 3.2 times slower, as an earlier one did (doc/failures.md 1.10), would not finish
-the loop bench at ff within CI's 120 minutes, and neither would the whole run; the targets are open under
-`ci_time`.
+On a machine that ran the same benches 1.8 to 2.3 times slower, the CI run of commit 6e617b0 took 168 min 31 s
+and 735.6 CPU minutes in the runs that finished: the loop bench at ss_cold and ff passed signoff's 120 minutes and
+the line bench at ss its 60 (doc/failures.md 1.21). The loop bench at ff alone does not fit CI's 120 minutes on
+such a machine; the targets are open under `ci_time`.
+
+CI runs the sign-off at nice 10 and puts the loop bench's transistor decks back at nice 0 where the user may raise a
+priority, so that the decks other benches run side by side take only the cores that the longest runs leave. A 1 ns
+hold deck at ff beside twelve busy processes on 8 cores took 59.8 s with them at nice 10 against 102.8 s at nice 0
+(hand runs n1 and n0, schematic with the extracted detector). In the CI run of commit 733b6a5 on the slower
+machine the loop bench took 93.8 minutes at tt against 114, and finished at ff in 119.0 minutes for 123.9 CPU
+minutes. That run took 143 min 48 s and summed 1026.0 CPU minutes, so it still does not fit CI's 120 minutes
+there.
 
 ### 3.5 Drawn detector, logic flow, jitter and standby
 

@@ -117,6 +117,18 @@ side at one corner: the detector bench with KLU and a rerun on ngspice's own sol
 ff, not kept (note 1.19); the standby bench from a saved state, 557.8 to 399.6 CPU s at ff, and the driver's rshunt, 464.1 to
 427.4 at ss over eight samples (notes 9.20 and 7.9); latency 2 in the logic, 3510 to 3040 at tt, not kept (8.9).
 
+**1.21 The CI of commit 6e617b0 did not finish within 7200 s (open).** On a machine 1.8 to 2.3 times slower than
+that of note 1.20 the loop bench at ss_cold and ff passed signoff's 120 minutes; at ff it costs 20 CPU s a ns.
+Fix, every figure equal: saved states leave thermal and substrate nodes free with noopiter, 67 against 260 s of
+operating point at tt (hand runs step_a, step_e, schematic with the extracted detector); line and sigma decks run
+side by side. The CI of commit bb5aa9b took 136 min 18 s, the loop at ss_cold and ff again stopped at 120 minutes.
+
+**1.22 The loop's transistor decks shared their cores with side-by-side decks (open).** At tt the loop bench took
+114 minutes for 97.1 CPU minutes (CI of commit bb5aa9b). Fix, every figure equal: CI runs the sign-off at nice 10
+and those decks at nice 0; a 1 ns ff deck beside twelve busy processes took 59.8 against 102.8 s (hand runs n1, n0,
+schematic, extracted detector). The CI of commit 733b6a5 finished the loop at every corner (119.0 minutes at ff) but
+took 143 min 48 s; at ff a time point takes 5.6 to 6.7 Newton iterations whatever the step (hand runs h0 to h4).
+
 ## 2. Coarse line (cml_delay, cml_buf)
 
 **2.1 One slow stage per cell multiplied pulse-width error.** A single RC stage with Td about 70 ps does not settle

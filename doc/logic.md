@@ -91,7 +91,7 @@ The ports of `cuydel_logic` are listed below.
 | clk_upd | in | 1 | update clock from DIV16, ungated |
 | rst_n | in | 1 | asynchronous reset, both clock domains |
 | dec | in | 1 | detector decision, 1 when the returned clock is late |
-| bias_ready | in | 1 | tails settled |
+| bias_ready | in | 1 | tails settled, once both supplies are within range |
 | standby | in | 1 | asynchronous standby request |
 | host_clk, host_write, host_address, host_wdata | in | 1, 1, 4, 16 | host port |
 | host_rdata | out | 16 | read data, combinational from the host side |
