@@ -93,14 +93,23 @@ def path_sigma(figures, sensitivity, place, vbn_rms):
     return math.sqrt(device_variance(figures, place) + sum(shared_variance(sensitivity, place, vbn_rms).values()))
 
 
+# the decks that run longest, in the order they are started; the others follow in path order
+LONGEST_FIRST = {"output": 0, "detector": 1}
+
+
 def measure_path(folder, environment, spacing=jitter.SPACING, jobs=2):
     """Every cell deck and the detector's in its own folder, jobs at a time, and bias_gen's noise.
 
     Returns (path decks' results, the detector's, (vbn rms, frequency, density)).
     """
     decks = jitter.path_decks() + [jitter.detector_deck()]
+    # the longest decks start first, so that the last one to end is not begun late: at ss the output deck took
+    # 17.5 of the 20.8 minutes that the seven took two at a time in path order (CI run of commit 733b6a5)
+    order = sorted(range(len(decks)), key=lambda index: LONGEST_FIRST.get(decks[index].name, len(LONGEST_FIRST)))
     with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
-        futures = [pool.submit(jitter.measure_cell, deck, folder / deck.name, environment, spacing) for deck in decks]
+        started = {index: pool.submit(jitter.measure_cell, decks[index], folder / decks[index].name, environment,
+                                      spacing) for index in order}
+        futures = [started[index] for index in range(len(decks))]
         vbn_rms, frequency, density, _ = jitter.bias_noise(folder / "bias_gen", environment)
         concurrent.futures.wait(futures)
         results = [future.result() for future in futures]

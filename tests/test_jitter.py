@@ -94,3 +94,22 @@ def test_device_noise_adds_in_power_with_side_weights():
     figures["tap"] = (0.0, 0.0)
     figures["cell"] = (1e-26, 1e-26)
     assert noise_bench.device_variance(figures, 240) == pytest.approx(8.25e-26)
+
+
+# ---------------------------------------------------------------- deck order
+
+def test_measure_path_starts_the_longest_decks_first_and_keeps_path_order(monkeypatch, tmp_path):
+    from common import path_noise
+    started = []
+
+    def measure_cell(deck, folder, environment, spacing):
+        started.append(deck.name)
+        return deck.name
+
+    monkeypatch.setattr(jitter, "measure_cell", measure_cell)
+    monkeypatch.setattr(jitter, "bias_noise", lambda folder, environment: (1.0, 2.0, 3.0, None))
+    path, detector, vbn = path_noise.measure_path(tmp_path, {}, jobs=1)
+    assert started == ["output", "detector", "ibuf", "cell", "tap", "mux1", "mux2"]
+    assert path == ["ibuf", "cell", "tap", "mux1", "mux2", "output"]
+    assert detector == "detector"
+    assert vbn == (1.0, 2.0, 3.0)
