@@ -32,6 +32,6 @@ for each finding, the bench, test or row that shows it fixed, or the open item i
 | R22 m= on the project's own spine_rep | fixed | cells/top/spine.sp repeats the instance; the spine bench reads the same swing, delay, settle and current at every corner (doc/failures.md 7.7) |
 | R23 a run folder with capitals | fixed | ngspice runs in its run folder and writes by relative lower-case names (cuydel/loop_deck.py); tests/test_loop_bench.py checks the deck text and runs ngspice's wrnodev in a folder named with capitals; make loop16 ran in such a folder |
 | R24 the whole loop aborts at ss | fixed | the loop decks set minbreak (doc/failures.md 1.15); the loop bench's run at ss, which now reaches 260 ns from its saved state, met the same abort at 261.94 ns before the fix |
-| R25 a sign-off over 300 CPU minutes | partly, open under ci_time | CI's table (cuydel/cpu_table.py, the planted faults' reruns included) with its budget line; levers judged side by side: detector bench with KLU and a rerun on ngspice's own solver only where KLU fails (0.21 of its CPU at ss), standby from a saved state (0.72 at ff), the driver's rshunt (0.92 at ss), the loop's decks from a saved state with their thermal and substrate nodes free (0.26 of the operating point at tt, not side by side), the loop's transistor decks at nice 0 under a sign-off at nice 10 (0.58 of a loaded deck's wall time); the loop's warm start (0.86 at ff) and latency 2 not kept, each for model agreement at tt (doc/failures.md 1.19 to 1.22, 7.9, 8.9, 9.19, 9.20) |
+| R25 a sign-off over 300 CPU minutes | partly, open under ci_time | CI's table (cuydel/cpu_table.py, the planted faults' reruns included) with its budget line; levers judged side by side: detector bench with KLU and a rerun on ngspice's own solver only where KLU fails (0.21 of its CPU at ss), standby from a saved state (0.72 at ff), the driver's rshunt (0.92 at ss), the loop's decks from a saved state with their thermal and substrate nodes free (0.26 of the operating point at tt, not side by side), the loop's transistor decks at nice 0 under a sign-off at nice 10 (0.58 of a loaded deck's wall time), the sigma decks longest first (order only, every figure equal by construction; tests/test_jitter.py); the loop's warm start (0.86 at ff) and latency 2 not kept, each for model agreement at tt (doc/failures.md 1.19 to 1.22, 7.9, 8.9, 9.19, 9.20) |
 | R26 jitter read from a balanced cascade | partly | the noise bench measures each cell in a deck of its own (impulse sensitivity from kicks 3 ps apart, .noise at each kick's point), sums device noise in power and vbn, vcc and vdd in sign, prints the spacing check per cell, and the model bench prints model_sigma_ps from the same decks (doc/noise.md); open: the ss output deck (doc/failures.md 9.18) and the seeded second method's ratio (pending noise) |
 | R27 a datasheet from several runs | fixed | cuydel/results.py and cuydel/datasheet.py write the datasheet's rows, power, jitter and block tables from one sign-off folder, and make plots draws the tuning curves, the lock transient and the phase noise by source from the same folder; tests/test_datasheet.py |
