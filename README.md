@@ -198,7 +198,7 @@ row, which the specification states at tt only.
 
 The loop bench dominates CI. The table is written by cuydel/cpu_table.py from the CI run of commit 751ce99,
 summed over the corners, samples and planted faults' reruns that sign-off runs, with the cores loaded as CI loads
-them. The run took 88 min 49 s on 8 cores (AMD EPYC, this machine) and 641.3 CPU minutes (5.0 more in
+them. The run took 88 min 49 s on 8 cores (an AMD EPYC machine) and 641.3 CPU minutes (5.0 more in
 signoff/detector.toml), against the 300 CPU minutes and 45 a run aimed at, so ci_time stays open
 (signoff/pending). The loop bench at ff, the longest run, ended about 80 minutes after it began. The detector
 bench's KLU with a rerun only for a failed sample brought it from about 107 to 30.5 CPU minutes (CI rehearsal of
