@@ -69,9 +69,8 @@ def fixed_codes(levels):
 # The operating point clears each held node's row against every node in each of its iterations, so the nodes
 # that need no holding are left to it, here and in the standby bench (cuydel/settled.py): the thermal nodes of
 # the HBTs and resistors (t, dt: 0 V with self-heating off) and the HBTs' substrate node (s1), half of the IP's
-# saved nodes. With noopiter
-# as well, the hold deck's point took 67 against 260 s at tt and 17 against 9 s at ff, with the same edges to
-# 0.001 ps (doc/failures.md 1.21).
+# saved nodes. With noopiter as well, the hold deck's point took 67 against 260 s at tt and 17 against 9 s at
+# ff, with the same edges to 0.001 ps (doc/failures.md 1.21).
 FREE = re.compile(r"^\.ic v\(\S+\.(t|dt|s1)\) = ")
 
 
