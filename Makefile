@@ -96,8 +96,10 @@ signoff: venv rtl kit
 	$(RUN) signoff run signoff/cuydel.toml
 
 # ---------------------------------------------------------------- the detector's layout
+# the space beside wide lines is checked within one shape too, which the kit's deck leaves out
 gds: venv kit
 	$(PYTHON) layout/detector.py
+	$(PYTHON) layout/wide_spacing.py
 
 layout: gds
 	$(PYTHON) layout/extracted.py

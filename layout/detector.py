@@ -140,9 +140,10 @@ def nmos(name, w, l, ng, dummy=False):
     stack(cell, *source_pin, 1, 4)
     stack(cell, *drain_pin, 2, 4)
 
-    # a dummy has its gate and drain on the source
+    # a dummy has its gate and drain on the source; the gate-to-source bar is 0.36 um wide and 0.24 um from the
+    # first source strip, since a Metal1 line wider than 0.3 um needs 0.22 um beside a run of over 1 um (M1.e)
     if dummy:
-        rect(cell, METAL[1], left - 0.6, -0.8, left - 0.2, finger + 0.66)
+        rect(cell, METAL[1], left - 0.6, -0.8, left - 0.24, finger + 0.66)
         rect(cell, METAL[1], left - 0.6, -0.8, left, -0.4)
         rect(cell, METAL[2], drain_pin[0], drain_pin[1] - 0.15, source_pin[0] + 0.1, drain_pin[1] + 0.15)
         rect(cell, METAL[2], source_pin[0] - 0.1, source_pin[1], source_pin[0] + 0.1, drain_pin[1] + 0.15)

@@ -110,7 +110,7 @@ The tests (what CI runs: the RTL self-check, the unit tests, and `signoff run` o
 Other targets: `make loop16` runs the same loop bench at 1.6 GHz, `make loop-full` runs the whole loop on
 transistors from its start error (over an hour of CPU),
 `make behavioural` closes the loop on behavioural blocks around the same RTL, `make logic` runs the logic
-bench (the RTL around the phase-domain plant under cocotb), `make test` runs the RTL and Python tests alone, `make layout` draws the detector (build/layout/detector.gds, by layout/detector.py with the kit's PCells) and `make layout-png` its picture, `make flow` runs the logic through the stock OpenROAD flow, `make crossings` runs each block's shortest bench at the crossing corners (doc/crossings.md), and `make plots LINE=... LOOP=...` redraws the figures in doc/ from run folders.
+bench (the RTL around the phase-domain plant under cocotb), `make test` runs the RTL and Python tests alone, `make layout` draws the detector (build/layout/detector.gds, by layout/detector.py with the kit's PCells), checks the space beside its wide lines (layout/wide_spacing.py) and writes its extracted netlist, and `make layout-png` its picture, `make flow` runs the logic through the stock OpenROAD flow, `make crossings` runs each block's shortest bench at the crossing corners (doc/crossings.md), and `make plots LINE=... LOOP=...` redraws the figures in doc/ from run folders.
 
 ## 3. Design notes
 
@@ -248,7 +248,10 @@ The detector and its two input buffers are drawn by layout/detector.py, one klay
 wires the kit's PCells, symmetric about one axis (doc/detector_layout.png). `make layout` draws it and writes the
 project's extracted netlist (layout/extracted.py): Magic's netlist through `signoff extract`, with the
 schematic's selft=0 added to each npn13G2 because the kit's default self-heating breaks the loop's operating
-point (doc/failures.md, note 11.6). signoff/detector.toml checks the block alone: DRC, LVS against
+point (doc/failures.md, note 11.6). Before it extracts, it checks the larger space beside wide lines on Metal1 to
+Metal5 (the kit's rules M1.e, M1.f, Mn.e and Mn.f) inside one merged shape as well as between shapes, because the
+kit's deck measures these rules only from one shape to another; any miss stops it (layout/wide_spacing.py, with
+the kit's values). signoff/detector.toml checks the block alone: DRC, LVS against
 cells/detector.sp, extraction, the systematic offset with no mismatch, and a planted layout fault (a dummy's gate
 on the clock track) that LVS must catch. In signoff/cuydel.toml the detector has its layout key, so the loop and
 every bench simulate that extracted netlist. Its clock delay is 100 ohm of rsil. The offset with no mismatch
