@@ -42,7 +42,8 @@ def misses(region, width, run, space):
 
 
 def check(path, rules_path=RULES):
-    """Every rule of CHECKS on the top cell of path: a list of (rule, width, run, space, pairs) in um."""
+    """Every rule of CHECKS on the top cell of path: a list of (rule, width, run, space, places of the misses), in
+    um. A layer that the layout does not draw is an error, as a wrong layer number would otherwise pass."""
     if not os.path.isfile(path):
         raise FileNotFoundError(f"{path}: no layout (make layout draws it)")
     with open(rules_path) as handle:
@@ -58,6 +59,8 @@ def check(path, rules_path=RULES):
         space, width, run = values[key], values[f"{key}_w"], values[f"{key}_cr"]
         index = layout.find_layer(*layer)
         region = db.Region() if index is None else db.Region(top.begin_shapes_rec(index))
+        if region.is_empty():
+            raise ValueError(f"{path}: nothing drawn on layer {layer[0]}/{layer[1]} for {name}")
         found = misses(region, round(width / dbu), round(run / dbu), round(space / dbu))
         results.append((name, width, run, space, [pair.bbox().center().to_dtype(dbu) for pair in found]))
     return results

@@ -51,3 +51,13 @@ def test_narrow_lines_close_together_pass():
 def test_a_missing_layout_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         check(str(tmp_path / "none.gds"))
+
+
+def test_a_layout_without_one_of_the_metals_fails(tmp_path):
+    layout = db.Layout()
+    top = layout.create_cell("detector")
+    top.shapes(layout.layer(8, 0)).insert(db.Box(0, 0, 1000, 1000))
+    path = str(tmp_path / "metal1_only.gds")
+    layout.write(path)
+    with pytest.raises(ValueError):
+        check(path)

@@ -716,9 +716,8 @@ and +2.97 ps at ff (signoff sim runs build/runs/rs107_CORNER). A chain of 40 ohm
 run mix40b_signoff), but at ff the model from the same decks cycled over three codes and model_agreement read
 22.28% against 20% (signoff sim runs d8_loop_CORNER). The rsil delay stays, with its +3.275 ps at ff.
 
-**11.18 A Metal1 notch beside each dummy NMOS's gate bar.** The bar that ties a dummy's gate to its source was 0.4
-um wide and 0.2 um from the first source strip over a 3 um run, in one merged shape, against 0.22 um beside a line
-wider than 0.3 um (M1.e), at all eight dummies. The kit's deck measures M1.e only from one shape to another, so it
-passed. Fix: the bar is 0.36 um wide and 0.24 um from the strip, and `make layout` checks these rules inside a shape
-too (layout/wide_spacing.py), with no misses. The signoff run of signoff/detector.toml passes DRC, LVS and pex and
-reads the same offsets with no mismatch as before (+2.755, -2.54, +2.71 and +3.275 ps, build/signoff/detector).
+**11.18 A Metal1 notch beside each dummy NMOS's gate bar.** The dummy's 0.4 um gate bar was 0.2 um from the first
+source strip over 3 um, in one merged shape, against 0.22 um beside a line wider than 0.3 um (M1.e), at all eight
+dummies; the kit's deck measures M1.e only between shapes, so it passed. Fix: a 0.36 um bar 0.24 um from the strip,
+and `make layout` checks these rules inside a shape too (layout/wide_spacing.py). The signoff run of detector.toml
+passes DRC and LVS, with the extracted offsets unchanged (-2.54 to +3.275 ps, build/signoff/detector).
